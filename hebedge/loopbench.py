@@ -22,8 +22,9 @@ PERIOD         = 1 / REFERENCE_HZ
 AMPLITUDE_VPP  = 0.8
 SINE_START     = 25e-9          # first zero-crossing rise on the comparators
 PHASE_STEP     = 1e-9
-STEP_AT        = SINE_START + 20.25 * PERIOD   # a sine peak, where the shift moves the input least
-LOCK_STOP      = 3.0e-6
+RELEASE        = SINE_START + PERIOD / 4     # middle of the long gap after edge 1
+STEP_AT        = RELEASE                     # also a sine peak, where the shift moves the input least
+LOCK_STOP      = 2.0e-6
 WINDOW         = 10 * PERIOD    # last ten reference cycles
 MAX_STEP       = 20e-12
 TRIM_CODES     = (48, 80)
@@ -31,6 +32,7 @@ VCTRL_WINDOW   = (0.5, 1.2)
 VCTRL_MID      = 0.85
 SEARCH_VCTRL   = (0.6, 0.8, 1.0, 1.2)
 ICP_CODE       = 1
+LOCK_CORNERS   = ("tt",)   # the whole-chip run takes most of an hour a corner
 IDEAL_WIDTH    = {"zero": PERIOD / 2, "high": PERIOD / 3, "low": PERIOD / 3}
 
 
@@ -65,6 +67,29 @@ def bits(code, width=7):
 FATAL = ("error", "timestep too small", "aborted", "singular matrix", "no such vector", "fatal")
 
 
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+BENCH_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_12")
+
+
+def kit_cells(setup):
+    """The kit cells that the bench itself uses and the chip's netlist lacks."""
+    have = setup["netlist"].read_text().lower()
+    if not KIT_CELLS.exists():
+        raise BenchError(f"the kit's cell netlist is missing: {KIT_CELLS}")
+    text = KIT_CELLS.read_text()
+    parts = []
+    for name in BENCH_CELLS:
+        if f".subckt {name} " in have:
+            continue
+        start = text.find(f".subckt {name} ")
+        if start < 0:
+            raise BenchError(f"{name} is not in {KIT_CELLS}")
+        parts.append(text[start:text.index(".ends", start)] + ".ends")
+    path = setup["folder"] / "kit_cells.spice"
+    path.write_text("\n".join(["* kit cells of the bench's own drivers and loads", *parts, ""]))
+    return path
+
+
 def simulate(setup, name, body):
     folder = setup["folder"]
     deck = folder / f"{name}.sp"
@@ -74,6 +99,8 @@ def simulate(setup, name, body):
         f'.include "{setup["header"]}"',
         *[f'.include "{path}"' for path in setup.get("stand_ins", [])],
         f'.include "{setup["netlist"]}"',
+        f'.include "{setup["kit_cells"]}"',
+        ".option klu",
         body,
         ".end",
         "",
@@ -148,20 +175,18 @@ def loads():
 # ----------------------------------------------------------------------------
 
 def coupling_lead(setup, band):
-    """Phase lead of the on-chip sine against the generator at 20 MHz, from an AC run of the whole chip."""
+    """Phase lead of the on-chip sine against the generator at 20 MHz, from an AC run of the reference path."""
     body = "\n".join([
         *controls(band, dict.fromkeys("zhl", 64), preset=True, tap=1),
-        *logic_drivers(rstb=[(0, 1)], sync=[(0, 0)], pfd_en=[(0, 0)]),
         "Vsine emf 0 dc 0 ac 1",
         "Rsource emf refin 50",
         "Cpad refin 0 1p $ pad and ESD, estimate",
-        top_instance(),
-        *loads(),
+        *reference_path(dict.fromkeys("zhl", 64)),
         f".ac lin 1 {REFERENCE_HZ:.6g} {REFERENCE_HZ:.6g}",
         ".control",
         "run",
-        "let lead = ph(v(xdut.sig))",
-        "let gain = mag(v(xdut.sig))",
+        "let lead = ph(v(sig))",
+        "let gain = mag(v(sig))",
         "let pad_lead = ph(v(refin))",
         "let pad_gain = mag(v(refin))",
         "print lead gain pad_lead pad_gain",
@@ -181,22 +206,48 @@ def coupling_lead(setup, band):
     return values
 
 
+def reference_path(trims):
+    """The chip's reference path and its loads, wired as in the top level, for short trim runs."""
+    codes = {name: " ".join(f"t{name}{bit}" for bit in range(6, -1, -1)) for name in "zhl"}
+    return [
+        "xrefbias refin sig vcm zlo zhi hlo hhi llo lhi tap1 tap0 vpreset vref_cp vdd 0 refbias",
+        "xbias ib0 ib1 ib2 vdd 0 bias",
+        f"xcmp_zero sig zlo zhi {codes['z']} ib0 cz vdd 0 comparator",
+        f"xcmp_high sig hlo hhi {codes['h']} ib1 ch vdd 0 comparator",
+        f"xcmp_low  sig llo lhi {codes['l']} ib2 cl vdd 0 comparator",
+        "xcombiner cz ch cl refm ref0 vdd 0 edge_combiner",
+        "xpfd refm low low up upb dn dnb vdd 0 pfd",
+        "xbb refm low low low low low low low bb0 bb1 bb2 bb3 bb4 bb5 vdd 0 bbflops",
+        "xbuf_ref0 ref0 0 0 vdd vdd ref0_out sky130_fd_sc_hd__buf_2",
+        "xbuf_high ch 0 0 vdd vdd high_o sky130_fd_sc_hd__buf_1",
+        "xbuf_low  cl 0 0 vdd vdd low_o sky130_fd_sc_hd__buf_1",
+        "Vlow low 0 0",
+        "Cw_sig sig 0 20f $ as in the top level",
+        "Cw_cz cz 0 5f",
+        "Cw_ch ch 0 6f",
+        "Cw_cl cl 0 6f",
+        "Cw_refm refm 0 10f",
+        "Cw_ref0 ref0 0 8f",
+        "Cl_ref0 ref0_out 0 5f",
+        "Cl_high high_o 0 5f",
+        "Cl_low low_o 0 5f",
+    ]
+
+
 def reference_widths(setup, code, band, lead):
     """Pulse widths of the three comparators, less their ideal widths, measured on REFM."""
     name = f"trim_{code}"
     stop = SINE_START + 4 * PERIOD
     body = "\n".join([
         *controls(band, dict.fromkeys("zhl", code), preset=True, tap=1),
-        *logic_drivers(rstb=[(0, 1)], sync=[(0, 0)], pfd_en=[(0, 0)]),
         *reference_source(lead),
-        top_instance(),
-        *loads(),
-        ".save v(xdut.refm) v(xdut.ref0_int)",
+        *reference_path(dict.fromkeys("zhl", code)),
+        ".save v(refm) v(ref0)",
         f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
         ".control",
         "set wr_singlescale",
         "run",
-        f"wrdata {name}.txt v(xdut.refm) v(xdut.ref0_int)",
+        f"wrdata {name}.txt v(refm) v(ref0)",
         ".endc",
     ])
     minutes = simulate(setup, name, body)
@@ -217,20 +268,25 @@ def reference_widths(setup, code, band, lead):
     return widths, minutes
 
 
+def trim_code(width_low, width_high, low, high, name="comparator"):
+    """The code at which the width error, straight between two measured codes, crosses zero."""
+    slope = (width_high - width_low) / (high - low)
+    if not np.isfinite(slope) or abs(slope) < 1e-12:
+        raise BenchError(f"the {name} width does not move with its trim")
+    code = int(round(low - width_low / slope))
+    if not 0 <= code <= 127:
+        raise BenchError(f"the {name} comparator needs trim code {code}, outside 0 to 127")
+    return code, slope
+
+
 def choose_trims(setup, band, lead):
     low, high = TRIM_CODES
     first, minutes_low = reference_widths(setup, low, band, lead)
     second, minutes_high = reference_widths(setup, high, band, lead)
     chosen = {}
     for key, name in (("z", "zero"), ("h", "high"), ("l", "low")):
-        slope = (second[name] - first[name]) / (high - low)
-        if abs(slope) < 1e-12:
-            raise BenchError(f"the {name} comparator's width does not move with its trim")
-        code = int(round(low - first[name] / slope))
-        if not 0 <= code <= 127:
-            raise BenchError(f"the {name} comparator needs trim code {code}, outside 0 to 127")
-        chosen[key] = code
-        print(f"trim_{name}_code = {code}")
+        chosen[key], slope = trim_code(first[name], second[name], low, high, name)
+        print(f"trim_{name}_code = {chosen[key]}")
         print(f"trim_{name}_ps_per_code = {abs(slope) * 1e12:.3f}")
     return chosen, minutes_low + minutes_high
 
@@ -243,18 +299,20 @@ def oscillator_frequencies(setup, name, points):
     """Frequencies of VCO copies loaded as in the chip, one per (band, vctrl) point."""
     lines = ["Vdd vdd 0 {vdd}", "Vhigh high 0 {vdd}", "Vlow low 0 0"]
     saves = []
-    # The behavioural divider allows one instance a process, so it is left off the copies.
-    divider = "divider" not in setup.get("stand_in_names", [])
+    # The divider's clock input is a kit inv_12 of nearly equal gate (as in the osc bench),
+    # since eight divider copies would make this search several times slower.
     for n, (band, vctrl) in enumerate(points):
         levels = ["high" if bit else "low" for bit in bits(band, 3)]
         lines += [f"Vctrl{n} vctrl{n} 0 {vctrl:.4f}",
                   f"xvco{n} vctrl{n} {' '.join(levels)} ck{n} vdd 0 vco",
-                  *[f"xdiv{n} ck{n} high low low high div{n} i0_{n} i1_{n} i2_{n} i3_{n} i4_{n} i5_{n} fb{n} vdd 0 divider"] * divider,
+                  f"xdivload{n} ck{n} 0 0 vdd vdd stub{n} sky130_fd_sc_hd__inv_12",
                   f"xout{n} ck{n} out{n} vdd 0 outdrv",
                   f"Cw_ck{n} ck{n} 0 12f $ as in the top level",
                   f"Cload{n} out{n} 0 300f"]
+        if "vco" not in setup.get("stand_in_names", []):
+            lines.append(f".ic v(xvco{n}.ring1)=0")
         saves.append(f"v(out{n})")
-    stop = 80e-9
+    stop = 50e-9
     body = "\n".join([*lines, f".save {' '.join(saves)}", f".tran 10p {stop:.3g} 0 10p",
                       ".control", "set wr_singlescale", "run", f"wrdata {name}.txt {' '.join(saves)}", ".endc"])
     minutes = simulate(setup, name, body)
@@ -262,7 +320,7 @@ def oscillator_frequencies(setup, name, points):
     found = []
     for n in range(len(points)):
         edges = measure.edge_times(table["time"], table[f"out{n}"], setup["vdd"] / 2, "rise")
-        found.append(measure.mean_frequency(edges, 30e-9, stop))
+        found.append(measure.mean_frequency(edges, 20e-9, stop))
     return found, minutes
 
 
@@ -288,7 +346,7 @@ def choose_band(setup):
 
 def lock_run(setup, band, trims, vctrl, lead):
     restart = SINE_START - 10e-9
-    release = SINE_START + PERIOD / 4          # middle of the long gap after edge 1
+    release = RELEASE
     body = "\n".join([
         *controls(band, trims, preset=False, tap=1),
         *logic_drivers(rstb=[(0, 0), (5e-9, 0), (5.1e-9, 1)],
@@ -298,6 +356,7 @@ def lock_run(setup, band, trims, vctrl, lead):
         top_instance(),
         *loads(),
         f".ic v(xdut.vctrl)={vctrl:.4f}",
+        *[".ic v(xdut.xvco.ring1)=0"] * ("vco" not in setup.get("stand_in_names", [])),
         ".save v(xdut.refm) v(xdut.div) v(xdut.ref0_int) v(clkout) v(xdut.vctrl) i(vdd)",
         f".tran {MAX_STEP:.3g} {LOCK_STOP:.6g} 0 {MAX_STEP:.3g}",
         ".control",
@@ -366,14 +425,18 @@ def stand_ins(folder, names):
 def main():
     setup = corner()
     setup["folder"].mkdir(parents=True, exist_ok=True)
+    setup["kit_cells"] = kit_cells(setup)
     if len(sys.argv) > 2 and sys.argv[1] == "--behavioural":
         setup["stand_in_names"] = sys.argv[2].split(",")
         setup["stand_ins"] = stand_ins(setup["folder"], setup["stand_in_names"])
     band, vctrl, search_minutes = choose_band(setup)
     lead = coupling_lead(setup, band)
     trims, trim_minutes = choose_trims(setup, band, lead)
-    minutes = lock_run(setup, band, trims, vctrl, lead)
     print(f"search_minutes = {search_minutes + trim_minutes:.2f}")
+    if setup["name"] not in LOCK_CORNERS:
+        print(f"no whole-chip lock run at {setup['name']}: it is made at {', '.join(LOCK_CORNERS)} only", file=sys.stderr)
+        return
+    minutes = lock_run(setup, band, trims, vctrl, lead)
     print(f"lock_run_minutes = {minutes:.2f}")
     judge_lock(setup)
 

@@ -1,0 +1,44 @@
+# ============================================================================
+# Makefile    set-up, lock run, plots and tests of hebedge
+# ============================================================================
+
+PYTHON  ?= python3
+CONFIG  := signoff/hebedge.toml
+LOCK    := build/lock
+PLOTS   := build/plots
+
+.PHONY: setup lock plots test unit signoff clean
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+# ----------------------------------------------------------------------------
+# Main job: typical-corner lock on transistors, with its plots
+# ----------------------------------------------------------------------------
+
+lock: setup
+	signoff sim $(CONFIG) loop --corner tt --out $(LOCK)
+	$(MAKE) plots
+
+plots:
+	signoff sim $(CONFIG) osc --corner tt --out $(PLOTS)/osc
+	$(PYTHON) tools/plots.py --osc $(PLOTS)/osc --lock $(LOCK) --out doc/plots
+
+# ----------------------------------------------------------------------------
+# Tests: measurement code, then the whole sign-off
+# ----------------------------------------------------------------------------
+
+test: setup unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

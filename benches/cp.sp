@@ -1,0 +1,156 @@
+* ============================================================================
+* cp.sp    PFD, charge pump and loop filter bench
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Supplies and static inputs
+* ----------------------------------------------------------------------------
+
+Vdd      vdd      0  {vdd}
+Vref_cp  vref_cp  0  {vdd/4}
+Vpreset  vpreset  0  0.85
+Vpre     preset   0  0
+Vicp1    icp1     0  0
+Vicp0    icp0     0  {vdd}
+
+* ----------------------------------------------------------------------------
+* Clocks
+* ----------------------------------------------------------------------------
+
+* Both clocks start from identical sources and drivers, so their rising edges
+* meet the PFD at zero skew. The gates stop div at 301 ns and ref at 305 ns,
+* which leaves up held, then pass two div edges near 705 ns, which leave dn
+* held.
+
+Vrefsrc  refsrc   0  pulse(0 {vdd} 2n 50p 50p 0.55n 4.1667n)
+Vdivsrc  divsrc   0  pulse(0 {vdd} 2n 50p 50p 2.03n 4.1667n)
+Vrefgate refgate  0  pwl(0 {vdd} 305n {vdd} 305.1n 0)
+Vdivgate divgate  0  pwl(0 {vdd} 301n {vdd} 301.1n 0 700n 0 700.1n {vdd} 709n {vdd} 709.1n 0)
+Vensrc   ensrc    0  pwl(0 0 154n 0 154.1n {vdd})
+
+Xrefg  refsrc refgate  0 0 vdd vdd  refn  sky130_fd_sc_hd__nand2_1
+Xref   refn            0 0 vdd vdd  ref   sky130_fd_sc_hd__inv_2
+Xdivg  divsrc divgate  0 0 vdd vdd  divn  sky130_fd_sc_hd__nand2_1
+Xdiv   divn            0 0 vdd vdd  div   sky130_fd_sc_hd__inv_2
+Xen1   ensrc           0 0 vdd vdd  enn   sky130_fd_sc_hd__inv_1
+Xen2   enn             0 0 vdd vdd  en    sky130_fd_sc_hd__inv_1
+
+Cw_refn  refn  0  1f  $ wire, about 8 um
+Cw_ref   ref   0  3f  $ wire from the edge combiner, about 25 um
+Cw_divn  divn  0  1f  $ wire, about 8 um
+Cw_div   div   0  3f  $ wire from the divider, about 25 um
+Cw_en    en    0  2f  $ wire from the logic, about 15 um
+
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+
+Xpfd  ref div en up upb dn dnb vdd 0  pfd
+Xcp   up upb dn dnb vref_cp icp1 icp0 preset vpreset vcp vdd 0  chargepump
+Xlf   vctrl 0  loopfilter
+
+Cw_up   up   0  2f  $ wire, about 15 um
+Cw_upb  upb  0  2f  $ wire, about 15 um
+Cw_dn   dn   0  2f  $ wire, about 15 um
+Cw_dnb  dnb  0  2f  $ wire, about 15 um
+
+* The ammeter sits between pump and filter, so the current that holds the
+* filter during the ramps is not counted as pump current.
+Vmeas  vcp  vctrl  0
+Vhold  vctrl  0  pwl(0 0.85 310n 0.85 330n 0.25 350n 0.25 675n 1.55 720n 1.55 1045n 0.25 1050n 0.25)
+
+.tran 20p 1050n
+
+.control
+set num_threads=1
+run
+
+* ----------------------------------------------------------------------------
+* Pulses while en is low
+* ----------------------------------------------------------------------------
+
+let vh      = vdd[0] / 2
+let inwin   = (time gt 20n) * (time lt 150n)
+let npts    = length(time)
+let hiup    = v(up) gt vh
+let hidn    = v(dn) gt vh
+let riseup  = hiup[1,npts-1] * (1 - hiup[0,npts-2]) * inwin[1,npts-1]
+let risedn  = hidn[1,npts-1] * (1 - hidn[0,npts-2]) * inwin[1,npts-1]
+let reset_pulses = mean(riseup) * (npts-1) + mean(risedn) * (npts-1)
+print reset_pulses
+
+* ----------------------------------------------------------------------------
+* Pulse width at zero skew
+* ----------------------------------------------------------------------------
+
+let wmin = 1
+let k = 1
+while k le 5
+  meas tran wup trig v(up) val=$&vh rise=$&k td=200n targ v(up) val=$&vh fall=$&k td=200n
+  meas tran wdn trig v(dn) val=$&vh rise=$&k td=200n targ v(dn) val=$&vh fall=$&k td=200n
+  if wup lt wmin
+    let wmin = wup
+  end
+  if wdn lt wmin
+    let wmin = wdn
+  end
+  let k = k + 1
+end
+let reset_delay_ps = wmin * 1e12
+print reset_delay_ps
+
+* ----------------------------------------------------------------------------
+* Current window
+* ----------------------------------------------------------------------------
+
+* Up is held on the rising ramp (4 V/us from 350 ns) and dn on the falling
+* ramp (from 720 ns). The pump output and preset switch see about 50 fF, so
+* the ramp adds under 0.5% to the current.
+let nstep = 121
+let vx    = vector(nstep) * 0.01 + 0.30
+let iup   = vector(nstep)
+let idn   = vector(nstep)
+let j = 0
+while j lt nstep
+  let tu = 350n + (vx[j] - 0.25) / 4e6
+  let td = 720n + (1.55 - vx[j]) / 4e6
+  meas tran iu find i(vmeas) at=$&tu
+  meas tran id find i(vmeas) at=$&td
+  let iup[j] = iu
+  let idn[j] = -id
+  let j = j + 1
+end
+
+let mid = 55
+let iup0 = iup[mid]
+let idn0 = idn[mid]
+let j = mid
+let lo = mid
+while j ge 0
+  if (abs(iup[j] / iup0 - 1) gt 0.1) or (abs(idn[j] / idn0 - 1) gt 0.1)
+    break
+  end
+  let lo = j
+  let j = j - 1
+end
+let j = mid
+let hi = mid
+while j lt nstep
+  if (abs(iup[j] / iup0 - 1) gt 0.1) or (abs(idn[j] / idn0 - 1) gt 0.1)
+    break
+  end
+  let hi = j
+  let j = j + 1
+end
+
+let window_low_v  = vx[lo]
+let window_high_v = vx[hi]
+let icp_up_ua     = iup0 * 1e6
+let icp_dn_ua     = idn0 * 1e6
+print window_low_v
+print window_high_v
+print icp_up_ua
+print icp_dn_ua
+.endc
+
+.end

@@ -1,0 +1,305 @@
+* ============================================================================
+* divider.sp    divider counting limit, restart and edge index
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Supplies and stimulus
+* ----------------------------------------------------------------------------
+
+Vsup  vdd     0 {vdd}
+Vosc  vdd_osc 0 {vdd}
+
+* clock, retuned from the control section
+Vclk  clk_src 0 PULSE(0 {vdd} 0.2n 30p 30p 0.49n 1.0417n)
+Xck1  clk_src 0 0 vdd vdd clk_mid sky130_fd_sc_hd__inv_2
+Xck2  clk_mid 0 0 vdd vdd clk     sky130_fd_sc_hd__inv_4
+
+* static and slow controls through kit drivers
+Vmode mode_src 0 {vdd}
+Vrst  rst_src  0 PWL(0 0 3n 0 3.05n {vdd})
+Vsync sync_src 0 PWL(0 0 10n 0 10.05n {vdd})
+Vref  ref_src  0 PULSE(0 {vdd} 20.3n 50p 50p 25n 50n)
+Xmd   mode_src 0 0 vdd vdd mode  sky130_fd_sc_hd__buf_1
+Xrs   rst_src  0 0 vdd vdd rstb  sky130_fd_sc_hd__buf_1
+Xsy   sync_src 0 0 vdd vdd sync  sky130_fd_sc_hd__buf_1
+Xrf   ref_src  0 0 vdd vdd ref0  sky130_fd_sc_hd__buf_2
+
+* ----------------------------------------------------------------------------
+* Divider and loads
+* ----------------------------------------------------------------------------
+
+Xdut  clk mode sync ref0 rstb div i0 i1 i2 i3 i4 i5 fbclk vdd 0 divider
+
+* inv_4 matches the PFD's div input (about 8 fF), inv_1 the sampler buffer
+Xpfd  div   0 0 vdd vdd pfd_in  sky130_fd_sc_hd__inv_4
+Xbb   div   0 0 vdd vdd bb_in   sky130_fd_sc_hd__inv_1
+Cw_div div  0 6f $ wire to PFD and samplers, about 50 um
+
+* each index drives one sampler's index flop, about 2 fF like an inv_1
+Xi0   i0    0 0 vdd vdd i0_in   sky130_fd_sc_hd__inv_1
+Xi1   i1    0 0 vdd vdd i1_in   sky130_fd_sc_hd__inv_1
+Xi2   i2    0 0 vdd vdd i2_in   sky130_fd_sc_hd__inv_1
+Xi3   i3    0 0 vdd vdd i3_in   sky130_fd_sc_hd__inv_1
+Xi4   i4    0 0 vdd vdd i4_in   sky130_fd_sc_hd__inv_1
+Xi5   i5    0 0 vdd vdd i5_in   sky130_fd_sc_hd__inv_1
+Xfb   fbclk 0 0 vdd vdd fb_in   sky130_fd_sc_hd__inv_1
+
+* ----------------------------------------------------------------------------
+* Oscillator at its clamp, fastest band
+* ----------------------------------------------------------------------------
+
+* The oscillator has its own supply, switched off after its run so that it
+* adds no time points to the divider runs.
+Rctrl  vdd_osc vctrl 5.7k
+Xvco   vctrl vdd_osc vdd_osc vdd_osc osc_out vdd_osc 0 vco
+Xodrv  osc_out clkout vdd_osc 0 outdrv
+Cpad   clkout  0 300f $ clock pad and forwarding line
+Xoclk  osc_out 0 0 vdd_osc vdd_osc osc_stub sky130_fd_sc_hd__inv_4
+Cw_osc osc_out 0 10f $ wire to divider and output driver, about 80 um
+
+* A symmetric ring can rest at its metastable point, so ring1 starts low.
+.ic v(xvco.ring1)=0
+
+.options num_threads=1
+
+.control
+set noaskquit
+
+* ----------------------------------------------------------------------------
+* Thresholds
+* ----------------------------------------------------------------------------
+
+op
+let vsup  = v(vdd)
+let vmid  = vsup/2
+let vhigh = 0.8*vsup
+let vlow  = 0.2*vsup
+set vs  = "$&vsup"
+set vh  = "$&vmid"
+set vhi = "$&vhigh"
+set vlo = "$&vlow"
+set trel = 3.05e-9
+destroy all
+
+* ----------------------------------------------------------------------------
+* Oscillator clamp frequency
+* ----------------------------------------------------------------------------
+
+set fclamp = 0
+tran 10p 20n 0 10p
+let above = v(osc_out) gt $vh
+let n     = length(above)
+let ups   = above[1,n-1] - above[0,n-2]
+let count = mean(ups gt 0)*length(ups)
+set rises = "$&count"
+if $rises >= 16
+  meas tran tc1 when v(osc_out)=$vh rise=5
+  meas tran tc2 when v(osc_out)=$vh rise=15
+  let fc = 10/(tc2 - tc1)
+  set fclamp = "$&fc"
+end
+destroy all
+alter vosc dc = 0
+
+* ----------------------------------------------------------------------------
+* Restart and index levels, 960 MHz
+* ----------------------------------------------------------------------------
+
+* The first div rise after the captured ref0 rise is edge 1. Each index and
+* div are read at every div rise, one clock after it and one clock before
+* the next, over two patterns.
+
+let per   = 1/960e6
+let hp    = per/2 - 30e-12
+let tstep = per/50
+set per   = "$&per"
+set hp    = "$&hp"
+set tstep = "$&tstep"
+alter @vclk[pulse] = [ 0 $vs 0.2e-9 30e-12 30e-12 $hp $per ]
+alter vmode dc = $vs
+tran $tstep 128n 0 $tstep
+
+set errors = 0
+set restart = 0
+let above = (v(div) gt $vh)*(time gt 20.3e-9)
+let n     = length(above)
+let ups   = above[1,n-1] - above[0,n-2]
+let count = mean(ups gt 0)*length(ups)
+set rises = "$&count"
+if $rises >= 13
+  meas tran tref when v(ref0)=$vh rise=1
+  let rise = vector(13)
+  let k = 0
+  while k < 13
+    let kk = k + 1
+    meas tran tk when v(div)=$vh rise=$&kk td=$&tref
+    let rise[k] = tk
+    let k = k + 1
+  end
+  let rerr = (rise[0] - tref - 4*per)*1e12
+  set restart = "$&rerr"
+
+  let wrong = 0
+  let k = 0
+  while k < 12
+    let edge = k + 1 - 6*floor((k + 1)/6)
+    let next = edge + 1 - 6*(edge eq 5)
+    let ts = vector(3)
+    let ts[0] = rise[k]
+    let ts[1] = rise[k] + per
+    let ts[2] = rise[k + 1] - per
+    let s = 0
+    while s < 3
+      let at  = ts[s]
+      let idx = edge + (s eq 2)*(next - edge)
+      let j = 0
+      foreach name i0 i1 i2 i3 i4 i5 div
+        meas tran level find v($name) at=$&at
+        let want = (j eq idx)*(j lt 6) + (j eq 6)*((s eq 1) + 2*(s eq 0))
+        let wrong = wrong + (want eq 1)*(level lt $vhi) + (want eq 0)*(level gt $vlo)
+        let j = j + 1
+      end
+      let s = s + 1
+    end
+    let k = k + 1
+  end
+  set errors = "$&wrong"
+else
+  set errors = 999
+end
+destroy all
+
+* ----------------------------------------------------------------------------
+* Counting limit, both modes
+* ----------------------------------------------------------------------------
+
+* Each probe starts from reset, so the first div rise is edge 1 and the next
+* twelve intervals must follow the pattern from its long gap. The search
+* starts at twice the clamp frequency and steps down by 20% to the first
+* pass, then halves the bracket until it is 2% or less. A pass at the start
+* ends the search, so fmax_mhz is then a lower bound that keeps the run short.
+
+alter @vref[pulse] = [ 0 0 1e-6 50e-12 50e-12 25e-9 50e-9 ]
+set fstart = 3e9
+if $fclamp > 0
+  let start = 2*$fclamp
+  set fstart = "$&start"
+end
+set fmax1 = 0
+set fmax0 = 0
+
+foreach mode 1 0
+  if $mode = 1
+    alter vmode dc = $vs
+    set long  = 16
+    set short = 4
+  else
+    alter vmode dc = 0
+    set long  = 12
+    set short = 3
+  end
+  set flo  = 0
+  set fhi  = 0
+  set fnow = $fstart
+  set done = 0
+  while $done = 0
+    let f     = $fnow
+    let per   = 1/f
+    let hp    = per/2 - 30e-12
+    let tstep = per/50
+    let tstop = $trel + (4*$long + 8*$short + 6)*per
+    set per   = "$&per"
+    set hp    = "$&hp"
+    set tstep = "$&tstep"
+    set tstop = "$&tstop"
+    alter @vclk[pulse] = [ 0 $vs 0.2e-9 30e-12 30e-12 $hp $per ]
+    tran $tstep $tstop 0 $tstep
+
+    set pass  = 0
+    let above = (v(div) gt $vh)*(time gt $trel)
+    let n     = length(above)
+    let ups   = above[1,n-1] - above[0,n-2]
+    let count = mean(ups gt 0)*length(ups)
+    set rises = "$&count"
+    if $rises >= 13
+      let bad = 0
+      let pattern = vector(6)
+      let pattern[0] = $long
+      let pattern[1] = $short
+      let pattern[2] = $short
+      let pattern[3] = $long
+      let pattern[4] = $short
+      let pattern[5] = $short
+      meas tran tprev when v(div)=$vh rise=1 td=$trel
+      let k = 0
+      while k < 12
+        let kk = k + 2
+        meas tran tk when v(div)=$vh rise=$&kk td=$trel
+        let cycles = (tk - tprev)/per
+        let slot = k - 6*floor(k/6)
+        let bad = bad + (abs(cycles - pattern[slot]) gt 0.25)
+        let tprev = tk
+        let k = k + 1
+      end
+      set bad = "$&bad"
+      if $bad = 0
+        set pass = 1
+      end
+    end
+
+    if $pass = 1
+      set flo = $fnow
+    else
+      set fhi = $fnow
+    end
+    let lo   = $flo
+    let hi   = $fhi
+    let down = 0.8*$fnow
+    let mid  = sqrt(lo*hi)
+    let span = hi/(lo + (lo eq 0))
+    set next = "$&mid"
+    if $flo = 0
+      set next = "$&down"
+      if $next < 0.5e9
+        set done = 1
+      end
+    else
+      if $fhi = 0
+        set done = 1
+      else
+        set span = "$&span"
+        if $span <= 1.02
+          set done = 1
+        end
+      end
+    end
+    set fnow = $next
+    destroy all
+  end
+  if $mode = 1
+    set fmax1 = $flo
+  else
+    set fmax0 = $flo
+  end
+end
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+
+let f1 = $fmax1/1e6
+let f0 = $fmax0/1e6
+echo "fmax_mhz = $&f1"
+echo "fmax_mhz = $&f0"
+if $fclamp > 0
+  let fc       = $fclamp/1e6
+  let worst    = f1 + (f0 lt f1)*(f0 - f1)
+  let headroom = 100*(worst/fc - 1)
+  echo "fclamp_mhz = $&fc"
+  echo "headroom_pct = $&headroom"
+end
+echo "restart_error_ps = $restart"
+echo "idx_errors = $errors"
+.endc
+
+.end

@@ -1,0 +1,143 @@
+.. ============================================================================
+.. design_review.rst    review findings of the hebedge plan
+.. ============================================================================
+
+=======================
+hebedge design review
+=======================
+
+1. Findings
+===========
+
+The plan was reviewed against the requirements before design work began, by
+working concrete cases at the worst corner. A second reading of the plan added
+cases R2-1 to R2-4. The table gives each finding with its failing case, its
+severity, the fix and the run that covers it. A covering run named "not built"
+belongs to a part that stands in the pending list of the sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A beta-multiplier pump current gives I_cp x R1 proportional to
+       1/(mobility x R). At ss_hot the loop gain is 1.33 to 1.40 times
+       typical and the bandwidth reaches 6.2 to 7.6 MHz.
+     - high
+     - I_cp is set by a supply fraction (vdd/4) across a res_high_po inside
+       the charge pump, so I_cp x R1 follows the supply alone.
+     - cp bench prints icp_up_ua and icp_dn_ua at every corner. The model's
+       bandwidth row is not built.
+   * - DR-2
+     - Samplers that read a PFD output decide 0.1 to 0.7 ns after the lock
+       point, so calibration stops with 100 to 300 ps left on the +-A/2
+       comparators (spur -24 to -34 dBc).
+     - high
+     - Six matched samplers compare REFM with DIV directly.
+     - Row sampler_offset (bbflops bench, every corner).
+   * - DR-3
+     - Supply-scaled thresholds and trim step, amplitude +-20% and a 3-sigma
+       offset need more than the 7-bit range at ss_hot and ff_cold.
+     - high
+     - Coupling loss of 2% or less, +-A/2 taps centred at
+       205 mV x k_c x vdd/1.8, offset rows at 3 sigma <= 10 mV.
+     - Rows offset_zero, offset_high, offset_low, and the project's row
+       trim_spare (comparator bench, every corner).
+   * - DR-4
+     - Calibration that may stop on either code of its dither can leave all
+       three comparators 1 LSB off the same way (-33.6 to -35.3 dBc).
+     - high
+     - Calibration ends each comparator on the code of smaller imbalance.
+     - Not built: control logic and its bench, model spur row.
+   * - DR-5
+     - From mid-code trims the +-A/2 edges sit 230 ps off, and one code per
+       12.8 us takes 77 us or more against the 5 us lock time.
+     - high
+     - Registers keep calibrated band, trims and preset tap, and lock runs
+       start from calibrated codes.
+     - The loop bench starts from trims measured at its corner. The lock-time
+       row is not built.
+   * - DR-6
+     - Binary band weights give steps of 1.10 to 1.24 and 9.4% overlap.
+     - medium
+     - Band capacitors weighted so every step is 1.15 or less, nearest-256
+       band choice.
+     - Row band_overlap and the osc bench's tuning table (every corner).
+   * - DR-7
+     - A first-count-above-256 band leaves up to 15% error at release, the
+       time error passes the PFD's +-4.17 ns range and the pattern slips.
+     - medium
+     - Nearest band and a 2-bit preset tap keep the release error at 4% or
+       less.
+     - Preset taps are built in refbias. The sequencer is not built.
+   * - DR-8
+     - The top band at full control runs at 1.24 to 1.40 GHz at ss_hot, above
+       a 1.25 GHz divider, and a divider that drops counts rails the loop.
+     - medium to high
+     - V-to-I clamp in the VCO, divider headroom row, logic on REF0 with a
+       watchdog on FBCLK.
+     - Rows divider_speed and divider_headroom (divider bench, which runs
+       the VCO at its clamp, every corner). The watchdog is not built.
+   * - DR-9
+     - With no reference the zero comparator chatters at VCM and hides the
+       loss of reference.
+     - medium
+     - Loss of reference is taken from the +-A/2 comparators, whose outputs
+       are buffered to the logic (high_o, low_o).
+     - Not built: control logic and its bench.
+   * - DR-10
+     - A loop bench that repeats the model's spur cases before a 15 to 30
+       minute transistor run takes CI to 70 to 80 minutes.
+     - low
+     - The loop bench measures only band, control voltage and trims, then
+       runs the transistor deck.
+     - CI run time recorded in the README.
+   * - R2-1
+     - The PFD has no reset, so at a pattern restart REFM edge 1 can be
+       paired with divider edge 2 and UP stays on for most of a cycle.
+     - high
+     - The PFD has an enable (pfd_en). It is held low through the restart
+       and released in the middle of the first long gap.
+     - cp bench prints reset_pulses (no output while disabled). The lock
+       run releases pfd_en after the restart. Model and sequencer are not
+       built.
+   * - R2-2
+     - A one-cycle DIV pulse is already low at a late +A/2 edge, so both
+       samplers of that comparator agree and calibration stops about 40 mV
+       off.
+     - high
+     - DIV stays high from the divider edge to the middle of the following
+       gap.
+     - bbflops bench prints sign_errors at +-0.3 and +-2.1 ns on every
+       index, and the divider bench checks DIV and IDX at mid-gap.
+   * - R2-3
+     - At 720 MHz a 4% release error gives 1.8 ns of time error, so the
+       alignment check reads the wrong index and restarts a loop that is
+       acquiring normally.
+     - medium
+     - Alignment readings are ignored for 32 reference cycles after each
+       release or restart.
+     - Not built: control logic and its bench (cases with +-4% error in
+       both modes).
+   * - R2-4
+     - The sampler table and the alignment check expected different IDX
+       values at edge 0.
+     - high
+     - One convention: IDX equals k from mid-gap before edge k to mid-gap
+       after it, so REF0's rise reads index 0.
+     - Divider bench (idx_errors) and the loop bench, whose per-index PFD
+       errors are taken with index 0 at REF0's rise.
+
+2. Checked and found sound
+==========================
+
+The edge table and patterns, the filter zero and pole placement, settling of
+the lock run within 3 us, the PFD reset and combiner pulse widths inside the
+4.17 ns gaps, the sampler outputs being stable before they are read, equal
+loop gain in both modes, random jitter near 5 ps, power near 8 mW and a
+loop-filter MIM area near 25,000 um2.
