@@ -336,7 +336,9 @@ if good
       let n = n + 6
     end
     let off = (flip[$&n] - balance)*1e12
+    let skew = flip[$&n]*1e12
     echo offset_ps = $&off
+    echo sampler $&k decides at a DIV less REFM skew of $&skew ps
     let k = k + 1
   end
 else

@@ -20,12 +20,28 @@ XB    ib0 ib1 ib2 vdd 0 bias
 * so the bias resistor to vcm moves the input by well under 1 uV a mV.
 Rpad  refin 0     50
 Vin   drive 0     0.9
-Rin   drive sig   50
+Vtri  sweep drive pwl(0 {-span-win} {tw} {-span+win} {2*tw} {-span-win}
++                     {2*tw+tt} {-win} {3*tw+tt} {win} {4*tw+tt} {-win}
++                     {4*tw+2*tt} {span-win} {5*tw+2*tt} {span+win} {6*tw+2*tt} {span-win})
+Rin   sweep sig   50
 
 Vtap1 tap1  0  0
 Vtap0 tap0  0  0
 
 XREF  refin sig vcm zlo zhi hlo hhi llo lhi tap1 tap0 vpreset vref_cp vdd 0 refbias
+
+* ----------------------------------------------------------------------------
+* Input sweep
+* ----------------------------------------------------------------------------
+
+* Vin sits on the expected zero threshold of the code under test. The ladder
+* puts the +-A/2 thresholds 25 units (vdd/224 each) above and below it at
+* every code, so one sweep visits all three: a slow up and down ramp of
+* +-25 mV through each threshold, with fast moves in between.
+.param span = {vdd * 25 / 224}
+.param win  = 0.025
+.param tw   = 50n
+.param tt   = 5n
 
 * ----------------------------------------------------------------------------
 * Trim code, shared by the three slicers
@@ -58,8 +74,8 @@ set num_threads=1
 * Codes and nominal centres
 * ----------------------------------------------------------------------------
 
-* Results live in the const plot, because every sweep opens a plot of its own
-* and a vector made there is lost at the next one.
+* Results live in the const plot, because every analysis opens a plot of its
+* own and a vector made there is lost at the next one.
 setplot const
 let codes    = vector(10)
 let codes[0] = 0
@@ -82,31 +98,25 @@ set op_vdd = "$&v(vdd)"
 set op_vcm = "$&v(vcm)"
 set op_zlo = "$&v(zlo)"
 set op_zhi = "$&v(zhi)"
-set op_hlo = "$&v(hlo)"
-set op_hhi = "$&v(hhi)"
-set op_llo = "$&v(llo)"
-set op_lhi = "$&v(lhi)"
 setplot const
 let vsup  = $op_vdd
 let vmid  = $op_vcm
 let zbase = $op_zlo
 let zspan = $op_zhi - zbase
-let hbase = $op_hlo
-let hspan = $op_hhi - hbase
-let lbase = $op_llo
-let lspan = $op_lhi - lbase
 
-* The +-A/2 centres are 25 ladder units (vdd/224 each) from vcm, which is
-* 205 mV times the designed k_c at 1.8 V.
+* The +-A/2 centres are 25 ladder units from vcm, which is 205 mV times the
+* designed k_c at 1.8 V.
 let centre = 0.205 * kc * vsup / 1.8
 
 * ----------------------------------------------------------------------------
-* Threshold search
+* Threshold sweeps
 * ----------------------------------------------------------------------------
 
-* Each threshold comes from a coarse sweep over +-25 mV of its ideal value
-* and a fine sweep over +-1 mV of the coarse crossing, so that mismatch
-* samples with large offsets still land inside the window.
+* Each threshold is the mean of the differential inputs at the rising and
+* the falling output edge, which removes the comparator delay and any
+* hysteresis. The gate charge of the pair moves the threshold node by up to
+* 3 mV during a sweep and it recovers only through the 0.22 us DAC time
+* constant, so the node's swing is taken out and its DC value added back.
 let index = 0
 while index < 10
   let code = codes[index]
@@ -130,42 +140,33 @@ while index < 10
   alter vt1 dc = bit * vsup
   let rest = rest - 2 * bit
   alter vt0 dc = rest * vsup
+  let centre_z = zbase + code / 128 * zspan
+  alter vin dc = centre_z
 
-  let lo = zbase + code / 128 * zspan - 0.025
-  let hi = lo + 0.05
-  dc vin $&lo $&hi 0.0005
-  meas dc coarse when v(oz)=v(half) cross=1
-  let lo = coarse - 0.001
-  let hi = coarse + 0.001
-  dc vin $&lo $&hi 0.00002
-  meas dc fine when v(oz)=v(half) cross=1
-  set found = "$&fine"
+  tran 0.1n 320n 0 0.5n
+  meas tran zdc find v(xcz.thr) at=0
+  meas tran hdc find v(xch.thr) at=0
+  meas tran ldc find v(xcl.thr) at=0
+  meas tran zup find v(sig) when v(oz)=v(half) rise=1
+  meas tran zdn find v(sig) when v(oz)=v(half) fall=1
+  meas tran hup find v(sig) when v(oh)=v(half) rise=1
+  meas tran hdn find v(sig) when v(oh)=v(half) fall=1
+  meas tran lup find v(sig) when v(ol)=v(half) rise=1
+  meas tran ldn find v(sig) when v(ol)=v(half) fall=1
+  meas tran zkup find v(xcz.thr) when v(oz)=v(half) rise=1
+  meas tran zkdn find v(xcz.thr) when v(oz)=v(half) fall=1
+  meas tran hkup find v(xch.thr) when v(oh)=v(half) rise=1
+  meas tran hkdn find v(xch.thr) when v(oh)=v(half) fall=1
+  meas tran lkup find v(xcl.thr) when v(ol)=v(half) rise=1
+  meas tran lkdn find v(xcl.thr) when v(ol)=v(half) fall=1
+  set found_z = "$&zdc + ($&zup - $&zkup + $&zdn - $&zkdn) / 2"
+  set found_h = "$&hdc + ($&hup - $&hkup + $&hdn - $&hkdn) / 2"
+  set found_l = "$&ldc + ($&lup - $&lkup + $&ldn - $&lkdn) / 2"
   setplot const
-  let thz[index] = $found
-
-  let lo = hbase + code / 128 * hspan - 0.025
-  let hi = lo + 0.05
-  dc vin $&lo $&hi 0.0005
-  meas dc coarse when v(oh)=v(half) cross=1
-  let lo = coarse - 0.001
-  let hi = coarse + 0.001
-  dc vin $&lo $&hi 0.00002
-  meas dc fine when v(oh)=v(half) cross=1
-  set found = "$&fine"
-  setplot const
-  let thh[index] = $found
-
-  let lo = lbase + code / 128 * lspan - 0.025
-  let hi = lo + 0.05
-  dc vin $&lo $&hi 0.0005
-  meas dc coarse when v(ol)=v(half) cross=1
-  let lo = coarse - 0.001
-  let hi = coarse + 0.001
-  dc vin $&lo $&hi 0.00002
-  meas dc fine when v(ol)=v(half) cross=1
-  set found = "$&fine"
-  setplot const
-  let thl[index] = $found
+  let thz[index] = $found_z
+  let thh[index] = $found_h
+  let thl[index] = $found_l
+  destroy all
 
   let index = index + 1
 end

@@ -20,13 +20,16 @@ Vicp0    icp0     0  {vdd}
 * Both clocks start from identical sources and drivers, so their rising edges
 * meet the PFD at zero skew. The gates stop div at 301 ns and ref at 305 ns,
 * which leaves up held, then pass two div edges near 705 ns, which leave dn
-* held.
+* held. The balance runs move the div edges by skew and enable at once.
+
+.param skew   = 0
+.param ton    = 154n
 
 Vrefsrc  refsrc   0  pulse(0 {vdd} 2n 50p 50p 0.55n 4.1667n)
-Vdivsrc  divsrc   0  pulse(0 {vdd} 2n 50p 50p 2.03n 4.1667n)
+Vdivsrc  divsrc   0  pulse(0 {vdd} {2n+skew} 50p 50p 2.03n 4.1667n)
 Vrefgate refgate  0  pwl(0 {vdd} 305n {vdd} 305.1n 0)
 Vdivgate divgate  0  pwl(0 {vdd} 301n {vdd} 301.1n 0 700n 0 700.1n {vdd} 709n {vdd} 709.1n 0)
-Vensrc   ensrc    0  pwl(0 0 154n 0 154.1n {vdd})
+Vensrc   ensrc    0  pwl(0 0 {ton} 0 {ton+0.1n} {vdd})
 
 Xrefg  refsrc refgate  0 0 vdd vdd  refn  sky130_fd_sc_hd__nand2_1
 Xref   refn            0 0 vdd vdd  ref   sky130_fd_sc_hd__inv_2
@@ -83,10 +86,13 @@ print reset_pulses
 * Pulse width at zero skew
 * ----------------------------------------------------------------------------
 
+* Widths are taken on the gates of the vctrl-side steering switches (upb low,
+* dn high). The PFD output drivers are ratioed, which leaves up and dnb
+* narrower at mid-rail, but those two only gate the dump side.
 let wmin = 1
 let k = 1
 while k le 5
-  meas tran wup trig v(up) val=$&vh rise=$&k td=200n targ v(up) val=$&vh fall=$&k td=200n
+  meas tran wup trig v(upb) val=$&vh fall=$&k td=200n targ v(upb) val=$&vh rise=$&k td=200n
   meas tran wdn trig v(dn) val=$&vh rise=$&k td=200n targ v(dn) val=$&vh fall=$&k td=200n
   if wup lt wmin
     let wmin = wup
@@ -151,6 +157,38 @@ print window_low_v
 print window_high_v
 print icp_up_ua
 print icp_dn_ua
+
+* ----------------------------------------------------------------------------
+* Charge balance
+* ----------------------------------------------------------------------------
+
+* Short runs with enable high from 4 ns and vctrl held at 0.85 V. The net
+* charge of the seventh edge pair is taken at div skews of -30 and +30 ps, and
+* a third run at the secant estimate refines the zero crossing. Results pass
+* between runs as shell variables, since each run opens a new plot.
+alterparam ton = 4n
+alterparam skew = -30p
+reset
+tran 5p 35n 0 20p
+meas tran qearly integ i(vmeas) from=30.5n to=34.8n
+set qearly = "$&qearly"
+
+alterparam skew = 30p
+reset
+tran 5p 35n 0 20p
+meas tran qlate integ i(vmeas) from=30.5n to=34.8n
+set qlate = "$&qlate"
+
+let gain = (($qlate) - ($qearly)) / 60e-12
+let third = -30e-12 - ($qearly) / gain
+set gain = "$&gain"
+set third = "$&third"
+alterparam skew = $third
+reset
+tran 5p 35n 0 20p
+meas tran qthird integ i(vmeas) from=30.5n to=34.8n
+let balance_ps = (($third) - qthird / ($gain)) * 1e12
+print balance_ps
 .endc
 
 .end

@@ -54,6 +54,8 @@ Rctrl  vdd_osc vctrl 5.7k
 Xvco   vctrl vdd_osc vdd_osc vdd_osc osc_out vdd_osc 0 vco
 Xodrv  osc_out clkout vdd_osc 0 outdrv
 Cpad   clkout  0 300f $ clock pad and forwarding line
+
+* inv_4 stands in for the divider clock input, as in the oscillator bench
 Xoclk  osc_out 0 0 vdd_osc vdd_osc osc_stub sky130_fd_sc_hd__inv_4
 Cw_osc osc_out 0 10f $ wire to divider and output driver, about 80 um
 

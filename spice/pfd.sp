@@ -8,63 +8,93 @@
 * Edge cells
 * ----------------------------------------------------------------------------
 
-* Each side is a set-reset cell with its data tied high. Node x arms only
-* while the clock is low, so a reset that ends with the clock still high
-* cannot fire the cell again. Node x floats for at most half a 16-cycle gap
-* (8.3 ns) on the div side, and node y has a weak keeper because an up or dn
-* pulse can last many reference cycles during acquisition.
+* Node x arms only while the clock is low, so a reset that ends with the clock
+* still high cannot fire the cell again. Node y has a weak keeper because an
+* up or dn pulse can last many reference cycles during acquisition.
 
 * ref arm stage
-XMP1r ar1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ arm pull-up, in series so 1 um is enough
-XMP2r xr  rst ar1 vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ blocks arming during reset
-XMN1r xr  rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ disarm, has the whole reset pulse
+XMP1r  ar1   ref   vdd  vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ arm pull-up, in series so 1 um is enough
+XMP2r  xr    rst   ar1  vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ blocks arming during reset
+XMN1r  xr    rst   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ disarm, has the whole reset pulse
 
 * ref evaluate stage
-XMK1r yr  qup  vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak keeper, overpowered by the evaluate stack
-XMK2r yr  qup  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak keeper, overpowered by the reset pull-up
-XMP4r yr  rstb vdd vdd sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ reset pull-up, ends the pulse
-XMN2r yr  ref  er1 vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ clock at the top of the stack for speed
-XMN3r er1 xr   er2 vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ armed input of the 3-high stack
-XMN4r er2 rstb vss vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cuts the pull-down during reset
+XMK1r  yr    qup   vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak keeper, overpowered by the evaluate stack
+XMK2r  yr    qup   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak keeper, overpowered by the reset pull-up
+XMP4r  yr    rstb  vdd  vdd  sky130_fd_pr__pfet_01v8      w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ reset pull-up, ends the pulse
+XMN2r  yr    ref   er1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ clock at the top of the stack for speed
+XMN3r  er1   xr    er2  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ armed input of the 3-high stack
+XMN4r  er2   rstb  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ cuts the pull-down during reset
 
 * div arm stage
-XMP1d ad1 div vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ mirror of the ref side
-XMP2d xd  rst ad1 vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ mirror of the ref side
-XMN1d xd  rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ mirror of the ref side
+XMP1d  ad1   div   vdd  vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ mirror of the ref side
+XMP2d  xd    rst   ad1  vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ mirror of the ref side
+XMN1d  xd    rst   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ mirror of the ref side
 
 * div evaluate stage
-XMK1d yd  qdn  vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ mirror of the ref side
-XMK2d yd  qdn  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ mirror of the ref side
-XMP4d yd  rstb vdd vdd sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ mirror of the ref side
-XMN2d yd  div  ed1 vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror of the ref side
-XMN3d ed1 xd   ed2 vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror of the ref side
-XMN4d ed2 rstb vss vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror of the ref side
+XMK1d  yd    qdn   vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ mirror of the ref side
+XMK2d  yd    qdn   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ mirror of the ref side
+XMP4d  yd    rstb  vdd  vdd  sky130_fd_pr__pfet_01v8      w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ mirror of the ref side
+XMN2d  yd    div   ed1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ mirror of the ref side
+XMN3d  ed1   xd    ed2  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ mirror of the ref side
+XMN4d  ed2   rstb  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ mirror of the ref side
 
 * ----------------------------------------------------------------------------
-* Reset path
+* State and reset
 * ----------------------------------------------------------------------------
 
-Xqup   yr                vss vss vdd vdd  qup   sky130_fd_sc_hd__inv_2   $ state for the reset gate, keeper and upb
-Xqdn   yd                vss vss vdd vdd  qdn   sky130_fd_sc_hd__inv_2   $ state for the reset gate, keeper and dnb
-Xenb   en                vss vss vdd vdd  enb   sky130_fd_sc_hd__inv_1   $ enable is quasi-static
-Xand   qup qdn enb       vss vss vdd vdd  rstb  sky130_fd_sc_hd__a21oi_4 $ low when both fired or en is low, drives five gates
-Xrst   rstb              vss vss vdd vdd  rst   sky130_fd_sc_hd__inv_1   $ disarm is not timing critical
+XMQPr  qup   yr    vdd  vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ state, drives the reset gate, keeper and upb stage
+XMQNr  qup   yr    vss  vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ state, half the PMOS
+XMQPd  qdn   yd    vdd  vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ mirror of the up side
+XMQNd  qdn   yd    vss  vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ mirror of the up side
+
+* rstb is low while both cells have fired or en is low
+XMRN1  rstb  qup   rn1  vss  sky130_fd_pr__nfet_01v8      w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ series pair sets the reset delay, drives four gates
+XMRN2  rn1   qdn   vss  vss  sky130_fd_pr__nfet_01v8      w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ series pair sets the reset delay, drives four gates
+XMRN3  rstb  enb   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ enable is quasi-static
+XMRP1  rp1   qup   vdd  vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ releases rstb once either cell clears
+XMRP2  rp1   qdn   vdd  vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ releases rstb once either cell clears
+XMRP3  rstb  enb   rp1  vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ in series, as wide as the pair
+XMEP   enb   en    vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ enable is quasi-static
+XMEN   enb   en    vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ enable is quasi-static
+XMSP   rst   rstb  vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ disarm is not timing critical
+XMSN   rst   rstb  vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ disarm is not timing critical
 
 * ----------------------------------------------------------------------------
 * Output drivers
 * ----------------------------------------------------------------------------
 
-* The true outputs pass an always-on transmission gate in place of the
-* state inverter, which brings up and upb (dn and dnb) close in time.
+* The true outputs pass an always-on transmission gate in place of the state
+* inverter, and a weak cross-coupled pair holds each output pair complementary
+* through the edges.
+*
+* The drivers are ratioed on purpose. The PMOS steering pair in the pump hands
+* over well below mid-rail on its gates and the NMOS pair well above, so the
+* up drivers pull down hard and the dn drivers pull up hard to put each
+* crossing there. With mid-rail crossings both switches of a pair are off for
+* tens of ps, the sink node discharges and is refilled from the dump node, and
+* the balance point moves by tens of ps towards DIV early.
 
-XMTNu yru vdd yr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay match for the state inverter
-XMTPu yru vss yr vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay match for the state inverter
-XMTNd ydu vdd yd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ mirror of the up side
-XMTPd ydu vss yd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ mirror of the up side
-Xup    yru               vss vss vdd vdd  up    sky130_fd_sc_hd__inv_2   $ drives one steering gate and wire
-Xupb   qup               vss vss vdd vdd  upb   sky130_fd_sc_hd__inv_2   $ same size as the up driver
-Xdn    ydu               vss vss vdd vdd  dn    sky130_fd_sc_hd__inv_2   $ drives one steering gate and wire
-Xdnb   qdn               vss vss vdd vdd  dnb   sky130_fd_sc_hd__inv_2   $ same size as the dn driver
+XMTNu  yru   vdd   yr   vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ delay match for the state inverter
+XMTPu  yru   vss   yr   vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ delay match for the state inverter
+XMOPu  up    yru   vdd  vdd  sky130_fd_pr__pfet_01v8      w=1.1  l=0.15 ad=0.319  as=0.319  pd=2.78  ps=2.78  $ weak pull-up for a low crossing, width trims the balance point
+XMONu  up    yru   vss  vss  sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ strong pull-down, one steering gate and wire
+XMOPb  upb   qup   vdd  vdd  sky130_fd_pr__pfet_01v8      w=1.1  l=0.15 ad=0.319  as=0.319  pd=2.78  ps=2.78  $ same as the up driver
+XMONb  upb   qup   vss  vss  sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ same as the up driver
+XMXPu  upb   up    vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak aligner, a fifth of the driver
+XMXNu  upb   up    vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak aligner
+XMYPu  up    upb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak aligner
+XMYNu  up    upb   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak aligner
+
+XMTNd  ydu   vdd   yd   vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ mirror of the up side
+XMTPd  ydu   vss   yd   vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ mirror of the up side
+XMOPd  dn    ydu   vdd  vdd  sky130_fd_pr__pfet_01v8      w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ strong pull-up for a high crossing
+XMONd  dn    ydu   vss  vss  sky130_fd_pr__nfet_01v8      w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68  ps=1.68  $ weak pull-down, width trims the balance point
+XMOPe  dnb   qdn   vdd  vdd  sky130_fd_pr__pfet_01v8      w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ same as the dn driver
+XMONe  dnb   qdn   vss  vss  sky130_fd_pr__nfet_01v8      w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68  ps=1.68  $ same as the dn driver
+XMXPd  dnb   dn    vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ mirror of the up side
+XMXNd  dnb   dn    vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ mirror of the up side
+XMYPd  dn    dnb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ mirror of the up side
+XMYNd  dn    dnb   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ mirror of the up side
 
 * ----------------------------------------------------------------------------
 * Wire loads
