@@ -28,6 +28,7 @@ LOCK_STOP      = 2.0e-6
 WINDOW         = 10 * PERIOD    # last ten reference cycles
 MAX_STEP       = 20e-12
 TRIM_CODES     = (48, 80)
+SETTLE_CYCLES  = 26        # 1.3 us, several time constants of the trim DAC outputs
 VCTRL_WINDOW   = (0.5, 1.2)
 VCTRL_MID      = 0.85
 SEARCH_VCTRL   = (0.6, 0.8, 1.0, 1.2)
@@ -234,14 +235,14 @@ def reference_path(trims):
     ]
 
 
-def reference_widths(setup, code, band, lead):
-    """Pulse widths of the three comparators, less their ideal widths, measured on REFM."""
-    name = f"trim_{code}"
-    stop = SINE_START + 4 * PERIOD
+def reference_widths(setup, codes, band, lead, cycles=4):
+    """Pulse widths of the three comparators, less their ideal widths, on REFM over the last two cycles."""
+    name = f"trim_{codes['z']}_{codes['h']}_{codes['l']}_{cycles}"
+    stop = SINE_START + cycles * PERIOD
     body = "\n".join([
-        *controls(band, dict.fromkeys("zhl", code), preset=True, tap=1),
+        *controls(band, codes, preset=True, tap=1),
         *reference_source(lead),
-        *reference_path(dict.fromkeys("zhl", code)),
+        *reference_path(codes),
         ".save v(refm) v(ref0)",
         f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
         ".control",
@@ -256,7 +257,7 @@ def reference_widths(setup, code, band, lead):
     refm = measure.edge_times(table["time"], table["refm"], half, "rise")
     ref0 = measure.edge_times(table["time"], table["ref0"], half, "rise")
     index = measure.edge_index(refm, ref0, tolerance=2e-9)
-    first = ref0[ref0 > SINE_START + PERIOD / 2][0]
+    first = ref0[ref0 > stop - 2.6 * PERIOD][0]
     times = {k: refm[(index == k) & (refm >= first)][:2] for k in range(6)}
     if any(len(values) < 2 for values in times.values()):
         raise BenchError(f"{name}: fewer than two cycles of REFM edges after settling")
@@ -279,16 +280,37 @@ def trim_code(width_low, width_high, low, high, name="comparator"):
     return code, slope
 
 
+def mend_code(code, width, slope, name="comparator"):
+    """The code that removes a width error measured at `code`, for a width slope per code."""
+    if not np.isfinite(width) or not np.isfinite(slope) or abs(slope) < 1e-12:
+        raise BenchError(f"the {name} comparator has no usable width or slope")
+    mended = int(round(code - width / slope))
+    if not 0 <= mended <= 127:
+        raise BenchError(f"the {name} comparator needs trim code {mended}, outside 0 to 127")
+    return mended
+
+
 def choose_trims(setup, band, lead):
+    """Trims from two short runs, then mended by one run long enough for the threshold nodes to settle.
+
+    The comparator inputs kick charge into the trim DAC outputs, which settle through the DAC
+    resistance over about a microsecond, so the short runs give the slope and a first code only.
+    """
     low, high = TRIM_CODES
-    first, minutes_low = reference_widths(setup, low, band, lead)
-    second, minutes_high = reference_widths(setup, high, band, lead)
+    names = (("z", "zero"), ("h", "high"), ("l", "low"))
+    first, minutes_low = reference_widths(setup, dict.fromkeys("zhl", low), band, lead)
+    second, minutes_high = reference_widths(setup, dict.fromkeys("zhl", high), band, lead)
+    guess, slopes = {}, {}
+    for key, name in names:
+        guess[key], slopes[key] = trim_code(first[name], second[name], low, high, name)
+    settled, minutes_long = reference_widths(setup, guess, band, lead, cycles=SETTLE_CYCLES)
     chosen = {}
-    for key, name in (("z", "zero"), ("h", "high"), ("l", "low")):
-        chosen[key], slope = trim_code(first[name], second[name], low, high, name)
+    for key, name in names:
+        chosen[key] = mend_code(guess[key], settled[name], slopes[key], name)
         print(f"trim_{name}_code = {chosen[key]}")
-        print(f"trim_{name}_ps_per_code = {abs(slope) * 1e12:.3f}")
-    return chosen, minutes_low + minutes_high
+        print(f"trim_{name}_ps_per_code = {abs(slopes[key]) * 1e12:.3f}")
+        print(f"trim_{name}_settled_width_ps = {settled[name] * 1e12:.2f}")
+    return chosen, minutes_low + minutes_high + minutes_long
 
 
 # ----------------------------------------------------------------------------

@@ -4,7 +4,7 @@
 
 import pytest
 
-from hebedge.loopbench import BenchError, bits, trim_code
+from hebedge.loopbench import BenchError, bits, mend_code, trim_code
 
 
 def test_bits_are_msb_first():
@@ -54,3 +54,25 @@ def test_trim_code_out_of_range_fails():
 def test_trim_code_garbled_fails():
     with pytest.raises(BenchError):
         trim_code(float("nan"), 10e-12, 48, 80)
+
+
+def test_mend_code_moves_against_the_width():
+    # at code 60 the width is 84 ps long, with -42 ps a code: two codes up
+    assert mend_code(60, 84e-12, -42e-12) == 62
+    # the same error with the other slope sign moves down
+    assert mend_code(60, 84e-12, 42e-12) == 58
+
+
+def test_mend_code_keeps_a_balanced_code():
+    assert mend_code(71, 5e-12, -42e-12) == 71
+
+
+@pytest.mark.parametrize("width, slope", [(float("nan"), -42e-12), (10e-12, 0.0), (10e-12, float("inf"))])
+def test_mend_code_garbled_fails(width, slope):
+    with pytest.raises(BenchError):
+        mend_code(64, width, slope)
+
+
+def test_mend_code_out_of_range_fails():
+    with pytest.raises(BenchError):
+        mend_code(126, 200e-12, -42e-12)
