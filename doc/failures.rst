@@ -27,7 +27,24 @@ thresholds. The generator now starts lagging by the network's measured lead,
 and the pad starts at its steady-state value (an AC run of the reference path
 gives both). The behavioural loop then locked with 9 ps of largest PFD error.
 
-1.2 The ring oscillator rested at its metastable point
+1.2 First whole-chip lock missed the phase row
+----------------------------------------------
+
+The first whole-chip run at tt (first-cut blocks) locked to 2.7 ppm, but its
+largest PFD error was 139 ps against 100. Every index sat 63 ps early on
+average, and the indices spread by 130 ps. Three causes were found. The PFD
+and pump balanced 47 ps away from zero skew (note 4.4). The -A/2 comparator,
+whose tail sat near 0.12 V, was about 100 ps slower than the others, and the
+trims cannot remove a delay common to both edges of a comparator. The
+comparator pulse widths also drifted by 30 to 55 ps over the first
+microsecond, because the input pairs kick charge into the trim DAC outputs,
+which settle through the DAC resistance with a time constant near 0.22 us, so
+trims chosen in a 200 ns run were wrong in the lock window. The PFD output
+drivers were rebalanced, the comparator was redesigned for 0.56 to 0.59 ns of
+delay within 27 ps, and the loop testbench now mends each trim from a 1.3 us
+run at the first code.
+
+1.3 The ring oscillator rested at its metastable point
 ------------------------------------------------------
 
 The operating point of a symmetric three-stage ring is its metastable point,
@@ -129,6 +146,16 @@ sampler offset row failed at every corner. At zero skew DN rose 23 ps before
 UP and the pump delivered 2.1 fC of net UP charge per comparison while the
 static currents matched.
 
+4.5 Dead time of the DN steering switch
+---------------------------------------
+
+The old pump added about 3 fC of net UP charge per comparison at zero skew.
+The DN steering NMOS conducts only once its gate is about 0.5 V above its
+source, so with mid-rail crossings both DN switches were off for tens of
+picoseconds, and the sink refilled its node from the dump node. The PFD
+output drivers are now unbalanced so that each pair crosses where its
+switches hand over, which puts the balance within 1.6 ps of zero skew.
+
 5. Reference path
 =================
 
@@ -157,7 +184,33 @@ to 0.20 LSB.
 
 A DC sweep through the threshold of the first comparator fell back to gmin
 stepping about 1400 times, so one run took 12.5 minutes and the 20 mismatch
-samples could not run. Low-threshold NMOS trim switches were one cause.
+samples could not run. Low-threshold NMOS trim switches were one cause, and
+the near-bistable cross-coupled load the other. The load pair was removed and
+thresholds now come from a slow transient ramp up and down (0.6 minutes a
+run).
+
+5.5 Comparator threshold moved with the ramp rate
+-------------------------------------------------
+
+Thresholds differed by 0.7 mV between ramp rates, because the input pair's
+gate charge moves the trim DAC output by up to 2.7 mV during a sweep. The
+testbench now measures the input less the threshold node at each crossing and
+adds back the node's DC value.
+
+5.6 Systematic offset from an unbalanced mirror
+-----------------------------------------------
+
+The second-cut comparator showed 3 to 6.6 mV of systematic offset because the
+mirror diode sat at 1.12 V against a 0.87 V trip point. The mirror was widened
+so both halves see the same drain voltage.
+
+5.7 Offset rows not met
+-----------------------
+
+The second cut gives 3 sigma of 12.2 to 15.5 mV over 20 samples at tt against
+10 mV. Loads and mirrors at four times the area gave 10.1 to 11.3 mV, but
+0.9 ns of delay. The input pair must grow, and the coupling capacitor with
+it, so that k_c stays at 2%. The rows stand open.
 
 6. Samplers and edge combiner
 =============================
@@ -176,3 +229,18 @@ until the reset.
 With a plain pass gate in the complement path the rise/fall delay difference
 moved by 22 ps between ss_hot and ff_cold. A pass gate with a wide NMOS and a
 larger input PMOS brought the spread under 8 ps.
+
+6.3 Combiner delay stepped with the input
+-----------------------------------------
+
+In the smaller combiner the three-input NAND gave 4.5 to 12 ps steps between
+inputs, because edges on the lower inputs also charge the stack nodes above
+them. The series NMOS were narrowed and the pull-ups of the +A/2 and -A/2
+inputs widened by 8% and 16%.
+
+6.4 Long strobe gave wrong signs
+--------------------------------
+
+A strobe stage of 2 um length made a 1.9 ns strobe, so the reset landed on
+the next REFM edge and five signs were wrong at +2.1 ns. The length was cut
+to 0.7 um.

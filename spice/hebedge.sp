@@ -63,10 +63,10 @@ Cw_dnb     dnb      vss 4f   $ matched to up
 Cw_vctrl   vctrl    vss 15f  $ pump, filter and VCO, about 120 um
 Cw_vco_out vco_out  vss 12f  $ VCO to divider and output driver, about 100 um
 Cw_idx0    i0       vss 6f   $ divider to samplers, about 50 um each
-Cw_idx1    i1       vss 6f
-Cw_idx2    i2       vss 6f
-Cw_idx3    i3       vss 6f
-Cw_idx4    i4       vss 6f
-Cw_idx5    i5       vss 6f
+Cw_idx1    i1       vss 6f   $ as i0
+Cw_idx2    i2       vss 6f   $ as i0
+Cw_idx3    i3       vss 6f   $ as i0
+Cw_idx4    i4       vss 6f   $ as i0
+Cw_idx5    i5       vss 6f   $ as i0
 
 .ends hebedge
