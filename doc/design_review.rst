@@ -12,8 +12,10 @@ hebedge design review
 The plan was reviewed against the requirements before design work began, by
 working concrete cases at the worst corner. A second reading of the plan added
 cases R2-1 to R2-4. The table gives each finding with its failing case, its
-severity, the fix and the run that covers it. A covering run named "not built"
-belongs to a part that stands in the pending list of the sign-off.
+severity, the fix and the run that covers it. The figures in the failing
+cases come from the review's hand calculations on the plan, not from
+simulation. A covering run named "not built" belongs to a part that stands in
+the pending list of the sign-off.
 
 .. list-table::
    :header-rows: 1

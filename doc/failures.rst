@@ -6,8 +6,11 @@
 hebedge design failures
 =========================
 
-Each note gives what failed, its cause and the fix. Block notes come from the
-block testbenches at the corner named, on schematics.
+Each note gives what failed, its cause and the fix. Every figure comes from a
+schematic simulation made while designing, either in the block's testbench or
+in a short hand-written deck of the same block at the corner named. None comes
+from the model or an extracted layout. The signed-off figures are in the
+README.
 
 1. Loop testbench
 =================

@@ -182,7 +182,7 @@ def coupling_lead(setup, band):
         "Vsine emf 0 dc 0 ac 1",
         "Rsource emf refin 50",
         "Cpad refin 0 1p $ pad and ESD, estimate",
-        *reference_path(dict.fromkeys("zhl", 64)),
+        *reference_path(),
         f".ac lin 1 {REFERENCE_HZ:.6g} {REFERENCE_HZ:.6g}",
         ".control",
         "run",
@@ -207,8 +207,8 @@ def coupling_lead(setup, band):
     return values
 
 
-def reference_path(trims):
-    """The chip's reference path and its loads, wired as in the top level, for short trim runs."""
+def reference_path():
+    """The chip's reference path and its loads, wired as in spice/hebedge.sp, for the coupling and trim runs."""
     codes = {name: " ".join(f"t{name}{bit}" for bit in range(6, -1, -1)) for name in "zhl"}
     return [
         "xrefbias refin sig vcm zlo zhi hlo hhi llo lhi tap1 tap0 vpreset vref_cp vdd 0 refbias",
@@ -235,14 +235,14 @@ def reference_path(trims):
     ]
 
 
-def reference_widths(setup, codes, band, lead, cycles=4):
+def reference_widths(setup, codes, band, coupling, cycles=4):
     """Pulse widths of the three comparators, less their ideal widths, on REFM over the last two cycles."""
     name = f"trim_{codes['z']}_{codes['h']}_{codes['l']}_{cycles}"
     stop = SINE_START + cycles * PERIOD
     body = "\n".join([
         *controls(band, codes, preset=True, tap=1),
-        *reference_source(lead),
-        *reference_path(codes),
+        *reference_source(coupling),
+        *reference_path(),
         ".save v(refm) v(ref0)",
         f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
         ".control",
@@ -272,12 +272,7 @@ def reference_widths(setup, codes, band, lead, cycles=4):
 def trim_code(width_low, width_high, low, high, name="comparator"):
     """The code at which the width error, straight between two measured codes, crosses zero."""
     slope = (width_high - width_low) / (high - low)
-    if not np.isfinite(slope) or abs(slope) < 1e-12:
-        raise BenchError(f"the {name} width does not move with its trim")
-    code = int(round(low - width_low / slope))
-    if not 0 <= code <= 127:
-        raise BenchError(f"the {name} comparator needs trim code {code}, outside 0 to 127")
-    return code, slope
+    return mend_code(low, width_low, slope, name), slope
 
 
 def mend_code(code, width, slope, name="comparator"):
@@ -290,7 +285,7 @@ def mend_code(code, width, slope, name="comparator"):
     return mended
 
 
-def choose_trims(setup, band, lead):
+def choose_trims(setup, band, coupling):
     """Trims from two short runs, then mended by one run long enough for the threshold nodes to settle.
 
     The comparator inputs kick charge into the trim DAC outputs, which settle through the DAC
@@ -298,12 +293,12 @@ def choose_trims(setup, band, lead):
     """
     low, high = TRIM_CODES
     names = (("z", "zero"), ("h", "high"), ("l", "low"))
-    first, minutes_low = reference_widths(setup, dict.fromkeys("zhl", low), band, lead)
-    second, minutes_high = reference_widths(setup, dict.fromkeys("zhl", high), band, lead)
+    first, minutes_low = reference_widths(setup, dict.fromkeys("zhl", low), band, coupling)
+    second, minutes_high = reference_widths(setup, dict.fromkeys("zhl", high), band, coupling)
     guess, slopes = {}, {}
     for key, name in names:
         guess[key], slopes[key] = trim_code(first[name], second[name], low, high, name)
-    settled, minutes_long = reference_widths(setup, guess, band, lead, cycles=SETTLE_CYCLES)
+    settled, minutes_long = reference_widths(setup, guess, band, coupling, cycles=SETTLE_CYCLES)
     chosen = {}
     for key, name in names:
         chosen[key] = mend_code(guess[key], settled[name], slopes[key], name)
@@ -366,7 +361,7 @@ def choose_band(setup):
 # Whole transistor lock run
 # ----------------------------------------------------------------------------
 
-def lock_run(setup, band, trims, vctrl, lead):
+def lock_run(setup, band, trims, vctrl, coupling):
     restart = SINE_START - 10e-9
     release = RELEASE
     body = "\n".join([
@@ -374,7 +369,7 @@ def lock_run(setup, band, trims, vctrl, lead):
         *logic_drivers(rstb=[(0, 0), (5e-9, 0), (5.1e-9, 1)],
                        sync=[(0, 0), (restart, 0), (restart + 0.1e-9, 1), (release, 1), (release + 0.1e-9, 0)],
                        pfd_en=[(0, 0), (release, 0), (release + 0.1e-9, 1)]),
-        *reference_source(lead, PHASE_STEP),
+        *reference_source(coupling, PHASE_STEP),
         top_instance(),
         *loads(),
         f".ic v(xdut.vctrl)={vctrl:.4f}",
@@ -452,13 +447,13 @@ def main():
         setup["stand_in_names"] = sys.argv[2].split(",")
         setup["stand_ins"] = stand_ins(setup["folder"], setup["stand_in_names"])
     band, vctrl, search_minutes = choose_band(setup)
-    lead = coupling_lead(setup, band)
-    trims, trim_minutes = choose_trims(setup, band, lead)
+    coupling = coupling_lead(setup, band)
+    trims, trim_minutes = choose_trims(setup, band, coupling)
     print(f"search_minutes = {search_minutes + trim_minutes:.2f}")
     if setup["name"] not in LOCK_CORNERS:
         print(f"no whole-chip lock run at {setup['name']}: it is made at {', '.join(LOCK_CORNERS)} only", file=sys.stderr)
         return
-    minutes = lock_run(setup, band, trims, vctrl, lead)
+    minutes = lock_run(setup, band, trims, vctrl, coupling)
     print(f"lock_run_minutes = {minutes:.2f}")
     judge_lock(setup)
 

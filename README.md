@@ -164,7 +164,8 @@ cycles. The measurement code is in hebedge/measure.py, with its tests in
 tests/.
 
 The loop was first closed on the behavioural stand-ins in benches/behavioural
-(largest PFD error 9 ps at tt), and the transistor blocks then replaced all of
+(largest PFD error 9 ps at tt, in a run of the loop testbench with every block
+behavioural), and the transistor blocks then replaced all of
 them in one step. A swap of one block at a time was not run. The stand-ins
 serve the bring-up of the loop testbench only (`python3 -m hebedge.loopbench --behavioural NAMES`, with
 the `SIGNOFF_*` variables set by hand). They are never part of a sign-off run.
