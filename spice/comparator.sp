@@ -8,36 +8,42 @@
 * Bias
 * ----------------------------------------------------------------------------
 
-XMB0  ibias ibias vss     vss  sky130_fd_pr__nfet_01v8     w=20    l=0.5   ad=5.8    as=5.8    pd=40.58  ps=40.58  $ diode for the 20 uA input, 1:8 to the tail
-XMB1  tail  ibias vss     vss  sky130_fd_pr__nfet_01v8     w=160   l=0.5   ad=46.4   as=46.4   pd=320.6  ps=320.6  $ 160 uA in weak inversion, holds its current down to 0.1 V
+XMB0  ibias ibias vss     vss  sky130_fd_pr__nfet_01v8     w=5     l=0.5   ad=1.45   as=1.45   pd=10.58  ps=10.58  $ diode for the 20 uA input
+XMB1  tail  ibias vss     vss  sky130_fd_pr__nfet_01v8     w=60    l=0.5   ad=17.4   as=17.4   pd=120.58 ps=120.58 $ 1:12, 240 uA, small drain so the tail follows a high input back quickly
 
 * ----------------------------------------------------------------------------
 * Preamplifier
 * ----------------------------------------------------------------------------
 
-* The pair sits in its own deep n-well with the body on the tail. Without body
-* effect the -A/2 slicer, whose tail is only 0.13 V above ground, keeps the
-* same delay as the other two within about 20 ps.
-XM1   outn  in    tail    tail sky130_fd_pr__nfet_01v8_lvt w=40    l=0.3   ad=11.6   as=11.6   pd=80.58  ps=80.58  $ wide lvt pair near weak inversion, 12 um2 for matching
-XM2   outp  thr   tail    tail sky130_fd_pr__nfet_01v8_lvt w=40    l=0.3   ad=11.6   as=11.6   pd=80.58  ps=80.58  $ matched to XM1
-XM3   outn  outn  vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=3     l=0.35  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ diode load, low gain keeps the first pole near 150 ps
-XM4   outp  outp  vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=3     l=0.35  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ matched to XM3
+* The pair sits in its own deep n-well with the body on the tail, and is
+* drawn interdigitated with a dummy at each end. The regular device has
+* 0.6 times the threshold mismatch of the low-threshold one.
+XM1   outn  in    tail    tail sky130_fd_pr__nfet_01v8     w=60    l=0.3   ad=17.4   as=17.4   pd=120.58 ps=120.58 $ 18 um2, 1.1 mV of pair offset at 1 sigma
+XM2   outp  thr   tail    tail sky130_fd_pr__nfet_01v8     w=60    l=0.3   ad=17.4   as=17.4   pd=120.58 ps=120.58 $ matched to XM1
+XM3   outn  outn  vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=6     l=0.8   ad=1.74   as=1.74   pd=12.58  ps=12.58  $ diode load, long so its mismatch is small at the input, outn near 0.6 V
+XM4   outp  outp  vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=6     l=0.8   ad=1.74   as=1.74   pd=12.58  ps=12.58  $ matched to XM3
+
+* Each load keeps 20 uA when its side of the pair is cut off. A diode that
+* falls to leakage recovers too slowly, and it does so at opposite edges
+* of the +A/2 and -A/2 slicers, which splits their common delays.
+XMK1  outn  ibias vss     vss  sky130_fd_pr__nfet_01v8     w=5     l=0.5   ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 1:1 copy of XMB0
+XMK2  outp  ibias vss     vss  sky130_fd_pr__nfet_01v8     w=5     l=0.5   ad=1.45   as=1.45   pd=10.58  ps=10.58  $ matched to XMK1
 
 * ----------------------------------------------------------------------------
 * Differential to single-ended
 * ----------------------------------------------------------------------------
 
-XM5   mid   outn  vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=4.5   l=0.35  ad=1.305  as=1.305  pd=9.58   ps=9.58   $ 1.5x copy of the XM3 branch, 120 uA into mid
-XM6   mir   outp  vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=4.5   l=0.35  ad=1.305  as=1.305  pd=9.58   ps=9.58   $ 1.5x copy of the XM4 branch
-XM7   mir   mir   vss     vss  sky130_fd_pr__nfet_01v8     w=4.5   l=0.3   ad=1.305  as=1.305  pd=9.58   ps=9.58   $ mir sits at the XM9 trip, so both halves see the same Vds
-XM8   mid   mir   vss     vss  sky130_fd_pr__nfet_01v8     w=4.5   l=0.3   ad=1.305  as=1.305  pd=9.58   ps=9.58   $ matched to XM7
+XM5   mid   outn  vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=9     l=0.8   ad=2.61   as=2.61   pd=18.58  ps=18.58  $ 1.5x copy of the XM3 branch, 210 uA into mid
+XM6   mir   outp  vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=9     l=0.8   ad=2.61   as=2.61   pd=18.58  ps=18.58  $ 1.5x copy of the XM4 branch
+XM7   mir   mir   vss     vss  sky130_fd_pr__nfet_01v8     w=8     l=0.6   ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 4.8 um2 for matching, mir sits near the XM9 trip
+XM8   mid   mir   vss     vss  sky130_fd_pr__nfet_01v8     w=8     l=0.6   ad=2.32   as=2.32   pd=16.58  ps=16.58  $ matched to XM7
 
 * ----------------------------------------------------------------------------
 * Output buffer
 * ----------------------------------------------------------------------------
 
-XM9   outb  mid   vss     vss  sky130_fd_pr__nfet_01v8     w=0.6   l=0.15  ad=0.174  as=0.174  pd=1.78   ps=1.78   $ first inverter, trips near 0.87 V
-XM10  outb  mid   vdd     vdd  sky130_fd_pr__pfet_01v8     w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ first inverter pull-up
+XM9   outb  mid   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ first inverter, trips within about 20 mV of mir over corners
+XM10  outb  mid   vdd     vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ strong pull-up lifts the trip to mir
 XM11  out   outb  vss     vss  sky130_fd_pr__nfet_01v8     w=1.2   l=0.15  ad=0.348  as=0.348  pd=2.98   ps=2.98   $ drives the combiner input
 XM12  out   outb  vdd     vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ drives the combiner input
 

@@ -11,12 +11,13 @@
 * Reference slicing
 * ----------------------------------------------------------------------------
 
-xrefbias refin sig vcm zlo zhi hlo hhi llo lhi tap1 tap0 vpreset vref_cp vdd vss refbias
+xrefbias refin in_zero in_high in_low vcm bias_high bias_low rail_lo rail_hi
++         tap1 tap0 vpreset vref_cp vdd vss refbias
 xbias    ib0 ib1 ib2 vdd vss bias
 
-xcmp_zero sig zlo zhi tz6 tz5 tz4 tz3 tz2 tz1 tz0 ib0 cz vdd vss comparator
-xcmp_high sig hlo hhi th6 th5 th4 th3 th2 th1 th0 ib1 ch vdd vss comparator
-xcmp_low  sig llo lhi tl6 tl5 tl4 tl3 tl2 tl1 tl0 ib2 cl vdd vss comparator
+xcmp_zero in_zero rail_lo rail_hi tz6 tz5 tz4 tz3 tz2 tz1 tz0 ib0 cz vdd vss comparator
+xcmp_high in_high rail_lo rail_hi th6 th5 th4 th3 th2 th1 th0 ib1 ch vdd vss comparator
+xcmp_low  in_low  rail_lo rail_hi tl6 tl5 tl4 tl3 tl2 tl1 tl0 ib2 cl vdd vss comparator
 
 xcombiner cz ch cl refm ref0_int vdd vss edge_combiner
 
@@ -49,7 +50,9 @@ xbuf_low  cl       vss vss vdd vdd low_o  sky130_fd_sc_hd__buf_1  $ loss-of-refe
 * Estimated wire loads between blocks
 * ----------------------------------------------------------------------------
 
-Cw_sig     sig      vss 20f  $ input bus to three comparators, about 150 um
+Cw_in_zero in_zero  vss 5f   $ coupling capacitor to comparator, about 40 um
+Cw_in_high in_high  vss 5f   $ as in_zero
+Cw_in_low  in_low   vss 5f   $ as in_zero
 Cw_cz      cz       vss 5f   $ comparator to combiner, about 40 um
 Cw_ch      ch       vss 6f   $ comparator to combiner and status buffer
 Cw_cl      cl       vss 6f   $ comparator to combiner and status buffer

@@ -1,0 +1,1220 @@
+# ============================================================================
+# model.py    phase-domain model of the hebedge loop
+# ============================================================================
+
+import math
+import random
+from bisect import bisect_right
+from dataclasses import dataclass
+
+import numpy as np
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+
+PATTERNS            = {1: (4, 16, 4, 4, 16, 4), 0: (3, 12, 3, 3, 12, 3)}
+EDGE_DEGREES        = (0, 30, 150, 180, 210, 330)
+EDGE_SOURCES        = ((0, "rise"), (1, "rise"), (1, "fall"), (0, "fall"), (2, "fall"), (2, "rise"))
+COMPARATORS         = ("zero", "high", "low")
+RISING_EDGE         = (0, 1, 5)
+FALLING_EDGE        = (3, 2, 4)
+BANDS               = 8
+TRIM_NOMINAL        = 64
+TRIM_MAX            = 127
+WINDOW_CYCLES       = 256
+SEARCH_TARGET       = 256
+LOCK_LIMIT_S        = 100e-12
+SPUR_HARMONICS      = 24
+BB_CLOCK_TO_Q_S     = 0.15e-9
+ICP_CODE_NOMINAL    = 1
+
+# Input-referred comparator noise seen by the samplers where the parameters
+# carry no noise measurement. It is the budget of the architecture.
+COMPARATOR_NOISE_V  = 0.3e-3
+
+# Count thresholds of the preset tap, low to high: a count below the first
+# takes tap 3, below the second tap 2, below the third tap 1, otherwise tap 0.
+# They come from tap_thresholds() over the first-cut tt, ss_hot and ff_cold
+# tuning curves and must be derived again from measured curves.
+TAP_THRESHOLDS      = (201, 241, 272)
+
+
+class ModelError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Parameters:
+    corner: str
+    vdd: float
+    reference_hz: float
+    coupling_gain: float
+    shift_v: float
+    trim_step_v: tuple
+    threshold_error_v: tuple
+    delay_rise_s: tuple
+    delay_fall_s: tuple
+    icp_vctrl_v: tuple
+    icp_up_a: tuple
+    icp_dn_a: tuple
+    pfd_reset_s: float
+    r1_ohm: float
+    c1_f: float
+    c2_f: float
+    bands: dict
+    sampler_offset_s: float
+    divider_delay_s: float
+    comparator_sigma_v: float
+    taps_v: tuple
+    noise: object = None
+
+    def __post_init__(self):
+        check(self)
+
+
+def _finite(name, value, positive=False):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} is not a number") from None
+    if not math.isfinite(value) or (positive and value <= 0):
+        raise ModelError(f"{name} must be {'positive' if positive else 'finite'}, not {value}")
+    return value
+
+
+def _triple(name, values, count=3, positive=False):
+    if values is None or len(values) != count:
+        raise ModelError(f"{name} must hold {count} values")
+    return tuple(_finite(f"{name}[{n}]", value, positive) for n, value in enumerate(values))
+
+
+def check(parameters):
+    """Refuse parameters that the model cannot use."""
+    p = parameters
+    for name in ("vdd", "reference_hz", "coupling_gain", "shift_v", "pfd_reset_s", "r1_ohm", "c1_f", "c2_f",
+                 "comparator_sigma_v"):
+        _finite(name, getattr(p, name), positive=True)
+    for name in ("sampler_offset_s", "divider_delay_s"):
+        _finite(name, getattr(p, name))
+    _triple("trim_step_v", p.trim_step_v, positive=True)
+    for name in ("threshold_error_v", "delay_rise_s", "delay_fall_s"):
+        _triple(name, getattr(p, name))
+    _triple("icp_up_a", p.icp_up_a, positive=True)
+    _triple("icp_dn_a", p.icp_dn_a, positive=True)
+    vctrl = _triple("icp_vctrl_v", p.icp_vctrl_v)
+    if not vctrl[0] < vctrl[1] < vctrl[2]:
+        raise ModelError("icp_vctrl_v must increase")
+    _triple("taps_v", p.taps_v, count=4, positive=True)
+    if not isinstance(p.bands, dict):
+        raise ModelError("bands must be a dict keyed by (mode, band)")
+    for mode in PATTERNS:
+        for band in range(BANDS):
+            if (mode, band) not in p.bands:
+                raise ModelError(f"no tuning curve for mode {mode}, band {band}")
+            volts, hertz = (np.asarray(a, dtype=float) for a in p.bands[(mode, band)])
+            if volts.ndim != 1 or volts.shape != hertz.shape or volts.size < 2:
+                raise ModelError(f"tuning curve of mode {mode}, band {band} needs matching arrays of two or more points")
+            if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(hertz))):
+                raise ModelError(f"tuning curve of mode {mode}, band {band} is not finite")
+            if np.any(np.diff(volts) <= 0) or np.any(np.diff(hertz) <= 0) or hertz[0] <= 0:
+                raise ModelError(f"tuning curve of mode {mode}, band {band} must increase in both axes")
+    return p
+
+
+def target_hz(parameters, mode):
+    return parameters.reference_hz * sum(PATTERNS[mode])
+
+
+# ----------------------------------------------------------------------------
+# Reference edges
+# ----------------------------------------------------------------------------
+
+def threshold_levels(parameters, trims, offsets_v):
+    """Source level at which each comparator decides, x_c = (B_c + e_c + (code_c - 64) q_c + o_c) / g_c.
+
+    Each comparator decides at VCM on its own copy of the sine, biased at VCM, VCM - S or VCM + S, so
+    B_c is 0, +S and -S.
+    """
+    p = parameters
+    bias = (0.0, p.shift_v, -p.shift_v)
+    return tuple((bias[c] + p.threshold_error_v[c] + (trims[c] - TRIM_NOMINAL) * p.trim_step_v[c] + offsets_v[c])
+                 / p.coupling_gain for c in range(3))
+
+
+def edge_offsets(parameters, amplitude_vpp, trims, offsets_v):
+    """REFM instant of each edge within the source cycle, t_k = theta_k / (2 pi f_ref) + delay.
+
+    theta is asin(x / (A/2)) for a rising crossing and pi - asin(x / (A/2)) for a falling one (the -A/2
+    rise sits at 2 pi + asin). An edge whose comparator never crosses is None.
+    """
+    p = parameters
+    omega = 2 * math.pi * p.reference_hz
+    levels = threshold_levels(p, trims, offsets_v)
+    half = amplitude_vpp / 2
+    times = []
+    for comparator, direction in EDGE_SOURCES:
+        ratio = levels[comparator] / half
+        if abs(ratio) >= 1:
+            times.append(None)
+            continue
+        angle = math.asin(ratio)
+        if direction == "fall":
+            angle = math.pi - angle
+            delay = p.delay_fall_s[comparator]
+        else:
+            angle = angle + 2 * math.pi if comparator == 2 else angle
+            delay = p.delay_rise_s[comparator]
+        times.append(angle / omega + delay)
+    return tuple(times)
+
+
+def comparator_noise(parameters):
+    """Input-referred noise of each comparator, from the measured edge jitter at 0.8 Vpp where there is one."""
+    measured = getattr(parameters.noise, "comparator_sigma_s", None)
+    if measured is None:
+        return (COMPARATOR_NOISE_V,) * 3
+    slope = parameters.coupling_gain * 2 * math.pi * parameters.reference_hz * 0.4
+    return tuple(float(sigma) * slope * math.cos(math.radians(angle)) for sigma, angle in zip(measured, (0, 30, 30)))
+
+
+def edge_noise(parameters, amplitude_vpp, trims, offsets_v, noise_v=None):
+    """Edge time noise sigma_k = v_n / (g_c 2 pi f_ref (A/2) cos theta_k) of the comparator noise v_n."""
+    noise_v = comparator_noise(parameters) if noise_v is None else (noise_v,) * 3
+    p = parameters
+    levels = threshold_levels(p, trims, offsets_v)
+    half = amplitude_vpp / 2
+    found = []
+    for comparator, _ in EDGE_SOURCES:
+        ratio = levels[comparator] / half
+        slope = p.coupling_gain * 2 * math.pi * p.reference_hz * half * math.sqrt(max(1 - ratio * ratio, 0.0))
+        found.append(noise_v[comparator] / slope if slope > 0 else math.inf)
+    return tuple(found)
+
+
+# ----------------------------------------------------------------------------
+# Tuning curve and pump
+# ----------------------------------------------------------------------------
+
+class Tuning:
+    """Piecewise-linear f(v) through the measured points, extended by the end segments."""
+
+    def __init__(self, volts, hertz):
+        volts = [float(v) for v in volts]
+        hertz = [float(f) for f in hertz]
+        self.volts = volts
+        self.inner = volts[1:-1]
+        self.slope = [(hertz[n + 1] - hertz[n]) / (volts[n + 1] - volts[n]) for n in range(len(volts) - 1)]
+        self.intercept = [hertz[n] - self.slope[n] * volts[n] for n in range(len(volts) - 1)]
+        self.floor = 0.05 * hertz[0]
+
+    def segment(self, v):
+        return bisect_right(self.inner, v)
+
+    def frequency(self, v):
+        n = bisect_right(self.inner, v)
+        return max(self.intercept[n] + self.slope[n] * v, self.floor)
+
+    def gain(self, v):
+        return self.slope[bisect_right(self.inner, v)]
+
+    def voltage(self, f):
+        for n in range(len(self.slope)):
+            v = (f - self.intercept[n]) / self.slope[n]
+            if n == len(self.slope) - 1 or v <= self.volts[n + 1]:
+                if n == 0 or v >= self.volts[n]:
+                    return v
+        return (f - self.intercept[-1]) / self.slope[-1]
+
+
+def pump_currents(parameters, vctrl, icp=ICP_CODE_NOMINAL):
+    """Up and down currents at vctrl, held at the end values outside the measured points, scaled by (icp + 1)/2."""
+    p = parameters
+    scale = (icp + 1) / (ICP_CODE_NOMINAL + 1)
+    volts = p.icp_vctrl_v
+    up = float(np.interp(vctrl, volts, p.icp_up_a))
+    dn = float(np.interp(vctrl, volts, p.icp_dn_a))
+    return scale * up, scale * dn
+
+
+# ----------------------------------------------------------------------------
+# Event model
+# ----------------------------------------------------------------------------
+
+GAUSS_POINTS, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(5)
+GAUSS = tuple(zip(GAUSS_POINTS.tolist(), GAUSS_WEIGHTS.tolist()))
+NEVER = math.inf
+
+
+class Loop:
+    """The loop advanced event by event between REFM instants.
+
+    Filter state is the mean voltage vbar = Q/(C1 + C2) and u = v_C2 - v_C1. For a constant pump current I
+    over s seconds, vbar(s) = vbar + I s/(C1 + C2) and u(s) = u_inf + (u - u_inf) exp(-s/tau), with
+    tau = R1 C1 C2/(C1 + C2) and u_inf = I R1 C1/(C1 + C2), and vctrl = vbar + u C1/(C1 + C2).
+    VCO phase is the integral of f(vctrl) over that trajectory, in closed form while vctrl stays on one
+    segment of the tuning curve and by Gauss-Legendre points otherwise.
+    """
+
+    def __init__(self, parameters, mode, band, vctrl, trims=(TRIM_NOMINAL,) * 3, amplitude_vpp=0.8,
+                 offsets_v=(0.0, 0.0, 0.0), divider_phase=0.0, icp=ICP_CODE_NOMINAL):
+        p = self.parameters = parameters
+        self.period = 1 / p.reference_hz
+        self.tau = p.r1_ohm * p.c1_f * p.c2_f / (p.c1_f + p.c2_f)
+        self.total_f = p.c1_f + p.c2_f
+        self.share = p.c1_f / self.total_f
+        self.r_eff = p.r1_ohm * self.share
+        self.amplitude_vpp = amplitude_vpp
+        self.offsets_v = tuple(offsets_v)
+        self.trims = tuple(trims)
+        self.mode = mode
+        self.band = band
+        self.icp = icp
+        self.tuning = Tuning(*parameters.bands[(mode, band)])
+        self.fixed_hz = None
+        self.reference_present = True
+        self.divider_running = True
+        self.preset = False
+        self.enabled = True
+        self.enable_at = NEVER
+        self.shift_s = 0.0
+        self.shift_from = NEVER
+
+        # Filter, VCO and PFD state
+        self.vbar = vctrl
+        self.u = 0.0
+        self.current = 0.0
+        self.up = self.dn = False
+        self.reset_at = NEVER
+
+        # Reference timing
+        self.cycle_count = 0
+        self._offsets = None
+        start = self.offsets()[0] or 0.0
+        self.t = start
+
+        # Divider placed divider_phase reference cycles ahead of the REF0 rise, DIV less its delay
+        self.pattern = PATTERNS[mode]
+        frequency = self.tuning.frequency(vctrl)
+        position = (divider_phase * sum(self.pattern) + p.divider_delay_s * frequency) % sum(self.pattern)
+        index = 0
+        while position >= self.pattern[index]:
+            position -= self.pattern[index]
+            index += 1
+        self.index = index
+        self.phase = position
+        self.target = float(self.pattern[index])
+        self.last_rise = start - position / frequency + p.divider_delay_s
+        self.div_at = self.last_rise if self.last_rise > start else NEVER
+        self.mid_at = start + (self.target / 2 - position) / frequency
+        self.cycles = position
+
+        # Logs read by the drivers
+        self.ref_log = []
+        self.div_log = []
+        self.bb_log = []
+        self.idx_log = []
+
+        # The REF0 rise at the start is edge 0 of cycle 0, and a DIV rise already past is taken as its partner
+        if self.offsets()[0] is not None:
+            if self.div_at != NEVER:
+                self._reference(0)
+            else:
+                self.div_log.append((self.last_rise, self.index))
+                self.ref_log.append((start, 0))
+                self.bb_log.append((start, 0, *self._sample(start)))
+
+    # Reference edges
+
+    def offsets(self):
+        if self._offsets is None:
+            self._offsets = edge_offsets(self.parameters, self.amplitude_vpp, self.trims, self.offsets_v)
+            self.edge_noise_s = edge_noise(self.parameters, self.amplitude_vpp, self.trims, self.offsets_v)
+        return self._offsets
+
+    def late_probability(self, k, margin):
+        """Chance that sampler noise leaves bb = 1 for edge k at a margin, Phi(margin / sigma_k)."""
+        sigma = self.edge_noise_s[k] if k is not None else 0.0
+        if sigma <= 0 or not math.isfinite(margin):
+            return 1.0 if margin >= 0 else 0.0
+        return 0.5 * (1 + math.erf(margin / (sigma * math.sqrt(2))))
+
+    def set_trims(self, trims):
+        trims = tuple(trims)
+        if trims != self.trims:
+            self.trims = trims
+            self._offsets = None
+
+    def set_offsets(self, offsets_v):
+        offsets_v = tuple(offsets_v)
+        if offsets_v != self.offsets_v:
+            self.offsets_v = offsets_v
+            self._offsets = None
+
+    # Filter and VCO state
+
+    @property
+    def vctrl(self):
+        return self.vbar + self.share * self.u
+
+    def frequency(self):
+        return self.fixed_hz if self.fixed_hz is not None else self.tuning.frequency(self.vctrl)
+
+    def set_band(self, mode, band):
+        if (mode, band) != (self.mode, self.band):
+            self.mode, self.band = mode, band
+            self.tuning = Tuning(*self.parameters.bands[(mode, band)])
+            self.pattern = PATTERNS[mode]
+
+    def hold(self, vctrl):
+        """Preset: both capacitors at vctrl, pump off."""
+        self.vbar = vctrl
+        self.u = 0.0
+        self.current = 0.0
+
+    def _pump(self):
+        if self.preset or not self.enabled or self.fixed_hz is not None or not (self.up or self.dn):
+            self.current = 0.0
+            return
+        p = self.parameters
+        volts = p.icp_vctrl_v
+        v = min(max(self.vbar + self.share * self.u, volts[0]), volts[2])
+        n = 0 if v < volts[1] else 1
+        x = (v - volts[n]) / (volts[n + 1] - volts[n])
+        scale = (self.icp + 1) / (ICP_CODE_NOMINAL + 1)
+        up = p.icp_up_a[n] + x * (p.icp_up_a[n + 1] - p.icp_up_a[n]) if self.up else 0.0
+        dn = p.icp_dn_a[n] + x * (p.icp_dn_a[n + 1] - p.icp_dn_a[n]) if self.dn else 0.0
+        self.current = scale * (up - dn)
+
+    # Integration between events
+
+    def _gain(self, s):
+        """VCO cycles gained over s seconds, with the filter state at the end."""
+        current = self.current
+        tau = self.tau
+        decay = math.exp(-s / tau)
+        vbar0 = self.vbar
+        share = self.share
+        if current == 0.0:
+            u1 = self.u * decay
+            if self.fixed_hz is not None:
+                return self.fixed_hz * s, vbar0, u1
+            tuning = self.tuning
+            inner = tuning.inner
+            v0 = vbar0 + share * self.u
+            segment = bisect_right(inner, v0)
+            if segment == bisect_right(inner, vbar0 + share * u1):
+                area = vbar0 * s + share * self.u * tau * (1 - decay)
+                return tuning.intercept[segment] * s + tuning.slope[segment] * area, vbar0, u1
+            return self._gain_points(s), vbar0, u1
+        total = self.total_f
+        u_inf = current * self.r_eff
+        du = self.u - u_inf
+        vbar1 = vbar0 + current * s / total
+        u1 = u_inf + du * decay
+        if self.fixed_hz is not None:
+            return self.fixed_hz * s, vbar1, u1
+        v0 = vbar0 + share * self.u
+        v1 = vbar1 + share * u1
+        tuning = self.tuning
+        inner = tuning.inner
+        segment = bisect_right(inner, v0)
+        same = segment == bisect_right(inner, v1)
+        if same and du != 0.0:
+            slope0 = current / total - share * du / tau
+            slope1 = current / total - share * du * decay / tau
+            if slope0 * slope1 < 0:
+                turn = -tau * math.log(current * tau / (total * share * du))
+                vt = vbar0 + current * turn / total + share * (u_inf + du * math.exp(-turn / tau))
+                same = bisect_right(inner, vt) == segment
+        if same:
+            area = vbar0 * s + current * s * s / (2 * total) + share * (u_inf * s + du * tau * (1 - decay))
+            return tuning.intercept[segment] * s + tuning.slope[segment] * area, vbar1, u1
+        return self._gain_points(s), vbar1, u1
+
+    def _gain_points(self, s):
+        pieces = 4
+        width = s / pieces
+        current = self.current
+        u_inf = current * self.r_eff
+        du = self.u - u_inf
+        total = 0.0
+        for piece in range(pieces):
+            middle = (piece + 0.5) * width
+            for x, w in GAUSS:
+                sigma = middle + x * width / 2
+                v = self.vbar + current * sigma / self.total_f + self.share * (u_inf + du * math.exp(-sigma / self.tau))
+                total += w * width / 2 * self.tuning.frequency(v)
+        return total
+
+
+    def _frequency_at(self, vbar, u):
+        if self.fixed_hz is not None:
+            return self.fixed_hz
+        return self.tuning.frequency(vbar + self.share * u)
+
+    # Events
+
+    def _vco_edge(self):
+        """The divider reaches the end of its count: DIV rises after the divider delay, IDX moves at mid-gap."""
+        p = self.parameters
+        self.phase -= self.target
+        self.index = (self.index + 1) % 6
+        self.target = float(self.pattern[self.index])
+        frequency = self._frequency_at(self.vbar, self.u)
+        self.div_at = self.t + p.divider_delay_s
+        self.mid_at = self.t + self.target / 2 / frequency
+        self.idx_log.append((self.mid_at, (self.index + 1) % 6))
+
+    def _sample(self, t):
+        """Sampler of the present IDX and its margin, t + offset - t_div; it reads 1 where the margin is not negative."""
+        decide = t + self.parameters.sampler_offset_s
+        if not self.divider_running:
+            return self.index, -NEVER
+        if self.div_at != NEVER:
+            return self.index, decide - self.div_at
+        if t < self.mid_at:
+            return self.index, decide - self.last_rise
+        ahead = t + (self.target - self.phase) / self._frequency_at(self.vbar, self.u) + self.parameters.divider_delay_s
+        return (self.index + 1) % 6, decide - ahead
+
+    def _reference(self, k):
+        t = self.t
+        self.ref_log.append((t, k))
+        self.bb_log.append((t, k, *self._sample(t)))
+        if not self.enabled or self.reset_at != NEVER or self.up:
+            return
+        self.up = True
+        if self.dn:
+            self.reset_at = t + self.parameters.pfd_reset_s
+        self._pump()
+
+    def _divider(self):
+        t = self.t
+        self.div_at = NEVER
+        self.last_rise = t
+        self.div_log.append((t, self.index))
+        if not self.enabled or self.reset_at != NEVER or self.dn:
+            return
+        self.dn = True
+        if self.up:
+            self.reset_at = t + self.parameters.pfd_reset_s
+        self._pump()
+
+    def _reset(self):
+        self.up = self.dn = False
+        self.reset_at = NEVER
+        self._pump()
+
+    def _enable(self):
+        self.enabled = True
+        self.enable_at = NEVER
+        self._pump()
+
+    def disable(self):
+        self.enabled = False
+        self.enable_at = NEVER
+        self.up = self.dn = False
+        self.reset_at = NEVER
+        self._pump()
+
+    def restart(self, fraction=None):
+        """Pattern restart at the present REF0 rise: edge 0 comes at the next VCO rise (or after `fraction` of a cycle)."""
+        if fraction is None:
+            fraction = math.ceil(self.cycles) - self.cycles
+        else:
+            self.cycles = math.floor(self.cycles) + 1 - fraction
+        self.index = 5
+        self.phase = 0.0
+        self.target = max(fraction, 1e-9)
+        self.div_at = NEVER
+        self.mid_at = self.t
+        self.idx_log.append((self.t, 0))
+        self.divider_running = True
+
+    # Event loop
+
+    def run(self, stop, edges=()):
+        """Advance to `stop`, handling REFM edges [(t, k)] on the way (an edge at `stop` is handled)."""
+        position = 0
+        count = len(edges)
+        gain = self._gain
+        while True:
+            t_ref = edges[position][0] if position < count else NEVER
+            t_next = stop
+            if t_ref < t_next:
+                t_next = t_ref
+            if self.reset_at < t_next:
+                t_next = self.reset_at
+            if self.div_at < t_next:
+                t_next = self.div_at
+            if self.enable_at < t_next:
+                t_next = self.enable_at
+            span = t_next - self.t
+            if span < 0:
+                span = 0.0
+            gained, vbar, u = gain(span)
+            if self.divider_running and self.phase + gained >= self.target:
+                need = self.target - self.phase
+                s = span * need / gained if gained > 0 else 0.0
+                for _ in range(30):
+                    gained, vbar, u = gain(s)
+                    error = gained - need
+                    if -1e-8 < error < 1e-8:
+                        break
+                    s = min(max(s - error / self._frequency_at(vbar, u), 0.0), span)
+                self.t += s
+                self.vbar = vbar
+                self.u = u
+                self.cycles += gained
+                self.phase = self.target
+                self._vco_edge()
+                continue
+            self.t = t_next
+            self.vbar = vbar
+            self.u = u
+            self.phase += gained
+            self.cycles += gained
+            if t_next == self.reset_at:
+                self._reset()
+            elif t_next == self.div_at:
+                self._divider()
+            elif t_next == self.enable_at:
+                self._enable()
+            elif t_next == t_ref:
+                self._reference(edges[position][1])
+                position += 1
+            if t_next >= stop and position >= count:
+                return
+
+    def cycle(self):
+        """One reference cycle: edges 1 to 5, then edge 0 of the next cycle, where the call ends."""
+        offsets = self.offsets()
+        start = self.cycle_count * self.period
+        edges = []
+        if self.reference_present:
+            edges = [(start + offsets[k], k) for k in range(1, 6) if offsets[k] is not None]
+        following = start + self.period + (offsets[0] if offsets[0] is not None else 0.0)
+        if self.reference_present and offsets[0] is not None:
+            edges.append((following, 0))
+        if self.shift_s:
+            edges = [(t + self.shift_s if t >= self.shift_from else t, k) for t, k in edges]
+            following = edges[-1][0] if edges and edges[-1][1] == 0 else following
+        self.run(following, edges)
+        self.cycle_count += 1
+
+    def cycles_for(self, count):
+        for _ in range(count):
+            self.cycle()
+            self.trim_logs()
+
+    def trim_logs(self):
+        del self.ref_log[:-6], self.bb_log[:-6], self.div_log[:-6], self.idx_log[:-6]
+
+
+# ----------------------------------------------------------------------------
+# PFD errors
+# ----------------------------------------------------------------------------
+
+def settled_errors(loop, pending):
+    """PFD errors of the REFM edges logged so far whose DIV partner can no longer come, the rest kept pending."""
+    pending += loop.ref_log
+    loop.ref_log.clear()
+    edge = loop.t - loop.period / 12
+    ready = [entry for entry in pending if entry[0] < edge]
+    del pending[:len(ready)]
+    found = pfd_errors(ready, loop.div_log, loop.period / 12)
+    del loop.div_log[:-4]
+    return found
+
+
+def pfd_errors(ref_log, div_log, window):
+    """Time error of each REFM edge against its nearest DIV rise, t_ref - t_div (+ = reference late)."""
+    if not div_log:
+        return [(t, k, math.nan) for t, k in ref_log]
+    rises = [t for t, _ in div_log]
+    found = []
+    for t, k in ref_log:
+        n = bisect_right(rises, t)
+        near = [rises[m] for m in (n - 1, n) if 0 <= m < len(rises)]
+        nearest = min(near, key=lambda x: abs(x - t))
+        found.append((t, k, t - nearest if abs(t - nearest) <= window else math.nan))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# The chip as the control logic sees it
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Observation:
+    events: list
+    vctrl_v: float
+    pfd_errors_s: tuple
+    frequency_hz: float
+    idx_at_ref0: int = 0
+
+
+DEFAULT_CONTROLS = {"band": 0, "trim": (TRIM_NOMINAL,) * 3, "tap": 1, "preset": True, "pfd_en": False,
+                    "sync": False, "icp": ICP_CODE_NOMINAL, "mode": 1, "rstb": True}
+
+
+class Chip:
+    """The analog part of hebedge, one REF0 period a call.
+
+    A call applies the controls at the REF0 rise that starts it and runs to the next REF0 rise. A rise of
+    sync restarts the pattern at that next rise. A rise of pfd_en takes effect in the middle of the long
+    gap after edge 1, as the PFD enable does on the chip.
+    """
+
+    def __init__(self, parameters, mode=1, amplitude_vpp=0.8, offsets_v=(0, 0, 0), reference_phase=0.0):
+        self.parameters = parameters
+        self.controls = dict(DEFAULT_CONTROLS, mode=mode)
+        self.loop = Loop(parameters, mode, 0, parameters.taps_v[1], amplitude_vpp=amplitude_vpp,
+                         offsets_v=offsets_v, divider_phase=reference_phase / (2 * math.pi))
+        self.loop.preset = True
+        self.loop.disable()
+        self.reference_present = True
+        self.divider_stalled = False
+        self.open_loop_ratio = None
+        self.offsets_v = tuple(offsets_v)
+        self._sync = False
+        self._restart = False
+        self._carry = []
+        self._divider_tail = []
+        self._fbclk = 0
+        self.comparator_noise_v = None
+        self.random = random.Random(1)
+
+    def _apply(self, controls):
+        loop = self.loop
+        new = dict(self.controls)
+        new.update(controls)
+        for key in ("band", "tap", "icp", "mode"):
+            new[key] = int(new[key])
+        if not 0 <= new["band"] < BANDS or not 0 <= new["tap"] <= 3 or not 0 <= new["icp"] <= 3 or new["mode"] not in PATTERNS:
+            raise ModelError(f"control out of range: {new}")
+        trims = tuple(int(code) for code in new["trim"])
+        if len(trims) != 3 or any(not 0 <= code <= TRIM_MAX for code in trims):
+            raise ModelError(f"trim codes out of range: {trims}")
+
+        loop.set_band(new["mode"], new["band"])
+        loop.set_trims(trims)
+        loop.set_offsets(self.offsets_v)
+        loop.offsets()
+        if self.comparator_noise_v is not None:
+            loop.edge_noise_s = edge_noise(self.parameters, loop.amplitude_vpp, loop.trims, loop.offsets_v,
+                                           self.comparator_noise_v)
+        loop.icp = new["icp"]
+        loop.reference_present = self.reference_present
+
+        # Preset holds the control voltage at its tap with the pump off
+        loop.preset = bool(new["preset"])
+        if loop.preset:
+            loop.hold(self.parameters.taps_v[new["tap"]])
+
+        # Open-loop knob for the frequency monitor
+        if self.open_loop_ratio is not None:
+            loop.fixed_hz = self.open_loop_ratio * target_hz(self.parameters, new["mode"])
+        else:
+            loop.fixed_hz = None
+
+        if not new["pfd_en"]:
+            loop.disable()
+        elif not loop.enabled and loop.enable_at == NEVER:
+            loop.enable_at = loop.t + loop.period / 4
+
+        running = bool(new["rstb"]) and not self.divider_stalled
+        if running and not loop.divider_running:
+            loop.restart()
+        if not running:
+            loop.divider_running = False
+            loop.div_at = NEVER
+            if self._fbclk and not self.divider_stalled:
+                self._carry.append((loop.t, "fbclk", 0))
+                self._fbclk = 0
+        loop._pump()
+
+        if new["sync"] and not self._sync:
+            self._restart = True
+        self._sync = bool(new["sync"])
+        self.controls = new
+
+    def cycle(self, controls):
+        loop = self.loop
+        if self._restart and loop.divider_running:
+            loop.restart()
+        self._restart = False
+        self._apply(controls)
+
+        start = loop.t
+        cycles = loop.cycles
+        idx_now = loop._sample(start)[0] if loop.divider_running else 0
+        loop.ref_log.clear()
+        loop.bb_log.clear()
+        loop.idx_log.clear()
+        loop.div_log[:] = self._divider_tail
+        loop.cycle()
+        stop = loop.t
+
+        # Events
+        events = self._carry
+        offsets = loop.offsets()
+        if self.reference_present and offsets[0] is not None:
+            events.append((start, "ref0", 1))
+            for k, name, level in ((3, "ref0", 0), (1, "high", 1), (2, "high", 0), (4, "low", 0), (5, "low", 1)):
+                if offsets[k] is not None:
+                    events.append((start + offsets[k] - offsets[0], name, level))
+        for t, k, index, margin in loop.bb_log:
+            if self.comparator_noise_v != 0:
+                value = int(self.random.random() < loop.late_probability(k, margin))
+            else:
+                value = int(margin >= 0)
+            events.append((t + BB_CLOCK_TO_Q_S, f"bb{index}", value))
+        for t, index in loop.idx_log:
+            level = int(index == 0)
+            if level != self._fbclk:
+                events.append((t, "fbclk", level))
+                self._fbclk = level
+        events.sort(key=lambda event: event[0])
+        self._carry = [event for event in events if event[0] >= stop]
+        events = [(t - start, name, level) for t, name, level in events if t < stop]
+
+        # PFD errors of edges 0 to 5 of this cycle
+        errors = [math.nan] * 6
+        edges = [(start, 0)] + [(t, k) for t, k in loop.ref_log if k != 0]
+        if not self.reference_present or offsets[0] is None:
+            edges = []
+        for t, k, error in pfd_errors(edges, loop.div_log, loop.period / 12):
+            errors[k] = error
+        self._divider_tail = loop.div_log[-3:]
+
+        return Observation(events=events, vctrl_v=loop.vctrl, pfd_errors_s=tuple(errors),
+                           frequency_hz=(loop.cycles - cycles) / (stop - start), idx_at_ref0=idx_now)
+
+
+# ----------------------------------------------------------------------------
+# Band search and preset tap
+# ----------------------------------------------------------------------------
+
+def search_count(parameters, mode, band, vctrl=None):
+    """FBCLK rises over 256 REF0 cycles with vctrl held, N = floor(256 f_vco / (f_ref sum(pattern)))."""
+    vctrl = parameters.taps_v[1] if vctrl is None else vctrl
+    frequency = Tuning(*parameters.bands[(mode, band)]).frequency(vctrl)
+    return int(math.floor(WINDOW_CYCLES * frequency / target_hz(parameters, mode) + 1e-9))
+
+
+def preset_tap(count, thresholds=TAP_THRESHOLDS):
+    low, middle, high = thresholds
+    if count < low:
+        return 3
+    if count < middle:
+        return 2
+    if count < high:
+        return 1
+    return 0
+
+
+def band_search(parameters, mode, thresholds=TAP_THRESHOLDS):
+    """Band whose count is nearest 256 (the lower band on a tie), the preset tap for its count, and the count."""
+    counts = [search_count(parameters, mode, band) for band in range(BANDS)]
+    band = min(range(BANDS), key=lambda b: (abs(counts[b] - SEARCH_TARGET), b))
+    return band, preset_tap(counts[band], thresholds), counts[band]
+
+
+def lock_voltage(parameters, mode, band):
+    return Tuning(*parameters.bands[(mode, band)]).voltage(target_hz(parameters, mode))
+
+
+def count_range(parameters, mode, band):
+    """Counts for which band search keeps `band`, from its neighbours' frequency ratios at tap 1.
+
+    The slowest and fastest bands have no neighbour on one side, and there the range ends at the band's own
+    count or at 256, whichever is further out.
+    """
+    tuning = [Tuning(*parameters.bands[(mode, b)]) for b in range(BANDS)]
+    v = parameters.taps_v[1]
+    f = [t.frequency(v) for t in tuning]
+    count = search_count(parameters, mode, band)
+    if band < BANDS - 1:
+        low = int(math.ceil(2 * SEARCH_TARGET / (1 + f[band + 1] / f[band])))
+    else:
+        low = min(count, SEARCH_TARGET)
+    if band > 0:
+        high = int(math.floor(2 * SEARCH_TARGET * (f[band] / f[band - 1]) / (1 + f[band] / f[band - 1])))
+    else:
+        high = max(count, SEARCH_TARGET)
+    return low, high
+
+
+def release_errors(parameters, mode, band):
+    """Release error f(v_tap)/f_target - 1 of each tap for each count, {count: (e0, e1, e2, e3)}.
+
+    A count N stands for a band running at N/256 of the target at tap 1, so e_i = (N/256) f(v_i)/f(v_1) - 1.
+    """
+    tuning = Tuning(*parameters.bands[(mode, band)])
+    ratios = [tuning.frequency(v) / tuning.frequency(parameters.taps_v[1]) for v in parameters.taps_v]
+    low, high = count_range(parameters, mode, band)
+    return {n: tuple(n / SEARCH_TARGET * r - 1 for r in ratios) for n in range(low, high + 1)}
+
+
+def worst_release_error(parameters, mode, thresholds=TAP_THRESHOLDS):
+    """Largest |release error| that the thresholds leave over the counts of the band that band search picks."""
+    band, _, _ = band_search(parameters, mode, thresholds)
+    table = release_errors(parameters, mode, band)
+    signed = [table[n][preset_tap(n, thresholds)] for n in table]
+    return max(signed, key=abs)
+
+
+def tap_thresholds(parameter_sets, span=(200, 320)):
+    """Thresholds that minimise the worst release error over every corner and mode given."""
+    counts = np.arange(span[0], span[1] + 1)
+    worst = np.zeros((len(counts), 4))
+    for parameters in parameter_sets:
+        for mode in PATTERNS:
+            band, _, _ = band_search(parameters, mode)
+            for n, errors in release_errors(parameters, mode, band).items():
+                if span[0] <= n <= span[1]:
+                    worst[n - span[0]] = np.maximum(worst[n - span[0]], np.abs(errors))
+    best = (math.inf, None)
+    size = len(counts)
+    head = np.maximum.accumulate(worst[:, 3])
+    tail = np.maximum.accumulate(worst[::-1, 0])[::-1]
+    for a in range(1, size):
+        for b in range(a, size):
+            second = worst[a:b, 2].max() if b > a else 0.0
+            for c in range(b, size):
+                value = max(head[a - 1], second, worst[b:c, 1].max() if c > b else 0.0, tail[c] if c < size else 0.0)
+                if value < best[0]:
+                    best = (value, (int(counts[a]), int(counts[b]), int(counts[c])))
+    return best[1], best[0]
+
+
+# ----------------------------------------------------------------------------
+# Calibration
+# ----------------------------------------------------------------------------
+
+def locked_loop(parameters, mode, band, vctrl, trims=(TRIM_NOMINAL,) * 3, amplitude_vpp=0.8,
+                offsets_v=(0.0, 0.0, 0.0)):
+    """A loop started aligned at its lock voltage, with the PFD on."""
+    return Loop(parameters, mode, band, vctrl, trims, amplitude_vpp, offsets_v)
+
+
+def window_counts(loop, rng, cycles=WINDOW_CYCLES):
+    """Late counts L_k of one window, the number of cycles in which bb_k = 1.
+
+    Each sample reads 1 with probability Phi(margin / sigma_k) of the comparator noise. The noise is kept
+    out of the loop, so once the margins repeat for 16 cycles the rest of the window is drawn from the
+    binomial law without being run.
+    """
+    counts = [0] * 6
+    history = []
+    for n in range(cycles):
+        loop.trim_logs()
+        loop.bb_log.clear()
+        loop.cycle()
+        samples = [(k, index, margin) for _, k, index, margin in loop.bb_log]
+        for k, index, margin in samples:
+            counts[index] += int(rng.random() < loop.late_probability(k, margin))
+        history.append(samples)
+        if len(history) >= 16:
+            first = history[-16]
+            steady = len(first) == len(samples) and all(
+                a[:2] == b[:2] and abs(a[2] - b[2]) < 2e-14 for a, b in zip(first, samples))
+            if steady:
+                left = cycles - n - 1
+                for k, index, margin in samples:
+                    counts[index] += int(rng.binomial(left, loop.late_probability(k, margin)))
+                return counts
+    return counts
+
+
+def calibration_step(codes, previous, imbalance, done, flags):
+    """One window of the calibration rule for every comparator, in place.
+
+    previous[c] is (code, D) of the last window. D > 0 steps down, D < 0 steps up, D == 0 finishes. A
+    change of sign finishes on the code of smaller |D| (the earlier on a tie). A step past 0..127 stays at
+    the limit, finishes and sets the flag.
+    """
+    for c in range(3):
+        if done[c]:
+            continue
+        d = imbalance[c]
+        if d == 0:
+            done[c] = True
+            continue
+        if previous[c] is not None and previous[c][1] * d < 0:
+            earlier_code, earlier_d = previous[c]
+            codes[c] = earlier_code if abs(earlier_d) <= abs(d) else codes[c]
+            done[c] = True
+            continue
+        previous[c] = (codes[c], d)
+        step = -1 if d > 0 else 1
+        if not 0 <= codes[c] + step <= TRIM_MAX:
+            done[c] = True
+            flags[c] = True
+            continue
+        codes[c] += step
+
+
+def calibrate_loop(loop, windows=300, seed=1):
+    rng = np.random.default_rng(seed)
+    codes = list(loop.trims)
+    previous = [None] * 3
+    done = [False] * 3
+    flags = [False] * 3
+    for _ in range(windows):
+        counts = window_counts(loop, rng)
+        imbalance = [counts[RISING_EDGE[c]] - counts[FALLING_EDGE[c]] for c in range(3)]
+        calibration_step(codes, previous, imbalance, done, flags)
+        loop.set_trims(codes)
+        if all(done):
+            return tuple(codes), tuple(flags)
+    raise ModelError(f"calibration did not finish in {windows} windows")
+
+
+def calibrate(parameters, mode, amplitude_vpp, offsets_v, band, vctrl, trims=(TRIM_NOMINAL,) * 3, settle=32):
+    """Trims (zero, high, low) and trim-limit flags after the calibration rule, from the given codes."""
+    loop = locked_loop(parameters, mode, band, vctrl, trims, amplitude_vpp, offsets_v)
+    loop.cycles_for(settle)
+    return calibrate_loop(loop)
+
+
+# ----------------------------------------------------------------------------
+# Small-signal loop at the REFM instants
+# ----------------------------------------------------------------------------
+
+class Linear:
+    """The event model linearised at a lock point, with its six impulses a period at the edge instants.
+
+    State x = (vbar, u, y), y the output advance in seconds. Between edges vbar' = 0, u' = -u/tau and
+    y' = (K_vco/f_out)(vbar + u C1/(C1 + C2)). At edge k the pump adds charge -I_cp (r_k + y), where r_k is
+    the reference lateness, so x+ = M x- + g r_k with M = 1 - I_cp b c and g = -I_cp b, b = (1/(C1 + C2), 1/C2, 0).
+    """
+
+    def __init__(self, parameters, mode, band, vctrl, icp=ICP_CODE_NOMINAL):
+        p = parameters
+        self.period = 1 / p.reference_hz
+        self.tau = p.r1_ohm * p.c1_f * p.c2_f / (p.c1_f + p.c2_f)
+        self.share = p.c1_f / (p.c1_f + p.c2_f)
+        self.total_f = p.c1_f + p.c2_f
+        tuning = Tuning(*p.bands[(mode, band)])
+        self.kvco_hz = tuning.gain(vctrl)
+        self.f_out = target_hz(p, mode)
+        self.kappa = self.kvco_hz / self.f_out
+        up, dn = pump_currents(p, vctrl, icp)
+        self.current = (up + dn) / 2
+        self.times = [degrees / 360 * self.period for degrees in EDGE_DEGREES]
+        self.b = np.array([1 / self.total_f, 1 / p.c2_f, 0.0])
+        self.c = np.array([0.0, 0.0, 1.0])
+        self.m = np.eye(3) - self.current * np.outer(self.b, self.c)
+        self.g = -self.current * self.b
+        self.a = np.array([[0, 0, 0], [0, -1 / self.tau, 0], [self.kappa, self.kappa * self.share, 0]])
+        self.inputs = {"pump": self.b.copy(), "r1": np.array([0.0, 1 / self.tau, 0.0])}
+        self.p = self._period_matrix()
+
+    def phi(self, s):
+        decay = math.exp(-s / self.tau)
+        return np.array([[1, 0, 0], [0, decay, 0],
+                         [self.kappa * s, self.kappa * self.share * self.tau * (1 - decay), 1]])
+
+    def _period_matrix(self):
+        x = np.eye(3)
+        last = 0.0
+        for t in self.times:
+            x = self.m @ (self.phi(t - last) @ x)
+            last = t
+        return self.phi(self.period - last) @ x
+
+    def response(self, omega, drive, particular=0.0):
+        """Component at omega of y over the steady state with edge inputs drive(t_k) and y_p = particular e^(jwt)."""
+        x = np.zeros(3, dtype=complex)
+        last = 0.0
+        for t in self.times:
+            x = self.m @ (self.phi(t - last) @ x) + self.g * drive(t)
+            last = t
+        b = self.phi(self.period - last) @ x
+        x0 = np.linalg.solve(np.exp(1j * omega * self.period) * np.eye(3) - self.p, b)
+
+        # Output over one period, integrated exactly piece by piece
+        a = 1j * omega
+        b = 1 / self.tau + 1j * omega
+        starts = [0.0] + self.times
+        ends = self.times + [self.period]
+        total = 0.0
+        x = x0
+        for n, (t0, t1) in enumerate(zip(starts, ends)):
+            if n:
+                x = self.m @ (self.phi(t0 - starts[n - 1]) @ x) + self.g * drive(t0)
+            vbar, u, y0 = x
+            length = t1 - t0
+            whole = (1 - np.exp(-a * length)) / a
+            ramp = (1 - np.exp(-a * length) * (1 + a * length)) / a ** 2
+            decay = (1 - np.exp(-b * length)) / b
+            k = self.kappa
+            total += np.exp(-a * t0) * ((y0 + k * self.share * u * self.tau) * whole + k * vbar * ramp
+                                        - k * self.share * u * self.tau * decay)
+        return total / self.period + particular
+
+
+def transfer(parameters, mode, band, vctrl, frequencies_hz, icp=ICP_CODE_NOMINAL):
+    """Closed-loop transfer to output phase (rad at f_out) at each frequency.
+
+    'reference': from reference time (rad/s). 'vco': from free-running VCO phase (rad/rad).
+    'pump': from noise current into the filter node (rad/A). 'r1': from noise voltage in series with R1
+    (rad/V). Each is the baseband component of the periodically sampled loop, found from its periodic
+    steady state, so the sampling of the six edges is included and the aliased sidebands are not.
+    """
+    linear = Linear(parameters, mode, band, vctrl, icp)
+    radians = 2 * math.pi * linear.f_out
+    found = {name: [] for name in ("reference", "vco", "pump", "r1")}
+    for f in np.atleast_1d(frequencies_hz):
+        omega = 2 * math.pi * f
+        wave = lambda t: np.exp(1j * omega * t)
+        reference = -linear.response(omega, wave)
+        found["reference"].append(radians * reference)
+        found["vco"].append(1 - reference)
+        for name in ("pump", "r1"):
+            xp = np.linalg.solve(1j * omega * np.eye(3) - linear.a, linear.inputs[name])
+            yp = xp[2]
+            found[name].append(-radians * linear.response(omega, lambda t: yp * np.exp(1j * omega * t), yp))
+    return {name: np.array(values) for name, values in found.items()}
+
+
+def bandwidth(parameters, mode, band, vctrl, icp=ICP_CODE_NOMINAL):
+    """-3 dB frequency of |H_reference| above its peak, and the peaking 20 log10 max |H_reference|."""
+    frequencies = np.geomspace(0.1e6, 60e6, 241)
+    gain = np.abs(1 - transfer(parameters, mode, band, vctrl, frequencies, icp)["vco"])
+    peak = int(np.argmax(gain))
+    below = np.nonzero(gain[peak:] < 1 / math.sqrt(2))[0]
+    if not len(below):
+        raise ModelError("closed-loop gain does not fall 3 dB below 60 MHz")
+    n = peak + below[0]
+    x = np.log([frequencies[n - 1], frequencies[n]])
+    y = 20 * np.log10(gain[n - 1:n + 1])
+    f3 = math.exp(x[0] + (-3.0103 - y[0]) * (x[1] - x[0]) / (y[1] - y[0]))
+    return f3, max(0.0, 20 * math.log10(gain[peak]))
+
+
+# ----------------------------------------------------------------------------
+# Spurs
+# ----------------------------------------------------------------------------
+
+def probe_cycle(loop, points):
+    """Output lateness at `points` instants over one reference cycle, x(t) = t - t_0 - cycles/f_out."""
+    offsets = loop.offsets()
+    start = loop.t
+    f_out = target_hz(loop.parameters, loop.mode)
+    base = loop.cycle_count * loop.period
+    edges = [(base + offsets[k], k) for k in range(1, 6) if offsets[k] is not None]
+    following = base + loop.period + offsets[0]
+    edges.append((following, 0))
+    times = start + np.arange(points + 1) * (following - start) / points
+    first = loop.cycles
+    lateness = []
+    for t in times:
+        pending = [edge for edge in edges if edge[0] <= t]
+        edges = edges[len(pending):]
+        loop.run(t, pending)
+        lateness.append((t - start) - (loop.cycles - first) / f_out)
+    loop.cycle_count += 1
+    return times - start, np.array(lateness)
+
+
+def spur_levels(lateness, f_out, harmonics=SPUR_HARMONICS):
+    """Sideband of each harmonic k of a periodic output lateness x sampled at M + 1 points over one period.
+
+    The drift x_M - x_0 is removed, the phase amplitude is theta_k = 2 pi f_out |X_k| with X_k the k-th
+    Fourier amplitude, and each sideband is 20 log10(theta_k / 2) dBc.
+    """
+    lateness = np.asarray(lateness, dtype=float)
+    if lateness.ndim != 1 or lateness.size < 2 * harmonics + 2 or not np.all(np.isfinite(lateness)):
+        raise ModelError("spur levels need a finite period of at least 2 harmonics + 2 points")
+    points = lateness.size - 1
+    ramp = np.arange(points) / points * (lateness[-1] - lateness[0])
+    x = lateness[:-1] - ramp
+    amplitude = 2 * np.abs(np.fft.rfft(x)[1:harmonics + 1]) / points
+    theta = 2 * math.pi * f_out * amplitude
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(theta / 2)
+
+
+def loop_spur(loop, settle=64, points=480):
+    loop.cycles_for(settle)
+    loop.ref_log.clear()
+    loop.bb_log.clear()
+    loop.div_log.clear()
+    _, lateness = probe_cycle(loop, points)
+    return float(np.max(spur_levels(lateness, target_hz(loop.parameters, loop.mode))))
+
+
+def spur_dbc(parameters, mode, amplitude_vpp, offsets_v, detail=None):
+    """Largest spur at k x 20 MHz (k = 1 to 24) after band search and calibration from code 64."""
+    band, _, _ = band_search(parameters, mode)
+    vctrl = lock_voltage(parameters, mode, band)
+    loop = locked_loop(parameters, mode, band, vctrl, amplitude_vpp=amplitude_vpp, offsets_v=offsets_v)
+    loop.cycles_for(32)
+    trims, flags = calibrate_loop(loop)
+    level = loop_spur(loop)
+    if detail is not None:
+        detail.update(band=band, vctrl=vctrl, trims=trims, flags=flags)
+    return level
+
+
+# ----------------------------------------------------------------------------
+# Lock time and step response
+# ----------------------------------------------------------------------------
+
+def lock_time(parameters, mode, release_error, restart_phase, trims=None, span=10e-6):
+    """Time from release until every PFD error stays within 100 ps (inf if not within span).
+
+    The band comes from band search, the trims from calibration at 0.8 Vpp, and the control voltage is
+    preset where the band runs release_error off the target. The pattern restarts at a REF0 rise with edge 0
+    restart_phase of a VCO cycle later, and the PFD and pump are released in the middle of the long gap.
+    """
+    band, _, _ = band_search(parameters, mode)
+    if trims is None:
+        trims, _ = calibrate(parameters, mode, 0.8, (0.0, 0.0, 0.0), band, lock_voltage(parameters, mode, band))
+    tuning = Tuning(*parameters.bands[(mode, band)])
+    start_v = tuning.voltage(target_hz(parameters, mode) * (1 + release_error))
+    loop = Loop(parameters, mode, band, start_v, trims)
+    loop.disable()
+    loop.restart(restart_phase)
+    release = loop.t + loop.period / 4
+    loop.enable_at = release
+    cycles = int(math.ceil(span / loop.period))
+    found = []
+    pending = []
+    for _ in range(cycles):
+        loop.cycle()
+        found += settled_errors(loop, pending)
+    late = [t for t, _, e in found if t > release and not abs(e) <= LOCK_LIMIT_S]
+    if not late:
+        return 0.0
+    if late[-1] > loop.t - 20 * loop.period:
+        return math.inf
+    return late[-1] - release
+
+
+def step_response(parameters, mode, band, vctrl, trims, step_s, duration_s, settle=100):
+    """PFD errors after a reference phase step of step_s (+ = reference later), made at a sine peak."""
+    loop = locked_loop(parameters, mode, band, vctrl, trims)
+    loop.cycles_for(settle)
+    loop.ref_log.clear()
+    loop.div_log.clear()
+    step_at = loop.cycle_count * loop.period + loop.period / 4
+    loop.shift_s = step_s
+    loop.shift_from = step_at
+    found = []
+    pending = []
+    for _ in range(int(math.ceil(duration_s / loop.period)) + 2):
+        loop.cycle()
+        found += settled_errors(loop, pending)
+    times = np.array([t - step_at for t, _, _ in found])
+    errors = np.array([e for _, _, e in found])
+    keep = (times >= -loop.period) & (times <= duration_s)
+    return times[keep], errors[keep]

@@ -1,0 +1,469 @@
+# ============================================================================
+# test_model.py    known-answer tests of the phase-domain model
+# ============================================================================
+
+import dataclasses
+import json
+import math
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hebedge import model
+
+CASES = Path(__file__).parent / "cases"
+PS    = 1e-12
+MV    = 1e-3
+
+
+# ----------------------------------------------------------------------------
+# Parameter sets
+# ----------------------------------------------------------------------------
+
+def ideal(**changes):
+    """Balanced pump, equal delays, exact thresholds at code 64 and straight tuning lines."""
+    data = json.loads((CASES / "ideal.json").read_text())
+    volts = np.array(data.pop("band_volts"))
+    slope = data.pop("band_slope_per_v")
+    bands = {}
+    for mode, row in data.pop("band_hz_at_900mv").items():
+        for band, f900 in enumerate(row):
+            bands[(int(mode), band)] = (volts, f900 * (1 + slope * (volts - 0.9)))
+    fields = {key: tuple(value) if isinstance(value, list) else value for key, value in data.items()}
+    fields.update(changes)
+    return model.Parameters(bands=bands, **fields)
+
+
+def scaled_filter(parameters, factor):
+    """The same loop shape at 1/factor of the bandwidth."""
+    return dataclasses.replace(parameters, c1_f=parameters.c1_f * factor, c2_f=parameters.c2_f * factor,
+                               icp_up_a=tuple(i / factor for i in parameters.icp_up_a),
+                               icp_dn_a=tuple(i / factor for i in parameters.icp_dn_a))
+
+
+# ----------------------------------------------------------------------------
+# Filter and VCO integration
+# ----------------------------------------------------------------------------
+
+def test_filter_step_matches_closed_form():
+    p = ideal()
+    loop = model.Loop(p, 1, 6, 0.9)
+    loop.current = 20e-6
+    s = 7e-9
+    _, vbar, u = loop._gain(s)
+    total = p.c1_f + p.c2_f
+    tau = p.r1_ohm * p.c1_f * p.c2_f / total
+    expected = 0.9 + 20e-6 * s / total + 20e-6 * p.r1_ohm * (p.c1_f / total) ** 2 * (1 - math.exp(-s / tau))
+    assert vbar + p.c1_f / total * u == pytest.approx(expected, abs=1e-12)
+
+
+def test_vco_cycles_match_numeric_integral():
+    p = ideal()
+    loop = model.Loop(p, 1, 6, 0.9)
+    loop.u = 0.01
+    loop.current = -30e-6
+    s = 12e-9
+    gained, _, _ = loop._gain(s)
+    time = np.linspace(0, s, 20001)
+    total = p.c1_f + p.c2_f
+    tau = p.r1_ohm * p.c1_f * p.c2_f / total
+    u_inf = -30e-6 * p.r1_ohm * p.c1_f / total
+    v = 0.9 - 30e-6 * time / total + p.c1_f / total * (u_inf + (0.01 - u_inf) * np.exp(-time / tau))
+    f = 960e6 * (1 + 0.6 * (v - 0.9))
+    assert gained == pytest.approx(np.trapezoid(f, time), rel=1e-9)
+
+
+def test_gauss_points_agree_across_a_knot():
+    p = ideal()
+    loop = model.Loop(p, 1, 6, 0.59)
+    loop.current = 50e-6
+    s = 15e-9
+    gained, _, _ = loop._gain(s)
+    assert loop.tuning.segment(0.59) != loop.tuning.segment(loop.vctrl + 50e-6 * s / 56.5e-12)
+    closed = loop.tuning.intercept[0] * s
+    loop_straight = model.Loop(p, 1, 6, 0.59)
+    loop_straight.current = 50e-6
+    loop_straight.tuning.inner = []
+    loop_straight.tuning.intercept = loop_straight.tuning.intercept[:1]
+    loop_straight.tuning.slope = loop_straight.tuning.slope[:1]
+    assert gained == pytest.approx(loop_straight._gain(s)[0], rel=1e-9)
+    assert closed < gained
+
+
+# ----------------------------------------------------------------------------
+# Reference edges
+# ----------------------------------------------------------------------------
+
+def test_edges_sit_at_their_phases():
+    p = ideal()
+    offsets = model.edge_offsets(p, 0.8, (64, 64, 64), (0, 0, 0))
+    degrees = [(t - 300 * PS) * p.reference_hz * 360 for t in offsets]
+    assert degrees == pytest.approx(model.EDGE_DEGREES, abs=1e-9)
+
+
+def test_higher_threshold_delays_rise_and_advances_fall():
+    p = ideal()
+    base = model.edge_offsets(p, 0.8, (64, 64, 64), (0, 0, 0))
+    for c in range(3):
+        offsets = [0.0, 0.0, 0.0]
+        offsets[c] = 2 * MV
+        moved = model.edge_offsets(p, 0.8, (64, 64, 64), offsets)
+        rise, fall = model.RISING_EDGE[c], model.FALLING_EDGE[c]
+        assert moved[rise] - base[rise] > 15 * PS
+        assert moved[fall] - base[fall] < -15 * PS
+        assert all(moved[k] == base[k] for k in range(6) if k not in (rise, fall))
+
+
+def test_zero_crossing_slope():
+    # 1 mV at the zero crossing of a 0.8 Vpp sine at 20 MHz through g_c = 0.98 moves an edge by 1/(0.98 * 50.3 mV/ns)
+    p = ideal()
+    base = model.edge_offsets(p, 0.8, (64, 64, 64), (0, 0, 0))
+    moved = model.edge_offsets(p, 0.8, (65, 64, 64), (0, 0, 0))
+    expected = 1 * MV / 0.98 / (2 * math.pi * 20e6 * 0.4)
+    assert moved[0] - base[0] == pytest.approx(expected, rel=1e-4)
+
+
+def test_measured_comparator_jitter_returns_at_nominal_amplitude():
+    p = ideal(noise=types.SimpleNamespace(comparator_sigma_s=(6 * PS, 7 * PS, 8 * PS)))
+    assert model.comparator_noise(p)[0] == pytest.approx(6 * PS * 0.98 * 2 * math.pi * 20e6 * 0.4)
+    sigma = model.edge_noise(p, 0.8, (64, 64, 64), (0, 0, 0))
+    assert [s / PS for s in sigma] == pytest.approx([6, 7, 7, 6, 8, 8])
+    quieter = model.edge_noise(p, 0.96, (64, 64, 64), (0, 0, 0))
+    assert quieter[0] == pytest.approx(6 * PS * 0.8 / 0.96)
+
+
+# ----------------------------------------------------------------------------
+# Loop against its averaged continuous-time limit
+# ----------------------------------------------------------------------------
+
+def continuous_step(p, kvco_hz, f_out, update_hz, step, times):
+    """Error r + y of the averaged loop, x' = A x - I f_u b (r + y), from rest."""
+    total = p.c1_f + p.c2_f
+    tau = p.r1_ohm * p.c1_f * p.c2_f / total
+    share = p.c1_f / total
+    kappa = kvco_hz / f_out
+    current = (p.icp_up_a[1] + p.icp_dn_a[1]) / 2
+    b = np.array([1 / total, 1 / p.c2_f, 0.0])
+    a = np.array([[0, 0, 0], [0, -1 / tau, 0], [kappa, kappa * share, 0]]) - current * update_hz * np.outer(b, [0, 0, 1])
+    force = -current * update_hz * b * step
+    values, vectors = np.linalg.eig(a)
+    inverse = np.linalg.inv(vectors)
+    errors = []
+    for t in times:
+        exp_at = (vectors @ np.diag(np.exp(values * t)) @ inverse).real
+        x = np.linalg.solve(a, (exp_at - np.eye(3)) @ force)
+        errors.append(step + x[2])
+    return np.array(errors)
+
+
+def test_event_model_meets_averaged_loop_at_low_bandwidth():
+    p = scaled_filter(ideal(), 10)
+    step = 100 * PS
+    times, errors = model.step_response(p, 1, 6, 0.9, (64, 64, 64), step, 6e-6, settle=20)
+    after = times > 0
+    expected = continuous_step(p, 0.6 * 960e6, 960e6, 120e6, step, times[after])
+    assert errors[after][0] == pytest.approx(step, abs=2 * PS)
+    assert np.max(np.abs(errors[after] - expected)) < 0.03 * step
+
+
+def test_linearised_loop_meets_event_model_at_full_bandwidth():
+    # the transfer functions come from the linearised loop, sampling included, so it must follow the events
+    p = ideal()
+    step = 50 * PS
+    times, errors = model.step_response(p, 1, 6, 0.9, (64, 64, 64), step, 2e-6, settle=40)
+    linear = model.Linear(p, 1, 6, 0.9)
+    x = np.zeros(3)
+    found = []
+    for n in range(45):
+        last = 0.0
+        for t in linear.times:
+            x = linear.phi(t - last) @ x
+            since = n * linear.period + t - linear.period / 4
+            r = step if since > 0 else 0.0
+            found.append((since, r + x[2]))
+            x = linear.m @ x + linear.g * r
+            last = t
+        x = linear.phi(linear.period - last) @ x
+    since, expected = np.array(found).T
+    after = (since > 0) & (since < 2e-6)
+    events = np.interp(since[after], times[times > 0], errors[times > 0])
+    assert np.max(np.abs(events - expected[after])) < 0.03 * step
+    assert np.min(expected[after]) < -0.05 * step
+
+
+def test_linear_transfer_meets_averaged_loop_at_low_bandwidth():
+    p = scaled_filter(ideal(), 10)
+    total = p.c1_f + p.c2_f
+    tau = p.r1_ohm * p.c1_f * p.c2_f / total
+    frequencies = np.array([50e3, 200e3, 500e3, 1e6])
+    s = 2j * np.pi * frequencies
+    z = (1 + s * p.r1_ohm * p.c1_f) / (s * total * (1 + s * tau))
+    open_loop = 50e-6 / 10 * 120e6 * z * 0.6 / s
+    expected = open_loop / (1 + open_loop)
+    found = model.transfer(p, 1, 6, 0.9, frequencies)
+    radians = 2 * np.pi * 960e6
+    assert np.abs(found["reference"] / radians - expected).max() < 0.02
+    assert np.allclose(found["vco"], 1 - found["reference"] / radians)
+
+
+def test_pump_noise_is_an_input_referred_error_below_the_bandwidth():
+    # well inside a slow loop a current i stands for an edge error i / (I_cp f_update)
+    p = scaled_filter(ideal(), 10)
+    found = model.transfer(p, 1, 6, 0.9, [2e3])
+    expected = 2 * np.pi * 960e6 / (5e-6 * 120e6)
+    assert abs(found["pump"][0]) == pytest.approx(expected, rel=0.01)
+    assert abs(found["vco"][0]) < 0.01
+
+
+def test_bandwidth_of_the_ideal_loop():
+    p = ideal()
+    f3, peaking = model.bandwidth(p, 1, 6, 0.9)
+    assert 4.5e6 < f3 < 5.5e6
+    assert 0.5 < peaking < 1.5
+    f3_half, _ = model.bandwidth(dataclasses.replace(p, icp_up_a=(25e-6,) * 3, icp_dn_a=(25e-6,) * 3), 1, 6, 0.9)
+    assert f3_half < 0.7 * f3
+
+
+# ----------------------------------------------------------------------------
+# Spur from a known pattern error
+# ----------------------------------------------------------------------------
+
+def pattern_spur(rise_s, fall_s):
+    """20 MHz spur of a low-gain loop whose zero comparator has the given rise and fall delay errors."""
+    p = scaled_filter(ideal(), 10)
+    p = dataclasses.replace(p, delay_rise_s=(300 * PS + rise_s, 300 * PS, 300 * PS),
+                            delay_fall_s=(300 * PS + fall_s, 300 * PS, 300 * PS))
+    loop = model.Loop(p, 1, 6, 0.9, divider_phase=rise_s * p.reference_hz)
+    loop.cycles_for(4)
+    _, lateness = model.probe_cycle(loop, 480)
+    return model.spur_levels(lateness, 960e6)[0], p
+
+
+def test_threshold_pattern_gives_its_spur():
+    delta = 50 * PS
+    found, p = pattern_spur(delta, -delta)
+    # charge -I delta at 0 and +I delta at T/2 gives |Q_1| = 2 I delta / T
+    current = p.icp_up_a[1]
+    omega = 2 * math.pi * p.reference_hz
+    total = p.c1_f + p.c2_f
+    tau = p.r1_ohm * p.c1_f * p.c2_f / total
+    z = abs((1 + 1j * omega * p.r1_ohm * p.c1_f) / (1j * omega * total * (1 + 1j * omega * tau)))
+    charge = 2 * current * delta * p.reference_hz
+    expected = 20 * math.log10(2 * math.pi * 0.6 * 960e6 * z * charge / omega)
+    assert found == pytest.approx(expected, abs=0.5)
+
+
+def test_common_delay_gives_no_20mhz_spur():
+    delta = 50 * PS
+    threshold, _ = pattern_spur(delta, -delta)
+    common, _ = pattern_spur(delta, delta)
+    assert common < threshold - 20
+
+
+def test_spur_levels_of_a_sine():
+    points = 480
+    t = np.arange(points + 1) / points / 20e6
+    amplitude = 3 * PS
+    lateness = amplitude * np.sin(2 * np.pi * 20e6 * t) + 1 * PS * np.cos(2 * np.pi * 40e6 * t) + 0.2e-3 * t
+    levels = model.spur_levels(lateness, 960e6)
+    assert levels[0] == pytest.approx(20 * math.log10(2 * math.pi * 960e6 * amplitude / 2), abs=0.01)
+    assert levels[1] == pytest.approx(20 * math.log10(2 * math.pi * 960e6 * 1 * PS / 2), abs=0.01)
+
+
+def test_spur_levels_refuse_short_input():
+    with pytest.raises(ValueError):
+        model.spur_levels([0.0, 1.0, 2.0], 960e6)
+    with pytest.raises(ValueError):
+        model.spur_levels([math.nan] * 100, 960e6)
+
+
+# ----------------------------------------------------------------------------
+# Calibration
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def baseline_trims():
+    return model.calibrate(ideal(), 1, 0.8, (0, 0, 0), 6, 0.9)
+
+
+def test_calibration_of_an_ideal_front_end(baseline_trims):
+    trims, flags = baseline_trims
+    assert all(abs(code - 64) <= 1 for code in trims)
+    assert flags == (False, False, False)
+
+
+@pytest.mark.parametrize("comparator", [0, 1, 2])
+def test_positive_offset_ends_lower(baseline_trims, comparator):
+    offsets = [0.0, 0.0, 0.0]
+    offsets[comparator] = 6 * MV
+    trims, flags = model.calibrate(ideal(), 1, 0.8, offsets, 6, 0.9)
+    base, _ = baseline_trims
+    assert base[comparator] - 7 <= trims[comparator] <= base[comparator] - 5
+    assert all(abs(trims[c] - base[c]) <= 1 for c in range(3) if c != comparator)
+    assert not any(flags)
+
+
+def test_sign_change_keeps_smaller_imbalance():
+    # D goes +30 at code 50 to -10 at code 49: 49 is kept
+    codes, previous, done, flags = [49, 64, 64], [(50, 30), None, None], [False, True, True], [False] * 3
+    model.calibration_step(codes, previous, [-10, 0, 0], done, flags)
+    assert codes[0] == 49 and done[0]
+
+    # D goes +10 at code 50 to -30 at code 49: 50 is kept
+    codes, previous, done = [49, 64, 64], [(50, 10), None, None], [False, True, True]
+    model.calibration_step(codes, previous, [-30, 0, 0], done, flags)
+    assert codes[0] == 50 and done[0]
+
+    # D goes -10 at code 70 to +30 at code 71: 70 is kept
+    codes, previous, done = [71, 64, 64], [(70, -10), None, None], [False, True, True]
+    model.calibration_step(codes, previous, [30, 0, 0], done, flags)
+    assert codes[0] == 70 and done[0]
+
+    # a tie keeps the earlier code
+    codes, previous, done = [49, 64, 64], [(50, 20), None, None], [False, True, True]
+    model.calibration_step(codes, previous, [-20, 0, 0], done, flags)
+    assert codes[0] == 50 and done[0]
+
+
+def test_steps_toward_balance():
+    codes, previous, done, flags = [64, 64, 64], [None] * 3, [False] * 3, [False] * 3
+    model.calibration_step(codes, previous, [40, -40, 0], done, flags)
+    assert codes == [63, 65, 64]
+    assert done == [False, False, True]
+
+
+def test_trim_limit_flag():
+    codes, previous, done, flags = [0, 127, 64], [None] * 3, [False, False, True], [False] * 3
+    model.calibration_step(codes, previous, [5, -5, 0], done, flags)
+    assert codes == [0, 127, 64]
+    assert done == [True, True, True]
+    assert flags == [True, True, False]
+
+
+def test_calibration_pinned_by_a_large_offset():
+    trims, flags = model.calibrate(ideal(), 1, 0.8, (0, 0, -80 * MV), 6, 0.9)
+    assert trims[2] == 127
+    assert flags == (False, False, True)
+
+
+# ----------------------------------------------------------------------------
+# Band search
+# ----------------------------------------------------------------------------
+
+def with_counts(counts):
+    """Ideal parameters whose bands give the wanted search counts at tap 1 (0.9 V) in mode 1."""
+    p = ideal()
+    bands = dict(p.bands)
+    for band, count in enumerate(counts):
+        volts, _ = bands[(1, band)]
+        f = (count + 0.5) / 256 * 960e6
+        bands[(1, band)] = (volts, f * (1 + 0.6 * (volts - 0.9)))
+    return dataclasses.replace(p, bands=bands)
+
+
+def test_band_search_picks_nearest_256_in_both_orders():
+    assert model.band_search(with_counts([180, 200, 220, 250, 263, 280, 300, 320]), 1)[0] == 3
+    assert model.band_search(with_counts([180, 200, 220, 243, 259, 280, 300, 320]), 1)[0] == 4
+    assert model.band_search(with_counts([180, 200, 220, 250, 262, 280, 300, 320]), 1)[0] == 3
+
+
+def test_band_search_count():
+    band, tap, count = model.band_search(ideal(), 1)
+    assert (band, count) == (6, 256)
+    assert tap == model.preset_tap(256)
+
+
+def test_preset_tap_thresholds():
+    low, middle, high = model.TAP_THRESHOLDS
+    assert [model.preset_tap(n) for n in (low - 1, low, middle - 1, middle, high - 1, high)] == [3, 2, 2, 1, 1, 0]
+
+
+# ----------------------------------------------------------------------------
+# Lock and the chip
+# ----------------------------------------------------------------------------
+
+def test_lock_time_from_a_release_error():
+    p = ideal()
+    fast = model.lock_time(p, 1, 0.04, 0.5, trims=(64, 64, 64))
+    slow = model.lock_time(p, 1, -0.04, 0.5, trims=(64, 64, 64))
+    assert 0.3e-6 < fast < 3e-6
+    assert 0.3e-6 < slow < 3e-6
+    assert model.lock_time(p, 1, 0.005, 0.5, trims=(64, 64, 64)) < fast
+
+
+def test_chip_locks_aligned():
+    p = ideal()
+    chip = model.Chip(p)
+    controls = dict(band=6, trim=(64, 64, 64), tap=1, preset=True, pfd_en=False, sync=False, icp=1, mode=1, rstb=True)
+    chip.cycle(controls)
+    chip.cycle(dict(controls, sync=True))
+    chip.cycle(controls)
+    for _ in range(100):
+        observation = chip.cycle(dict(controls, preset=False, pfd_en=True))
+    assert observation.frequency_hz == pytest.approx(960e6, rel=1e-6)
+    assert np.nanmax(np.abs(observation.pfd_errors_s)) < 5 * PS
+    events = observation.events
+    assert [t for t, _, _ in events] == sorted(t for t, _, _ in events)
+    fbclk = [(t, level) for t, name, level in events if name == "fbclk"]
+    assert fbclk[-1][1] == 1 and fbclk[-1][0] > 45e-9
+    assert observation.idx_at_ref0 == 0
+
+
+def test_chip_signs_follow_an_offset():
+    p = ideal()
+    chip = model.Chip(p, offsets_v=(0, 5 * MV, 0))
+    controls = dict(band=6, trim=(64, 64, 64), tap=1, preset=False, pfd_en=True, sync=False, icp=1, mode=1, rstb=True)
+    for _ in range(60):
+        observation = chip.cycle(controls)
+    signs = {name: level for _, name, level in observation.events if name.startswith("bb")}
+    assert signs["bb1"] == 1 and signs["bb2"] == 0
+    assert observation.pfd_errors_s[1] > 50 * PS
+    assert observation.pfd_errors_s[2] < -50 * PS
+
+
+def test_chip_open_loop_ratio():
+    chip = model.Chip(ideal())
+    chip.open_loop_ratio = 1.01
+    observation = chip.cycle(dict(band=6, preset=False, pfd_en=True))
+    assert observation.frequency_hz == pytest.approx(1.01 * 960e6)
+
+
+# ----------------------------------------------------------------------------
+# Garbled input
+# ----------------------------------------------------------------------------
+
+def test_missing_band_fails():
+    p = ideal()
+    bands = dict(p.bands)
+    del bands[(0, 3)]
+    with pytest.raises(ValueError, match="mode 0, band 3"):
+        dataclasses.replace(p, bands=bands)
+
+
+def test_non_increasing_tuning_curve_fails():
+    p = ideal()
+    bands = dict(p.bands)
+    volts, hertz = bands[(1, 2)]
+    hertz = hertz.copy()
+    hertz[2] = hertz[1]
+    bands[(1, 2)] = (volts, hertz)
+    with pytest.raises(ValueError, match="increase"):
+        dataclasses.replace(p, bands=bands)
+
+
+def test_negative_current_fails():
+    with pytest.raises(ValueError, match="icp_dn_a"):
+        ideal(icp_dn_a=(50e-6, -50e-6, 50e-6))
+
+
+def test_nan_parameter_fails():
+    with pytest.raises(ValueError, match="r1_ohm"):
+        ideal(r1_ohm=math.nan)
+
+
+def test_bad_control_fails():
+    chip = model.Chip(ideal())
+    with pytest.raises(ValueError):
+        chip.cycle({"trim": (64, 128, 64)})
