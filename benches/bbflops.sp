@@ -186,15 +186,18 @@ Xload5 bb5 0 0 vdd vdd rd5 sky130_fd_sc_hd__inv_1
 * ----------------------------------------------------------------------------
 
 * Events 1 to 6 (edges 2, 3, 4, 5, 0, 1) carry one bisection per sampler, and
-* events 7 and 8 carry the charge-balance search. REFM and DIV are shared
-* nets, so a skew at the sources is the same skew at the PFD and sampler pins.
+* events 7 and 8 carry the charge-balance search at 0.85 V. REFM and DIV are
+* shared nets, so a skew at the sources is the same skew at the PFD and
+* sampler pins. The samplers never see vctrl, so only the balance point is
+* searched again at 0.6 and 1.1 V, by two secant steps from the 0.85 V point
+* with the slope of the first two runs.
 
 .control
 set num_threads=1
 let u     = 50e-9/12
 let t0    = 2e-9
 let half  = 0.9
-let span  = 64e-12
+let span  = 32e-12
 let lo    = vector(6)*0 - span
 let hi    = vector(6)*0 + span
 let edge  = vector(6)
@@ -219,10 +222,18 @@ let kept  = 0
 let sp    = 0
 let good  = 1
 let tstop = t0 + 18*u + 3.5e-9
+let qfirst = 0
+let slope  = 0
+let guess  = 0
+let volts  = vector(3)
+let volts[0] = 0.6
+let volts[1] = 0.85
+let volts[2] = 1.1
+let bal    = vector(3)
 
 * search runs
 let run = 0
-repeat 7
+repeat 6
   let mid = (lo + hi)/2
   let n = 0
   while n < 6
@@ -282,9 +293,11 @@ repeat 7
   * bracket, then Illinois regula falsi
   if run = 0
     let qa = q
+    let qfirst = q
   else
     if run = 1
       let qb = q
+      let slope = (q - qfirst)/(pb - pa)
       if qa*qb > 0
         let good = 0
         echo charge balance not bracketed by the first two runs
@@ -310,8 +323,7 @@ repeat 7
   let run = run + 1
 end
 
-let balance = pa - qa*(pb - pa)/(qb - qa)
-let flip    = (lo + hi)/2
+let bal[1] = pa - qa*(pb - pa)/(qb - qa)
 let n = 0
 while n < 6
   let l = lo[$&n]
@@ -324,10 +336,45 @@ while n < 6
   end
   let n = n + 1
 end
-let bal_ps = balance*1e12
-echo charge balance at DIV less REFM of $&bal_ps ps
 
-* one line per sampler, index order
+* balance point at the ends of the control range
+foreach m 0 2
+  let vb = volts[$m]
+  alterparam vhold = $&vb
+  let guess = bal[1]
+  repeat 2
+    alterparam e7 = $&guess
+    alterparam e8 = $&guess
+    reset
+    tran 10p $&tstop 0 250p
+    let from = t0 + 17*u - 1e-9
+    let to   = from + 4e-9
+    let q1 = 1
+    meas tran q1 integ i(vhold) from=$&from to=$&to > /dev/null
+    let from = t0 + 18*u - 1e-9
+    let to   = from + 4e-9
+    let q2 = 1
+    meas tran q2 integ i(vhold) from=$&from to=$&to > /dev/null
+    let q = q1 + q2
+    if abs(q) > 1e-12
+      let good = 0
+    end
+    let guess = guess - q/slope
+  end
+  let bal[$m] = guess
+end
+alterparam vhold = 0.85
+let flip = (lo + hi)/2
+
+let m = 0
+while m < 3
+  let vb = volts[$&m]
+  let bal_ps = bal[$&m]*1e12
+  echo charge balance at DIV less REFM of $&bal_ps ps at $&vb V
+  let m = m + 1
+end
+
+* one line per sampler and control voltage, index order
 if good
   let k = 0
   while k < 6
@@ -335,10 +382,16 @@ if good
     if n < 0
       let n = n + 6
     end
-    let off = (flip[$&n] - balance)*1e12
     let skew = flip[$&n]*1e12
-    echo offset_ps = $&off
     echo sampler $&k decides at a DIV less REFM skew of $&skew ps
+    let m = 0
+    while m < 3
+      let vb  = volts[$&m]
+      let off = (flip[$&n] - bal[$&m])*1e12
+      echo offset_ps = $&off
+      echo sampler $&k against the balance at $&vb V
+      let m = m + 1
+    end
     let k = k + 1
   end
 else
@@ -368,6 +421,10 @@ while ev < 31
   let ev = ev + 1
 end
 reset
+
+* The errors here are 0.3 ns or more, so the default tolerance is enough. The
+* option is set after reset, which would restore the deck's own.
+option reltol=1e-3
 let tstop = t0 + 65*u + 2.5e-9
 tran 10p $&tstop 0 250p
 

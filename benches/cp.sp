@@ -3,6 +3,14 @@
 * ============================================================================
 
 * ----------------------------------------------------------------------------
+* Simulator settings
+* ----------------------------------------------------------------------------
+
+* The net charge of an edge pair is a few tenths of a fC, which the default
+* relative tolerance moves by several ps of balance.
+.options reltol=1e-4
+
+* ----------------------------------------------------------------------------
 * Supplies and static inputs
 * ----------------------------------------------------------------------------
 
@@ -18,17 +26,24 @@ Vicp0    icp0     0  {vdd}
 * ----------------------------------------------------------------------------
 
 * Both clocks start from identical sources and drivers, so their rising edges
-* meet the PFD at zero skew. The gates stop div at 301 ns and ref at 305 ns,
-* which leaves up held, then pass two div edges near 705 ns, which leave dn
-* held. The balance runs move the div edges by skew and enable at once.
+* meet the PFD at zero skew. The first run keeps both gates open and raises en
+* at ton. The ramp run closes the div gate before the first edge and the ref
+* gate after it, which leaves up held, then reopens the div gate for two edges
+* at tdo, which leave dn held. The balance runs raise en at 4 ns and move the
+* div edges by skew.
 
 .param skew   = 0
-.param ton    = 154n
+.param ton    = 60n
+.param tgr    = 1u
+.param tgd    = 1u
+.param tdo    = 2u
+.param tramp  = 2u
+.param vbal   = 0.85
 
 Vrefsrc  refsrc   0  pulse(0 {vdd} 2n 50p 50p 0.55n 4.1667n)
 Vdivsrc  divsrc   0  pulse(0 {vdd} {2n+skew} 50p 50p 2.03n 4.1667n)
-Vrefgate refgate  0  pwl(0 {vdd} 305n {vdd} 305.1n 0)
-Vdivgate divgate  0  pwl(0 {vdd} 301n {vdd} 301.1n 0 700n 0 700.1n {vdd} 709n {vdd} 709.1n 0)
+Vrefgate refgate  0  pwl(0 {vdd} {tgr} {vdd} {tgr+0.1n} 0)
+Vdivgate divgate  0  pwl(0 {vdd} {tgd} {vdd} {tgd+0.1n} 0 {tdo} 0 {tdo+0.1n} {vdd} {tdo+9n} {vdd} {tdo+9.1n} 0)
 Vensrc   ensrc    0  pwl(0 0 {ton} 0 {ton+0.1n} {vdd})
 
 Xrefg  refsrc refgate  0 0 vdd vdd  refn  sky130_fd_sc_hd__nand2_1
@@ -60,9 +75,10 @@ Cw_dnb  dnb  0  2f  $ wire, about 15 um
 * The ammeter sits between pump and filter, so the current that holds the
 * filter during the ramps is not counted as pump current.
 Vmeas  vcp  vctrl  0
-Vhold  vctrl  0  pwl(0 0.85 310n 0.85 330n 0.25 350n 0.25 675n 1.55 720n 1.55 1045n 0.25 1050n 0.25)
+Vhold  vctrl  0  pwl(0 {vbal} {tramp-20n} {vbal} {tramp-10n} 0.25 {tramp} 0.25 {tramp+1300n} 1.55
++                    {tramp+1345n} 1.55 {tramp+2645n} 0.25 {tramp+2650n} 0.25)
 
-.tran 20p 1050n
+.tran 20p 105n
 
 .control
 set num_threads=1
@@ -73,7 +89,7 @@ run
 * ----------------------------------------------------------------------------
 
 let vh      = vdd[0] / 2
-let inwin   = (time gt 20n) * (time lt 150n)
+let inwin   = (time gt 20n) * (time lt 58n)
 let npts    = length(time)
 let hiup    = v(up) gt vh
 let hidn    = v(dn) gt vh
@@ -92,8 +108,8 @@ print reset_pulses
 let wmin = 1
 let k = 1
 while k le 5
-  meas tran wup trig v(upb) val=$&vh fall=$&k td=200n targ v(upb) val=$&vh rise=$&k td=200n
-  meas tran wdn trig v(dn) val=$&vh rise=$&k td=200n targ v(dn) val=$&vh fall=$&k td=200n
+  meas tran wup trig v(upb) val=$&vh fall=$&k td=80n targ v(upb) val=$&vh rise=$&k td=80n
+  meas tran wdn trig v(dn) val=$&vh rise=$&k td=80n targ v(dn) val=$&vh fall=$&k td=80n
   if wup lt wmin
     let wmin = wup
   end
@@ -109,19 +125,34 @@ print reset_delay_ps
 * Current window
 * ----------------------------------------------------------------------------
 
-* Up is held on the rising ramp (4 V/us from 350 ns) and dn on the falling
-* ramp (from 720 ns). The pump output and preset switch see about 50 fF, so
-* the ramp adds under 0.5% to the current.
+* Up is held on the rising ramp (1 V/us from tramp) and dn on the falling
+* ramp (from tramp + 1345 ns). The ramps are slow because the pump's inner
+* nodes follow vctrl and their charging current, about 0.5% at 4 V/us, does
+* not cancel between up and dn. The ramp run has only three clock edges,
+* which the source breakpoints resolve, so a 1 ns step limit and the default
+* tolerance are enough. The option follows reset, which restores the deck's.
+alterparam ton   = 1n
+alterparam tgr   = 4n
+alterparam tgd   = 1n
+alterparam tramp = 40n
+alterparam tdo   = 1365n
+reset
+option reltol=1e-3
+tran 0.2n 2700n 0 1n
+
+let tr    = 40e-9
 let nstep = 121
 let vx    = vector(nstep) * 0.01 + 0.30
 let iup   = vector(nstep)
 let idn   = vector(nstep)
 let j = 0
 while j lt nstep
-  let tu = 350n + (vx[j] - 0.25) / 4e6
-  let td = 720n + (1.55 - vx[j]) / 4e6
-  meas tran iu find i(vmeas) at=$&tu
-  meas tran id find i(vmeas) at=$&td
+  let tu = tr + (vx[j] - 0.25) / 1e6
+  let td = tr + 1345e-9 + (1.55 - vx[j]) / 1e6
+  let iu = 0
+  let id = 0
+  meas tran iu find i(vmeas) at=$&tu > /dev/null
+  meas tran id find i(vmeas) at=$&td > /dev/null
   let iup[j] = iu
   let idn[j] = -id
   let j = j + 1
@@ -159,14 +190,35 @@ print icp_up_ua
 print icp_dn_ua
 
 * ----------------------------------------------------------------------------
-* Charge balance
+* Up and down match at 0.6, 0.85 and 1.1 V
 * ----------------------------------------------------------------------------
 
-* Short runs with enable high from 4 ns and vctrl held at 0.85 V. The net
-* charge of the seventh edge pair is taken at div skews of -30 and +30 ps, and
-* a third run at the secant estimate refines the zero crossing. Results pass
-* between runs as shell variables, since each run opens a new plot.
-alterparam ton = 4n
+foreach j 30 55 80
+  let vnow = vx[$j]
+  let unow = iup[$j] * 1e6
+  let dnow = idn[$j] * 1e6
+  let match = 200 * (unow - dnow) / (unow + dnow)
+  echo up $&unow uA and dn $&dnow uA at $&vnow V
+  echo updown_match_pct = $&match
+end
+
+* ----------------------------------------------------------------------------
+* Charge balance at 0.6, 0.85 and 1.1 V
+* ----------------------------------------------------------------------------
+
+* Short runs with enable high from 4 ns and vctrl held at vbal. The net
+* charge of the seventh edge pair is taken at div skews of -30 and +30 ps at
+* 0.85 V, and a third run at the secant estimate refines the zero crossing.
+* The other voltages start from the 0.85 V balance and take two secant steps
+* with the same gain. Results pass between runs as shell variables, since
+* each run opens a new plot.
+alterparam ton   = 4n
+alterparam tgr   = 1u
+alterparam tgd   = 1u
+alterparam tramp = 2u
+alterparam tdo   = 2u
+alterparam vbal  = 0.85
+
 alterparam skew = -30p
 reset
 tran 5p 35n 0 20p
@@ -187,8 +239,27 @@ alterparam skew = $third
 reset
 tran 5p 35n 0 20p
 meas tran qthird integ i(vmeas) from=30.5n to=34.8n
-let balance_ps = (($third) - qthird / ($gain)) * 1e12
-print balance_ps
+let balance = ($third) - qthird / ($gain)
+let balance_ps = balance * 1e12
+set center = "$&balance"
+echo balance at 0.85 V
+echo balance_ps = $&balance_ps
+
+foreach vb 0.6 1.1
+  alterparam vbal = $vb
+  set guess = "$center"
+  foreach pass 1 2
+    alterparam skew = $guess
+    reset
+    tran 5p 35n 0 20p
+    meas tran qnow integ i(vmeas) from=30.5n to=34.8n
+    let next = ($guess) - qnow / ($gain)
+    set guess = "$&next"
+  end
+  let balance_ps = ($guess) * 1e12
+  echo balance at $vb V
+  echo balance_ps = $&balance_ps
+end
 .endc
 
 .end

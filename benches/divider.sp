@@ -15,10 +15,12 @@ Xck1  clk_src 0 0 vdd vdd clk_mid sky130_fd_sc_hd__inv_2
 Xck2  clk_mid 0 0 vdd vdd clk     sky130_fd_sc_hd__inv_4
 
 * static and slow controls through kit drivers
+* ref0 rises 0.31 ns after a clock source rise, since the restart error depends
+* on that phase.
 Vmode mode_src 0 {vdd}
 Vrst  rst_src  0 PWL(0 0 3n 0 3.05n {vdd})
-Vsync sync_src 0 PWL(0 0 10n 0 10.05n {vdd})
-Vref  ref_src  0 PULSE(0 {vdd} 20.3n 50p 50p 25n 50n)
+Vsync sync_src 0 PWL(0 0 6n 0 6.05n {vdd})
+Vref  ref_src  0 PULSE(0 {vdd} 11.968n 50p 50p 25n 50n)
 Xmd   mode_src 0 0 vdd vdd mode  sky130_fd_sc_hd__buf_1
 Xrs   rst_src  0 0 vdd vdd rstb  sky130_fd_sc_hd__buf_1
 Xsy   sync_src 0 0 vdd vdd sync  sky130_fd_sc_hd__buf_1
@@ -87,17 +89,20 @@ destroy all
 * Oscillator clamp frequency
 * ----------------------------------------------------------------------------
 
+* The divider clock is held low during this run, so the divider adds no
+* activity.
 set fclamp = 0
-tran 10p 20n 0 10p
+alter @vclk[pulse] = [ 0 0 0.2e-9 30e-12 30e-12 0.49e-9 1.0417e-9 ]
+tran 10p 13n 0 10p
 let above = v(osc_out) gt $vh
 let n     = length(above)
 let ups   = above[1,n-1] - above[0,n-2]
 let count = mean(ups gt 0)*length(ups)
 set rises = "$&count"
-if $rises >= 16
-  meas tran tc1 when v(osc_out)=$vh rise=5
-  meas tran tc2 when v(osc_out)=$vh rise=15
-  let fc = 10/(tc2 - tc1)
+if $rises >= 12
+  meas tran tc1 when v(osc_out)=$vh rise=3
+  meas tran tc2 when v(osc_out)=$vh rise=11
+  let fc = 8/(tc2 - tc1)
   set fclamp = "$&fc"
 end
 destroy all
@@ -113,17 +118,17 @@ alter vosc dc = 0
 
 let per   = 1/960e6
 let hp    = per/2 - 30e-12
-let tstep = per/50
+let tstep = per/30
 set per   = "$&per"
 set hp    = "$&hp"
 set tstep = "$&tstep"
 alter @vclk[pulse] = [ 0 $vs 0.2e-9 30e-12 30e-12 $hp $per ]
 alter vmode dc = $vs
-tran $tstep 128n 0 $tstep
+tran $tstep 120n 0 $tstep
 
 set errors = 0
 set restart = 0
-let above = (v(div) gt $vh)*(time gt 20.3e-9)
+let above = (v(div) gt $vh)*(time gt 11.9e-9)
 let n     = length(above)
 let ups   = above[1,n-1] - above[0,n-2]
 let count = mean(ups gt 0)*length(ups)
@@ -176,19 +181,25 @@ destroy all
 * ----------------------------------------------------------------------------
 
 * Each probe starts from reset, so the first div rise is edge 1 and the next
-* twelve intervals must follow the pattern from its long gap. The search
-* starts at twice the clamp frequency and steps down by 20% to the first
-* pass, then halves the bracket until it is 2% or less. A pass at the start
-* ends the search, so fmax_mhz is then a lower bound that keeps the run short.
+* six intervals, one whole pattern, must follow it from its long gap. The search
+* starts at 12% over the clamp frequency, or at 1250 MHz where that is
+* higher, and steps down by 20% to the first pass, then halves the bracket
+* until it is 2% or less. A pass at the start ends the search, so fmax_mhz
+* is then a lower bound. Far below the counting limit, 25 steps a cycle are
+* enough to count.
 
 alter @vref[pulse] = [ 0 0 1e-6 50e-12 50e-12 25e-9 50e-9 ]
-set fstart = 3e9
+set fstart = 1.25e9
 if $fclamp > 0
-  let start = 2*$fclamp
-  set fstart = "$&start"
+  let start = 1.12*$fclamp
+  if start > 1.25e9
+    set fstart = "$&start"
+  end
 end
 set fmax1 = 0
 set fmax0 = 0
+set bound1 = 0
+set bound0 = 0
 
 foreach mode 1 0
   if $mode = 1
@@ -208,8 +219,8 @@ foreach mode 1 0
     let f     = $fnow
     let per   = 1/f
     let hp    = per/2 - 30e-12
-    let tstep = per/50
-    let tstop = $trel + (4*$long + 8*$short + 6)*per
+    let tstep = per/25
+    let tstop = $trel + (2*$long + 4*$short + 6)*per
     set per   = "$&per"
     set hp    = "$&hp"
     set tstep = "$&tstep"
@@ -223,7 +234,7 @@ foreach mode 1 0
     let ups   = above[1,n-1] - above[0,n-2]
     let count = mean(ups gt 0)*length(ups)
     set rises = "$&count"
-    if $rises >= 13
+    if $rises >= 7
       let bad = 0
       let pattern = vector(6)
       let pattern[0] = $long
@@ -234,7 +245,7 @@ foreach mode 1 0
       let pattern[5] = $short
       meas tran tprev when v(div)=$vh rise=1 td=$trel
       let k = 0
-      while k < 12
+      while k < 6
         let kk = k + 2
         meas tran tk when v(div)=$vh rise=$&kk td=$trel
         let cycles = (tk - tprev)/per
@@ -278,10 +289,16 @@ foreach mode 1 0
     set fnow = $next
     destroy all
   end
+  set bound = 0
+  if $flo = $fstart
+    set bound = 1
+  end
   if $mode = 1
     set fmax1 = $flo
+    set bound1 = $bound
   else
     set fmax0 = $flo
+    set bound0 = $bound
   end
 end
 
@@ -292,7 +309,13 @@ end
 let f1 = $fmax1/1e6
 let f0 = $fmax0/1e6
 echo "fmax_mhz = $&f1"
+if $bound1 = 1
+  echo mode 1 counts right at the first probe, so its fmax_mhz is a lower bound
+end
 echo "fmax_mhz = $&f0"
+if $bound0 = 1
+  echo mode 0 counts right at the first probe, so its fmax_mhz is a lower bound
+end
 if $fclamp > 0
   let fc       = $fclamp/1e6
   let worst    = f1 + (f0 lt f1)*(f0 - f1)

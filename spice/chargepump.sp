@@ -8,7 +8,7 @@
 * Cascode gate bias
 * ----------------------------------------------------------------------------
 
-XMBP vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ Vsg sits one source Vdsat above the cascode Vsg
+XMBP vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long, so vbpc leaves the sources clear of triode
 XRBP   vbpc vss  vss  sky130_fd_pr__res_high_po w=0.35 l=34  $ about 25 uA, only sets the cascode margin
 XMBN vbnc vbnc vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ Vgs sits one source Vdsat above the cascode Vgs
 XRBN   vdd  vbnc vss  sky130_fd_pr__res_high_po w=0.35 l=34  $ about 25 uA, only sets the cascode margin
@@ -21,11 +21,11 @@ XRBN   vdd  vbnc vss  sky130_fd_pr__res_high_po w=0.35 l=34  $ about 25 uA, only
 * and not the res_high_po spread.
 
 XMR  rs1 vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58  $ unit source, 25 uA
-XMRC vfb vbpc rs1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ keeps the unit at the output Vsd
+XMRC vfb vbpc rs1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ wide for a low Vsg, so the unit sits clear of triode
 XRREF  vfb  vss  vss  sky130_fd_pr__res_high_po w=1 l=54.3  $ 18 kohm, 0.45 V / 25 uA
 
 * reference amplifier
-XMAT  at  vbpc    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 25 uA tail, copy of the bias diode
+XMAT  at  vbpc    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 25 uA tail, copy of the bias diode
 XMAP  aa  vfb     at  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ PMOS pair for a 0.45 V input, long for gain
 XMAN  vbp vref_cp at  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ PMOS pair for a 0.45 V input, long for gain
 XMAL1 aa  aa      vss vss sky130_fd_pr__nfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load, long for gain
@@ -37,7 +37,7 @@ XCC    vbp  vdd  sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF dominant pole an
 * ----------------------------------------------------------------------------
 
 XMNP  np1 vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58  $ copy of the unit source
-XMNPC vbn vbpc np1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ cascode, as the unit
+XMNPC vbn vbpc np1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ cascode, as the unit
 XMNC  nr1 vbnc vbn vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide-swing cascode of the NMOS unit
 XMNR  nr1 vbn  vss vss sky130_fd_pr__nfet_01v8     w=8  l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58  $ NMOS unit sink, 25 uA
 
@@ -64,10 +64,14 @@ XMH2O gn2 icp1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * Up source
 * ----------------------------------------------------------------------------
 
+* The long bias diode and the PMOS cascodes at twice their sources' width
+* leave each source about 0.32 V (tt). At 0.22 V the sources sat at the edge
+* of triode, and the up current fell 3% against dn from 0.6 to 1.1 V.
+
 XMU0 us    vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ x1 leg, always on
 XMU1 us    gp1  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ x1 leg, icp0
 XMU2 us    gp2  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1    ad=9.28 as=9.28 pd=64.58 ps=64.58  $ x2 leg, icp1
-XMUC su    vbpc us  vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5  ad=9.28 as=9.28 pd=64.58 ps=64.58  $ cascode at the unit density for code 1
+XMUC su    vbpc us  vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5  ad=18.56 as=18.56 pd=128.58 ps=128.58  $ cascode at the unit density for code 1
 XMUS vctrl upb  su  vdd sky130_fd_pr__pfet_01v8_lvt w=6  l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ lvt for a low su at vctrl 0.5 V, 0.35 is its shortest
 XMUD dump  up   su  vdd sky130_fd_pr__pfet_01v8_lvt w=6  l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ steers to the dump node, as the vctrl side
 
