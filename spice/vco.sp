@@ -21,7 +21,17 @@ XRfloor  pbias     vss    vss sky130_fd_pr__res_high_po w=0.35 l=23 $ 25 kohm fl
 * current mirrors
 XMpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold for headroom over the converter
 XMpcopy  nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half copy to the NMOS reference saves current
-XMndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS reference at half current
+
+* The NMOS reference is a stack of five 5/0.3 units (7.5 um2 of gate). A single
+* 1/0.3 (0.3 um2) gave the largest term of the ring's phase noise, because its
+* flicker noise moves every starving sink at once. The stack keeps the sinks'
+* 0.3 um length, so the 1:4 ratio holds at every corner, where one long device
+* would not.
+XMndiode1 nbias   nbias nstack1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ NMOS reference at half current, 5/1.5 in all
+XMndiode2 nstack1 nbias nstack2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ stack unit
+XMndiode3 nstack2 nbias nstack3 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ stack unit
+XMndiode4 nstack3 nbias nstack4 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ stack unit
+XMndiode5 nstack4 nbias vss     vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ stack unit
 
 * ----------------------------------------------------------------------------
 * Ring
