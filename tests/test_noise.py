@@ -266,7 +266,7 @@ def test_comparator_path_drops_the_combiner_and_its_wires():
 # ----------------------------------------------------------------------------
 
 def test_raw_file_reads_and_adds_up():
-    vectors = noise.read_raw(CASES / "noise_small.raw")
+    vectors = noise.read_raw(CASES / "noise_small_ascii.txt")
     frequencies, totals, flicker = noise.device_densities(vectors)
     assert list(frequencies) == [1e5, 1e6]
     assert set(totals) == {"xvco.xmn1", "xvco.xrdeg"}
@@ -277,7 +277,7 @@ def test_raw_file_reads_and_adds_up():
 def test_raw_file_missing_or_garbled_fails(tmp_path):
     with pytest.raises(noise.NoiseError):
         noise.read_raw(tmp_path / "absent.raw")
-    text = (CASES / "noise_small.raw").read_text()
+    text = (CASES / "noise_small_ascii.txt").read_text()
     for broken in (text.replace("No. Points: 2", "No. Points: 3"),
                    text.replace("2.000000e-01", "nan"),
                    text.replace("2.000000e-01", "0.2x"),
@@ -289,7 +289,7 @@ def test_raw_file_missing_or_garbled_fails(tmp_path):
 
 
 def test_contributions_that_do_not_add_up_fail():
-    vectors = noise.read_raw(CASES / "noise_small.raw")
+    vectors = noise.read_raw(CASES / "noise_small_ascii.txt")
     vectors["onoise_spectrum"] = vectors["onoise_spectrum"] * 1.5
     with pytest.raises(noise.NoiseError):
         noise.device_densities(vectors)
@@ -299,7 +299,7 @@ def test_contributions_that_do_not_add_up_fail():
 
 
 def test_negative_density_fails():
-    vectors = noise.read_raw(CASES / "noise_small.raw")
+    vectors = noise.read_raw(CASES / "noise_small_ascii.txt")
     vectors["onoise.m.xvco.xmn1.msky130_fd_pr__nfet_01v8_lvt.id"] = np.array([-1e-20, 1e-20])
     with pytest.raises(noise.NoiseError):
         noise.negative_check(vectors, "test")
