@@ -35,9 +35,10 @@ COMPARATOR_NOISE_V  = 0.3e-3
 
 # Count thresholds of the preset tap, low to high: a count below the first
 # takes tap 3, below the second tap 2, below the third tap 1, otherwise tap 0.
-# They come from tap_thresholds() over the first-cut tt, ss_hot and ff_cold
-# tuning curves and must be derived again from measured curves.
-TAP_THRESHOLDS      = (201, 241, 272)
+# They come from tap_thresholds() over the tuning curves of every band at tt,
+# ss_hot and ff_cold with the taps at 75, 85, 96 and 114 ladder units. The
+# RTL must hold the same three numbers for both modes.
+TAP_THRESHOLDS      = (238, 248, 264)
 
 
 class ModelError(ValueError):
@@ -870,28 +871,52 @@ def worst_release_error(parameters, mode, thresholds=TAP_THRESHOLDS):
     return max(signed, key=abs)
 
 
-def tap_thresholds(parameter_sets, span=(200, 320)):
-    """Thresholds that minimise the worst release error over every corner and mode given."""
-    counts = np.arange(span[0], span[1] + 1)
-    worst = np.zeros((len(counts), 4))
+def tap_thresholds(parameter_sets):
+    """Thresholds that minimise the worst release error over every corner and mode given.
+
+    Each count N takes the largest |e_i(N)| over the sets whose chosen band can produce it, w_i(N). The taps
+    run 3, 2, 1, 0 with rising count, so the counts split into four runs and the best split minimises
+    E = max_N w_tap(N)(N). Among the splits that reach E the one with the least sum of w_tap(N)(N) is kept,
+    which puts each threshold where the errors of the neighbouring taps cross.
+    """
+    worst = {}
     for parameters in parameter_sets:
         for mode in PATTERNS:
             band, _, _ = band_search(parameters, mode)
             for n, errors in release_errors(parameters, mode, band).items():
-                if span[0] <= n <= span[1]:
-                    worst[n - span[0]] = np.maximum(worst[n - span[0]], np.abs(errors))
-    best = (math.inf, None)
-    size = len(counts)
-    head = np.maximum.accumulate(worst[:, 3])
-    tail = np.maximum.accumulate(worst[::-1, 0])[::-1]
-    for a in range(1, size):
-        for b in range(a, size):
-            second = worst[a:b, 2].max() if b > a else 0.0
-            for c in range(b, size):
-                value = max(head[a - 1], second, worst[b:c, 1].max() if c > b else 0.0, tail[c] if c < size else 0.0)
-                if value < best[0]:
-                    best = (value, (int(counts[a]), int(counts[b]), int(counts[c])))
-    return best[1], best[0]
+                worst[n] = np.maximum(worst.get(n, 0.0), np.abs(errors))
+    if not worst:
+        raise ModelError("no parameter sets to place the tap thresholds from")
+    counts = list(range(min(worst), max(worst) + 1))
+    table = np.array([worst.get(n, np.zeros(4)) for n in counts])
+
+    # Runs of taps 3, 2, 1, 0 in rising count, first by the worst error
+    order = (3, 2, 1, 0)
+    peak = table[0, list(order)].copy()
+    for row in table[1:]:
+        peak = np.maximum(np.minimum.accumulate(peak), row[list(order)])
+    limit = peak.min()
+
+    # Then by the sum of errors, inside that worst error
+    allowed = np.where(table <= limit + 1e-12, table, np.inf)[:, list(order)]
+    total = allowed[0].copy()
+    back = []
+    for row in allowed[1:]:
+        best = np.minimum.accumulate(total)
+        back.append([int(np.argmin(total[:k + 1])) for k in range(4)])
+        total = best + row
+    run = int(np.argmin(total))
+    runs = [run]
+    for step in reversed(back):
+        run = step[run]
+        runs.append(run)
+    runs.reverse()
+
+    thresholds = []
+    for k in (1, 2, 3):
+        first = [counts[n] for n, r in enumerate(runs) if r >= k]
+        thresholds.append(first[0] if first else counts[-1] + 1)
+    return tuple(thresholds), float(limit)
 
 
 # ----------------------------------------------------------------------------

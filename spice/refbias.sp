@@ -25,32 +25,45 @@ XRL   in_low  bias_low  vss sky130_fd_pr__res_high_po w=0.35 l=330 $ as XRZ
 
 * Every segment has the same length and its width sets the value, so head
 * resistance is the same share of each segment and the taps keep their
-* ratios over temperature. One unit is vdd/224, 40.2 ohm, 200 uA at 1.8 V.
+* ratios over temperature. One unit is vdd/224, 40.1 ohm, 200 uA at 1.8 V.
 XL0   vss       vref_cp   vss sky130_fd_pr__res_high_po w=1.621  l=10 $ 56 units, vdd/4
-XL1   vref_cp   pre0      vss sky130_fd_pr__res_high_po w=3.647  l=10 $ 25 units
-XL2   pre0      bias_high vss sky130_fd_pr__res_high_po w=15.237 l=10 $ 6 units, vcm less 25
-XL3   bias_high pre1      vss sky130_fd_pr__res_high_po w=7.024  l=10 $ 13 units
-XL4   pre1      rail_lo   vss sky130_fd_pr__res_high_po w=22.861 l=10 $ 4 units
-XL5   rail_lo   vcm       vss sky130_fd_pr__res_high_po w=11.426 l=10 $ 8 units, half the trim span
-XL6   vcm       pre2      vss sky130_fd_pr__res_high_po w=15.237 l=10 $ 6 units
-XL7   pre2      rail_hi   vss sky130_fd_pr__res_high_po w=45.733 l=10 $ 2 units
-XL8   rail_hi   bias_low  vss sky130_fd_pr__res_high_po w=5.368  l=10 $ 17 units, vcm plus 25
-XL9   bias_low  vdd       vss sky130_fd_pr__res_high_po w=1.039  l=10 $ 87 units
+XL1   vref_cp   pre0      vss sky130_fd_pr__res_high_po w=4.803  l=10 $ 19 units
+XL2   pre0      pre1      vss sky130_fd_pr__res_high_po w=9.137  l=10 $ 10 units
+XL3   pre1      bias_high vss sky130_fd_pr__res_high_po w=45.733 l=10 $ 2 units
+XL4   bias_high pre2      vss sky130_fd_pr__res_high_po w=10.154 l=10 $ 9 units, bias_high is vcm less 25
+XL5   pre2      rail_lo   vss sky130_fd_pr__res_high_po w=11.426 l=10 $ 8 units
+XL6   rail_lo   vcm       vss sky130_fd_pr__res_high_po w=11.426 l=10 $ 8 units, half the trim span
+XL7   vcm       pre3      vss sky130_fd_pr__res_high_po w=45.733 l=10 $ 2 units
+XL8   pre3      rail_hi   vss sky130_fd_pr__res_high_po w=15.237 l=10 $ 6 units
+XL9   rail_hi   bias_low  vss sky130_fd_pr__res_high_po w=5.368  l=10 $ 17 units, vcm plus 25
+XL10  bias_low  vdd       vss sky130_fd_pr__res_high_po w=1.039  l=10 $ 87 units
+
+* Preset taps, placed from the tuning curves of every band at tt, ss_hot and
+* ff_cold. Band search holds tap 1, and with the count thresholds (238, 248,
+* 264) the release error stays within 3.4% in both modes. Voltages at 1.8 V.
+*   pre0   75 units  0.603 V  ff_cold band 0 at 720 MHz counts up to 274 at tap 1
+*   pre1   85 units  0.683 V  search tap, low enough that the slowest and fastest counts fit taps 0 and 3
+*   pre2   96 units  0.771 V  counts 238 to 247, 4.4 to 7.1% in frequency above tap 1
+*   pre3  114 units  0.916 V  ss_hot band 7 at 960 MHz, count 228, locks at 0.88 V
+* The taps have nodes of their own, apart from the comparator bias taps and
+* trim rails. A preset step still moves the whole ladder while the 55 pF filter
+* charges, by about 40 mV on vcm and the rails for a 0.23 V step at tt. The
+* rails settle within 3.2 us and the comparator inputs, behind their 1.8 us
+* networks, within about 10 us, so calibration must not run in that time.
 
 * ----------------------------------------------------------------------------
 * Tap decoupling
 * ----------------------------------------------------------------------------
 
-* bias_low is also preset tap 3. A preset moves it while the pump is held
-* off, and the 1.8 us input network filters what reaches in_low.
 XCV   vcm       vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, sinks the 20 MHz current of XRZ
 XCBH  bias_high vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, as XCV
-XCBL  bias_low  vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, as XCV and preset charge share
+XCBL  bias_low  vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, as XCV
 XCRL  rail_lo   vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF, kickback of three trim DACs
 XCRH  rail_hi   vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF, as XCRL
-XCP0  pre0      vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, preset charge share
-XCP1  pre1      vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, preset charge share
-XCP2  pre2      vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, preset charge share
+XCP0  pre0      vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, charge injection of the select tree
+XCP1  pre1      vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ as XCP0
+XCP2  pre2      vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ as XCP0
+XCP3  pre3      vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ as XCP0
 XCR   vref_cp   vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, charge-pump reference
 
 * ----------------------------------------------------------------------------
@@ -62,20 +75,24 @@ XI0P  tap0b tap0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 XI1N  tap1b tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static select, minimum size
 XI1P  tap1b tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static select, minimum size
 
+* The filter's C1 charges through R1, this tree and the ladder with a time
+* constant of 0.4 to 0.8 us at tap 3, so a preset must be held for 3.2 us
+* (64 reference cycles) before release to leave under 2% of the step.
+
 * first level, tap0
-XS0N  pre0     tap0b m01 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 kohm class, loop filter charges in 0.2 us
-XS0P  pre0     tap0  m01 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pairs XS0N
-XS1N  pre1     tap0  m01 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XS0N
-XS1P  pre1     tap0b m01 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XS0P
-XS2N  pre2     tap0b m23 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XS0N
-XS2P  pre2     tap0  m23 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XS0P
-XS3N  bias_low tap0  m23 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XS0N
-XS3P  bias_low tap0b m23 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XS0P
+XS0N  pre0     tap0b m01 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.3 to 0.9 kohm for the pair at tap 0, up to 3.1 kohm at tap 3 where both devices are weak
+XS0P  pre0     tap0  m01 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ pairs XS0N
+XS1N  pre1     tap0  m01 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XS0N
+XS1P  pre1     tap0b m01 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XS0P
+XS2N  pre2     tap0b m23 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XS0N
+XS2P  pre2     tap0  m23 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XS0P
+XS3N  pre3     tap0  m23 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XS0N
+XS3P  pre3     tap0b m23 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XS0P
 
 * second level, tap1
-XS4N  m01  tap1b vpreset vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XS0N
-XS4P  m01  tap1  vpreset vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XS0P
-XS5N  m23  tap1  vpreset vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XS0N
-XS5P  m23  tap1b vpreset vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XS0P
+XS4N  m01  tap1b vpreset vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XS0N
+XS4P  m01  tap1  vpreset vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XS0P
+XS5N  m23  tap1  vpreset vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XS0N
+XS5P  m23  tap1b vpreset vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XS0P
 
 .ends refbias

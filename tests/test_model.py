@@ -380,6 +380,61 @@ def test_preset_tap_thresholds():
     assert [model.preset_tap(n) for n in (low - 1, low, middle - 1, middle, high - 1, high)] == [3, 2, 2, 1, 1, 0]
 
 
+def with_taps(taps_v, slope=0.6):
+    """Ideal parameters with straight tuning lines of the given K_vco/f at 0.9 V and the given taps."""
+    p = ideal(taps_v=taps_v)
+    bands = {}
+    for key, (volts, hertz) in p.bands.items():
+        f900 = np.interp(0.9, volts, hertz)
+        bands[key] = (volts, f900 * (1 + slope * (volts - 0.9)))
+    return dataclasses.replace(p, bands=bands)
+
+
+def brute_force_worst(parameter_sets):
+    """Smallest worst release error over every threshold triple, by trying them all."""
+    counts = set()
+    for p in parameter_sets:
+        for mode in model.PATTERNS:
+            band, _, _ = model.band_search(p, mode)
+            counts.update(model.release_errors(p, mode, band))
+    span = range(min(counts), max(counts) + 2)
+    best = math.inf
+    for low in span:
+        for middle in span[span.index(low):]:
+            for high in span[span.index(middle):]:
+                worst = max(abs(model.worst_release_error(p, mode, (low, middle, high)))
+                            for p in parameter_sets for mode in model.PATTERNS)
+                best = min(best, worst)
+    return best
+
+
+def test_tap_thresholds_where_the_tap_errors_cross():
+    # Ratios of 0.97, 1, 1.03 and 1.06 over counts 246 to 267: tap 1 and tap 2 cross at 252.2,
+    # tap 1 and tap 0 at 259.9, and tap 3 is worse than tap 2 from the lowest count up.
+    p = with_taps((0.85, 0.9, 0.95, 1.0))
+    thresholds, worst = model.tap_thresholds([p])
+    assert thresholds == (246, 253, 260)
+    assert worst == pytest.approx(1 - 0.97 * 260 / 256, abs=1e-9)
+    assert abs(model.worst_release_error(p, 0, thresholds)) == pytest.approx(worst, abs=1e-9)
+
+
+def test_tap_thresholds_match_a_full_search_in_both_orders():
+    shallow = with_taps((0.85, 0.9, 0.95, 1.0))
+    steep = with_taps((0.85, 0.9, 0.95, 1.0), slope=1.2)
+    first = model.tap_thresholds([shallow, steep])
+    second = model.tap_thresholds([steep, shallow])
+    assert first == second
+    assert first[1] > model.tap_thresholds([shallow])[1]
+    assert first[1] == pytest.approx(brute_force_worst([shallow, steep]), abs=1e-9)
+    worst = max(abs(model.worst_release_error(p, mode, first[0])) for p in (shallow, steep) for mode in (0, 1))
+    assert worst == pytest.approx(first[1], abs=1e-9)
+
+
+def test_tap_thresholds_need_parameters():
+    with pytest.raises(model.ModelError):
+        model.tap_thresholds([])
+
+
 # ----------------------------------------------------------------------------
 # Lock and the chip
 # ----------------------------------------------------------------------------
