@@ -11,7 +11,7 @@ from hebedge import refpath
 from hebedge.loopbench import BenchError, bits, kit_cells, simulate
 from hebedge.measure import edge_times, read_table
 from hebedge.measure import mean_frequency as frequency_between
-from hebedge.model import Parameters
+from hebedge.model import BANDS, Parameters
 from hebedge.refpath import reference_path
 
 # ----------------------------------------------------------------------------
@@ -21,12 +21,9 @@ from hebedge.refpath import reference_path
 REFERENCE_HZ    = 20e6
 PERIOD          = 1 / REFERENCE_HZ
 TARGET_HZ       = {1: 960e6, 0: 720e6}
-BANDS_KEPT      = 3
 VCTRL_POINTS    = (0.5, 0.675, 0.85, 1.025, 1.2)
 VCO_STOP        = 9e-9
 VCO_SETTLE      = 2.5e-9
-BANDS_STOP      = 10e-9
-BANDS_SETTLE    = 2e-9
 ICP_VCTRL       = (0.6, 0.85, 1.1)
 HOLD_VCTRL      = 0.85
 FILTER_HZ       = 500e3
@@ -120,17 +117,6 @@ def mean_frequency(edges, start, stop):
         return frequency_between(edges, start, stop)
     except ValueError as error:
         raise BenchError(str(error)) from None
-
-
-def nearest_bands(frequencies, target_hz, count):
-    """The `count` bands whose middle-of-range frequency is nearest the target on a log scale.
-
-    `frequencies` maps band to its frequencies over a rising control voltage, or to a single one.
-    """
-    if len(frequencies) < count:
-        raise BenchError(f"{len(frequencies)} bands measured, {count} needed")
-    distance = {band: abs(math.log(curve[len(curve) // 2] / target_hz)) for band, curve in frequencies.items()}
-    return sorted(sorted(distance, key=lambda band: (distance[band], band))[:count])
 
 
 def check_curve(band, curve):
@@ -387,26 +373,21 @@ def oscillators(setup, name, points, stop, settle):
 
 
 def tuning_curves(setup):
-    """Curves over VCTRL_POINTS of the bands nearest each target, chosen at the middle point."""
-    middle = VCTRL_POINTS[len(VCTRL_POINTS) // 2]
-    at_middle, first = oscillators(setup, "blocks_bands", [(band, middle) for band in range(8)],
-                                   BANDS_STOP, BANDS_SETTLE)
-    chosen = sorted({band for target in TARGET_HZ.values()
-                     for band in nearest_bands({band: [value] for band, value in enumerate(at_middle)}, target, BANDS_KEPT)})
-    points = [(band, vctrl) for band in chosen for vctrl in VCTRL_POINTS]
-    found, second = oscillators(setup, "blocks_vco", points, VCO_STOP, VCO_SETTLE)
-    curves = {band: np.array(found[k * len(VCTRL_POINTS):(k + 1) * len(VCTRL_POINTS)])
-              for k, band in enumerate(chosen)}
-    return curves, at_middle, first + second
+    """Curves over VCTRL_POINTS of every band, since band search and the preset taps span them all."""
+    points = [(band, vctrl) for band in range(BANDS) for vctrl in VCTRL_POINTS]
+    found, minutes = oscillators(setup, "blocks_vco", points, VCO_STOP, VCO_SETTLE)
+    curves = {band: np.array(found[band * len(VCTRL_POINTS):(band + 1) * len(VCTRL_POINTS)])
+              for band in range(BANDS)}
+    at_middle = [curve[len(VCTRL_POINTS) // 2] for curve in curves.values()]
+    return curves, at_middle, minutes
 
 
 def band_table(curves):
     bands = {}
-    for mode, target in TARGET_HZ.items():
-        middles = {band: [curve[len(VCTRL_POINTS) // 2]] for band, curve in curves.items()}
-        for band in nearest_bands(middles, target, BANDS_KEPT):
-            check_curve(band, curves[band])
-            bands[(mode, band)] = (np.array(VCTRL_POINTS), curves[band].copy())
+    for mode in TARGET_HZ:
+        for band, curve in curves.items():
+            check_curve(band, curve)
+            bands[(mode, band)] = (np.array(VCTRL_POINTS), curve.copy())
     return bands
 
 

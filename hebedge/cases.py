@@ -80,7 +80,7 @@ def first_cut(corner="tt"):
         sampler_offset_s=sampler * 1e-12,
         divider_delay_s=250e-12,
         comparator_sigma_v=4.84e-3,
-        taps_v=tuple(vdd * units / 224 for units in (81, 100, 118, 137)),
+        taps_v=tuple(vdd * units / 224 for units in (75, 85, 96, 114)),
     )
 
 
@@ -190,6 +190,7 @@ def run(setup, parameters):
     # Random jitter, an estimate from the noise measurements
     if noise is not None and parameters.noise is not None:
         try:
+            print(noise.ESTIMATE)
             for mode in (1, 0):
                 band, vctrl = points[mode]
                 rj, shares, _ = noise.random_jitter(parameters, parameters.noise, mode, band, vctrl)

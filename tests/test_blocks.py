@@ -129,22 +129,6 @@ def curves(middles):
     return {band: middle * scale for band, middle in middles.items()}
 
 
-def test_nearest_bands_known():
-    table = curves({0: 600e6, 1: 700e6, 2: 760e6, 3: 850e6, 4: 930e6, 5: 990e6, 6: 1100e6, 7: 1300e6})
-    assert blocks.nearest_bands(table, 960e6, 3) == [3, 4, 5]
-    assert blocks.nearest_bands(table, 720e6, 3) == [1, 2, 3]
-
-
-def test_nearest_bands_any_order():
-    table = curves({7: 1300e6, 3: 850e6, 5: 990e6, 4: 930e6})
-    assert blocks.nearest_bands(table, 960e6, 2) == [4, 5]
-
-
-def test_nearest_bands_tie_takes_lower():
-    table = curves({0: 800e6, 1: 1200e6})
-    assert blocks.nearest_bands(table, math.sqrt(800e6 * 1200e6), 1) == [0]
-
-
 def test_curve_must_rise():
     with pytest.raises(BenchError):
         blocks.check_curve(3, np.array([700e6, 750e6, 740e6, 800e6, 850e6]))

@@ -25,8 +25,9 @@ def rows(text):
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
 def test_first_cut_parameters_are_usable(corner):
     p = cases.first_cut(corner)
-    band, _, count = model.band_search(p, 1)
-    assert abs(count - 256) < 30
+    band, tap, _ = model.band_search(p, 1)
+    tuning = model.Tuning(*p.bands[(1, band)])
+    assert abs(tuning.frequency(p.taps_v[tap]) / model.target_hz(p, 1) - 1) < 0.04
     assert 0.5 < model.lock_voltage(p, 1, band) < 1.2
 
 
