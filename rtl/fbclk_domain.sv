@@ -1,0 +1,116 @@
+// ============================================================================
+// fbclk_domain.sv    pattern counter, reference monitor and PFD enable
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module fbclk_domain
+  import hebedge_pkg::*;
+(
+  input  logic                   fbclk,
+  input  logic                   rst_n,
+  input  logic                   high,
+  input  logic                   low,
+  input  logic                   pfd_arm,
+  output logic [COUNT_WIDTH-1:0] completions_gray,
+  output logic                   ref_lost,
+  output logic                   pfd_en
+);
+
+  logic fb_rst_n;
+
+  reset_synchroniser u_reset (
+    .clk (fbclk),
+    .rst_n,
+    .q_n (fb_rst_n)
+  );
+
+  // --------------------------------------------------------------------------
+  // Pattern completions, Gray coded for the REF0 domain
+  // --------------------------------------------------------------------------
+
+  logic [COUNT_WIDTH-1:0] completions;
+
+  always_ff @(posedge fbclk or negedge fb_rst_n)
+    if (!fb_rst_n) begin
+      completions      <= '0;
+      completions_gray <= '0;
+    end else begin
+      completions      <= completions + 1'b1;
+      completions_gray <= (completions + 1'b1) ^ ((completions + 1'b1) >> 1);
+    end
+
+  // --------------------------------------------------------------------------
+  // Loss of reference
+  // --------------------------------------------------------------------------
+
+  // The half-amplitude comparators clock their own Gray counters. FBCLK may
+  // run at half the reference rate or less during band search, and a toggle
+  // flop sampled that slowly can alias to a constant level. A three-bit count
+  // only aliases at a 400 ns FBCLK period, far below any band.
+  logic [2:0] high_count;
+  logic [2:0] high_gray;
+  logic [2:0] low_count;
+  logic [2:0] low_gray;
+
+  always_ff @(posedge high or negedge rst_n)
+    if (!rst_n) begin
+      high_count <= '0;
+      high_gray  <= '0;
+    end else begin
+      high_count <= high_count + 1'b1;
+      high_gray  <= (high_count + 1'b1) ^ ((high_count + 1'b1) >> 1);
+    end
+
+  always_ff @(posedge low or negedge rst_n)
+    if (!rst_n) begin
+      low_count <= '0;
+      low_gray  <= '0;
+    end else begin
+      low_count <= low_count + 1'b1;
+      low_gray  <= (low_count + 1'b1) ^ ((low_count + 1'b1) >> 1);
+    end
+
+  logic [5:0] toggles;
+  logic [5:0] toggles_last;
+  logic [3:0] idle_cycles;
+
+  synchroniser #(.WIDTH(6)) u_toggles (
+    .clk   (fbclk),
+    .rst_n (fb_rst_n),
+    .d     ({high_gray, low_gray}),
+    .q     (toggles)
+  );
+
+  always_ff @(posedge fbclk or negedge fb_rst_n)
+    if (!fb_rst_n) begin
+      toggles_last <= '0;
+      idle_cycles  <= '0;
+      ref_lost     <= 1'b0;
+    end else begin
+      toggles_last <= toggles;
+      if (toggles != toggles_last)
+        idle_cycles <= '0;
+      else if (idle_cycles != 4'hf)
+        idle_cycles <= idle_cycles + 1'b1;
+      ref_lost <= (idle_cycles >= LOSS_CYCLES);
+    end
+
+  // --------------------------------------------------------------------------
+  // PFD enable
+  // --------------------------------------------------------------------------
+
+  // The enable rises on the first FBCLK fall after the restart, which lies in
+  // the middle of the gap after edge 0, well clear of every REFM and DIV edge.
+  // It drops at once when the REF0 domain withdraws pfd_arm.
+  logic pfd_clear_n;
+
+  assign pfd_clear_n = pfd_arm && !ref_lost && rst_n;
+
+  always_ff @(negedge fbclk or negedge pfd_clear_n)
+    if (!pfd_clear_n)
+      pfd_en <= 1'b0;
+    else
+      pfd_en <= 1'b1;
+
+endmodule

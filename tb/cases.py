@@ -1,0 +1,362 @@
+# ============================================================================
+# cases.py    cases of the logic testbench around the chip model
+# ============================================================================
+
+import dataclasses
+
+import cocotb
+from cocotb.triggers import Timer
+
+from hebedge import model
+from tb.harness import (Bench, Checks, parameters, control_word, CONTROL, START_CODES, START_ZERO,
+                        START_HIGH, START_LOW, STATUS, CODES, TRIM_ZERO, TRIM_HIGH, TRIM_LOW, SEQUENCE,
+                        LOCK, REF_LOST, PASS, FAIL, LIMIT, FREQUENCY)
+
+OUTPUTS        = ("mode", "sync", "rstb", "pfd_en", "band", "trim_zero", "trim_high", "trim_low", "icp",
+                  "preset", "tap", "lock", "ref_lost", "miso")
+START_CYCLES   = 4000
+LOCK_CYCLES    = 600
+VERDICT_CYCLES = 8000
+RELEASE_ERROR  = 0.04
+PHASES         = (0.0, 0.25, 0.5, 0.75, 0.99)     # restart fractions of a VCO cycle
+
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+
+async def start(dut, settings, mode=1, search=True, calibrate=True, codes=None, trims=None, knobs=None, **chip):
+    """A bench around a new chip model, with the start registers written before REF0 runs."""
+    bench = Bench(dut, model.Chip(settings, mode=mode, **chip))
+    for knob, value in (knobs or {}).items():
+        setattr(bench.chip, knob, value)
+    await bench.reset()
+    if codes is not None:
+        await bench.write(START_CODES, codes[0] | codes[1] << 4)
+    if trims is not None:
+        for address, code in zip((START_ZERO, START_HIGH, START_LOW), trims):
+            await bench.write(address, code)
+    await bench.write(CONTROL, control_word(mode=mode, search=search, calibrate=calibrate))
+    return bench
+
+
+def searched(settings, mode):
+    band, tap, _ = model.band_search(settings, mode)
+    return band, tap
+
+
+def verdict(bench):
+    return int(bench.dut.u_sequencer.selftest_done.value) == 1
+
+
+async def startup(dut, name, mode):
+    settings = parameters()
+    checks = Checks(name, dut._log)
+    band, tap = searched(settings, mode)
+    bench = await start(dut, settings, mode=mode)
+
+    cycles = await bench.run(START_CYCLES, until=Bench.locked)
+    checks.check(cycles is not None, "no lock from start-up")
+    checks.check(bench.level("band") == band, f"band {bench.level('band')}, model's search gives {band}")
+    checks.check(bench.level("tap") == tap, f"tap {bench.level('tap')}, model's thresholds give {tap}")
+    checks.check(bench.level("mode") == mode, "mode pin")
+    checks.check("give_up" not in bench.states, "a restart failed three times")
+
+    bench.watch()
+    done = await bench.run(VERDICT_CYCLES, until=verdict)
+    checks.check(done is not None, "no self-test verdict")
+    checks.check("acquire" not in bench.states and bench.locked(), "lock lost during calibration")
+    status = await bench.read(STATUS)
+    checks.check(status & PASS and not status & FAIL, f"self-test of a trimmed loop did not pass (status {status:#04x})")
+    checks.check(not status & LIMIT, "trim-limit flag")
+    trims = tuple(bench.level(name) for name in ("trim_zero", "trim_high", "trim_low"))
+    vctrl = model.lock_voltage(settings, mode, band)
+    expected, _ = model.calibrate(settings, mode, 0.8, (0.0, 0.0, 0.0), band, vctrl)
+    # Comparator noise makes the signs near balance random, so each code may end one step away
+    near = all(abs(code - model_code) <= 1 for code, model_code in zip(trims, expected))
+    checks.check(near, f"trims {trims}, model's calibration gives {tuple(expected)}")
+    checks.check(bench.pin_errors == 0, f"{bench.pin_errors} cycles with pfd_en against its request")
+    checks.close(lock_cycles=cycles, verdict_cycles=done, trims=list(trims))
+
+
+# ----------------------------------------------------------------------------
+# Reset test
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def reset_test(dut):
+    """Every input held, reset asserted and released: no output bit may be X or Z."""
+    for name in ("ref0", "fbclk", "high", "low", "sck", "mosi"):
+        getattr(dut, name).value = 0
+    dut.bb.value = 0
+    dut.csn.value = 1
+    dut.rst_n.value = 0
+    await Timer(100, unit="ns")
+    dut.rst_n.value = 1
+    await Timer(100, unit="ns")
+    unknown = 0
+    for name in OUTPUTS:
+        text = str(getattr(dut, name).value)
+        bad = sum(1 for bit in text if bit not in "01")
+        if bad:
+            dut._log.error("output %s reads %s after reset", name, text)
+        unknown += bad
+    Checks("reset", dut._log).close(reset_unknowns=unknown)
+
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def startup_960(dut):
+    await startup(dut, "startup_960", 1)
+
+
+@cocotb.test()
+async def startup_720(dut):
+    await startup(dut, "startup_720", 0)
+
+
+# ----------------------------------------------------------------------------
+# Release at the edge of the preset error
+# ----------------------------------------------------------------------------
+
+async def release(dut, name, mode, error):
+    """Preset where the band runs `error` off target, restart at the worst phase, and no slip allowed."""
+    settings = parameters()
+    checks = Checks(name, dut._log)
+    band, _ = searched(settings, mode)
+    tuning = model.Tuning(*settings.bands[(mode, band)])
+    voltage = tuning.voltage(model.target_hz(settings, mode) * (1 + error))
+    taps = list(settings.taps_v)
+    taps[1] = voltage
+    shifted = dataclasses.replace(settings, taps_v=tuple(taps))
+    trims, _ = model.calibrate(settings, mode, 0.8, (0.0, 0.0, 0.0), band, model.lock_voltage(settings, mode, band))
+    worst = max(PHASES, key=lambda phase: model.lock_time(settings, mode, error, phase, trims=trims, span=6e-6))
+    bench = await start(dut, shifted, mode=mode, search=False, calibrate=False, codes=(band, 1), trims=trims)
+
+    # Every restart lands at the phase that the model finds slowest to settle
+    restart = bench.chip.loop.restart
+    bench.chip.loop.restart = lambda fraction=None: restart(worst)
+
+    cycles = await bench.run(LOCK_CYCLES, until=Bench.locked)
+    checks.check(cycles is not None, f"no lock within {LOCK_CYCLES} cycles of release")
+    restarts = int(bench.dut.u_sequencer.restarts.value)
+    checks.check(restarts == 0, f"{restarts} restarts after release")
+    await bench.run(40)
+    errors = [abs(e) for e in bench.last[2].pfd_errors_s if e == e]
+    checks.check(bench.locked() and errors and max(errors) < 100e-12, "PFD errors above 100 ps after lock")
+    checks.check(bench.last[2].idx_at_ref0 == 0, "pattern not aligned after lock")
+    checks.check(bench.pin_errors == 0, f"{bench.pin_errors} cycles with pfd_en against its request")
+    checks.close(lock_cycles=cycles, restart_phase=worst)
+
+
+@cocotb.test()
+async def release_960_fast(dut):
+    await release(dut, "release_960_fast", 1, RELEASE_ERROR)
+
+
+@cocotb.test()
+async def release_960_slow(dut):
+    await release(dut, "release_960_slow", 1, -RELEASE_ERROR)
+
+
+@cocotb.test()
+async def release_720_fast(dut):
+    await release(dut, "release_720_fast", 0, RELEASE_ERROR)
+
+
+@cocotb.test()
+async def release_720_slow(dut):
+    await release(dut, "release_720_slow", 0, -RELEASE_ERROR)
+
+
+# ----------------------------------------------------------------------------
+# Pattern three edges off
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def shifted_pattern(dut):
+    settings = parameters()
+    checks = Checks("shifted_pattern", dut._log)
+    bench = await start(dut, settings, search=False, calibrate=False, codes=searched(settings, 1))
+    checks.check(await bench.run(LOCK_CYCLES, until=Bench.locked) is not None, "no lock before the shift")
+
+    # The pattern 4,16,4 repeats every three edges, so only IDX moves
+    loop = bench.chip.loop
+    loop.index = (loop.index + 3) % 6
+    bench.watch()
+    caught = await bench.run(8, until=lambda b: b.level("sync") == 1)
+    checks.check(caught is not None, "shifted pattern not caught within 8 cycles")
+    relock = await bench.run(LOCK_CYCLES, until=Bench.locked)
+    checks.check(relock is not None, "no lock after the restart")
+    await bench.run(4)
+    checks.check(bench.last[2].idx_at_ref0 == 0, "IDX at REF0's rise is not 0 after relock")
+    checks.check(bench.pin_errors == 0, f"{bench.pin_errors} cycles with pfd_en against its request")
+    checks.close(caught_cycles=caught, relock_cycles=relock)
+
+
+# ----------------------------------------------------------------------------
+# Self-test verdicts
+# ----------------------------------------------------------------------------
+
+async def failing_selftest(dut, name, flag, **chip):
+    settings = parameters()
+    checks = Checks(name, dut._log)
+    trims = chip.pop("trims", None)
+    bench = await start(dut, settings, search=False, codes=searched(settings, 1), trims=trims, **chip)
+    done = await bench.run(VERDICT_CYCLES, until=verdict)
+    checks.check(done is not None, "no self-test verdict")
+    status = await bench.read(STATUS)
+    checks.check(status & FAIL and not status & PASS, f"self-test did not fail (status {status:#04x})")
+    checks.check(status & flag, f"flag {flag:#04x} not set (status {status:#04x})")
+    checks.close(verdict_cycles=done, status=status)
+    return bench, checks
+
+
+@cocotb.test()
+async def calibration_limit(dut):
+    """The +A/2 comparator 80 mV high, beyond its trim range, from a start code near the bottom."""
+    bench, checks = await failing_selftest(dut, "calibration_limit", LIMIT, offsets_v=(0.0, 0.08, 0.0),
+                                           trims=(64, 3, 64))
+    checks.check(bench.level("trim_high") == 0, f"trim_high ends at {bench.level('trim_high')}, not 0")
+
+
+@cocotb.test()
+async def loop_fast(dut):
+    await failing_selftest(dut, "loop_fast", FREQUENCY, knobs={"open_loop_ratio": 1.01})
+
+
+@cocotb.test()
+async def loop_slow(dut):
+    await failing_selftest(dut, "loop_slow", FREQUENCY, knobs={"open_loop_ratio": 0.99})
+
+
+# ----------------------------------------------------------------------------
+# Loss and return of the reference
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def reference_loss(dut):
+    settings = parameters()
+    checks = Checks("reference_loss", dut._log)
+    bench = await start(dut, settings, calibrate=False)
+    checks.check(await bench.run(START_CYCLES, until=Bench.locked) is not None, "no lock before the loss")
+    band, tap = bench.level("band"), bench.level("tap")
+
+    bench.chip.reference_present = False
+    lost = await bench.run(20, until=lambda b: b.level("ref_lost") == 1)
+    checks.check(lost is not None, "loss of reference not flagged within 20 cycles")
+    await bench.run(20)
+    checks.check(bench.level("preset") == 1, "preset not held while the reference is away")
+    checks.check(bench.level("pfd_en") == 0, "PFD left on while the reference is away")
+    checks.check(bench.level("lock") == 0, "lock kept while the reference is away")
+    checks.check(bench.level("rstb") == 1, "divider held in reset while the reference is away")
+
+    bench.chip.reference_present = True
+    bench.watch()
+    back = await bench.run(20, until=lambda b: b.level("ref_lost") == 0)
+    checks.check(back is not None, "loss of reference still flagged 20 cycles after its return")
+    relock = await bench.run(LOCK_CYCLES, until=Bench.locked)
+    checks.check(relock is not None, "no relock after the reference returned")
+    checks.check("search" not in bench.states, "band search ran again after the reference returned")
+    checks.check((bench.level("band"), bench.level("tap")) == (band, tap), "band or tap lost with the reference")
+    checks.check(bench.pin_errors == 0, f"{bench.pin_errors} cycles with pfd_en against its request")
+    checks.close(flag_cycles=lost, relock_cycles=relock)
+
+
+# ----------------------------------------------------------------------------
+# Stalled divider
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def divider_stall(dut):
+    settings = parameters()
+    checks = Checks("divider_stall", dut._log)
+    bench = await start(dut, settings, calibrate=False)
+    checks.check(await bench.run(START_CYCLES, until=Bench.locked) is not None, "no lock before the stall")
+
+    bench.chip.divider_stalled = True
+    bench.watch()
+    dropped = await bench.run(40, until=lambda b: b.state() == "reset")
+    checks.check(dropped is not None, "watchdog did not return the sequencer to reset within 40 cycles")
+    checks.check(bench.level("lock") == 0, "lock kept with the divider stalled")
+    await bench.run(100)
+
+    bench.chip.divider_stalled = False
+    bench.watch()
+    relock = await bench.run(START_CYCLES, until=Bench.locked)
+    checks.check(relock is not None, "no relock after the divider resumed")
+    checks.check("search" in bench.states, "band search did not run after the stall")
+    checks.close(watchdog_cycles=dropped, relock_cycles=relock)
+
+
+# ----------------------------------------------------------------------------
+# Mode change
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def mode_change(dut):
+    settings = parameters()
+    checks = Checks("mode_change", dut._log)
+    bench = await start(dut, settings, search=False, calibrate=False, codes=searched(settings, 1))
+    checks.check(await bench.run(LOCK_CYCLES, until=Bench.locked) is not None, "no lock at 960 MHz")
+
+    await bench.write(CONTROL, control_word(mode=0, calibrate=False))
+    bench.watch()
+    dropped = await bench.run(8, until=lambda b: not b.locked())
+    checks.check(dropped is not None, "lock kept after the mode change")
+    relock = await bench.run(START_CYCLES, until=Bench.locked)
+    checks.check(relock is not None, "no lock after the change to 720 MHz")
+    checks.check(bench.level("mode") == 0, "mode pin still 1")
+    checks.check("search" in bench.states, "the sequence did not run again")
+    band, tap = searched(settings, 0)
+    checks.check(bench.level("band") == band, f"band {bench.level('band')} at 720 MHz, model's search gives {band}")
+    await bench.run(8)
+    checks.check(bench.last[2].idx_at_ref0 == 0 and abs(bench.last[2].frequency_hz / 720e6 - 1) < 1e-3,
+                 "loop not at 720 MHz and aligned")
+    checks.close(relock_cycles=relock)
+
+
+# ----------------------------------------------------------------------------
+# Registers over SPI
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def registers(dut):
+    settings = parameters()
+    checks = Checks("registers", dut._log)
+    bench = await start(dut, settings, search=False, calibrate=False, codes=searched(settings, 1))
+
+    # Reset values before any write of this frame set
+    reads = {address: await bench.read(address) for address in (START_ZERO, START_HIGH, START_LOW)}
+    checks.check(all(value == 64 for value in reads.values()), f"trim start codes after reset {reads}")
+
+    # Write and read back while the reference runs
+    written = {START_ZERO: 0x15, START_HIGH: 0x6A, START_LOW: 0x01, START_CODES: 0x32}
+    task = cocotb.start_soon(bench.run(400, until=Bench.locked))
+    for address, value in written.items():
+        await bench.write(address, value)
+    for address, value in written.items():
+        read = await bench.read(address)
+        checks.check(read == value, f"register {address:#04x} reads {read:#04x} after {value:#04x}")
+    control = await bench.read(CONTROL)
+    checks.check(control == control_word(mode=1, search=False, calibrate=False),
+                 f"control reads {control:#04x}")
+    await task
+    checks.check(bench.locked(), "no lock")
+
+    # Status and working codes against the pins
+    status = await bench.read(STATUS)
+    codes = await bench.read(CODES)
+    checks.check(status & LOCK and not status & REF_LOST, f"status {status:#04x} in lock")
+    checks.check(codes & 0x07 == bench.level("band") and (codes >> 4) & 3 == bench.level("tap")
+                 and codes >> 7 == bench.level("mode"), f"codes {codes:#04x} against the pins")
+    for address, pin in ((TRIM_ZERO, "trim_zero"), (TRIM_HIGH, "trim_high"), (TRIM_LOW, "trim_low")):
+        read = await bench.read(address)
+        checks.check(read == bench.level(pin), f"{pin} reads {read}, pin {bench.level(pin)}")
+    sequence = await bench.read(SEQUENCE)
+    checks.check(sequence & 0x0F == 6, f"sequence state {sequence & 0x0F} in lock")
+    checks.check(await bench.read(0x7F) == 0, "unused address reads non-zero")
+    checks.close()

@@ -1,0 +1,207 @@
+# ============================================================================
+# harness.py    RTL driven around the chip model, cycle by cycle
+# ============================================================================
+
+import json
+import os
+import pickle
+from pathlib import Path
+
+from cocotb.triggers import Timer
+
+PERIOD_PS   = 50_000
+SPI_HALF_PS = 50_000
+STATES      = ("idle", "reset", "search", "preset", "restart", "acquire", "locked", "give_up")
+
+# ----------------------------------------------------------------------------
+# Register map
+# ----------------------------------------------------------------------------
+
+CONTROL     = 0x00
+START_CODES = 0x01
+START_ZERO  = 0x02
+START_HIGH  = 0x03
+START_LOW   = 0x04
+STATUS      = 0x08
+CODES       = 0x09
+TRIM_ZERO   = 0x0A
+TRIM_HIGH   = 0x0B
+TRIM_LOW    = 0x0C
+SEQUENCE    = 0x0D
+
+LOCK, REF_LOST, DONE, PASS, FAIL, LIMIT, FREQUENCY, CALIBRATED = (1 << bit for bit in range(8))
+
+
+def control_word(mode=1, icp=1, search=True, calibrate=True, rerun=False):
+    return mode | icp << 1 | int(search) << 3 | int(calibrate) << 4 | int(rerun) << 5
+
+
+def parameters():
+    """The parameters written by the caller for this simulation."""
+    path = os.environ.get("HEBEDGE_PARAMETERS")
+    if not path:
+        raise RuntimeError("HEBEDGE_PARAMETERS is not set")
+    with open(path, "rb") as handle:
+        return pickle.load(handle)
+
+
+def record(case, failed, checks, **figures):
+    """Append one case's outcome to the results file of the run."""
+    path = Path(os.environ["HEBEDGE_RESULTS"])
+    with path.open("a") as handle:
+        handle.write(json.dumps({"case": case, "checks": checks, "failed": failed, **figures}) + "\n")
+
+
+class Checks:
+    def __init__(self, case, log):
+        self.case = case
+        self.log = log
+        self.count = 0
+        self.failed = []
+
+    def check(self, condition, text):
+        self.count += 1
+        if not condition:
+            self.failed.append(text)
+            self.log.error("%s: %s", self.case, text)
+        return condition
+
+    def close(self, **figures):
+        record(self.case, self.failed, self.count, **figures)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+class Bench:
+    def __init__(self, dut, chip):
+        self.dut = dut
+        self.chip = chip
+        self.cycles = 0
+        self.bb = 0
+        self.pin_errors = 0
+        self.states = set()
+        self.last = None
+
+    def level(self, name):
+        return int(getattr(self.dut, name).value)
+
+    def controls(self):
+        return {
+            "band": self.level("band"),
+            "trim": (self.level("trim_zero"), self.level("trim_high"), self.level("trim_low")),
+            "tap": self.level("tap"),
+            "preset": bool(self.level("preset")),
+            "pfd_en": bool(self.level("pfd_en")),
+            "sync": bool(self.level("sync")),
+            "icp": self.level("icp"),
+            "mode": self.level("mode"),
+            "rstb": bool(self.level("rstb")),
+        }
+
+    def state(self):
+        return STATES[int(self.dut.u_sequencer.state_code.value)]
+
+    async def reset(self):
+        dut = self.dut
+        for name in ("ref0", "fbclk", "high", "low", "sck", "mosi"):
+            getattr(dut, name).value = 0
+        dut.bb.value = 0
+        dut.csn.value = 1
+        dut.rst_n.value = 0
+        await Timer(100, unit="ns")
+        dut.rst_n.value = 1
+        await Timer(10, unit="ns")
+
+    async def cycle(self):
+        """One reference period: controls to the model, its events back to the pins.
+
+        REF0 rises first and the controls are read just after it, because the model applies them from
+        that rise. The PFD enable goes to the model as the REF0-domain request of this cycle, since the
+        pin itself rises at the next FBCLK fall, inside the cycle.
+        """
+        dut = self.dut
+        present = self.chip.reference_present
+        if present:
+            dut.ref0.value = 1
+        await Timer(1, unit="ps")
+        controls = self.controls()
+        armed = bool(int(dut.pfd_arm.value))
+        if not armed and controls["pfd_en"]:
+            self.pin_errors += 1
+        controls["pfd_en"] = armed
+        observation = self.chip.cycle(controls)
+        now = 1
+        for time, name, level in observation.events:
+            if name == "ref0" and level == 1 and time == 0.0:
+                continue
+            at = min(max(round(time * 1e12), now), PERIOD_PS - 1)
+            if at > now:
+                await Timer(at - now, unit="ps")
+                now = at
+            self.apply(name, level)
+        await Timer(PERIOD_PS - now, unit="ps")
+        # A loss of reference may clear the enable within the cycle
+        still = int(dut.pfd_arm.value) and not int(dut.ref_lost.value)
+        if armed and still and self.fbclk_edges(observation) and not int(dut.pfd_en.value):
+            self.pin_errors += 1
+        self.cycles += 1
+        self.last = (self.state(), controls, observation)
+        self.states.add(self.last[0])
+        return observation
+
+    @staticmethod
+    def fbclk_edges(observation):
+        return any(name == "fbclk" and level == 0 for _, name, level in observation.events)
+
+    def apply(self, name, level):
+        if name.startswith("bb"):
+            index = int(name[2:])
+            self.bb = (self.bb | 1 << index) if level else (self.bb & ~(1 << index))
+            self.dut.bb.value = self.bb
+        else:
+            getattr(self.dut, name).value = level
+
+    async def run(self, cycles, until=None):
+        """Run at most `cycles` periods, or until `until(bench)` holds; the count run, or None."""
+        for count in range(1, cycles + 1):
+            await self.cycle()
+            if until and until(self):
+                return count
+        return None
+
+    def locked(self):
+        return self.level("lock") == 1
+
+    def watch(self):
+        """Forget the states seen so far."""
+        self.states = set()
+
+    # ------------------------------------------------------------------------
+    # SPI, mode 0, sixteen bits a frame
+    # ------------------------------------------------------------------------
+
+    async def frame(self, word):
+        dut = self.dut
+        dut.csn.value = 0
+        await Timer(SPI_HALF_PS, unit="ps")
+        read = 0
+        for bit in range(15, -1, -1):
+            dut.mosi.value = (word >> bit) & 1
+            await Timer(SPI_HALF_PS, unit="ps")
+            dut.sck.value = 1
+            read = (read << 1) | int(dut.miso.value)
+            await Timer(SPI_HALF_PS, unit="ps")
+            dut.sck.value = 0
+        await Timer(SPI_HALF_PS, unit="ps")
+        dut.csn.value = 1
+        await Timer(SPI_HALF_PS, unit="ps")
+        return read & 0xFF
+
+    async def write(self, address, data):
+        await self.frame(0x8000 | address << 8 | data)
+
+    async def read(self, address):
+        return await self.frame(address << 8)
+
