@@ -6,8 +6,9 @@ PYTHON  ?= python3
 CONFIG  := signoff/hebedge.toml
 LOCK    := build/lock
 PLOTS   := build/plots
+LOCKS   ?= $(LOCK)
 
-.PHONY: setup lock plots test unit signoff clean
+.PHONY: setup lock plots test unit signoff crossings clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -26,7 +27,7 @@ lock: setup
 
 plots:
 	signoff sim $(CONFIG) osc --corner tt --out $(PLOTS)/osc
-	$(PYTHON) tools/plots.py --osc $(PLOTS)/osc --lock $(LOCK) --out doc/plots
+	$(PYTHON) tools/plots.py --osc $(PLOTS)/osc --lock $(LOCKS) --out doc/plots
 
 # ----------------------------------------------------------------------------
 # Tests: measurement code, then the whole sign-off
@@ -39,6 +40,13 @@ unit:
 
 signoff:
 	signoff run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Crossings: block benches at ss cold and ff hot, outside CI
+# ----------------------------------------------------------------------------
+
+crossings:
+	$(PYTHON) tools/crossings.py --config $(CONFIG) --report doc/crossings.rst
 
 clean:
 	rm -rf build

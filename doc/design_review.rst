@@ -134,6 +134,96 @@ the pending list of the sign-off.
        after it, so REF0's rise reads index 0.
      - Divider bench (idx_errors) and the loop bench, whose per-index PFD
        errors are taken with index 0 at REF0's rise.
+   * - DR-11
+     - With one coupling node and thresholds at VCM +- A/2 the -A/2
+       comparator decides near 0.62 V with its tail at about 0.1 V, and its
+       common delay exceeds the +A/2 comparator's by 35 ps (tt), 47 ps
+       (ss_hot) and about 208 ps at ss, -40 C, 1.71 V.
+     - high
+     - Each comparator has its own coupling capacitor and bias resistor,
+       biased at VCM and VCM -+ 25 ladder steps, so all three decide at VCM
+       with trim spans centred there.
+     - Project row delay_match (delay bench, 0.64 and 0.96 Vpp, every
+       corner) and the crossings run.
+   * - DR-12
+     - A divider three indices off gives the same DIV and CLKOUT, so the
+       lock rows pass while the samplers swap comparators and calibration
+       drives every trim to a limit.
+     - medium
+     - The lock judgement reads IDX at every REF0 rise, checks sampler signs
+       against the PFD error and compares the last ten reference cycles with
+       the ten before them.
+     - Loop bench lock judgement, with measurement tests of a pattern
+       shifted by three, swapped signs and a drifting error.
+   * - DR-13
+     - Lock at three corners the first cut's way costs about 190
+       CPU-minutes before any block bench.
+     - high
+     - Block measurements of a few CPU-minutes, a whole-chip run cut to what
+       settling needs, the two-run scheme for a corner over 30 minutes.
+     - CPU-minutes of each bench in the README, from the sign-off run.
+   * - DR-14
+     - Bandwidth estimates of 3.3, 4.5 and 5.8 MHz at ss_hot, tt and
+       ff_cold leave 4% to spare, and another lock point can leave the
+       window.
+     - medium
+     - The model evaluates bandwidth and peaking at the lock points that
+       band search picks, at every corner.
+     - Model rows bandwidth and peaking, both modes, every corner.
+   * - DR-15
+     - At ff_cold band 0 with the lowest tap still runs 5.8% above 720 MHz
+       against the 4% release budget.
+     - medium
+     - Taps and tap thresholds checked in the model from measured tuning
+       curves; lock time from the worst release error the taps leave.
+     - Model row lock_time, both modes and both signs, every corner.
+   * - DR-16
+     - Pump balance and sampler offset are measured at 0.85 V only, while
+       lock points span 0.6 to 1.0 V; 20% up/down mismatch moves the balance
+       point about 60 ps.
+     - medium
+     - Balance and sampler offset at 0.6, 0.85 and 1.1 V, and an up/down
+       current match row.
+     - cp and bbflops benches at three control voltages, every corner.
+   * - DR-17
+     - No bench starts the chip from a supply ramp.
+     - medium
+     - A start-up bench ramps the supply with no initial conditions.
+     - startup bench, every corner.
+   * - DR-18
+     - The ring's current reference is a 0.3 um2 device whose flicker noise
+       modulates the frequency directly.
+     - medium
+     - The reference is sized from the random-jitter estimate.
+     - Model row random_jitter (estimate from .noise and impulse
+       sensitivity), both modes, every corner.
+   * - DR-19
+     - Withdrawn. A rerun with each comparator on its own bias current put
+       the separately coupled +-A/2 comparators within 2.2 ps of each other
+       at tt; a swapped feed of the -A/2 comparator was worse.
+     - none
+     - Separate copies wired alike are kept.
+     - Project row delay_match.
+   * - DR-20
+     - A 1.2 us lock run from a 1 ns step leaves 13.5 to 24 ps of settling
+       tail in the last ten reference cycles.
+     - high
+     - The transistor lock run starts from a 0.2 ns phase step.
+     - Loop bench, every corner (deterministic_jitter row).
+   * - DR-21
+     - A 24-step shift leaves the -A/2 trim 2 to 3 mV short at ss_hot,
+       0.96 Vpp and a 10 mV offset.
+     - medium to high
+     - The shift is 25 ladder steps, and the coupling gain counts every
+       load on the input.
+     - Project row trim_spare, every corner.
+   * - DR-22
+     - A phase step made by starting the source at another phase leaves the
+       coupling capacitors 26 mV off at 1.2 us and moves edges by 0.5 ns.
+     - medium
+     - Every coupling network starts in its steady state and the step is
+       made at a sine peak; each input's mean is printed against its tap.
+     - Loop bench, every corner.
 
 2. Checked and found sound
 ==========================

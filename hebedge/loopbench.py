@@ -1,17 +1,23 @@
 # ============================================================================
-# loopbench.py    transistor lock run of the whole loop
+# loopbench.py    model and loop benches of the PLL
 # ============================================================================
 
 import os
+import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from hebedge import measure
+from hebedge import measure, refpath
 from hebedge.refpath import reference_path
+
+# Comparator inputs and their taps
+INPUTS = getattr(refpath, "INPUTS", {"zero": "in_zero", "high": "in_high", "low": "in_low"})
+TAPS   = getattr(refpath, "TAPS", None)
+if not isinstance(TAPS, dict):
+    TAPS = {"zero": "vcm", "high": "bias_high", "low": "bias_low"}
 
 # ----------------------------------------------------------------------------
 # Operating point
@@ -22,19 +28,20 @@ OUTPUT_HZ      = 960e6
 PERIOD         = 1 / REFERENCE_HZ
 AMPLITUDE_VPP  = 0.8
 SINE_START     = 25e-9          # first zero-crossing rise on the comparators
-PHASE_STEP     = 1e-9
+PHASE_STEP     = 0.2e-9
 RELEASE        = SINE_START + PERIOD / 4     # middle of the long gap after edge 1
 STEP_AT        = RELEASE                     # also a sine peak, where the shift moves the input least
-LOCK_STOP      = 2.0e-6
+LOCK_STOP      = 1.2e-6
 WINDOW         = 10 * PERIOD    # last ten reference cycles
+SAMPLER_READ   = 3e-9           # after a REFM edge, inside the shortest gap of 4.17 ns
 MAX_STEP       = 20e-12
 TRIM_CODES     = (48, 80)
 SETTLE_CYCLES  = 26        # 1.3 us, several time constants of the trim DAC outputs
-VCTRL_WINDOW   = (0.5, 1.2)
 VCTRL_MID      = 0.85
 SEARCH_VCTRL   = (0.6, 0.8, 1.0, 1.2)
+SEARCH_STOP    = 35e-9
 ICP_CODE       = 1
-LOCK_CORNERS   = ("tt",)   # the whole-chip run takes most of an hour a corner
+MODE           = 1
 IDEAL_WIDTH    = {"zero": PERIOD / 2, "high": PERIOD / 3, "low": PERIOD / 3}
 
 
@@ -70,11 +77,11 @@ FATAL = ("error", "timestep too small", "aborted", "singular matrix", "no such v
 
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-BENCH_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_12")
+BENCH_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_12")
 
 
 def kit_cells(setup):
-    """The kit cells that the bench itself uses and the chip's netlist lacks."""
+    """Kit cells of the bench drivers and the top level that the leaf netlist lacks."""
     have = setup["netlist"].read_text().lower()
     if not KIT_CELLS.exists():
         raise BenchError(f"the kit's cell netlist is missing: {KIT_CELLS}")
@@ -92,6 +99,20 @@ def kit_cells(setup):
     return path
 
 
+def cpu_seconds():
+    """CPU time of this process and its finished simulations."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def levels_above(setup):
+    """The top level, where the netlist carries only the leaf blocks."""
+    if ".subckt hebedge " in setup["netlist"].read_text().lower():
+        return []
+    return [Path(__file__).resolve().parent.parent / "spice" / "hebedge.sp"]
+
+
 def simulate(setup, name, body):
     folder = setup["folder"]
     deck = folder / f"{name}.sp"
@@ -101,16 +122,17 @@ def simulate(setup, name, body):
         f'.include "{setup["header"]}"',
         *[f'.include "{path}"' for path in setup.get("stand_ins", [])],
         f'.include "{setup["netlist"]}"',
+        *[f'.include "{path}"' for path in setup.get("levels_above", [])],
         f'.include "{setup["kit_cells"]}"',
         ".option klu",
-        body,
+        body.replace(".control", ".control\nset num_threads=1"),
         ".end",
         "",
     ]))
-    started = time.monotonic()
+    started = cpu_seconds()
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
-    minutes = (time.monotonic() - started) / 60
+    minutes = (cpu_seconds() - started) / 60
     bad = [line for line in log.read_text().lower().splitlines()
            if any(word in line for word in FATAL) and "warning" not in line]
     if done.returncode != 0 or bad:
@@ -149,21 +171,33 @@ def logic_drivers(rstb, sync, pfd_en):
     return lines
 
 
-def reference_source(coupling, step=0.0):
-    """Sine generator behind 50 ohm, started with the coupling network already in its steady state.
+def comparator_inputs():
+    """Each distinct comparator input node with its tap node (None where refpath names none)."""
+    found = {}
+    for name, node in INPUTS.items():
+        if node not in [input_node for input_node, _ in found.values()]:
+            found[name] = (node, TAPS.get(name))
+    return found
 
-    The generator lags by the network's lead at 20 MHz, so the sine on the comparators starts at its
-    mean, and the pad starts at its steady-state value. Otherwise an offset of a few millivolts
-    decays through the bias resistor for microseconds and moves the edges between runs. A phase
-    step of `step` seconds is ramped in over 0.5 ns at a peak.
+
+def reference_source(coupling, step=0.0, prefix=""):
+    """Sine generator behind 50 ohm, started with every coupling network in its steady state.
+
+    The generator lags by the zero comparator's lead at 20 MHz, so that input starts at its mean.
+    Each input and the pad are set to their steady-state values at t = 0, because a wrong charge
+    on a coupling capacitor decays over microseconds and moves the edges. A phase step of `step`
+    seconds is ramped in over 0.5 ns at a sine peak.
     """
-    lead = coupling["lead"]
-    pad = AMPLITUDE_VPP / 2 * coupling["pad_gain"] * np.sin(-np.pi - lead + coupling["pad_lead"])
+    lead = coupling["lead_zero"]
+    start = -np.pi - lead
+    pad = AMPLITUDE_VPP / 2 * coupling["pad_gain"] * np.sin(start + coupling["pad_lead"])
     shift = f"{step:.4g}*min(max((time-{STEP_AT:.6g})/0.5e-9,0),1)" if step else "0"
-    return [f"Bsine emf 0 V = {AMPLITUDE_VPP / 2:.4g}*sin(2*pi*{REFERENCE_HZ:.6g}*(time-{SINE_START:.6g}-{shift})-{lead:.6g})",
-            f".ic v(refin)={pad:.6g}",
-            "Rsource emf refin 50",
-            "Cpad refin 0 1p $ pad and ESD, estimate"]
+    lines = [f"Bsine emf 0 V = {AMPLITUDE_VPP / 2:.4g}*sin(2*pi*{REFERENCE_HZ:.6g}*(time-{SINE_START:.6g}-{shift})-{lead:.6g})",
+             f".ic v({prefix}refin)={pad:.6g}"]
+    for name, (node, _) in comparator_inputs().items():
+        value = coupling[f"mean_{name}"] + AMPLITUDE_VPP / 2 * coupling[f"gain_{name}"] * np.sin(start + coupling[f"lead_{name}"])
+        lines.append(f".ic v({prefix}{node})={value:.6g}")
+    return lines + ["Rsource emf refin 50", "Cpad refin 0 1p $ pad and ESD, estimate"]
 
 
 def loads():
@@ -176,35 +210,46 @@ def loads():
 # Trim search from the widths of the comparator outputs
 # ----------------------------------------------------------------------------
 
-def coupling_lead(setup, band):
-    """Phase lead of the on-chip sine against the generator at 20 MHz, from an AC run of the reference path."""
+def coupling_lead(setup, band, trims):
+    """Input means from the whole chip's operating point, then each input's gain and lead at 20 MHz.
+
+    The whole chip is used, so every coupling network sees its own loads.
+    """
+    inputs = comparator_inputs()
+    names = [f"{kind}_{name}" for name in inputs for kind in ("mean", "lead", "gain")] + ["pad_lead", "pad_gain"]
     body = "\n".join([
-        *controls(band, dict.fromkeys("zhl", 64), preset=True, tap=1),
+        *controls(band, trims, preset=False, tap=1, mode=MODE),
+        *logic_drivers(rstb=[(0, 1)], sync=[(0, 0)], pfd_en=[(0, 0)]),
         "Vsine emf 0 dc 0 ac 1",
         "Rsource emf refin 50",
         "Cpad refin 0 1p $ pad and ESD, estimate",
-        *reference_path(),
-        f".ac lin 1 {REFERENCE_HZ:.6g} {REFERENCE_HZ:.6g}",
+        top_instance(),
+        *loads(),
         ".control",
-        "run",
-        "let lead = ph(v(sig))",
-        "let gain = mag(v(sig))",
+        "op",
+        *[f"let mean_{name} = v(xdut.{node})" for name, (node, _) in inputs.items()],
+        *[f"print mean_{name}" for name in inputs],
+        f"ac lin 1 {REFERENCE_HZ:.6g} {REFERENCE_HZ:.6g}",
+        *[f"let lead_{name} = ph(v(xdut.{node}))" for name, (node, _) in inputs.items()],
+        *[f"let gain_{name} = mag(v(xdut.{node}))" for name, (node, _) in inputs.items()],
         "let pad_lead = ph(v(refin))",
         "let pad_gain = mag(v(refin))",
-        "print lead gain pad_lead pad_gain",
+        *[f"print {name}" for name in names if not name.startswith("mean_")],
         ".endc",
     ])
-    simulate(setup, "coupling", body)
-    text = (setup["folder"] / "coupling.log").read_text()
+    minutes = simulate(setup, "coupling", body)
     values = {}
-    for line in text.splitlines():
+    for line in (setup["folder"] / "coupling.log").read_text().splitlines():
         words = line.replace("=", " ").split()
-        if len(words) == 2 and words[0] in ("lead", "gain", "pad_lead", "pad_gain"):
+        if len(words) == 2 and words[0] in names:
             values[words[0]] = float(words[1])
-    if len(values) != 4 or not 0 < values["gain"] <= 1.01 or not 0 < values["pad_gain"] <= 1.01:
-        raise BenchError(f"the coupling run gave no usable lead and gain: {values}")
-    print(f"coupling_gain = {values['gain']:.4f}")
-    print(f"coupling_lead_mrad = {values['lead'] * 1e3:.3f}")
+    gains = [values.get(name, 0.0) for name in names if "gain" in name]
+    if len(values) != len(names) or not all(0 < gain <= 1.01 for gain in gains):
+        raise BenchError(f"the coupling run gave no usable means, leads and gains: {values}")
+    for name in inputs:
+        print(f"coupling_gain_{name} = {values[f'gain_{name}']:.4f}")
+        print(f"coupling_lead_{name}_mrad = {values[f'lead_{name}'] * 1e3:.3f}")
+    print(f"coupling_minutes = {minutes:.2f}")
     return values
 
 
@@ -302,7 +347,7 @@ def oscillator_frequencies(setup, name, points):
         if "vco" not in setup.get("stand_in_names", []):
             lines.append(f".ic v(xvco{n}.ring1)=0")
         saves.append(f"v(out{n})")
-    stop = 50e-9
+    stop = SEARCH_STOP
     body = "\n".join([*lines, f".save {' '.join(saves)}", f".tran 10p {stop:.3g} 0 10p",
                       ".control", "set wr_singlescale", "run", f"wrdata {name}.txt {' '.join(saves)}", ".endc"])
     minutes = simulate(setup, name, body)
@@ -310,7 +355,7 @@ def oscillator_frequencies(setup, name, points):
     found = []
     for n in range(len(points)):
         edges = measure.edge_times(table["time"], table[f"out{n}"], setup["vdd"] / 2, "rise")
-        found.append(measure.mean_frequency(edges, 20e-9, stop))
+        found.append(measure.mean_frequency(edges, 15e-9, stop))
     return found, minutes
 
 
@@ -334,52 +379,225 @@ def choose_band(setup):
 # Whole transistor lock run
 # ----------------------------------------------------------------------------
 
-def lock_run(setup, band, trims, vctrl, coupling):
+LOCK_VECTORS = ["refm", "div", "ref0", "clkout", "vctrl", "idd",
+                *[f"i{k}" for k in range(6)], *[f"bb{k}" for k in range(6)]]
+
+
+def lock_probes():
+    probes = ["v(xdut.refm)", "v(xdut.div)", "v(xdut.ref0_int)", "v(clkout)", "v(xdut.vctrl)", "i(vdd)",
+              *[f"v(xdut.i{k})" for k in range(6)], *[f"v(bb{k})" for k in range(6)]]
+    names = list(LOCK_VECTORS)
+    for name, (node, tap) in comparator_inputs().items():
+        probes.append(f"v(xdut.{node})")
+        names.append(f"input_{name}")
+        if tap:
+            probes.append(f"v(xdut.{tap})")
+            names.append(f"tap_{name}")
+    return probes, names
+
+
+def lock_run(setup, band, trims, vctrl, coupling, stop=LOCK_STOP, name="lock"):
     restart = SINE_START - 10e-9
     release = RELEASE
+    probes, _ = lock_probes()
     body = "\n".join([
-        *controls(band, trims, preset=False, tap=1),
+        *controls(band, trims, preset=False, tap=1, mode=MODE),
         *logic_drivers(rstb=[(0, 0), (5e-9, 0), (5.1e-9, 1)],
                        sync=[(0, 0), (restart, 0), (restart + 0.1e-9, 1), (release, 1), (release + 0.1e-9, 0)],
                        pfd_en=[(0, 0), (release, 0), (release + 0.1e-9, 1)]),
-        *reference_source(coupling, PHASE_STEP),
+        *reference_source(coupling, PHASE_STEP, prefix="xdut."),
         top_instance(),
         *loads(),
         f".ic v(xdut.vctrl)={vctrl:.4f}",
         *[".ic v(xdut.xvco.ring1)=0"] * ("vco" not in setup.get("stand_in_names", [])),
-        ".save v(xdut.refm) v(xdut.div) v(xdut.ref0_int) v(clkout) v(xdut.vctrl) i(vdd)",
-        f".tran {MAX_STEP:.3g} {LOCK_STOP:.6g} 0 {MAX_STEP:.3g}",
+        f".save {' '.join(probes)}",
+        f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
         ".control",
         "set wr_singlescale",
         "run",
-        "wrdata lock.txt v(xdut.refm) v(xdut.div) v(xdut.ref0_int) v(clkout) v(xdut.vctrl) i(vdd)",
+        f"wrdata {name}.txt {' '.join(probes)}",
         ".endc",
     ])
-    return simulate(setup, "lock", body)
+    return simulate(setup, name, body)
 
 
-def judge_lock(setup):
-    table = measure.read_table(setup["folder"] / "lock.txt", ["refm", "div", "ref0", "clkout", "vctrl", "idd"])
-    half = setup["vdd"] / 2
+def input_charge(setup, band, trims, vctrl, coupling):
+    """Move each input's starting value by its cycle-mean offset in the first two cycles of the same run.
+
+    The comparator pairs hold a different gate charge at the operating point than on average over a
+    cycle, and the difference stays on the coupling capacitors for microseconds. A partial deck of the
+    reference path shows only part of it, so the whole chip is run for two cycles.
+    """
+    first = SINE_START + PERIOD
+    stop = first + PERIOD
+    minutes = lock_run(setup, band, trims, vctrl, coupling, stop=stop, name="start")
+    _, names = lock_probes()
+    table = measure.read_table(setup["folder"] / "start.txt", names)
+    mended = dict(coupling)
+    for key, (_, tap) in comparator_inputs().items():
+        reference = table[f"tap_{key}"] if tap else coupling[f"mean_{key}"]
+        offset = measure.mean_value(table["time"], table[f"input_{key}"] - reference, first, stop)
+        mended[f"mean_{key}"] = coupling[f"mean_{key}"] - offset
+        print(f"input_{key}_charge_mv = {offset * 1e3:.3f}")
+    print(f"charge_minutes = {minutes:.2f}")
+    return mended
+
+
+def lock_edges(folder, vdd):
+    """PFD errors, divider index and sampler decisions of every reference edge after release."""
+    _, names = lock_probes()
+    table = measure.read_table(folder / "lock.txt", names)
+    half = vdd / 2
     stop = table["time"][-1]
-    start = stop - WINDOW
     refm = measure.edge_times(table["time"], table["refm"], half, "rise")
     div = measure.edge_times(table["time"], table["div"], half, "rise")
     ref0 = measure.edge_times(table["time"], table["ref0"], half, "rise")
-    clock = measure.edge_times(table["time"], table["clkout"], half, "rise")
 
-    late = refm[(refm >= start) & (refm <= stop - 1e-9)]
-    ref_times, errors = measure.pfd_errors(late, div, window=2e-9)
-    index = measure.edge_index(ref_times, ref0, tolerance=2e-9)
-    by_index = measure.errors_by_index(ref_times, errors, index)
+    # Edges after release
+    released = refm[(refm > RELEASE + PERIOD / 4) & (refm < stop - SAMPLER_READ)]
+    ref_times, errors = measure.pfd_errors(released, div, window=2e-9)
+    lines = [table[f"i{k}"] for k in range(6)]
+    indices = measure.index_readings(table["time"], lines, ref_times, half)
+    rises = ref0[(ref0 > RELEASE) & (ref0 < stop)]
+    at_ref0 = measure.index_readings(table["time"], lines, rises, half)
 
-    print(f"freq_error_ppm = {abs(measure.frequency_error_ppm(clock, OUTPUT_HZ, start, stop)):.3f}")
-    print(f"phase_error_ps = {abs(measure.worst(errors)) * 1e12:.2f}")
-    print(f"power_mw = {measure.mean_power(table['time'], table['idd'], setup['vdd'], start, stop) * 1e3:.3f}")
+    # Sampler decision of each edge's own index
+    decisions = np.zeros(ref_times.size, dtype=bool)
     for k in range(6):
-        if len(by_index[k]):
-            print(f"edge{k}_error_ps = {np.mean(by_index[k]) * 1e12:.2f}")
-    print(f"vctrl_end_v = {np.mean(table['vctrl'][table['time'] >= start]):.4f}")
+        chosen = indices == k
+        decisions[chosen] = measure.levels_at(table["time"], table[f"bb{k}"], ref_times[chosen] + SAMPLER_READ, half)
+    return table, ref_times, errors, indices, at_ref0, decisions
+
+
+def judge_lock(setup, coupling=None):
+    """Print the lock figures and return the reasons the judgement fails.
+
+    Each input is compared with its tap node where refpath names one, else with its operating point.
+    """
+    table, ref_times, errors, indices, at_ref0, decisions = lock_edges(setup["folder"], setup["vdd"])
+    stop = table["time"][-1]
+    start = stop - WINDOW
+    clock = measure.edge_times(table["time"], table["clkout"], setup["vdd"] / 2, "rise")
+    last = ref_times > start
+    window_clock = clock[(clock > start) & (clock <= stop)]
+
+    # Lock rows
+    print(f"freq_error_ppm = {abs(measure.frequency_error_ppm(clock, OUTPUT_HZ, start, stop)):.3f}")
+    print(f"phase_error_ps = {abs(measure.worst(errors[last])) * 1e12:.2f}")
+    print(f"dj_pp_ps = {measure.tie_peak_to_peak(window_clock) * 1e12:.2f}")
+    print(f"power_mw = {measure.mean_power(table['time'], table['idd'], setup['vdd'], start, stop) * 1e3:.3f}")
+
+    # Per-index errors and inputs
+    for k in range(6):
+        chosen = last & (indices == k)
+        if chosen.any():
+            print(f"edge{k}_error_ps = {np.mean(errors[chosen]) * 1e12:.2f}")
+    print(f"vctrl_end_v = {measure.mean_value(table['time'], table['vctrl'], start, stop):.4f}")
+    for name, (_, tap) in comparator_inputs().items():
+        reference = table[f"tap_{name}"] if tap else coupling[f"mean_{name}"] if coupling else np.nan
+        offset = measure.mean_value(table["time"], table[f"input_{name}"] - reference, start, stop)
+        print(f"input_{name}_offset_mv = {offset * 1e3:.3f}")
+
+    # Judgement
+    sign_faults = measure.sampler_sign_faults(errors, indices, decisions)
+    drift = measure.settling_drift(ref_times, errors, indices, stop, PERIOD)
+    print(f"idx_faults = {int(np.sum(at_ref0 != 0))}")
+    print(f"idx_unknown = {int(np.sum(indices < 0))}")
+    print(f"sign_faults = {sign_faults}")
+    print(f"signs_judged = {int(np.sum(np.abs(errors) > measure.SIGN_THRESHOLD))}")
+    print(f"settle_drift_ps = {drift * 1e12:.2f}")
+    failures = measure.lock_failures(at_ref0, sign_faults, drift)
+    if np.any(indices < 0):
+        failures.append(f"IDX is not one-hot at {int(np.sum(indices < 0))} reference edges")
+    return failures, ref_times, errors
+
+
+def step_error(model, parameters, band, vctrl, trims, ref_times, errors):
+    """Largest difference of the PFD time error after the step, model against transistors, in percent."""
+    after = ref_times > STEP_AT
+    duration = ref_times[after][-1] - STEP_AT + PERIOD
+    times, model_errors = model.step_response(parameters, MODE, band, vctrl, trims, PHASE_STEP, duration)
+    # The model counts a late reference as positive, the PFD error here is t_div - t_ref.
+    expected = np.interp(ref_times[after] - STEP_AT, np.asarray(times), -np.asarray(model_errors))
+    return np.max(np.abs(expected - errors[after])) / PHASE_STEP * 100
+
+
+# ----------------------------------------------------------------------------
+# Codes from the model or from the stand-in search
+# ----------------------------------------------------------------------------
+
+def optional_modules():
+    try:
+        from hebedge import blocks, model
+    except ImportError as error:
+        print(f"the model is missing ({error}), so codes come from the stand-in search", file=sys.stderr)
+        return None, None
+    return blocks, model
+
+
+def model_codes(setup, blocks, model):
+    started = cpu_seconds()
+    parameters = blocks.measure(setup)
+    print(f"measure_minutes = {(cpu_seconds() - started) / 60:.2f}")
+    band, tap, count = model.band_search(parameters, MODE)
+    vctrl = float(model.lock_voltage(parameters, MODE, band))
+    codes, flags = model.calibrate(parameters, MODE, AMPLITUDE_VPP, (0.0, 0.0, 0.0), band, vctrl)
+    trims = dict(zip("zhl", (int(code) for code in codes)))
+    print(f"band = {band}")
+    print(f"band_count = {count}")
+    print(f"tap = {tap}")
+    print(f"vctrl_lock_v = {vctrl:.4f}")
+    for key, name in (("z", "zero"), ("h", "high"), ("l", "low")):
+        print(f"trim_{name}_code = {trims[key]}")
+    if any(flags):
+        raise BenchError(f"calibration in the model ended at a trim limit: {flags}")
+    return parameters, band, vctrl, trims
+
+
+def stand_in_codes(setup):
+    band, vctrl, search_minutes = choose_band(setup)
+    coupling = coupling_lead(setup, band, dict.fromkeys("zhl", 64))
+    trims, trim_minutes = choose_trims(setup, band, coupling)
+    print(f"search_minutes = {search_minutes + trim_minutes:.2f}")
+    return band, vctrl, trims, input_charge(setup, band, trims, vctrl, coupling)
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def model_bench(setup):
+    from hebedge import blocks, cases
+    started = cpu_seconds()
+    parameters = blocks.measure(setup)
+    cases.run(setup, parameters)
+    print(f"model_minutes = {(cpu_seconds() - started) / 60:.2f}")
+
+
+def loop_bench(setup):
+    blocks, model = optional_modules()
+    started = cpu_seconds()
+    if model:
+        parameters, band, vctrl, trims = model_codes(setup, blocks, model)
+        coupling = input_charge(setup, band, trims, vctrl, coupling_lead(setup, band, trims))
+        print("codes_from_model = 1")
+    else:
+        parameters = None
+        band, vctrl, trims, coupling = stand_in_codes(setup)
+        print("codes_from_model = 0")
+    print(f"codes_minutes = {(cpu_seconds() - started) / 60:.2f}")
+
+    minutes = lock_run(setup, band, trims, vctrl, coupling)
+    print(f"lock_run_minutes = {minutes:.2f}")
+    started = cpu_seconds()
+    failures, ref_times, errors = judge_lock(setup, coupling)
+    print(f"judgement_minutes = {(cpu_seconds() - started) / 60:.2f}")
+    if model:
+        print(f"step_error_pct = {step_error(model, parameters, band, vctrl, trims, ref_times, errors):.2f}")
+    else:
+        failures.append("no model, so step_error_pct is not printed")
+    if failures:
+        raise BenchError("; ".join(failures))
 
 
 # ----------------------------------------------------------------------------
@@ -412,28 +630,25 @@ def stand_ins(folder, names):
     return [path]
 
 
-def main():
+def main(arguments):
+    if not arguments or arguments[0] not in ("model", "loop"):
+        raise BenchError("usage: python3 -m hebedge.loopbench model|loop [--behavioural BLOCK,...]")
     setup = corner()
     setup["folder"].mkdir(parents=True, exist_ok=True)
     setup["kit_cells"] = kit_cells(setup)
-    if len(sys.argv) > 2 and sys.argv[1] == "--behavioural":
-        setup["stand_in_names"] = sys.argv[2].split(",")
+    setup["levels_above"] = levels_above(setup)
+    if len(arguments) > 2 and arguments[1] == "--behavioural":
+        setup["stand_in_names"] = arguments[2].split(",")
         setup["stand_ins"] = stand_ins(setup["folder"], setup["stand_in_names"])
-    band, vctrl, search_minutes = choose_band(setup)
-    coupling = coupling_lead(setup, band)
-    trims, trim_minutes = choose_trims(setup, band, coupling)
-    print(f"search_minutes = {search_minutes + trim_minutes:.2f}")
-    if setup["name"] not in LOCK_CORNERS:
-        print(f"no whole-chip lock run at {setup['name']}: it is made at {', '.join(LOCK_CORNERS)} only", file=sys.stderr)
-        return
-    minutes = lock_run(setup, band, trims, vctrl, coupling)
-    print(f"lock_run_minutes = {minutes:.2f}")
-    judge_lock(setup)
+    if arguments[0] == "model":
+        model_bench(setup)
+    else:
+        loop_bench(setup)
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except (BenchError, ValueError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
+        main(sys.argv[1:])
+    except (BenchError, ValueError, ImportError) as error:
+        print(f"{sys.argv[1] if len(sys.argv) > 1 else 'loop'} bench failed: {error}", file=sys.stderr)
         sys.exit(1)

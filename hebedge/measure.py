@@ -279,6 +279,25 @@ def tie_peak_to_peak(edges):
 
 
 # --------------------------------------------------------------------
+# Averages
+# --------------------------------------------------------------------
+
+def mean_value(time, value, start, stop):
+    """Time-weighted mean of a waveform over [start, stop], so uneven time steps carry no weight."""
+    time = _increasing("time", time, 2)
+    value = _array("value", value, 2)
+    _same_length("time", time, "value", value)
+    start, stop = _window(start, stop)
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window {start:g} s to {stop:g} s lies outside the simulated "
+                         f"{time[0]:g} s to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    return float(np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2) / (stop - start))
+
+
+# --------------------------------------------------------------------
 # Supply power
 # --------------------------------------------------------------------
 
@@ -305,3 +324,90 @@ def mean_power(time, supply_current, vdd, start, stop):
     if mean < 0:
         raise ValueError(f"mean power {mean:.4g} W is negative, pass ngspice's i(vdd) unchanged")
     return mean
+
+
+# --------------------------------------------------------------------
+# Lock judgement
+# --------------------------------------------------------------------
+
+SIGN_THRESHOLD = 30e-12
+SETTLE_LIMIT   = 10e-12
+
+
+def levels_at(time, value, queries, level):
+    """Logic level (True high) of a waveform at each query time, linearly interpolated."""
+    time = _increasing("time", time, 2)
+    value = _array("value", value, 2)
+    _same_length("time", time, "value", value)
+    queries = _array("query times", queries, 0)
+    level = _number("level", level)
+    if queries.size and (queries.min() < time[0] or queries.max() > time[-1]):
+        raise ValueError("a query time lies outside the waveform")
+    return np.interp(queries, time, value) >= level
+
+
+def index_readings(time, lines, queries, level):
+    """Edge index read from the one-hot lines i0..i5 at each query, -1 where not exactly one is high."""
+    if len(lines) != INDEX_COUNT:
+        raise ValueError(f"{len(lines)} index lines given, {INDEX_COUNT} needed")
+    high = np.array([levels_at(time, line, queries, level) for line in lines])
+    readings = np.argmax(high, axis=0)
+    readings[high.sum(axis=0) != 1] = -1
+    return readings
+
+
+def sampler_sign_faults(errors, indices, decisions, threshold=SIGN_THRESHOLD):
+    """Count of edges whose |error| exceeds threshold and whose sampler disagrees with the error's sign.
+
+    Errors are t_div - t_ref, and a sampler reads 1 where the divider edge came first.
+    """
+    errors = _array("errors", errors, 1)
+    indices = np.asarray(indices)
+    decisions = np.asarray(decisions)
+    _same_length("errors", errors, "indices", indices)
+    _same_length("errors", errors, "decisions", decisions)
+    if decisions.dtype != bool:
+        raise ValueError("sampler decisions must be booleans")
+    threshold = _number("threshold", threshold, positive=True)
+    judged = (np.abs(errors) > threshold) & (indices >= 0)
+    return int(np.sum(judged & (decisions != (errors < 0))))
+
+
+def settling_drift(ref_times, errors, indices, stop, period, cycles=10):
+    """Largest change of an index's mean error between the last `cycles` reference cycles and those before."""
+    ref = _increasing("reference times", ref_times, 1)
+    errors = _array("errors", errors, 1)
+    indices = np.asarray(indices)
+    _same_length("reference times", ref, "errors", errors)
+    _same_length("reference times", ref, "indices", indices)
+    stop = _number("stop", stop)
+    period = _number("period", period, positive=True)
+
+    last = (ref > stop - cycles * period) & (ref <= stop)
+    before = (ref > stop - 2 * cycles * period) & (ref <= stop - cycles * period)
+    drift = 0.0
+    for k in range(INDEX_COUNT):
+        recent = errors[last & (indices == k)]
+        earlier = errors[before & (indices == k)]
+        if recent.size < cycles - 1 or earlier.size < cycles - 1:
+            raise ValueError(f"index {k} has {recent.size} and {earlier.size} edges in the two windows, "
+                             f"at least {cycles - 1} each needed")
+        drift = max(drift, abs(recent.mean() - earlier.mean()))
+    return drift
+
+
+def lock_failures(ref0_readings, sign_faults, drift, limit=SETTLE_LIMIT):
+    """Reasons the lock judgement fails, empty when the loop is locked on the right pattern and settled."""
+    ref0_readings = np.asarray(ref0_readings)
+    if ref0_readings.ndim != 1 or ref0_readings.size == 0 or not np.issubdtype(ref0_readings.dtype, np.integer):
+        raise ValueError("IDX readings at REF0 rises must be a non-empty integer array")
+    failures = []
+    wrong = np.flatnonzero(ref0_readings != 0)
+    if wrong.size:
+        failures.append(f"IDX reads {ref0_readings[wrong[0]]} instead of 0 at {wrong.size} of "
+                        f"{ref0_readings.size} REF0 rises")
+    if sign_faults:
+        failures.append(f"{sign_faults} sampler decisions disagree with the PFD error")
+    if not np.isfinite(drift) or drift > limit:
+        failures.append(f"mean error moved {drift * 1e12:.1f} ps between the last two ten-cycle windows")
+    return failures

@@ -353,3 +353,148 @@ RAMP_CURRENT = -1e-3 * np.ones(11)
 def test_jitter_and_power_reject_bad_input(call):
     with pytest.raises(ValueError):
         call()
+
+
+# --------------------------------------------------------------------
+# Lock judgement
+# --------------------------------------------------------------------
+
+def index_lines(time, edges, shift=0):
+    """One-hot i0..i5 that change at mid-gap, index k around pattern edge k plus shift."""
+    middles = (edges[:-1] + edges[1:]) / 2
+    owner = np.searchsorted(middles, time)
+    index = (owner + shift) % 6
+    return [np.where(index == k, VDD, 0.0) for k in range(6)]
+
+
+def lock_signals(shift=0, cycles=6):
+    time = np.arange(0.0, (cycles + 1) * REF_PERIOD, 0.1e-9)
+    edges = pattern_edges(cycles, 10e-9)
+    return time, edges, index_lines(time, edges, shift)
+
+
+def test_index_readings_at_ref0_read_zero_in_lock():
+    time, edges, lines = lock_signals()
+    rises = edges[::6]
+    readings = measure.index_readings(time, lines, rises, VDD / 2)
+    assert np.array_equal(readings, np.zeros(rises.size, dtype=int))
+    assert np.array_equal(measure.index_readings(time, lines, edges[:12], VDD / 2), np.tile(np.arange(6), 2))
+    assert measure.lock_failures(readings, 0, 2 * PS) == []
+
+
+def test_index_shifted_by_three_fails():
+    time, edges, lines = lock_signals(shift=3)
+    readings = measure.index_readings(time, lines, edges[::6], VDD / 2)
+    assert np.all(readings == 3)
+    failures = measure.lock_failures(readings, 0, 2 * PS)
+    assert len(failures) == 1 and "reads 3" in failures[0]
+
+
+def test_index_with_two_lines_high_reads_unknown():
+    time, edges, lines = lock_signals()
+    lines[4] = np.full(time.size, VDD)
+    readings = measure.index_readings(time, lines, edges[::6], VDD / 2)
+    assert np.all(readings == -1)
+    assert measure.lock_failures(readings, 0, 0.0)
+
+
+def test_sampler_signs_agree_and_swapped_fail():
+    errors = np.array([-80, -40, -20, 0, 25, 35, 90, -31]) * PS
+    indices = np.array([0, 1, 2, 3, 4, 5, 0, 1])
+    right = errors < 0
+    assert measure.sampler_sign_faults(errors, indices, right) == 0
+    # only the five errors beyond 30 ps are judged
+    assert measure.sampler_sign_faults(errors, indices, ~right) == 5
+    assert measure.lock_failures(np.zeros(3, dtype=int), 5, 0.0)[0].startswith("5 sampler")
+
+
+def test_sampler_sign_of_one_edge_swapped_fails():
+    errors = np.array([-80, 45, -60]) * PS
+    decisions = errors < 0
+    decisions[1] = True
+    assert measure.sampler_sign_faults(errors, np.array([0, 1, 2]), decisions) == 1
+
+
+def settling_case(slope_by_index):
+    ref = pattern_edges(20, 0.0)
+    indices = np.tile(np.arange(6), 20)
+    cycle = np.repeat(np.arange(20), 6)
+    offsets = np.array(PFD_OFFSETS)[indices]
+    errors = offsets + np.array(slope_by_index)[indices] * cycle
+    return ref, errors, indices, ref[-1] + REF_PERIOD / 2
+
+
+def test_settled_error_has_no_drift():
+    ref, errors, indices, stop = settling_case([0.0] * 6)
+    assert measure.settling_drift(ref, errors, indices, stop, REF_PERIOD) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_drifting_error_fails_settling():
+    # 2 ps a cycle moves the mean by 20 ps between the two windows
+    ref, errors, indices, stop = settling_case([2 * PS] * 6)
+    drift = measure.settling_drift(ref, errors, indices, stop, REF_PERIOD)
+    assert drift == pytest.approx(20 * PS)
+    assert measure.lock_failures(np.zeros(3, dtype=int), 0, drift)
+
+
+@pytest.mark.parametrize("slopes", [[1.5 * PS, 0, 0, 0, 0, -0.5 * PS], [0.5 * PS, 0, 0, 0, 0, -1.5 * PS]])
+def test_settling_drift_takes_the_worst_index_in_either_order(slopes):
+    ref, errors, indices, stop = settling_case(slopes)
+    assert measure.settling_drift(ref, errors, indices, stop, REF_PERIOD) == pytest.approx(15 * PS)
+
+
+def test_settling_needs_both_windows_of_every_index():
+    ref, errors, indices, stop = settling_case([0.0] * 6)
+    keep = indices != 4
+    with pytest.raises(ValueError):
+        measure.settling_drift(ref[keep], errors[keep], indices[keep], stop, REF_PERIOD)
+    with pytest.raises(ValueError):
+        measure.settling_drift(ref[60:], errors[60:], indices[60:], stop, REF_PERIOD)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: measure.index_readings(np.arange(3.0), [np.zeros(3)] * 5, [1.0], 0.9),
+    lambda: measure.levels_at(np.arange(3.0), np.zeros(3), [5.0], 0.9),
+    lambda: measure.levels_at(np.arange(3.0), [0, np.nan, 1], [1.0], 0.9),
+    lambda: measure.sampler_sign_faults([40e-12], [0], [1]),
+    lambda: measure.sampler_sign_faults([40e-12, 0], [0], [True]),
+    lambda: measure.settling_drift([1.0, 0.5], [0, 0], [0, 1], 2.0, 1.0),
+    lambda: measure.lock_failures(np.array([], dtype=int), 0, 0.0),
+    lambda: measure.lock_failures([0.0, 0.0], 0, 0.0),
+])
+def test_lock_judgement_rejects_bad_input(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+def test_undecided_drift_fails():
+    assert measure.lock_failures(np.zeros(2, dtype=int), 0, float("nan"))
+
+
+# --------------------------------------------------------------------
+# Averages
+# --------------------------------------------------------------------
+
+def test_mean_value_ignores_uneven_steps():
+    # dense samples on the high half nearly double a plain sample mean
+    time = np.concatenate((np.linspace(0, 0.5, 6)[:-1], np.linspace(0.5, 1.0, 501)))
+    value = np.where(time >= 0.5, 2.0, 0.0)
+    assert measure.mean_value(time, value, 0.0, 1.0) == pytest.approx(1.1)
+    assert np.mean(value) > 1.9
+
+
+def test_mean_value_of_a_ramp_window():
+    time = np.linspace(0, 10, 101)
+    assert measure.mean_value(time, 3 * time, 2.0, 6.0) == pytest.approx(12.0)
+    assert measure.mean_value(time, 3 * time, 6.0, 6.5) == pytest.approx(18.75)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: measure.mean_value([0, 1, 2], [0, 1, 2], 1.5, 3.0),
+    lambda: measure.mean_value([0, 1, 2], [0, 1, 2], 1.0, 1.0),
+    lambda: measure.mean_value([0, 1, 2], [0, np.nan, 2], 0.0, 2.0),
+    lambda: measure.mean_value([0, 2, 1], [0, 1, 2], 0.0, 1.0),
+])
+def test_mean_value_rejects_bad_input(call):
+    with pytest.raises(ValueError):
+        call()

@@ -15,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hebedge import measure  # noqa: E402
+from hebedge.loopbench import PERIOD, lock_edges, lock_probes  # noqa: E402
 
 TUNING = re.compile(r"^\s*f_b(\d)_v(\d)p(\d+)\s*=\s*(\S+)")
 
@@ -50,38 +51,55 @@ def plot_tuning(points, out):
     figure.savefig(out, dpi=110)
 
 
-def plot_lock(folder, out):
+def lock_folder(folder):
     found = sorted(Path(folder).rglob("lock.txt"))
-    if not found:
-        raise ValueError(f"no lock.txt under {folder}")
-    table = measure.read_table(found[0], ["refm", "div", "ref0", "clkout", "vctrl", "idd"])
-    half = table["clkout"].max() / 2
-    refm = measure.edge_times(table["time"], table["refm"], half, "rise")
-    div = measure.edge_times(table["time"], table["div"], half, "rise")
-    enabled = refm[refm > 60e-9]
-    times, errors = measure.pfd_errors(enabled[:-1], div, window=3e-9)
+    if len(found) != 1:
+        raise ValueError(f"expected one lock.txt under {folder}, found {len(found)}")
+    return found[0].parent
 
-    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 5))
+
+def plot_lock(folder, out_folder):
+    run = lock_folder(folder)
+    corner = run.name
+    vdd = float(np.percentile(measure.read_table(run / "lock.txt", lock_probes()[1])["clkout"], 99))
+    table, times, errors, indices, _, _ = lock_edges(run, vdd)
+
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
     upper.plot(table["time"] * 1e6, table["vctrl"], linewidth=0.8)
     upper.set_ylabel("vctrl (V)")
-    upper.set_title("Lock at tt, schematic, loop bench")
-    lower.plot(times * 1e6, errors * 1e12, ".", markersize=2)
+    upper.set_title(f"Lock from a 0.2 ns step at {corner}, transistors ({folder})", fontsize=8)
+    for k in range(6):
+        chosen = indices == k
+        lower.plot(times[chosen] * 1e6, errors[chosen] * 1e12, ".", markersize=2, label=f"edge {k}")
+    lower.axvspan((table["time"][-1] - 10 * PERIOD) * 1e6, table["time"][-1] * 1e6, color="0.92", zorder=0)
     lower.set_ylabel("PFD time error (ps)")
     lower.set_xlabel("time (us)")
+    lower.legend(fontsize=6, ncol=6, markerscale=3)
     figure.tight_layout()
-    figure.savefig(out, dpi=110)
+    out = Path(out_folder) / f"lock_{corner}.png"
+    figure.savefig(out, dpi=80)
+    plt.close(figure)
+    return out
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--osc", required=True, help="output folder of the osc bench at tt")
-    parser.add_argument("--lock", required=True, help="output folder of the loop bench at tt")
+    parser.add_argument("--osc", help="output folder of the osc bench at tt")
+    parser.add_argument("--lock", nargs="*", default=[], help="output folders of the loop bench, one a corner")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
+    if not args.osc and not args.lock:
+        parser.error("nothing to draw: give --osc or --lock")
     Path(args.out).mkdir(parents=True, exist_ok=True)
-    plot_tuning(tuning_points(args.osc), Path(args.out) / "tuning_tt.png")
-    plot_lock(args.lock, Path(args.out) / "lock_tt.png")
+    if args.osc:
+        plot_tuning(tuning_points(args.osc), Path(args.out) / "tuning_tt.png")
+    for folder in args.lock:
+        print(plot_lock(folder, args.out))
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except ValueError as error:
+        print(f"plots failed: {error}", file=sys.stderr)
+        sys.exit(1)
