@@ -33,6 +33,13 @@ ICP_CODE_NOMINAL    = 1
 # carry no noise measurement. It is the budget of the architecture.
 COMPARATOR_NOISE_V  = 0.3e-3
 
+# Preset hold before release, as the RTL holds it. C1 charges toward the tap
+# through R1, the tap select tree and the ladder, with the time constant of the
+# slowest corner (ss_hot, still 36% of a tap step short after 16 cycles), so
+# 64 cycles leave 1.7% of the step.
+PRESET_CYCLES       = 64
+PRESET_TAU_S        = 0.78e-6
+
 # Count thresholds of the preset tap, low to high: a count below the first
 # takes tap 3, below the second tap 2, below the third tap 1, otherwise tap 0.
 # They come from tap_thresholds() over the tuning curves of every band at tt,
@@ -669,7 +676,8 @@ class Chip:
 
     A call applies the controls at the REF0 rise that starts it and runs to the next REF0 rise. A rise of
     sync restarts the pattern at that next rise. A rise of pfd_en takes effect in the middle of the long
-    gap after edge 1, as the PFD enable does on the chip.
+    gap after edge 1, as the PFD enable does on the chip. With preset set, the control voltage is held
+    through the cycle and then moves 1 - exp(-T/PRESET_TAU_S) of the way to its tap.
     """
 
     def __init__(self, parameters, mode=1, amplitude_vpp=0.8, offsets_v=(0, 0, 0), reference_phase=0.0):
@@ -713,10 +721,13 @@ class Chip:
         loop.icp = new["icp"]
         loop.reference_present = self.reference_present
 
-        # Preset holds the control voltage at its tap with the pump off
+        # Preset charges the filter toward its tap with the pump off
+        if self.controls["preset"]:
+            tap_v = self.parameters.taps_v[self.controls["tap"]]
+            loop.hold(tap_v + (loop.vctrl - tap_v) * math.exp(-loop.period / PRESET_TAU_S))
         loop.preset = bool(new["preset"])
         if loop.preset:
-            loop.hold(self.parameters.taps_v[new["tap"]])
+            loop.hold(loop.vctrl)
 
         # Open-loop knob for the frequency monitor
         if self.open_loop_ratio is not None:
@@ -986,9 +997,24 @@ def calibration_step(codes, previous, imbalance, done, flags):
         codes[c] += step
 
 
-def calibrate_loop(loop, windows=300, seed=1):
+def calibration_pass_end(codes, start, previous, done):
+    """Close a pass once every comparator has finished: True where every code ended where the pass began.
+
+    Otherwise a new pass starts from the finished codes, with no window history. Flags are left as they are.
+    """
+    if list(codes) == list(start):
+        return True
+    start[:] = codes
+    previous[:] = [None] * 3
+    done[:] = [False] * 3
+    return False
+
+
+def calibrate_loop(loop, windows=300, seed=1, passes=None):
+    """Passes of calibration_step until one leaves every code where it began; (trims, flags)."""
     rng = np.random.default_rng(seed)
     codes = list(loop.trims)
+    start = list(codes)
     previous = [None] * 3
     done = [False] * 3
     flags = [False] * 3
@@ -998,12 +1024,19 @@ def calibrate_loop(loop, windows=300, seed=1):
         calibration_step(codes, previous, imbalance, done, flags)
         loop.set_trims(codes)
         if all(done):
-            return tuple(codes), tuple(flags)
+            if passes is not None:
+                passes.append(tuple(codes))
+            if calibration_pass_end(codes, start, previous, done):
+                return tuple(codes), tuple(flags)
     raise ModelError(f"calibration did not finish in {windows} windows")
 
 
 def calibrate(parameters, mode, amplitude_vpp, offsets_v, band, vctrl, trims=(TRIM_NOMINAL,) * 3, settle=32):
-    """Trims (zero, high, low) and trim-limit flags after the calibration rule, from the given codes."""
+    """Trims (zero, high, low) and trim-limit flags after repeated passes of the calibration rule.
+
+    Each pass runs the rule from the codes the last one finished on, and the first pass from `trims`.
+    Calibration ends after a pass that leaves every code where it began. A flag once set stays set.
+    """
     loop = locked_loop(parameters, mode, band, vctrl, trims, amplitude_vpp, offsets_v)
     loop.cycles_for(settle)
     return calibrate_loop(loop)
@@ -1197,15 +1230,18 @@ def spur_dbc(parameters, mode, amplitude_vpp, offsets_v, detail=None):
 def lock_time(parameters, mode, release_error, restart_phase, trims=None, span=10e-6):
     """Time from release until every PFD error stays within 100 ps (inf if not within span).
 
-    The band comes from band search, the trims from calibration at 0.8 Vpp, and the control voltage is
-    preset where the band runs release_error off the target. The pattern restarts at a REF0 rise with edge 0
+    The band comes from band search, the trims from calibration at 0.8 Vpp, and the preset tap sits where
+    the band runs release_error off the target. The control voltage starts PRESET_CYCLES of charging short
+    of that tap, from tap 1 where band search held it. The pattern restarts at a REF0 rise with edge 0
     restart_phase of a VCO cycle later, and the PFD and pump are released in the middle of the long gap.
     """
     band, _, _ = band_search(parameters, mode)
     if trims is None:
         trims, _ = calibrate(parameters, mode, 0.8, (0.0, 0.0, 0.0), band, lock_voltage(parameters, mode, band))
     tuning = Tuning(*parameters.bands[(mode, band)])
-    start_v = tuning.voltage(target_hz(parameters, mode) * (1 + release_error))
+    tap_v = tuning.voltage(target_hz(parameters, mode) * (1 + release_error))
+    short = math.exp(-PRESET_CYCLES / (parameters.reference_hz * PRESET_TAU_S))
+    start_v = tap_v + (parameters.taps_v[1] - tap_v) * short
     loop = Loop(parameters, mode, band, start_v, trims)
     loop.disable()
     loop.restart(restart_phase)

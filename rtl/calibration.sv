@@ -68,39 +68,61 @@ module calibration
   // --------------------------------------------------------------------------
 
   logic [2:0] finished;
+  logic [2:0] moved;
   logic [2:0] limit;
+  logic       restart;
+  logic       calibrated;
 
   trim_channel u_zero (
-    .clk, .chip_rst_n, .core_rst_n, .load, .window_end,
+    .clk, .chip_rst_n, .core_rst_n, .load, .window_end, .restart,
     .late_rise (total[0]),
     .late_fall (total[3]),
     .start     (zero_start),
     .trim      (trim_zero),
     .finished  (finished[0]),
+    .moved     (moved[0]),
     .limit     (limit[0])
   );
 
   trim_channel u_high (
-    .clk, .chip_rst_n, .core_rst_n, .load, .window_end,
+    .clk, .chip_rst_n, .core_rst_n, .load, .window_end, .restart,
     .late_rise (total[1]),
     .late_fall (total[2]),
     .start     (high_start),
     .trim      (trim_high),
     .finished  (finished[1]),
+    .moved     (moved[1]),
     .limit     (limit[1])
   );
 
   trim_channel u_low (
-    .clk, .chip_rst_n, .core_rst_n, .load, .window_end,
+    .clk, .chip_rst_n, .core_rst_n, .load, .window_end, .restart,
     .late_rise (total[5]),
     .late_fall (total[4]),
     .start     (low_start),
     .trim      (trim_low),
     .finished  (finished[2]),
+    .moved     (moved[2]),
     .limit     (limit[2])
   );
 
-  assign done       = &finished;
+  // --------------------------------------------------------------------------
+  // Passes, repeated until one moves no code
+  // --------------------------------------------------------------------------
+
+  // The window that follows the last finish already counts the finished
+  // codes, so the restart a cycle later leaves it to open the new pass.
+  assign restart = run && &finished && |moved && !calibrated;
+
+  always_ff @(posedge clk or negedge core_rst_n)
+    if (!core_rst_n)
+      calibrated <= 1'b0;
+    else if (load)
+      calibrated <= 1'b0;
+    else if (run && &finished && !(|moved))
+      calibrated <= 1'b1;
+
+  assign done       = calibrated;
   assign trim_limit = |limit;
 
 endmodule
@@ -111,11 +133,13 @@ module trim_channel (
   input  logic       core_rst_n,
   input  logic       load,
   input  logic       window_end,
+  input  logic       restart,
   input  logic [8:0] late_rise,
   input  logic [8:0] late_fall,
   input  logic [6:0] start,
   output logic [6:0] trim,
   output logic       finished,
+  output logic       moved,
   output logic       limit
 );
 
@@ -133,7 +157,7 @@ module trim_channel (
   assign reversed      = stepped && (imbalance[9] != previous[9]);
 
   // --------------------------------------------------------------------------
-  // Code, kept through a loss of reference
+  // Code and the code its pass began on, kept through a loss of reference
   // --------------------------------------------------------------------------
 
   logic       step_down;
@@ -148,13 +172,22 @@ module trim_channel (
                      step_down ? trim - 1'b1 :
                      step_up   ? trim + 1'b1 : trim;
 
+  logic [6:0] pass_code;
+
+  assign moved = trim != pass_code;
+
   always_ff @(posedge clk or negedge chip_rst_n)
-    if (!chip_rst_n)
-      trim <= hebedge_pkg::TRIM_RESET;
-    else if (load)
-      trim <= start;
-    else
-      trim <= next_trim;
+    if (!chip_rst_n) begin
+      trim      <= hebedge_pkg::TRIM_RESET;
+      pass_code <= hebedge_pkg::TRIM_RESET;
+    end else if (load) begin
+      trim      <= start;
+      pass_code <= start;
+    end else begin
+      trim      <= next_trim;
+      if (restart)
+        pass_code <= trim;
+    end
 
   // --------------------------------------------------------------------------
   // Progress of the search
@@ -170,6 +203,9 @@ module trim_channel (
     end else if (load) begin
       finished      <= 1'b0;
       limit         <= 1'b0;
+      stepped       <= 1'b0;
+    end else if (restart) begin
+      finished      <= 1'b0;
       stepped       <= 1'b0;
     end else if (window_end && !finished) begin
       if (imbalance == 0 || reversed) begin

@@ -16,9 +16,12 @@ package hebedge_pkg;
   localparam int BLANKING         = 32;
   localparam int RESET_CYCLES     = 4;
   localparam int SETTLE_CYCLES    = 8;
-  localparam int PRESET_CYCLES    = 16;
   localparam int WATCHDOG_CYCLES  = 16;
   localparam int SIGN_LATENCY     = 3;
+
+  // C1 charges toward the tap through R1, the tap tree and the ladder, and is
+  // still 1.7% of a tap step short after 64 cycles at ss_hot.
+  localparam int PRESET_CYCLES    = 64;
 
   // --------------------------------------------------------------------------
   // Limits on pattern counts

@@ -18,6 +18,7 @@ START_CYCLES   = 4000
 LOCK_CYCLES    = 600
 VERDICT_CYCLES = 8000
 RELEASE_ERROR  = 0.04
+SETTLE_CYCLES  = 200       # comparator thresholds settle in 10 us after a ladder tap change
 PHASES         = (0.0, 0.25, 0.5, 0.75, 0.99)     # restart fractions of a VCO cycle
 
 
@@ -43,6 +44,24 @@ async def start(dut, settings, mode=1, search=True, calibrate=True, codes=None, 
 def searched(settings, mode):
     band, tap, _ = model.band_search(settings, mode)
     return band, tap
+
+
+def quiet(checks, bench):
+    gap = bench.calibration_gap
+    checks.check(gap is not None and gap >= SETTLE_CYCLES,
+                 f"a calibration window counted {gap} cycles after a preset or tap change")
+
+
+def replayed(checks, bench):
+    """The RTL's codes window by window against the model's rule on the same counts."""
+    replay = bench.replay
+    checks.check(replay.windows > 0, "no calibration window seen")
+    checks.check(not replay.mismatches,
+                 f"RTL codes against the model's rule (window, RTL, model): {replay.mismatches[:3]}")
+    calibrated = int(bench.dut.u_calibration.calibrated.value) == 1
+    checks.check(calibrated == replay.calibrated,
+                 f"RTL calibrated {int(calibrated)}, the model's rule {int(replay.calibrated)}")
+    return dict(windows=replay.windows, passes=replay.passes)
 
 
 def verdict(bench):
@@ -76,7 +95,10 @@ async def startup(dut, name, mode):
     near = all(abs(code - model_code) <= 1 for code, model_code in zip(trims, expected))
     checks.check(near, f"trims {trims}, model's calibration gives {tuple(expected)}")
     checks.check(bench.pin_errors == 0, f"{bench.pin_errors} cycles with pfd_en against its request")
-    checks.close(lock_cycles=cycles, verdict_cycles=done, trims=list(trims))
+    quiet(checks, bench)
+    figures = replayed(checks, bench)
+    checks.close(lock_cycles=cycles, verdict_cycles=done, trims=list(trims), calibration_gap=bench.calibration_gap,
+                 **figures)
 
 
 # ----------------------------------------------------------------------------
@@ -211,26 +233,32 @@ async def failing_selftest(dut, name, flag, **chip):
     status = await bench.read(STATUS)
     checks.check(status & FAIL and not status & PASS, f"self-test did not fail (status {status:#04x})")
     checks.check(status & flag, f"flag {flag:#04x} not set (status {status:#04x})")
-    checks.close(verdict_cycles=done, status=status)
-    return bench, checks
+    return bench, checks, dict(verdict_cycles=done, status=status)
 
 
 @cocotb.test()
 async def calibration_limit(dut):
     """The +A/2 comparator 80 mV high, beyond its trim range, from a start code near the bottom."""
-    bench, checks = await failing_selftest(dut, "calibration_limit", LIMIT, offsets_v=(0.0, 0.08, 0.0),
-                                           trims=(64, 3, 64))
+    bench, checks, figures = await failing_selftest(dut, "calibration_limit", LIMIT, offsets_v=(0.0, 0.08, 0.0),
+                                                    trims=(64, 3, 64))
     checks.check(bench.level("trim_high") == 0, f"trim_high ends at {bench.level('trim_high')}, not 0")
+    calibrated = int(bench.dut.u_calibration.calibrated.value)
+    checks.check(calibrated == 1, "calibration did not end with the +A/2 trim held at its limit")
+    quiet(checks, bench)
+    figures.update(replayed(checks, bench))
+    checks.close(calibration_gap=bench.calibration_gap, **figures)
 
 
 @cocotb.test()
 async def loop_fast(dut):
-    await failing_selftest(dut, "loop_fast", FREQUENCY, knobs={"open_loop_ratio": 1.01})
+    _, checks, figures = await failing_selftest(dut, "loop_fast", FREQUENCY, knobs={"open_loop_ratio": 1.01})
+    checks.close(**figures)
 
 
 @cocotb.test()
 async def loop_slow(dut):
-    await failing_selftest(dut, "loop_slow", FREQUENCY, knobs={"open_loop_ratio": 0.99})
+    _, checks, figures = await failing_selftest(dut, "loop_slow", FREQUENCY, knobs={"open_loop_ratio": 0.99})
+    checks.close(**figures)
 
 
 # ----------------------------------------------------------------------------

@@ -9,6 +9,8 @@ from pathlib import Path
 
 from cocotb.triggers import Timer
 
+from hebedge import model
+
 PERIOD_PS   = 50_000
 SPI_HALF_PS = 50_000
 STATES      = ("idle", "reset", "search", "preset", "restart", "acquire", "locked", "give_up")
@@ -71,6 +73,56 @@ class Checks:
 
 
 # ----------------------------------------------------------------------------
+# Calibration replayed in the model
+# ----------------------------------------------------------------------------
+
+class Replay:
+    """The model's calibration rule fed the imbalances that the RTL counted, window by window.
+
+    Each window's codes from the rule are compared with the RTL's trims in the next cycle. A load or a
+    core reset starts the replay again from the RTL's codes.
+    """
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.windows = 0
+        self.passes = 0
+        self.mismatches = []
+        self.state = None
+        self.expected = None
+        self.calibrated = False
+
+    def codes(self):
+        return tuple(int(getattr(self.dut, name).value) for name in ("trim_zero", "trim_high", "trim_low"))
+
+    def sample(self):
+        calibration = self.dut.u_calibration
+        codes = self.codes()
+        if int(calibration.load.value) or not int(self.dut.core_rst_n.value):
+            self.state = None
+            self.expected = None
+            self.calibrated = False
+            return
+        if self.expected is not None and codes != self.expected:
+            self.mismatches.append((self.windows, codes, self.expected))
+        self.expected = None
+        if not int(calibration.window_end.value):
+            return
+        if self.state is None:
+            self.state = (list(codes), list(codes), [None] * 3, [False] * 3, [False] * 3)
+        current, start, previous, done, flags = self.state
+        self.windows += 1
+        if not self.calibrated:
+            channels = (calibration.u_zero, calibration.u_high, calibration.u_low)
+            imbalance = [channel.imbalance.value.to_signed() for channel in channels]
+            model.calibration_step(current, previous, imbalance, done, flags)
+            if all(done):
+                self.passes += 1
+                self.calibrated = model.calibration_pass_end(current, start, previous, done)
+        self.expected = tuple(current)
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
@@ -83,6 +135,10 @@ class Bench:
         self.pin_errors = 0
         self.states = set()
         self.last = None
+        self.quiet = 0
+        self.tap = None
+        self.calibration_gap = None
+        self.replay = Replay(dut)
 
     def level(self, name):
         return int(getattr(self.dut, name).value)
@@ -127,6 +183,8 @@ class Bench:
             dut.ref0.value = 1
         await Timer(1, unit="ps")
         controls = self.controls()
+        self.settling(controls)
+        self.replay.sample()
         armed = bool(int(dut.pfd_arm.value))
         if not armed and controls["pfd_en"]:
             self.pin_errors += 1
@@ -150,6 +208,16 @@ class Bench:
         self.last = (self.state(), controls, observation)
         self.states.add(self.last[0])
         return observation
+
+    def settling(self, controls):
+        """Cycles since the last preset or tap change, kept at their least over cycles that a window counts."""
+        changed = controls["preset"] or controls["tap"] != self.tap
+        self.quiet = 0 if changed else self.quiet + 1
+        self.tap = controls["tap"]
+        calibration = self.dut.u_calibration
+        if int(calibration.run.value) and int(calibration.settle.value) == 0:
+            gap = self.quiet if self.calibration_gap is None else min(self.calibration_gap, self.quiet)
+            self.calibration_gap = gap
 
     @staticmethod
     def fbclk_edges(observation):

@@ -3,11 +3,12 @@
 # ============================================================================
 
 import json
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from tb import logicbench, selftest, simulation
+from tb import harness, logicbench, selftest, simulation
 from tb.logicbench import BenchError, cell_counts, load_parameters, tally
 
 STAT = """
@@ -58,6 +59,86 @@ def test_selftest_counts_wrong_and_missing_verdicts(monkeypatch, tmp_path):
     monkeypatch.setattr(selftest, "simulate", lambda *args, **kwargs: records)
     parameters = load_parameters()
     assert selftest.errors(parameters, tmp_path) == 2
+
+
+# ----------------------------------------------------------------------------
+# Calibration replay
+# ----------------------------------------------------------------------------
+
+class Level:
+    def __init__(self, value):
+        self.value = value
+
+    def __int__(self):
+        return self.value
+
+    def to_signed(self):
+        return self.value
+
+
+def signal(value=0):
+    return SimpleNamespace(value=Level(value))
+
+
+class Pins:
+    """Just the signals that the replay reads, set by hand."""
+
+    def __init__(self):
+        self.core_rst_n = signal(1)
+        channels = {name: SimpleNamespace(imbalance=signal()) for name in ("u_zero", "u_high", "u_low")}
+        self.u_calibration = SimpleNamespace(load=signal(), window_end=signal(), **channels)
+        self.set(codes=(64, 64, 64))
+
+    def set(self, codes=None, window_end=0, imbalance=(0, 0, 0), load=0):
+        if codes is not None:
+            for name, code in zip(("trim_zero", "trim_high", "trim_low"), codes):
+                setattr(self, name, signal(code))
+        self.u_calibration.window_end = signal(window_end)
+        self.u_calibration.load = signal(load)
+        for name, value in zip(("u_zero", "u_high", "u_low"), imbalance):
+            getattr(self.u_calibration, name).imbalance = signal(value)
+
+
+def test_replay_follows_the_rule():
+    pins = Pins()
+    replay = harness.Replay(pins)
+    pins.set(window_end=1, imbalance=(40, -40, 0))
+    replay.sample()
+    pins.set(codes=(63, 65, 64))
+    replay.sample()
+    assert replay.windows == 1 and not replay.mismatches
+
+
+def test_replay_catches_a_wrong_step():
+    pins = Pins()
+    replay = harness.Replay(pins)
+    pins.set(window_end=1, imbalance=(40, -40, 0))
+    replay.sample()
+    pins.set(codes=(65, 63, 64))
+    replay.sample()
+    assert replay.mismatches == [(1, (65, 63, 64), (63, 65, 64))]
+
+
+def test_replay_starts_a_second_pass():
+    pins = Pins()
+    replay = harness.Replay(pins)
+    for codes, imbalance in (((64, 64, 64), (30, 0, 0)), ((63, 64, 64), (-10, 0, 0))):
+        pins.set(codes=codes, window_end=1, imbalance=imbalance)
+        replay.sample()
+    assert replay.passes == 1 and not replay.calibrated
+    pins.set(codes=(63, 64, 64), window_end=1, imbalance=(0, 0, 0))
+    replay.sample()
+    assert replay.passes == 2 and replay.calibrated and not replay.mismatches
+
+
+def test_replay_restarts_at_a_load():
+    pins = Pins()
+    replay = harness.Replay(pins)
+    pins.set(window_end=1, imbalance=(40, 0, 0))
+    replay.sample()
+    pins.set(codes=(20, 64, 64), load=1)
+    replay.sample()
+    assert not replay.mismatches and replay.state is None
 
 
 # ----------------------------------------------------------------------------

@@ -342,6 +342,84 @@ def test_trim_limit_flag():
     assert flags == [True, True, False]
 
 
+class Balances:
+    """Window counts from straight imbalance lines, D = 10 (code - balance), each balance a function of the codes."""
+
+    def __init__(self, trims, *balances):
+        self.trims = tuple(trims)
+        self.balances = balances
+        self.windows = 0
+
+    def set_trims(self, trims):
+        self.trims = tuple(trims)
+
+    def counts(self, loop, rng):
+        self.windows += 1
+        counts = [128] * 6
+        for c, balance in enumerate(self.balances):
+            counts[model.RISING_EDGE[c]] += round(10 * (self.trims[c] - balance(self.trims)))
+        return counts
+
+
+def run_passes(monkeypatch, stub):
+    monkeypatch.setattr(model, "window_counts", stub.counts)
+    passes = []
+    trims, flags = model.calibrate_loop(stub, windows=40, passes=passes)
+    return trims, flags, passes
+
+
+def test_second_pass_moves_a_code(monkeypatch):
+    # The zero comparator balances 2 codes lower once the +A/2 trim is below 62
+    stub = Balances((64, 64, 64), lambda codes: 63.6 if codes[1] >= 62 else 61.6,
+                    lambda codes: 60.4, lambda codes: 64.3)
+    trims, flags, passes = run_passes(monkeypatch, stub)
+    assert passes == [(64, 60, 64), (62, 60, 64), (62, 60, 64)]
+    assert trims == (62, 60, 64) and flags == (False, False, False)
+    assert stub.windows == 11
+
+
+def test_second_pass_moves_no_code(monkeypatch):
+    stub = Balances((64, 64, 64), lambda codes: 63.6, lambda codes: 60.4, lambda codes: 64.3)
+    trims, flags, passes = run_passes(monkeypatch, stub)
+    assert passes == [(64, 60, 64), (64, 60, 64)]
+    assert trims == (64, 60, 64) and flags == (False, False, False)
+    assert stub.windows == 7
+
+
+def test_first_pass_at_balance_ends_calibration(monkeypatch):
+    stub = Balances((64, 64, 64), lambda codes: 63.6, lambda codes: 64.4, lambda codes: 64.3)
+    trims, _, passes = run_passes(monkeypatch, stub)
+    assert passes == [(64, 64, 64)] and stub.windows == 2
+
+
+def test_limit_repeats_and_keeps_its_flag(monkeypatch):
+    stub = Balances((64, 2, 64), lambda codes: 63.6, lambda codes: -5.0, lambda codes: 64.3)
+    trims, flags, passes = run_passes(monkeypatch, stub)
+    assert passes == [(64, 0, 64), (64, 0, 64)]
+    assert trims == (64, 0, 64) and flags == (False, True, False)
+
+
+def test_flag_outlasts_a_step_off_the_limit():
+    codes, start, previous, done, flags = [60, 0, 64], [64, 2, 64], [(61, 5), None, None], [True] * 3, [False, True, False]
+    assert not model.calibration_pass_end(codes, start, previous, done)
+    assert start == [60, 0, 64] and previous == [None] * 3 and done == [False] * 3
+    model.calibration_step(codes, previous, [0, -20, 0], done, flags)
+    assert codes == [60, 1, 64] and flags == [False, True, False]
+
+
+def test_pass_end_without_a_move():
+    codes, start, previous, done = [60, 0, 64], [60, 0, 64], [(61, 5), None, None], [True] * 3
+    assert model.calibration_pass_end(codes, start, previous, done)
+    assert done == [True] * 3
+
+
+def test_calibration_out_of_windows_fails(monkeypatch):
+    stub = Balances((64, 64, 64), lambda codes: 30.4, lambda codes: 64.4, lambda codes: 64.3)
+    monkeypatch.setattr(model, "window_counts", stub.counts)
+    with pytest.raises(model.ModelError):
+        model.calibrate_loop(stub, windows=20)
+
+
 def test_calibration_pinned_by_a_large_offset():
     trims, flags = model.calibrate(ideal(), 1, 0.8, (0, 0, -80 * MV), 6, 0.9)
     assert trims[2] == 127
@@ -464,6 +542,24 @@ def test_chip_locks_aligned():
     fbclk = [(t, level) for t, name, level in events if name == "fbclk"]
     assert fbclk[-1][1] == 1 and fbclk[-1][0] > 45e-9
     assert observation.idx_at_ref0 == 0
+
+
+@pytest.mark.parametrize("cycles", [16, model.PRESET_CYCLES])
+def test_chip_preset_charges_toward_its_tap(cycles):
+    p = ideal()
+    chip = model.Chip(p)
+    controls = dict(band=6, trim=(64, 64, 64), tap=3, preset=True, pfd_en=False, sync=False, icp=1, mode=1, rstb=True)
+    for _ in range(cycles):
+        held = chip.cycle(controls).vctrl_v
+    released = chip.cycle(dict(controls, preset=False)).vctrl_v
+    step = p.taps_v[3] - p.taps_v[1]
+    assert (p.taps_v[3] - held) / step == pytest.approx(math.exp(-(cycles - 1) * 50e-9 / model.PRESET_TAU_S), rel=1e-6)
+    assert (p.taps_v[3] - released) / step == pytest.approx(math.exp(-cycles * 50e-9 / model.PRESET_TAU_S), rel=1e-6)
+
+
+def test_preset_hold_leaves_under_two_percent():
+    assert math.exp(-model.PRESET_CYCLES * 50e-9 / model.PRESET_TAU_S) < 0.02
+    assert math.exp(-16 * 50e-9 / model.PRESET_TAU_S) > 0.3
 
 
 def test_chip_signs_follow_an_offset():
