@@ -72,13 +72,8 @@ XMU0 us    vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1    ad=4.64 as=4.64 
 XMU1 us    gp1  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ x1 leg, icp0
 XMU2 us    gp2  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1    ad=9.28 as=9.28 pd=64.58 ps=64.58  $ x2 leg, icp1
 XMUC su    vbpc us  vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5  ad=18.56 as=18.56 pd=128.58 ps=128.58  $ cascode at the unit density for code 1
-* The steering pairs are sized so that the charge their channels take and
-* give back per pulse changes alike with vctrl on both sides. With a 6 um PMOS
-* pair the up charge fell 2 fC more than the dn charge from 0.85 to 1.1 V
-* (ss_hot), which moved the balance point by 18 ps.
-
-XMUS vctrl upb  su  vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt for a low su at vctrl 0.5 V, 0.35 is its shortest
-XMUD dump  up   su  vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ steers to the dump node, as the vctrl side
+XMUS vctrl upb  su  vdd sky130_fd_pr__pfet_01v8_lvt w=6  l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ lvt for a low su at vctrl 0.5 V, 0.35 is its shortest
+XMUD dump  up   su  vdd sky130_fd_pr__pfet_01v8_lvt w=6  l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ steers to the dump node, as the vctrl side
 
 * ----------------------------------------------------------------------------
 * Dn sink
@@ -88,8 +83,8 @@ XMD0 ds    vbn  vss vss sky130_fd_pr__nfet_01v8     w=8  l=1    ad=2.32 as=2.32 
 XMD1 ds    gn1  vss vss sky130_fd_pr__nfet_01v8     w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58  $ x1 leg, icp0
 XMD2 ds    gn2  vss vss sky130_fd_pr__nfet_01v8     w=16 l=1    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ x2 leg, icp1
 XMDC sn    vbnc ds  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ cascode at the unit density for code 1
-XMDS vctrl dn   sn  vss sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ steers from vctrl, stays in triode to about 0.95 V
-XMDD dump  dnb  sn  vss sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ steers from the dump node, as the vctrl side
+XMDS vctrl dn   sn  vss sky130_fd_pr__nfet_01v8_lvt w=3  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ steers from vctrl, small drop at 100 uA
+XMDD dump  dnb  sn  vss sky130_fd_pr__nfet_01v8_lvt w=3  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ steers from the dump node, as the vctrl side
 
 * ----------------------------------------------------------------------------
 * Dump buffer

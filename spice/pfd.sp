@@ -73,9 +73,16 @@ XMSN   rst   rstb  vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.121
 * crossing there. With mid-rail crossings both switches of a pair are off for
 * tens of ps, the sink node discharges and is refilled from the dump node, and
 * the balance point moves by tens of ps towards DIV early.
+*
+* The transmission gates are narrow so that the true outputs do not run ahead
+* of the complements, whose state inverters carry the reset and keeper loads.
+* With 1 um gates up and dn led by about 20 ps. Each steering pair then opened
+* before closing at one edge and closed before opening at the other, and the
+* charge shared on the steering nodes moved the balance point by 18 ps from
+* 0.85 to 1.1 V at ss_hot and put it at -18 to -31 ps at ss, -40 C and 1.71 V.
 
-XMTNu  yru   vdd   yr   vss  sky130_fd_pr__nfet_01v8      w=0.42    l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42  $ delay match for the state inverter
-XMTPu  yru   vss   yr   vdd  sky130_fd_pr__pfet_01v8      w=0.42    l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42  $ delay match for the state inverter
+XMTNu  yru   vdd   yr   vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ narrow, delay match for the loaded state inverter
+XMTPu  yru   vss   yr   vdd  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ narrow, delay match for the loaded state inverter
 XMOPu  up    yru   vdd  vdd  sky130_fd_pr__pfet_01v8      w=1.4  l=0.15 ad=0.406  as=0.406  pd=3.38  ps=3.38  $ weak pull-up for a low crossing, width trims the balance point
 XMONu  up    yru   vss  vss  sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ strong pull-down, one steering gate and wire
 XMOPb  upb   qup   vdd  vdd  sky130_fd_pr__pfet_01v8      w=1.4  l=0.15 ad=0.406  as=0.406  pd=3.38  ps=3.38  $ same as the up driver
@@ -85,8 +92,8 @@ XMXNu  upb   up    vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.121
 XMYPu  up    upb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak aligner
 XMYNu  up    upb   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak aligner
 
-XMTNd  ydu   vdd   yd   vss  sky130_fd_pr__nfet_01v8      w=0.42    l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42  $ mirror of the up side
-XMTPd  ydu   vss   yd   vdd  sky130_fd_pr__pfet_01v8      w=0.42    l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42  $ mirror of the up side
+XMTNd  ydu   vdd   yd   vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ mirror of the up side
+XMTPd  ydu   vss   yd   vdd  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ mirror of the up side
 XMOPd  dn    ydu   vdd  vdd  sky130_fd_pr__pfet_01v8      w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ strong pull-up for a high crossing
 XMONd  dn    ydu   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak pull-down, width trims the balance point
 XMOPe  dnb   qdn   vdd  vdd  sky130_fd_pr__pfet_01v8      w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ same as the dn driver
