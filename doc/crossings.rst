@@ -155,3 +155,39 @@ startup     ff_hot   0.3
 comparator  ss_cold  1.1
 comparator  ff_hot   1.1
 ==========  =======  =======
+
+7. Rerun of the pump and samplers
+---------------------------------
+
+The sampler offset failures of section 4 led to a change of the PFD's output
+transmission gates (design failure note 4.6). The cp and bbflops testbenches
+were run again at both crossings on 2026-12-20 17:00 UTC from commit 3798717
+with the changed PFD uncommitted (``tools/crossings.py --benches cp
+bbflops``), on schematics with estimated wire loads. The first run's results
+above are kept as they were.
+
+==============  =======  ========================  ==========  =======================
+row             corner   limit                     figure      status
+==============  =======  ========================  ==========  =======================
+cp_window_low   ss_cold  at most 0.5               0.3 V       met on the schematic
+cp_window_high  ss_cold  at least 1.2              1.45 V      met on the schematic
+pfd_disabled    ss_cold  at most 0                 0           met on the schematic
+updown_match    ss_cold  at least -2, at most 2    -1.5576 %   met on the schematic
+sampler_offset  ss_cold  at least -10, at most 10  7.8226 ps   met on the schematic
+sampler_sign    ss_cold  at most 0                 0           met on the schematic
+cp_window_low   ff_hot   at most 0.5               0.3 V       met on the schematic
+cp_window_high  ff_hot   at least 1.2              1.34 V      met on the schematic
+pfd_disabled    ff_hot   at most 0                 0           met on the schematic
+updown_match    ff_hot   at least -2, at most 2    -2.0307 %   missed on the schematic
+sampler_offset  ff_hot   at least -10, at most 10  -12.016 ps  missed on the schematic
+sampler_sign    ff_hot   at most 0                 0           met on the schematic
+==============  =======  ========================  ==========  =======================
+
+Two rows still miss at ff_hot. The up source loses current above about 1.0 V
+of control voltage at ff, 125 C and 1.71 V, which gives the -2.03% match, and
+about 5 ps of the -12.0 ps sampler offset at 1.1 V comes from that mismatch.
+The rest comes from the charge of the PMOS steering pair, which changes with
+the control voltage. Smaller steering switches met the offset (-7.0 ps) but
+made the match worse (-2.47%) and were not kept. Lock points reach about
+0.9 V, so the 1.1 V point lies above them. Both rows stand open at this
+crossing in the sign-off's pending list.

@@ -6,11 +6,12 @@
 hebedge design failures
 =========================
 
-Each note gives what failed, its cause and the fix. Every figure comes from a
-schematic simulation made while designing, either in the block's testbench or
-in a short hand-written deck of the same block at the corner named. None comes
-from the model or an extracted layout. The signed-off figures are in the
-README.
+Each note gives what failed, its cause and the fix. The circuit figures come
+from schematic simulations made while designing, either in the block's
+testbench or in a short hand-written deck of the same block at the corner
+named. Figures of sections 7 and 8 come from the phase-domain model or the
+logic testbench, as each note says. None comes from an extracted layout. The
+signed-off figures are in the README.
 
 1. Loop testbench
 =================
@@ -159,6 +160,23 @@ picoseconds, and the sink refilled its node from the dump node. The PFD
 output drivers are now unbalanced so that each pair crosses where its
 switches hand over, which puts the balance within 1.6 ps of zero skew.
 
+4.6 Balance point stepped with the control voltage
+--------------------------------------------------
+
+Measured at 0.6, 0.85 and 1.1 V, the sampler offset at ss_hot reached
+-13.7 ps at 1.1 V, because the balance point stepped by +18.6 ps from 0.85 to
+1.1 V, and at the crossings it reached +29 ps (ss, -40 C) and -21 ps (ff,
+125 C). Only about 4 ps came from the up and down current slope. The true PFD
+outputs (up, dn) pass a transmission gate while the complements come from the
+state inverters, which also carry the reset and keeper loads, so up and dn led
+upb and dnb by about 20 ps. Each steering pair then overlapped at one edge and
+broke before make at the other, and the charge bumped onto the steering nodes
+did not cancel. The transmission gates were narrowed from 1 to 0.5 um, which
+halves that lead. The offset is now within 5.3 ps at the three corners and
+7.8 ps at ss cold, and -12.0 ps remains at ff hot and 1.1 V (doc/crossings.rst).
+Wider PMOS cascodes were tried first and taken out again, and smaller steering
+switches met the offset at ff hot but made the up/down match worse there.
+
 5. Reference path
 =================
 
@@ -213,7 +231,42 @@ so both halves see the same drain voltage.
 The second cut gives 3 sigma of 12.2 to 15.5 mV over 20 samples at tt against
 10 mV. Loads and mirrors at four times the area gave 10.1 to 11.3 mV, but
 0.9 ns of delay. The input pair must grow, and the coupling capacitor with
-it, so that k_c stays at 2%. The rows stand open.
+it, so that k_c stays at 2%. The rows stood open until the cut of note 5.8.
+
+5.8 Offset rows met with a larger regular-threshold pair
+--------------------------------------------------------
+
+The input pair became a regular nfet_01v8 of 60/0.3 um in its own deep
+n-well, whose threshold mismatch is 0.6 times that of the low-threshold
+device, with loads and copies lengthened to 0.8 um and an 8/0.6 um mirror.
+Over 20 samples at tt the sigma is 1.7 to 2.3 mV and the 3-sigma bounds
+-6.4 to -6.9 mV. Each comparator now has its own 5.5 pF coupling capacitor and
+330 kohm bias resistor, so g_c stays near 0.98.
+
+5.9 +-A/2 delays split at ff_cold
+---------------------------------
+
+The first version of the new comparator gave a delay-match figure of
+-22.4 ps at 0.64 Vpp and ff_cold. A diode load whose side is cut off fell to
+leakage and recovered slowly, and this happens at opposite edges of the +A/2
+and -A/2 comparators. Each load now keeps 20 uA from a copy of the bias input,
+and the tail source was made a quarter as wide, which gives -13.1 ps.
+
+5.10 Systematic offset of -3.6 mV at ss_hot
+-------------------------------------------
+
+The first output inverter tripped below the mirror node. Re-ratioing it to
+0.42 and 2 um brought the offset to -1.3 mV and the ss_hot trim spare from
+2.1 to 4.7 mV.
+
+5.11 AC coupling gain overstated g_c
+------------------------------------
+
+An AC run at each input's bias point gave a coupling gain of 0.983 to 0.993,
+against 0.974 to 0.980 on the real waveform, because the comparator's input
+capacitance changes over the swing. The trim-spare figure now uses the level
+at which the real input waveform stays past the threshold for a third of the
+cycle.
 
 6. Samplers and edge combiner
 =============================
@@ -247,3 +300,64 @@ inputs widened by 8% and 16%.
 A strobe stage of 2 um length made a 1.9 ns strobe, so the reset landed on
 the next REFM edge and five signs were wrong at +2.1 ns. The length was cut
 to 0.7 um.
+
+7. Preset taps, calibration and the model
+=========================================
+
+7.1 Preset taps 0.15 V apart
+----------------------------
+
+With taps at 81, 100, 118 and 137 ladder units the best count thresholds left
+a release error of 5.9% (model on measured tuning curves) against the 4% that
+keeps acquisition from slipping the pattern, and tap 3 shared its node with
+the -A/2 comparator's bias tap. The taps moved to 75, 85, 96 and 114 units on
+nodes of their own, with band search at tap 1 and count thresholds of 238,
+248 and 264, which leaves 3.3% at worst (ss_hot, 960 MHz).
+
+7.2 Preset released before the filter had charged
+-------------------------------------------------
+
+C1 charges through R1, the tap select tree and the ladder, and was still 13
+to 36% of a tap step short after a 16-cycle hold (schematic transient of the
+reference bias, pump preset switch and filter). In the model the loop then did
+not lock within 10 us at ss_hot. The hold is now 64 reference cycles, which
+leaves 1.7%, and the select tree was widened to 6 and 12 um.
+
+7.3 Calibration stopped one or two codes off
+--------------------------------------------
+
+With the three comparators stepping at once, one that starts far off moves
+the loop's mean phase and with it the other comparators' signs, so they
+finished early. The model's spur after calibration reached -34.5 dBc at
+ff_cold, 960 MHz, 0.8 Vpp and +3 sigma on all three (first-cut parameters).
+Calibration now repeats its passes from the finished codes until a pass moves
+no code, in the logic and in the model alike, and a trim-limit flag stays set
+once raised. The same case gives -49.0 dBc. A one-code limit cycle can remain
+where a code moves an edge by 25 ps (ff_cold).
+
+7.4 Model started with DIV late
+-------------------------------
+
+The model's initial state put the first divider edge 250 ps late, which made
+a low-bandwidth step response look twice as slow. The averaged-loop test
+caught it.
+
+8. Control logic
+================
+
+8.1 False loss of reference during band search
+----------------------------------------------
+
+The first loss-of-reference detector sampled toggle flops of the +-A/2
+comparators in the FBCLK domain. At ss_hot in band 0 FBCLK runs near half the
+reference rate, so the sampled toggle aliased and a loss was flagged in every
+band search. Each comparator now clocks its own 3-bit Gray counter, which the
+FBCLK domain watches.
+
+8.2 First calibration window counted the previous code's signs
+--------------------------------------------------------------
+
+The sampler signs pass two flops, so the first window after a code change
+counted two cycles taken at the old code. Each window now waits three cycles
+after a change, and the trims then agree with the model's.
+
