@@ -10,14 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from hebedge import measure, refpath
-from hebedge.refpath import reference_path
-
-# Comparator inputs and their taps
-INPUTS = getattr(refpath, "INPUTS", {"zero": "in_zero", "high": "in_high", "low": "in_low"})
-TAPS   = getattr(refpath, "TAPS", None)
-if not isinstance(TAPS, dict):
-    TAPS = {"zero": "vcm", "high": "bias_high", "low": "bias_low"}
+from hebedge import measure
+from hebedge.refpath import INPUTS, TAPS, reference_path
 
 # ----------------------------------------------------------------------------
 # Operating point

@@ -8,7 +8,7 @@ from hebedge import model
 from tb.harness import Checks, parameters, STATUS, PASS, FAIL, LIMIT, FREQUENCY
 from tb.cases import start, searched, verdict
 
-VERDICT_CYCLES = 12000
+VERDICT_CYCLES = 24000
 LIMIT_CODES    = 80         # threshold offset beyond the 64 codes of reach
 LIMIT_START    = 3
 
