@@ -11,11 +11,14 @@ hebedge design review
 
 The plan was reviewed against the requirements before design work began, by
 working concrete cases at the worst corner. A second reading of the plan added
-cases R2-1 to R2-4. The table gives each finding with its failing case, its
-severity, the fix and the run that covers it. The figures in the failing
-cases come from the review's hand calculations on the plan, not from
-simulation. A covering run named "not built" belongs to a part that stands in
-the pending list of the sign-off.
+cases R2-1 to R2-4. The first cut, locked on transistors at tt, was then read
+at a design review with two short simulations and a loop estimate, which gave
+DR-11 to DR-18, and the change of the reference front end that DR-11 brought
+was reviewed once more (DR-19 to DR-22, DR-19 withdrawn after a rerun). The
+table gives each finding with its failing case, its severity, the fix and the
+run that covers it. The figures in the failing cases come from the reviews'
+hand calculations and short decks, not from the sign-off. A covering run named
+"not built" belongs to a part that stands in the pending list of the sign-off.
 
 .. list-table::
    :header-rows: 1

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from hebedge import measure
-from hebedge.refpath import INPUTS, TAPS, reference_path
+from hebedge.refpath import INPUTS, TAPS
 
 # ----------------------------------------------------------------------------
 # Operating point
@@ -29,14 +29,8 @@ LOCK_STOP      = 1.2e-6
 WINDOW         = 10 * PERIOD    # last ten reference cycles
 SAMPLER_READ   = 3e-9           # after a REFM edge, inside the shortest gap of 4.17 ns
 MAX_STEP       = 20e-12
-TRIM_CODES     = (48, 80)
-SETTLE_CYCLES  = 26        # 1.3 us, several time constants of the trim DAC outputs
-VCTRL_MID      = 0.85
-SEARCH_VCTRL   = (0.6, 0.8, 1.0, 1.2)
-SEARCH_STOP    = 35e-9
 ICP_CODE       = 1
 MODE           = 1
-IDEAL_WIDTH    = {"zero": PERIOD / 2, "high": PERIOD / 3, "low": PERIOD / 3}
 
 
 class BenchError(RuntimeError):
@@ -247,127 +241,9 @@ def coupling_lead(setup, band, trims):
     return values
 
 
-def reference_widths(setup, codes, band, coupling, cycles=4):
-    """Pulse widths of the three comparators, less their ideal widths, on REFM over the last two cycles."""
-    name = f"trim_{codes['z']}_{codes['h']}_{codes['l']}_{cycles}"
-    stop = SINE_START + cycles * PERIOD
-    body = "\n".join([
-        *controls(band, codes, preset=True, tap=1),
-        *reference_source(coupling),
-        *reference_path(),
-        ".save v(refm) v(ref0)",
-        f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
-        ".control",
-        "set wr_singlescale",
-        "run",
-        f"wrdata {name}.txt v(refm) v(ref0)",
-        ".endc",
-    ])
-    minutes = simulate(setup, name, body)
-    table = measure.read_table(setup["folder"] / f"{name}.txt", ["refm", "ref0"])
-    half = setup["vdd"] / 2
-    refm = measure.edge_times(table["time"], table["refm"], half, "rise")
-    ref0 = measure.edge_times(table["time"], table["ref0"], half, "rise")
-    index = measure.edge_index(refm, ref0, tolerance=2e-9)
-    first = ref0[ref0 > stop - 2.6 * PERIOD][0]
-    times = {k: refm[(index == k) & (refm >= first)][:2] for k in range(6)}
-    if any(len(values) < 2 for values in times.values()):
-        raise BenchError(f"{name}: fewer than two cycles of REFM edges after settling")
-    widths = {
-        "zero": np.mean(times[3] - times[0]) - IDEAL_WIDTH["zero"],
-        "high": np.mean(times[2] - times[1]) - IDEAL_WIDTH["high"],
-        "low": np.mean(times[5] - times[4]) - IDEAL_WIDTH["low"],
-    }
-    return widths, minutes
-
-
-def trim_code(width_low, width_high, low, high, name="comparator"):
-    """The code at which the width error, straight between two measured codes, crosses zero."""
-    slope = (width_high - width_low) / (high - low)
-    return mend_code(low, width_low, slope, name), slope
-
-
-def mend_code(code, width, slope, name="comparator"):
-    """The code that removes a width error measured at `code`, for a width slope per code."""
-    if not np.isfinite(width) or not np.isfinite(slope) or abs(slope) < 1e-12:
-        raise BenchError(f"the {name} comparator has no usable width or slope")
-    mended = int(round(code - width / slope))
-    if not 0 <= mended <= 127:
-        raise BenchError(f"the {name} comparator needs trim code {mended}, outside 0 to 127")
-    return mended
-
-
-def choose_trims(setup, band, coupling):
-    """Trims from two short runs, then mended by one run long enough for the threshold nodes to settle.
-
-    The comparator inputs kick charge into the trim DAC outputs, which settle through the DAC
-    resistance over about a microsecond, so the short runs give the slope and a first code only.
-    """
-    low, high = TRIM_CODES
-    names = (("z", "zero"), ("h", "high"), ("l", "low"))
-    first, minutes_low = reference_widths(setup, dict.fromkeys("zhl", low), band, coupling)
-    second, minutes_high = reference_widths(setup, dict.fromkeys("zhl", high), band, coupling)
-    guess, slopes = {}, {}
-    for key, name in names:
-        guess[key], slopes[key] = trim_code(first[name], second[name], low, high, name)
-    settled, minutes_long = reference_widths(setup, guess, band, coupling, cycles=SETTLE_CYCLES)
-    chosen = {}
-    for key, name in names:
-        chosen[key] = mend_code(guess[key], settled[name], slopes[key], name)
-        print(f"trim_{name}_code = {chosen[key]}")
-        print(f"trim_{name}_ps_per_code = {abs(slopes[key]) * 1e12:.3f}")
-        print(f"trim_{name}_settled_width_ps = {settled[name] * 1e12:.2f}")
-    return chosen, minutes_low + minutes_high + minutes_long
-
-
 # ----------------------------------------------------------------------------
 # Band and control voltage near lock
 # ----------------------------------------------------------------------------
-
-def oscillator_frequencies(setup, name, points):
-    """Frequencies of VCO copies loaded as in the chip, one per (band, vctrl) point."""
-    lines = ["Vdd vdd 0 {vdd}", "Vhigh high 0 {vdd}", "Vlow low 0 0"]
-    saves = []
-    # The divider's clock input is a kit inv_12 of nearly equal gate (as in the osc bench),
-    # since eight divider copies would make this search several times slower.
-    for n, (band, vctrl) in enumerate(points):
-        levels = ["high" if bit else "low" for bit in bits(band, 3)]
-        lines += [f"Vctrl{n} vctrl{n} 0 {vctrl:.4f}",
-                  f"xvco{n} vctrl{n} {' '.join(levels)} ck{n} vdd 0 vco",
-                  f"xdivload{n} ck{n} 0 0 vdd vdd stub{n} sky130_fd_sc_hd__inv_12",
-                  f"xout{n} ck{n} out{n} vdd 0 outdrv",
-                  f"Cw_ck{n} ck{n} 0 12f $ as in the top level",
-                  f"Cload{n} out{n} 0 300f"]
-        if "vco" not in setup.get("stand_in_names", []):
-            lines.append(f".ic v(xvco{n}.ring1)=0")
-        saves.append(f"v(out{n})")
-    stop = SEARCH_STOP
-    body = "\n".join([*lines, f".save {' '.join(saves)}", f".tran 10p {stop:.3g} 0 10p",
-                      ".control", "set wr_singlescale", "run", f"wrdata {name}.txt {' '.join(saves)}", ".endc"])
-    minutes = simulate(setup, name, body)
-    table = measure.read_table(setup["folder"] / f"{name}.txt", [f"out{n}" for n in range(len(points))])
-    found = []
-    for n in range(len(points)):
-        edges = measure.edge_times(table["time"], table[f"out{n}"], setup["vdd"] / 2, "rise")
-        found.append(measure.mean_frequency(edges, 15e-9, stop))
-    return found, minutes
-
-
-def choose_band(setup):
-    at_mid, first = oscillator_frequencies(setup, "bands", [(band, VCTRL_MID) for band in range(8)])
-    for band, frequency in enumerate(at_mid):
-        print(f"band{band}_mid_mhz = {frequency / 1e6:.2f}")
-    band = int(np.argmin([abs(np.log(frequency / OUTPUT_HZ)) for frequency in at_mid]))
-    curve, second = oscillator_frequencies(setup, "tuning", [(band, vctrl) for vctrl in SEARCH_VCTRL])
-    if np.any(np.diff(curve) <= 0):
-        raise BenchError(f"band {band} does not tune upward: {[f / 1e6 for f in curve]}")
-    if not curve[0] <= OUTPUT_HZ <= curve[-1]:
-        raise BenchError(f"band {band} does not reach {OUTPUT_HZ / 1e6:g} MHz within {SEARCH_VCTRL}")
-    vctrl = float(np.interp(OUTPUT_HZ, curve, SEARCH_VCTRL))
-    print(f"band = {band}")
-    print(f"vctrl_lock_v = {vctrl:.4f}")
-    return band, vctrl, first + second
-
 
 # ----------------------------------------------------------------------------
 # Whole transistor lock run
@@ -387,12 +263,14 @@ def lock_probes():
         if tap:
             probes.append(f"v(xdut.{tap})")
             names.append(f"tap_{name}")
+    for name in INPUTS:
+        probes.append(f"v(xdut.xcmp_{name}.thr)")
+        names.append(f"threshold_{name}")
     return probes, names
 
 
-def lock_run(setup, band, trims, vctrl, coupling, stop=LOCK_STOP, name="lock"):
+def lock_run(setup, band, trims, vctrl, coupling, stop=LOCK_STOP, name="lock", release=RELEASE):
     restart = SINE_START - 10e-9
-    release = RELEASE
     probes, _ = lock_probes()
     body = "\n".join([
         *controls(band, trims, preset=False, tap=1, mode=MODE),
@@ -403,6 +281,7 @@ def lock_run(setup, band, trims, vctrl, coupling, stop=LOCK_STOP, name="lock"):
         top_instance(),
         *loads(),
         f".ic v(xdut.vctrl)={vctrl:.4f}",
+        *[f".ic v(xdut.xcmp_{key}.thr)={value:.6g}" for key, value in coupling.get("thresholds", {}).items()],
         *[".ic v(xdut.xvco.ring1)=0"] * ("vco" not in setup.get("stand_in_names", [])),
         f".save {' '.join(probes)}",
         f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
@@ -415,26 +294,65 @@ def lock_run(setup, band, trims, vctrl, coupling, stop=LOCK_STOP, name="lock"):
     return simulate(setup, name, body)
 
 
-def input_charge(setup, band, trims, vctrl, coupling):
+def input_charge(setup, band, trims, vctrl, coupling, gain_hz_per_v=None):
     """Move each input's starting value by its cycle-mean offset in the first two cycles of the same run.
 
     The comparator pairs hold a different gate charge at the operating point than on average over a
     cycle, and the difference stays on the coupling capacitors for microseconds. A partial deck of the
-    reference path shows only part of it, so the whole chip is run for two cycles.
+    reference path shows only part of it, so the whole chip is run for two cycles. The PFD stays off
+    in that run, so the same run gives the VCO's frequency at the start voltage, and with
+    `gain_hz_per_v` the start voltage is moved to the output frequency: the VCO curves of the block
+    measurements carry a stand-in divider load and miss the chip's lock voltage by 10 to 20 mV, which
+    the loop would otherwise remove through its slow filter zero.
     """
     first = SINE_START + PERIOD
-    stop = first + PERIOD
-    minutes = lock_run(setup, band, trims, vctrl, coupling, stop=stop, name="start")
+    stop = first + 2 * PERIOD
+    minutes = lock_run(setup, band, trims, vctrl, coupling, stop=stop, name="start", release=2 * stop)
     _, names = lock_probes()
     table = measure.read_table(setup["folder"] / "start.txt", names)
+    if gain_hz_per_v is not None:
+        clock = measure.edge_times(table["time"], table["clkout"], setup["vdd"] / 2, "rise")
+        running = measure.mean_frequency(clock, first, stop)
+        mended_vctrl = vctrl + (OUTPUT_HZ - running) / gain_hz_per_v
+        print(f"start_frequency_mhz = {running / 1e6:.3f}")
+        print(f"vctrl_start_v = {mended_vctrl:.4f}")
+        if abs(mended_vctrl - vctrl) > 0.1:
+            raise BenchError(f"the start voltage moves {mended_vctrl - vctrl:+.3f} V, more than the curves allow")
+        vctrl = mended_vctrl
     mended = dict(coupling)
     for key, (_, tap) in comparator_inputs().items():
         reference = table[f"tap_{key}"] if tap else coupling[f"mean_{key}"]
-        offset = measure.mean_value(table["time"], table[f"input_{key}"] - reference, first, stop)
+        offset = measure.mean_value(table["time"], table[f"input_{key}"] - reference, first, first + PERIOD)
         mended[f"mean_{key}"] = coupling[f"mean_{key}"] - offset
         print(f"input_{key}_charge_mv = {offset * 1e3:.3f}")
+
+    # Trim DAC outputs
+    mended["thresholds"] = {}
+    for key in INPUTS:
+        means = [measure.mean_value(table["time"], table[f"threshold_{key}"], start, start + PERIOD)
+                 for start in (SINE_START, SINE_START + PERIOD, SINE_START + 2 * PERIOD)]
+        mended["thresholds"][key] = settled_level(means)
+        print(f"threshold_{key}_kick_mv = {(mended['thresholds'][key] - table[f'threshold_{key}'][0]) * 1e3:.3f}")
     print(f"charge_minutes = {minutes:.2f}")
-    return mended
+    return mended, vctrl
+
+
+def settled_level(means):
+    """Final value of a first-order node from the means of three successive cycles.
+
+    The input pairs kick a charge into each trim DAC output every cycle, and the output settles
+    through the DAC resistance over about 1 us, longer than the run's first half. Cycle means
+    v_n = U - K g^n give g = (v3 - v2) / (v2 - v1) and U = v3 + (v3 - v2) g / (1 - g).
+    """
+    first, second, third = (float(value) for value in means)
+    if not all(np.isfinite((first, second, third))):
+        raise BenchError(f"threshold cycle means are not finite: {means}")
+    if abs(second - first) < 20e-6:
+        return third
+    ratio = (third - second) / (second - first)
+    if not 0 < ratio < 0.95:
+        raise BenchError(f"threshold cycle means {means} do not settle as a first-order node")
+    return third + (third - second) * ratio / (1 - ratio)
 
 
 def lock_edges(folder, vdd):
@@ -520,15 +438,6 @@ def step_error(model, parameters, band, vctrl, trims, ref_times, errors):
 # Codes from the model or from the stand-in search
 # ----------------------------------------------------------------------------
 
-def optional_modules():
-    try:
-        from hebedge import blocks, model
-    except ImportError as error:
-        print(f"the model is missing ({error}), so codes come from the stand-in search", file=sys.stderr)
-        return None, None
-    return blocks, model
-
-
 def model_codes(setup, blocks, model):
     started = cpu_seconds()
     parameters = blocks.measure(setup)
@@ -548,14 +457,6 @@ def model_codes(setup, blocks, model):
     return parameters, band, vctrl, trims
 
 
-def stand_in_codes(setup):
-    band, vctrl, search_minutes = choose_band(setup)
-    coupling = coupling_lead(setup, band, dict.fromkeys("zhl", 64))
-    trims, trim_minutes = choose_trims(setup, band, coupling)
-    print(f"search_minutes = {search_minutes + trim_minutes:.2f}")
-    return band, vctrl, trims, input_charge(setup, band, trims, vctrl, coupling)
-
-
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
@@ -569,16 +470,11 @@ def model_bench(setup):
 
 
 def loop_bench(setup):
-    blocks, model = optional_modules()
+    from hebedge import blocks, model
     started = cpu_seconds()
-    if model:
-        parameters, band, vctrl, trims = model_codes(setup, blocks, model)
-        coupling = input_charge(setup, band, trims, vctrl, coupling_lead(setup, band, trims))
-        print("codes_from_model = 1")
-    else:
-        parameters = None
-        band, vctrl, trims, coupling = stand_in_codes(setup)
-        print("codes_from_model = 0")
+    parameters, band, vctrl, trims = model_codes(setup, blocks, model)
+    gain = model.Tuning(*parameters.bands[(MODE, band)]).gain(vctrl)
+    coupling, vctrl = input_charge(setup, band, trims, vctrl, coupling_lead(setup, band, trims), gain)
     print(f"codes_minutes = {(cpu_seconds() - started) / 60:.2f}")
 
     minutes = lock_run(setup, band, trims, vctrl, coupling)
@@ -586,10 +482,8 @@ def loop_bench(setup):
     started = cpu_seconds()
     failures, ref_times, errors = judge_lock(setup, coupling)
     print(f"judgement_minutes = {(cpu_seconds() - started) / 60:.2f}")
-    if model:
-        print(f"step_error_pct = {step_error(model, parameters, band, vctrl, trims, ref_times, errors):.2f}")
-    else:
-        failures.append("no model, so step_error_pct is not printed")
+    codes = tuple(trims[key] for key in "zhl")
+    print(f"step_error_pct = {step_error(model, parameters, band, vctrl, codes, ref_times, errors):.2f}")
     if failures:
         raise BenchError("; ".join(failures))
 

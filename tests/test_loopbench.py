@@ -1,12 +1,12 @@
 # ============================================================================
-# test_loopbench.py    trim choice, codes and lock judgement of the loop bench
+# test_loopbench.py    codes and lock judgement of the loop bench
 # ============================================================================
 
 import numpy as np
 import pytest
 
 from hebedge import loopbench
-from hebedge.loopbench import BenchError, bits, mend_code, trim_code
+from hebedge.loopbench import BenchError, bits
 
 
 def test_bits_are_msb_first():
@@ -19,65 +19,6 @@ def test_bits_are_msb_first():
 def test_bits_out_of_range(code):
     with pytest.raises(BenchError):
         bits(code)
-
-
-def test_trim_code_falling_width():
-    # 40 ps of width a code, balanced at code 70
-    width = lambda code: -40e-12 * (code - 70)
-    code, slope = trim_code(width(48), width(80), 48, 80)
-    assert code == 70
-    assert slope == pytest.approx(-40e-12)
-
-
-def test_trim_code_rising_width():
-    # the other sign of slope, balanced at code 30
-    width = lambda code: 46e-12 * (code - 30)
-    code, slope = trim_code(width(48), width(80), 48, 80)
-    assert code == 30
-    assert slope == pytest.approx(46e-12)
-
-
-def test_trim_code_rounds_to_nearest():
-    width = lambda code: -40e-12 * (code - 63.6)
-    assert trim_code(width(48), width(80), 48, 80)[0] == 64
-
-
-def test_trim_code_flat_width_fails():
-    with pytest.raises(BenchError):
-        trim_code(10e-12, 10e-12, 48, 80)
-
-
-def test_trim_code_out_of_range_fails():
-    width = lambda code: -40e-12 * (code - 140)
-    with pytest.raises(BenchError):
-        trim_code(width(48), width(80), 48, 80)
-
-
-def test_trim_code_garbled_fails():
-    with pytest.raises(BenchError):
-        trim_code(float("nan"), 10e-12, 48, 80)
-
-
-def test_mend_code_moves_against_the_width():
-    # at code 60 the width is 84 ps long, with -42 ps a code: two codes up
-    assert mend_code(60, 84e-12, -42e-12) == 62
-    # the same error with the other slope sign moves down
-    assert mend_code(60, 84e-12, 42e-12) == 58
-
-
-def test_mend_code_keeps_a_balanced_code():
-    assert mend_code(71, 5e-12, -42e-12) == 71
-
-
-@pytest.mark.parametrize("width, slope", [(float("nan"), -42e-12), (10e-12, 0.0), (10e-12, float("inf"))])
-def test_mend_code_garbled_fails(width, slope):
-    with pytest.raises(BenchError):
-        mend_code(64, width, slope)
-
-
-def test_mend_code_out_of_range_fails():
-    with pytest.raises(BenchError):
-        mend_code(126, 200e-12, -42e-12)
 
 
 # ----------------------------------------------------------------------------
@@ -206,3 +147,27 @@ def test_step_error_counts_a_fixed_difference_either_way(extra):
 def test_step_error_of_a_flipped_sign_is_large():
     times, errors = transistor_step()
     assert loopbench.step_error(StepModel(), None, 5, 0.85, {}, times, -errors) > 150
+
+
+# ----------------------------------------------------------------------------
+# Settled level of the trim DAC outputs
+# ----------------------------------------------------------------------------
+
+def test_settled_level_known_answer():
+    means = [0.9 - 4e-3 * 0.6 ** n for n in (1, 2, 3)]
+    assert loopbench.settled_level(means) == pytest.approx(0.9, abs=1e-9)
+
+
+def test_settled_level_falling_node():
+    means = [0.8 + 3e-3 * 0.4 ** n for n in (1, 2, 3)]
+    assert loopbench.settled_level(means) == pytest.approx(0.8, abs=1e-9)
+
+
+def test_settled_level_still_node_keeps_the_last_mean():
+    assert loopbench.settled_level([0.9, 0.90001, 0.90001]) == 0.90001
+
+
+@pytest.mark.parametrize("means", [[0.9, 0.901, 0.903], [0.9, 0.901, 0.8995], [0.9, float("nan"), 0.9]])
+def test_settled_level_growing_or_garbled_fails(means):
+    with pytest.raises(BenchError):
+        loopbench.settled_level(means)
