@@ -269,14 +269,15 @@ def lock_probes():
     return probes, names
 
 
-def lock_run(setup, band, trims, vctrl, coupling, stop=LOCK_STOP, name="lock", release=RELEASE):
+def lock_run(setup, band, trims, vctrl, coupling, stop=LOCK_STOP, name="lock", pfd_on=True):
     restart = SINE_START - 10e-9
+    release = RELEASE
     probes, _ = lock_probes()
     body = "\n".join([
         *controls(band, trims, preset=False, tap=1, mode=MODE),
         *logic_drivers(rstb=[(0, 0), (5e-9, 0), (5.1e-9, 1)],
                        sync=[(0, 0), (restart, 0), (restart + 0.1e-9, 1), (release, 1), (release + 0.1e-9, 0)],
-                       pfd_en=[(0, 0), (release, 0), (release + 0.1e-9, 1)]),
+                       pfd_en=[(0, 0), (release, 0), (release + 0.1e-9, int(pfd_on))]),
         *reference_source(coupling, PHASE_STEP, prefix="xdut."),
         top_instance(),
         *loads(),
@@ -294,31 +295,21 @@ def lock_run(setup, band, trims, vctrl, coupling, stop=LOCK_STOP, name="lock", r
     return simulate(setup, name, body)
 
 
-def input_charge(setup, band, trims, vctrl, coupling, gain_hz_per_v=None):
-    """Move each input's starting value by its cycle-mean offset in the first two cycles of the same run.
+def input_charge(setup, band, trims, vctrl, coupling):
+    """Move each input's starting value by its cycle-mean offset in the first cycles of the same run.
 
     The comparator pairs hold a different gate charge at the operating point than on average over a
     cycle, and the difference stays on the coupling capacitors for microseconds. A partial deck of the
-    reference path shows only part of it, so the whole chip is run for two cycles. The PFD stays off
-    in that run, so the same run gives the VCO's frequency at the start voltage, and with
-    `gain_hz_per_v` the start voltage is moved to the output frequency: the VCO curves of the block
-    measurements carry a stand-in divider load and miss the chip's lock voltage by 10 to 20 mV, which
-    the loop would otherwise remove through its slow filter zero.
+    reference path shows only part of it, so the whole chip is run for three cycles with the PFD off.
+    The same run gives the settled level of each trim DAC output.
     """
     first = SINE_START + PERIOD
     stop = first + 2 * PERIOD
-    minutes = lock_run(setup, band, trims, vctrl, coupling, stop=stop, name="start", release=2 * stop)
+    minutes = lock_run(setup, band, trims, vctrl, coupling, stop=stop, name="start", pfd_on=False)
     _, names = lock_probes()
     table = measure.read_table(setup["folder"] / "start.txt", names)
-    if gain_hz_per_v is not None:
-        clock = measure.edge_times(table["time"], table["clkout"], setup["vdd"] / 2, "rise")
-        running = measure.mean_frequency(clock, first, stop)
-        mended_vctrl = vctrl + (OUTPUT_HZ - running) / gain_hz_per_v
-        print(f"start_frequency_mhz = {running / 1e6:.3f}")
-        print(f"vctrl_start_v = {mended_vctrl:.4f}")
-        if abs(mended_vctrl - vctrl) > 0.1:
-            raise BenchError(f"the start voltage moves {mended_vctrl - vctrl:+.3f} V, more than the curves allow")
-        vctrl = mended_vctrl
+    clock = measure.edge_times(table["time"], table["clkout"], setup["vdd"] / 2, "rise")
+    print(f"start_frequency_mhz = {measure.mean_frequency(clock, first, stop) / 1e6:.3f}")
     mended = dict(coupling)
     for key, (_, tap) in comparator_inputs().items():
         reference = table[f"tap_{key}"] if tap else coupling[f"mean_{key}"]
@@ -334,7 +325,7 @@ def input_charge(setup, band, trims, vctrl, coupling, gain_hz_per_v=None):
         mended["thresholds"][key] = settled_level(means)
         print(f"threshold_{key}_kick_mv = {(mended['thresholds'][key] - table[f'threshold_{key}'][0]) * 1e3:.3f}")
     print(f"charge_minutes = {minutes:.2f}")
-    return mended, vctrl
+    return mended
 
 
 def settled_level(means):
@@ -473,8 +464,7 @@ def loop_bench(setup):
     from hebedge import blocks, model
     started = cpu_seconds()
     parameters, band, vctrl, trims = model_codes(setup, blocks, model)
-    gain = model.Tuning(*parameters.bands[(MODE, band)]).gain(vctrl)
-    coupling, vctrl = input_charge(setup, band, trims, vctrl, coupling_lead(setup, band, trims), gain)
+    coupling = input_charge(setup, band, trims, vctrl, coupling_lead(setup, band, trims))
     print(f"codes_minutes = {(cpu_seconds() - started) / 60:.2f}")
 
     minutes = lock_run(setup, band, trims, vctrl, coupling)
