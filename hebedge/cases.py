@@ -191,13 +191,16 @@ def run(setup, parameters):
     if noise is not None and parameters.noise is not None:
         try:
             print(noise.ESTIMATE)
+            jitter = {}
             for mode in (1, 0):
                 band, vctrl = points[mode]
-                rj, shares, _ = noise.random_jitter(parameters, parameters.noise, mode, band, vctrl)
+                rj, shares, psd = noise.random_jitter(parameters, parameters.noise, mode, band, vctrl)
+                jitter[mode] = (rj, shares, psd)
                 show("rj_ps", rj * 1e12)
                 show(f"rj_m{mode}_ps", rj * 1e12)
                 for source, share in sorted(shares.items()):
                     show(f"rj_m{mode}_share_{source}", share)
+            noise.write_results(setup["folder"], parameters.noise, jitter)
         except Exception as error:
             failures.append(f"random jitter: {type(error).__name__}: {error}")
 
