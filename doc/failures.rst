@@ -55,6 +55,29 @@ The operating point of a symmetric three-stage ring is its metastable point,
 and a noiseless transient can stay there. Every deck that runs the VCO starts
 one ring node at ground with an initial condition.
 
+1.4 Coupling capacitors started with the wrong charge
+----------------------------------------------------
+
+A linear steady-state start of the three coupling networks left 2 to 3.7 mV
+on every coupling capacitor, decaying over about 2.5 us and moving edges by
+tens of ps, because the comparator pairs hold a different gate charge at the
+operating point than on average over a cycle. A partial deck of the reference
+path showed only about 1 mV of it. The loop testbench now runs the whole chip
+for a few cycles with the PFD off and moves each input's starting value by
+its measured offset, which leaves each input's mean within 0.1 mV of its tap.
+
+1.5 Lock judgement refused the first runs with model codes
+----------------------------------------------------------
+
+In the first sign-off with model codes the loop locked at tt (0.76 ppm, 44 ps,
+7.9 ps of deterministic jitter, right pattern and signs) but the last two
+ten-cycle windows differed by 45 ps. The trim DAC outputs, which the comparator
+inputs kick by 0.5 to 1.1 mV each cycle, were first taken for the cause and
+are now started at their settled level, which did not change the figure. The
+first PFD errors after release are near -0.5 ns rather than the 0.2 ns step,
+so acquisition's overshoot falls in the earlier window. This is open, with the
+ss_hot start-run refusal and the ff_cold trim error (signoff/pending).
+
 2. Oscillator
 =============
 

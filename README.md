@@ -4,122 +4,197 @@ hebedge is a 960 MHz (and 720 MHz) forwarded-clock PLL for the transmit side
 of a die-to-die link, on SKY130 at 1.8 V. It multiplies a 20 MHz sine
 reference without a delay line. Three comparators slice the AC-coupled sine at
 0 and at half its amplitude either side, so every reference cycle gives six
-edges (0, 30, 150, 180, 210 and 330 degrees). An edge combiner turns each
-edge into one pulse (REFM), and a TSPC divider counts the cyclic pattern
-4, 16, 4, 4, 16, 4 (or 3, 12, 3, 3, 12, 3 for 720 MHz), so that its edges meet
-the REFM edges one for one. The loop therefore updates at 120 MHz on average
-and carries a bandwidth of 3 to 6 MHz behind a 20 MHz reference.
+edges (0, 30, 150, 180, 210 and 330 degrees). Each comparator has its own
+coupling capacitor and bias resistor, and its input is biased at VCM, or 25
+ladder steps below or above it, so all three decide at VCM. An edge combiner
+turns each edge into one pulse (REFM), and a TSPC divider counts the cyclic
+pattern 4, 16, 4, 4, 16, 4 (or 3, 12, 3, 3, 12, 3 for 720 MHz), so that its
+edges meet the REFM edges one for one. The loop therefore updates at 120 MHz
+on average and carries a bandwidth of 3 to 6 MHz behind a 20 MHz reference. A
+control logic clocked by the squared reference searches the band, aligns the
+pattern, detects lock and loss of reference, and trims each comparator's
+threshold from the bang-bang signs of its two edges.
 
 ```
  REFIN ─┤C_ac├─┬─ CMP_ZERO ─┐                    ┌──────────── CLKOUT (300 fF)
- (50 Ω)        ├─ CMP_HIGH ─┼─ EDGE ── REFM ─ PFD ─ CP ─ LF ─ VCO ─┬─ OUTDRV
- VCM,rails ────┘  CMP_LOW  ─┘ COMBINER       │  UP/DN  VCTRL     │
+ (50 Ω)  (x3)  ├─ CMP_HIGH ─┼─ EDGE ── REFM ─ PFD ─ CP ─ LF ─ VCO ─┬─ OUTDRV
+ VCM,taps ─────┘  CMP_LOW  ─┘ COMBINER       │  UP/DN  VCTRL     │
   (REFBIAS)          ▲ trims      │ REF0     └──── DIV ◄── DIVIDER ◄┘
                      │            ▼                   IDX │   │ FBCLK
-        BIAS      CONTROL LOGIC (not built) ◄─ BB[5:0] ─ BBFLOPS
+        BIAS      CONTROL LOGIC (SV, REF0) ◄─ BB[5:0] ─ BBFLOPS   ▼
+                  band, trims, tap, sync, preset ◄── pattern count, watchdog
 ```
 
 ## 1. Results
 
-The table gives the figures of the current design. Every figure comes from a
-schematic simulation (no layout is drawn yet) in the run named beside it.
+The figures below come from one sign-off run (`make test`, `signoff run
+signoff/hebedge.toml`) on a clean clone of commit f29067c, made on 2026-12-20
+on an 8-core machine. Block rows come from schematic simulations with junction
+areas and estimated wire loads, the model rows from the phase-domain model
+whose parameters the model testbench measured on the same schematics at the
+same corner, and the loop rows from the whole transistor chip. No layout is
+drawn yet, so no figure comes from an extracted layout. Where a testbench
+prints a row more than once (per comparator, flop, voltage, mode or case) the
+range is given.
 
-The figures in the first table come from the block testbenches of one
-sign-off run (`make test`, `signoff run signoff/hebedge.toml`) of this
-version, on schematics with estimated wire loads and junction areas. No layout
-is drawn yet, so none comes from an extracted layout.
+The block rows are listed in the next table (schematic).
 
-| figure | limit | tt | ss_hot | ff_cold | testbench |
+| row | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| lowest frequency (MHz) | <= 720 | 493.7 | 367.2 | 675.0 | osc |
-| highest frequency (MHz) | >= 960 | 1447 | 1073 | 1912 | osc |
-| least band overlap (%) | >= 10 | 29.6 | 18.5 | 36.1 | osc |
-| VCO at its clamp, band 7 (MHz) | | 1525 | 1104 | 2083 | osc |
-| K_vco/f near 960 MHz (1/V) | | 0.60 | 0.47 | 0.71 | osc |
-| divider counting limit, both modes (MHz) | >= 1250 | 3049 or more | 2208 or more | 4160 or more | divider |
-| divider headroom over the clamp (%) | >= 10 | 100 or more | 100 or more | 100 or more | divider |
-| pump window, low end (V) | <= 0.5 | 0.30 | 0.30 | 0.30 | cp |
-| pump window, high end (V) | >= 1.2 | 1.47 | 1.37 | 1.50 | cp |
-| pump current up / down (uA) | | 49.1 / 49.7 | 39.7 / 40.4 | 61.8 / 62.6 | cp |
-| PFD reset delay (ps) | | 236 | 302 | 191 | cp |
-| sampler offset from charge balance (ps) | -10 to 10 | 1.1 | 0.4 to 1.4 | -1.1 | bbflops |
-| comparator trim step (mV) | 0.85 to 1.15 | 1.007 to 1.013 | 0.956 to 0.967 | 1.055 to 1.059 | comparator |
-| comparator trim DNL (LSB) | <= 0.5 | 0.21 | 0.22 | 0.19 | comparator |
-| least spare trim at +-20% amplitude (mV) | >= 0 | 10.4 | 6.8 | 3.6 | comparator |
+| offset_zero, 3 sigma of 20 samples | comparator.offset_zero_mv | +-10 mV | -8.24 to 4.86 | | |
+| offset_high, 3 sigma of 20 samples | comparator.offset_high_mv | +-10 mV | -7.44 to 4.96 | | |
+| offset_low, 3 sigma of 20 samples | comparator.offset_low_mv | +-10 mV | -6.63 to 5.47 | | |
+| trim_step | comparator.trim_step_mv | 0.85 to 1.15 mV | 1.014 | 0.964 | 1.060 |
+| trim_dnl | comparator.trim_dnl_lsb | <= 0.5 LSB | 0.21 to 0.27 | 0.24 to 0.24 | 0.23 to 0.23 |
+| trim_spare | comparator.trim_spare_mv | >= 0 mV | 9.02 | 4.64 | 4.40 |
+| delay_match | delay.match_ps | +-20 ps | -4.6 to -2.4 | -0.3 to 1.6 | -13.1 to -5.6 |
+| combiner_pulse_schematic | combiner.pulse_ns | 0.4 to 1.0 ns | 0.60 to 0.68 | 0.86 to 0.95 | 0.42 to 0.51 |
+| osc_low | osc.fmin_mhz | <= 720 MHz | 490.9 | 367.5 | 670.6 |
+| osc_high | osc.fmax_mhz | >= 960 MHz | 1433 | 1071 | 1878 |
+| band_overlap | osc.overlap_pct | >= 10 % | 28.7 | 18.0 | 34.4 |
+| divider_speed (lower bound) | divider.fmax_mhz | >= 1250 MHz | 1688 | 1250 | 2281 |
+| divider_headroom (lower bound) | divider.headroom_pct | >= 10 % | 12 | 13.6 | 12 |
+| divider_index | divider.idx_errors | 0 | 0 | 0 | 0 |
+| cp_window_low | cp.window_low_v | <= 0.5 V | 0.30 | 0.30 | 0.30 |
+| cp_window_high | cp.window_high_v | >= 1.2 V | 1.50 | 1.40 | 1.50 |
+| updown_match, 0.6 to 1.1 V | cp.updown_match_pct | +-2 % | -1.20 to 0.07 | -1.50 to 0.04 | -1.04 to 0.14 |
+| pfd_disabled | cp.reset_pulses | 0 | 0 | 0 | 0 |
+| sampler_offset, 0.6 to 1.1 V | bbflops.offset_ps | +-10 ps | -0.26 to 1.60 | -5.32 to 1.39 | -1.68 to 0.22 |
+| sampler_sign | bbflops.sign_errors | 0 | 0 | 0 | 0 |
+| startup_bias | startup.bias_ua | 14 to 26 uA | 19.7 | 19.3 | 19.7 |
+| startup_ring | startup.ring_mhz | >= 300 MHz | 475 | 349 | 657 |
 
-The divider search stops once it passes twice the clamp frequency, so its
-counting limit and headroom are lower bounds. The pump window figures at
-0.30 V are the end of the testbench's sweep.
+The divider search starts 12% above the VCO's clamp frequency (or at
+1250 MHz) and stops at the first pass, so its two figures are lower bounds.
+The pump window figures at 0.30 V are the end of the testbench's sweep.
 
-The comparator offset rows are not met. Over 20 mismatch samples at tt the
-threshold errors have these statistics (comparator testbench, same run).
+The model rows are listed in the next table (model, parameters from the
+schematic blocks at each corner). Bandwidth and peaking are printed once per
+mode, the spur once per case over 0.64, 0.8 and 0.96 Vpp and every sign
+pattern of 3-sigma offsets in both modes, and the random jitter is an
+estimate from device noise and simulated sensitivities, not a noise
+simulation.
 
-| comparator | mean (mV) | sigma (mV) | 3 sigma bound (mV) | limit (mV) |
-|---|---|---|---|---|
-| zero | -0.98 | 4.84 | -15.5 | +-10 |
-| +A/2 | 0.10 | 4.03 | 12.2 | +-10 |
-| -A/2 | 1.50 | 4.37 | 14.6 | +-10 |
+| row | figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| bandwidth | model.bandwidth_mhz | 3 to 6 MHz | 4.10 to 5.06 | 3.05 to 3.80 | 4.95 to 5.88 |
+| peaking | model.peaking_db | <= 2 dB | 0.90 to 1.04 | 0.89 to 1.04 | 1.00 to 1.13 |
+| spur | model.spur_dbc | <= -35 dBc | -43.0 worst | -49.6 worst | **-21.6** worst |
+| spur_stretch | model.spur_dbc | <= -45 dBc | -43.0 worst | -49.6 worst | -21.6 worst |
+| random_jitter (estimate) | model.rj_ps | <= 10 ps | 6.78 to 8.32 | 7.58 to 9.02 | 6.15 to 7.29 |
+| random_jitter_stretch | model.rj_ps | <= 7 ps | 6.78 to 8.32 | 7.58 to 9.02 | 6.15 to 7.29 |
+| lock_time | model.lock_time_us | <= 5 us | 0.84 to 0.86 | 1.24 | 0.58 |
+| selftest | model.selftest_errors | 0 | 0 | 0 | 0 |
 
-The loop figures come from the loop testbench in the same run, on the whole
-transistor chip at tt, over the last ten reference cycles of a 2 us run that
-starts with a 1 ns reference phase step at release.
+The spur row misses at ff_cold and 0.64 Vpp, where the -A/2 trim runs out at
+code 127 in the four sign patterns with a -3 sigma offset on it. The +-A/2
+bias shift follows the supply (210.9 mV at 1.89 V) while A/2 g_c is 156 mV
+at 0.64 Vpp, so with 6.9 mV of 3-sigma offset and the -A/2 comparator's
+-11 mV decision error at ff_cold (from the model testbench's two-amplitude fit
+of its edges) the trim needs 73 codes of 63. Every other corner, amplitude and
+pattern meets the row. The jitter budget is split between the ring devices
+(35 to 58%) and the VCO's current reference (39 to 62%); comparators, pump and
+R1 give 1 to 3% each (doc/plots/phase_noise_*.png).
 
-| figure | limit | tt | testbench |
+The control logic rows are listed in the next table (logic testbench, no
+corner).
+
+| row | figure | limit | result |
 |---|---|---|---|
-| mean output frequency error (ppm) | <= 100 | 5.5 | loop |
-| largest PFD time error (ps) | <= 100 | 20.5 | loop |
-| supply power driving 300 fF at 960 MHz (mW) | <= 20 | 5.07 | loop |
-| mean PFD error by edge index 0 to 5 (ps) | | 16.4, -3.9, -2.3, 12.5, -19.3, -12.4 | loop |
-| band, control voltage at lock | | 5, 0.833 V | loop |
-| trim codes zero, +A/2, -A/2 | | 67, 59, 76 | loop |
+| logic_bench | logic.failures | 0 | 0 |
+| logic_reset | logic.reset_unknowns | 0 | 0 |
+| logic_latches | logic.latches | 0 | 0 |
 
-The run locks from the restart in about 0.5 us (doc/plots/lock_tt.png). These
-are figures of a noiseless transient, so they hold no random jitter.
+The loop testbench calibrated in the model and ran the whole transistor chip
+for 1.2 us from a 0.2 ns phase step at each corner, but its lock judgement
+did not pass at any corner, so it printed its figures and exited without
+giving rows. The next table gives what it printed (transistors, noiseless
+transient, same run).
 
-The model rows (bandwidth, peaking, spur, random jitter, lock time and
-self-test), the deterministic jitter and model agreement rows, the lock rows
-at ss_hot and ff_cold and the control logic rows are open. signoff/pending
-lists each with its reason.
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, start vctrl (V) | 6, 0.639 | 7, 0.881 | 3, 0.746 |
+| trims zero, +A/2, -A/2 | 66, 57, 72 | 61, 64, 56 | 70, 50, 92 |
+| frequency error (ppm) | 0.76 | not run | 1.80 |
+| largest PFD time error (ps) | 44.3 | not run | 261.8 |
+| time interval error of CLKOUT, peak to peak (ps) | 7.89 | not run | 80.0 |
+| supply power (mW) | 6.29 | not run | 7.08 |
+| IDX faults at REF0 rises, wrong sampler signs | 0, 0 | not run | 0, 0 |
+| change between the last two ten-cycle windows (ps) | 45.3 | not run | 48.8 |
+| model against transistors on the step (%) | 165 | not run | 177 |
 
-## 2. Set-up and use
+At tt the loop locks to 0.76 ppm with a 44 ps largest PFD error and 7.9 ps of
+deterministic jitter, on the right pattern with every sampler sign right
+(doc/plots/lock_tt.png). The judgement still refuses it, because the first PFD
+errors after release are near -0.5 ns rather than the intended 0.2 ns step
+(not yet traced; the comparators are about 0.4 ns slower than in the first
+cut), so the
+overshoot of acquisition falls in the earlier of the two ten-cycle windows and
+the per-index means differ by 45 ps. At ss_hot the testbench stopped before
+the lock run, because the trim DAC outputs in its three-cycle start run did
+not settle as one time constant, and its estimate of their settled level
+refuses such a case. At ff_cold the model's calibration left the -A/2 trim
+about nine codes high (edges 4 and 5 at +216 and -258 ps,
+doc/plots/lock_ff_cold.png). The model and the transistors also disagree on
+the step response by more than the step itself. Every loop row is open in
+signoff/pending with these figures.
+
+## 2. Run time
+
+The CPU-minutes of each testbench in the same run are given in the next
+table (8 cores; the sign-off runs testbenches in parallel).
+
+| testbench | tt | ss_hot | ff_cold | samples | all corners |
+|---|---|---|---|---|---|
+| comparator | 1.2 | 1.2 | 1.7 | 1.5 (20 at tt) | 5.6 |
+| delay | 2.0 | 1.9 | 2.1 | | 6.0 |
+| combiner | 0.4 | 0.4 | 0.4 | | 1.3 |
+| osc | 3.0 | 3.4 | 3.0 | | 9.4 |
+| divider | 3.3 | 3.8 | 3.8 | | 10.8 |
+| cp | 2.1 | 2.1 | 2.1 | | 6.3 |
+| bbflops | 3.0 | 2.5 | 2.7 | | 8.2 |
+| startup | 0.3 | 0.3 | 0.3 | | 0.9 |
+| model | 5.3 | 4.9 | 8.5 | | 18.8 |
+| loop | 32.4 | 6.8 (stopped before the lock run) | 36.2 | | 75.4 |
+| logic (no corner) | 0.8 | | | | 0.8 |
+| faults (three, each at every corner of its row) | | | | | about 23 |
+
+Each figure is the wall time of a one-thread run while up to eight ran at
+once, in minutes, which is close to its CPU time. The whole CI job (Python
+set-up, 287 unit tests and the sign-off) took 53 minutes of wall time and
+144 CPU-minutes of user time. A loop run at ss_hot that reaches its lock run
+would add about 28 CPU-minutes, which keeps the whole run near 175
+CPU-minutes, under the 200 that a 2-core machine allows within the CI's
+120 minutes. The loop testbench spends 2.4 to 3.0 minutes a corner on block
+measurements, 0.6 to 0.8 on the coupling run, 3.7 to 4.2 on its start run and
+25 to 28 on the 1.2 us whole-chip run.
+## 3. Set-up and use
 
 Two commands do all the set-up on a fresh machine with the tools of this
-workplace (ngspice, the SKY130 PDK under `$PDK_ROOT`, and `signoff`).
+workplace (ngspice, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`,
+and `signoff`).
 
 | command | what it does |
 |---|---|
 | `make lock` | installs the Python packages, runs the whole-chip lock at the typical corner and draws the plots in doc/plots |
-| `make test` | installs the Python packages, runs the measurement tests and then `signoff run signoff/hebedge.toml` |
+| `make test` | installs the Python packages, runs the unit tests and then `signoff run signoff/hebedge.toml` |
 
-`signoff` is the project's sign-off tool and must be on the path. Its last
-line is the verdict, and only SIGNOFF PASS is signed off. While rows of the
-specification are open the verdict is SIGNOFF OPEN, and every open row stands
-in signoff/pending with its best figure and reason.
+`signoff` is the sign-off tool that the project needs, and it must be on the
+path. Its last line is the verdict, and only SIGNOFF PASS is signed off. While
+rows of the specification are open the verdict is SIGNOFF OPEN, and every
+open row and unbuilt part stands in signoff/pending with its best figure and
+reason. `make crossings` runs each block's shortest testbench at the
+crossings of the specification's ranges (ss at -40 C, ff at 125 C with
+1.71 V) and writes doc/crossings.rst. It is not part of CI.
 
-One sign-off run on an 8-core machine took 65 minutes for the specification
-rows. The loop testbench dominates it, and its times are given in the next
-table (loop testbench, same run).
-
-| corner | band, trim and coupling runs (min) | whole-chip lock run (min) |
-|---|---|---|
-| tt | 15.1 | 46.1 |
-| ss_hot | 14.4 | not run |
-| ff_cold | 16.2 | not run |
-
-The whole-chip run is made at tt only, because it takes most of an hour a
-corner. The lock rows at ss_hot and ff_cold stay open until the
-specification's two-run scheme (a settling run with behavioural oscillator
-and divider fitted to their testbenches, and ten reference cycles on
-transistors) is built.
-
-## 3. Blocks
+## 4. Blocks
 
 Each block is one hand-written SPICE subcircuit in spice/, with the reason for
 every size beside the device. The table lists them with their ports.
 
 | block | file | ports |
 |---|---|---|
-| reference bias | spice/refbias.sp | refin sig vcm zlo zhi hlo hhi llo lhi tap1 tap0 vpreset vref_cp vdd vss |
+| reference bias | spice/refbias.sp | refin in_zero in_high in_low vcm bias_high bias_low rail_lo rail_hi tap1 tap0 vpreset vref_cp vdd vss |
 | comparator (three) | spice/comparator.sp | in rail_lo rail_hi t6..t0 ibias out vdd vss |
 | bias | spice/bias.sp | ib0 ib1 ib2 vdd vss |
 | edge combiner | spice/edge_combiner.sp | cz ch cl refm ref0 vdd vss |
@@ -141,9 +216,9 @@ listed in the next table.
 | clkout | out | 960 or 720 MHz clock into 300 fF |
 | mode | in | 1 for 960 MHz, 0 for 720 MHz |
 | sync, rstb | in | one-shot pattern restart at the next REF0 rise; divider reset (low) |
-| pfd_en | in | low holds the PFD reset; released in the middle of a gap after a restart |
+| pfd_en | in | low holds the PFD reset; released in a gap after a restart |
 | band2..band0 | in | VCO band, 0 slowest |
-| tz6..tz0, th6..th0, tl6..tl0 | in | trims of the zero, +A/2 and -A/2 comparators, 64 at the nominal threshold |
+| tz6..tz0, th6..th0, tl6..tl0 | in | trims of the zero, +A/2 and -A/2 comparators, 64 nominal, a higher code a higher threshold |
 | icp1, icp0 | in | charge-pump current, 25 uA a step from 25 uA (1 is nominal) |
 | preset, tap1, tap0 | in | hold the control voltage at one of four preset taps |
 | ref0, fbclk | out | squared reference and pattern clock, both 20 MHz, for the control logic |
@@ -151,29 +226,121 @@ listed in the next table.
 | bb0..bb5 | out | sampler signs, 1 where the divider edge came first |
 | vdd, vss | supply | 1.8 V +-5% |
 
-## 4. Verification
+The four preset taps sit at 75, 85, 96 and 114 of the ladder's 224 units
+(0.603, 0.683, 0.771 and 0.916 V at 1.8 V). Band search holds tap 1, and a
+count below 238, 248 or 264 picks tap 3, 2 or 1, otherwise tap 0.
+## 5. Control logic
+
+The control logic (rtl/, top module `hebedge_logic`) is synthesisable
+SystemVerilog clocked by REF0. It presets the band, trims and control voltage
+with the PFD off, searches the band by counting pattern completions over 256
+reference cycles in an FBCLK-domain counter (Gray-coded into the REF0 domain)
+and takes the band whose count is nearest 256. The preset tap is chosen from
+the same count, the preset is held for 64 reference cycles, and one pattern
+restart aligns the divider to REF0 before release. The PFD is enabled on the
+first FBCLK fall after the restart, which the divider places in the middle of
+a gap. Alignment is checked at every REF0 rise from 32 cycles after each
+release or restart, because FBCLK must read high there (IDX 0). Lock is
+declared when the count matches and the pattern is aligned. Calibration then
+runs in the background, in passes that repeat until one moves no code, and the
+self-test monitors the frequency over 1024 reference cycles.
+
+Loss of reference is taken from the +-A/2 comparators, which the FBCLK domain
+watches through their own Gray counters, since noise can keep the zero
+comparator toggling. It holds the preset with the PFD off until the reference
+returns, and the relock keeps the calibrated codes. A watchdog in the REF0
+domain catches a stalled divider, and three failed restarts or a count error
+above 2% send the sequencer back to band search.
+
+The ports of the logic are listed in the next table.
+
+| port | direction | function |
+|---|---|---|
+| ref0 | in | squared reference, the 20 MHz clock of the logic |
+| fbclk | in | pattern clock, high while IDX is 0 |
+| high, low | in | +-A/2 comparator outputs, for loss of reference |
+| bb[5:0] | in | sampler signs, 1 where the divider edge came first |
+| rst_n | in | asynchronous reset, active low |
+| sck, csn, mosi | in | SPI |
+| miso | out | SPI |
+| mode | out | 1 for 960 MHz |
+| sync | out | one REF0 cycle, the pattern restarts at the next REF0 rise |
+| rstb | out | divider reset, low for 4 REF0 cycles at each sequence start |
+| pfd_en | out | rises at the first FBCLK fall after a restart, falls at once |
+| band[2:0], tap[1:0], preset | out | VCO band, preset tap, control voltage held at the tap |
+| trim_zero, trim_high, trim_low [6:0] | out | comparator trims, 64 nominal |
+| icp[1:0] | out | pump current code |
+| lock, ref_lost | out | status |
+
+Registers are reached over SPI mode 0 in 16-bit frames, MSB first: bit 15
+selects a write, bits 14 to 8 hold the address and bits 7 to 0 the data. MISO
+changes on SCK falls and is low while CSN is high. Start registers take effect
+at the next sequence (reset, mode change or rerun). The register map is given
+in the next table.
+
+| address | name | bits | access | reset | function |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | 0 | rw | 1 | mode, 1 for 960 MHz; a change runs the sequence again |
+| | | 2:1 | rw | 01 | pump current code |
+| | | 3 | rw | 1 | band search at start-up; 0 takes band and tap from START_CODES |
+| | | 4 | rw | 1 | background calibration in lock |
+| | | 5 | w | 0 | 1 runs the sequence again (reads 0) |
+| 0x01 | START_CODES | 2:0, 5:4 | rw | 4, 1 | start band and preset tap |
+| 0x02 to 0x04 | START_ZERO, START_HIGH, START_LOW | 6:0 | rw | 64 | start trims |
+| 0x08 | STATUS | 7:0 | r | 0 | lock, ref_lost, self-test done, pass, fail, trim limit, frequency flag, calibrated (bits 0 to 7) |
+| 0x09 | CODES | 2:0, 5:4, 7 | r | 0x94 | working band, tap and mode |
+| 0x0A to 0x0C | TRIM_ZERO, TRIM_HIGH, TRIM_LOW | 6:0 | r | 64 | working trims |
+| 0x0D | SEQUENCE | 3:0, 5:4 | r | 0 | sequencer state, failed restarts |
+
+Band search takes 8 x 264 REF0 cycles, lock is declared 32 + 256 cycles after
+release, each calibration window takes 259 cycles and the self-test monitor
+1024.
+
+## 6. Verification
 
 The block testbenches in benches/ run at the corners of the specification
-(tt, ss_hot and ff_cold) under `signoff`. The loop testbench
-(`python3 -m hebedge.loopbench`, bench loop) measures at its corner the VCO
-band and control voltage near 960 MHz and the trims that give each
-comparator its ideal pulse width, then runs the whole transistor chip from
-those codes with a 1 ns reference phase step applied at release. It judges
-frequency error, PFD time error and supply power over the last ten reference
-cycles. The measurement code is in hebedge/measure.py, with its tests in
-tests/.
+(tt, ss_hot and ff_cold) under `signoff`, on schematics with junction areas
+and estimated wire loads. The comparator testbench adds 20 fixed-seed
+mismatch samples at tt, in which only the mid-code threshold is searched.
 
-The loop was first closed on the behavioural stand-ins in benches/behavioural
-(largest PFD error 9 ps at tt, in a run of the loop testbench with every block
-behavioural), and the transistor blocks then replaced all of
-them in one step. A swap of one block at a time was not run. The stand-ins
-serve the bring-up of the loop testbench only (`python3 -m hebedge.loopbench --behavioural NAMES`, with
-the `SIGNOFF_*` variables set by hand). They are never part of a sign-off run.
+The model and loop testbenches are one script (`python3 -m hebedge.loopbench
+model` and `... loop`) with every leaf block in `cell`. Each first measures
+its corner's blocks in short decks (hebedge/blocks.py): tuning curves of all
+eight bands, pump currents at 0.6, 0.85 and 1.1 V, the loop filter, the taps,
+coupling gains, comparator thresholds, trim steps, rise and fall delays and
+mismatch sigma, the PFD reset delay, the sampler offset and the divider delay.
+The model testbench then runs the phase-domain model (hebedge/model.py) for
+bandwidth and peaking at the lock points that band search picks, the spur
+after calibration over 0.64, 0.8 and 0.96 Vpp and all eight sign patterns of
+3-sigma offsets, the lock time from the preset taps, and the control logic's
+self-test around the model. Random jitter is an estimate: ring noise from
+`.noise` at 24 frozen points of the cycle weighted by the impulse sensitivity
+function from 24 charge kicks, the bias devices through the measured
+sensitivity of frequency to the bias gates, comparator, pump and R1 noise from
+`.noise`, each shaped by the model's transfer functions (hebedge/noise.py).
+The loop testbench calibrates in the model, runs the whole transistor chip
+from those codes with a 0.2 ns phase step at a sine peak, and judges lock
+from IDX at every REF0 rise, the sampler signs and the change between the
+last ten reference cycles and the ten before them.
 
-## 5. Documents
+The logic testbench (`python3 -m tb.logicbench`) synthesises rtl/ in Yosys,
+counts latches, runs the Icarus reset test and closes the RTL around the
+model's chip in cocotb: start-up in both modes, release at +-4% at the worst
+restart phase, a pattern shifted by three edges, calibration that cannot
+succeed, a loop 1% fast and slow, loss and return of the reference, a
+stalled divider, a mode change and register access.
 
-- doc/design_review.rst: review findings of the plan, each with its fix and
-  covering run.
+Three planted faults, each a patch that the sign-off applies to a copy, check
+that the testbenches catch a designer's slip: two trim bits crossed in the
+comparator (trim_dnl), a loop-filter resistor drawn at half its length
+(bandwidth), and the -A/2 comparator's edges swapped in the calibration logic
+(logic_bench).
+
+## 7. Documents
+
+- doc/design_review.rst: review findings of the plan and of the first cut,
+  each with its fix and covering run.
 - doc/failures.rst: design failures met, with cause and fix.
-- doc/plots: tuning curves and the lock transient at tt, drawn by
-  tools/plots.py (`make plots`).
+- doc/crossings.rst: block testbenches at the crossings of the ranges.
+- doc/plots: tuning curves and lock transients (tools/plots.py, `make
+  plots`), and phase noise by source (tools/noise_plot.py).
