@@ -17,8 +17,7 @@ DR-11 to DR-18, and the change of the reference front end that DR-11 brought
 was reviewed once more (DR-19 to DR-22, DR-19 withdrawn after a rerun). The
 table gives each finding with its failing case, its severity, the fix and the
 run that covers it. The figures in the failing cases come from the reviews'
-hand calculations and short decks, not from the sign-off. A covering run named
-"not built" belongs to a part that stands in the pending list of the sign-off.
+hand calculations and short decks, not from the sign-off. A covering run that is open stands in the pending list of the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +35,8 @@ hand calculations and short decks, not from the sign-off. A covering run named
      - high
      - I_cp is set by a supply fraction (vdd/4) across a res_high_po inside
        the charge pump, so I_cp x R1 follows the supply alone.
-     - cp bench prints icp_up_ua and icp_dn_ua at every corner. The model's
-       bandwidth row is not built.
+     - Model rows bandwidth and peaking at every corner, and the cp bench's
+       pump currents.
    * - DR-2
      - Samplers that read a PFD output decide 0.1 to 0.7 ns after the lock
        point, so calibration stops with 100 to 300 ps left on the +-A/2
@@ -58,15 +57,16 @@ hand calculations and short decks, not from the sign-off. A covering run named
        three comparators 1 LSB off the same way (-33.6 to -35.3 dBc).
      - high
      - Calibration ends each comparator on the code of smaller imbalance.
-     - Not built: control logic and its bench, model spur row.
+     - Model row spur (calibration as the logic does it, every corner) and
+       the logic testbench's replay of each window against the model.
    * - DR-5
      - From mid-code trims the +-A/2 edges sit 230 ps off, and one code per
        12.8 us takes 77 us or more against the 5 us lock time.
      - high
      - Registers keep calibrated band, trims and preset tap, and lock runs
        start from calibrated codes.
-     - The loop bench starts from trims measured at its corner. The lock-time
-       row is not built.
+     - Model row lock_time from the preset codes, and the loop testbench,
+       which starts from the model's calibrated codes.
    * - DR-6
      - Binary band weights give steps of 1.10 to 1.24 and 9.4% overlap.
      - medium
@@ -79,7 +79,8 @@ hand calculations and short decks, not from the sign-off. A covering run named
      - medium
      - Nearest band and a 2-bit preset tap keep the release error at 4% or
        less.
-     - Preset taps are built in refbias. The sequencer is not built.
+     - Model row lock_time from the worst release error the taps leave, and
+       the logic testbench's release cases at +-4%.
    * - DR-8
      - The top band at full control runs at 1.24 to 1.40 GHz at ss_hot, above
        a 1.25 GHz divider, and a divider that drops counts rails the loop.
@@ -87,14 +88,15 @@ hand calculations and short decks, not from the sign-off. A covering run named
      - V-to-I clamp in the VCO, divider headroom row, logic on REF0 with a
        watchdog on FBCLK.
      - Rows divider_speed and divider_headroom (divider bench, which runs
-       the VCO at its clamp, every corner). The watchdog is not built.
+       the VCO at its clamp, every corner) and the logic testbench's
+       stalled-divider case.
    * - DR-9
      - With no reference the zero comparator chatters at VCM and hides the
        loss of reference.
      - medium
      - Loss of reference is taken from the +-A/2 comparators, whose outputs
        are buffered to the logic (high_o, low_o).
-     - Not built: control logic and its bench.
+     - Logic testbench, loss and return of the reference.
    * - DR-10
      - A loop bench that repeats the model's spur cases before a 15 to 30
        minute transistor run takes CI to 70 to 80 minutes.
@@ -109,8 +111,8 @@ hand calculations and short decks, not from the sign-off. A covering run named
      - The PFD has an enable (pfd_en). It is held low through the restart
        and released in the middle of the first long gap.
      - cp bench prints reset_pulses (no output while disabled). The lock
-       run releases pfd_en after the restart. Model and sequencer are not
-       built.
+       run releases pfd_en after the restart, and the model and the logic
+       do the same.
    * - R2-2
      - A one-cycle DIV pulse is already low at a late +A/2 edge, so both
        samplers of that comparator agree and calibration stops about 40 mV
@@ -127,8 +129,8 @@ hand calculations and short decks, not from the sign-off. A covering run named
      - medium
      - Alignment readings are ignored for 32 reference cycles after each
        release or restart.
-     - Not built: control logic and its bench (cases with +-4% error in
-       both modes).
+     - Logic testbench, release at +-4% in both modes at the worst restart
+       phase.
    * - R2-4
      - The sampler table and the alignment check expected different IDX
        values at edge 0.
@@ -157,7 +159,8 @@ hand calculations and short decks, not from the sign-off. A covering run named
        against the PFD error and compares the last ten reference cycles with
        the ten before them.
      - Loop bench lock judgement, with measurement tests of a pattern
-       shifted by three, swapped signs and a drifting error.
+       shifted by three, swapped signs and a drifting error. The lock rows
+       are open.
    * - DR-13
      - Lock at three corners the first cut's way costs about 190
        CPU-minutes before any block bench.
@@ -212,7 +215,7 @@ hand calculations and short decks, not from the sign-off. A covering run named
        tail in the last ten reference cycles.
      - high
      - The transistor lock run starts from a 0.2 ns phase step.
-     - Loop bench, every corner (deterministic_jitter row).
+     - Loop bench, every corner (deterministic_jitter row, open).
    * - DR-21
      - A 24-step shift leaves the -A/2 trim 2 to 3 mV short at ss_hot,
        0.96 Vpp and a 10 mV offset.
