@@ -17,7 +17,8 @@ DR-11 to DR-18, and the change of the reference front end that DR-11 brought
 was reviewed once more (DR-19 to DR-22, DR-19 withdrawn after a rerun). The
 table gives each finding with its failing case, its severity, the fix and the
 run that covers it. The figures in the failing cases come from the reviews'
-hand calculations and short decks, not from the sign-off. A covering run that is open stands in the pending list of the sign-off.
+hand calculations and short decks, not from the sign-off. A covering row
+that is still open stands in the pending list of the sign-off.
 
 .. list-table::
    :header-rows: 1
