@@ -92,9 +92,11 @@ bias shift follows the supply (210.9 mV at 1.89 V) while A/2 g_c is 156 mV
 at 0.64 Vpp, so with 6.9 mV of 3-sigma offset and the -A/2 comparator's
 -11 mV decision error at ff_cold (from the model testbench's two-amplitude fit
 of its edges) the trim needs 73 codes of 63. Every other corner, amplitude and
-pattern meets the row. The jitter budget is split between the ring devices
-(35 to 58%) and the VCO's current reference (39 to 62%); comparators, pump and
-R1 give 1 to 3% each (doc/plots/phase_noise_*.png).
+pattern meets the row. Most of the jitter comes from the ring devices
+(35 to 58%) and the VCO's current reference (39 to 62%), while comparators,
+pump and R1 give 1 to 3% each. The plots of phase noise by source
+(doc/plots/phase_noise_*.png) were drawn by tools/noise_plot.py from model
+testbench runs of commit 56bbbac, whose figures equal the sign-off run's.
 
 The control logic rows are listed in the next table (logic testbench, no
 corner).
@@ -106,7 +108,7 @@ corner).
 | logic_latches | logic.latches | 0 | 0 |
 
 The loop testbench calibrated in the model and ran the whole transistor chip
-for 1.2 us from a 0.2 ns phase step at each corner, but its lock judgement
+at 960 MHz for 1.2 us from a 0.2 ns phase step at each corner, but its lock judgement
 did not pass at any corner, so it printed its figures and exited without
 giving rows. The next table gives what it printed (transistors, noiseless
 transient, same run).
@@ -128,16 +130,16 @@ deterministic jitter, on the right pattern with every sampler sign right
 (doc/plots/lock_tt.png). The judgement still refuses it, because the first PFD
 errors after release are near -0.5 ns rather than the intended 0.2 ns step
 (not yet traced; the comparators are about 0.4 ns slower than in the first
-cut), so the
-overshoot of acquisition falls in the earlier of the two ten-cycle windows and
-the per-index means differ by 45 ps. At ss_hot the testbench stopped before
+cut), so the overshoot of acquisition falls in the earlier of the two
+ten-cycle windows and the per-index means differ by 45 ps. At ss_hot the testbench stopped before
 the lock run, because the trim DAC outputs in its three-cycle start run did
 not settle as one time constant, and its estimate of their settled level
 refuses such a case. At ff_cold the model's calibration left the -A/2 trim
 about nine codes high (edges 4 and 5 at +216 and -258 ps,
 doc/plots/lock_ff_cold.png). The model and the transistors also disagree on
 the step response by more than the step itself. Every loop row is open in
-signoff/pending with these figures.
+signoff/pending with these figures. The lock plots were drawn by
+tools/plots.py from the same run's lock waveforms.
 
 ## 2. Run time
 
