@@ -143,8 +143,8 @@ tools/plots.py from the same run's lock waveforms.
 
 ## 2. Run time
 
-The CPU-minutes of each testbench in the same run are given in the next
-table (8 cores; the sign-off runs testbenches in parallel).
+The minutes of each testbench in the same run are given in the next table.
+The sign-off runs the testbenches in parallel on the machine's 8 cores.
 
 | testbench | tt | ss_hot | ff_cold | samples | all corners |
 |---|---|---|---|---|---|
@@ -170,6 +170,7 @@ CPU-minutes, under the 200 that a 2-core machine allows within the CI's
 120 minutes. The loop testbench spends 2.4 to 3.0 minutes a corner on block
 measurements, 0.6 to 0.8 on the coupling run, 3.7 to 4.2 on its start run and
 25 to 28 on the 1.2 us whole-chip run.
+
 ## 3. Set-up and use
 
 Two commands do all the set-up on a fresh machine with the tools of this
