@@ -337,7 +337,8 @@ Three planted faults, each a patch that the sign-off applies to a copy, check
 that the testbenches catch a designer's slip: two trim bits crossed in the
 comparator (trim_dnl), a loop-filter resistor drawn at half its length
 (bandwidth), and the -A/2 comparator's edges swapped in the calibration logic
-(logic_bench).
+(logic_bench). The sign-off run caught all three. The layout fault comes with
+the drawn blocks.
 
 ## 7. Documents
 
