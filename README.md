@@ -29,7 +29,8 @@ threshold from the bang-bang signs of its two edges.
 
 The figures below come from one sign-off run (`make test`, `signoff run
 signoff/hebedge.toml`) on a clean clone of commit f29067c, made on 2026-12-20
-on an 8-core machine. Block rows come from schematic simulations with junction
+on an 8-core machine. A second run on commit 0a528c7, whose netlists and code
+are the same, gave the same figures and the verdict SIGNOFF OPEN. Block rows come from schematic simulations with junction
 areas and estimated wire loads, the model rows from the phase-domain model
 whose parameters the model testbench measured on the same schematics at the
 same corner, and the loop rows from the whole transistor chip. No layout is
