@@ -160,11 +160,11 @@ def logic_drivers(rstb, sync, pfd_en):
 
 
 def comparator_inputs():
-    """Each distinct comparator input node with its tap node (None where refpath names none)."""
+    """Each distinct comparator input node with its bias tap node."""
     found = {}
     for name, node in INPUTS.items():
         if node not in [input_node for input_node, _ in found.values()]:
-            found[name] = (node, TAPS.get(name))
+            found[name] = (node, TAPS[name])
     return found
 
 
@@ -260,9 +260,8 @@ def lock_probes():
     for name, (node, tap) in comparator_inputs().items():
         probes.append(f"v(xdut.{node})")
         names.append(f"input_{name}")
-        if tap:
-            probes.append(f"v(xdut.{tap})")
-            names.append(f"tap_{name}")
+        probes.append(f"v(xdut.{tap})")
+        names.append(f"tap_{name}")
     for name in INPUTS:
         probes.append(f"v(xdut.xcmp_{name}.thr)")
         names.append(f"threshold_{name}")
@@ -311,8 +310,8 @@ def input_charge(setup, band, trims, vctrl, coupling):
     clock = measure.edge_times(table["time"], table["clkout"], setup["vdd"] / 2, "rise")
     print(f"start_frequency_mhz = {measure.mean_frequency(clock, first, stop) / 1e6:.3f}")
     mended = dict(coupling)
-    for key, (_, tap) in comparator_inputs().items():
-        reference = table[f"tap_{key}"] if tap else coupling[f"mean_{key}"]
+    for key in comparator_inputs():
+        reference = table[f"tap_{key}"]
         offset = measure.mean_value(table["time"], table[f"input_{key}"] - reference, first, first + PERIOD)
         mended[f"mean_{key}"] = coupling[f"mean_{key}"] - offset
         print(f"input_{key}_charge_mv = {offset * 1e3:.3f}")
@@ -372,10 +371,10 @@ def lock_edges(folder, vdd):
     return table, ref_times, errors, indices, at_ref0, decisions
 
 
-def judge_lock(setup, coupling=None):
+def judge_lock(setup):
     """Print the lock figures and return the reasons the judgement fails.
 
-    Each input is compared with its tap node where refpath names one, else with its operating point.
+    Each comparator input is compared with its bias tap node.
     """
     table, ref_times, errors, indices, at_ref0, decisions = lock_edges(setup["folder"], setup["vdd"])
     stop = table["time"][-1]
@@ -396,8 +395,8 @@ def judge_lock(setup, coupling=None):
         if chosen.any():
             print(f"edge{k}_error_ps = {np.mean(errors[chosen]) * 1e12:.2f}")
     print(f"vctrl_end_v = {measure.mean_value(table['time'], table['vctrl'], start, stop):.4f}")
-    for name, (_, tap) in comparator_inputs().items():
-        reference = table[f"tap_{name}"] if tap else coupling[f"mean_{name}"] if coupling else np.nan
+    for name in comparator_inputs():
+        reference = table[f"tap_{name}"]
         offset = measure.mean_value(table["time"], table[f"input_{name}"] - reference, start, stop)
         print(f"input_{name}_offset_mv = {offset * 1e3:.3f}")
 
@@ -470,7 +469,7 @@ def loop_bench(setup):
     minutes = lock_run(setup, band, trims, vctrl, coupling)
     print(f"lock_run_minutes = {minutes:.2f}")
     started = cpu_seconds()
-    failures, ref_times, errors = judge_lock(setup, coupling)
+    failures, ref_times, errors = judge_lock(setup)
     print(f"judgement_minutes = {(cpu_seconds() - started) / 60:.2f}")
     codes = tuple(trims[key] for key in "zhl")
     print(f"step_error_pct = {step_error(model, parameters, band, vctrl, codes, ref_times, errors):.2f}")
