@@ -167,7 +167,9 @@ that is still open stands in the pending list of the sign-off.
        CPU-minutes before any block bench.
      - high
      - Block measurements of a few CPU-minutes, a whole-chip run cut to what
-       settling needs, the two-run scheme for a corner over 30 minutes.
+       settling needs, the two-run scheme for a corner over 30 minutes. A
+       0.2 ns step needs 1.5 us (doc/failures.rst, note 1.8), about 33
+       CPU-minutes on transistors, so every corner uses the two-run scheme.
      - CPU-minutes of each bench in the README, from the sign-off run.
    * - DR-14
      - Bandwidth estimates of 3.3, 4.5 and 5.8 MHz at ss_hot, tt and
@@ -215,8 +217,11 @@ that is still open stands in the pending list of the sign-off.
      - A 1.2 us lock run from a 1 ns step leaves 13.5 to 24 ps of settling
        tail in the last ten reference cycles.
      - high
-     - The transistor lock run starts from a 0.2 ns phase step.
-     - Loop bench, every corner (deterministic_jitter row, open).
+     - The transistor lock run starts from a 0.2 ns phase step; the error
+       that the divider restart leaves is measured in the start run and taken
+       out with the step.
+     - Loop bench, every corner: the settling run gives the lock rows and the
+       run on transistors alone the deterministic_jitter row.
    * - DR-21
      - A 24-step shift leaves the -A/2 trim 2 to 3 mV short at ss_hot,
        0.96 Vpp and a 10 mV offset.

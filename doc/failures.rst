@@ -71,12 +71,66 @@ its measured offset, which leaves each input's mean within 0.1 mV of its tap.
 
 In the first sign-off with model codes the loop locked at tt (0.76 ppm, 44 ps,
 7.9 ps of deterministic jitter, right pattern and signs) but the last two
-ten-cycle windows differed by 45 ps. The trim DAC outputs, which the comparator
-inputs kick by 0.5 to 1.1 mV each cycle, were first taken for the cause and
-are now started at their settled level, which did not change the figure. The
-first PFD errors after release are near -0.5 ns rather than the 0.2 ns step,
-so acquisition's overshoot falls in the earlier window. This is open, with the
-ss_hot start-run refusal and the ff_cold trim error (signoff/pending).
+ten-cycle windows differed by 45 ps, ss_hot stopped before its lock run and
+ff_cold ended 262 ps off with the model's -A/2 trim about nine codes high.
+Notes 1.6 to 1.9 give the four causes found and their fixes.
+
+1.6 Trim DAC outputs started away from their periodic state
+-----------------------------------------------------------
+
+The input pair kicks each trim DAC output through its gate capacitance, so
+the output ripples by 4 to 9 mV over a cycle about its operating point while
+its mean stays there. Started at the operating point, each output kept the
+ripple's value at the start phase as an error that decayed with the DAC's
+0.17 to 0.32 us time constant: in the 1.2 us run at tt the thresholds moved
+by 1.6 to 2.7 mV and the +-A/2 edges by up to 50 ps. The block measurement
+started the same way; starting it right moved the model's thresholds by up to
+6.3 mV and its trims by one to six codes (tt and ff_cold). A three-cycle
+ratio fit of the drift was tried first and refused ss_hot, whose cycle means
+were not first-order in the first cycle. Each output now starts at its steady
+periodic value, from two samples one period apart and the output's time
+constant, measured from its decay in the reference path with no reference:
+v_ss = v2 + g (v2 - v1) / (1 - g), g = exp(-T / tau).
+
+1.7 The restart left the divider 0.3 to 0.5 ns off
+--------------------------------------------------
+
+The divider restarts on the first VCO rise after a REF0 rise, and its first
+edges came 0.28 to 0.51 ns before the reference edges at tt and ff_cold and
+0.39 ns after them at ss_hot, so the loop started from that error rather than
+the 0.2 ns step and acquisition's overshoot lay in the earlier window. The
+start run now gives the error at release (a line through the first two
+cycles' errors with the PFD off), and the lock runs shift the reference by it,
+with the step, at the sine peak where the PFD is released.
+
+1.8 A 0.2 ns step needs 1.5 us to settle
+----------------------------------------
+
+With the filter zero near 0.5 MHz the error of a 0.2 ns step still moves 12.6
+ps (tt) and 12.9 ps (ss_hot) between the last two ten-cycle windows of a 1.2
+us run (model), against the lock judgement's 10 ps; 1.5 us leaves 4.5 and 7.5
+ps. On transistors 1.5 us costs about 33 CPU-minutes a corner, so the loop
+bench uses the specification's two-run scheme: a 1.5 us settling run with
+the oscillator and divider behavioural, fitted at the corner, and ten
+reference cycles on transistors alone, started in lock.
+
+1.9 Behavioural divider one nanosecond late
+-------------------------------------------
+
+d_cosim delays a model's outputs by 1 ns unless its card says otherwise, so
+the first fitted divider ran 1.03 ns from clock to DIV against the transistor
+divider's 0.24 ns. The card now sets a 1 ps delay and a buffer on every output
+makes up the measured delay.
+
+1.10 Pulse widths at the PFD outputs gave wrong correction signs
+----------------------------------------------------------------
+
+The first check of each correction's sign compared the widths of UP and DN
+at half supply, and flagged 37 of 44 edges in a run that locked. The UP and
+DN outputs fall 50 to 65 ps apart and UP's shortest pulse is set by the
+reset, so their widths are not the pump's charge. The check now takes the
+area of the control voltage above its value just before the edge, which the
+pump current makes across R1, and it finds no wrong sign in the same run.
 
 2. Oscillator
 =============
@@ -110,6 +164,23 @@ balanced again.
 Plain binary weights gave a step of 1.172 at ss_hot. Bit 0 was made smaller
 and bit 1 a little under twice bit 0, which brings every step to 1.146 or
 less.
+
+2.5 Band capacitor plates float when off (open)
+-----------------------------------------------
+
+A bit high leaves its capacitors' bottom plates behind an off switch. The
+operating point leaves them anywhere (0.19 V on ring node 2, 0.66 V on the
+others at tt), they dip below ground each cycle and are pumped up through the
+switch junction over microseconds, and the frequency creeps: 957.1 MHz at the
+start, 959.9 MHz after 0.4 us and 960.3 MHz after 0.7 us at 0.6387 V in band 6
+(the oscillator alone at tt). Two fixes were run on the oscillator alone and
+neither was kept: a 200 kohm poly resistor across each capacitor held the
+plates, but its parasitic capacitance took the band to 612 MHz; a minimum
+NMOS keeper across each off capacitor held them too, but the switch junctions,
+now driven by the whole swing, cost 10% (866 MHz). The loop tracks the creep,
+and the transistor lock run takes its starting control voltage from the
+frequency around the release. A fix that holds the plates through a high
+impedance without loading the ring is open (signoff/pending).
 
 3. Divider
 ==========
@@ -364,6 +435,21 @@ where a code moves an edge by 25 ps (ff_cold).
 The model's initial state put the first divider edge 250 ps late, which made
 a low-bandwidth step response look twice as slow. The averaged-loop test
 caught it.
+
+7.5 -A/2 trim out of reach at ff_cold, 0.64 Vpp
+-----------------------------------------------
+
+At ff_cold the +-A/2 shift grows with the supply (210.9 mV at 1.89 V) while the
+sine does not, so at 0.64 Vpp the -A/2 comparator needs about 54 mV of trim to
+bring its crossing to 30 degrees, plus 6.9 mV of 3-sigma offset and 6.4 mV of
+threshold error. Attempt 1 (note 7.3, repeated calibration passes) could add
+no reach: -21.6 dBc with the trim at code 127. Attempt 2 moved the trim rails
+from 8 to 8.5 ladder units either side of vcm (reach 71.7 mV at 1.89 V; 9 units
+would step 1.19 mV a code against the trim_step row's 1.15): the comparator
+bench gives a 1.126 mV step at ff_cold, and the model, on blocks with the
+trim DAC start of note 1.6, gives -36.2 dBc worst at ff_cold (-42.6 tt, -45.7
+ss_hot), with the -A/2 trim still at 127 in the four patterns whose -A/2
+offset is negative.
 
 8. Control logic
 ================

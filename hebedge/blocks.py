@@ -8,8 +8,8 @@ import re
 import numpy as np
 
 from hebedge import refpath
-from hebedge.loopbench import BenchError, bits, kit_cells, simulate
-from hebedge.measure import edge_times, read_table
+from hebedge.loopbench import BenchError, bits, kit_cells, simulate, threshold_tau
+from hebedge.measure import edge_times, read_table, settled_level
 from hebedge.measure import mean_frequency as frequency_between
 from hebedge.model import BANDS, Parameters
 from hebedge.refpath import reference_path
@@ -31,11 +31,14 @@ TRIM_NOMINAL    = 64
 TRIM_STEPPED    = 80
 SHIFT_STEPS     = 25
 LADDER_STEPS    = 224
+RAIL_STEPS      = 8.5       # trim rails either side of vcm, as in spice/refbias.sp
 AMPLITUDES_VPP  = (0.64, 0.96)
 START_PHASE     = 2 * math.pi / 3
 STOP_PHASE      = 2 * math.pi + math.radians(55)
-EDGE_TOLERANCE  = 1.5e-9
+EDGE_EARLY      = 0.5e-9    # a REFM rise follows its ideal crossing by the comparator and combiner
+EDGE_LATE       = 3.0e-9    # delays, 0.8 to 2.6 ns over corners and amplitudes; edges are 4.17 ns apart
 MAX_STEP        = 20e-12
+THRESHOLD_STEP  = 50e-12    # the trim DAC outputs' periodic values agree within 3 uV with 20 ps steps
 EVENT_PERIOD    = PERIOD / 12
 FIRST_EVENT     = 2e-9
 EVENTS          = {"balance": 4, "decision": 2}
@@ -143,12 +146,12 @@ def loop_filter(frequency_hz, admittance, zero_ratio):
     return r1, c1, c2
 
 
-def assign_edges(times, expected, tolerance):
-    """The one time within tolerance of each expected time, in expected order."""
+def assign_edges(times, expected, early, late):
+    """The one time from `early` before to `late` after each expected time, in expected order."""
     times = np.asarray(times, dtype=float)
     chosen = []
     for k, when in enumerate(expected):
-        near = times[np.abs(times - when) <= tolerance]
+        near = times[(times >= when - early) & (times <= when + late)]
         if near.size != 1:
             raise BenchError(f"{near.size} REFM rises near edge {k} at {when * 1e9:.3f} ns")
         chosen.append(float(near[0]))
@@ -526,21 +529,13 @@ def wrapper_subcircuit():
     return [f".subckt blocks_path refin {trims} tap1 tap0 vdd", *reference_path(), ".ends blocks_path"]
 
 
-def slicer_edges(setup, path):
-    """Times of REFM rises 0 to 5 at each amplitude, from the upward mean crossing of the zero input.
-
-    The sine starts at 120 degrees, just ahead of edge 2, and runs to just past edge 1, the
-    shortest window that holds all six edges. The pad and every comparator input start at
-    their steady-state values, because the coupling networks take microseconds to forget a
-    wrong start. The trim DAC outputs start at their operating point, so the slow drift that
-    input kickback gives them over about a microsecond is not in these figures.
-    """
+def slicer_deck(path, stop, thresholds=None, max_step=MAX_STEP):
+    """Both amplitude copies of the reference path from START_PHASE, every coupling network in its
+    steady state, and each trim DAC output at the given start value or else its operating point."""
     inputs = path["inputs"]
     omega = 2 * math.pi * REFERENCE_HZ
     lead = inputs["zero"]["lead"]
-    stop = (STOP_PHASE - START_PHASE) / omega
     lines = ["Vdd vdd 0 {vdd}", "Vtap1 tap1 0 0", "Vtap0 tap0 0 {vdd}", *wrapper_subcircuit()]
-    saves = []
     for name, amplitude in SLICER_COPIES:
         half = amplitude / 2
         trims = " ".join(trim_nodes(TRIM_NOMINAL) for _ in COMPARATORS)
@@ -552,11 +547,53 @@ def slicer_edges(setup, path):
         for entry in {entry["node"]: entry for entry in inputs.values()}.values():
             value = entry["mean"] + half * entry["gain"] * math.sin(START_PHASE - lead + entry["lead"])
             lines.append(f".ic v(xpath_{name}.{entry['node']})={value:.6g}")
-        saves.append(f"v(xpath_{name}.refm)")
-    body = "\n".join([*lines, f".save {' '.join(saves)}", f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
+        for comparator in COMPARATORS:
+            if thresholds:
+                lines.append(f".ic v(xpath_{name}.{THRESHOLDS[comparator]})={thresholds[(name, comparator)]:.6g}")
+    return lines + [f".tran {max_step:.3g} {stop:.6g} 0 {max_step:.3g}"]
+
+
+def slicer_thresholds(setup, path, taus):
+    """Each trim DAC output's steady periodic value at START_PHASE, for both amplitudes.
+
+    The input pair kicks the output through its gate capacitance, so over a cycle the output
+    ripples by several millivolts about its operating point; started at the operating point it
+    keeps the ripple's value at the start phase as an error for microseconds. Two cycles from the
+    operating point and the output's time constant give the periodic value:
+    v_ss = v(2T) + g (v(2T) - v(T)) / (1 - g), g = exp(-T / tau).
+    """
+    saves = [f"v(xpath_{name}.{THRESHOLDS[comparator]})" for name, _ in SLICER_COPIES for comparator in COMPARATORS]
+    body = "\n".join([*slicer_deck(path, 2 * PERIOD, max_step=THRESHOLD_STEP), f".save {' '.join(saves)}",
+                      *control("set wr_singlescale", "run", f"wrdata blocks_thresholds.txt {' '.join(saves)}")])
+    minutes = simulate(setup, "blocks_thresholds", body)
+    keys = [(name, comparator) for name, _ in SLICER_COPIES for comparator in COMPARATORS]
+    table = read_waves(setup["folder"] / "blocks_thresholds.txt", [f"{name}_{comparator}" for name, comparator in keys])
+    found = {}
+    for name, comparator in keys:
+        early, late = np.interp((PERIOD, 2 * PERIOD), table["time"], table[f"{name}_{comparator}"])
+        ratio = math.exp(-PERIOD / taus[comparator])
+        try:
+            found[(name, comparator)] = settled_level(early, late, ratio)
+        except ValueError as error:
+            raise BenchError(f"trim DAC output of the {comparator} comparator: {error}") from None
+    return found, minutes
+
+
+def slicer_edges(setup, path, thresholds):
+    """Times of REFM rises 0 to 5 at each amplitude, from the upward mean crossing of the zero input.
+
+    The sine starts at 120 degrees, just ahead of edge 2, and runs to just past edge 1, the
+    shortest window that holds all six edges. The pad and every comparator input start at
+    their steady-state values, because the coupling networks take microseconds to forget a
+    wrong start, and each trim DAC output at its steady periodic value at that phase.
+    """
+    inputs = path["inputs"]
+    omega = 2 * math.pi * REFERENCE_HZ
+    stop = (STOP_PHASE - START_PHASE) / omega
+    saves = [f"v(xpath_{name}.refm)" for name, _ in SLICER_COPIES]
+    body = "\n".join([*slicer_deck(path, stop, thresholds), f".save {' '.join(saves)}",
                       *control("set wr_singlescale", "run", f"wrdata blocks_slicer.txt {' '.join(saves)}")])
     minutes = simulate(setup, "blocks_slicer", body)
-
     table = read_waves(setup["folder"] / "blocks_slicer.txt", [name for name, _ in SLICER_COPIES])
     shift = shift_volts(setup)
     found = {}
@@ -564,7 +601,7 @@ def slicer_edges(setup, path):
         swing = [amplitude / 2 * inputs[key]["gain"] for key in COMPARATORS]
         angles = expected_angles(shift, swing)
         expected = [((angle - START_PHASE) % (2 * math.pi)) / omega for angle in angles]
-        times = assign_edges(rises(table, name, setup["vdd"] / 2), expected, EDGE_TOLERANCE)
+        times = assign_edges(rises(table, name, setup["vdd"] / 2), expected, EDGE_EARLY, EDGE_LATE)
         found[name] = [(time + START_PHASE / omega) % PERIOD for time in times]
     return found, minutes
 
@@ -627,8 +664,8 @@ def comparator_sigma(setup):
     middle = vdd * 112 / LADDER_STEPS
     low, high = middle - MISMATCH_SPAN, middle + MISMATCH_SPAN
     lines = ["Vdd vdd 0 {vdd}",
-             f"Vrail_lo rail_lo 0 {vdd * 104 / LADDER_STEPS:.6g}",
-             f"Vrail_hi rail_hi 0 {vdd * 120 / LADDER_STEPS:.6g}",
+             f"Vrail_lo rail_lo 0 {vdd * (112 - RAIL_STEPS) / LADDER_STEPS:.6g}",
+             f"Vrail_hi rail_hi 0 {vdd * (112 + RAIL_STEPS) / LADDER_STEPS:.6g}",
              f"Vin in 0 PWL(0 {low:.6g} 5n {low:.6g} {5e-9 + MISMATCH_RAMP:.6g} {high:.6g})"]
     for n in range(MISMATCH_COPIES):
         lines += [f"Ibias{n} vdd ib{n} 20u",
@@ -802,7 +839,9 @@ def measure_all(setup):
 
     curves, at_middle, minutes["vco"] = tuning_curves(setup)
     path, minutes["path"] = path_point(setup)
-    edges, minutes["slicer"] = slicer_edges(setup, path)
+    taus, minutes["tau"] = threshold_tau(setup, dict.fromkeys("zhl", TRIM_NOMINAL), show=False)
+    thresholds, minutes["thresholds"] = slicer_thresholds(setup, path, {name: taus[name] for name in COMPARATORS})
+    edges, minutes["slicer"] = slicer_edges(setup, path, thresholds)
     comparators = comparator_figures(edges, path["inputs"], shift_volts(setup))
     spread, minutes["mismatch"] = comparator_sigma(setup)
     offset, reset, minutes["sampler"] = sampler_deck(setup)

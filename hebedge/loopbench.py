@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from hebedge import measure
-from hebedge.refpath import INPUTS, TAPS
+from hebedge.refpath import INPUTS, TAPS, TRIMS, reference_path
 
 # ----------------------------------------------------------------------------
 # Operating point
@@ -25,8 +25,14 @@ SINE_START     = 25e-9          # first zero-crossing rise on the comparators
 PHASE_STEP     = 0.2e-9
 RELEASE        = SINE_START + PERIOD / 4     # middle of the long gap after edge 1
 STEP_AT        = RELEASE                     # also a sine peak, where the shift moves the input least
-LOCK_STOP      = 1.2e-6
+SETTLE_STOP    = 1.5e-6                      # settling run; the model's tail is under 8 ps of drift there
+LOCKED_CYCLES  = 10
+LOCKED_STOP    = RELEASE + (LOCKED_CYCLES + 0.25) * PERIOD
 WINDOW         = 10 * PERIOD    # last ten reference cycles
+START_STOP     = SINE_START + 3 * PERIOD     # start run, three cycles with the PFD off
+TAU_SAMPLES    = (20e-9, 50e-9, 80e-9)       # trim DAC output decay, equally spaced
+TAU_OFFSET     = 0.03                        # trim DAC output start off VCM in the decay run
+CAPTURE_GUARD  = 0.2                         # share of a VCO cycle kept between REF0 and the capturing edge
 SAMPLER_READ   = 3e-9           # after a REFM edge, inside the shortest gap of 4.17 ns
 MAX_STEP       = 20e-12
 ICP_CODE       = 1
@@ -168,20 +174,20 @@ def comparator_inputs():
     return found
 
 
-def reference_source(coupling, step=0.0, prefix=""):
+def reference_source(coupling, shift=0.0, prefix=""):
     """Sine generator behind 50 ohm, started with every coupling network in its steady state.
 
     The generator lags by the zero comparator's lead at 20 MHz, so that input starts at its mean.
     Each input and the pad are set to their steady-state values at t = 0, because a wrong charge
-    on a coupling capacitor decays over microseconds and moves the edges. A phase step of `step`
-    seconds is ramped in over 0.5 ns at a sine peak.
+    on a coupling capacitor decays over microseconds and moves the edges. A reference phase shift
+    of `shift` seconds (positive: reference later) is ramped in over 0.5 ns at a sine peak.
     """
     lead = coupling["lead_zero"]
     start = -np.pi - lead
     pad = AMPLITUDE_VPP / 2 * coupling["pad_gain"] * np.sin(start + coupling["pad_lead"])
-    shift = f"{step:.4g}*min(max((time-{STEP_AT:.6g})/0.5e-9,0),1)" if step else "0"
-    lines = [f"Bsine emf 0 V = {AMPLITUDE_VPP / 2:.4g}*sin(2*pi*{REFERENCE_HZ:.6g}*(time-{SINE_START:.6g}-{shift})-{lead:.6g})",
-             f".ic v({prefix}refin)={pad:.6g}"]
+    ramp = f"{shift:.6g}*min(max((time-{STEP_AT:.6g})/0.5e-9,0),1)" if shift else "0"
+    lines = [f"Bsine emf 0 V = {AMPLITUDE_VPP / 2:.4g}*sin(2*pi*{REFERENCE_HZ:.6g}*(time-{SINE_START:.6g}-{ramp})-{lead:.6g})",
+             f".ic v(refin)={pad:.6g}"]
     for name, (node, _) in comparator_inputs().items():
         value = coupling[f"mean_{name}"] + AMPLITUDE_VPP / 2 * coupling[f"gain_{name}"] * np.sin(start + coupling[f"lead_{name}"])
         lines.append(f".ic v({prefix}{node})={value:.6g}")
@@ -250,12 +256,13 @@ def coupling_lead(setup, band, trims):
 # ----------------------------------------------------------------------------
 
 LOCK_VECTORS = ["refm", "div", "ref0", "clkout", "vctrl", "idd",
-                *[f"i{k}" for k in range(6)], *[f"bb{k}" for k in range(6)]]
+                *[f"i{k}" for k in range(6)], *[f"bb{k}" for k in range(6)], "vco_out"]
 
 
 def lock_probes():
     probes = ["v(xdut.refm)", "v(xdut.div)", "v(xdut.ref0_int)", "v(clkout)", "v(xdut.vctrl)", "i(vdd)",
-              *[f"v(xdut.i{k})" for k in range(6)], *[f"v(bb{k})" for k in range(6)]]
+              *[f"v(xdut.i{k})" for k in range(6)], *[f"v(bb{k})" for k in range(6)],
+              "v(xdut.vco_out)"]
     names = list(LOCK_VECTORS)
     for name, (node, tap) in comparator_inputs().items():
         probes.append(f"v(xdut.{node})")
@@ -268,7 +275,11 @@ def lock_probes():
     return probes, names
 
 
-def lock_run(setup, band, trims, vctrl, coupling, stop=LOCK_STOP, name="lock", pfd_on=True):
+def lock_run(setup, band, trims, vctrl, coupling, stop, name, pfd_on=True, shift=0.0):
+    """Whole chip from preset codes: restart at the first REF0 rise after sync, PFD released in the long gap.
+
+    `shift` moves the reference at the sine peak where the PFD is released.
+    """
     restart = SINE_START - 10e-9
     release = RELEASE
     probes, _ = lock_probes()
@@ -277,10 +288,10 @@ def lock_run(setup, band, trims, vctrl, coupling, stop=LOCK_STOP, name="lock", p
         *logic_drivers(rstb=[(0, 0), (5e-9, 0), (5.1e-9, 1)],
                        sync=[(0, 0), (restart, 0), (restart + 0.1e-9, 1), (release, 1), (release + 0.1e-9, 0)],
                        pfd_en=[(0, 0), (release, 0), (release + 0.1e-9, int(pfd_on))]),
-        *reference_source(coupling, PHASE_STEP, prefix="xdut."),
+        *reference_source(coupling, shift, prefix="xdut."),
         top_instance(),
         *loads(),
-        f".ic v(xdut.vctrl)={vctrl:.4f}",
+        f".ic v(xdut.vctrl)={vctrl:.5f}",
         *[f".ic v(xdut.xcmp_{key}.thr)={value:.6g}" for key, value in coupling.get("thresholds", {}).items()],
         *[".ic v(xdut.xvco.ring1)=0"] * ("vco" not in setup.get("stand_in_names", [])),
         f".save {' '.join(probes)}",
@@ -294,21 +305,106 @@ def lock_run(setup, band, trims, vctrl, coupling, stop=LOCK_STOP, name="lock", p
     return simulate(setup, name, body)
 
 
-def input_charge(setup, band, trims, vctrl, coupling):
-    """Move each input's starting value by its cycle-mean offset in the first cycles of the same run.
+# ----------------------------------------------------------------------------
+# Trim DAC outputs
+# ----------------------------------------------------------------------------
+
+def threshold_tau(setup, trims, show=True):
+    """Time constant of each trim DAC output, from its decay in the reference path with no reference.
+
+    Each output starts 30 mV off VCM and relaxes through the DAC to its code's level; the
+    ratio of successive changes over equal spacings gives exp(-spacing/tau).
+    """
+    lines = ["Vdd vdd 0 {vdd}", "Vtap1 tap1 0 0", "Vtap0 tap0 0 {vdd}",
+             "Vsine emf 0 0", "Rsource emf refin 50", "Cpad refin 0 1p $ pad and ESD, estimate"]
+    for name in "zhl":
+        for bit, value in zip(range(6, -1, -1), bits(trims[name])):
+            lines.append(f"Vt{name}{bit} t{name}{bit} 0 {{vdd*{value}}}")
+    lines += reference_path()
+    # Each output starts 30 mV from VCM on the side away from its code's level, so it moves at least 30 mV
+    for name in INPUTS:
+        side = 1 if trims[TRIMS[name]] <= 64 else -1
+        lines.append(f".ic v(xcmp_{name}.thr)={setup['vdd'] / 2 + side * TAU_OFFSET:.6g}")
+    saves = " ".join(f"v(xcmp_{name}.thr)" for name in INPUTS)
+    script = ["set wr_singlescale", "run", f"wrdata tau.txt {saves}"]
+    body = "\n".join([*lines, f".save {saves}", f".tran 0.1n {TAU_SAMPLES[-1]:.6g} 0 0.1n",
+                      ".control", *script, ".endc"])
+    minutes = simulate(setup, "tau", body)
+    table = measure.read_table(setup["folder"] / "tau.txt", list(INPUTS))
+    spacing = TAU_SAMPLES[1] - TAU_SAMPLES[0]
+    if abs(TAU_SAMPLES[2] - TAU_SAMPLES[1] - spacing) > 1e-15:
+        raise BenchError("the decay samples are not equally spaced")
+    taus = {}
+    for name in INPUTS:
+        samples = np.interp(TAU_SAMPLES, table["time"], table[name])
+        try:
+            ratio = measure.decay_ratio(*samples)
+        except ValueError as error:
+            raise BenchError(f"trim DAC output of the {name} comparator: {error}") from None
+        taus[name] = -spacing / np.log(ratio)
+        if show:
+            print(f"threshold_{name}_tau_ns = {taus[name] * 1e9:.1f}")
+    if show:
+        print(f"tau_minutes = {minutes:.2f}")
+    return taus, minutes
+
+
+# ----------------------------------------------------------------------------
+# Start run: input charge, trim DAC outputs, restart error and frequency
+# ----------------------------------------------------------------------------
+
+def first_rise_after(edges, when):
+    later = edges[edges > when]
+    if later.size == 0:
+        raise BenchError(f"no rise after {when * 1e9:.2f} ns")
+    return float(later[0])
+
+
+def restart_figures(table, vdd, name):
+    """PFD error at the first edge after release and the margin of the restart capture.
+
+    The divider restarts on the first VCO rise after the first REF0 rise that follows sync; a
+    REF0 rise close to a VCO rise may be captured one cycle early or late in a later run.
+    """
+    half = vdd / 2
+    refm = measure.edge_times(table["time"], table["refm"], half, "rise")
+    div = measure.edge_times(table["time"], table["div"], half, "rise")
+    ref0 = measure.edge_times(table["time"], table["ref0"], half, "rise")
+    clock = measure.edge_times(table["time"], table["vco_out"], half, "rise")
+    released = refm[(refm > RELEASE) & (refm < table["time"][-1] - SAMPLER_READ)]
+    ref_times, errors = measure.pfd_errors(released, div, window=3e-9)
+    first = float(ref_times[0])
+    error = measure.restart_error(ref_times, errors, first, 2 * PERIOD)
+    capture = first_rise_after(ref0, SINE_START - 10e-9)
+    period = float(np.median(np.diff(clock[(clock > capture - 10e-9) & (clock < capture + 10e-9)])))
+    margin = (first_rise_after(clock, capture) - capture) / period
+    print(f"{name}_restart_error_ps = {error * 1e12:.2f}")
+    print(f"{name}_capture_margin = {margin:.3f}")
+    if not CAPTURE_GUARD < margin < 1 - CAPTURE_GUARD:
+        raise BenchError(f"the {name} run's REF0 rise falls {margin:.2f} of a VCO cycle before the capturing "
+                         f"edge, too close to a VCO edge to repeat in the next run")
+    return error, first, capture
+
+
+def start_run(setup, band, trims, vctrl, coupling, taus):
+    """The whole chip for three cycles with the PFD off, to start the later runs in their steady state.
 
     The comparator pairs hold a different gate charge at the operating point than on average over a
-    cycle, and the difference stays on the coupling capacitors for microseconds. A partial deck of the
-    reference path shows only part of it, so the whole chip is run for three cycles with the PFD off.
-    The same run gives the settled level of each trim DAC output.
+    cycle, and the difference stays on the coupling capacitors for microseconds, so each input's
+    starting value moves by its cycle-mean offset from its tap. Each trim DAC output starts at its
+    steady periodic value at the phase of t = 0, from its values two and three periods in and its
+    time constant. The run also gives the frequency with the PFD off and the error that the
+    restart leaves at release.
     """
-    first = SINE_START + PERIOD
-    stop = first + 2 * PERIOD
-    minutes = lock_run(setup, band, trims, vctrl, coupling, stop=stop, name="start", pfd_on=False)
+    minutes = lock_run(setup, band, trims, vctrl, coupling, stop=START_STOP, name="start", pfd_on=False)
     _, names = lock_probes()
     table = measure.read_table(setup["folder"] / "start.txt", names)
+    # The oscillator's band capacitors start where the operating point leaves their bottom plates and
+    # creep faster over microseconds (doc/failures.rst), so its frequency is taken around the release.
     clock = measure.edge_times(table["time"], table["clkout"], setup["vdd"] / 2, "rise")
-    print(f"start_frequency_mhz = {measure.mean_frequency(clock, first, stop) / 1e6:.3f}")
+    first = SINE_START + PERIOD
+    frequency = measure.mean_frequency(clock, SINE_START, SINE_START + PERIOD)
+    print(f"start_frequency_mhz = {frequency / 1e6:.3f}")
     mended = dict(coupling)
     for key in comparator_inputs():
         reference = table[f"tap_{key}"]
@@ -319,36 +415,156 @@ def input_charge(setup, band, trims, vctrl, coupling):
     # Trim DAC outputs
     mended["thresholds"] = {}
     for key in INPUTS:
-        means = [measure.mean_value(table["time"], table[f"threshold_{key}"], start, start + PERIOD)
-                 for start in (SINE_START, SINE_START + PERIOD, SINE_START + 2 * PERIOD)]
-        mended["thresholds"][key] = settled_level(means)
-        print(f"threshold_{key}_kick_mv = {(mended['thresholds'][key] - table[f'threshold_{key}'][0]) * 1e3:.3f}")
+        early, late = np.interp((2 * PERIOD, 3 * PERIOD), table["time"], table[f"threshold_{key}"])
+        ratio = np.exp(-PERIOD / taus[key])
+        mended["thresholds"][key] = measure.settled_level(early, late, ratio)
+        print(f"threshold_{key}_start_mv = {(mended['thresholds'][key] - table[f'threshold_{key}'][0]) * 1e3:.3f}")
+    error, at, capture = restart_figures(table, setup["vdd"], "start")
     print(f"charge_minutes = {minutes:.2f}")
-    return mended
+    return mended, {"frequency": frequency, "error": error, "at": at, "capture": capture, "table": table}
 
 
-def settled_level(means):
-    """Final value of a first-order node from the means of three successive cycles.
+# ----------------------------------------------------------------------------
+# Behavioural oscillator and divider of the settling run
+# ----------------------------------------------------------------------------
 
-    The input pairs kick a charge into each trim DAC output every cycle, and the output settles
-    through the DAC resistance over about 1 us, longer than the run's first half. Cycle means
-    v_n = U - K g^n give g = (v3 - v2) / (v2 - v1) and U = v3 + (v3 - v2) g / (1 - g).
+DIGITAL = Path(__file__).resolve().parent.parent / "benches" / "behavioural" / "digital.v"
+
+
+def fitted_stand_ins(setup, parameters, band, init_phase, delay):
+    """Oscillator on the measured tuning curve of the band at this corner, and the pattern divider.
+
+    The oscillator follows the band's curve from the block measurement; its band inputs are not
+    read, since the settling run holds one band. The divider is the pattern divider in Verilator,
+    with every output delayed so that VCO edge to DIV rise matches the transistor divider.
     """
-    first, second, third = (float(value) for value in means)
-    if not all(np.isfinite((first, second, third))):
-        raise BenchError(f"threshold cycle means are not finite: {means}")
-    if abs(second - first) < 20e-6:
-        return third
-    ratio = (third - second) / (second - first)
-    if not 0 < ratio < 0.95:
-        raise BenchError(f"threshold cycle means {means} do not settle as a first-order node")
-    return third + (third - second) * ratio / (1 - ratio)
+    vdd = setup["vdd"]
+    volts, hertz = (list(map(float, values)) for values in parameters.bands[(MODE, band)])
+    low_slope = (hertz[1] - hertz[0]) / (volts[1] - volts[0])
+    high_slope = (hertz[-1] - hertz[-2]) / (volts[-1] - volts[-2])
+    volts = [volts[0] - 1.0, *volts, volts[-1] + 1.0]
+    hertz = [max(hertz[0] - low_slope, 0.05 * hertz[0]), *hertz, hertz[-1] + high_slope]
+    folder = setup["folder"]
+    outputs = ["fb", "x5", "x4", "x3", "x2", "x1", "x0", "dv"]
+    lines = [
+        "* behavioural oscillator and divider of the settling run, fitted at this corner",
+        f".model fit_digital adc_bridge(in_low={vdd / 2 - 0.05:.4g} in_high={vdd / 2 + 0.05:.4g} rise_delay=1e-12 fall_delay=1e-12)",
+        f".model fit_analog dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise=40e-12 t_fall=40e-12 input_load=1e-15)",
+        f".model fit_late d_buffer(rise_delay={delay:.6g} fall_delay={delay:.6g})",
+        ".subckt vco vctrl b2 b1 b0 out vdd vss",
+        "aosc vctrl clock ring",
+        "aout [clock] [out] fit_analog",
+        f".model ring d_osc(cntl_array=[{' '.join(f'{v:.6g}' for v in volts)}]",
+        f"+ freq_array=[{' '.join(f'{f:.6g}' for f in hertz)}]",
+        f"+ duty_cycle=0.5 init_phase={init_phase:.6g} rise_delay=1e-12 fall_delay=1e-12)",
+        ".ends vco",
+        ".subckt divider clk mode sync ref0 rstb div i0 i1 i2 i3 i4 i5 fbclk vdd vss",
+        "ain  [rstb ref0 sync mode clk] [nd rd sd md ckd] fit_digital",
+        f"adiv [nd rd sd md ckd] [{' '.join(outputs)}] pattern",
+        *[f"alate_{name} {name} {name}_late fit_late" for name in outputs],
+        f"aout [{' '.join(name + '_late' for name in outputs)}] [fbclk i5 i4 i3 i2 i1 i0 div] fit_analog",
+        '.model pattern d_cosim simulation="./divider_model.so" delay=1e-12',
+        ".ends divider",
+        "",
+    ]
+    path = folder / "stand_ins.sp"
+    path.write_text("\n".join(lines))
+    return path
 
 
-def lock_edges(folder, vdd):
+def divider_library(folder):
+    """The pattern divider compiled by Verilator into the run folder, where d_cosim loads it."""
+    source = DIGITAL.read_text()
+    start = source.index("module divider_model ")
+    (folder / "divider_model.v").write_text("`timescale 1ps/1ps\n" + source[start:source.index("endmodule", start)] + "endmodule\n")
+    done = subprocess.run(["ngspice", "vlnggen", "divider_model.v"], cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0 or not (folder / "divider_model.so").exists():
+        raise BenchError(f"Verilator failed on the divider: {(done.stdout + done.stderr)[-400:]}")
+
+
+def restart_trial(setup, parameters, band, vctrl, start, init_phase, delay):
+    """Behavioural oscillator and divider alone, with REF0 replayed from the start run.
+
+    Returns the divider's mean delay after a VCO rise, the PFD error at the first edge after
+    release against the start run's reference edges, the capture margin and the VCO rises.
+    """
+    trial = dict(setup, stand_ins=[fitted_stand_ins(setup, parameters, band, init_phase, delay)],
+                 stand_in_names=["vco", "divider"], netlist=setup["folder"] / "empty.spice", levels_above=[])
+    trial["netlist"].write_text("* the trial holds the behavioural blocks only\n")
+    table = start["table"]
+    half = setup["vdd"] / 2
+    rises = measure.edge_times(table["time"], table["ref0"], half, "rise")
+    falls = measure.edge_times(table["time"], table["ref0"], half, "fall")
+    corners = [(0.0, float(table["ref0"][0] > half))]
+    for when, level in sorted([(t, 1) for t in rises] + [(t, 0) for t in falls]):
+        corners += [(when - 25e-12, 1 - level), (when + 25e-12, level)]
+    wave = " ".join(f"{t:.6g} {{vdd*{v}}}" for t, v in corners)
+    body = "\n".join([
+        "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", f"Vmode mode 0 {{vdd*{MODE}}}",
+        *logic_drivers(rstb=[(0, 0), (5e-9, 0), (5.1e-9, 1)],
+                       sync=[(0, 0), (SINE_START - 10e-9, 0), (SINE_START - 9.9e-9, 1), (RELEASE, 1), (RELEASE + 0.1e-9, 0)],
+                       pfd_en=[(0, 0)]),
+        f"Vref0 ref0 0 PWL({wave})",
+        f"Vctrl vctrl 0 {vctrl:.6g}",
+        "xvco vctrl 0 0 0 vco_out vdd 0 vco",
+        "xdiv vco_out mode sync ref0 rstb div i0 i1 i2 i3 i4 i5 fbclk vdd 0 divider",
+        ".save v(vco_out) v(div)",
+        f".tran {MAX_STEP:.3g} {START_STOP:.6g} 0 {MAX_STEP:.3g}",
+        ".control", "set wr_singlescale", "run", "wrdata trial.txt v(vco_out) v(div)", ".endc",
+    ])
+    simulate(trial, "trial", body)
+    waves = measure.read_table(setup["folder"] / "trial.txt", ["vco_out", "div"])
+    clock = measure.edge_times(waves["time"], waves["vco_out"], half, "rise")
+    div = measure.edge_times(waves["time"], waves["div"], half, "rise")
+    late = div[div > SINE_START]
+    delays = [t - clock[clock < t][-1] for t in late]
+    refm = measure.edge_times(table["time"], table["refm"], half, "rise")
+    released = refm[(refm > RELEASE) & (refm < START_STOP - SAMPLER_READ)]
+    ref_times, errors = measure.pfd_errors(released, div, window=3e-9)
+    error = measure.restart_error(ref_times, errors, float(ref_times[0]), 2 * PERIOD)
+    capture = first_rise_after(rises, SINE_START - 10e-9)
+    period = 1 / OUTPUT_HZ
+    margin = (first_rise_after(clock, capture) - capture) / period
+    return float(np.mean(delays)), error, margin, clock
+
+
+def behavioural_blocks(setup, parameters, band, vctrl, start):
+    """Stand-ins for the settling run: divider delay fitted, and the oscillator's phase set so the
+    restart capture sits mid-cycle. Returns the stand-in file and the restart error they leave."""
+    period = 1 / OUTPUT_HZ
+    nominal = 1e-12
+    divider_library(setup["folder"])
+    delay, _, _, clock = restart_trial(setup, parameters, band, vctrl, start, 0.0, nominal)
+
+    # Oscillator phase: VCO rises move half a cycle away from the captured REF0 rise
+    capture = start["capture"]
+    nearest = clock[np.argmin(np.abs(clock - capture))]
+    wanted = capture + period / 2
+    advance = ((nearest - wanted) / period) % 1.0
+    init_phase = 360.0 * advance
+    fitted = max(parameters.divider_delay_s - (delay - nominal), nominal)
+    delay, error, margin, _ = restart_trial(setup, parameters, band, vctrl, start, init_phase, fitted)
+    print(f"behavioural_divider_delay_ps = {delay * 1e12:.2f}")
+    print(f"behavioural_restart_error_ps = {error * 1e12:.2f}")
+    print(f"behavioural_capture_margin = {margin:.3f}")
+    print(f"behavioural_init_phase_deg = {init_phase:.1f}")
+    if abs(delay - parameters.divider_delay_s) > 5e-12:
+        raise BenchError(f"the behavioural divider's delay {delay * 1e12:.1f} ps misses the bench's "
+                         f"{parameters.divider_delay_s * 1e12:.1f} ps")
+    if not CAPTURE_GUARD < margin < 1 - CAPTURE_GUARD:
+        raise BenchError(f"the behavioural restart capture margin is {margin:.2f} of a VCO cycle")
+    path = fitted_stand_ins(setup, parameters, band, init_phase, fitted)
+    return path, error
+
+
+# ----------------------------------------------------------------------------
+# Judgement
+# ----------------------------------------------------------------------------
+
+def lock_edges(folder, vdd, name):
     """PFD errors, divider index and sampler decisions of every reference edge after release."""
     _, names = lock_probes()
-    table = measure.read_table(folder / "lock.txt", names)
+    table = measure.read_table(folder / f"{name}.txt", names)
     half = vdd / 2
     stop = table["time"][-1]
     refm = measure.edge_times(table["time"], table["refm"], half, "rise")
@@ -371,57 +587,117 @@ def lock_edges(folder, vdd):
     return table, ref_times, errors, indices, at_ref0, decisions
 
 
-def judge_lock(setup):
-    """Print the lock figures and return the reasons the judgement fails.
+def judge_lock(setup, name, settling):
+    """Print one run's figures and return the reasons its judgement fails.
 
-    Each comparator input is compared with its bias tap node.
+    The settling run gives the lock rows and shows that the error has settled; the run on
+    transistors alone, started in lock, gives jitter and power and shows the count and the sign
+    of every correction. Each comparator input is compared with its bias tap node.
     """
-    table, ref_times, errors, indices, at_ref0, decisions = lock_edges(setup["folder"], setup["vdd"])
+    table, ref_times, errors, indices, at_ref0, decisions = lock_edges(setup["folder"], setup["vdd"], name)
+    half = setup["vdd"] / 2
     stop = table["time"][-1]
     start = stop - WINDOW
-    clock = measure.edge_times(table["time"], table["clkout"], setup["vdd"] / 2, "rise")
+    clock = measure.edge_times(table["time"], table["clkout"], half, "rise")
     last = ref_times > start
     window_clock = clock[(clock > start) & (clock <= stop)]
+    prefix = "" if settling else "locked_"
 
-    # Lock rows
-    print(f"freq_error_ppm = {abs(measure.frequency_error_ppm(clock, OUTPUT_HZ, start, stop)):.3f}")
-    print(f"phase_error_ps = {abs(measure.worst(errors[last])) * 1e12:.2f}")
-    print(f"dj_pp_ps = {measure.tie_peak_to_peak(window_clock) * 1e12:.2f}")
-    print(f"power_mw = {measure.mean_power(table['time'], table['idd'], setup['vdd'], start, stop) * 1e3:.3f}")
+    # Rows of this run
+    frequency = abs(measure.frequency_error_ppm(clock, OUTPUT_HZ, start, stop))
+    phase = abs(measure.worst(errors[last])) * 1e12
+    print(f"{prefix}freq_error_ppm = {frequency:.3f}")
+    print(f"{prefix}phase_error_ps = {phase:.2f}")
+    if not settling:
+        print(f"dj_pp_ps = {measure.tie_peak_to_peak(window_clock) * 1e12:.2f}")
+        print(f"power_mw = {measure.mean_power(table['time'], table['idd'], setup['vdd'], start, stop) * 1e3:.3f}")
 
     # Per-index errors and inputs
     for k in range(6):
         chosen = last & (indices == k)
         if chosen.any():
-            print(f"edge{k}_error_ps = {np.mean(errors[chosen]) * 1e12:.2f}")
-    print(f"vctrl_end_v = {measure.mean_value(table['time'], table['vctrl'], start, stop):.4f}")
-    for name in comparator_inputs():
-        reference = table[f"tap_{name}"]
-        offset = measure.mean_value(table["time"], table[f"input_{name}"] - reference, start, stop)
-        print(f"input_{name}_offset_mv = {offset * 1e3:.3f}")
+            print(f"{prefix}edge{k}_error_ps = {np.mean(errors[chosen]) * 1e12:.2f}")
+    print(f"{prefix}vctrl_end_v = {measure.mean_value(table['time'], table['vctrl'], start, stop):.4f}")
+    for key in comparator_inputs():
+        reference = table[f"tap_{key}"]
+        offset = measure.mean_value(table["time"], table[f"input_{key}"] - reference, start, stop)
+        print(f"{prefix}input_{key}_offset_mv = {offset * 1e3:.3f}")
 
     # Judgement
     sign_faults = measure.sampler_sign_faults(errors, indices, decisions)
-    drift = measure.settling_drift(ref_times, errors, indices, stop, PERIOD)
-    print(f"idx_faults = {int(np.sum(at_ref0 != 0))}")
-    print(f"idx_unknown = {int(np.sum(indices < 0))}")
-    print(f"sign_faults = {sign_faults}")
-    print(f"signs_judged = {int(np.sum(np.abs(errors) > measure.SIGN_THRESHOLD))}")
-    print(f"settle_drift_ps = {drift * 1e12:.2f}")
+    pump_faults = measure.pump_sign_faults(table["time"], table["vctrl"], ref_times, errors, 0.5e-9, 1.5e-9)
+    print(f"{prefix}idx_faults = {int(np.sum(at_ref0 != 0))}")
+    print(f"{prefix}idx_unknown = {int(np.sum(indices < 0))}")
+    print(f"{prefix}sign_faults = {sign_faults}")
+    print(f"{prefix}pump_sign_faults = {pump_faults}")
+    print(f"{prefix}signs_judged = {int(np.sum(np.abs(errors) > measure.SIGN_THRESHOLD))}")
+    if settling:
+        drift = measure.settling_drift(ref_times, errors, indices, stop, PERIOD)
+        print(f"settle_drift_ps = {drift * 1e12:.2f}")
+    else:
+        drift = 0.0
     failures = measure.lock_failures(at_ref0, sign_faults, drift)
+    if pump_faults:
+        failures.append(f"{pump_faults} pump corrections have the wrong sign")
     if np.any(indices < 0):
         failures.append(f"IDX is not one-hot at {int(np.sum(indices < 0))} reference edges")
-    return failures, ref_times, errors
+    return [f"{'settling' if settling else 'locked'} run: {failure}" for failure in failures], ref_times, errors, indices
 
 
-def step_error(model, parameters, band, vctrl, trims, ref_times, errors):
-    """Largest difference of the PFD time error after the step, model against transistors, in percent."""
+def responses(expected, measured, own, tail):
+    """Each error less its edge index's mean over the tail, for the model and the transistors."""
+    response_model = np.empty_like(expected)
+    response_measured = np.empty_like(measured)
+    static = 0.0
+    for k in range(6):
+        chosen = own == k
+        if not np.any(chosen & tail):
+            raise BenchError(f"edge index {k} has no edge in the last ten cycles")
+        settled_model = expected[chosen & tail].mean()
+        settled_measured = measured[chosen & tail].mean()
+        static = max(static, abs(settled_model - settled_measured))
+        response_model[chosen] = expected[chosen] - settled_model
+        response_measured[chosen] = measured[chosen] - settled_measured
+    return response_model, response_measured, static
+
+
+def step_error(model, parameters, band, vctrl, trims, ref_times, errors, indices):
+    """Largest difference of the response to the step, model against transistors, in percent of the step.
+
+    Each run's response is its PFD error less that edge index's mean over the run's last ten
+    reference cycles, so the static pattern errors, printed apart, do not enter. The restart leaves
+    the transistors a few tens of ps off the intended step, so the step is the one they saw: the
+    model is run again with the step that gives its first edge after the step the transistors'
+    first response. That step must lie within a factor of two of the intended one, with its sign.
+    """
     after = ref_times > STEP_AT
-    duration = ref_times[after][-1] - STEP_AT + PERIOD
-    times, model_errors = model.step_response(parameters, MODE, band, vctrl, trims, PHASE_STEP, duration)
-    # The model counts a late reference as positive, the PFD error here is t_div - t_ref.
-    expected = np.interp(ref_times[after] - STEP_AT, np.asarray(times), -np.asarray(model_errors))
-    return np.max(np.abs(expected - errors[after])) / PHASE_STEP * 100
+    own = indices[after]
+    if np.any(own < 0):
+        raise BenchError("an edge after the step has no index")
+    relative = ref_times[after] - STEP_AT
+    measured = errors[after]
+    tail = relative > relative[-1] - WINDOW
+    duration = relative[-1] + PERIOD
+
+    def model_errors(step):
+        times, values = model.step_response(parameters, MODE, band, vctrl, trims, step, duration)
+        times = np.asarray(times)
+        nearest = np.abs(times[None, :] - relative[:, None]).argmin(axis=1)
+        if np.max(np.abs(times[nearest] - relative)) > 1e-9:
+            raise BenchError("the model's edges do not line up with the transistors' edges after the step")
+        # The model counts a late reference as positive, the PFD error here is t_div - t_ref.
+        return -np.asarray(values)[nearest]
+
+    first_model, first_measured, _ = responses(model_errors(PHASE_STEP), measured, own, tail)
+    scale = first_measured[0] / first_model[0]
+    if not 0.5 <= scale <= 2:
+        raise BenchError(f"the transistors' first response after the step is {first_measured[0] * 1e12:.1f} ps "
+                         f"against the model's {first_model[0] * 1e12:.1f} ps, not the same step")
+    step = PHASE_STEP * scale
+    response_model, response_measured, static = responses(model_errors(step), measured, own, tail)
+    print(f"step_seen_ps = {step * 1e12:.1f}")
+    print(f"static_difference_ps = {static * 1e12:.2f}")
+    return float(np.max(np.abs(response_model - response_measured)) / step * 100)
 
 
 # ----------------------------------------------------------------------------
@@ -460,19 +736,39 @@ def model_bench(setup):
 
 
 def loop_bench(setup):
+    """Codes from the model, then the specification's two runs.
+
+    A whole-chip run long enough to settle a 0.2 ns step (about 1.5 us) costs over 30 CPU-minutes a
+    corner, so the settling run has the oscillator and divider behavioural, fitted to their block
+    measurements at this corner, and ten reference cycles on transistors alone, started in lock,
+    show the count and the sign of every correction, the jitter and the power.
+    """
     from hebedge import blocks, model
     started = cpu_seconds()
     parameters, band, vctrl, trims = model_codes(setup, blocks, model)
-    coupling = input_charge(setup, band, trims, vctrl, coupling_lead(setup, band, trims))
+    taus, _ = threshold_tau(setup, trims)
+    coupling, start = start_run(setup, band, trims, vctrl, coupling_lead(setup, band, trims), taus)
+    stand_ins, behavioural_error = behavioural_blocks(setup, parameters, band, vctrl, start)
     print(f"codes_minutes = {(cpu_seconds() - started) / 60:.2f}")
 
-    minutes = lock_run(setup, band, trims, vctrl, coupling)
-    print(f"lock_run_minutes = {minutes:.2f}")
-    started = cpu_seconds()
-    failures, ref_times, errors = judge_lock(setup)
-    print(f"judgement_minutes = {(cpu_seconds() - started) / 60:.2f}")
+    # Settling run
+    behavioural = dict(setup, stand_ins=[stand_ins], stand_in_names=["vco", "divider"])
+    minutes = lock_run(behavioural, band, trims, vctrl, coupling, SETTLE_STOP, "settle",
+                       shift=behavioural_error + PHASE_STEP)
+    print(f"settle_run_minutes = {minutes:.2f}")
+    failures, ref_times, errors, indices = judge_lock(setup, "settle", settling=True)
     codes = tuple(trims[key] for key in "zhl")
-    print(f"step_error_pct = {step_error(model, parameters, band, vctrl, codes, ref_times, errors):.2f}")
+    print(f"step_error_pct = {step_error(model, parameters, band, vctrl, codes, ref_times, errors, indices):.2f}")
+
+    # Transistors alone, started in lock: the frequency and restart error of the start run are taken out
+    tuning = model.Tuning(*parameters.bands[(MODE, band)])
+    locked_vctrl = vctrl + (OUTPUT_HZ - start["frequency"]) / tuning.gain(vctrl)
+    early = (start["at"] - start["capture"]) * (1 - start["frequency"] / OUTPUT_HZ)
+    print(f"locked_vctrl_start_v = {locked_vctrl:.4f}")
+    minutes = lock_run(setup, band, trims, locked_vctrl, coupling, LOCKED_STOP, "locked", shift=start["error"] - early)
+    print(f"locked_run_minutes = {minutes:.2f}")
+    more, _, _, _ = judge_lock(setup, "locked", settling=False)
+    failures += more
     if failures:
         raise BenchError("; ".join(failures))
 

@@ -411,3 +411,82 @@ def lock_failures(ref0_readings, sign_faults, drift, limit=SETTLE_LIMIT):
     if not np.isfinite(drift) or drift > limit:
         failures.append(f"mean error moved {drift * 1e12:.1f} ps between the last two ten-cycle windows")
     return failures
+
+
+# --------------------------------------------------------------------
+# Pump correction and start of the two-run scheme
+# --------------------------------------------------------------------
+
+def pump_sign_faults(time, vctrl, ref_times, errors, before, after, threshold=SIGN_THRESHOLD):
+    """Count of edges whose |error| exceeds threshold and whose pump pulse moves the control voltage the other way.
+
+    Errors are t_div - t_ref: a late divider (positive error) must raise the control voltage. The
+    pump current crosses R1 during its pulse, so the area of the control voltage above its value
+    `before` the edge, up to `after` it, has the sign of the edge's net charge.
+    """
+    time = _increasing("time", time, 2)
+    vctrl = _array("control voltage", vctrl, 2)
+    _same_length("time", time, "control voltage", vctrl)
+    ref = _increasing("reference times", ref_times, 1)
+    errors = _array("errors", errors, 1)
+    _same_length("reference times", ref, "errors", errors)
+    threshold = _number("threshold", threshold, positive=True)
+    before = _number("before", before, positive=True)
+    after = _number("after", after, positive=True)
+    faults = 0
+    for t, error in zip(ref, errors):
+        if abs(error) <= threshold:
+            continue
+        start, stop = t - before, t + after
+        if start < time[0] or stop > time[-1]:
+            raise ValueError(f"the edge at {t:g} s lies too near the end of the waveform")
+        base = float(np.interp(start, time, vctrl))
+        area = mean_value(time, vctrl, start, stop) - base
+        if area == 0 or (area > 0) != (error > 0):
+            faults += 1
+    return faults
+
+
+def restart_error(ref_times, errors, at, span):
+    """PFD error at time `at` from a straight line through the errors of the edges in [at, at + span].
+
+    After a restart with the PFD off, the error grows linearly with the oscillator's frequency
+    offset, and the edges' own pattern errors average out over whole reference cycles.
+    """
+    ref = _increasing("reference times", ref_times, 1)
+    errors = _array("errors", errors, 1)
+    _same_length("reference times", ref, "errors", errors)
+    at = _number("time", at)
+    span = _number("span", span, positive=True)
+    chosen = (ref >= at) & (ref <= at + span)
+    if np.sum(chosen) < 6:
+        raise ValueError(f"{int(np.sum(chosen))} edges between {at:g} s and {at + span:g} s, at least 6 needed")
+    slope, intercept = np.polyfit(ref[chosen] - at, errors[chosen], 1)
+    return float(intercept)
+
+
+def decay_ratio(first, second, third):
+    """Ratio of successive changes of a first-order node sampled at three equal spacings."""
+    values = [_number(name, value) for name, value in (("first", first), ("second", second), ("third", third))]
+    earlier = values[1] - values[0]
+    later = values[2] - values[1]
+    if earlier == 0:
+        raise ValueError("the node did not move between the first two samples")
+    ratio = later / earlier
+    if not 0 < ratio < 1:
+        raise ValueError(f"samples {values} do not decay as a first-order node (ratio {ratio:.4g})")
+    return ratio
+
+
+def settled_level(early, late, ratio):
+    """Steady periodic value of a first-order node from two samples one period apart.
+
+    With v(t) = v_ss(t) + D exp(-t/tau) and ratio = exp(-period/tau), the samples v1 = v(t)
+    and v2 = v(t + period) give v_ss = v2 + ratio (v2 - v1) / (1 - ratio).
+    """
+    early = _number("early", early)
+    late = _number("late", late)
+    ratio = _number("ratio", ratio)
+    if not 0 <= ratio < 1:
+        raise ValueError(f"ratio {ratio:g} must lie in [0, 1)")
+    return late + ratio * (late - early) / (1 - ratio)

@@ -26,16 +26,20 @@ XRL   in_low  bias_low  vss sky130_fd_pr__res_high_po w=0.35 l=330 $ as XRZ
 * Every segment has the same length and its width sets the value, so head
 * resistance is the same share of each segment and the taps keep their
 * ratios over temperature. One unit is vdd/224, 40.1 ohm, 200 uA at 1.8 V.
+* The trim rails sit 8.5 units either side of vcm: at ff_cold and 0.64 Vpp the
+* -A/2 comparator needs 54 mV to bring its crossing to 30 degrees, plus 6.9 mV
+* of 3-sigma offset and 6.5 mV of threshold error, 68 mV against 71.7 mV of
+* reach; 8 units reached 67.5 mV, and 9 would step 1.19 mV a code at 1.89 V.
 XL0   vss       vref_cp   vss sky130_fd_pr__res_high_po w=1.621  l=10 $ 56 units, vdd/4
 XL1   vref_cp   pre0      vss sky130_fd_pr__res_high_po w=4.803  l=10 $ 19 units
 XL2   pre0      pre1      vss sky130_fd_pr__res_high_po w=9.137  l=10 $ 10 units
 XL3   pre1      bias_high vss sky130_fd_pr__res_high_po w=45.733 l=10 $ 2 units
 XL4   bias_high pre2      vss sky130_fd_pr__res_high_po w=10.154 l=10 $ 9 units, bias_high is vcm less 25
-XL5   pre2      rail_lo   vss sky130_fd_pr__res_high_po w=11.426 l=10 $ 8 units
-XL6   rail_lo   vcm       vss sky130_fd_pr__res_high_po w=11.426 l=10 $ 8 units, half the trim span
+XL5   pre2      rail_lo   vss sky130_fd_pr__res_high_po w=12.187 l=10 $ 7.5 units
+XL6   rail_lo   vcm       vss sky130_fd_pr__res_high_po w=10.753 l=10 $ 8.5 units, half the trim span: reach at ff_cold, 0.64 Vpp
 XL7   vcm       pre3      vss sky130_fd_pr__res_high_po w=45.733 l=10 $ 2 units
-XL8   pre3      rail_hi   vss sky130_fd_pr__res_high_po w=15.237 l=10 $ 6 units
-XL9   rail_hi   bias_low  vss sky130_fd_pr__res_high_po w=5.368  l=10 $ 17 units, vcm plus 25
+XL8   pre3      rail_hi   vss sky130_fd_pr__res_high_po w=14.065 l=10 $ 6.5 units
+XL9   rail_hi   bias_low  vss sky130_fd_pr__res_high_po w=5.532  l=10 $ 16.5 units, vcm plus 25
 XL10  bias_low  vdd       vss sky130_fd_pr__res_high_po w=1.039  l=10 $ 87 units
 
 * Preset taps, placed from the tuning curves of every band at tt, ss_hot and

@@ -230,11 +230,19 @@ def test_expected_angles():
 
 def test_assign_edges():
     expected = [1e-9, 5e-9, 9e-9]
-    assert blocks.assign_edges([9.3e-9, 1.2e-9, 5.1e-9], expected, 1e-9) == pytest.approx([1.2e-9, 5.1e-9, 9.3e-9])
+    assert blocks.assign_edges([9.3e-9, 1.2e-9, 5.1e-9], expected, 0.5e-9, 1e-9) == pytest.approx([1.2e-9, 5.1e-9, 9.3e-9])
     with pytest.raises(BenchError):
-        blocks.assign_edges([1.2e-9, 9.3e-9], expected, 1e-9)
+        blocks.assign_edges([1.2e-9, 9.3e-9], expected, 0.5e-9, 1e-9)
     with pytest.raises(BenchError):
-        blocks.assign_edges([1.2e-9, 1.5e-9, 5.1e-9, 9.3e-9], expected, 1e-9)
+        blocks.assign_edges([1.2e-9, 1.5e-9, 5.1e-9, 9.3e-9], expected, 0.5e-9, 1e-9)
+
+
+def test_assign_edges_window_is_one_sided():
+    # a rise 2.5 ns late is its edge's, one 0.8 ns early is not
+    expected = [1e-9, 5e-9]
+    assert blocks.assign_edges([3.5e-9, 7.5e-9], expected, 0.5e-9, 3e-9) == pytest.approx([3.5e-9, 7.5e-9])
+    with pytest.raises(BenchError):
+        blocks.assign_edges([0.2e-9, 7.5e-9], expected, 0.5e-9, 3e-9)
 
 
 # ----------------------------------------------------------------------------

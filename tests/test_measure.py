@@ -498,3 +498,82 @@ def test_mean_value_of_a_ramp_window():
 def test_mean_value_rejects_bad_input(call):
     with pytest.raises(ValueError):
         call()
+
+
+# --------------------------------------------------------------------
+# Pump correction, restart error and settled levels
+# --------------------------------------------------------------------
+
+def pump_wave(errors, swap=False, r1=5.6e3, icp=100e-6):
+    """Control voltage of a pump whose pulse lasts |error| and crosses R1, a late divider raising it."""
+    refs = np.arange(1, len(errors) + 1) * 5e-9
+    time = np.arange(0, refs[-1] + 5e-9, 5e-12)
+    vctrl = np.full(time.size, 0.85)
+    for t, error in zip(refs, errors):
+        sign = np.sign(error) * (-1 if swap else 1)
+        inside = (time >= t + 0.15e-9) & (time < t + 0.15e-9 + abs(error))
+        vctrl[inside] += sign * icp * r1
+        vctrl[time >= t + 0.15e-9 + abs(error)] += sign * icp * abs(error) / 50e-12
+    return time, vctrl, refs
+
+
+@pytest.mark.parametrize("errors", [[80e-12, -60e-12, 10e-12, 200e-12], [-80e-12, 60e-12, -10e-12, -200e-12]])
+def test_pump_signs_agree_in_both_orders(errors):
+    time, vctrl, refs = pump_wave(errors)
+    assert measure.pump_sign_faults(time, vctrl, refs, np.array(errors), 0.5e-9, 1.5e-9) == 0
+
+
+def test_reversed_pump_is_caught():
+    errors = [80e-12, -60e-12, 10e-12, 200e-12]
+    time, vctrl, refs = pump_wave(errors, swap=True)
+    # three edges exceed 30 ps and every one of them moves the control voltage the wrong way
+    assert measure.pump_sign_faults(time, vctrl, refs, np.array(errors), 0.5e-9, 1.5e-9) == 3
+
+
+def test_pump_signs_of_garbled_input_fail():
+    errors = [80e-12, -60e-12]
+    time, vctrl, refs = pump_wave(errors)
+    with pytest.raises(ValueError):
+        measure.pump_sign_faults(time, vctrl, refs, np.array([80e-12]), 0.5e-9, 1.5e-9)
+    with pytest.raises(ValueError):
+        measure.pump_sign_faults(time, vctrl[:-1], refs, np.array(errors), 0.5e-9, 1.5e-9)
+    with pytest.raises(ValueError):
+        measure.pump_sign_faults(time, vctrl, refs + 4e-9, np.array(errors), 0.5e-9, 1.5e-9)
+
+
+def test_restart_error_known_answer_with_pattern_errors():
+    refs = np.array([c * REF_PERIOD + p / 360 * REF_PERIOD for c in range(3) for p in EDGE_PHASES]) + 40e-9
+    pattern = np.tile(np.array(PFD_OFFSETS) - np.mean(PFD_OFFSETS), 3)
+    errors = -500e-12 + 70e-12 * (refs - 40e-9) / REF_PERIOD + pattern
+    value = measure.restart_error(refs, errors, 40e-9, 2 * REF_PERIOD)
+    # the pattern errors leave a few ps in the fitted line; a factor 2 or a sign is far off
+    assert value == pytest.approx(-500e-12, abs=15e-12)
+
+
+def test_restart_error_needs_edges():
+    with pytest.raises(ValueError):
+        measure.restart_error(np.array([1e-9, 2e-9]), np.array([0.0, 0.0]), 0.0, 10e-9)
+
+
+def test_decay_ratio_known_answer_both_directions():
+    assert measure.decay_ratio(0.92, 0.91, 0.905) == pytest.approx(0.5)
+    assert measure.decay_ratio(0.88, 0.89, 0.895) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("samples", [(0.9, 0.9, 0.91), (0.9, 0.91, 0.93), (0.9, 0.91, 0.89), (0.9, float("nan"), 0.9)])
+def test_decay_ratio_of_a_growing_or_garbled_node_fails(samples):
+    with pytest.raises(ValueError):
+        measure.decay_ratio(*samples)
+
+
+def test_settled_level_known_answer():
+    ratio = 0.8
+    final = 0.9
+    early, late = final - 5e-3, final - 5e-3 * ratio
+    assert measure.settled_level(early, late, ratio) == pytest.approx(final, abs=1e-12)
+    assert measure.settled_level(2 * final - early, 2 * final - late, ratio) == pytest.approx(final, abs=1e-12)
+
+
+def test_settled_level_bad_ratio_fails():
+    with pytest.raises(ValueError):
+        measure.settled_level(0.9, 0.91, 1.0)

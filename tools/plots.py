@@ -52,22 +52,23 @@ def plot_tuning(points, out):
 
 
 def lock_folder(folder):
-    found = sorted(Path(folder).rglob("lock.txt"))
+    found = sorted(Path(folder).rglob("settle.txt"))
     if len(found) != 1:
-        raise ValueError(f"expected one lock.txt under {folder}, found {len(found)}")
+        raise ValueError(f"expected one settle.txt under {folder}, found {len(found)}")
     return found[0].parent
 
 
 def plot_lock(folder, out_folder):
     run = lock_folder(folder)
     corner = run.name
-    vdd = float(np.percentile(measure.read_table(run / "lock.txt", lock_probes()[1])["clkout"], 99))
-    table, times, errors, indices, _, _ = lock_edges(run, vdd)
+    vdd = float(np.percentile(measure.read_table(run / "settle.txt", lock_probes()[1])["clkout"], 99))
+    table, times, errors, indices, _, _ = lock_edges(run, vdd, "settle")
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
     upper.plot(table["time"] * 1e6, table["vctrl"], linewidth=0.8)
     upper.set_ylabel("vctrl (V)")
-    upper.set_title(f"Lock from a 0.2 ns step at {corner}, transistors ({folder})", fontsize=8)
+    upper.set_title(f"Settling from a 0.2 ns step at {corner}: oscillator and divider behavioural, "
+                    f"the rest transistors ({folder})", fontsize=7)
     for k in range(6):
         chosen = indices == k
         lower.plot(times[chosen] * 1e6, errors[chosen] * 1e12, ".", markersize=2, label=f"edge {k}")

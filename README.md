@@ -175,12 +175,12 @@ measurements, 0.6 to 0.8 on the coupling run, 3.7 to 4.2 on its start run and
 ## 3. Set-up and use
 
 Two commands do all the set-up on a fresh machine with the tools of this
-workplace (ngspice, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`,
-and `signoff`).
+workplace (ngspice, Icarus Verilog, Yosys, Verilator for ngspice's
+`vlnggen`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`).
 
 | command | what it does |
 |---|---|
-| `make lock` | installs the Python packages, runs the whole-chip lock at the typical corner and draws the plots in doc/plots |
+| `make lock` | installs the Python packages, runs the loop testbench at the typical corner and draws the plots in doc/plots |
 | `make test` | installs the Python packages, runs the unit tests and then `signoff run signoff/hebedge.toml` |
 
 `signoff` is the sign-off tool that the project needs, and it must be on the
@@ -313,6 +313,8 @@ its corner's blocks in short decks (hebedge/blocks.py): tuning curves of all
 eight bands, pump currents at 0.6, 0.85 and 1.1 V, the loop filter, the taps,
 coupling gains, comparator thresholds, trim steps, rise and fall delays and
 mismatch sigma, the PFD reset delay, the sampler offset and the divider delay.
+The comparator decks start each trim DAC output at its steady periodic value,
+from a two-cycle run and the output's time constant.
 The model testbench then runs the phase-domain model (hebedge/model.py) for
 bandwidth and peaking at the lock points that band search picks, the spur
 after calibration over 0.64, 0.8 and 0.96 Vpp and all eight sign patterns of
@@ -322,10 +324,22 @@ self-test around the model. Random jitter is an estimate: ring noise from
 function from 24 charge kicks, the bias devices through the measured
 sensitivity of frequency to the bias gates, comparator, pump and R1 noise from
 `.noise`, each shaped by the model's transfer functions (hebedge/noise.py).
-The loop testbench calibrates in the model, runs the whole transistor chip
-from those codes with a 0.2 ns phase step at a sine peak, and judges lock
-from IDX at every REF0 rise, the sampler signs and the change between the
-last ten reference cycles and the ten before them.
+The loop testbench calibrates in the model and then uses the specification's
+two-run scheme, because a whole-chip run long enough to settle a 0.2 ns step
+(1.5 us) costs about 33 CPU-minutes a corner. A three-cycle start run of the
+whole chip with the PFD off gives each comparator input's charge offset, each
+trim DAC output's steady periodic value, the frequency around the release and
+the error that the divider restart leaves. The settling run (1.5 us) has the
+oscillator on the band's measured tuning curve and the divider in Verilator
+with its delay fitted to the block measurement, everything else transistors;
+its reference is shifted at the sine peak where the PFD is released by the
+restart error and the 0.2 ns step. It gives the lock rows and is compared with
+the model on the same step. Ten reference cycles on transistors alone, started
+in lock, give the time interval error of CLKOUT and the supply power. Both
+runs are judged from IDX at every REF0 rise, the sampler signs, and the sign
+of every pump correction (the area of the control voltage after each edge);
+the settling run also from the change between the last ten reference cycles
+and the ten before them.
 
 The logic testbench (`python3 -m tb.logicbench`) synthesises rtl/ in Yosys,
 counts latches, runs the Icarus reset test and closes the RTL around the
