@@ -132,6 +132,18 @@ reset, so their widths are not the pump's charge. The check now takes the
 area of the control voltage above its value just before the edge, which the
 pump current makes across R1, and it finds no wrong sign in the same run.
 
+1.11 Sign-off run over its CPU budget (open)
+-------------------------------------------
+
+With the two-run scheme at three corners the CI job took 207.5 CPU-minutes
+(commit 10b78b0), 139 of them in the loop testbench. The settling run was
+meant to be the cheap one, but its behavioural oscillator and divider force a
+time point at every event, about 90 a nanosecond against the whole chip's 52,
+so its 1.5 us cost 24 to 30 minutes, as much as the whole chip would. A
+larger maximum step (40 ps), a looser truncation tolerance and slower
+bridge edges were tried on a 0.2 us piece of the run and left its CPU time
+unchanged. This is open (signoff/pending).
+
 2. Oscillator
 =============
 

@@ -67,8 +67,8 @@ def plot_lock(folder, out_folder):
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
     upper.plot(table["time"] * 1e6, table["vctrl"], linewidth=0.8)
     upper.set_ylabel("vctrl (V)")
-    upper.set_title(f"Settling from a 0.2 ns step at {corner}: oscillator and divider behavioural, "
-                    f"the rest transistors ({folder})", fontsize=7)
+    upper.set_title(f"Settling from a 0.2 ns step at {corner}, oscillator and divider behavioural\n"
+                    f"({folder})", fontsize=7)
     for k in range(6):
         chosen = indices == k
         lower.plot(times[chosen] * 1e6, errors[chosen] * 1e12, ".", markersize=2, label=f"edge {k}")

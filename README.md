@@ -28,12 +28,12 @@ threshold from the bang-bang signs of its two edges.
 ## 1. Results
 
 The figures below come from one sign-off run (`make test`, `signoff run
-signoff/hebedge.toml`) on a clean clone of commit f29067c, made on 2026-12-20
-on an 8-core machine. A second run on commit 0a528c7, whose netlists and code
-are the same, gave the same figures and the verdict SIGNOFF OPEN. Block rows come from schematic simulations with junction
-areas and estimated wire loads, the model rows from the phase-domain model
-whose parameters the model testbench measured on the same schematics at the
-same corner, and the loop rows from the whole transistor chip. No layout is
+signoff/hebedge.toml`) on a clean clone of commit 10b78b0 with an empty HOME,
+made on 2026-12-20 on an 8-core machine; its verdict was SIGNOFF OPEN. Block
+rows come from schematic simulations with junction areas and estimated wire
+loads, the model rows from the phase-domain model whose parameters the model
+testbench measured on the same schematics at the same corner, and the loop
+rows from the two runs of the loop testbench, on schematics. No layout is
 drawn yet, so no figure comes from an extracted layout. Where a testbench
 prints a row more than once (per comparator, flop, voltage, mode or case) the
 range is given.
@@ -42,12 +42,12 @@ The block rows are listed in the next table (schematic).
 
 | row | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| offset_zero, 3 sigma of 20 samples | comparator.offset_zero_mv | +-10 mV | -8.24 to 4.86 | | |
-| offset_high, 3 sigma of 20 samples | comparator.offset_high_mv | +-10 mV | -7.44 to 4.96 | | |
-| offset_low, 3 sigma of 20 samples | comparator.offset_low_mv | +-10 mV | -6.63 to 5.47 | | |
-| trim_step | comparator.trim_step_mv | 0.85 to 1.15 mV | 1.014 | 0.964 | 1.060 |
-| trim_dnl | comparator.trim_dnl_lsb | <= 0.5 LSB | 0.21 to 0.27 | 0.24 to 0.24 | 0.23 to 0.23 |
-| trim_spare | comparator.trim_spare_mv | >= 0 mV | 9.02 | 4.64 | 4.40 |
+| offset_zero, 3 sigma of 20 samples | comparator.offset_zero_mv | +-10 mV | -8.26 to 4.86 | | |
+| offset_high, 3 sigma of 20 samples | comparator.offset_high_mv | +-10 mV | -7.46 to 4.96 | | |
+| offset_low, 3 sigma of 20 samples | comparator.offset_low_mv | +-10 mV | -6.65 to 5.46 | | |
+| trim_step | comparator.trim_step_mv | 0.85 to 1.15 mV | 1.077 | 1.024 | 1.126 |
+| trim_dnl | comparator.trim_dnl_lsb | <= 0.5 LSB | 0.23 to 0.28 | 0.25 to 0.25 | 0.24 to 0.24 |
+| trim_spare | comparator.trim_spare_mv | >= 0 mV | 13.01 | 8.41 | 8.64 |
 | delay_match | delay.match_ps | +-20 ps | -4.6 to -2.4 | -0.3 to 1.6 | -13.1 to -5.6 |
 | combiner_pulse_schematic | combiner.pulse_ns | 0.4 to 1.0 ns | 0.60 to 0.68 | 0.86 to 0.95 | 0.42 to 0.51 |
 | osc_low | osc.fmin_mhz | <= 720 MHz | 490.9 | 367.5 | 670.6 |
@@ -80,20 +80,19 @@ simulation.
 |---|---|---|---|---|---|
 | bandwidth | model.bandwidth_mhz | 3 to 6 MHz | 4.10 to 5.06 | 3.05 to 3.80 | 4.95 to 5.88 |
 | peaking | model.peaking_db | <= 2 dB | 0.90 to 1.04 | 0.89 to 1.04 | 1.00 to 1.13 |
-| spur | model.spur_dbc | <= -35 dBc | -43.0 worst | -49.6 worst | **-21.6** worst |
-| spur_stretch | model.spur_dbc | <= -45 dBc | -43.0 worst | -49.6 worst | -21.6 worst |
+| spur | model.spur_dbc | <= -35 dBc | -42.6 worst | -51.5 worst | -36.2 worst |
+| spur_stretch | model.spur_dbc | <= -45 dBc | -42.6 worst | -51.5 worst | -36.2 worst |
 | random_jitter (estimate) | model.rj_ps | <= 10 ps | 6.78 to 8.32 | 7.58 to 9.02 | 6.15 to 7.29 |
 | random_jitter_stretch | model.rj_ps | <= 7 ps | 6.78 to 8.32 | 7.58 to 9.02 | 6.15 to 7.29 |
-| lock_time | model.lock_time_us | <= 5 us | 0.84 to 0.86 | 1.24 | 0.58 |
+| lock_time | model.lock_time_us | <= 5 us | 0.86 | 1.19 to 1.24 | 0.58 |
 | selftest | model.selftest_errors | 0 | 0 | 0 | 0 |
 
-The spur row misses at ff_cold and 0.64 Vpp, where the -A/2 trim runs out at
-code 127 in the four sign patterns with a -3 sigma offset on it. The +-A/2
-bias shift follows the supply (210.9 mV at 1.89 V) while A/2 g_c is 156 mV
-at 0.64 Vpp, so with 6.9 mV of 3-sigma offset and the -A/2 comparator's
--11 mV decision error at ff_cold (from the model testbench's two-amplitude fit
-of its edges) the trim needs 73 codes of 63. Every other corner, amplitude and
-pattern meets the row. Most of the jitter comes from the ring devices
+The spur row is met at every corner since the trim rails moved from 8 to 8.5
+ladder units either side of vcm. Its worst case is at ff_cold, 960 MHz and
+0.64 Vpp, where the +-A/2 bias shift follows the supply (210.9 mV at 1.89 V)
+while A/2 g_c is 156 mV, and the -A/2 trim still ends at code 127 in the four
+sign patterns with a -3 sigma offset on that comparator. The 720 MHz cases
+stay under -40 dBc. Most of the jitter comes from the ring devices
 (35 to 58%) and the VCO's current reference (39 to 62%), while comparators,
 pump and R1 give 1 to 3% each. The plots of phase noise by source
 (doc/plots/phase_noise_*.png) were drawn by tools/noise_plot.py from model
@@ -108,69 +107,83 @@ corner).
 | logic_reset | logic.reset_unknowns | 0 | 0 |
 | logic_latches | logic.latches | 0 | 0 |
 
-The loop testbench calibrated in the model and ran the whole transistor chip
-at 960 MHz for 1.2 us from a 0.2 ns phase step at each corner, but its lock judgement
-did not pass at any corner, so it printed its figures and exited without
-giving rows. The next table gives what it printed (transistors, noiseless
-transient, same run).
+The loop rows are listed in the next table (schematic, noiseless transients).
+The frequency, phase and model-agreement rows come from the settling run
+(1.5 us, oscillator and divider behavioural and fitted at the corner, every
+other block transistors); the jitter and power rows come from ten reference
+cycles on transistors alone, started in lock.
+
+| row | figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| lock_typical_frequency | loop.freq_error_ppm | <= 100 ppm | 1.3 | | |
+| lock_typical_phase | loop.phase_error_ps | <= 100 ps | 85.2 | | |
+| lock_frequency | loop.freq_error_ppm | <= 100 ppm | 1.3 | 8.0 | 5.2 |
+| lock_phase | loop.phase_error_ps | <= 100 ps | 85.2 | 82.2 | **136.4** |
+| deterministic_jitter | loop.dj_pp_ps | <= 15 ps | **45.6** | **152.2** | **46.7** |
+| power | loop.power_mw | <= 20 mW | 6.28 | | |
+| model_agreement | loop.step_error_pct | <= 20 % | 6.8 | 9.7 | 5.7 |
+
+The next table gives what else the two runs printed.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, start vctrl (V) | 6, 0.639 | 7, 0.881 | 3, 0.746 |
-| trims zero, +A/2, -A/2 | 66, 57, 72 | 61, 64, 56 | 70, 50, 92 |
-| frequency error (ppm) | 0.76 | not run | 1.80 |
-| largest PFD time error (ps) | 44.3 | not run | 261.8 |
-| time interval error of CLKOUT, peak to peak (ps) | 7.89 | not run | 80.0 |
-| supply power (mW) | 6.29 | not run | 7.08 |
-| IDX faults at REF0 rises, wrong sampler signs | 0, 0 | not run | 0, 0 |
-| change between the last two ten-cycle windows (ps) | 45.3 | not run | 48.8 |
-| model against transistors on the step (%) | 165 | not run | 177 |
+| band, lock voltage of the model (V) | 6, 0.639 | 7, 0.881 | 3, 0.746 |
+| trims zero, +A/2, -A/2 | 64, 55, 71 | 60, 62, 57 | 64, 48, 87 |
+| error left by the divider restart, transistors (ps) | -307 | +389 | -330 |
+| change between the last two ten-cycle windows (ps) | 5.1 | 8.8 | 2.7 |
+| step seen by the transistors (ps) | 201.9 | 199.5 | 214.4 |
+| largest static difference, model against transistors (ps) | 75.5 | 81.8 | 136.6 |
+| IDX faults, wrong sampler signs, wrong pump signs | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| start and end control voltage of the transistor run (V) | 0.6427, 0.6398 | 0.8736, 0.8692 | 0.7479, 0.7473 |
+| supply power of the transistor run (mW) | 6.28 | 5.98 | 7.06 |
 
-At tt the loop locks to 0.76 ppm with a 44 ps largest PFD error and 7.9 ps of
-deterministic jitter, on the right pattern with every sampler sign right
-(doc/plots/lock_tt.png). The judgement still refuses it, because the first PFD
-errors after release are near -0.5 ns rather than the intended 0.2 ns step
-(not yet traced; the comparators are about 0.4 ns slower than in the first
-cut), so the overshoot of acquisition falls in the earlier of the two
-ten-cycle windows and the per-index means differ by 45 ps. At ss_hot the testbench stopped before
-the lock run, because the trim DAC outputs in its three-cycle start run did
-not settle as one time constant, and its estimate of their settled level
-refuses such a case. At ff_cold the model's calibration left the -A/2 trim
-about nine codes high (edges 4 and 5 at +216 and -258 ps,
-doc/plots/lock_ff_cold.png). The model and the transistors also disagree on
-the step response by more than the step itself. Every loop row is open in
-signoff/pending with these figures. The lock plots were drawn by
-tools/plots.py from the same run's lock waveforms.
+The loop settles from the 0.2 ns step on the right pattern at every corner,
+and its response follows the model's within 10% of the step
+(doc/plots/lock_*.png). What remains is static: each edge index keeps its own
+error, up to 136 ps at ff_cold, because the model's comparator thresholds
+sit 3 to 5.5 mV from where the transistors decide at 0.8 Vpp, so the model's
+trims leave the edges apart. That pattern error misses lock_phase at ff_cold,
+and through the unequal pump pulses of every cycle it sets the 46 to 47 ps of
+time interval error at tt and ff_cold. At ss_hot and tt the transistor run
+also starts 4.4 and 3.8 mV above the control voltage it locks at, because the
+oscillator's band capacitor plates creep for microseconds after the start
+(doc/failures.rst, note 2.5), so that run is still acquiring (152 ps at
+ss_hot). Both rows are open in signoff/pending. The lock plots were drawn by
+tools/plots.py from the same run's settling waveforms.
 
 ## 2. Run time
 
-The minutes of each testbench in the same run are given in the next table.
-The sign-off runs the testbenches in parallel on the machine's 8 cores.
+The minutes of each testbench in the same run are given in the next table,
+as the span of its run folder's files while up to eight testbenches ran at
+once on the machine's 8 cores; each runs one thread, so the span is close to
+its CPU time.
 
 | testbench | tt | ss_hot | ff_cold | samples | all corners |
 |---|---|---|---|---|---|
-| comparator | 1.2 | 1.2 | 1.7 | 1.5 (20 at tt) | 5.6 |
-| delay | 2.0 | 1.9 | 2.1 | | 6.0 |
-| combiner | 0.4 | 0.4 | 0.4 | | 1.3 |
-| osc | 3.0 | 3.4 | 3.0 | | 9.4 |
-| divider | 3.3 | 3.8 | 3.8 | | 10.8 |
-| cp | 2.1 | 2.1 | 2.1 | | 6.3 |
-| bbflops | 3.0 | 2.5 | 2.7 | | 8.2 |
+| comparator | 0.6 | 0.6 | 1.1 | 0.9 (20 at tt) | 3.2 |
+| delay | 1.5 | 1.6 | 1.6 | | 4.7 |
+| combiner | 0.3 | 0.3 | 0.3 | | 1.0 |
+| osc | 1.8 | 2.0 | 1.5 | | 5.3 |
+| divider | 1.8 | 2.1 | 2.1 | | 6.0 |
+| cp | 1.3 | 1.3 | 1.6 | | 4.2 |
+| bbflops | 1.7 | 1.5 | 1.8 | | 5.1 |
 | startup | 0.3 | 0.3 | 0.3 | | 0.9 |
-| model | 5.3 | 4.9 | 8.5 | | 18.8 |
-| loop | 32.4 | 6.8 (stopped before the lock run) | 36.2 | | 75.4 |
-| logic (no corner) | 0.8 | | | | 0.8 |
-| faults (three, each at every corner of its row) | | | | | about 23 |
+| model | 5.5 | 4.7 | 8.6 | | 18.8 |
+| loop | 46.4 | 41.3 | 51.4 | | 139.1 |
+| logic (no corner) | 0.7 | | | | 0.7 |
+| faults (three, each at every corner of its row) | | | | | about 18 |
 
-Each figure is the wall time of a one-thread run while up to eight ran at
-once, in minutes, which is close to its CPU time. The whole CI job (Python
-set-up, 287 unit tests and the sign-off) took 53 minutes of wall time and
-144 CPU-minutes of user time. A loop run at ss_hot that reaches its lock run
-would add about 28 CPU-minutes, which keeps the whole run near 175
-CPU-minutes, under the 200 that a 2-core machine allows within the CI's
-120 minutes. The loop testbench spends 2.4 to 3.0 minutes a corner on block
-measurements, 0.6 to 0.8 on the coupling run, 3.7 to 4.2 on its start run and
-25 to 28 on the 1.2 us whole-chip run.
+The whole CI job (Python set-up, 301 unit tests and the sign-off) took 67
+minutes of wall time and 207.5 CPU-minutes of user time, over the 200
+CPU-minutes that a 2-core machine allows within the CI's 120 minutes; this
+stands open in signoff/pending. Two thirds of it is the loop testbench, which
+spends 7.4 to 9.7 minutes a corner on block measurements, the coupling run,
+the trim DAC time constants and its three-cycle start run, 24 to 30 minutes
+on the 1.5 us settling run and 10 to 11 minutes on the ten cycles on
+transistors. The settling run costs as much as a whole-chip run of the same
+length, because its behavioural oscillator and divider force about 90 time
+points a nanosecond against the whole chip's 52, while the transistor front
+end sets the cost of each point.
 
 ## 3. Set-up and use
 
