@@ -463,6 +463,23 @@ trim DAC start of note 1.6, gives -36.2 dBc worst at ff_cold (-42.6 tt, -45.7
 ss_hot), with the -A/2 trim still at 127 in the four patterns whose -A/2
 offset is negative.
 
+7.6 Model codes leave static pattern errors on transistors (open)
+-----------------------------------------------------------------
+
+At the model's codes the settling runs keep each edge index at its own error,
+-81 to +76 ps at tt and -133 to +124 ps at ff_cold, where the model expects
+within 26 ps. The comparators alone are not the cause: the reference path
+deck of the block measurement, run at 0.8 Vpp with the same codes and the trim
+DAC outputs started at their periodic state, puts its six REFM edges within
+10 ps (tt) and 32 ps (ff_cold, the -A/2 comparator) of the model's. In the
+whole chip the trim DAC outputs settle 1.1 to 3.2 mV above their cycle means
+in that deck (ff_cold), and their operating points move with the comparator
+input (948 mV with the input 0.34 V above its mean, 938 mV at its mean, code
+64), so some DC path reaches the trim DAC output from the input side. Adding
+the charge pump's load to the reference path deck changed nothing. The path
+is not traced yet; it sets lock_phase at ff_cold and the deterministic jitter
+(signoff/pending).
+
 8. Control logic
 ================
 
