@@ -29,7 +29,11 @@ threshold from the bang-bang signs of its two edges.
 
 The figures below come from one sign-off run (`make test`, `signoff run
 signoff/hebedge.toml`) on a clean clone of commit 10b78b0 with an empty HOME,
-made on 2026-12-20 on an 8-core machine; its verdict was SIGNOFF OPEN. Block
+made on 2026-12-20 on an 8-core machine; its verdict was SIGNOFF OPEN. A
+second run on commit 7058f24, which only shortens the start run, coarsens the
+time step of the trim DAC pre-run and narrows the comparator noise search,
+gave the same rows (the spur's worst case moved from -36.21 to -36.16 dBc)
+and the same verdict. Block
 rows come from schematic simulations with junction areas and estimated wire
 loads, the model rows from the phase-domain model whose parameters the model
 testbench measured on the same schematics at the same corner, and the loop
@@ -176,7 +180,10 @@ its CPU time.
 The whole CI job (Python set-up, 301 unit tests and the sign-off) took 67
 minutes of wall time and 207.5 CPU-minutes of user time, over the 200
 CPU-minutes that a 2-core machine allows within the CI's 120 minutes; this
-stands open in signoff/pending. Two thirds of it is the loop testbench, which
+stands open in signoff/pending. The second run (commit 7058f24) took 73.6
+minutes and 231.2 CPU-minutes, with every testbench 15 to 30% slower than in
+the first run on the same machine, so its cuts of about 8 CPU-minutes did
+not show. Two thirds of it is the loop testbench, which
 spends 7.4 to 9.7 minutes a corner on block measurements, the coupling run,
 the trim DAC time constants and its three-cycle start run, 24 to 30 minutes
 on the 1.5 us settling run and 10 to 11 minutes on the ten cycles on
