@@ -790,14 +790,7 @@ def stand_ins(folder, names):
     unknown = [name for name in names if name not in found]
     if unknown:
         raise BenchError(f"no behavioural stand-in for {', '.join(unknown)}")
-    source = (STAND_INS / "digital.v").read_text()
-    header = "`timescale 1ps/1ps\n"
-    for module in ("divider_model",):
-        start = source.index(f"module {module} ")
-        (folder / f"{module}.v").write_text(header + source[start:source.index("endmodule", start)] + "endmodule\n")
-        done = subprocess.run(["ngspice", "vlnggen", f"{module}.v"], cwd=folder, capture_output=True, text=True)
-        if done.returncode != 0 or not (folder / f"{module}.so").exists():
-            raise BenchError(f"Verilator failed on {module}: {(done.stdout + done.stderr)[-400:]}")
+    divider_library(folder)
     path = folder / "stand_ins.sp"
     path.write_text("\n".join(["* behavioural stand-ins", *models, *(found[name] for name in names), ""]))
     return [path]
