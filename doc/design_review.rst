@@ -168,8 +168,11 @@ that is still open stands in the pending list of the sign-off.
      - high
      - Block measurements of a few CPU-minutes, a whole-chip run cut to what
        settling needs, the two-run scheme for a corner over 30 minutes. A
-       0.2 ns step needs 1.5 us (doc/failures.rst, note 1.8), about 33
+       0.2 ns step needs 1.5 us (hebedge design failures, note 1.8), about 33
        CPU-minutes on transistors, so every corner uses the two-run scheme.
+       The settling run's oscillator and divider are analog stand-ins,
+       because bridged digital ones cut the time step at every event and
+       cost as much as the transistors (note 1.11).
      - CPU-minutes of each bench in the README, from the sign-off run.
    * - DR-14
      - Bandwidth estimates of 3.3, 4.5 and 5.8 MHz at ss_hot, tt and

@@ -189,7 +189,16 @@ start, 959.9 MHz after 0.4 us and 960.3 MHz after 0.7 us at 0.6387 V in band 6
 neither was kept: a 200 kohm poly resistor across each capacitor held the
 plates, but its parasitic capacitance took the band to 612 MHz; a minimum
 NMOS keeper across each off capacitor held them too, but the switch junctions,
-now driven by the whole swing, cost 10% (866 MHz). The loop tracks the creep,
+now driven by the whole swing, cost 10% (866 MHz). Two more were run on the
+oscillator alone for 1 us at tt: a keeper from each bottom plate to ground
+(NMOS, gate on the bit) or to the supply (PMOS, gate on the inverted bit),
+0.42 um wide and 4 or 16 um long. Each held its plates and took the creep
+out (806.735 against 806.736 MHz over 0.7 us), but the on keeper's channel
+loads the plate as a capacitor, the more the longer it is: 807 and 819 MHz at
+4 um, 639 and 653 MHz at 16 um, against 959 MHz without. A keeper needs a
+resistance well above 1/(omega C) of the smallest capacitor (57 kohm) with
+well under a femtofarad on the plate, which a device in strong inversion
+cannot give. The loop tracks the creep,
 and the transistor lock run takes its starting control voltage from the
 frequency around the release. A fix that holds the plates through a high
 impedance without loading the ring is open (signoff/pending).
@@ -279,7 +288,7 @@ upb and dnb by about 20 ps. Each steering pair then overlapped at one edge and
 broke before make at the other, and the charge bumped onto the steering nodes
 did not cancel. The transmission gates were narrowed from 1 to 0.5 um, which
 halves that lead. The offset is now within 5.3 ps at the three corners and
-7.8 ps at ss cold, and -12.0 ps remains at ff hot and 1.1 V (doc/crossings.rst).
+7.8 ps at ss cold, and -12.0 ps remains at ff hot and 1.1 V (Corner crossings).
 Wider PMOS cascodes were tried first and taken out again, and smaller steering
 switches met the offset at ff hot but made the up/down match worse there.
 

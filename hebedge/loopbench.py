@@ -2,6 +2,7 @@
 # loopbench.py    model and loop benches of the PLL
 # ============================================================================
 
+import dataclasses
 import os
 import resource
 import subprocess
@@ -35,6 +36,7 @@ TAU_OFFSET     = 0.03                        # trim DAC output start off VCM in 
 CAPTURE_GUARD  = 0.2                         # share of a VCO cycle kept between REF0 and the capturing edge
 SAMPLER_READ   = 3e-9           # after a REFM edge, inside the shortest gap of 4.17 ns
 MAX_STEP       = 20e-12
+EDGE_SHARPNESS = 5              # behavioural oscillator: 10-90% rise 2.2/(2 pi k f), 70 ps at 1 GHz like the ring
 ICP_CODE       = 1
 MODE           = 1
 
@@ -400,7 +402,7 @@ def start_run(setup, band, trims, vctrl, coupling, taus):
     _, names = lock_probes()
     table = measure.read_table(setup["folder"] / "start.txt", names)
     # The oscillator's band capacitors start where the operating point leaves their bottom plates and
-    # creep faster over microseconds (doc/failures.rst), so its frequency is taken around the release.
+    # creep faster over microseconds (hebedge design failures, note 2.5), so its frequency is taken around the release.
     clock = measure.edge_times(table["time"], table["clkout"], setup["vdd"] / 2, "rise")
     first = SINE_START + PERIOD
     frequency = measure.mean_frequency(clock, SINE_START, SINE_START + PERIOD)
@@ -425,49 +427,227 @@ def start_run(setup, band, trims, vctrl, coupling, taus):
 
 
 # ----------------------------------------------------------------------------
+# Comparator thresholds as the whole chip shows them, and calibration on them
+# ----------------------------------------------------------------------------
+
+THRESHOLD_SPAN = 0.012          # largest threshold correction, volts at the comparator input: twice the
+                                # largest seen, and a nanosecond's move of one edge lies beyond it
+
+
+def chip_edges(table, vdd, cycle):
+    """REFM rises of one source cycle, from 15 degrees before its zero phase, relative to that phase."""
+    origin = SINE_START + cycle * PERIOD
+    early = PERIOD / 24
+    refm = measure.edge_times(table["time"], table["refm"], vdd / 2, "rise")
+    chosen = refm[(refm >= origin - early) & (refm < origin + PERIOD - early)]
+    return chosen - origin
+
+
+def match_edges(times, expected):
+    """Each expected edge's nearest measured edge; every edge must be matched once, within 15 degrees."""
+    times = np.asarray(times, dtype=float)
+    if times.size != len(expected):
+        raise BenchError(f"{times.size} REFM edges in the cycle, {len(expected)} expected")
+    matched = []
+    for value in expected:
+        nearest = int(np.argmin(np.abs(times - value)))
+        if abs(times[nearest] - value) > PERIOD / 24:
+            raise BenchError(f"no REFM edge within 15 degrees of {value * 1e9:.3f} ns")
+        matched.append(nearest)
+    if len(set(matched)) != len(matched):
+        raise BenchError("two expected edges matched the same REFM edge")
+    return times[matched]
+
+
+def chip_thresholds(model, parameters, trims, start, taus, vdd):
+    """Parameters whose threshold errors give each comparator's rise-to-fall spacing of the start run.
+
+    The block decks leave each comparator deciding up to a few mV from where it decides in the whole
+    chip, which leaves static pattern errors of up to 140 ps at the model's codes; calibration on the
+    chip would take them out, so the model calibrates on thresholds read from the chip. In the start
+    run's second source cycle each comparator's rising and falling REFM edges are measured, and its
+    threshold error is the one with which the model gives the same spacing. Each edge is taken with
+    the two offsets that the later runs start without: its trim DAC output's distance from the
+    steady periodic value, decaying with the output's time constant from the value at two periods,
+    and its input's cycle mean off the bias tap. A common delay moves both edges alike, which no trim
+    takes out, and is left to the loop.
+    """
+    table = start["table"]
+    codes = tuple(trims[TRIMS[name]] for name in model.COMPARATORS)
+    expected = model.edge_offsets(parameters, AMPLITUDE_VPP, codes, (0.0, 0.0, 0.0))
+    if any(value is None for value in expected):
+        raise BenchError("a comparator does not cross the sine in the model")
+    cycle = 1
+    origin = SINE_START + cycle * PERIOD
+    measured = match_edges(chip_edges(table, vdd, cycle), expected)
+    first = SINE_START + PERIOD
+    errors = list(parameters.threshold_error_v)
+    for c, name in enumerate(model.COMPARATORS):
+        rise, fall = model.RISING_EDGE[c], model.FALLING_EDGE[c]
+        trace = table[f"threshold_{name}"]
+        early, late = np.interp((2 * PERIOD, 3 * PERIOD), table["time"], trace)
+        ratio = np.exp(-PERIOD / taus[name])
+        settled = measure.settled_level(early, late, ratio)
+        away = lambda t: (early - settled) * np.exp(-(t - 2 * PERIOD) / taus[name])
+        charge = measure.mean_value(table["time"], table[f"input_{name}"] - table[f"tap_{name}"], first, first + PERIOD)
+        offsets = {k: away(origin + measured[k]) - charge for k in (rise, fall)}
+        spacing = measured[fall] - measured[rise]
+
+        def mismatch(shift):
+            times = {}
+            for k in (rise, fall):
+                own = [0.0, 0.0, 0.0]
+                own[c] = shift + offsets[k]
+                value = model.edge_offsets(parameters, AMPLITUDE_VPP, codes, tuple(own))[k]
+                if value is None:
+                    raise BenchError(f"the {name} comparator stops crossing the sine {shift * 1e3:.1f} mV off")
+                times[k] = value
+            return times[fall] - times[rise] - spacing
+
+        low, high = -THRESHOLD_SPAN, THRESHOLD_SPAN
+        if mismatch(low) * mismatch(high) > 0:
+            raise BenchError(f"no threshold within {THRESHOLD_SPAN * 1e3:.0f} mV gives the {name} comparator's "
+                             f"rise-to-fall spacing of {spacing * 1e9:.4f} ns")
+        for _ in range(60):
+            middle = (low + high) / 2
+            if mismatch(low) * mismatch(middle) <= 0:
+                high = middle
+            else:
+                low = middle
+        shift = (low + high) / 2
+        errors[c] += shift
+        print(f"chip_threshold_{name}_mv = {shift * 1e3:.3f}")
+    return dataclasses.replace(parameters, threshold_error_v=tuple(errors))
+
+
+# ----------------------------------------------------------------------------
 # Behavioural oscillator and divider of the settling run
 # ----------------------------------------------------------------------------
 
 DIGITAL = Path(__file__).resolve().parent.parent / "benches" / "behavioural" / "digital.v"
+PHASE_NODE   = "behavioural_phase"    # oscillator phase beyond the target's, shared with the divider
+RATE_NODE    = "behavioural_ghz"      # oscillator frequency, shared with the divider
+DIVIDER_EDGE = 0.0175                 # divider outputs: tanh width in VCO cycles, 10-90% rise 2.2 w / f_out = 40 ps
 
 
-def fitted_stand_ins(setup, parameters, band, init_phase, delay):
-    """Oscillator on the measured tuning curve of the band at this corner, and the pattern divider.
+def divider_sequence(mode, rises):
+    """Levels of DIV and IDX after each VCO rise, counted from the restart's rise, as the divider's RTL does it.
 
-    The oscillator follows the band's curve from the block measurement; its band inputs are not
-    read, since the settling run holds one band. The divider is the pattern divider in Verilator,
-    with every output delayed so that VCO edge to DIV rise matches the transistor divider.
+    At the restart rise DIV goes high with index 0 and count 1. At each later rise the count reaches
+    the segment's length and starts the next segment with DIV high, or it counts on; where it reaches
+    the middle of the segment DIV goes low and the index moves on. Returns lists of DIV levels and of
+    indices, one entry a rise from 0 to `rises`.
     """
-    vdd = setup["vdd"]
+    lengths = _pattern(mode)
+    div, index, segment, count = 1, 0, 0, 1
+    levels, indices = [div], [index]
+    for _ in range(rises):
+        length, middle = lengths[segment], (lengths[segment] + 1) // 2
+        before = count                          # both tests read the count before the rise, and the
+        if before + 1 == length:                # second's DIV low wins, as in the RTL
+            count, segment, div = 0, (segment + 1) % 6, 1
+        else:
+            count += 1
+        if before + 1 == middle:
+            div, index = 0, (index + 1) % 6
+        levels.append(div)
+        indices.append(index)
+    return levels, indices
+
+
+def _pattern(mode):
+    from hebedge import model
+    return model.PATTERNS[mode]
+
+
+def divider_toggles(mode):
+    """Each divider output's toggles as (rise count, +1 or -1): those of the restart before `wrap`, and
+    those of one pattern period from `wrap`, where no output toggles. Returns (wrap, period, before,
+    periodic, levels at wrap), the outputs being div and i0 to i5 and all of them low before the restart
+    except i0."""
+    period = sum(_pattern(mode))
+    levels, indices = divider_sequence(mode, 3 * period + 2)
+    waves = {"div": [0] + levels}
+    for k in range(6):
+        waves[f"i{k}"] = [int(k == 0)] + [int(index == k) for index in indices]
+    # waves[name][n + 1] is the level after rise n; entry 0 is the level before the restart
+    toggles = {name: [(n, wave[n + 1] - wave[n]) for n in range(len(wave) - 1) if wave[n + 1] != wave[n]]
+               for name, wave in waves.items()}
+    changed = {n for events in toggles.values() for n, _ in events}
+    wrap = next(n for n in range(period, 2 * period) if n not in changed)
+    before = {name: [(n, d) for n, d in events if n < wrap] for name, events in toggles.items()}
+    periodic = {name: [(n - wrap, d) for n, d in events if wrap <= n < wrap + period] for name, events in toggles.items()}
+    for name, events in toggles.items():
+        later = [(n - wrap - period, d) for n, d in events if wrap + period <= n < wrap + 2 * period]
+        if later != periodic[name]:
+            raise BenchError(f"the divider's {name} does not repeat every {period} rises")
+    at_wrap = {name: wave[wrap] for name, wave in waves.items()}
+    return wrap, period, before, periodic, at_wrap
+
+
+def tuning_table(parameters, band):
+    """The band's measured tuning curve, extended a volt either way along its end slopes."""
     volts, hertz = (list(map(float, values)) for values in parameters.bands[(MODE, band)])
     low_slope = (hertz[1] - hertz[0]) / (volts[1] - volts[0])
     high_slope = (hertz[-1] - hertz[-2]) / (volts[-1] - volts[-2])
     volts = [volts[0] - 1.0, *volts, volts[-1] + 1.0]
     hertz = [max(hertz[0] - low_slope, 0.05 * hertz[0]), *hertz, hertz[-1] + high_slope]
-    folder = setup["folder"]
-    outputs = ["fb", "x5", "x4", "x3", "x2", "x1", "x0", "dv"]
+    return volts, hertz
+
+
+def fitted_stand_ins(setup, parameters, band, init_phase, restart):
+    """Oscillator on the measured tuning curve of the band at this corner, and the pattern divider.
+
+    Both are analog and smooth, because bridged digital edges cut the time step at every edge: a
+    digital oscillator and a divider in Verilator fed by a bridge cost twice the time points. The
+    oscillator integrates the band's curve from the block measurement into its phase beyond the
+    target's, phi' = f(vctrl) - f_out, which stays small where a whole phase would lose the time step
+    to round-off, and its output is vdd/2 (1 + tanh(k sin(2 pi Phi))) with Phi = f_out t + phi + phi0,
+    whose rise of about 70 ps matches the ring's. The divider reads the same phase and frequency:
+    with n = Phi - f d - N0, the rises since the restart's rise N0 less the block measurement's
+    divider delay d, each output is its level before the restart plus a tanh step of 40 ps at each
+    of its toggles (divider_toggles), one pattern period of them repeated from a rise where none
+    toggles. It restarts at the rise N0 that behavioural_blocks finds from the start run's REF0
+    capture and reads neither sync, REF0 nor its mode pin, since the settling run holds one mode
+    and one restart; the oscillator's band inputs are not read, since the run holds one band.
+    """
+    volts, hertz = tuning_table(parameters, band)
+    pairs = ", ".join(f"{v:.6g},{f:.6g}" for v, f in zip(volts, hertz))
+    wrap, period, before, periodic, at_wrap = divider_toggles(MODE)
+    rises = (f"({OUTPUT_HZ:.10g}*time+v({PHASE_NODE})+{init_phase / 360:.10g}"
+             f"-v({RATE_NODE})*{1e9 * parameters.divider_delay_s:.10g}-{restart:d})")
+    within = f"({rises}-{wrap}-{period}*floor(({rises}-{wrap})/{period}))"
+
+    def step(x, at):
+        return f"0.5*(1+tanh(({x}-{at})/{DIVIDER_EDGE:g}))"
+
+    def level(name):
+        early = " ".join(f"{'+' if d > 0 else '-'}{step(rises, n)}" for n, d in before[name])
+        late = " ".join(f"{'+' if d > 0 else '-'}{step(within, n)}" for n, d in periodic[name])
+        initial = int(name == "i0")
+        return f"(({rises}<{wrap})?({initial}{early}):({at_wrap[name]}{late}))"
+
+    outputs = {"div": "div", **{f"i{k}": f"i{k}" for k in range(6)}}
     lines = [
-        "* behavioural oscillator and divider of the settling run, fitted at this corner",
-        f".model fit_digital adc_bridge(in_low={vdd / 2 - 0.05:.4g} in_high={vdd / 2 + 0.05:.4g} rise_delay=1e-12 fall_delay=1e-12)",
-        f".model fit_analog dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise=40e-12 t_fall=40e-12 input_load=1e-15)",
-        f".model fit_late d_buffer(rise_delay={delay:.6g} fall_delay={delay:.6g})",
+        "* behavioural oscillator and divider of the settling run, fitted at this corner; written by hebedge/loopbench.py",
+        f".global {PHASE_NODE} {RATE_NODE}",
+        f".ic v({PHASE_NODE})=0",
         ".subckt vco vctrl b2 b1 b0 out vdd vss",
-        "aosc vctrl clock ring",
-        "aout [clock] [out] fit_analog",
-        f".model ring d_osc(cntl_array=[{' '.join(f'{v:.6g}' for v in volts)}]",
-        f"+ freq_array=[{' '.join(f'{f:.6g}' for f in hertz)}]",
-        f"+ duty_cycle=0.5 init_phase={init_phase:.6g} rise_delay=1e-12 fall_delay=1e-12)",
+        "* phase in cycles beyond the target's, on 1 nF: 1 nA per Hz off the target, off at the operating point",
+        f"Bphase 0 {PHASE_NODE} I = 1e-9*((time>0)?1:0)*(pwl(v(vctrl), {pairs})-{OUTPUT_HZ:.6g})",
+        f"Cphase {PHASE_NODE} 0 1e-9",
+        f"Rphase {PHASE_NODE} 0 1e15 $ operating point only; leaks under 1e-13 of the phase rate",
+        f"Brate {RATE_NODE} 0 V = 1e-9*pwl(v(vctrl), {pairs}) $ frequency in GHz, for the divider's delay",
+        f"Bout out vss V = 0.5*v(vdd,vss)*(1+tanh({EDGE_SHARPNESS:g}*sin(2*pi*({OUTPUT_HZ:.10g}*time+v({PHASE_NODE})"
+        f"+{init_phase / 360:.10g}))))",
         ".ends vco",
         ".subckt divider clk mode sync ref0 rstb div i0 i1 i2 i3 i4 i5 fbclk vdd vss",
-        "ain  [rstb ref0 sync mode clk] [nd rd sd md ckd] fit_digital",
-        f"adiv [nd rd sd md ckd] [{' '.join(outputs)}] pattern",
-        *[f"alate_{name} {name} {name}_late fit_late" for name in outputs],
-        f"aout [{' '.join(name + '_late' for name in outputs)}] [fbclk i5 i4 i3 i2 i1 i0 div] fit_analog",
-        '.model pattern d_cosim simulation="./divider_model.so" delay=1e-12',
+        *[f"B{name} {node} vss V = v(vdd,vss)*{level(name)}" for name, node in outputs.items()],
+        f"Bfbclk fbclk vss V = v(vdd,vss)*{level('i0')}",
         ".ends divider",
         "",
     ]
-    path = folder / "stand_ins.sp"
+    path = setup["folder"] / "settle_stand_ins.sp"
     path.write_text("\n".join(lines))
     return path
 
@@ -482,79 +662,36 @@ def divider_library(folder):
         raise BenchError(f"Verilator failed on the divider: {(done.stdout + done.stderr)[-400:]}")
 
 
-def restart_trial(setup, parameters, band, vctrl, start, init_phase, delay):
-    """Behavioural oscillator and divider alone, with REF0 replayed from the start run.
+def behavioural_blocks(setup, parameters, band, vctrl, start):
+    """Stand-ins for the settling run, with the oscillator's phase set so that the restart capture sits
+    mid-cycle, and the error they leave at release against the start run's reference edges.
 
-    Returns the divider's mean delay after a VCO rise, the PFD error at the first edge after
-    release against the start run's reference edges, the capture margin and the VCO rises.
+    Before release the control voltage holds, so the oscillator's phase is f(vctrl) t + phi0 and its
+    rises and the divider's are known without a run: the restart takes the first rise after the start
+    run's REF0 capture, and DIV rises at the pattern's rises after it, the divider delay later.
     """
-    trial = dict(setup, stand_ins=[fitted_stand_ins(setup, parameters, band, init_phase, delay)],
-                 stand_in_names=["vco", "divider"], netlist=setup["folder"] / "empty.spice", levels_above=[])
-    trial["netlist"].write_text("* the trial holds the behavioural blocks only\n")
+    volts, hertz = tuning_table(parameters, band)
+    frequency = float(np.interp(vctrl, volts, hertz))
+    capture = start["capture"]
+    phase0 = (0.5 - frequency * capture) % 1.0          # capture half a cycle before a rise
+    restart = int(round(frequency * capture + phase0 + 0.5))
+    margin = restart - (frequency * capture + phase0)
+    levels, _ = divider_sequence(MODE, 4 * sum(_pattern(MODE)))
+    counts = [n for n in range(1, len(levels)) if levels[n] and not levels[n - 1]]
+    div = np.array([(restart + n - phase0) / frequency for n in [0, *counts]]) + parameters.divider_delay_s
     table = start["table"]
-    half = setup["vdd"] / 2
-    rises = measure.edge_times(table["time"], table["ref0"], half, "rise")
-    falls = measure.edge_times(table["time"], table["ref0"], half, "fall")
-    corners = [(0.0, float(table["ref0"][0] > half))]
-    for when, level in sorted([(t, 1) for t in rises] + [(t, 0) for t in falls]):
-        corners += [(when - 25e-12, 1 - level), (when + 25e-12, level)]
-    wave = " ".join(f"{t:.6g} {{vdd*{v}}}" for t, v in corners)
-    body = "\n".join([
-        "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", f"Vmode mode 0 {{vdd*{MODE}}}",
-        *logic_drivers(rstb=[(0, 0), (5e-9, 0), (5.1e-9, 1)],
-                       sync=[(0, 0), (SINE_START - 10e-9, 0), (SINE_START - 9.9e-9, 1), (RELEASE, 1), (RELEASE + 0.1e-9, 0)],
-                       pfd_en=[(0, 0)]),
-        f"Vref0 ref0 0 PWL({wave})",
-        f"Vctrl vctrl 0 {vctrl:.6g}",
-        "xvco vctrl 0 0 0 vco_out vdd 0 vco",
-        "xdiv vco_out mode sync ref0 rstb div i0 i1 i2 i3 i4 i5 fbclk vdd 0 divider",
-        ".save v(vco_out) v(div)",
-        f".tran {MAX_STEP:.3g} {START_STOP:.6g} 0 {MAX_STEP:.3g}",
-        ".control", "set wr_singlescale", "run", "wrdata trial.txt v(vco_out) v(div)", ".endc",
-    ])
-    simulate(trial, "trial", body)
-    waves = measure.read_table(setup["folder"] / "trial.txt", ["vco_out", "div"])
-    clock = measure.edge_times(waves["time"], waves["vco_out"], half, "rise")
-    div = measure.edge_times(waves["time"], waves["div"], half, "rise")
-    late = div[div > SINE_START]
-    delays = [t - clock[clock < t][-1] for t in late]
-    refm = measure.edge_times(table["time"], table["refm"], half, "rise")
+    refm = measure.edge_times(table["time"], table["refm"], setup["vdd"] / 2, "rise")
     released = refm[(refm > RELEASE) & (refm < START_STOP - SAMPLER_READ)]
     ref_times, errors = measure.pfd_errors(released, div, window=3e-9)
     error = measure.restart_error(ref_times, errors, float(ref_times[0]), 2 * PERIOD)
-    capture = first_rise_after(rises, SINE_START - 10e-9)
-    period = 1 / OUTPUT_HZ
-    margin = (first_rise_after(clock, capture) - capture) / period
-    return float(np.mean(delays)), error, margin, clock
-
-
-def behavioural_blocks(setup, parameters, band, vctrl, start):
-    """Stand-ins for the settling run: divider delay fitted, and the oscillator's phase set so the
-    restart capture sits mid-cycle. Returns the stand-in file and the restart error they leave."""
-    period = 1 / OUTPUT_HZ
-    nominal = 1e-12
-    divider_library(setup["folder"])
-    delay, _, _, clock = restart_trial(setup, parameters, band, vctrl, start, 0.0, nominal)
-
-    # Oscillator phase: VCO rises move half a cycle away from the captured REF0 rise
-    capture = start["capture"]
-    nearest = clock[np.argmin(np.abs(clock - capture))]
-    wanted = capture + period / 2
-    advance = ((nearest - wanted) / period) % 1.0
-    init_phase = 360.0 * advance
-    fitted = max(parameters.divider_delay_s - (delay - nominal), nominal)
-    delay, error, margin, _ = restart_trial(setup, parameters, band, vctrl, start, init_phase, fitted)
-    print(f"behavioural_divider_delay_ps = {delay * 1e12:.2f}")
+    init_phase = 360.0 * phase0
+    print(f"behavioural_restart_rise = {restart}")
     print(f"behavioural_restart_error_ps = {error * 1e12:.2f}")
     print(f"behavioural_capture_margin = {margin:.3f}")
     print(f"behavioural_init_phase_deg = {init_phase:.1f}")
-    if abs(delay - parameters.divider_delay_s) > 5e-12:
-        raise BenchError(f"the behavioural divider's delay {delay * 1e12:.1f} ps misses the bench's "
-                         f"{parameters.divider_delay_s * 1e12:.1f} ps")
     if not CAPTURE_GUARD < margin < 1 - CAPTURE_GUARD:
         raise BenchError(f"the behavioural restart capture margin is {margin:.2f} of a VCO cycle")
-    path = fitted_stand_ins(setup, parameters, band, init_phase, fitted)
-    return path, error
+    return fitted_stand_ins(setup, parameters, band, init_phase, restart), error
 
 
 # ----------------------------------------------------------------------------
@@ -735,6 +872,31 @@ def model_bench(setup):
     print(f"model_minutes = {(cpu_seconds() - started) / 60:.2f}")
 
 
+def chip_calibration(model, parameters, band, vctrl, trims, coupling, start, taus, vdd):
+    """Calibration in the model on the thresholds that the start run shows; the later runs start from its codes.
+
+    Each trim DAC output's starting value moves by its code change times the trim step, and the
+    reference edges move on average by what the model gives for the new codes, which is taken out
+    of the restart errors that the start run measured at the old codes (returned as `moved`).
+    """
+    corrected = chip_thresholds(model, parameters, trims, start, taus, vdd)
+    old = tuple(trims[TRIMS[name]] for name in model.COMPARATORS)
+    codes, flags = model.calibrate(corrected, MODE, AMPLITUDE_VPP, (0.0, 0.0, 0.0), band, vctrl, trims=old)
+    if any(flags):
+        raise BenchError(f"calibration on the chip's thresholds ended at a trim limit: {flags}")
+    new = dict(trims)
+    mended = dict(coupling, thresholds=dict(coupling["thresholds"]))
+    for c, name in enumerate(model.COMPARATORS):
+        new[TRIMS[name]] = int(codes[c])
+        mended["thresholds"][name] += (codes[c] - old[c]) * corrected.trim_step_v[c]
+        print(f"chip_trim_{name}_code = {int(codes[c])}")
+    before = model.edge_offsets(corrected, AMPLITUDE_VPP, old, (0.0, 0.0, 0.0))
+    after = model.edge_offsets(corrected, AMPLITUDE_VPP, tuple(codes), (0.0, 0.0, 0.0))
+    moved = float(np.mean([b - a for a, b in zip(before, after)]))
+    print(f"chip_codes_edge_move_ps = {moved * 1e12:.2f}")
+    return corrected, new, mended, moved
+
+
 def loop_bench(setup):
     """Codes from the model, then the specification's two runs.
 
@@ -748,7 +910,11 @@ def loop_bench(setup):
     parameters, band, vctrl, trims = model_codes(setup, blocks, model)
     taus, _ = threshold_tau(setup, trims)
     coupling, start = start_run(setup, band, trims, vctrl, coupling_lead(setup, band, trims), taus)
+    parameters, trims, coupling, moved = chip_calibration(model, parameters, band, vctrl, trims, coupling, start,
+                                                          taus, setup["vdd"])
+    start = dict(start, error=start["error"] - moved)
     stand_ins, behavioural_error = behavioural_blocks(setup, parameters, band, vctrl, start)
+    behavioural_error -= moved
     print(f"codes_minutes = {(cpu_seconds() - started) / 60:.2f}")
 
     # Settling run

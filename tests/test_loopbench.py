@@ -2,10 +2,13 @@
 # test_loopbench.py    codes and lock judgement of the loop bench
 # ============================================================================
 
+import dataclasses
+import types
+
 import numpy as np
 import pytest
 
-from hebedge import loopbench
+from hebedge import loopbench, measure
 from hebedge.loopbench import BenchError, bits
 
 
@@ -226,3 +229,190 @@ def test_step_error_of_a_step_three_times_too_large_fails():
     times, errors, indices = transistor_step(offsets=False)
     with pytest.raises(BenchError):
         loopbench.step_error(StepModel(), None, 5, 0.85, {}, times, 3 * errors, indices)
+
+
+# ----------------------------------------------------------------------------
+# Comparator thresholds read from the start run
+# ----------------------------------------------------------------------------
+
+from test_model import ideal                                   # noqa: E402
+from hebedge import model                                      # noqa: E402
+
+TAUS  = {"zero": 200e-9, "high": 150e-9, "low": 250e-9}
+TRUE  = (2e-3, -3e-3, 1e-3)                                    # chip thresholds off the model's, volts
+CODES = {"z": 64, "h": 60, "l": 70}
+
+
+def start_table(parameters, shifts, away=(0.0, 0.0, 0.0), charge=(0.0, 0.0, 0.0), drop=None, late=None):
+    """REFM of the start run from the model with each comparator `shifts` off, its trim DAC output
+    `away` from its steady value at two periods and its input `charge` above its tap."""
+    time = np.arange(0.0, loopbench.START_STOP, 10e-12)
+    codes = tuple(CODES[loopbench.TRIMS[name]] for name in model.COMPARATORS)
+    edges = []
+    for cycle in range(3):
+        origin = loopbench.SINE_START + cycle * loopbench.PERIOD
+        for k in range(6):
+            c = model.EDGE_SOURCES[k][0]
+            t = origin + model.edge_offsets(parameters, 0.8, codes, (0.0, 0.0, 0.0))[k]
+            decayed = away[c] * np.exp(-(t - 2 * loopbench.PERIOD) / TAUS[model.COMPARATORS[c]])
+            own = [0.0, 0.0, 0.0]
+            own[c] = shifts[c] + decayed - charge[c]
+            edges.append(origin + model.edge_offsets(parameters, 0.8, codes, tuple(own))[k])
+    edges = np.sort(edges)
+    if late is not None:                                       # one edge a nanosecond late
+        edges[late] += 1e-9
+    if drop is not None:
+        edges = np.delete(edges, drop)
+    table = {"time": time, "refm": ramp_wave(time, edges, edges + 1e-9, edge=0.2e-9)}
+    for c, name in enumerate(model.COMPARATORS):
+        table[f"threshold_{name}"] = 0.9 + away[c] * np.exp(-(time - 2 * loopbench.PERIOD) / TAUS[name])
+        table[f"input_{name}"] = np.full(time.size, 0.9 + charge[c])
+        table[f"tap_{name}"] = np.full(time.size, 0.9)
+    return {"table": table}
+
+
+def test_chip_thresholds_give_known_shifts_either_sign(capsys):
+    p = ideal()
+    corrected = loopbench.chip_thresholds(model, p, CODES, start_table(p, TRUE), TAUS, VDD)
+    assert np.allclose(corrected.threshold_error_v, TRUE, atol=0.02e-3)
+    assert "chip_threshold_high_mv = -3.000" in capsys.readouterr().out
+
+
+def test_chip_thresholds_take_out_decay_and_charge():
+    p = ideal()
+    start = start_table(p, TRUE, away=(2e-3, -4e-3, 3e-3), charge=(1e-3, -0.5e-3, 0.8e-3))
+    corrected = loopbench.chip_thresholds(model, p, CODES, start, TAUS, VDD)
+    assert np.allclose(corrected.threshold_error_v, TRUE, atol=0.02e-3)
+
+
+def test_chip_thresholds_ignore_a_common_delay():
+    p = ideal()
+    late = dataclasses.replace(p, delay_rise_s=(400e-12,) * 3, delay_fall_s=(400e-12,) * 3)
+    corrected = loopbench.chip_thresholds(model, p, CODES, start_table(late, TRUE), TAUS, VDD)
+    assert np.allclose(corrected.threshold_error_v, TRUE, atol=0.02e-3)
+
+
+@pytest.mark.parametrize("drop", [7, 10])
+def test_chip_thresholds_missing_edge_fails(drop):
+    p = ideal()
+    with pytest.raises(BenchError):
+        loopbench.chip_thresholds(model, p, CODES, start_table(p, TRUE, drop=drop), TAUS, VDD)
+
+
+@pytest.mark.parametrize("late", [7, 8])
+def test_chip_thresholds_edge_a_nanosecond_off_fails(late):
+    p = ideal()
+    with pytest.raises(BenchError):
+        loopbench.chip_thresholds(model, p, CODES, start_table(p, TRUE, late=late), TAUS, VDD)
+
+
+def test_chip_thresholds_garbled_table_fails():
+    p = ideal()
+    start = start_table(p, TRUE)
+    start["table"]["refm"] = np.full(start["table"]["time"].size, np.nan)
+    with pytest.raises((BenchError, ValueError)):
+        loopbench.chip_thresholds(model, p, CODES, start, TAUS, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Behavioural divider of the settling run against the divider's RTL
+# ----------------------------------------------------------------------------
+
+import shutil                                                  # noqa: E402
+import subprocess                                              # noqa: E402
+
+BENCH_RTL = """`timescale 1ps/1ps
+module tb;
+   reg clk = 0, sync = 0, ref0 = 0, rstb = 0;
+   reg mode = MODE;
+   wire [7:0] out;
+   integer n;
+   divider_model dut(.in({rstb, ref0, sync, mode, clk}), .out(out));
+   initial begin
+      #1000 rstb = 1;
+      #1000 sync = 1;
+      #1000 ref0 = 1;
+      for (n = 0; n < 120; n = n + 1) begin
+         #500 clk = 1;
+         #1 $display("%0d %0d %b", n, out[0], out[6:1]);
+         #499 clk = 0;
+      end
+      $finish;
+   end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("mode", [1, 0])
+def test_divider_sequence_follows_the_rtl(tmp_path, mode):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    source = loopbench.DIGITAL.read_text()
+    begin = source.index("module divider_model ")
+    (tmp_path / "divider.v").write_text(source[begin:source.index("endmodule", begin)] + "endmodule\n")
+    (tmp_path / "tb.v").write_text(BENCH_RTL.replace("MODE", str(mode)))
+    subprocess.run(["iverilog", "-o", "tb", "tb.v", "divider.v"], cwd=tmp_path, check=True)
+    lines = subprocess.run(["vvp", "tb"], cwd=tmp_path, check=True, capture_output=True, text=True).stdout.split("\n")
+    rows = [line.split() for line in lines if line and line[0].isdigit()]
+    assert len(rows) == 120
+    levels, indices = loopbench.divider_sequence(mode, 119)
+    assert [int(row[1]) for row in rows] == levels
+    assert [5 - row[2].index("1") for row in rows] == indices
+
+
+def test_divider_toggles_repeat_and_start_low():
+    wrap, period, before, periodic, at_wrap = loopbench.divider_toggles(1)
+    assert period == 48
+    assert before["div"][:3] == [(0, 1), (1, -1), (3, 1)]
+    assert [n + wrap for n, d in periodic["div"] if d > 0] == [51, 67, 71, 75, 91, 95]
+    for name in periodic:
+        assert sum(d for _, d in periodic[name]) == 0
+        assert all(0 < n < period for n, _ in periodic[name])
+
+
+def stand_in_run(tmp_path, vctrl, restart=10, delay=240e-12):
+    """The settling run's oscillator and divider alone in ngspice for 80 ns; VCO and DIV rises and i1 rises."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    curve = ([0.5, 0.7, 0.9], [900e6, 1000e6, 1100e6])
+    parameters = types.SimpleNamespace(bands={(loopbench.MODE, 3): curve}, divider_delay_s=delay)
+    loopbench.fitted_stand_ins({"folder": tmp_path, "vdd": VDD}, parameters, 3, 0.0, restart)
+    (tmp_path / "run.sp").write_text("\n".join([
+        "* stand-ins alone", '.include "settle_stand_ins.sp"', f"Vdd vdd 0 {VDD}", f"Vc vctrl 0 {vctrl}",
+        "xvco vctrl 0 0 0 vco vdd 0 vco", "xdiv vco 0 0 0 0 div i0 i1 i2 i3 i4 i5 fb vdd 0 divider",
+        ".tran 10p 80n 0 10p", ".control", "set wr_singlescale", "run", "wrdata run.txt v(vco) v(div) v(i1)",
+        ".endc", ".end", ""]))
+    subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, check=True, capture_output=True)
+    table = measure.read_table(tmp_path / "run.txt", ["vco", "div", "i1"])
+    return [measure.edge_times(table["time"], table[name], VDD / 2, "rise") for name in ("vco", "div", "i1")]
+
+
+@pytest.mark.parametrize("vctrl, hertz", [(0.8, 1050e6), (0.6, 950e6)])
+def test_stand_in_oscillator_follows_its_curve(tmp_path, vctrl, hertz):
+    vco, _, _ = stand_in_run(tmp_path, vctrl)
+    assert np.allclose(vco, np.arange(1, vco.size + 1) / hertz, atol=1e-12)
+
+
+def test_stand_in_divider_restarts_on_its_rise_with_its_delay(tmp_path):
+    _, div, i1 = stand_in_run(tmp_path, 0.8, restart=10, delay=240e-12)
+    expected = (10 + np.array([0, 3, 19, 23, 27, 43, 47, 51])) / 1050e6 + 240e-12
+    assert np.allclose(div[:expected.size], expected[:div.size], atol=1e-12)
+    assert div.size >= 5
+    assert i1[0] == pytest.approx(11 / 1050e6 + 240e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("late", [100e-12, -60e-12])
+def test_behavioural_restart_error_and_capture(tmp_path, capsys, late):
+    curve = ([0.5, 0.7, 0.9], [900e6, 1000e6, 1100e6])
+    parameters = types.SimpleNamespace(bands={(loopbench.MODE, 3): curve}, divider_delay_s=240e-12)
+    levels, _ = loopbench.divider_sequence(loopbench.MODE, 300)
+    counts = [0] + [n for n in range(1, len(levels)) if levels[n] and not levels[n - 1]]
+    div = (26 + np.array(counts) - 0.2) / 1e9 + 240e-12
+    refm = div[div < loopbench.START_STOP - 5e-9] + late
+    time = np.arange(0.0, loopbench.START_STOP, 10e-12)
+    start = {"capture": 25.3e-9, "table": {"time": time, "refm": ramp_wave(time, refm, refm + 1e-9, edge=0.1e-9)}}
+    path, error = loopbench.behavioural_blocks({"folder": tmp_path, "vdd": VDD}, parameters, 3, 0.7, start)
+    assert error == pytest.approx(-late, abs=0.5e-12)
+    out = capsys.readouterr().out
+    assert "behavioural_restart_rise = 26" in out and "behavioural_capture_margin = 0.500" in out
+    assert path.exists()

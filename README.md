@@ -151,7 +151,7 @@ and through the unequal pump pulses of every cycle it sets the 46 to 47 ps of
 time interval error at tt and ff_cold. At ss_hot and tt the transistor run
 also starts 4.4 and 3.8 mV above the control voltage it locks at, because the
 oscillator's band capacitor plates creep for microseconds after the start
-(doc/failures.rst, note 2.5), so that run is still acquiring (152 ps at
+(hebedge design failures, note 2.5), so that run is still acquiring (152 ps at
 ss_hot). Both rows are open in signoff/pending. The lock plots were drawn by
 tools/plots.py from the same run's settling waveforms.
 
@@ -195,8 +195,9 @@ end sets the cost of each point.
 ## 3. Set-up and use
 
 Two commands do all the set-up on a fresh machine with the tools of this
-workplace (ngspice, Icarus Verilog, Yosys, Verilator for ngspice's
-`vlnggen`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`).
+workplace (ngspice, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`,
+and `signoff`; Verilator for ngspice's `vlnggen` only for the bring-up
+stand-ins of `--behavioural`, which CI does not run).
 
 | command | what it does |
 |---|---|
@@ -349,11 +350,15 @@ two-run scheme, because a whole-chip run long enough to settle a 0.2 ns step
 (1.5 us) costs about 33 CPU-minutes a corner. A three-cycle start run of the
 whole chip with the PFD off gives each comparator input's charge offset, each
 trim DAC output's steady periodic value, the frequency around the release and
-the error that the divider restart leaves. The settling run (1.5 us) has the
-oscillator on the band's measured tuning curve and the divider in Verilator
-with its delay fitted to the block measurement, everything else transistors;
-its reference is shifted at the sine peak where the PFD is released by the
-restart error and the 0.2 ns step. It gives the lock rows and is compared with
+the error that the divider restart leaves. From the same run each
+comparator's threshold is read as the model needs it to give that comparator's
+rise-to-fall spacing, and the model calibrates again on those thresholds; the
+later runs use these codes. The settling run (1.5 us) has an analog oscillator
+that integrates the band's measured tuning curve into its phase and a divider
+of smooth steps on that phase, restarting on the rise that the start run's
+REF0 capture gives and delayed by the block measurement's divider delay,
+everything else transistors; its reference is shifted at the sine peak where
+the PFD is released by the restart error and the 0.2 ns step. It gives the lock rows and is compared with
 the model on the same step. Ten reference cycles on transistors alone, started
 in lock, give the time interval error of CLKOUT and the supply power. Both
 runs are judged from IDX at every REF0 rise, the sampler signs, and the sign
