@@ -132,17 +132,49 @@ reset, so their widths are not the pump's charge. The check now takes the
 area of the control voltage above its value just before the edge, which the
 pump current makes across R1, and it finds no wrong sign in the same run.
 
-1.11 Sign-off run over its CPU budget (open)
--------------------------------------------
+1.11 Settling run as dear as the whole chip
+--------------------------------------------
 
 With the two-run scheme at three corners the CI job took 207.5 CPU-minutes
 (commit 10b78b0), 139 of them in the loop testbench. The settling run was
-meant to be the cheap one, but its behavioural oscillator and divider force a
-time point at every event, about 90 a nanosecond against the whole chip's 52,
-so its 1.5 us cost 24 to 30 minutes, as much as the whole chip would. A
-larger maximum step (40 ps), a looser truncation tolerance and slower
-bridge edges were tried on a 0.2 us piece of the run and left its CPU time
-unchanged. This is open (signoff/pending).
+meant to be the cheap one, but it took 24 to 34 minutes a corner, as much as
+the whole chip would: about 90 time points a nanosecond against the whole
+chip's 52, and one in four rejected. A larger maximum step (40 ps), a looser
+truncation tolerance and slower bridge edges left its CPU time unchanged.
+Pieces of 120 ns of the run (tt) found the cause in the events: with the
+oscillator made analog the piece still took 41,700 Newton iterations and
+2,970 rejected points, against 24,300 and 260 with no divider at all, and the
+divider's input bridge alone, with nothing after it, cost as much as the
+whole divider; putting its two thresholds together, or its delay at 10 or
+20 ps, changed nothing. The oscillator and divider of the settling run are
+now analog: the oscillator integrates the band's tuning curve into its phase,
+and each divider output is a sum of 40 ps tanh steps of that phase at the
+RTL's toggles, restarting on the rise that the start run's REF0 capture
+gives. The same piece then took 23,400 iterations and 200 rejected points,
+and the 1.5 us settling run 17.6 to 19.6 CPU-minutes with four runs sharing
+the machine (half the time points of before). A 40 ps maximum step halved
+the points once more but moved REFM edges by up to 9 ps, and was not kept.
+
+1.12 Behavioural oscillator lost its time step to round-off
+-----------------------------------------------------------
+
+The first analog oscillator integrated its whole phase in cycles on a 1 nF
+capacitor. At 151 ns, with 145 V on that node, a breakpoint of the REF0
+source drove the step to 2.5e-23 s and ngspice stopped: the truncation
+error of a charge that large is lost in round-off once the step is small.
+The node now holds the phase beyond the target's, f(vctrl) - 960 MHz
+integrated, which stays within a few cycles, and the output adds the
+target's phase f_out t from the time itself.
+
+1.13 Behavioural phase charged at the operating point
+-----------------------------------------------------
+
+The phase source was to be off at the operating point through u(time), but
+the operating point put -3e8 V on the phase node through its 1e15 ohm, so
+u(time) read 1 there, and the divider never restarted. The source now
+switches on for time > 0 and the node has an initial condition of 0 V; a
+test runs the stand-ins alone in ngspice and checks the oscillator's
+frequency and the divider's restart rise and delay.
 
 2. Oscillator
 =============
@@ -472,8 +504,8 @@ trim DAC start of note 1.6, gives -36.2 dBc worst at ff_cold (-42.6 tt, -45.7
 ss_hot), with the -A/2 trim still at 127 in the four patterns whose -A/2
 offset is negative.
 
-7.6 Model codes leave static pattern errors on transistors (open)
------------------------------------------------------------------
+7.6 Model codes left static pattern errors on transistors
+---------------------------------------------------------
 
 At the model's codes the settling runs keep each edge index at its own error,
 -81 to +76 ps at tt and -133 to +124 ps at ff_cold, where the model expects
@@ -486,8 +518,24 @@ in that deck (ff_cold), and their operating points move with the comparator
 input (948 mV with the input 0.34 V above its mean, 938 mV at its mean, code
 64), so some DC path reaches the trim DAC output from the input side. Adding
 the charge pump's load to the reference path deck changed nothing. The path
-is not traced yet; it sets lock_phase at ff_cold and the deterministic jitter
-(signoff/pending).
+is not traced yet.
+
+Attempt 3 calibrates on the thresholds that the whole chip shows, as
+calibration on the chip would. In the start run's second source cycle each
+comparator's rising and falling REFM edges are measured, and its threshold is
+the one with which the model gives the same rise-to-fall spacing, each edge
+taken without its trim DAC output's distance from the steady periodic value
+and without its input's charge offset, which the later runs start without.
+The model then calibrates again on those thresholds. In the CI run of commit
+69be6ed the thresholds moved by -0.7 to -2.5 mV at tt, -0.9 to -2.5 mV at
+ss_hot and -2.7 to +5.1 mV at ff_cold, the codes by 1 to 5, and the settling
+runs keep each edge index within -20 to +42 ps (phase error 38.4, 42.9 and
+29.6 ps, against 85.2, 82.2 and 136.4 before); the static difference to the
+model fell to 15 to 20 ps. What is left is mostly a delay common to the zero
+comparator's two edges (+18 and +38 ps at tt, +42 and +37 ps at ss_hot), which
+no trim takes out. The lock_phase row is met at every corner. The deterministic jitter
+stays open: the transistor run is still acquiring in its window (note 2.5 and
+signoff/pending).
 
 8. Control logic
 ================

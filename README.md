@@ -28,12 +28,13 @@ threshold from the bang-bang signs of its two edges.
 ## 1. Results
 
 The figures below come from one sign-off run (`make test`, `signoff run
-signoff/hebedge.toml`) on a clean clone of commit 10b78b0 with an empty HOME,
-made on 2026-12-20 on an 8-core machine; its verdict was SIGNOFF OPEN. A
-second run on commit 7058f24, which only shortens the start run, coarsens the
-time step of the trim DAC pre-run and narrows the comparator noise search,
-gave the same rows (the spur's worst case moved from -36.21 to -36.16 dBc)
-and the same verdict. Block
+signoff/hebedge.toml`) on a clean clone of commit 69be6ed with an empty HOME,
+made on 2026-12-21 on an 8-core machine. Its verdict was SIGNOFF FAIL for one
+reason only: signoff/pending still listed lock_phase, which that run met at
+every corner, and the row was taken out of the list in the next commit. Its
+block and model rows equal, value by value, those of the run on commit
+7058f24; the loop rows changed with the calibration on the chip's thresholds
+and the analog stand-ins of the settling run. Block
 rows come from schematic simulations with junction areas and estimated wire
 loads, the model rows from the phase-domain model whose parameters the model
 testbench measured on the same schematics at the same corner, and the loop
@@ -111,86 +112,87 @@ corner).
 | logic_reset | logic.reset_unknowns | 0 | 0 |
 | logic_latches | logic.latches | 0 | 0 |
 
-The loop rows are listed in the next table (schematic, noiseless transients).
-The frequency, phase and model-agreement rows come from the settling run
-(1.5 us, oscillator and divider behavioural and fitted at the corner, every
-other block transistors); the jitter and power rows come from ten reference
-cycles on transistors alone, started in lock.
+The loop rows are listed in the next table (schematic, noiseless transients,
+CI run on commit 69be6ed). The frequency, phase and model-agreement rows come
+from the settling run (1.5 us, oscillator and divider behavioural and fitted
+at the corner, every other block transistors); the jitter and power rows come
+from ten reference cycles on transistors alone, started in lock.
 
 | row | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| lock_typical_frequency | loop.freq_error_ppm | <= 100 ppm | 1.3 | | |
-| lock_typical_phase | loop.phase_error_ps | <= 100 ps | 85.2 | | |
-| lock_frequency | loop.freq_error_ppm | <= 100 ppm | 1.3 | 8.0 | 5.2 |
-| lock_phase | loop.phase_error_ps | <= 100 ps | 85.2 | 82.2 | **136.4** |
-| deterministic_jitter | loop.dj_pp_ps | <= 15 ps | **45.6** | **152.2** | **46.7** |
-| power | loop.power_mw | <= 20 mW | 6.28 | | |
-| model_agreement | loop.step_error_pct | <= 20 % | 6.8 | 9.7 | 5.7 |
+| lock_typical_frequency | loop.freq_error_ppm | <= 100 ppm | 2.8 | | |
+| lock_typical_phase | loop.phase_error_ps | <= 100 ps | 38.4 | | |
+| lock_frequency | loop.freq_error_ppm | <= 100 ppm | 2.8 | 5.4 | 3.8 |
+| lock_phase | loop.phase_error_ps | <= 100 ps | 38.4 | 42.9 | 29.6 |
+| deterministic_jitter | loop.dj_pp_ps | <= 15 ps | **42.6** | **147.5** | **51.2** |
+| power | loop.power_mw | <= 20 mW | 6.29 | | |
+| model_agreement | loop.step_error_pct | <= 20 % | 5.4 | 6.4 | 3.4 |
 
 The next table gives what else the two runs printed.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band, lock voltage of the model (V) | 6, 0.639 | 7, 0.881 | 3, 0.746 |
-| trims zero, +A/2, -A/2 | 64, 55, 71 | 60, 62, 57 | 64, 48, 87 |
+| trims zero, +A/2, -A/2 of the model's calibration | 64, 55, 71 | 60, 62, 57 | 64, 48, 87 |
+| trims after calibration on the start run's thresholds | 65, 58, 72 | 61, 64, 59 | 66, 50, 82 |
 | error left by the divider restart, transistors (ps) | -307 | +389 | -330 |
-| change between the last two ten-cycle windows (ps) | 5.1 | 8.8 | 2.7 |
-| step seen by the transistors (ps) | 201.9 | 199.5 | 214.4 |
-| largest static difference, model against transistors (ps) | 75.5 | 81.8 | 136.6 |
+| change between the last two ten-cycle windows (ps) | 4.7 | 6.6 | 2.1 |
+| step seen by the transistors (ps) | 205.1 | 198.8 | 214.4 |
+| largest static difference, model against transistors (ps) | 17.0 | 19.6 | 14.7 |
 | IDX faults, wrong sampler signs, wrong pump signs | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 | start and end control voltage of the transistor run (V) | 0.6427, 0.6398 | 0.8736, 0.8692 | 0.7479, 0.7473 |
-| supply power of the transistor run (mW) | 6.28 | 5.98 | 7.06 |
+| frequency error in the transistor run's last ten cycles (ppm) | 81 | 394 | 80 |
+| supply power of the transistor run (mW) | 6.29 | 5.98 | 7.06 |
 
 The loop settles from the 0.2 ns step on the right pattern at every corner,
-and its response follows the model's within 10% of the step
-(doc/plots/lock_*.png). What remains is static: each edge index keeps its own
-error, up to 136 ps at ff_cold, because the model's comparator thresholds
-sit 3 to 5.5 mV from where the transistors decide at 0.8 Vpp, so the model's
-trims leave the edges apart. That pattern error misses lock_phase at ff_cold,
-and through the unequal pump pulses of every cycle it sets the 46 to 47 ps of
-time interval error at tt and ff_cold. At ss_hot and tt the transistor run
-also starts 4.4 and 3.8 mV above the control voltage it locks at, because the
-oscillator's band capacitor plates creep for microseconds after the start
-(hebedge design failures, note 2.5), so that run is still acquiring (152 ps at
-ss_hot). Both rows are open in signoff/pending. The lock plots were drawn by
-tools/plots.py from the same run's settling waveforms.
+and its response follows the model's within 7% of the step. Calibrated on the
+thresholds that the whole chip shows in its start run (the block decks leave
+them 0.7 to 5 mV off), each edge index keeps within -20 to +42 ps, and
+lock_phase is met at every corner. The deterministic jitter is not: the run on
+transistors alone is still acquiring in its window, because the oscillator's
+band capacitor plates creep for microseconds after the start (hebedge design
+failures, note 2.5), so its control voltage falls 3 to 4 mV through the run at
+tt and ss_hot, and at ff_cold the start's transient is still in the first
+cycles of the window. The row is open in signoff/pending. The lock plots
+(doc/plots/lock_*.png) were drawn by tools/plots.py from the settling
+waveforms of the same CI run.
 
 ## 2. Run time
 
-The minutes of each testbench in the same run are given in the next table,
-as the span of its run folder's files while up to eight testbenches ran at
-once on the machine's 8 cores; each runs one thread, so the span is close to
-its CPU time.
+The minutes of each testbench in the CI run of commit 69be6ed are given in the
+next table, as the span of its run folder's files while up to eight
+testbenches ran at once on the machine's 8 cores; each runs one thread, so the
+span is close to its CPU time.
 
 | testbench | tt | ss_hot | ff_cold | samples | all corners |
 |---|---|---|---|---|---|
-| comparator | 0.6 | 0.6 | 1.1 | 0.9 (20 at tt) | 3.2 |
-| delay | 1.5 | 1.6 | 1.6 | | 4.7 |
-| combiner | 0.3 | 0.3 | 0.3 | | 1.0 |
-| osc | 1.8 | 2.0 | 1.5 | | 5.3 |
-| divider | 1.8 | 2.1 | 2.1 | | 6.0 |
-| cp | 1.3 | 1.3 | 1.6 | | 4.2 |
-| bbflops | 1.7 | 1.5 | 1.8 | | 5.1 |
-| startup | 0.3 | 0.3 | 0.3 | | 0.9 |
-| model | 5.5 | 4.7 | 8.6 | | 18.8 |
-| loop | 46.4 | 41.3 | 51.4 | | 139.1 |
-| logic (no corner) | 0.7 | | | | 0.7 |
-| faults (three, each at every corner of its row) | | | | | about 18 |
+| comparator | 1.0 | 0.9 | 1.8 | 2.0 (20 at tt) | 5.7 |
+| delay | 2.2 | 2.1 | 2.6 | | 6.9 |
+| combiner | 0.6 | 0.6 | 0.5 | | 1.7 |
+| osc | 2.2 | 2.7 | 2.1 | | 7.0 |
+| divider | 2.9 | 3.2 | 3.4 | | 9.5 |
+| cp | 1.7 | 1.8 | 1.8 | | 5.3 |
+| bbflops | 2.4 | 2.2 | 2.6 | | 7.2 |
+| startup | 0.4 | 0.4 | 0.5 | | 1.3 |
+| model | 6.3 | 5.6 | 9.7 | | 21.6 |
+| loop | 43.3 | 40.2 | 48.5 | | 132.0 |
+| logic (no corner) | 0.8 | | | | 0.8 |
+| faults: comparator, logic, model at every corner of its row | | | | | 2.7, 1.1, 19.1 |
 
-The whole CI job (Python set-up, 301 unit tests and the sign-off) took 67
-minutes of wall time and 207.5 CPU-minutes of user time, over the 200
+The whole CI job (Python set-up, 317 unit tests and the sign-off) took 67
+minutes of wall time and 219.6 CPU-minutes of user time, over the 200
 CPU-minutes that a 2-core machine allows within the CI's 120 minutes; this
-stands open in signoff/pending. The second run (commit 7058f24) took 73.6
-minutes and 231.2 CPU-minutes, with every testbench 15 to 30% slower than in
-the first run on the same machine, so its cuts of about 8 CPU-minutes did
-not show. Two thirds of it is the loop testbench, which
-spends 7.4 to 9.7 minutes a corner on block measurements, the coupling run,
-the trim DAC time constants and its three-cycle start run, 24 to 30 minutes
-on the 1.5 us settling run and 10 to 11 minutes on the ten cycles on
-transistors. The settling run costs as much as a whole-chip run of the same
-length, because its behavioural oscillator and divider force about 90 time
-points a nanosecond against the whole chip's 52, while the transistor front
-end sets the cost of each point.
+stands open in signoff/pending. The loop testbench spends 8.4 to 11 minutes a
+corner on block measurements, the coupling run, the trim DAC time constants
+and its three-cycle start run, 19 to 21 minutes on the 1.5 us settling run and
+13 to 16 minutes on the ten cycles on transistors. Its settling run now has
+half the time points of the run of commit 10b78b0 (78,000 against 150,000 at
+ff_cold), because its oscillator and divider are analog (hebedge design
+failures, note 1.11). The same work does not cost the same CPU time from one
+run to the next on this machine: every testbench that did not change ran 15
+to 78% longer here than in the run of commit 10b78b0 (207.5 CPU-minutes in
+all), and the ten cycles on transistors, unchanged too, 13 to 16 minutes
+against 10 to 13.
 
 ## 3. Set-up and use
 
