@@ -192,7 +192,13 @@ failures, note 1.11). The same work does not cost the same CPU time from one
 run to the next on this machine: every testbench that did not change ran 15
 to 78% longer here than in the run of commit 10b78b0 (207.5 CPU-minutes in
 all), and the ten cycles on transistors, unchanged too, 13 to 16 minutes
-against 10 to 13.
+against 10 to 13. A second CI run, on commit 1876e6c (which changes only the
+README, doc/ and signoff/pending), printed the same value for every row and
+ended SIGNOFF OPEN with exit 0 in 55.6 minutes of wall time and 182.5
+CPU-minutes of user time: loop 33.6, 30.5 and 36.0 minutes (settling runs 13.8
+to 14.9, transistor runs 8.4 to 11.9), model 5.8, 5.1 and 8.4. The budget thus
+held in one of the two runs, with no margin against the other; the item stays
+open in signoff/pending.
 
 ## 3. Set-up and use
 
