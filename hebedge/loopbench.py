@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hebedge import measure
+from hebedge import measure, model
 from hebedge.refpath import INPUTS, TAPS, TRIMS, reference_path
 
 # ----------------------------------------------------------------------------
@@ -404,26 +404,33 @@ def start_run(setup, band, trims, vctrl, coupling, taus):
     # The oscillator's band capacitors start where the operating point leaves their bottom plates and
     # creep faster over microseconds (hebedge design failures, note 2.5), so its frequency is taken around the release.
     clock = measure.edge_times(table["time"], table["clkout"], setup["vdd"] / 2, "rise")
-    first = SINE_START + PERIOD
     frequency = measure.mean_frequency(clock, SINE_START, SINE_START + PERIOD)
     print(f"start_frequency_mhz = {frequency / 1e6:.3f}")
-    mended = dict(coupling)
+    charges, early, settled = start_offsets(table, taus)
+    mended = dict(coupling, thresholds=settled)
     for key in comparator_inputs():
-        reference = table[f"tap_{key}"]
-        offset = measure.mean_value(table["time"], table[f"input_{key}"] - reference, first, first + PERIOD)
-        mended[f"mean_{key}"] = coupling[f"mean_{key}"] - offset
-        print(f"input_{key}_charge_mv = {offset * 1e3:.3f}")
-
-    # Trim DAC outputs
-    mended["thresholds"] = {}
+        mended[f"mean_{key}"] = coupling[f"mean_{key}"] - charges[key]
+        print(f"input_{key}_charge_mv = {charges[key] * 1e3:.3f}")
     for key in INPUTS:
-        early, late = np.interp((2 * PERIOD, 3 * PERIOD), table["time"], table[f"threshold_{key}"])
-        ratio = np.exp(-PERIOD / taus[key])
-        mended["thresholds"][key] = measure.settled_level(early, late, ratio)
-        print(f"threshold_{key}_start_mv = {(mended['thresholds'][key] - table[f'threshold_{key}'][0]) * 1e3:.3f}")
+        print(f"threshold_{key}_start_mv = {(settled[key] - table[f'threshold_{key}'][0]) * 1e3:.3f}")
     error, at, capture = restart_figures(table, setup["vdd"], "start")
     print(f"charge_minutes = {minutes:.2f}")
-    return mended, {"frequency": frequency, "error": error, "at": at, "capture": capture, "table": table}
+    return mended, {"frequency": frequency, "error": error, "at": at, "capture": capture, "table": table,
+                    "charges": charges, "early": early, "settled": settled, "taus": taus}
+
+
+def start_offsets(table, taus):
+    """What the start run leaves off the steady state: each input's cycle mean off its tap in the
+    second source cycle, and each trim DAC output's value at two periods with the steady periodic
+    value there, from its values at two and three periods and its time constant."""
+    first = SINE_START + PERIOD
+    charges = {key: measure.mean_value(table["time"], table[f"input_{key}"] - table[f"tap_{key}"], first, first + PERIOD)
+               for key in comparator_inputs()}
+    early, settled = {}, {}
+    for key in INPUTS:
+        early[key], late = np.interp((2 * PERIOD, 3 * PERIOD), table["time"], table[f"threshold_{key}"])
+        settled[key] = measure.settled_level(early[key], late, np.exp(-PERIOD / taus[key]))
+    return charges, early, settled
 
 
 # ----------------------------------------------------------------------------
@@ -459,7 +466,7 @@ def match_edges(times, expected):
     return times[matched]
 
 
-def chip_thresholds(model, parameters, trims, start, taus, vdd):
+def chip_thresholds(parameters, trims, start, vdd):
     """Parameters whose threshold errors give each comparator's rise-to-fall spacing of the start run.
 
     The block decks leave each comparator deciding up to a few mV from where it decides in the whole
@@ -467,9 +474,9 @@ def chip_thresholds(model, parameters, trims, start, taus, vdd):
     chip would take them out, so the model calibrates on thresholds read from the chip. In the start
     run's second source cycle each comparator's rising and falling REFM edges are measured, and its
     threshold error is the one with which the model gives the same spacing. Each edge is taken with
-    the two offsets that the later runs start without: its trim DAC output's distance from the
-    steady periodic value, decaying with the output's time constant from the value at two periods,
-    and its input's cycle mean off the bias tap. A common delay moves both edges alike, which no trim
+    the two offsets that the later runs start without, as start_offsets found them: its trim DAC
+    output's distance from the steady periodic value, decaying with the output's time constant from
+    the value at two periods, and its input's cycle mean off the bias tap. A common delay moves both edges alike, which no trim
     takes out, and is left to the loop.
     """
     table = start["table"]
@@ -480,17 +487,12 @@ def chip_thresholds(model, parameters, trims, start, taus, vdd):
     cycle = 1
     origin = SINE_START + cycle * PERIOD
     measured = match_edges(chip_edges(table, vdd, cycle), expected)
-    first = SINE_START + PERIOD
     errors = list(parameters.threshold_error_v)
     for c, name in enumerate(model.COMPARATORS):
         rise, fall = model.RISING_EDGE[c], model.FALLING_EDGE[c]
-        trace = table[f"threshold_{name}"]
-        early, late = np.interp((2 * PERIOD, 3 * PERIOD), table["time"], trace)
-        ratio = np.exp(-PERIOD / taus[name])
-        settled = measure.settled_level(early, late, ratio)
-        away = lambda t: (early - settled) * np.exp(-(t - 2 * PERIOD) / taus[name])
-        charge = measure.mean_value(table["time"], table[f"input_{name}"] - table[f"tap_{name}"], first, first + PERIOD)
-        offsets = {k: away(origin + measured[k]) - charge for k in (rise, fall)}
+        away = start["early"][name] - start["settled"][name]
+        offsets = {k: away * np.exp(-(origin + measured[k] - 2 * PERIOD) / start["taus"][name]) - start["charges"][name]
+                   for k in (rise, fall)}
         spacing = measured[fall] - measured[rise]
 
         def mismatch(shift):
@@ -505,15 +507,17 @@ def chip_thresholds(model, parameters, trims, start, taus, vdd):
             return times[fall] - times[rise] - spacing
 
         low, high = -THRESHOLD_SPAN, THRESHOLD_SPAN
-        if mismatch(low) * mismatch(high) > 0:
+        at_low = mismatch(low)
+        if at_low * mismatch(high) > 0:
             raise BenchError(f"no threshold within {THRESHOLD_SPAN * 1e3:.0f} mV gives the {name} comparator's "
                              f"rise-to-fall spacing of {spacing * 1e9:.4f} ns")
         for _ in range(60):
             middle = (low + high) / 2
-            if mismatch(low) * mismatch(middle) <= 0:
+            at_middle = mismatch(middle)
+            if at_low * at_middle <= 0:
                 high = middle
             else:
-                low = middle
+                low, at_low = middle, at_middle
         shift = (low + high) / 2
         errors[c] += shift
         print(f"chip_threshold_{name}_mv = {shift * 1e3:.3f}")
@@ -538,7 +542,7 @@ def divider_sequence(mode, rises):
     the middle of the segment DIV goes low and the index moves on. Returns lists of DIV levels and of
     indices, one entry a rise from 0 to `rises`.
     """
-    lengths = _pattern(mode)
+    lengths = model.PATTERNS[mode]
     div, index, segment, count = 1, 0, 0, 1
     levels, indices = [div], [index]
     for _ in range(rises):
@@ -555,17 +559,12 @@ def divider_sequence(mode, rises):
     return levels, indices
 
 
-def _pattern(mode):
-    from hebedge import model
-    return model.PATTERNS[mode]
-
-
 def divider_toggles(mode):
     """Each divider output's toggles as (rise count, +1 or -1): those of the restart before `wrap`, and
     those of one pattern period from `wrap`, where no output toggles. Returns (wrap, period, before,
     periodic, levels at wrap), the outputs being div and i0 to i5 and all of them low before the restart
     except i0."""
-    period = sum(_pattern(mode))
+    period = sum(model.PATTERNS[mode])
     levels, indices = divider_sequence(mode, 3 * period + 2)
     waves = {"div": [0] + levels}
     for k in range(6):
@@ -676,7 +675,7 @@ def behavioural_blocks(setup, parameters, band, vctrl, start):
     phase0 = (0.5 - frequency * capture) % 1.0          # capture half a cycle before a rise
     restart = int(round(frequency * capture + phase0 + 0.5))
     margin = restart - (frequency * capture + phase0)
-    levels, _ = divider_sequence(MODE, 4 * sum(_pattern(MODE)))
+    levels, _ = divider_sequence(MODE, 4 * sum(model.PATTERNS[MODE]))
     counts = [n for n in range(1, len(levels)) if levels[n] and not levels[n - 1]]
     div = np.array([(restart + n - phase0) / frequency for n in [0, *counts]]) + parameters.divider_delay_s
     table = start["table"]
@@ -872,14 +871,14 @@ def model_bench(setup):
     print(f"model_minutes = {(cpu_seconds() - started) / 60:.2f}")
 
 
-def chip_calibration(model, parameters, band, vctrl, trims, coupling, start, taus, vdd):
+def chip_calibration(parameters, band, vctrl, trims, coupling, start, vdd):
     """Calibration in the model on the thresholds that the start run shows; the later runs start from its codes.
 
     Each trim DAC output's starting value moves by its code change times the trim step, and the
     reference edges move on average by what the model gives for the new codes, which is taken out
     of the restart errors that the start run measured at the old codes (returned as `moved`).
     """
-    corrected = chip_thresholds(model, parameters, trims, start, taus, vdd)
+    corrected = chip_thresholds(parameters, trims, start, vdd)
     old = tuple(trims[TRIMS[name]] for name in model.COMPARATORS)
     codes, flags = model.calibrate(corrected, MODE, AMPLITUDE_VPP, (0.0, 0.0, 0.0), band, vctrl, trims=old)
     if any(flags):
@@ -905,13 +904,12 @@ def loop_bench(setup):
     measurements at this corner, and ten reference cycles on transistors alone, started in lock,
     show the count and the sign of every correction, the jitter and the power.
     """
-    from hebedge import blocks, model
+    from hebedge import blocks
     started = cpu_seconds()
     parameters, band, vctrl, trims = model_codes(setup, blocks, model)
     taus, _ = threshold_tau(setup, trims)
     coupling, start = start_run(setup, band, trims, vctrl, coupling_lead(setup, band, trims), taus)
-    parameters, trims, coupling, moved = chip_calibration(model, parameters, band, vctrl, trims, coupling, start,
-                                                          taus, setup["vdd"])
+    parameters, trims, coupling, moved = chip_calibration(parameters, band, vctrl, trims, coupling, start, setup["vdd"])
     start = dict(start, error=start["error"] - moved)
     stand_ins, behavioural_error = behavioural_blocks(setup, parameters, band, vctrl, start)
     behavioural_error -= moved

@@ -268,12 +268,13 @@ def start_table(parameters, shifts, away=(0.0, 0.0, 0.0), charge=(0.0, 0.0, 0.0)
         table[f"threshold_{name}"] = 0.9 + away[c] * np.exp(-(time - 2 * loopbench.PERIOD) / TAUS[name])
         table[f"input_{name}"] = np.full(time.size, 0.9 + charge[c])
         table[f"tap_{name}"] = np.full(time.size, 0.9)
-    return {"table": table}
+    charges, early, settled = loopbench.start_offsets(table, TAUS)
+    return {"table": table, "charges": charges, "early": early, "settled": settled, "taus": TAUS}
 
 
 def test_chip_thresholds_give_known_shifts_either_sign(capsys):
     p = ideal()
-    corrected = loopbench.chip_thresholds(model, p, CODES, start_table(p, TRUE), TAUS, VDD)
+    corrected = loopbench.chip_thresholds(p, CODES, start_table(p, TRUE), VDD)
     assert np.allclose(corrected.threshold_error_v, TRUE, atol=0.02e-3)
     assert "chip_threshold_high_mv = -3.000" in capsys.readouterr().out
 
@@ -281,14 +282,24 @@ def test_chip_thresholds_give_known_shifts_either_sign(capsys):
 def test_chip_thresholds_take_out_decay_and_charge():
     p = ideal()
     start = start_table(p, TRUE, away=(2e-3, -4e-3, 3e-3), charge=(1e-3, -0.5e-3, 0.8e-3))
-    corrected = loopbench.chip_thresholds(model, p, CODES, start, TAUS, VDD)
+    corrected = loopbench.chip_thresholds(p, CODES, start, VDD)
     assert np.allclose(corrected.threshold_error_v, TRUE, atol=0.02e-3)
+
+
+def test_start_offsets_give_charges_and_steady_values():
+    start = start_table(ideal(), TRUE, away=(2e-3, -4e-3, 3e-3), charge=(1e-3, -0.5e-3, 0.8e-3))
+    assert [start["charges"][name] for name in model.COMPARATORS] == pytest.approx([1e-3, -0.5e-3, 0.8e-3], abs=1e-9)
+    assert [start["settled"][name] for name in model.COMPARATORS] == pytest.approx([0.9] * 3, abs=1e-6)
+    assert [start["early"][name] for name in model.COMPARATORS] == pytest.approx([0.902, 0.896, 0.903], abs=1e-6)
+    del start["table"]["tap_low"]
+    with pytest.raises(KeyError):
+        loopbench.start_offsets(start["table"], TAUS)
 
 
 def test_chip_thresholds_ignore_a_common_delay():
     p = ideal()
     late = dataclasses.replace(p, delay_rise_s=(400e-12,) * 3, delay_fall_s=(400e-12,) * 3)
-    corrected = loopbench.chip_thresholds(model, p, CODES, start_table(late, TRUE), TAUS, VDD)
+    corrected = loopbench.chip_thresholds(p, CODES, start_table(late, TRUE), VDD)
     assert np.allclose(corrected.threshold_error_v, TRUE, atol=0.02e-3)
 
 
@@ -296,14 +307,14 @@ def test_chip_thresholds_ignore_a_common_delay():
 def test_chip_thresholds_missing_edge_fails(drop):
     p = ideal()
     with pytest.raises(BenchError):
-        loopbench.chip_thresholds(model, p, CODES, start_table(p, TRUE, drop=drop), TAUS, VDD)
+        loopbench.chip_thresholds(p, CODES, start_table(p, TRUE, drop=drop), VDD)
 
 
 @pytest.mark.parametrize("late", [7, 8])
 def test_chip_thresholds_edge_a_nanosecond_off_fails(late):
     p = ideal()
     with pytest.raises(BenchError):
-        loopbench.chip_thresholds(model, p, CODES, start_table(p, TRUE, late=late), TAUS, VDD)
+        loopbench.chip_thresholds(p, CODES, start_table(p, TRUE, late=late), VDD)
 
 
 def test_chip_thresholds_garbled_table_fails():
@@ -311,7 +322,7 @@ def test_chip_thresholds_garbled_table_fails():
     start = start_table(p, TRUE)
     start["table"]["refm"] = np.full(start["table"]["time"].size, np.nan)
     with pytest.raises((BenchError, ValueError)):
-        loopbench.chip_thresholds(model, p, CODES, start, TAUS, VDD)
+        loopbench.chip_thresholds(p, CODES, start, VDD)
 
 
 # ----------------------------------------------------------------------------
