@@ -141,7 +141,9 @@ meant to be the cheap one, but it took 24 to 34 minutes a corner, as much as
 the whole chip would: about 90 time points a nanosecond against the whole
 chip's 52, and one in four rejected. A larger maximum step (40 ps), a looser
 truncation tolerance and slower bridge edges left its CPU time unchanged.
-Pieces of 120 ns of the run (tt) found the cause in the events: with the
+Pieces of 120 ns of the run (schematic, tt, the settling deck of the CI run
+of commit 7058f24 run again outside CI with other stand-ins) found the cause
+in the events: with the
 oscillator made analog the piece still took 41,700 Newton iterations and
 2,970 rejected points, against 24,300 and 260 with no divider at all, and the
 divider's input bridge alone, with nothing after it, cost as much as the
@@ -151,8 +153,10 @@ now analog: the oscillator integrates the band's tuning curve into its phase,
 and each divider output is a sum of 40 ps tanh steps of that phase at the
 RTL's toggles, restarting on the rise that the start run's REF0 capture
 gives. The same piece then took 23,400 iterations and 200 rejected points,
-and the 1.5 us settling run 17.6 to 19.6 CPU-minutes with four runs sharing
-the machine (half the time points of before). A 40 ps maximum step halved
+and the 1.5 us settling run (loop testbench outside CI on the code of commit
+69be6ed, schematic) 17.6 to 19.6 CPU-minutes with four runs sharing the
+machine; in the CI runs of commits 69be6ed and 1876e6c it took 13.8 to 21.2
+minutes with half the time points of before. A 40 ps maximum step halved
 the points once more but moved REFM edges by up to 9 ps, and was not kept.
 
 1.12 Behavioural oscillator lost its time step to round-off
@@ -175,6 +179,19 @@ u(time) read 1 there, and the divider never restarted. The source now
 switches on for time > 0 and the node has an initial condition of 0 V; a
 test runs the stand-ins alone in ngspice and checks the oscillator's
 frequency and the divider's restart rise and delay.
+
+1.14 Settling run started off its step with the first analog oscillator
+----------------------------------------------------------------------
+
+The first analog oscillator was run with the Verilator divider and the
+restart trial that had fitted the digital oscillator's phase. At ff_cold
+(loop testbench outside CI, schematic) the settling run's first edges after
+release read +272 ps where the model's response to the 0.2 ns step starts at
+-180 ps, and the model comparison refused the run. The trial's phase rule was
+written for the digital oscillator's convention; the cause was not traced
+further, because the analog divider replaced the trial with an exact
+calculation of its restart rise and DIV times, after which the transistors
+saw steps of 198.8 to 214.4 ps in both CI runs.
 
 2. Oscillator
 =============
@@ -225,7 +242,8 @@ now driven by the whole swing, cost 10% (866 MHz). Two more were run on the
 oscillator alone for 1 us at tt: a keeper from each bottom plate to ground
 (NMOS, gate on the bit) or to the supply (PMOS, gate on the inverted bit),
 0.42 um wide and 4 or 16 um long. Each held its plates and took the creep
-out (806.735 against 806.736 MHz over 0.7 us), but the on keeper's channel
+out (806.735 against 806.736 MHz over 0.7 us; schematic, outside CI), but
+the on keeper's channel
 loads the plate as a capacitor, the more the longer it is: 807 and 819 MHz at
 4 um, 639 and 653 MHz at 16 um, against 959 MHz without. A keeper needs a
 resistance well above 1/(omega C) of the smallest capacitor (57 kohm) with
@@ -526,8 +544,8 @@ comparator's rising and falling REFM edges are measured, and its threshold is
 the one with which the model gives the same rise-to-fall spacing, each edge
 taken without its trim DAC output's distance from the steady periodic value
 and without its input's charge offset, which the later runs start without.
-The model then calibrates again on those thresholds. In the CI run of commit
-69be6ed the thresholds moved by -0.7 to -2.5 mV at tt, -0.9 to -2.5 mV at
+The model then calibrates again on those thresholds. In the CI runs of
+commits 69be6ed and 1876e6c (schematic, same figures) the thresholds moved by -0.7 to -2.5 mV at tt, -0.9 to -2.5 mV at
 ss_hot and -2.7 to +5.1 mV at ff_cold, the codes by 1 to 5, and the settling
 runs keep each edge index within -20 to +42 ps (phase error 38.4, 42.9 and
 29.6 ps, against 85.2, 82.2 and 136.4 before); the static difference to the

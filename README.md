@@ -31,8 +31,10 @@ The figures below come from one sign-off run (`make test`, `signoff run
 signoff/hebedge.toml`) on a clean clone of commit 69be6ed with an empty HOME,
 made on 2026-12-21 on an 8-core machine. Its verdict was SIGNOFF FAIL for one
 reason only: signoff/pending still listed lock_phase, which that run met at
-every corner, and the row was taken out of the list in the next commit. Its
-block and model rows equal, value by value, those of the run on commit
+every corner, and the row was taken out of the list in the next commit. The
+last whole run, on that commit (1876e6c), printed the same value for every row
+and ended SIGNOFF OPEN with exit 0. The block and model rows equal, value by
+value, those of the run on commit
 7058f24; the loop rows changed with the calibration on the chip's thresholds
 and the analog stand-ins of the settling run. Block
 rows come from schematic simulations with junction areas and estimated wire
@@ -159,46 +161,44 @@ waveforms of the same CI run.
 
 ## 2. Run time
 
-The minutes of each testbench in the CI run of commit 69be6ed are given in the
-next table, as the span of its run folder's files while up to eight
-testbenches ran at once on the machine's 8 cores; each runs one thread, so the
-span is close to its CPU time.
+The minutes of each testbench in the last whole CI run, on commit 1876e6c,
+are given in the next table, as the span of its run folder's files while up
+to eight testbenches ran at once on the machine's 8 cores; each runs one
+thread, so the span is close to its CPU time.
 
 | testbench | tt | ss_hot | ff_cold | samples | all corners |
 |---|---|---|---|---|---|
-| comparator | 1.0 | 0.9 | 1.8 | 2.0 (20 at tt) | 5.7 |
-| delay | 2.2 | 2.1 | 2.6 | | 6.9 |
-| combiner | 0.6 | 0.6 | 0.5 | | 1.7 |
-| osc | 2.2 | 2.7 | 2.1 | | 7.0 |
-| divider | 2.9 | 3.2 | 3.4 | | 9.5 |
-| cp | 1.7 | 1.8 | 1.8 | | 5.3 |
-| bbflops | 2.4 | 2.2 | 2.6 | | 7.2 |
-| startup | 0.4 | 0.4 | 0.5 | | 1.3 |
-| model | 6.3 | 5.6 | 9.7 | | 21.6 |
-| loop | 43.3 | 40.2 | 48.5 | | 132.0 |
+| comparator | 0.8 | 0.8 | 1.5 | 1.4 (20 at tt) | 4.5 |
+| delay | 2.1 | 2.0 | 2.1 | | 6.2 |
+| combiner | 0.5 | 0.5 | 0.4 | | 1.4 |
+| osc | 2.1 | 2.4 | 2.0 | | 6.5 |
+| divider | 2.6 | 2.8 | 3.1 | | 8.5 |
+| cp | 1.7 | 1.5 | 1.6 | | 4.8 |
+| bbflops | 2.2 | 1.9 | 2.4 | | 6.5 |
+| startup | 0.3 | 0.3 | 0.3 | | 0.9 |
+| model | 5.8 | 5.1 | 8.4 | | 19.3 |
+| loop | 33.6 | 30.5 | 36.0 | | 100.1 |
 | logic (no corner) | 0.8 | | | | 0.8 |
-| faults: comparator, logic, model at every corner of its row | | | | | 2.7, 1.1, 19.1 |
+| faults: comparator, logic, model at every corner of its row | | | | | 3.1, 1.3, 20.8 |
 
-The whole CI job (Python set-up, 317 unit tests and the sign-off) took 67
-minutes of wall time and 219.6 CPU-minutes of user time, over the 200
-CPU-minutes that a 2-core machine allows within the CI's 120 minutes; this
-stands open in signoff/pending. The loop testbench spends 8.4 to 11 minutes a
-corner on block measurements, the coupling run, the trim DAC time constants
-and its three-cycle start run, 19 to 21 minutes on the 1.5 us settling run and
-13 to 16 minutes on the ten cycles on transistors. Its settling run now has
-half the time points of the run of commit 10b78b0 (78,000 against 150,000 at
-ff_cold), because its oscillator and divider are analog (hebedge design
-failures, note 1.11). The same work does not cost the same CPU time from one
-run to the next on this machine: every testbench that did not change ran 15
-to 78% longer here than in the run of commit 10b78b0 (207.5 CPU-minutes in
-all), and the ten cycles on transistors, unchanged too, 13 to 16 minutes
-against 10 to 13. A second CI run, on commit 1876e6c (which changes only the
-README, doc/ and signoff/pending), printed the same value for every row and
-ended SIGNOFF OPEN with exit 0 in 55.6 minutes of wall time and 182.5
-CPU-minutes of user time: loop 33.6, 30.5 and 36.0 minutes (settling runs 13.8
-to 14.9, transistor runs 8.4 to 11.9), model 5.8, 5.1 and 8.4. The budget thus
-held in one of the two runs, with no margin against the other; the item stays
-open in signoff/pending.
+The whole CI job (Python set-up, 317 unit tests and the sign-off) took 55.6
+minutes of wall time and 182.5 CPU-minutes of user time, under the 200
+CPU-minutes that a 2-core machine allows within the CI's 120 minutes. The
+loop testbench spends 7.7 to 10 minutes a corner on block measurements, the
+coupling run, the trim DAC time constants and its three-cycle start run, 13.8
+to 14.9 minutes on the 1.5 us settling run and 8.4 to 11.9 minutes on the ten
+cycles on transistors. Its settling run has half the time points of the run
+of commit 10b78b0 (78,000 against 150,000 at ff_cold), because its oscillator
+and divider are analog (hebedge design failures, note 1.11).
+
+The budget has no margin, because the same work does not cost the same CPU
+time from one run to the next on this machine. The CI run before, on commit
+69be6ed, printed the same value for every row, and took 67 minutes and 219.6
+CPU-minutes: loop 43.3, 40.2 and 48.5 minutes (settling runs 18.9 to 21.2,
+transistor runs 12.8 to 16.2), model 6.3, 5.6 and 9.7, and every testbench
+that did not change ran 15 to 78% longer than in the run of commit 10b78b0
+(207.5 CPU-minutes in all, before this change). The item stays open in
+signoff/pending.
 
 ## 3. Set-up and use
 
