@@ -7,12 +7,12 @@ import re
 
 import numpy as np
 
-from hebedge import refpath
-from hebedge.loopbench import BenchError, bits, kit_cells, simulate, threshold_tau
+from hebedge import measure, refpath
+from hebedge.decks import BenchError, bits, kit_cells, simulate
 from hebedge.measure import edge_times, read_table, settled_level
 from hebedge.measure import mean_frequency as frequency_between
 from hebedge.model import BANDS, Parameters
-from hebedge.refpath import reference_path
+from hebedge.refpath import INPUTS, TRIMS, reference_path
 
 # ----------------------------------------------------------------------------
 # Operating points
@@ -51,6 +51,8 @@ MISMATCH_COPIES = 20
 MISMATCH_SEED   = 17
 MISMATCH_SPAN   = 0.02
 MISMATCH_RAMP   = 100e-9
+TAU_SAMPLES     = (20e-9, 50e-9, 80e-9)   # trim DAC output decay, equally spaced
+TAU_OFFSET      = 0.03                    # trim DAC output start off VCM in the decay run
 
 SLICER_COPIES = (("small", AMPLITUDES_VPP[0]), ("large", AMPLITUDES_VPP[1]))
 
@@ -337,6 +339,50 @@ def input_nodes():
 
 def control(*lines):
     return [".control", *lines, ".endc"]
+
+
+# ----------------------------------------------------------------------------
+# Trim DAC output time constants
+# ----------------------------------------------------------------------------
+
+def threshold_tau(setup, trims, show=True):
+    """Time constant of each trim DAC output, from its decay in the reference path with no reference.
+
+    Each output starts 30 mV off VCM and relaxes through the DAC to its code's level; the
+    ratio of successive changes over equal spacings gives exp(-spacing/tau).
+    """
+    lines = ["Vdd vdd 0 {vdd}", "Vtap1 tap1 0 0", "Vtap0 tap0 0 {vdd}",
+             "Vsine emf 0 0", "Rsource emf refin 50", "Cpad refin 0 1p $ pad and ESD, estimate"]
+    for name in "zhl":
+        for bit, value in zip(range(6, -1, -1), bits(trims[name])):
+            lines.append(f"Vt{name}{bit} t{name}{bit} 0 {{vdd*{value}}}")
+    lines += reference_path()
+    # Each output starts 30 mV from VCM on the side away from its code's level, so it moves at least 30 mV
+    for name in INPUTS:
+        side = 1 if trims[TRIMS[name]] <= 64 else -1
+        lines.append(f".ic v(xcmp_{name}.thr)={setup['vdd'] / 2 + side * TAU_OFFSET:.6g}")
+    saves = " ".join(f"v(xcmp_{name}.thr)" for name in INPUTS)
+    script = ["set wr_singlescale", "run", f"wrdata tau.txt {saves}"]
+    body = "\n".join([*lines, f".save {saves}", f".tran 0.1n {TAU_SAMPLES[-1]:.6g} 0 0.1n",
+                      ".control", *script, ".endc"])
+    minutes = simulate(setup, "tau", body)
+    table = measure.read_table(setup["folder"] / "tau.txt", list(INPUTS))
+    spacing = TAU_SAMPLES[1] - TAU_SAMPLES[0]
+    if abs(TAU_SAMPLES[2] - TAU_SAMPLES[1] - spacing) > 1e-15:
+        raise BenchError("the decay samples are not equally spaced")
+    taus = {}
+    for name in INPUTS:
+        samples = np.interp(TAU_SAMPLES, table["time"], table[name])
+        try:
+            ratio = measure.decay_ratio(*samples)
+        except ValueError as error:
+            raise BenchError(f"trim DAC output of the {name} comparator: {error}") from None
+        taus[name] = -spacing / np.log(ratio)
+        if show:
+            print(f"threshold_{name}_tau_ns = {taus[name] * 1e9:.1f}")
+    if show:
+        print(f"tau_minutes = {minutes:.2f}")
+    return taus, minutes
 
 
 # ----------------------------------------------------------------------------

@@ -3,16 +3,16 @@
 # ============================================================================
 
 import dataclasses
-import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from hebedge import measure, model
-from hebedge.refpath import INPUTS, TAPS, TRIMS, reference_path
+from hebedge import blocks, cases, measure, model
+from hebedge.blocks import threshold_tau
+from hebedge.decks import BenchError, bits, corner, cpu_seconds, kit_cells, levels_above, simulate
+from hebedge.refpath import INPUTS, TAPS, TRIMS
 
 # ----------------------------------------------------------------------------
 # Operating point
@@ -31,109 +31,12 @@ LOCKED_CYCLES  = 10
 LOCKED_STOP    = RELEASE + (LOCKED_CYCLES + 0.25) * PERIOD
 WINDOW         = 10 * PERIOD    # last ten reference cycles
 START_STOP     = 3 * PERIOD + 5e-9           # start run with the PFD off, to the last sample and edge it reads
-TAU_SAMPLES    = (20e-9, 50e-9, 80e-9)       # trim DAC output decay, equally spaced
-TAU_OFFSET     = 0.03                        # trim DAC output start off VCM in the decay run
 CAPTURE_GUARD  = 0.2                         # share of a VCO cycle kept between REF0 and the capturing edge
 SAMPLER_READ   = 3e-9           # after a REFM edge, inside the shortest gap of 4.17 ns
 MAX_STEP       = 20e-12
 EDGE_SHARPNESS = 5              # behavioural oscillator: 10-90% rise 2.2/(2 pi k f), 70 ps at 1 GHz like the ring
 ICP_CODE       = 1
 MODE           = 1
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def corner():
-    names = ("HEADER", "NETLIST", "DIR", "VDD", "CORNER")
-    missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
-    if missing:
-        raise BenchError(f"missing environment: {', '.join('SIGNOFF_' + name for name in missing)}")
-    return {
-        "header": Path(os.environ["SIGNOFF_HEADER"]),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-        "folder": Path(os.environ["SIGNOFF_DIR"]),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "name": os.environ["SIGNOFF_CORNER"],
-    }
-
-
-def bits(code, width=7):
-    if not 0 <= code < 2 ** width:
-        raise BenchError(f"code {code} is outside {width} bits")
-    return [(code >> bit) & 1 for bit in reversed(range(width))]
-
-
-# ----------------------------------------------------------------------------
-# ngspice runs
-# ----------------------------------------------------------------------------
-
-FATAL = ("error", "timestep too small", "aborted", "singular matrix", "no such vector", "fatal")
-
-
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-BENCH_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_12")
-
-
-def kit_cells(setup):
-    """Kit cells of the bench drivers and the top level that the leaf netlist lacks."""
-    have = setup["netlist"].read_text().lower()
-    if not KIT_CELLS.exists():
-        raise BenchError(f"the kit's cell netlist is missing: {KIT_CELLS}")
-    text = KIT_CELLS.read_text()
-    parts = []
-    for name in BENCH_CELLS:
-        if f".subckt {name} " in have:
-            continue
-        start = text.find(f".subckt {name} ")
-        if start < 0:
-            raise BenchError(f"{name} is not in {KIT_CELLS}")
-        parts.append(text[start:text.index(".ends", start)] + ".ends")
-    path = setup["folder"] / "kit_cells.spice"
-    path.write_text("\n".join(["* kit cells of the bench's own drivers and loads", *parts, ""]))
-    return path
-
-
-def cpu_seconds():
-    """CPU time of this process and its finished simulations."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-def levels_above(setup):
-    """The top level, where the netlist carries only the leaf blocks."""
-    if ".subckt hebedge " in setup["netlist"].read_text().lower():
-        return []
-    return [Path(__file__).resolve().parent.parent / "spice" / "hebedge.sp"]
-
-
-def simulate(setup, name, body):
-    folder = setup["folder"]
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text("\n".join([
-        f"* {name} at corner {setup['name']}",
-        f'.include "{setup["header"]}"',
-        *[f'.include "{path}"' for path in setup.get("stand_ins", [])],
-        f'.include "{setup["netlist"]}"',
-        *[f'.include "{path}"' for path in setup.get("levels_above", [])],
-        f'.include "{setup["kit_cells"]}"',
-        ".option klu",
-        body.replace(".control", ".control\nset num_threads=1"),
-        ".end",
-        "",
-    ]))
-    started = cpu_seconds()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    minutes = (cpu_seconds() - started) / 60
-    bad = [line for line in log.read_text().lower().splitlines()
-           if any(word in line for word in FATAL) and "warning" not in line]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
-    return minutes
 
 
 def top_instance():
@@ -305,50 +208,6 @@ def lock_run(setup, band, trims, vctrl, coupling, stop, name, pfd_on=True, shift
         ".endc",
     ])
     return simulate(setup, name, body)
-
-
-# ----------------------------------------------------------------------------
-# Trim DAC outputs
-# ----------------------------------------------------------------------------
-
-def threshold_tau(setup, trims, show=True):
-    """Time constant of each trim DAC output, from its decay in the reference path with no reference.
-
-    Each output starts 30 mV off VCM and relaxes through the DAC to its code's level; the
-    ratio of successive changes over equal spacings gives exp(-spacing/tau).
-    """
-    lines = ["Vdd vdd 0 {vdd}", "Vtap1 tap1 0 0", "Vtap0 tap0 0 {vdd}",
-             "Vsine emf 0 0", "Rsource emf refin 50", "Cpad refin 0 1p $ pad and ESD, estimate"]
-    for name in "zhl":
-        for bit, value in zip(range(6, -1, -1), bits(trims[name])):
-            lines.append(f"Vt{name}{bit} t{name}{bit} 0 {{vdd*{value}}}")
-    lines += reference_path()
-    # Each output starts 30 mV from VCM on the side away from its code's level, so it moves at least 30 mV
-    for name in INPUTS:
-        side = 1 if trims[TRIMS[name]] <= 64 else -1
-        lines.append(f".ic v(xcmp_{name}.thr)={setup['vdd'] / 2 + side * TAU_OFFSET:.6g}")
-    saves = " ".join(f"v(xcmp_{name}.thr)" for name in INPUTS)
-    script = ["set wr_singlescale", "run", f"wrdata tau.txt {saves}"]
-    body = "\n".join([*lines, f".save {saves}", f".tran 0.1n {TAU_SAMPLES[-1]:.6g} 0 0.1n",
-                      ".control", *script, ".endc"])
-    minutes = simulate(setup, "tau", body)
-    table = measure.read_table(setup["folder"] / "tau.txt", list(INPUTS))
-    spacing = TAU_SAMPLES[1] - TAU_SAMPLES[0]
-    if abs(TAU_SAMPLES[2] - TAU_SAMPLES[1] - spacing) > 1e-15:
-        raise BenchError("the decay samples are not equally spaced")
-    taus = {}
-    for name in INPUTS:
-        samples = np.interp(TAU_SAMPLES, table["time"], table[name])
-        try:
-            ratio = measure.decay_ratio(*samples)
-        except ValueError as error:
-            raise BenchError(f"trim DAC output of the {name} comparator: {error}") from None
-        taus[name] = -spacing / np.log(ratio)
-        if show:
-            print(f"threshold_{name}_tau_ns = {taus[name] * 1e9:.1f}")
-    if show:
-        print(f"tau_minutes = {minutes:.2f}")
-    return taus, minutes
 
 
 # ----------------------------------------------------------------------------
@@ -864,7 +723,6 @@ def model_codes(setup, blocks, model):
 # ----------------------------------------------------------------------------
 
 def model_bench(setup):
-    from hebedge import blocks, cases
     started = cpu_seconds()
     parameters = blocks.measure(setup)
     cases.run(setup, parameters)
@@ -904,7 +762,6 @@ def loop_bench(setup):
     measurements at this corner, and ten reference cycles on transistors alone, started in lock,
     show the count and the sign of every correction, the jitter and the power.
     """
-    from hebedge import blocks
     started = cpu_seconds()
     parameters, band, vctrl, trims = model_codes(setup, blocks, model)
     taus, _ = threshold_tau(setup, trims)

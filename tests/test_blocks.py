@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from hebedge import blocks
-from hebedge.blocks import BenchError
+from hebedge.decks import BenchError
 
 CASES = Path(__file__).resolve().parent / "cases"
 OMEGA = 2 * math.pi * blocks.REFERENCE_HZ

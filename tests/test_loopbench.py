@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from hebedge import loopbench, measure
-from hebedge.loopbench import BenchError, bits
+from hebedge.decks import BenchError, bits
 
 
 def test_bits_are_msb_first():
