@@ -21,9 +21,13 @@ setup:
 # Main job: typical-corner lock on transistors, with its plots
 # ----------------------------------------------------------------------------
 
+# The plots are drawn whatever the rows show, and the target then ends with the bench's status.
 lock: setup
-	signoff sim $(CONFIG) loop --corner tt --out $(LOCK)
-	$(MAKE) plots
+	@status=0; \
+	signoff sim $(CONFIG) loop --corner tt --out $(LOCK) || status=$$?; \
+	$(MAKE) --no-print-directory plots || { [ $$status -ne 0 ] || status=1; }; \
+	[ $$status -eq 0 ] || echo "loop bench at tt: exit $$status, see the rows above and $(LOCK)"; \
+	exit $$status
 
 plots:
 	signoff sim $(CONFIG) osc --corner tt --out $(PLOTS)/osc

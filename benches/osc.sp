@@ -6,12 +6,17 @@
 * Supplies, band and control
 * ----------------------------------------------------------------------------
 
+.param vctrl_v=0.85 band2_v=0 band1_v=0 band0_v=0
+.param plate_sw1_0=0 plate_sw2_0=0 plate_sw3_0=0
+.param plate_sw1_1=0 plate_sw2_1=0 plate_sw3_1=0
+.param plate_sw1_2=0 plate_sw2_2=0 plate_sw3_2=0
+
 Vdd_vco vdd_vco 0 {vdd}
 Vdd_out vdd_out 0 {vdd}
-Vctrl   vset    0 0.85
-Vb2     b2      0 0
-Vb1     b1      0 0
-Vb0     b0      0 0
+Vctrl   vset    0 {vctrl_v}
+Vb2     b2      0 {band2_v}
+Vb1     b1      0 {band1_v}
+Vb0     b0      0 {band0_v}
 
 * The loop filter's R1 stands in for the source impedance of the pump output.
 Rctrl   vset vctrl 5.7k
@@ -32,7 +37,11 @@ Cw_out   out      0 10f  $ wire to divider and outdrv, about 80 um
 Cpad     clkout   0 300f $ clock pad and forwarding line
 
 * A symmetric ring can rest at its metastable point, so ring1 starts from ground.
+* Each band capacitor plate starts where the search below leaves it.
 .ic v(xvco.ring1)=0
+.ic v(xvco.sw1_0)={plate_sw1_0} v(xvco.sw2_0)={plate_sw2_0} v(xvco.sw3_0)={plate_sw3_0}
+.ic v(xvco.sw1_1)={plate_sw1_1} v(xvco.sw2_1)={plate_sw2_1} v(xvco.sw3_1)={plate_sw3_1}
+.ic v(xvco.sw1_2)={plate_sw1_2} v(xvco.sw2_2)={plate_sw2_2} v(xvco.sw3_2)={plate_sw3_2}
 
 .options num_threads=1
 
@@ -58,6 +67,9 @@ let fnow   = 0
 let fclamp = 0
 let pvco   = 0
 let pout   = 0
+let trough_target = 0
+let plates = vector(72)
+let plate_worst = 0
 
 * ----------------------------------------------------------------------------
 * Tuning table
@@ -71,9 +83,52 @@ while band < 8
   let v2 = bit2*vsup
   let v1 = bit1*vsup
   let v0 = bit0*vsup
-  alter vb2 dc = $&v2
-  alter vb1 dc = $&v1
-  alter vb0 dc = $&v0
+  alterparam band2_v = $&v2
+  alterparam band1_v = $&v1
+  alterparam band0_v = $&v0
+  alterparam vctrl_v = 0.85
+
+* An off plate floats behind its switch and is pumped through the switch junction for
+* microseconds from the operating point, moving the frequency by up to 0.6%. Two short
+* runs move each off plate's start until its trough sits at trough_target, the first
+* from the supply, where no trough reaches ground.
+  foreach p sw1_0 sw2_0 sw3_0
+    let off_$p = bit0
+  end
+  foreach p sw1_1 sw2_1 sw3_1
+    let off_$p = bit1
+  end
+  foreach p sw1_2 sw2_2 sw3_2
+    let off_$p = bit2
+  end
+  foreach p sw1_0 sw2_0 sw3_0 sw1_1 sw2_1 sw3_1 sw1_2 sw2_2 sw3_2
+    let level_$p = off_$p*vsup
+  end
+  let pass = 0
+  while pass < 3
+    foreach p sw1_0 sw2_0 sw3_0 sw1_1 sw2_1 sw3_1 sw1_2 sw2_2 sw3_2
+      let level = level_$p
+      alterparam plate_$p = $&level
+    end
+    reset
+    if pass < 2
+      tran 10p 14n 0 10p
+      foreach p sw1_0 sw2_0 sw3_0 sw1_1 sw2_1 sw3_1 sw1_2 sw2_2 sw3_2
+        if off_$p > 0
+          meas tran trough min v(xvco.$p) from=8n to=14n
+          let level_$p = level_$p - trough + trough_target
+        end
+      end
+      destroy all
+    end
+    let pass = pass + 1
+  end
+  let slot = 0
+  foreach p sw1_0 sw2_0 sw3_0 sw1_1 sw2_1 sw3_1 sw1_2 sw2_2 sw3_2
+    let plates[9*band + slot] = level_$p
+    let slot = slot + 1
+  end
+
   if band > 0
     let fest = table[5*(band-1)]
   end
@@ -91,6 +146,16 @@ while band < 8
     meas tran tlast  when v(out)=$&vhalf rise=11 td=$&settle
     let fnow = cycles/(tlast - tfirst)
     let table[5*band + k] = fnow
+    if k = 2
+      foreach p sw1_0 sw2_0 sw3_0 sw1_1 sw2_1 sw3_1 sw1_2 sw2_2 sw3_2
+        if off_$p > 0
+          meas tran trough min v(xvco.$p) from=$&tfirst to=$&tlast
+          if abs(trough - trough_target) > plate_worst
+            let plate_worst = abs(trough - trough_target)
+          end
+        end
+      end
+    end
     let fest = fnow
     destroy all
     let k = k + 1
@@ -131,9 +196,16 @@ let bit0 = nearest - 2*floor(nearest/2)
 let v2 = bit2*vsup
 let v1 = bit1*vsup
 let v0 = bit0*vsup
-alter vb2 dc = $&v2
-alter vb1 dc = $&v1
-alter vb0 dc = $&v0
+alterparam band2_v = $&v2
+alterparam band1_v = $&v1
+alterparam band0_v = $&v0
+let slot = 0
+foreach p sw1_0 sw2_0 sw3_0 sw1_1 sw2_1 sw3_1 sw1_2 sw2_2 sw3_2
+  let level = plates[9*nearest + slot]
+  alterparam plate_$p = $&level
+  let slot = slot + 1
+end
+reset
 let fest  = table[5*nearest + 2]
 let tstep = 1/(65*fest*1.3)
 let tstop = settle + (cycles + 4)/fest*1.1
@@ -200,6 +272,8 @@ echo kvco_per_v = $&kvco
 echo kvco_band = $&nearest
 echo vco_power_mw = $&pvco
 echo outdrv_power_mw = $&pout
+let plate_worst_mv = plate_worst*1e3
+echo plate_trough_error_mv = $&plate_worst_mv
 
 let band = 0
 while band < 8

@@ -15,7 +15,9 @@ cases R2-1 to R2-4. The first cut, locked on transistors at tt, was then read
 at a design review with two short simulations and a loop estimate, which gave
 DR-11 to DR-18, and the change of the reference front end that DR-11 brought
 was reviewed once more (DR-19 to DR-22, DR-19 withdrawn after a rerun). The
-table gives each finding with its failing case, its severity, the fix and the
+logic, the model and the three-corner lock were then read side by side, with
+short decks on the sign-off run's netlists, probes of the logic bench and two
+deliberate changes to copies of the RTL (DR-23 to DR-32). The table gives each finding with its failing case, its severity, the fix and the
 run that covers it. The figures in the failing cases come from the reviews'
 hand calculations and short decks, not from the sign-off. A covering row
 that is still open stands in the pending list of the sign-off.
@@ -239,6 +241,101 @@ that is still open stands in the pending list of the sign-off.
      - Every coupling network starts in its steady state and the step is
        made at a sine peak; each input's mean is printed against its tap.
      - Loop bench, every corner.
+
+   * - DR-23
+     - The ten-cycle run on transistors opens its window 12.5 ns after
+       release, while the band plates still creep from their operating
+       point and the restart error is taken at another control voltage,
+       from the REF0 capture on. At tt the oscillator alone moved from
+       959.07 to 961.20 MHz over 1 us, and the jitter printed 42.6, 147.5
+       and 51.2 ps.
+     - high
+     - Every off plate starts at its settled level from a short run of the
+       oscillator alone, the start run is made near the lock voltage and
+       its restart error is corrected over the whole time from t = 0, and
+       the window opens two reference cycles after release.
+     - Loop bench, every corner: the run on transistors alone prints the
+       control voltage change, the frequency error of each half of the
+       window and the jitter of its last half.
+   * - DR-24
+     - The band plates are a hidden state: at tt, band 6 and 0.6387 V the
+       oscillator runs at 959.1 MHz from its operating point and 965.2 MHz
+       with settled plates, so the model's lock voltages sit about 13 mV
+       from the chip's.
+     - medium
+     - Tuning curves are measured with settled plates. A circuit that
+       holds each off plate through a high impedance is tried on the osc
+       bench.
+     - Block measurement of the model and loop benches (plates settled in
+       each band); the osc bench. The hold circuit is recorded in the
+       design failures, section 2.
+   * - DR-25
+     - The -A/2 trim ends at code 127 at ff_cold and 0.64 Vpp with a -3
+       sigma offset, and the trim-limit flag then fails the self-test on a
+       loop whose spur passes.
+     - medium
+     - The +-A/2 taps are placed to centre the trim need over amplitude,
+       supply and offset, and the spare at both ends is printed.
+     - Open.
+   * - DR-26
+     - With the reference missing at power-up the divider reset waits for a
+       REF0 edge, FBCLK never runs and ref_lost stays 0.
+     - high
+     - The loss detector resets to lost and only observed toggles clear it;
+       the divider reset does not wait for REF0.
+     - Open.
+   * - DR-27
+     - A loop that gave up and then relocked still reads FAIL, and a loop
+       that passed keeps PASS after a divider stall drops lock.
+     - medium
+     - The verdict clears on every return to acquisition, the monitor runs
+       again in each lock, and a calibration ending on code 0 or 127 raises
+       the trim-limit flag.
+     - Open.
+   * - DR-28
+     - The RTL releases the PFD at the first FBCLK fall after a restart,
+       2.57 ns after the REF0 rise, while the model and the loop bench
+       release a quarter period after edge 0, and the logic bench passes
+       an arm flag rather than the pin's time.
+     - medium
+     - One release instant for the RTL, the model and the loop bench; the
+       logic bench drives the model from the pin's rise time.
+     - Open.
+   * - DR-29
+     - A count-error tolerance widened from 5 to 50 leaves the logic bench
+       passing, and a model divider three indices off locks with zero
+       error and drives every trim to a rail.
+     - medium
+     - A model control that adds or drops pattern completions, cases for
+       the return to band search and the loss of lock, and a model that
+       refuses a loop whose IDX at REF0 is not 0.
+     - Open.
+   * - DR-30
+     - Resets released without synchronisers in their own clocks, status
+       bits formed combinationally ahead of the SCK synchroniser, and
+       settings buses synchronised bit by bit.
+     - for the flow
+     - Each reset release is synchronised in its own domain, status bits
+       are registered before they cross, multi-bit settings cross with a
+       hold or handshake, and the SDC constrains each crossing as built.
+     - Open.
+   * - DR-31
+     - In the 720 MHz mode the divider restarts one VCO clock late (+1.00 ns
+       at tt), because its hold is released in an evaluation phase.
+     - high
+     - The forced state never meets a live evaluation phase, and the
+       divider bench checks the restart in both modes at every corner.
+     - Open.
+   * - DR-32
+     - The PFD and pump's charge against DIV skew has a slope of 59.1, 47.7
+       and 79.2 uA over +-30 ps at tt, ss_hot and ff_cold against static
+       currents of 50.5, 41.7 and 63.4 uA, while the model uses the static
+       currents.
+     - high to medium
+     - The cause is removed so that the slope over +-50 ps stays within 10%
+       of the static current, a cp bench row holds it, and the model takes
+       the measured charge against skew.
+     - Open.
 
 2. Checked and found sound
 ==========================

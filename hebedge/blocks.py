@@ -7,9 +7,9 @@ import re
 
 import numpy as np
 
-from hebedge import measure, refpath
+from hebedge import refpath
 from hebedge.decks import BenchError, bits, kit_cells, simulate
-from hebedge.measure import edge_times, read_table, settled_level
+from hebedge.measure import decay_ratio, edge_times, read_table, settled_level
 from hebedge.measure import mean_frequency as frequency_between
 from hebedge.model import BANDS, Parameters
 from hebedge.refpath import INPUTS, TRIMS, reference_path
@@ -24,6 +24,11 @@ TARGET_HZ       = {1: 960e6, 0: 720e6}
 VCTRL_POINTS    = (0.5, 0.675, 0.85, 1.025, 1.2)
 VCO_STOP        = 9e-9
 VCO_SETTLE      = 2.5e-9
+PLATE_TROUGH    = 0.0       # settled trough of an off band plate; below it the switch conducts
+PLATE_RUN       = 14e-9     # one pass of the plate search, about 13 cycles
+PLATE_READ      = 6e-9      # troughs read over the last cycles of a pass
+PLATE_PASSES    = 2
+PLATE_TOLERANCE = 5e-3      # two passes leave the troughs within 2 mV
 ICP_VCTRL       = (0.6, 0.85, 1.1)
 HOLD_VCTRL      = 0.85
 FILTER_HZ       = 500e3
@@ -366,7 +371,7 @@ def threshold_tau(setup, trims, show=True):
     body = "\n".join([*lines, f".save {saves}", f".tran 0.1n {TAU_SAMPLES[-1]:.6g} 0 0.1n",
                       ".control", *script, ".endc"])
     minutes = simulate(setup, "tau", body)
-    table = measure.read_table(setup["folder"] / "tau.txt", list(INPUTS))
+    table = read_waves(setup["folder"] / "tau.txt", list(INPUTS))
     spacing = TAU_SAMPLES[1] - TAU_SAMPLES[0]
     if abs(TAU_SAMPLES[2] - TAU_SAMPLES[1] - spacing) > 1e-15:
         raise BenchError("the decay samples are not equally spaced")
@@ -374,7 +379,7 @@ def threshold_tau(setup, trims, show=True):
     for name in INPUTS:
         samples = np.interp(TAU_SAMPLES, table["time"], table[name])
         try:
-            ratio = measure.decay_ratio(*samples)
+            ratio = decay_ratio(*samples)
         except ValueError as error:
             raise BenchError(f"trim DAC output of the {name} comparator: {error}") from None
         taus[name] = -spacing / np.log(ratio)
@@ -389,30 +394,101 @@ def threshold_tau(setup, trims, show=True):
 # Oscillator tuning curves
 # ----------------------------------------------------------------------------
 
+PLATES = tuple(f"sw{node}_{bit}" for node in (1, 2, 3) for bit in range(3))
+
+
+def off_plates(band):
+    """Bottom plates of the band capacitors whose bit is high, so whose switch is off."""
+    bits(band, 3)
+    return [plate for plate in PLATES if (band >> int(plate[-1])) & 1]
+
+
+def oscillator_lines(setup, prefix="xvco."):
+    """One VCO loaded as in the chip, with its band, control voltage and plate starts as parameters."""
+    return [
+        ".param vctrl_v=0.85 band2_v=0 band1_v=0 band0_v=0",
+        ".param " + " ".join(f"plate_{plate}=0" for plate in PLATES),
+        "Vdd vdd 0 {vdd}", "Vctrl vctrl 0 {vctrl_v}",
+        "Vb2 b2 0 {band2_v}", "Vb1 b1 0 {band1_v}", "Vb0 b0 0 {band0_v}",
+        "xvco vctrl b2 b1 b0 ck vdd 0 vco",
+        "xdivload ck 0 0 vdd vdd stub sky130_fd_sc_hd__inv_12",
+        "xout ck out vdd 0 outdrv",
+        "Cw_ck ck 0 12f",
+        "Cload out 0 300f",
+        ".ic v(xvco.ring1)=0 " + " ".join(f"v({prefix}{plate})={{plate_{plate}}}" for plate in PLATES),
+        ".save v(out) " + " ".join(f"v(xvco.{plate})" for plate in PLATES),
+    ]
+
+
+def settle_plates(setup, band, vctrl):
+    """Control lines that start every off plate of `band` at its settled level, at `vctrl`.
+
+    An off plate floats behind its switch, and from the operating point it is pumped through the
+    switch junction for microseconds while the frequency creeps by up to 0.6%. Settled, its trough
+    sits at PLATE_TROUGH. Each pass starts the plates at the levels found so far, runs the ring for
+    PLATE_RUN and moves each start by its trough's distance from PLATE_TROUGH; the first pass
+    starts them at the supply, where no trough reaches ground. The last reset leaves the deck with
+    the settled starts.
+    """
+    off = off_plates(band)
+    lines = [f"alterparam vctrl_v = {vctrl:.6g}"]
+    for bit, value in zip((2, 1, 0), bits(band, 3)):
+        lines.append(f"alterparam band{bit}_v = {setup['vdd'] * value:.6g}")
+    for plate in PLATES:
+        level = setup["vdd"] if plate in off else 0.0
+        lines += [f"let level_{plate} = {level:.6g}", f"alterparam plate_{plate} = {level:.6g}"]
+    lines.append("reset")
+    for _ in range(PLATE_PASSES if off else 0):
+        lines.append(f"tran 10p {PLATE_RUN:.3g} 0 10p")
+        for plate in off:
+            lines += [f"meas tran trough_{plate} min v(xvco.{plate}) from={PLATE_RUN - PLATE_READ:.3g} to={PLATE_RUN:.3g}",
+                      f"let level_{plate} = level_{plate} - trough_{plate} + {PLATE_TROUGH:.6g}",
+                      f"alterparam plate_{plate} = $&level_{plate}"]
+        lines += ["destroy all", "reset"]
+    return lines
+
+
+def plate_levels(setup, band, vctrl):
+    """Settled start of each band capacitor plate and the oscillator's frequency there, from a short
+    run of the oscillator alone at the band and control voltage."""
+    script = ["set wr_singlescale", *settle_plates(setup, band, vctrl),
+              *[f"echo plate_{plate} = $&level_{plate}" for plate in PLATES],
+              f"tran 10p {PLATE_RUN + VCO_STOP:.3g} 0 10p",
+              f"wrdata plates.txt v(out) {' '.join(f'v(xvco.{plate})' for plate in off_plates(band))}"]
+    minutes = simulate(setup, "plates", "\n".join([*oscillator_lines(setup), *control(*script)]))
+    levels = read_values((setup["folder"] / "plates.log").read_text(), [f"plate_{plate}" for plate in PLATES])
+    table = read_waves(setup["folder"] / "plates.txt", ["out", *off_plates(band)])
+    stop = PLATE_RUN + VCO_STOP
+    frequency = mean_frequency(rises(table, "out", setup["vdd"] / 2), VCO_SETTLE, stop)
+    for plate in off_plates(band):
+        late = table["time"] > stop - PLATE_READ
+        trough = float(np.min(table[plate][late]))
+        if abs(trough - PLATE_TROUGH) > PLATE_TOLERANCE:
+            raise BenchError(f"plate {plate} settles with its trough at {trough * 1e3:.1f} mV, "
+                             f"{PLATE_TROUGH * 1e3:.0f} mV intended")
+    return {plate: levels[f"plate_{plate}"] for plate in PLATES}, frequency, minutes
+
+
 def oscillators(setup, name, points, stop, settle):
     """Frequencies of one VCO, loaded as in the chip, at each (band, vctrl) point in turn.
 
     The points run one after another in one deck, because free-running copies side by side
-    force a time step on every copy at every copy's edges.
+    force a time step on every copy at every copy's edges. The plates of each band are settled
+    once, at the middle of its points' control voltages, because their troughs move under 4 mV
+    from 0.5 to 1.2 V.
     """
-    lines = ["Vdd vdd 0 {vdd}", "Vctrl vctrl 0 0.85", "Vb2 b2 0 0", "Vb1 b1 0 0", "Vb0 b0 0 0",
-             "xvco vctrl b2 b1 b0 ck vdd 0 vco",
-             "xdivload ck 0 0 vdd vdd stub sky130_fd_sc_hd__inv_12",
-             "xout ck out vdd 0 outdrv",
-             "Cw_ck ck 0 12f",
-             "Cload out 0 300f",
-             ".ic v(xvco.ring1)=0",
-             ".save v(out)"]
     script = ["set wr_singlescale"]
-    for n, (band, vctrl) in enumerate(points):
-        for bit, value in zip((2, 1, 0), bits(band, 3)):
-            script.append(f"alter vb{bit} dc = {setup['vdd'] * value:.6g}")
-        script += [f"alter vctrl dc = {vctrl:.6g}", f"tran 10p {stop:.3g} 0 10p",
-                   f"wrdata {name}_{n}.txt v(out)", "destroy all"]
+    for band in sorted({band for band, _ in points}):
+        volts = [vctrl for each, vctrl in points if each == band]
+        script += settle_plates(setup, band, float(np.median(volts)))
+        for n, (each, vctrl) in enumerate(points):
+            if each == band:
+                script += [f"alter vctrl dc = {vctrl:.6g}", f"tran 10p {stop:.3g} 0 10p",
+                           f"wrdata {name}_{n}.txt v(out)", "destroy all"]
 
     # The divider's clock input is an inv_12 of nearly equal gate, as in the osc testbench,
     # because the divider would slow every run several times.
-    minutes = simulate(setup, name, "\n".join([*lines, *control(*script)]))
+    minutes = simulate(setup, name, "\n".join([*oscillator_lines(setup), *control(*script)]))
 
     found = []
     for n in range(len(points)):

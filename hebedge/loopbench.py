@@ -28,7 +28,8 @@ RELEASE        = SINE_START + PERIOD / 4     # middle of the long gap after edge
 STEP_AT        = RELEASE                     # also a sine peak, where the shift moves the input least
 SETTLE_STOP    = 1.5e-6                      # settling run; the model's tail is under 8 ps of drift there
 LOCKED_CYCLES  = 10
-LOCKED_STOP    = RELEASE + (LOCKED_CYCLES + 0.25) * PERIOD
+LOCKED_LEAD    = 2              # reference cycles between release and the jitter window
+LOCKED_STOP    = RELEASE + (LOCKED_LEAD + LOCKED_CYCLES + 0.25) * PERIOD
 WINDOW         = 10 * PERIOD    # last ten reference cycles
 START_STOP     = 3 * PERIOD + 5e-9           # start run with the PFD off, to the last sample and edge it reads
 CAPTURE_GUARD  = 0.2                         # share of a VCO cycle kept between REF0 and the capturing edge
@@ -199,6 +200,8 @@ def lock_run(setup, band, trims, vctrl, coupling, stop, name, pfd_on=True, shift
         f".ic v(xdut.vctrl)={vctrl:.5f}",
         *[f".ic v(xdut.xcmp_{key}.thr)={value:.6g}" for key, value in coupling.get("thresholds", {}).items()],
         *[".ic v(xdut.xvco.ring1)=0"] * ("vco" not in setup.get("stand_in_names", [])),
+        *[f".ic v(xdut.xvco.{plate})={level:.6g}" for plate, level in coupling.get("plates", {}).items()
+          if "vco" not in setup.get("stand_in_names", [])],
         f".save {' '.join(probes)}",
         f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
         ".control",
@@ -260,10 +263,8 @@ def start_run(setup, band, trims, vctrl, coupling, taus):
     minutes = lock_run(setup, band, trims, vctrl, coupling, stop=START_STOP, name="start", pfd_on=False)
     _, names = lock_probes()
     table = measure.read_table(setup["folder"] / "start.txt", names)
-    # The oscillator's band capacitors start where the operating point leaves their bottom plates and
-    # creep faster over microseconds (hebedge design failures, note 2.5), so its frequency is taken around the release.
     clock = measure.edge_times(table["time"], table["clkout"], setup["vdd"] / 2, "rise")
-    frequency = measure.mean_frequency(clock, SINE_START, SINE_START + PERIOD)
+    frequency = measure.mean_frequency(clock, SINE_START, START_STOP)
     print(f"start_frequency_mhz = {frequency / 1e6:.3f}")
     charges, early, settled = start_offsets(table, taus)
     mended = dict(coupling, thresholds=settled)
@@ -606,6 +607,7 @@ def judge_lock(setup, name, settling):
     if not settling:
         print(f"dj_pp_ps = {measure.tie_peak_to_peak(window_clock) * 1e12:.2f}")
         print(f"power_mw = {measure.mean_power(table['time'], table['idd'], setup['vdd'], start, stop) * 1e3:.3f}")
+        acquiring(table, clock, start, stop)
 
     # Per-index errors and inputs
     for k in range(6):
@@ -637,6 +639,20 @@ def judge_lock(setup, name, settling):
     if np.any(indices < 0):
         failures.append(f"IDX is not one-hot at {int(np.sum(indices < 0))} reference edges")
     return [f"{'settling' if settling else 'locked'} run: {failure}" for failure in failures], ref_times, errors, indices
+
+
+def acquiring(table, clock, start, stop):
+    """Control voltage change and frequency error of each half across the window, and the jitter of
+    its last half, so that a run still acquiring shows it."""
+    first = measure.mean_value(table["time"], table["vctrl"], start, start + PERIOD)
+    last = measure.mean_value(table["time"], table["vctrl"], stop - PERIOD, stop)
+    middle = (start + stop) / 2
+    halves = [measure.frequency_error_ppm(clock, OUTPUT_HZ, *window) for window in ((start, middle), (middle, stop))]
+    late = clock[(clock > middle) & (clock <= stop)]
+    print(f"locked_vctrl_change_mv = {(last - first) * 1e3:.3f}")
+    print(f"locked_freq_error_first_half_ppm = {halves[0]:.3f}")
+    print(f"locked_freq_error_last_half_ppm = {halves[1]:.3f}")
+    print(f"locked_dj_last_half_ps = {measure.tie_peak_to_peak(late) * 1e12:.2f}")
 
 
 def responses(expected, measured, own, tail):
@@ -764,8 +780,18 @@ def loop_bench(setup):
     """
     started = cpu_seconds()
     parameters, band, vctrl, trims = model_codes(setup, blocks, model)
+    tuning = model.Tuning(*parameters.bands[(MODE, band)])
+
+    # Oscillator alone with settled band plates, for the plates' starts and a first lock voltage
+    plates, alone, minutes = blocks.plate_levels(setup, band, vctrl)
+    start_vctrl = vctrl + (OUTPUT_HZ - alone) / tuning.gain(vctrl)
+    print(f"plates_frequency_mhz = {alone / 1e6:.3f}")
+    print(f"start_vctrl_v = {start_vctrl:.4f}")
+    print(f"plates_minutes = {minutes:.2f}")
+
     taus, _ = threshold_tau(setup, trims)
-    coupling, start = start_run(setup, band, trims, vctrl, coupling_lead(setup, band, trims), taus)
+    coupling = dict(coupling_lead(setup, band, trims), plates=plates)
+    coupling, start = start_run(setup, band, trims, start_vctrl, coupling, taus)
     parameters, trims, coupling, moved = chip_calibration(parameters, band, vctrl, trims, coupling, start, setup["vdd"])
     start = dict(start, error=start["error"] - moved)
     stand_ins, behavioural_error = behavioural_blocks(setup, parameters, band, vctrl, start)
@@ -781,10 +807,10 @@ def loop_bench(setup):
     codes = tuple(trims[key] for key in "zhl")
     print(f"step_error_pct = {step_error(model, parameters, band, vctrl, codes, ref_times, errors, indices):.2f}")
 
-    # Transistors alone, started in lock: the frequency and restart error of the start run are taken out
-    tuning = model.Tuning(*parameters.bands[(MODE, band)])
-    locked_vctrl = vctrl + (OUTPUT_HZ - start["frequency"]) / tuning.gain(vctrl)
-    early = (start["at"] - start["capture"]) * (1 - start["frequency"] / OUTPUT_HZ)
+    # Transistors alone, started in lock. The start run's restart error is taken out, less the time
+    # that the lock frequency gains on the start run's from t = 0 to the first edge after release.
+    locked_vctrl = start_vctrl + (OUTPUT_HZ - start["frequency"]) / tuning.gain(start_vctrl)
+    early = start["at"] * (1 - start["frequency"] / OUTPUT_HZ)
     print(f"locked_vctrl_start_v = {locked_vctrl:.4f}")
     minutes = lock_run(setup, band, trims, locked_vctrl, coupling, LOCKED_STOP, "locked", shift=start["error"] - early)
     print(f"locked_run_minutes = {minutes:.2f}")
