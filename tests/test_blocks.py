@@ -415,3 +415,29 @@ def test_parameters_field_names():
     with pytest.raises(BenchError):
         blocks.parameters(values)
 
+
+
+# ----------------------------------------------------------------------------
+# Band capacitor plates
+# ----------------------------------------------------------------------------
+
+def test_off_plates_follow_the_high_bits():
+    assert blocks.off_plates(0) == []
+    assert blocks.off_plates(1) == ["sw1_0", "sw2_0", "sw3_0"]
+    assert blocks.off_plates(6) == ["sw1_1", "sw1_2", "sw2_1", "sw2_2", "sw3_1", "sw3_2"]
+    assert len(blocks.off_plates(7)) == 9
+
+
+@pytest.mark.parametrize("band", [-1, 8])
+def test_off_plates_refuse_a_band_outside_three_bits(band):
+    with pytest.raises(BenchError):
+        blocks.off_plates(band)
+
+
+def test_plate_search_moves_each_off_plate_from_its_trough():
+    lines = blocks.settle_plates({"vdd": 1.8}, 2, 0.7)
+    assert "alterparam band1_v = 1.8" in lines and "alterparam band0_v = 0" in lines
+    assert "alterparam plate_sw2_1 = 1.8" in lines and "alterparam plate_sw2_0 = 0" in lines
+    moves = [line for line in lines if line.startswith("let level_") and "trough_" in line]
+    assert len(moves) == blocks.PLATE_PASSES * 3
+    assert lines[-1] == "reset"

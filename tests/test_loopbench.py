@@ -427,3 +427,51 @@ def test_behavioural_restart_error_and_capture(tmp_path, capsys, late):
     out = capsys.readouterr().out
     assert "behavioural_restart_rise = 26" in out and "behavioural_capture_margin = 0.500" in out
     assert path.exists()
+
+
+# ----------------------------------------------------------------------------
+# Window of the run on transistors alone
+# ----------------------------------------------------------------------------
+
+def acquiring_table(first_ppm, last_ppm, vctrl_start, vctrl_end, wobble=0.0):
+    """Clock edges whose frequency error steps between the two halves of the window, a 20 MHz time
+    error of `wobble` seconds in amplitude on the last half, and a control ramp."""
+    start, stop = 0.0, 10 * loopbench.PERIOD
+    middle = (start + stop) / 2
+    first = np.arange(start, middle, 1 / (loopbench.OUTPUT_HZ * (1 + first_ppm * 1e-6)))
+    last = first[-1] + np.cumsum(np.full(int((stop - first[-1]) * loopbench.OUTPUT_HZ), 1 / (loopbench.OUTPUT_HZ * (1 + last_ppm * 1e-6))))
+    last = last[last <= stop]
+    clock = np.concatenate([first, last + wobble * np.cos(2 * np.pi * loopbench.REFERENCE_HZ * (last - middle))])
+    time = np.linspace(start, stop, 2001)
+    table = {"time": time, "vctrl": vctrl_start + (vctrl_end - vctrl_start) * time / stop}
+    return table, clock, start, stop
+
+
+def printed_values(capsys):
+    return {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_acquiring_known(capsys):
+    loopbench.acquiring(*acquiring_table(400, 0, 0.640, 0.636))
+    printed = printed_values(capsys)
+    assert printed["locked_vctrl_change_mv"] == pytest.approx(-3.6, abs=0.05)  # first and last cycle means
+    assert printed["locked_freq_error_first_half_ppm"] == pytest.approx(400, abs=20)
+    assert printed["locked_freq_error_last_half_ppm"] == pytest.approx(0, abs=20)
+    assert printed["locked_dj_last_half_ps"] < 1
+
+
+def test_acquiring_halves_in_either_order(capsys):
+    loopbench.acquiring(*acquiring_table(0, 400, 0.636, 0.640, wobble=5e-12))
+    printed = printed_values(capsys)
+    assert printed["locked_vctrl_change_mv"] == pytest.approx(3.6, abs=0.05)
+    assert printed["locked_freq_error_first_half_ppm"] == pytest.approx(0, abs=20)
+    assert printed["locked_freq_error_last_half_ppm"] == pytest.approx(400, abs=20)
+    assert printed["locked_dj_last_half_ps"] == pytest.approx(10, abs=0.5)
+
+
+def test_acquiring_without_clock_fails():
+    table, clock, start, stop = acquiring_table(0, 0, 0.64, 0.64)
+    with pytest.raises(ValueError):
+        loopbench.acquiring(table, clock[clock < (start + stop) / 2], start, stop)
+    with pytest.raises(ValueError):
+        loopbench.acquiring(dict(table, vctrl=table["vctrl"][:10]), clock, start, stop)
