@@ -59,13 +59,21 @@ XMns3 nbot3 nbias vss   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.1
 * Capacitor band
 * ----------------------------------------------------------------------------
 
+* off-switch gate level
+* A high bit puts its switches' gates on voff, not ground, so each off switch
+* mirrors XMoffref and bleeds its bottom plate down, while a plate that dips
+* below ground turns its switch on in reverse. The plate then sits with its
+* trough near -0.1 V instead of floating and creeping over microseconds.
+XMoffsrc voff pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long copy of the bias mirror, about 85 nA near 960 MHz at tt
+XMoffref voff voff vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bit 1 switch replica, off switches sink about 15 nA per fF
+
 * A bit low connects its capacitors, so code 0 is the slowest band.
 XMinv0p b0n b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static bit inverter, minimum size
-XMinv0n b0n b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static bit inverter, minimum size
+XMinv0n b0n b0 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static bit inverter, low rail on voff
 XMinv1p b1n b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static bit inverter, minimum size
-XMinv1n b1n b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static bit inverter, minimum size
+XMinv1n b1n b1 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static bit inverter, low rail on voff
 XMinv2p b2n b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static bit inverter, minimum size
-XMinv2n b2n b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static bit inverter, minimum size
+XMinv2n b2n b2 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static bit inverter, low rail on voff
 
 * ring node 1
 XC1_0 ring1 sw1_0 sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05 $ 2.9 fF, sets the top band step near 1.14 at ss_hot
