@@ -67,7 +67,7 @@ let fnow   = 0
 let fclamp = 0
 let pvco   = 0
 let pout   = 0
-let trough_target = 0
+let trough_target = -0.1
 let plates = vector(72)
 let plate_worst = 0
 
@@ -88,10 +88,10 @@ while band < 8
   alterparam band0_v = $&v0
   alterparam vctrl_v = 0.85
 
-* An off plate floats behind its switch and is pumped through the switch junction for
-* microseconds from the operating point, moving the frequency by up to 0.6%. Two short
-* runs move each off plate's start until its trough sits at trough_target, the first
-* from the supply, where no trough reaches ground.
+* An off plate's mirror clamp takes about 100 ns from the operating point to settle its
+* trough near -0.1 V, and the plate is worth up to 0.8% of frequency. Two short runs move
+* each off plate's start until its early troughs sit at trough_target, the first from
+* the supply.
   foreach p sw1_0 sw2_0 sw3_0
     let off_$p = bit0
   end
@@ -112,10 +112,10 @@ while band < 8
     end
     reset
     if pass < 2
-      tran 10p 14n 0 10p
+      tran 10p 6n 0 10p
       foreach p sw1_0 sw2_0 sw3_0 sw1_1 sw2_1 sw3_1 sw1_2 sw2_2 sw3_2
         if off_$p > 0
-          meas tran trough min v(xvco.$p) from=8n to=14n
+          meas tran trough min v(xvco.$p) from=2n to=6n
           let level_$p = level_$p - trough + trough_target
         end
       end

@@ -24,11 +24,12 @@ TARGET_HZ       = {1: 960e6, 0: 720e6}
 VCTRL_POINTS    = (0.5, 0.675, 0.85, 1.025, 1.2)
 VCO_STOP        = 9e-9
 VCO_SETTLE      = 2.5e-9
-PLATE_TROUGH    = 0.0       # settled trough of an off band plate; below it the switch conducts
-PLATE_RUN       = 14e-9     # one pass of the plate search, about 13 cycles
-PLATE_READ      = 6e-9      # troughs read over the last cycles of a pass
+PLATE_TROUGH    = -0.1      # off plate trough held by the switch's mirror clamp, -99 to -111 mV over corners
+PLATE_EARLY     = (2e-9, 6e-9)   # troughs of a pass read in its first cycles, before the clamp moves them
 PLATE_PASSES    = 2
-PLATE_TOLERANCE = 5e-3      # two passes leave the troughs within 2 mV
+PLATE_CHECK     = 25e-9     # run after the search, for the frequency and the troughs' check
+PLATE_READ      = 6e-9      # troughs of the check read over the last cycles of its run
+PLATE_TOLERANCE = 0.02      # the clamp's own level lies within 11 mV of PLATE_TROUGH
 ICP_VCTRL       = (0.6, 0.85, 1.1)
 HOLD_VCTRL      = 0.85
 FILTER_HZ       = 500e3
@@ -423,12 +424,11 @@ def oscillator_lines(setup, prefix="xvco."):
 def settle_plates(setup, band, vctrl):
     """Control lines that start every off plate of `band` at its settled level, at `vctrl`.
 
-    An off plate floats behind its switch, and from the operating point it is pumped through the
-    switch junction for microseconds while the frequency creeps by up to 0.6%. Settled, its trough
-    sits at PLATE_TROUGH. Each pass starts the plates at the levels found so far, runs the ring for
-    PLATE_RUN and moves each start by its trough's distance from PLATE_TROUGH; the first pass
-    starts them at the supply, where no trough reaches ground. The last reset leaves the deck with
-    the settled starts.
+    An off plate is held behind its switch by a mirror clamp that settles it with its trough near
+    PLATE_TROUGH in about 100 ns from the operating point, a hidden state worth up to 0.8% of
+    frequency. Each pass starts the plates at the levels found so far, runs the ring for a few
+    cycles and moves each start by its early troughs' distance from PLATE_TROUGH; the first pass
+    starts them at the supply. The last reset leaves the deck with the settled starts.
     """
     off = off_plates(band)
     lines = [f"alterparam vctrl_v = {vctrl:.6g}"]
@@ -439,9 +439,9 @@ def settle_plates(setup, band, vctrl):
         lines += [f"let level_{plate} = {level:.6g}", f"alterparam plate_{plate} = {level:.6g}"]
     lines.append("reset")
     for _ in range(PLATE_PASSES if off else 0):
-        lines.append(f"tran 10p {PLATE_RUN:.3g} 0 10p")
+        lines.append(f"tran 10p {PLATE_EARLY[1]:.3g} 0 10p")
         for plate in off:
-            lines += [f"meas tran trough_{plate} min v(xvco.{plate}) from={PLATE_RUN - PLATE_READ:.3g} to={PLATE_RUN:.3g}",
+            lines += [f"meas tran trough_{plate} min v(xvco.{plate}) from={PLATE_EARLY[0]:.3g} to={PLATE_EARLY[1]:.3g}",
                       f"let level_{plate} = level_{plate} - trough_{plate} + {PLATE_TROUGH:.6g}",
                       f"alterparam plate_{plate} = $&level_{plate}"]
         lines += ["destroy all", "reset"]
@@ -453,12 +453,12 @@ def plate_levels(setup, band, vctrl):
     run of the oscillator alone at the band and control voltage."""
     script = ["set wr_singlescale", *settle_plates(setup, band, vctrl),
               *[f"echo plate_{plate} = $&level_{plate}" for plate in PLATES],
-              f"tran 10p {PLATE_RUN + VCO_STOP:.3g} 0 10p",
+              f"tran 10p {PLATE_CHECK:.3g} 0 10p",
               f"wrdata plates.txt v(out) {' '.join(f'v(xvco.{plate})' for plate in off_plates(band))}"]
     minutes = simulate(setup, "plates", "\n".join([*oscillator_lines(setup), *control(*script)]))
     levels = read_values((setup["folder"] / "plates.log").read_text(), [f"plate_{plate}" for plate in PLATES])
     table = read_waves(setup["folder"] / "plates.txt", ["out", *off_plates(band)])
-    stop = PLATE_RUN + VCO_STOP
+    stop = PLATE_CHECK
     frequency = mean_frequency(rises(table, "out", setup["vdd"] / 2), VCO_SETTLE, stop)
     for plate in off_plates(band):
         late = table["time"] > stop - PLATE_READ
@@ -473,18 +473,13 @@ def oscillators(setup, name, points, stop, settle):
     """Frequencies of one VCO, loaded as in the chip, at each (band, vctrl) point in turn.
 
     The points run one after another in one deck, because free-running copies side by side
-    force a time step on every copy at every copy's edges. The plates of each band are settled
-    once, at the middle of its points' control voltages, because their troughs move under 4 mV
-    from 0.5 to 1.2 V.
+    force a time step on every copy at every copy's edges. The plates are settled at every point,
+    because the clamp's level follows the control voltage.
     """
     script = ["set wr_singlescale"]
-    for band in sorted({band for band, _ in points}):
-        volts = [vctrl for each, vctrl in points if each == band]
-        script += settle_plates(setup, band, float(np.median(volts)))
-        for n, (each, vctrl) in enumerate(points):
-            if each == band:
-                script += [f"alter vctrl dc = {vctrl:.6g}", f"tran 10p {stop:.3g} 0 10p",
-                           f"wrdata {name}_{n}.txt v(out)", "destroy all"]
+    for n, (band, vctrl) in enumerate(points):
+        script += [*settle_plates(setup, band, vctrl), f"tran 10p {stop:.3g} 0 10p",
+                   f"wrdata {name}_{n}.txt v(out)", "destroy all"]
 
     # The divider's clock input is an inv_12 of nearly equal gate, as in the osc testbench,
     # because the divider would slow every run several times.
