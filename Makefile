@@ -8,7 +8,7 @@ LOCK    := build/lock
 PLOTS   := build/plots
 LOCKS   ?= $(LOCK)
 
-.PHONY: setup lock plots test unit signoff crossings clean
+.PHONY: setup lock plots test unit signoff crossings fine-step clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -51,6 +51,13 @@ signoff:
 
 crossings:
 	$(PYTHON) tools/crossings.py --config $(CONFIG) --report doc/crossings.rst
+
+# ----------------------------------------------------------------------------
+# Jitter window of the tt lock run again at a 5 ps step, after `make lock`
+# ----------------------------------------------------------------------------
+
+fine-step:
+	$(PYTHON) tools/fine_step.py --run $(LOCK)/spec/loop/tt --step 5e-12
 
 clean:
 	rm -rf build

@@ -193,6 +193,36 @@ further, because the analog divider replaced the trial with an exact
 calculation of its restart rise and DIV times, after which the transistors
 saw steps of 198.8 to 214.4 ps in both CI runs.
 
+1.15 Jitter run still acquiring in its window
+---------------------------------------------
+
+The ten cycles on transistors alone read 42.6, 147.5 and 51.2 ps of
+deterministic jitter at tt, ss_hot and ff_cold (CI run of commit 69be6ed),
+while their last five cycles read 7.4, 15.3 and 11.9 ps: the run was still
+acquiring. Three things put it off lock at release. The band capacitor plates
+started at the operating point and crept for microseconds (note 2.5), the
+start run that gives the restart error ran at another control voltage than the
+locked run, and its correction for the frequency difference counted only the
+time from the REF0 capture (26 ns short). The window also opened 12.5 ns after
+release.
+
+Attempt 4 starts every off plate where a short run of the oscillator alone at
+the run's band and control voltage leaves it settled, makes the start run at
+the lock voltage that this run predicts, corrects the restart error for the
+remaining frequency difference over the whole time from t = 0, and opens the
+window two reference cycles after release. The run now prints the control
+voltage change and the frequency error of each half of the window. With
+floating plates started at a trough of 0 V (loop testbench outside CI at the
+three corners, schematic, before the plate circuit of note 2.5), the control
+voltage moved 0.009, 0.332 and -0.005 mV across the window, the halves were
+within 22 ppm, and the jitter read 4.12, 4.32 and 13.45 ps at tt, ss_hot and
+ff_cold. What is left is the pattern's own static error: at ff_cold the edge
+indices sit at -21.9 to +29.7 ps after calibration, with the +-A/2
+comparators' rise-to-fall spacings 34 and 32 ps from balance. One code moves a
+spacing by about 53 ps there (1.126 mV against a 42 mV/ns slope at 30
+degrees, both edges), so calibration on the start run's thresholds leaves a
+little more than the half code that calibration on the chip would.
+
 2. Oscillator
 =============
 
@@ -226,8 +256,8 @@ Plain binary weights gave a step of 1.172 at ss_hot. Bit 0 was made smaller
 and bit 1 a little under twice bit 0, which brings every step to 1.146 or
 less.
 
-2.5 Band capacitor plates float when off (open)
------------------------------------------------
+2.5 Band capacitor plates floated when off
+------------------------------------------
 
 A bit high leaves its capacitors' bottom plates behind an off switch. The
 operating point leaves them anywhere (0.19 V on ring node 2, 0.66 V on the
@@ -243,15 +273,77 @@ oscillator alone for 1 us at tt: a keeper from each bottom plate to ground
 (NMOS, gate on the bit) or to the supply (PMOS, gate on the inverted bit),
 0.42 um wide and 4 or 16 um long. Each held its plates and took the creep
 out (806.735 against 806.736 MHz over 0.7 us; schematic, outside CI), but
-the on keeper's channel
-loads the plate as a capacitor, the more the longer it is: 807 and 819 MHz at
-4 um, 639 and 653 MHz at 16 um, against 959 MHz without. A keeper needs a
-resistance well above 1/(omega C) of the smallest capacitor (57 kohm) with
-well under a femtofarad on the plate, which a device in strong inversion
-cannot give. The loop tracks the creep,
-and the transistor lock run takes its starting control voltage from the
-frequency around the release. A fix that holds the plates through a high
-impedance without loading the ring is open (signoff/pending).
+the on keeper's channel loads the plate as a capacitor, the more the longer
+it is: 807 and 819 MHz at 4 um, 639 and 653 MHz at 16 um, against 959 MHz
+without. A keeper needs a resistance well above 1/(omega C) of the smallest
+capacitor (57 kohm) with well under a femtofarad on the plate, which a device
+in strong inversion cannot give.
+
+The fix kept makes each off switch a current source. The bit inverters' low
+rail is a node (voff) set by a diode-connected replica of the bit 1 switch
+(nfet_01v8 2/0.15) fed by a 0.42/10 copy of the ring's PMOS bias mirror, so an
+off switch sinks about 15 nA per fF of its capacitor while its plate is above
+ground and conducts in reverse as soon as the plate dips below it. The plate
+then settles with its trough near -0.1 V (-99 to -111 mV over the corners,
+and within 5 mV for half or twice the current) in about 100 ns from the
+operating point. A 0.42 um replica at about 40 nA held at tt but drifted 99
+ppm at ss_hot, because voff itself settled with a 40 ns time constant; the
+2 um replica at twice the current does not. The next table gives the
+oscillator alone from its operating point (loads of the osc testbench, 1 us,
+10 ps maximum step, schematic, outside CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, band, control
+     - plates
+     - 20 to 120 ns (MHz)
+     - 900 to 1000 ns (MHz)
+     - 150 to 1000 ns
+   * - tt, 6, 0.6387 V
+     - floating
+     - 959.042
+     - 961.184
+     - +1210 ppm
+   * -
+     - held
+     - 961.827
+     - 961.764
+     - +5.1 ppm
+   * - ss_hot, 7, 0.879 V
+     - floating
+     - 963.452
+     - 966.960
+     - +1916 ppm
+   * -
+     - held
+     - 963.672
+     - 963.542
+     - +2.1 ppm
+   * - ff_cold, 2, 0.831 V
+     - floating
+     - 959.991
+     - 960.309
+     - +179 ppm
+   * -
+     - held
+     - 961.033
+     - 961.033
+     - +0.5 ppm
+
+Against floating plates started near their settled level, the held plates
+cost 0.01 to 0.57% of frequency at 0.85 V at tt (the most in band 7), up to
+0.78% at ss_hot and 0.30% at ff_cold, and the supply current is unchanged
+within 1.4 uA. The osc, divider and start-up testbenches meet every row at
+the three corners with the circuit (divider headroom 12.7% at ss_hot against
+13.6% before, because the clamp frequency rose 0.5%).
+
+The plates are still a state that a short run does not settle, so every
+oscillator figure starts them at their settled level: the osc testbench and
+the block measurement's tuning curves move each off plate's start in two
+short runs until its troughs in the first cycles sit at -0.1 V, and the lock
+runs start each plate where a short run of the oscillator alone at their band
+and control voltage leaves it.
 
 3. Divider
 ==========

@@ -212,6 +212,13 @@ stand-ins of `--behavioural`, which CI does not run).
 | `make lock` | installs the Python packages, runs the loop testbench at the typical corner and draws the plots in doc/plots |
 | `make test` | installs the Python packages, runs the unit tests and then `signoff run signoff/hebedge.toml` |
 
+`make lock` takes about 35 CPU-minutes. It prints one line a row, such as
+`row deterministic_jitter, met on the schematic: 4.12 ps (at most 15) at tt`,
+and a row that misses reads `missed` in place of `met`. The plots are drawn
+in either case, and the target then ends with the testbench's exit status,
+which is not zero when a row misses or a run fails. A run that fails before
+the settling run leaves no lock waveforms, so only the tuning plot is drawn.
+
 `signoff` is the sign-off tool that the project needs, and it must be on the
 path. Its last line is the verdict, and only SIGNOFF PASS is signed off. While
 rows of the specification are open the verdict is SIGNOFF OPEN, and every
