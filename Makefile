@@ -53,7 +53,7 @@ crossings:
 	$(PYTHON) tools/crossings.py --config $(CONFIG) --report doc/crossings.rst
 
 # ----------------------------------------------------------------------------
-# Jitter window of the tt lock run again at a 5 ps step, after `make lock`
+# Start and jitter runs of the tt lock again at a 5 ps step, after `make lock`
 # ----------------------------------------------------------------------------
 
 fine-step:

@@ -12,6 +12,8 @@ fine_step = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(fine_step)
 
 DECK = """* locked
+Bsine emf 0 V = 0.4*sin(2*pi*2e+07*(time-2.5e-08--5.16297e-10*min(max((time-3.75e-08)/0.5e-9,0),1))--0.00414271)
+.ic v(xdut.vctrl)=0.63753
 .tran 2e-11 6.5e-07 0 2e-11
 .control
 run
@@ -21,7 +23,7 @@ wrdata locked.txt v(clkout)
 
 
 def test_finer_deck_sets_both_steps_and_a_new_output():
-    text = fine_step.finer_deck(DECK, 5e-12)
+    text = fine_step.finer_deck(DECK, 5e-12, "locked")
     assert ".tran 5e-12 6.5e-07 0 5e-12" in text
     assert "wrdata locked_fine.txt v(clkout)" in text
     assert "2e-11" not in text
@@ -32,4 +34,25 @@ def test_finer_deck_sets_both_steps_and_a_new_output():
                                   DECK.replace("wrdata locked.txt", "wrdata other.txt")])
 def test_finer_deck_refuses_other_decks(deck):
     with pytest.raises(ValueError):
-        fine_step.finer_deck(deck, 5e-12)
+        fine_step.finer_deck(deck, 5e-12, "locked")
+
+
+def test_restarted_deck_moves_the_start_and_the_shift():
+    text = fine_step.restarted(DECK, 0.641234, 3.5e-10)
+    assert ".ic v(xdut.vctrl)=0.641234" in text
+    assert "(time-2.5e-08-3.5e-10*min(max((time-3.75e-08)" in text
+    text = fine_step.restarted(DECK, 0.6, -2e-10)
+    assert "(time-2.5e-08--2e-10*min(max(" in text
+
+
+def test_restarted_refuses_a_deck_without_its_start():
+    with pytest.raises(ValueError):
+        fine_step.restarted(DECK.replace(".ic v(xdut.vctrl)=0.63753\n", ""), 0.6, 0.0)
+
+
+def test_printed_values_known_and_missing():
+    log = "start_vctrl_v = 0.6359\nstart_frequency_mhz = 959.150\nother = 1\n"
+    assert fine_step.printed(log, ("start_vctrl_v", "start_frequency_mhz")) == {"start_vctrl_v": 0.6359,
+                                                                               "start_frequency_mhz": 959.15}
+    with pytest.raises(ValueError):
+        fine_step.printed(log, ("locked_vctrl_start_v",))

@@ -346,7 +346,7 @@ mismatch samples at tt, in which only the mid-code threshold is searched.
 The model and loop testbenches are one script (`python3 -m hebedge.loopbench
 model` and `... loop`) with every leaf block in `cell`. Each first measures
 its corner's blocks in short decks (hebedge/blocks.py): tuning curves of all
-eight bands, pump currents at 0.6, 0.85 and 1.1 V, the loop filter, the taps,
+eight bands with the band capacitor plates settled, pump currents at 0.6, 0.85 and 1.1 V, the loop filter, the taps,
 coupling gains, comparator thresholds, trim steps, rise and fall delays and
 mismatch sigma, the PFD reset delay, the sampler offset and the divider delay.
 The comparator decks start each trim DAC output at its steady periodic value,
@@ -362,10 +362,12 @@ sensitivity of frequency to the bias gates, comparator, pump and R1 noise from
 `.noise`, each shaped by the model's transfer functions (hebedge/noise.py).
 The loop testbench calibrates in the model and then uses the specification's
 two-run scheme, because a whole-chip run long enough to settle a 0.2 ns step
-(1.5 us) costs about 33 CPU-minutes a corner. A three-cycle start run of the
-whole chip with the PFD off gives each comparator input's charge offset, each
-trim DAC output's steady periodic value, the frequency around the release and
-the error that the divider restart leaves. From the same run each
+(1.5 us) costs about 33 CPU-minutes a corner. A short run of the oscillator
+alone at the model's band and lock voltage gives each off band plate's settled
+start and a first lock voltage. A three-cycle start run of the whole chip
+with the PFD off, at that voltage, gives each comparator input's charge
+offset, each trim DAC output's steady periodic value, the frequency and the
+error that the divider restart leaves. From the same run each
 comparator's threshold is read as the model needs it to give that comparator's
 rise-to-fall spacing, and the model calibrates again on those thresholds; the
 later runs use these codes. The settling run (1.5 us) has an analog oscillator
@@ -374,8 +376,13 @@ of smooth steps on that phase, restarting on the rise that the start run's
 REF0 capture gives and delayed by the block measurement's divider delay,
 everything else transistors; its reference is shifted at the sine peak where
 the PFD is released by the restart error and the 0.2 ns step. It gives the lock rows and is compared with
-the model on the same step. Ten reference cycles on transistors alone, started
-in lock, give the time interval error of CLKOUT and the supply power. Both
+the model on the same step. The run on transistors alone starts in lock: its
+plates settled, its control voltage moved by the start run's frequency error,
+and its reference shifted by the restart error less what the new frequency
+gains from t = 0 to the release. Its ten-cycle window opens two reference
+cycles after release and gives the time interval error of CLKOUT and the
+supply power, with the control voltage change and the frequency error of each
+half of the window, which show a run still acquiring. Both
 runs are judged from IDX at every REF0 rise, the sampler signs, and the sign
 of every pump correction (the area of the control voltage after each edge);
 the settling run also from the change between the last ten reference cycles
