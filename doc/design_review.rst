@@ -256,7 +256,8 @@ that is still open stands in the pending list of the sign-off.
        the window opens two reference cycles after release.
      - Loop bench, every corner: the run on transistors alone prints the
        control voltage change, the frequency error of each half of the
-       window and the jitter of its last half.
+       window and the jitter of its last half. Row deterministic_jitter,
+       met in the sign-off run of commit 3296f07 (4.32, 3.59 and 13.79 ps).
    * - DR-24
      - The band plates are a hidden state: at tt, band 6 and 0.6387 V the
        oscillator runs at 959.1 MHz from its operating point and 965.2 MHz
@@ -266,9 +267,10 @@ that is still open stands in the pending list of the sign-off.
      - Tuning curves are measured with settled plates. A circuit that
        holds each off plate through a high impedance is tried on the osc
        bench.
-     - Block measurement of the model and loop benches (plates settled in
-       each band); the osc bench. The hold circuit is recorded in the
-       design failures, section 2.
+     - Block measurement of the model and loop benches and the osc bench,
+       which settle the plates at every point and print the troughs' error
+       (osc bench). The hold circuit (off switches as mirror outputs) is
+       kept and recorded in the design failures, note 2.5.
    * - DR-25
      - The -A/2 trim ends at code 127 at ff_cold and 0.64 Vpp with a -3
        sigma offset, and the trim-limit flag then fails the self-test on a

@@ -223,6 +223,26 @@ spacing by about 53 ps there (1.126 mV against a 42 mV/ns slope at 30
 degrees, both edges), so calibration on the start run's thresholds leaves a
 little more than the half code that calibration on the chip would.
 
+With the plate circuit of note 2.5 the sign-off run on a clean clone of commit
+3296f07 (schematic) read 4.32, 3.59 and 13.79 ps, the control voltage moved
++0.018, -0.025 and +0.004 mV across the window, and the frequency error of
+each half stayed within 12 ppm. The row is met at every corner, with 8% to
+spare at ff_cold, where the same static pattern errors (-21.3 to +30.4 ps)
+remain.
+
+The same tt run was repeated outside CI at a 5 ps maximum step (`make
+fine-step`: the start run again at 5 ps, and the jitter run started from it as
+the testbench starts it). The finer step did not reproduce the start: the
+oscillator ran at 960.317 MHz against 959.150 MHz at the same control voltage,
+and the divider's restart left +509 ps at release against -475 ps, nearly one
+VCO cycle apart. Started from those figures, the 5 ps jitter run was not in
+lock: its edges sat 52 to 100 ps late together, its control voltage moved
+1.7 mV across the window, and the jitter read 64.0 ps (14.2 ps over the last
+half). The comparison therefore does not isolate the window's time
+resolution. It shows that the restart's timing inside the divider depends on
+the time step, which the review's finding on the divider's restart (DR-31)
+also points at, and it is left open with that finding.
+
 2. Oscillator
 =============
 

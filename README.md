@@ -28,22 +28,16 @@ threshold from the bang-bang signs of its two edges.
 ## 1. Results
 
 The figures below come from one sign-off run (`make test`, `signoff run
-signoff/hebedge.toml`) on a clean clone of commit 69be6ed with an empty HOME,
-made on 2026-12-21 on an 8-core machine. Its verdict was SIGNOFF FAIL for one
-reason only: signoff/pending still listed lock_phase, which that run met at
-every corner, and the row was taken out of the list in the next commit. The
-last whole run, on that commit (1876e6c), printed the same value for every row
-and ended SIGNOFF OPEN with exit 0. The block and model rows equal, value by
-value, those of the run on commit
-7058f24; the loop rows changed with the calibration on the chip's thresholds
-and the analog stand-ins of the settling run. Block
-rows come from schematic simulations with junction areas and estimated wire
-loads, the model rows from the phase-domain model whose parameters the model
-testbench measured on the same schematics at the same corner, and the loop
-rows from the two runs of the loop testbench, on schematics. No layout is
-drawn yet, so no figure comes from an extracted layout. Where a testbench
-prints a row more than once (per comparator, flop, voltage, mode or case) the
-range is given.
+signoff/hebedge.toml`) on a clean clone of commit 3296f07 with an empty HOME,
+made on 2026-12-21 on an 8-core machine, which ended SIGNOFF OPEN with exit 0:
+every binding row passed except the three rows of the logic flow, which is not
+built, and the three planted faults were caught. Block rows come from
+schematic simulations with junction areas and estimated wire loads, the model
+rows from the phase-domain model whose parameters the model testbench measured
+on the same schematics at the same corner, and the loop rows from the two runs
+of the loop testbench, on schematics. No layout is drawn yet, so no figure
+comes from an extracted layout. Where a testbench prints a row more than once
+(per comparator, flop, voltage, mode or case) the range is given.
 
 The block rows are listed in the next table (schematic).
 
@@ -57,11 +51,11 @@ The block rows are listed in the next table (schematic).
 | trim_spare | comparator.trim_spare_mv | >= 0 mV | 13.01 | 8.41 | 8.64 |
 | delay_match | delay.match_ps | +-20 ps | -4.6 to -2.4 | -0.3 to 1.6 | -13.1 to -5.6 |
 | combiner_pulse_schematic | combiner.pulse_ns | 0.4 to 1.0 ns | 0.60 to 0.68 | 0.86 to 0.95 | 0.42 to 0.51 |
-| osc_low | osc.fmin_mhz | <= 720 MHz | 490.9 | 367.5 | 670.6 |
-| osc_high | osc.fmax_mhz | >= 960 MHz | 1433 | 1071 | 1878 |
-| band_overlap | osc.overlap_pct | >= 10 % | 28.7 | 18.0 | 34.4 |
-| divider_speed (lower bound) | divider.fmax_mhz | >= 1250 MHz | 1688 | 1250 | 2281 |
-| divider_headroom (lower bound) | divider.headroom_pct | >= 10 % | 12 | 13.6 | 12 |
+| osc_low | osc.fmin_mhz | <= 720 MHz | 491.0 | 367.7 | 670.7 |
+| osc_high | osc.fmax_mhz | >= 960 MHz | 1441 | 1075 | 1889 |
+| band_overlap | osc.overlap_pct | >= 10 % | 28.5 | 17.8 | 34.1 |
+| divider_speed (lower bound) | divider.fmax_mhz | >= 1250 MHz | 1706 | 1250 | 2313 |
+| divider_headroom (lower bound) | divider.headroom_pct | >= 10 % | 12 | 12.7 | 12 |
 | divider_index | divider.idx_errors | 0 | 0 | 0 | 0 |
 | cp_window_low | cp.window_low_v | <= 0.5 V | 0.30 | 0.30 | 0.30 |
 | cp_window_high | cp.window_high_v | >= 1.2 V | 1.50 | 1.40 | 1.50 |
@@ -72,8 +66,10 @@ The block rows are listed in the next table (schematic).
 | startup_bias | startup.bias_ua | 14 to 26 uA | 19.7 | 19.3 | 19.7 |
 | startup_ring | startup.ring_mhz | >= 300 MHz | 475 | 349 | 657 |
 
-The divider search starts 12% above the VCO's clamp frequency (or at
-1250 MHz) and stops at the first pass, so its two figures are lower bounds.
+The oscillator figures are taken with the band capacitor plates settled
+(hebedge design failures, note 2.5). The divider search starts 12% above the
+VCO's clamp frequency (or at 1250 MHz) and stops at the first pass, so its two
+figures are lower bounds.
 The pump window figures at 0.30 V are the end of the testbench's sweep.
 
 The model rows are listed in the next table (model, parameters from the
@@ -85,12 +81,12 @@ simulation.
 
 | row | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| bandwidth | model.bandwidth_mhz | 3 to 6 MHz | 4.10 to 5.06 | 3.05 to 3.80 | 4.95 to 5.88 |
-| peaking | model.peaking_db | <= 2 dB | 0.90 to 1.04 | 0.89 to 1.04 | 1.00 to 1.13 |
-| spur | model.spur_dbc | <= -35 dBc | -42.6 worst | -51.5 worst | -36.2 worst |
-| spur_stretch | model.spur_dbc | <= -45 dBc | -42.6 worst | -51.5 worst | -36.2 worst |
-| random_jitter (estimate) | model.rj_ps | <= 10 ps | 6.78 to 8.32 | 7.58 to 9.02 | 6.15 to 7.29 |
-| random_jitter_stretch | model.rj_ps | <= 7 ps | 6.78 to 8.32 | 7.58 to 9.02 | 6.15 to 7.29 |
+| bandwidth | model.bandwidth_mhz | 3 to 6 MHz | 4.12 to 5.08 | 3.07 to 3.81 | 4.95 to 5.88 |
+| peaking | model.peaking_db | <= 2 dB | 0.89 to 1.04 | 0.89 to 1.04 | 1.00 to 1.13 |
+| spur | model.spur_dbc | <= -35 dBc | -42.5 worst | -51.4 worst | -36.2 worst |
+| spur_stretch | model.spur_dbc | <= -45 dBc | **-42.5** worst | -51.4 worst | **-36.2** worst |
+| random_jitter (estimate) | model.rj_ps | <= 10 ps | 6.74 to 8.26 | 7.59 to 8.91 | 6.14 to 7.29 |
+| random_jitter_stretch | model.rj_ps | <= 7 ps | **6.74 to 8.26** | **7.59 to 8.91** | **6.14 to 7.29** |
 | lock_time | model.lock_time_us | <= 5 us | 0.86 | 1.19 to 1.24 | 0.58 |
 | selftest | model.selftest_errors | 0 | 0 | 0 | 0 |
 
@@ -99,11 +95,14 @@ ladder units either side of vcm. Its worst case is at ff_cold, 960 MHz and
 0.64 Vpp, where the +-A/2 bias shift follows the supply (210.9 mV at 1.89 V)
 while A/2 g_c is 156 mV, and the -A/2 trim still ends at code 127 in the four
 sign patterns with a -3 sigma offset on that comparator. The 720 MHz cases
-stay under -40 dBc. Most of the jitter comes from the ring devices
-(35 to 58%) and the VCO's current reference (39 to 62%), while comparators,
-pump and R1 give 1 to 3% each. The plots of phase noise by source
-(doc/plots/phase_noise_*.png) were drawn by tools/noise_plot.py from model
-testbench runs of commit 56bbbac, whose figures equal the sign-off run's.
+stay under -40 dBc. The stretch rows of the spur and the random jitter are
+missed (bold), and gate nothing. In the model testbench runs of commit
+56bbbac, before the plate circuit, most of the jitter came from the ring
+devices (35 to 58%) and the VCO's current reference (39 to 62%), while
+comparators, pump and R1 gave 1 to 3% each. The plots of phase noise by
+source (doc/plots/phase_noise_*.png) were drawn by tools/noise_plot.py from
+those runs. Their random jitter estimates differ from this run's by 1.3% at
+most, and the split by source was not drawn again.
 
 The control logic rows are listed in the next table (logic testbench, no
 corner).
@@ -114,50 +113,54 @@ corner).
 | logic_reset | logic.reset_unknowns | 0 | 0 |
 | logic_latches | logic.latches | 0 | 0 |
 
-The loop rows are listed in the next table (schematic, noiseless transients,
-CI run on commit 69be6ed). The frequency, phase and model-agreement rows come
-from the settling run (1.5 us, oscillator and divider behavioural and fitted
-at the corner, every other block transistors); the jitter and power rows come
-from ten reference cycles on transistors alone, started in lock.
+The loop rows are listed in the next table (schematic, noiseless
+transients). The frequency, phase and model-agreement rows come from the
+settling run (1.5 us, oscillator and divider behavioural and fitted at the
+corner, every other block transistors); the jitter and power rows come from
+ten reference cycles on transistors alone, started in lock, whose window
+opens two reference cycles after release.
 
 | row | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| lock_typical_frequency | loop.freq_error_ppm | <= 100 ppm | 2.8 | | |
-| lock_typical_phase | loop.phase_error_ps | <= 100 ps | 38.4 | | |
-| lock_frequency | loop.freq_error_ppm | <= 100 ppm | 2.8 | 5.4 | 3.8 |
-| lock_phase | loop.phase_error_ps | <= 100 ps | 38.4 | 42.9 | 29.6 |
-| deterministic_jitter | loop.dj_pp_ps | <= 15 ps | **42.6** | **147.5** | **51.2** |
+| lock_typical_frequency | loop.freq_error_ppm | <= 100 ppm | 2.3 | | |
+| lock_typical_phase | loop.phase_error_ps | <= 100 ps | 38.6 | | |
+| lock_frequency | loop.freq_error_ppm | <= 100 ppm | 2.3 | 5.3 | 1.5 |
+| lock_phase | loop.phase_error_ps | <= 100 ps | 38.6 | 43.4 | 30.0 |
+| deterministic_jitter | loop.dj_pp_ps | <= 15 ps | 4.32 | 3.59 | 13.79 |
 | power | loop.power_mw | <= 20 mW | 6.29 | | |
-| model_agreement | loop.step_error_pct | <= 20 % | 5.4 | 6.4 | 3.4 |
+| model_agreement | loop.step_error_pct | <= 20 % | 5.4 | 6.3 | 3.7 |
 
 The next table gives what else the two runs printed.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, lock voltage of the model (V) | 6, 0.639 | 7, 0.881 | 3, 0.746 |
+| band, lock voltage of the model (V) | 6, 0.625 | 7, 0.864 | 3, 0.743 |
+| oscillator alone there, plates settled (MHz) | 954.2 | 958.2 | 958.9 |
+| start run: control voltage (V), frequency (MHz) | 0.6359, 959.15 | 0.8685, 958.16 | 0.7442, 958.89 |
 | trims zero, +A/2, -A/2 of the model's calibration | 64, 55, 71 | 60, 62, 57 | 64, 48, 87 |
 | trims after calibration on the start run's thresholds | 65, 58, 72 | 61, 64, 59 | 66, 50, 82 |
-| error left by the divider restart, transistors (ps) | -307 | +389 | -330 |
-| change between the last two ten-cycle windows (ps) | 4.7 | 6.6 | 2.1 |
-| step seen by the transistors (ps) | 205.1 | 198.8 | 214.4 |
-| largest static difference, model against transistors (ps) | 17.0 | 19.6 | 14.7 |
-| IDX faults, wrong sampler signs, wrong pump signs | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| start and end control voltage of the transistor run (V) | 0.6427, 0.6398 | 0.8736, 0.8692 | 0.7479, 0.7473 |
-| frequency error in the transistor run's last ten cycles (ppm) | 81 | 394 | 80 |
-| supply power of the transistor run (mW) | 6.29 | 5.98 | 7.06 |
+| error left by the divider restart, start run (ps) | -475 | +464 | -367 |
+| change between the last two ten-cycle windows, settling run (ps) | 4.2 | 6.5 | 1.9 |
+| step seen by the transistors (ps) | 205.7 | 198.9 | 214.8 |
+| largest static difference, model against transistors (ps) | 17.3 | 19.8 | 14.7 |
+| IDX faults, wrong sampler signs, wrong pump signs, both runs | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| start and end control voltage of the transistor run (V) | 0.6375, 0.6374 | 0.8730, 0.8728 | 0.7458, 0.7458 |
+| control voltage change across the window (mV) | +0.018 | -0.025 | +0.004 |
+| frequency error, first and last half of the window (ppm) | -11.1, -4.4 | -11.0, -11.1 | +2.6, +2.2 |
+| jitter of the window's last half (ps) | 4.01 | 3.28 | 13.25 |
+| edge errors of the transistor run by index (ps) | -7.7 to +29.2 | -15.7 to +24.3 | -21.3 to +30.4 |
+| supply power of the transistor run (mW) | 6.29 | 5.99 | 7.06 |
 
 The loop settles from the 0.2 ns step on the right pattern at every corner,
-and its response follows the model's within 7% of the step. Calibrated on the
-thresholds that the whole chip shows in its start run (the block decks leave
-them 0.7 to 5 mV off), each edge index keeps within -20 to +42 ps, and
-lock_phase is met at every corner. The deterministic jitter is not: the run on
-transistors alone is still acquiring in its window, because the oscillator's
-band capacitor plates creep for microseconds after the start (hebedge design
-failures, note 2.5), so its control voltage falls 3 to 4 mV through the run at
-tt and ss_hot, and at ff_cold the start's transient is still in the first
-cycles of the window. The row is open in signoff/pending. The lock plots
+and its response follows the model's within 7% of the step. The run on
+transistors alone now starts in lock: its control voltage moves by 0.025 mV
+or less across the window and its frequency error stays within 12 ppm. The
+deterministic jitter that remains is the pattern's own static error, each
+edge index's mean error after calibration. At ff_cold the +-A/2 comparators'
+rise-to-fall spacings sit 35 and 32 ps from balance, which leaves 13.79 ps
+against 15 (hebedge design failures, note 1.15). The lock plots
 (doc/plots/lock_*.png) were drawn by tools/plots.py from the settling
-waveforms of the same CI run.
+waveforms of the same run.
 
 ## 2. Run time
 
@@ -213,7 +216,7 @@ stand-ins of `--behavioural`, which CI does not run).
 | `make test` | installs the Python packages, runs the unit tests and then `signoff run signoff/hebedge.toml` |
 
 `make lock` takes about 35 CPU-minutes. It prints one line a row, such as
-`row deterministic_jitter, met on the schematic: 4.12 ps (at most 15) at tt`,
+`row deterministic_jitter, met on the schematic: 4.32 ps (at most 15) at tt`,
 and a row that misses reads `missed` in place of `met`. The plots are drawn
 in either case, and the target then ends with the testbench's exit status,
 which is not zero when a row misses or a run fails. A run that fails before
@@ -225,7 +228,9 @@ rows of the specification are open the verdict is SIGNOFF OPEN, and every
 open row and unbuilt part stands in signoff/pending with its best figure and
 reason. `make crossings` runs each block's shortest testbench at the
 crossings of the specification's ranges (ss at -40 C, ff at 125 C with
-1.71 V) and writes doc/crossings.rst. It is not part of CI.
+1.71 V) and writes doc/crossings.rst. After `make lock`, `make fine-step`
+repeats its start run and its run on transistors alone at a 5 ps maximum step
+(about 60 CPU-minutes). Neither is part of CI.
 
 ## 4. Blocks
 
