@@ -158,6 +158,9 @@ and the 1.5 us settling run (loop testbench outside CI on the code of commit
 machine; in the CI runs of commits 69be6ed and 1876e6c it took 13.8 to 21.2
 minutes with half the time points of before. A 40 ps maximum step halved
 the points once more but moved REFM edges by up to 9 ps, and was not kept.
+With the plate runs, the settled tuning curves and the longer jitter window
+added, the CI run of commit 5a210f3 took 189.1 CPU-minutes, and the run of
+commit 3296f07, with one more simulation on the machine throughout, 222.8.
 
 1.12 Behavioural oscillator lost its time step to round-off
 -----------------------------------------------------------

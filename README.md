@@ -164,44 +164,43 @@ waveforms of the same run.
 
 ## 2. Run time
 
-The minutes of each testbench in the last whole CI run, on commit 1876e6c,
+The minutes of each testbench in the last whole CI run, on a clean clone of
+commit 5a210f3 (the same figures as the run of commit 3296f07, value by value),
 are given in the next table, as the span of its run folder's files while up
-to eight testbenches ran at once on the machine's 8 cores; each runs one
+to eight testbenches ran at once on the machine's 8 cores. Each runs one
 thread, so the span is close to its CPU time.
 
 | testbench | tt | ss_hot | ff_cold | samples | all corners |
 |---|---|---|---|---|---|
-| comparator | 0.8 | 0.8 | 1.5 | 1.4 (20 at tt) | 4.5 |
-| delay | 2.1 | 2.0 | 2.1 | | 6.2 |
-| combiner | 0.5 | 0.5 | 0.4 | | 1.4 |
-| osc | 2.1 | 2.4 | 2.0 | | 6.5 |
-| divider | 2.6 | 2.8 | 3.1 | | 8.5 |
-| cp | 1.7 | 1.5 | 1.6 | | 4.8 |
-| bbflops | 2.2 | 1.9 | 2.4 | | 6.5 |
-| startup | 0.3 | 0.3 | 0.3 | | 0.9 |
-| model | 5.8 | 5.1 | 8.4 | | 19.3 |
-| loop | 33.6 | 30.5 | 36.0 | | 100.1 |
-| logic (no corner) | 0.8 | | | | 0.8 |
-| faults: comparator, logic, model at every corner of its row | | | | | 3.1, 1.3, 20.8 |
+| comparator | 0.8 | 0.8 | 1.4 | 1.2 (20 at tt) | 4.1 |
+| delay | 1.7 | 1.8 | 1.9 | | 5.4 |
+| combiner | 0.4 | 0.4 | 0.3 | | 1.1 |
+| osc | 2.3 | 2.6 | 2.2 | | 7.1 |
+| divider | 2.7 | 2.6 | 2.8 | | 8.1 |
+| cp | 1.5 | 1.4 | 1.6 | | 4.5 |
+| bbflops | 2.0 | 1.8 | 2.0 | | 5.8 |
+| startup | 0.3 | 0.2 | 0.3 | | 0.8 |
+| model | 6.0 | 5.7 | 9.2 | | 20.8 |
+| loop | 38.1 | 36.2 | 40.5 | | 114.8 |
+| logic (no corner) | 0.9 | | | | 0.9 |
+| faults: comparator, logic, model at every corner of its row | | | | | 1.7, 0.8, 14.3 |
 
-The whole CI job (Python set-up, 317 unit tests and the sign-off) took 55.6
-minutes of wall time and 182.5 CPU-minutes of user time, under the 200
-CPU-minutes that a 2-core machine allows within the CI's 120 minutes. The
-loop testbench spends 7.7 to 10 minutes a corner on block measurements, the
-coupling run, the trim DAC time constants and its three-cycle start run, 13.8
-to 14.9 minutes on the 1.5 us settling run and 8.4 to 11.9 minutes on the ten
-cycles on transistors. Its settling run has half the time points of the run
-of commit 10b78b0 (78,000 against 150,000 at ff_cold), because its oscillator
-and divider are analog (hebedge design failures, note 1.11).
+The whole CI job (Python set-up, 332 unit tests and the sign-off) took 55.2
+minutes of wall time and 189.1 CPU-minutes (187.4 user, 1.7 system), under
+the 200 CPU-minutes that a 2-core machine allows within the CI's 120 minutes.
+The loop testbench spends 7.7 to 10.6 minutes a corner on block measurements,
+the plate run, the coupling run, the trim DAC time constants and its
+three-cycle start run, 18.4 to 19.3 minutes on the 1.5 us settling run and
+9.8 to 10.5 minutes on the run on transistors alone, whose window now opens
+two reference cycles after release. The tuning curves with settled plates
+cost about 1.9 CPU-minutes a block measurement, which is made nine times in a
+sign-off run (model, loop and the model fault at three corners).
 
-The budget has no margin, because the same work does not cost the same CPU
-time from one run to the next on this machine. The CI run before, on commit
-69be6ed, printed the same value for every row, and took 67 minutes and 219.6
-CPU-minutes: loop 43.3, 40.2 and 48.5 minutes (settling runs 18.9 to 21.2,
-transistor runs 12.8 to 16.2), model 6.3, 5.6 and 9.7, and every testbench
-that did not change ran 15 to 78% longer than in the run of commit 10b78b0
-(207.5 CPU-minutes in all, before this change). The item stays open in
-signoff/pending.
+The same work does not cost the same CPU time from one run to the next on
+this machine. The run of commit 3296f07, made with one more simulation on the
+machine throughout, took 70.5 minutes and 222.8 CPU-minutes (220.8 user, 1.9
+system), with the loop testbench's settling runs at 19.4 to 21.0 and its runs
+on transistors alone at 14.6 to 16.9 minutes a corner.
 
 ## 3. Set-up and use
 
