@@ -667,8 +667,8 @@ runs keep each edge index within -20 to +42 ps (phase error 38.4, 42.9 and
 model fell to 15 to 20 ps. What is left is mostly a delay common to the zero
 comparator's two edges (+18 and +38 ps at tt, +42 and +37 ps at ss_hot), which
 no trim takes out. The lock_phase row is met at every corner. The deterministic jitter
-stays open: the transistor run is still acquiring in its window (note 2.5 and
-signoff/pending).
+stayed open, because the transistor run was still acquiring in its window;
+note 1.15 gives the attempt that meets it.
 
 8. Control logic
 ================
