@@ -368,6 +368,21 @@ short runs until its troughs in the first cycles sit at -0.1 V, and the lock
 runs start each plate where a short run of the oscillator alone at their band
 and control voltage leaves it.
 
+2.6 Plate search read troughs the clamp had already moved
+---------------------------------------------------------
+
+The first plate search, written for floating plates, read each off plate's
+trough over the last 6 ns of a 14 ns pass and moved the start to put that
+trough at 0 V. With the clamp of note 2.5 an off plate started at the supply
+is pulled down by about 15 mV/ns during the pass, so the late trough no longer
+tells where the start put it, and the search left starts about 0.2 V high
+(worked through on the oscillator alone at tt, outside CI). The search now
+reads the troughs over 2 to 6 ns of a 6 ns pass, before the clamp moves
+them, and aims at the clamp's own level of -0.1 V. Two passes leave the
+troughs within 2 mV of it on the oscillator alone at tt, and the osc
+testbench prints 7 to 10 mV at the three corners over its measuring window,
+where the clamp has begun to pull them to its own level.
+
 3. Divider
 ==========
 

@@ -404,7 +404,7 @@ def off_plates(band):
     return [plate for plate in PLATES if (band >> int(plate[-1])) & 1]
 
 
-def oscillator_lines(setup, prefix="xvco."):
+def oscillator_lines():
     """One VCO loaded as in the chip, with its band, control voltage and plate starts as parameters."""
     return [
         ".param vctrl_v=0.85 band2_v=0 band1_v=0 band0_v=0",
@@ -416,7 +416,7 @@ def oscillator_lines(setup, prefix="xvco."):
         "xout ck out vdd 0 outdrv",
         "Cw_ck ck 0 12f",
         "Cload out 0 300f",
-        ".ic v(xvco.ring1)=0 " + " ".join(f"v({prefix}{plate})={{plate_{plate}}}" for plate in PLATES),
+        ".ic v(xvco.ring1)=0 " + " ".join(f"v(xvco.{plate})={{plate_{plate}}}" for plate in PLATES),
         ".save v(out) " + " ".join(f"v(xvco.{plate})" for plate in PLATES),
     ]
 
@@ -451,17 +451,17 @@ def settle_plates(setup, band, vctrl):
 def plate_levels(setup, band, vctrl):
     """Settled start of each band capacitor plate and the oscillator's frequency there, from a short
     run of the oscillator alone at the band and control voltage."""
+    off = off_plates(band)
     script = ["set wr_singlescale", *settle_plates(setup, band, vctrl),
               *[f"echo plate_{plate} = $&level_{plate}" for plate in PLATES],
               f"tran 10p {PLATE_CHECK:.3g} 0 10p",
-              f"wrdata plates.txt v(out) {' '.join(f'v(xvco.{plate})' for plate in off_plates(band))}"]
-    minutes = simulate(setup, "plates", "\n".join([*oscillator_lines(setup), *control(*script)]))
+              f"wrdata plates.txt v(out) {' '.join(f'v(xvco.{plate})' for plate in off)}"]
+    minutes = simulate(setup, "plates", "\n".join([*oscillator_lines(), *control(*script)]))
     levels = read_values((setup["folder"] / "plates.log").read_text(), [f"plate_{plate}" for plate in PLATES])
-    table = read_waves(setup["folder"] / "plates.txt", ["out", *off_plates(band)])
-    stop = PLATE_CHECK
-    frequency = mean_frequency(rises(table, "out", setup["vdd"] / 2), VCO_SETTLE, stop)
-    for plate in off_plates(band):
-        late = table["time"] > stop - PLATE_READ
+    table = read_waves(setup["folder"] / "plates.txt", ["out", *off])
+    frequency = mean_frequency(rises(table, "out", setup["vdd"] / 2), VCO_SETTLE, PLATE_CHECK)
+    late = table["time"] > PLATE_CHECK - PLATE_READ
+    for plate in off:
         trough = float(np.min(table[plate][late]))
         if abs(trough - PLATE_TROUGH) > PLATE_TOLERANCE:
             raise BenchError(f"plate {plate} settles with its trough at {trough * 1e3:.1f} mV, "
@@ -483,7 +483,7 @@ def oscillators(setup, name, points, stop, settle):
 
     # The divider's clock input is an inv_12 of nearly equal gate, as in the osc testbench,
     # because the divider would slow every run several times.
-    minutes = simulate(setup, name, "\n".join([*oscillator_lines(setup), *control(*script)]))
+    minutes = simulate(setup, name, "\n".join([*oscillator_lines(), *control(*script)]))
 
     found = []
     for n in range(len(points)):

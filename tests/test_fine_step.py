@@ -48,11 +48,3 @@ def test_restarted_deck_moves_the_start_and_the_shift():
 def test_restarted_refuses_a_deck_without_its_start():
     with pytest.raises(ValueError):
         fine_step.restarted(DECK.replace(".ic v(xdut.vctrl)=0.63753\n", ""), 0.6, 0.0)
-
-
-def test_printed_values_known_and_missing():
-    log = "start_vctrl_v = 0.6359\nstart_frequency_mhz = 959.150\nother = 1\n"
-    assert fine_step.printed(log, ("start_vctrl_v", "start_frequency_mhz")) == {"start_vctrl_v": 0.6359,
-                                                                               "start_frequency_mhz": 959.15}
-    with pytest.raises(ValueError):
-        fine_step.printed(log, ("locked_vctrl_start_v",))

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from hebedge import loopbench, measure  # noqa: E402
+from hebedge import blocks, loopbench, measure  # noqa: E402
 
 TRAN  = re.compile(r"^\.tran (\S+) (\S+) 0 (\S+)$", re.MULTILINE)
 VCTRL = re.compile(r"^\.ic v\(xdut\.vctrl\)=(\S+)$", re.MULTILINE)
@@ -36,18 +36,6 @@ def restarted(text, vctrl, shift):
     return SHIFT.sub(lambda match: f"{match[1]}{shift:.6g}{match[3]}", text)
 
 
-def printed(log, names):
-    values = {}
-    for line in log.splitlines():
-        words = line.split(" = ")
-        if len(words) == 2 and words[0] in names:
-            values[words[0]] = float(words[1])
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ValueError(f"the loop testbench's log lacks {', '.join(missing)}")
-    return values
-
-
 def simulate(folder, deck):
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     (folder / deck.replace(".sp", ".log")).write_text(done.stdout + done.stderr)
@@ -63,7 +51,7 @@ def main():
     args = parser.parse_args()
     folder = Path(args.run)
     names = ("start_vctrl_v", "start_frequency_mhz", "locked_vctrl_start_v")
-    coarse = printed((folder / "command.log").read_text(), names)
+    coarse = blocks.read_values((folder / "command.log").read_text(), names)
 
     # Start run at the finer step: frequency and restart error there
     (folder / "start_fine.sp").write_text(finer_deck((folder / "start.sp").read_text(), args.step, "start"))
