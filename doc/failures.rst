@@ -375,13 +375,14 @@ The first plate search, written for floating plates, read each off plate's
 trough over the last 6 ns of a 14 ns pass and moved the start to put that
 trough at 0 V. With the clamp of note 2.5 an off plate started at the supply
 is pulled down by about 15 mV/ns during the pass, so the late trough no longer
-tells where the start put it, and the search left starts about 0.2 V high
-(worked through on the oscillator alone at tt, outside CI). The search now
-reads the troughs over 2 to 6 ns of a 6 ns pass, before the clamp moves
-them, and aims at the clamp's own level of -0.1 V. Two passes leave the
-troughs within 2 mV of it on the oscillator alone at tt, and the osc
-testbench prints 7 to 10 mV at the three corners over its measuring window,
-where the clamp has begun to pull them to its own level.
+tells where the start put it, and the search would leave starts up to about
+0.2 V high (worked out from the clamp's rate; that search was not run with
+the clamp). The search now reads the troughs over 2 to 6 ns of a 6 ns pass,
+before the clamp moves them, and aims at the clamp's own level of -0.1 V.
+Started that way, the oscillator alone at tt, band 6 and 0.6387 V kept its
+troughs at -104 to -107 mV from 3 to 200 ns (schematic, outside CI), and the
+osc testbench prints 7 to 10 mV of trough error at the three corners over its
+measuring window.
 
 3. Divider
 ==========
