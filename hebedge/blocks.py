@@ -11,7 +11,7 @@ from hebedge import refpath
 from hebedge.decks import BenchError, bits, kit_cells, simulate
 from hebedge.measure import decay_ratio, edge_times, read_table, settled_level
 from hebedge.measure import mean_frequency as frequency_between
-from hebedge.model import BANDS, Parameters
+from hebedge.model import BANDS, PATTERNS, Parameters
 from hebedge.refpath import INPUTS, TRIMS, reference_path
 
 # ----------------------------------------------------------------------------
@@ -52,7 +52,8 @@ SKEW_SPAN       = 32e-12
 BISECTIONS      = 6
 BALANCE_SKEW    = 20e-12
 BALANCE_RUNS    = 4
-DIVIDER_CLOCK   = 1 / 960e6
+GAIN_SKEWS      = (-300e-12, -100e-12, -50e-12, -25e-12, 0.0, 25e-12, 50e-12, 100e-12, 300e-12)
+DIVIDER_STOP    = 15e-9
 MISMATCH_COPIES = 20
 MISMATCH_SEED   = 17
 MISMATCH_SPAN   = 0.02
@@ -804,6 +805,21 @@ def comparator_sigma(setup):
 # PFD, pump charge balance and sampler
 # ----------------------------------------------------------------------------
 
+def charge_curve(points):
+    """(skews, charges) of the edge-pair sweep, refused unless the charge rises with skew through one zero."""
+    if len(points) < 3:
+        raise BenchError(f"{len(points)} points of charge against skew, at least 3 needed")
+    skews, charges = (tuple(float(v) for v in column) for column in zip(*sorted(points)))
+    if any(abs(charge) > 1e-12 or not math.isfinite(charge) for charge in charges):
+        raise BenchError("a skew run has no pump charge measurement")
+    if any(b <= a for a, b in zip(skews, skews[1:])):
+        raise BenchError("charge against skew has repeated skews")
+    above = np.asarray(charges) >= 0
+    if above[0] or not above[-1] or np.count_nonzero(above[1:] != above[:-1]) != 1:
+        raise BenchError("charge against skew does not rise through zero once")
+    return skews, charges
+
+
 def sampler_deck(setup):
     """Sampler 0 against the charge balance of the PFD and pump, and the PFD reset delay.
 
@@ -855,6 +871,11 @@ def sampler_deck(setup):
                "alterparam skew = $&skew", *run,
                "echo balance_skew3 = $&skew", "echo balance_charge3 = $&charge"]
 
+    # Charge against skew, for the detector gain near lock
+    for k, skew in enumerate(GAIN_SKEWS):
+        script += [f"let skew = {skew:.6g}", "alterparam skew = $&skew", *run,
+                   f"echo gain_skew{k} = $&skew", f"echo gain_charge{k} = $&charge"]
+
     # Sampler decision by bisection
     for k in range(BISECTIONS):
         script += ["let skew = (low + high)/2", "alterparam skew = $&skew",
@@ -868,6 +889,7 @@ def sampler_deck(setup):
     text = (setup["folder"] / "blocks_sampler.log").read_text()
     names = [f"{kind}{k}" for k in range(BALANCE_RUNS) for kind in ("balance_skew", "balance_charge")]
     names += [f"{kind}{k}" for k in range(BISECTIONS) for kind in ("skew", "decision")]
+    names += [f"{kind}{k}" for k in range(len(GAIN_SKEWS)) for kind in ("gain_skew", "gain_charge")]
     values = read_values(text, names)
     charges = []
     for k in range(BALANCE_RUNS):
@@ -882,6 +904,7 @@ def sampler_deck(setup):
             raise BenchError(f"sampler run {k} has no decision reading")
         decisions.append((values[f"skew{k}"], int(decision > setup["vdd"] / 2)))
     offset = decision_point(decisions) - balance_point(charges)
+    curve = charge_curve([(values[f"gain_skew{k}"], values[f"gain_charge{k}"]) for k in range(len(GAIN_SKEWS))])
 
     # Reset delay, as the later output's pulse when the other edge leads by BALANCE_SKEW
     half = setup["vdd"] / 2
@@ -889,25 +912,29 @@ def sampler_deck(setup):
     early = read_waves(setup["folder"] / "blocks_pfd0.txt", ["upb", "dn"])
     late = read_waves(setup["folder"] / "blocks_pfd1.txt", ["upb", "dn"])
     reset = (pulse_width(early, "upb", half, False, after) + pulse_width(late, "dn", half, True, after)) / 2
-    return offset, reset, minutes
+    return offset, reset, curve, minutes
 
 
 # ----------------------------------------------------------------------------
 # Divider delay
 # ----------------------------------------------------------------------------
 
-def divider_delay(setup):
-    """VCO edge at the divider's clock pin to DIV rise in mode 1, after the reset and after a restart."""
-    stop = 15e-9
+def divider_run(setup, mode):
+    """The divider from its reset to a restart and on, clocked at its mode's target.
+
+    Gives the clock, REF0 and DIV rises, and for each DIV rise whether IDX 1 is high there.
+    """
+    clock = 1 / TARGET_HZ[mode]
+    name = f"blocks_divider_m{mode}"
     lines = ["Vdd vdd 0 {vdd}",
              "Vlow low 0 0",
-             f"Vclk clksrc 0 PULSE(0 {{vdd}} 0.2n 30p 30p {DIVIDER_CLOCK / 2 - 30e-12:.6g} {DIVIDER_CLOCK:.6g})",
+             f"Vclk clksrc 0 PULSE(0 {{vdd}} 0.2n 30p 30p {clock / 2 - 30e-12:.6g} {clock:.6g})",
              "xck1 clksrc 0 0 vdd vdd ckmid sky130_fd_sc_hd__buf_1",
              "xck2 ckmid 0 0 vdd vdd clk sky130_fd_sc_hd__inv_12",
              "xout clk clkout vdd 0 outdrv",
              "Cload clkout 0 300f",
              "Cw_vco_out clk 0 12f",
-             "Vmode mode 0 {vdd}",
+             f"Vmode mode 0 {{vdd*{mode}}}",
              "Vrst rstsrc 0 PWL(0 0 3n 0 3.05n {vdd})",
              "Vsync syncsrc 0 PWL(0 0 7n 0 7.05n {vdd})",
              "Vref refsrc 0 PULSE(0 {vdd} 8.3n 50p 50p 25n 50n)",
@@ -919,18 +946,61 @@ def divider_delay(setup):
              "xbb low div i0 i1 i2 i3 i4 i5 bb0 bb1 bb2 bb3 bb4 bb5 vdd 0 bbflops",
              "Cw_div div 0 10f",
              *[f"Cw_idx{k} i{k} 0 6f" for k in range(6)],
-             ".save v(clk) v(div)",
-             f".tran 10p {stop:.3g} 0 {MAX_STEP:.3g}"]
-    minutes = simulate(setup, "blocks_divider", "\n".join(
-        [*lines, *control("set wr_singlescale", "run", "wrdata blocks_divider.txt v(clk) v(div)")]))
-
-    table = read_waves(setup["folder"] / "blocks_divider.txt", ["clk", "div"])
+             ".save v(clk) v(div) v(ref0) v(i1)",
+             f".tran 10p {DIVIDER_STOP:.3g} 0 {MAX_STEP:.3g}"]
+    minutes = simulate(setup, name, "\n".join(
+        [*lines, *control("set wr_singlescale", "run", f"wrdata {name}.txt v(clk) v(div) v(ref0) v(i1)")]))
+    table = read_waves(setup["folder"] / f"{name}.txt", ["clk", "div", "ref0", "i1"])
     half = setup["vdd"] / 2
-    output = rises(table, "div", half)
-    output = output[output > 3.5e-9]
+    edges = rises(table, "div", half)
+    index1 = np.interp(edges, table["time"], table["i1"]) > half
+    return rises(table, "clk", half), rises(table, "ref0", half), edges, index1, minutes
+
+
+def restart_figures(clock, ref0, div, index1, pattern):
+    """Clock rise to DIV rise after the reset, and the restart delay: capturing clock rise to edge 0 of the
+    restarted pattern.
+
+    The divider gives no DIV rise for edge 0 of a restart, so edge 0 is worked back from edge 1, the first
+    DIV rise after REF0, by the short gap before it. Edge 1 is known by IDX 1. The delay is negative
+    where edge 0 sits on the clock rise before the capture.
+    """
+    period = float(np.median(np.diff(clock)))
+    output = div[div > 3.5e-9]
     if output.size < 2:
         raise BenchError(f"{output.size} DIV rises after the reset, at least 2 needed")
-    return clock_delay(rises(table, "clk", half), output, DIVIDER_CLOCK), minutes
+    if ref0.size < 1:
+        raise BenchError("no REF0 rise in the divider run")
+    capture = clock[clock > ref0[0]]
+    later = np.asarray(div) > ref0[0]
+    after = np.asarray(div)[later]
+    if capture.size < 1 or after.size < 1:
+        raise BenchError("no clock or DIV rise after the REF0 rise of the divider run")
+    if not np.asarray(index1)[later][0]:
+        raise BenchError("the first DIV rise after REF0 is not edge 1 (IDX 1 low)")
+    restart = float(after[0] - pattern[0] * period - capture[0])
+    if not -period < restart < period:
+        raise BenchError(f"edge 0 of the restart lies {restart * 1e9:.3f} ns from the capturing clock rise, "
+                         "more than a cycle")
+    return clock_delay(clock, output, period), restart
+
+
+def divider_delay(setup):
+    """VCO edge at the divider's clock pin to DIV rise in mode 1, and each mode's restart delay (mode 0, mode 1).
+
+    A restart delay is the time from the clock rise that first follows the REF0 rise to edge 0 of the
+    restarted pattern (restart_figures).
+    """
+    minutes = 0.0
+    restarts = {}
+    delay = None
+    for mode in (1, 0):
+        clock, ref0, div, index1, spent = divider_run(setup, mode)
+        minutes += spent
+        mode_delay, restarts[mode] = restart_figures(clock, ref0, div, index1, PATTERNS[mode])
+        if mode == 1:
+            delay = mode_delay
+    return delay, (restarts[0], restarts[1]), minutes
 
 
 # ----------------------------------------------------------------------------
@@ -940,7 +1010,7 @@ def divider_delay(setup):
 FIELDS = ("corner", "vdd", "reference_hz", "coupling_gain", "shift_v", "trim_step_v", "threshold_error_v",
           "delay_rise_s", "delay_fall_s", "icp_vctrl_v", "icp_up_a", "icp_dn_a", "pfd_reset_s",
           "r1_ohm", "c1_f", "c2_f", "bands", "sampler_offset_s", "divider_delay_s",
-          "comparator_sigma_v", "taps_v")
+          "comparator_sigma_v", "taps_v", "pfd_skew_s", "pfd_charge_c", "restart_delay_s")
 
 
 def measure_all(setup):
@@ -961,8 +1031,8 @@ def measure_all(setup):
     edges, minutes["slicer"] = slicer_edges(setup, path, thresholds)
     comparators = comparator_figures(edges, path["inputs"], shift_volts(setup))
     spread, minutes["mismatch"] = comparator_sigma(setup)
-    offset, reset, minutes["sampler"] = sampler_deck(setup)
-    delay, minutes["divider"] = divider_delay(setup)
+    offset, reset, (skews, charges), minutes["sampler"] = sampler_deck(setup)
+    delay, restarts, minutes["divider"] = divider_delay(setup)
 
     values = {
         "corner": setup["name"],
@@ -981,6 +1051,9 @@ def measure_all(setup):
         "bands": band_table(curves),
         "sampler_offset_s": offset,
         "divider_delay_s": delay,
+        "restart_delay_s": restarts,
+        "pfd_skew_s": skews,
+        "pfd_charge_c": charges,
         "comparator_sigma_v": spread,
         "taps_v": path["taps_v"],
     }

@@ -2,8 +2,10 @@
 # cases.py    model rows of the model bench
 # ============================================================================
 
+import dataclasses
 import importlib
 import itertools
+import json
 import math
 import sys
 import time
@@ -128,7 +130,8 @@ def loop_rows(parameters, mode):
     return band, vctrl, worst
 
 
-def spur_rows(parameters, mode):
+def spur_rows(parameters, mode, codes):
+    """Spur of every amplitude and offset pattern; each calibration's codes are added to `codes`."""
     worst = -math.inf
     for amplitude in AMPLITUDES_VPP:
         for name, offsets in sign_patterns(parameters.comparator_sigma_v):
@@ -139,9 +142,62 @@ def spur_rows(parameters, mode):
             show(f"{case}_dbc", level)
             for comparator, code in zip(model.COMPARATORS, detail["trims"]):
                 show(f"{case}_trim_{comparator}", code)
+                codes.setdefault(comparator, []).append(code)
             show(f"{case}_trim_limits", sum(detail["flags"]))
             worst = max(worst, level)
     show(f"spur_worst_m{mode}_dbc", worst)
+
+
+def trim_spare(codes):
+    """Codes left below the lowest and above the highest code that calibration reached, each comparator."""
+    if sorted(codes) != sorted(model.COMPARATORS) or not all(codes.values()):
+        raise model.ModelError("trim spare needs the codes of every comparator")
+    for comparator in model.COMPARATORS:
+        low = min(codes[comparator])
+        high = model.TRIM_MAX - max(codes[comparator])
+        show(f"trim_spare_{comparator}_low_codes", low)
+        show(f"trim_spare_{comparator}_high_codes", high)
+        show("trim_spare_codes", low)
+        show("trim_spare_codes", high)
+    return codes
+
+
+def parameter_rows(parameters, folder):
+    """Write the measured parameters to parameters.json in the run folder and print those that set the rows."""
+    p = parameters
+    record = {}
+    for field in dataclasses.fields(p):
+        value = getattr(p, field.name)
+        if field.name == "noise":
+            continue
+        if field.name == "bands":
+            value = {f"m{mode}_b{band}": {"volts": [float(v) for v in curve[0]], "hertz": [float(f) for f in curve[1]]}
+                     for (mode, band), curve in sorted(value.items())}
+        elif isinstance(value, (tuple, list)):
+            value = [float(v) for v in value]
+        record[field.name] = value
+    (folder / "parameters.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    up, dn = model.pump_currents(p, model.DETECTOR_VCTRL_V)
+    show("param_icp_up_ua", up * 1e6)
+    show("param_icp_dn_ua", dn * 1e6)
+    show("param_detector_gain_ua", model.detector_gain(p, model.DETECTOR_VCTRL_V) * 1e6)
+    show("param_detector_balance_ps", model.detector_balance(p) * 1e12)
+    show("param_pfd_reset_ps", p.pfd_reset_s * 1e12)
+    show("param_r1_kohm", p.r1_ohm / 1e3)
+    show("param_c1_pf", p.c1_f * 1e12)
+    show("param_c2_pf", p.c2_f * 1e12)
+    for comparator, step, error, rise, fall in zip(model.COMPARATORS, p.trim_step_v, p.threshold_error_v,
+                                                   p.delay_rise_s, p.delay_fall_s):
+        show(f"param_trim_step_{comparator}_mv", step * 1e3)
+        show(f"param_threshold_error_{comparator}_mv", error * 1e3)
+        show(f"param_delay_rise_{comparator}_ps", rise * 1e12)
+        show(f"param_delay_fall_{comparator}_ps", fall * 1e12)
+    show("param_sampler_offset_ps", p.sampler_offset_s * 1e12)
+    show("param_divider_delay_ps", p.divider_delay_s * 1e12)
+    for mode in model.PATTERNS:
+        show(f"param_restart_delay_m{mode}_ps", model.restart_delay(p, mode) * 1e12)
+    show("param_comparator_sigma_mv", p.comparator_sigma_v * 1e3)
 
 
 def lock_rows(parameters, mode, band, vctrl, worst_release):
@@ -162,6 +218,7 @@ def run(setup, parameters):
     started = time.process_time()
     failures = []
     model.check(parameters)
+    parameter_rows(parameters, setup["folder"])
     low, middle, high = model.TAP_THRESHOLDS
     show("tap_threshold_low", low)
     show("tap_threshold_middle", middle)
@@ -183,8 +240,10 @@ def run(setup, parameters):
         band, vctrl, worst = loop_rows(parameters, mode)
         points[mode] = (band, vctrl)
         lock_rows(parameters, mode, band, vctrl, worst)
+    codes = {}
     for mode in (1, 0):
-        spur_rows(parameters, mode)
+        spur_rows(parameters, mode, codes)
+    trim_spare(codes)
     show("model_cpu_s", time.process_time() - started, 3)
 
     # Random jitter, an estimate from the noise measurements

@@ -24,12 +24,13 @@ PERIOD         = 1 / REFERENCE_HZ
 AMPLITUDE_VPP  = 0.8
 SINE_START     = 25e-9          # first zero-crossing rise on the comparators
 PHASE_STEP     = 0.2e-9
-RELEASE        = SINE_START + PERIOD / 4     # middle of the long gap after edge 1
-STEP_AT        = RELEASE                     # also a sine peak, where the shift moves the input least
+SYNC_DROP      = SINE_START + PERIOD / 4     # middle of the long gap after edge 1, after the restart
+STEP_AT        = SINE_START + 0.5e-9         # shift ramp after edge 0's crossing, which the restart captures,
+STEP_RAMP      = 2.5e-9                      # and done 0.6 ns ahead of edge 1's crossing at 4.17 ns
 SETTLE_STOP    = 1.5e-6                      # settling run; the model's tail is under 8 ps of drift there
 LOCKED_CYCLES  = 10
-LOCKED_LEAD    = 2              # reference cycles between release and the jitter window
-LOCKED_STOP    = RELEASE + (LOCKED_LEAD + LOCKED_CYCLES + 0.25) * PERIOD
+LOCKED_LEAD    = 2              # reference cycles at least between release and the jitter window
+LOCKED_STOP    = SYNC_DROP + (LOCKED_LEAD + LOCKED_CYCLES + 0.25) * PERIOD
 WINDOW         = 10 * PERIOD    # last ten reference cycles
 START_STOP     = 3 * PERIOD + 5e-9           # start run with the PFD off, to the last sample and edge it reads
 CAPTURE_GUARD  = 0.2                         # share of a VCO cycle kept between REF0 and the capturing edge
@@ -86,12 +87,13 @@ def reference_source(coupling, shift=0.0, prefix=""):
     The generator lags by the zero comparator's lead at 20 MHz, so that input starts at its mean.
     Each input and the pad are set to their steady-state values at t = 0, because a wrong charge
     on a coupling capacitor decays over microseconds and moves the edges. A reference phase shift
-    of `shift` seconds (positive: reference later) is ramped in over 0.5 ns at a sine peak.
+    of `shift` seconds (positive: reference later) is ramped in between edge 0 and edge 1, so the restart
+    captures the unshifted edge 0 and every edge the PFD compares is shifted.
     """
     lead = coupling["lead_zero"]
     start = -np.pi - lead
     pad = AMPLITUDE_VPP / 2 * coupling["pad_gain"] * np.sin(start + coupling["pad_lead"])
-    ramp = f"{shift:.6g}*min(max((time-{STEP_AT:.6g})/0.5e-9,0),1)" if shift else "0"
+    ramp = f"{shift:.6g}*min(max((time-{STEP_AT:.6g})/{STEP_RAMP:.6g},0),1)" if shift else "0"
     lines = [f"Bsine emf 0 V = {AMPLITUDE_VPP / 2:.4g}*sin(2*pi*{REFERENCE_HZ:.6g}*(time-{SINE_START:.6g}-{ramp})-{lead:.6g})",
              f".ic v(refin)={pad:.6g}"]
     for name, (node, _) in comparator_inputs().items():
@@ -162,13 +164,13 @@ def coupling_lead(setup, band, trims):
 # ----------------------------------------------------------------------------
 
 LOCK_VECTORS = ["refm", "div", "ref0", "clkout", "vctrl", "idd",
-                *[f"i{k}" for k in range(6)], *[f"bb{k}" for k in range(6)], "vco_out"]
+                *[f"i{k}" for k in range(6)], *[f"bb{k}" for k in range(6)], "vco_out", "fbclk"]
 
 
 def lock_probes():
     probes = ["v(xdut.refm)", "v(xdut.div)", "v(xdut.ref0_int)", "v(clkout)", "v(xdut.vctrl)", "i(vdd)",
               *[f"v(xdut.i{k})" for k in range(6)], *[f"v(bb{k})" for k in range(6)],
-              "v(xdut.vco_out)"]
+              "v(xdut.vco_out)", "v(fbclk)"]
     names = list(LOCK_VECTORS)
     for name, (node, tap) in comparator_inputs().items():
         probes.append(f"v(xdut.{node})")
@@ -181,19 +183,20 @@ def lock_probes():
     return probes, names
 
 
-def lock_run(setup, band, trims, vctrl, coupling, stop, name, pfd_on=True, shift=0.0):
-    """Whole chip from preset codes: restart at the first REF0 rise after sync, PFD released in the long gap.
+def lock_run(setup, band, trims, vctrl, coupling, stop, name, release=None, shift=0.0):
+    """Whole chip from preset codes: restart at the first REF0 rise after sync, PFD released at `release`
+    (the first FBCLK fall after the restart, as the logic releases it) or never.
 
-    `shift` moves the reference at the sine peak where the PFD is released.
+    `shift` moves the reference between edge 0 and edge 1 of the restart.
     """
     restart = SINE_START - 10e-9
-    release = RELEASE
     probes, _ = lock_probes()
+    enable = [(0, 0)] if release is None else [(0, 0), (release, 0), (release + 0.1e-9, 1)]
     body = "\n".join([
         *controls(band, trims, preset=False, tap=1, mode=MODE),
         *logic_drivers(rstb=[(0, 0), (5e-9, 0), (5.1e-9, 1)],
-                       sync=[(0, 0), (restart, 0), (restart + 0.1e-9, 1), (release, 1), (release + 0.1e-9, 0)],
-                       pfd_en=[(0, 0), (release, 0), (release + 0.1e-9, int(pfd_on))]),
+                       sync=[(0, 0), (restart, 0), (restart + 0.1e-9, 1), (SYNC_DROP, 1), (SYNC_DROP + 0.1e-9, 0)],
+                       pfd_en=enable),
         *reference_source(coupling, shift, prefix="xdut."),
         top_instance(),
         *loads(),
@@ -217,6 +220,24 @@ def lock_run(setup, band, trims, vctrl, coupling, stop, name, pfd_on=True, shift
 # Start run: input charge, trim DAC outputs, restart error and frequency
 # ----------------------------------------------------------------------------
 
+def edges(table, name, vdd, direction="rise"):
+    return measure.edge_times(table["time"], table[name], vdd / 2, direction)
+
+
+def release_instant(table, vdd):
+    """First FBCLK fall after the restart's REF0 rise, where the logic's enable flop releases the PFD."""
+    capture = first_rise_after(edges(table, "ref0", vdd), SINE_START - 10e-9)
+    falls = edges(table, "fbclk", vdd, "fall")
+    later = falls[falls > capture]
+    if later.size == 0:
+        raise BenchError("no FBCLK fall after the restart")
+    release = float(later[0])
+    if not capture < release < capture + PERIOD / 12:
+        raise BenchError(f"the first FBCLK fall comes {(release - capture) * 1e9:.2f} ns after REF0, "
+                         "outside the short gap after edge 0")
+    return release
+
+
 def first_rise_after(edges, when):
     later = edges[edges > when]
     if later.size == 0:
@@ -224,7 +245,7 @@ def first_rise_after(edges, when):
     return float(later[0])
 
 
-def restart_figures(table, vdd, name):
+def restart_figures(table, vdd, name, release):
     """PFD error at the first edge after release and the margin of the restart capture.
 
     The divider restarts on the first VCO rise after the first REF0 rise that follows sync; a
@@ -235,7 +256,7 @@ def restart_figures(table, vdd, name):
     div = measure.edge_times(table["time"], table["div"], half, "rise")
     ref0 = measure.edge_times(table["time"], table["ref0"], half, "rise")
     clock = measure.edge_times(table["time"], table["vco_out"], half, "rise")
-    released = refm[(refm > RELEASE) & (refm < table["time"][-1] - SAMPLER_READ)]
+    released = refm[(refm > release) & (refm < table["time"][-1] - SAMPLER_READ)]
     ref_times, errors = measure.pfd_errors(released, div, window=3e-9)
     first = float(ref_times[0])
     error = measure.restart_error(ref_times, errors, first, 2 * PERIOD)
@@ -260,7 +281,7 @@ def start_run(setup, band, trims, vctrl, coupling, taus):
     time constant. The run also gives the frequency with the PFD off and the error that the
     restart leaves at release.
     """
-    minutes = lock_run(setup, band, trims, vctrl, coupling, stop=START_STOP, name="start", pfd_on=False)
+    minutes = lock_run(setup, band, trims, vctrl, coupling, stop=START_STOP, name="start")
     _, names = lock_probes()
     table = measure.read_table(setup["folder"] / "start.txt", names)
     clock = measure.edge_times(table["time"], table["clkout"], setup["vdd"] / 2, "rise")
@@ -273,9 +294,12 @@ def start_run(setup, band, trims, vctrl, coupling, taus):
         print(f"input_{key}_charge_mv = {charges[key] * 1e3:.3f}")
     for key in INPUTS:
         print(f"threshold_{key}_start_mv = {(settled[key] - table[f'threshold_{key}'][0]) * 1e3:.3f}")
-    error, at, capture = restart_figures(table, setup["vdd"], "start")
+    release = release_instant(table, setup["vdd"])
+    error, at, capture = restart_figures(table, setup["vdd"], "start", release)
+    print(f"release_after_ref0_ns = {(release - capture) * 1e9:.3f}")
     print(f"charge_minutes = {minutes:.2f}")
     return mended, {"frequency": frequency, "error": error, "at": at, "capture": capture, "table": table,
+                    "release": release,
                     "charges": charges, "early": early, "settled": settled, "taus": taus}
 
 
@@ -540,7 +564,7 @@ def behavioural_blocks(setup, parameters, band, vctrl, start):
     div = np.array([(restart + n - phase0) / frequency for n in [0, *counts]]) + parameters.divider_delay_s
     table = start["table"]
     refm = measure.edge_times(table["time"], table["refm"], setup["vdd"] / 2, "rise")
-    released = refm[(refm > RELEASE) & (refm < START_STOP - SAMPLER_READ)]
+    released = refm[(refm > start["release"]) & (refm < START_STOP - SAMPLER_READ)]
     ref_times, errors = measure.pfd_errors(released, div, window=3e-9)
     error = measure.restart_error(ref_times, errors, float(ref_times[0]), 2 * PERIOD)
     init_phase = 360.0 * phase0
@@ -568,11 +592,11 @@ def lock_edges(folder, vdd, name):
     ref0 = measure.edge_times(table["time"], table["ref0"], half, "rise")
 
     # Edges after release
-    released = refm[(refm > RELEASE + PERIOD / 4) & (refm < stop - SAMPLER_READ)]
+    released = refm[(refm > SYNC_DROP + PERIOD / 4) & (refm < stop - SAMPLER_READ)]
     ref_times, errors = measure.pfd_errors(released, div, window=2e-9)
     lines = [table[f"i{k}"] for k in range(6)]
     indices = measure.index_readings(table["time"], lines, ref_times, half)
-    rises = ref0[(ref0 > RELEASE) & (ref0 < stop)]
+    rises = ref0[(ref0 > SYNC_DROP) & (ref0 < stop)]
     at_ref0 = measure.index_readings(table["time"], lines, rises, half)
 
     # Sampler decision of each edge's own index
@@ -691,7 +715,8 @@ def step_error(model, parameters, band, vctrl, trims, ref_times, errors, indices
     duration = relative[-1] + PERIOD
 
     def model_errors(step):
-        times, values = model.step_response(parameters, MODE, band, vctrl, trims, step, duration)
+        times, values = model.step_response(parameters, MODE, band, vctrl, trims, step, duration,
+                                            at_edge=1, origin_s=STEP_AT - SINE_START)
         times = np.asarray(times)
         nearest = np.abs(times[None, :] - relative[:, None]).argmin(axis=1)
         if np.max(np.abs(times[nearest] - relative)) > 1e-9:
@@ -800,7 +825,7 @@ def loop_bench(setup):
 
     # Settling run
     behavioural = dict(setup, stand_ins=[stand_ins], stand_in_names=["vco", "divider"])
-    minutes = lock_run(behavioural, band, trims, vctrl, coupling, SETTLE_STOP, "settle",
+    minutes = lock_run(behavioural, band, trims, vctrl, coupling, SETTLE_STOP, "settle", release=start["release"],
                        shift=behavioural_error + PHASE_STEP)
     print(f"settle_run_minutes = {minutes:.2f}")
     failures, ref_times, errors, indices = judge_lock(setup, "settle", settling=True)
@@ -812,7 +837,8 @@ def loop_bench(setup):
     locked_vctrl = start_vctrl + (OUTPUT_HZ - start["frequency"]) / tuning.gain(start_vctrl)
     early = start["at"] * (1 - start["frequency"] / OUTPUT_HZ)
     print(f"locked_vctrl_start_v = {locked_vctrl:.4f}")
-    minutes = lock_run(setup, band, trims, locked_vctrl, coupling, LOCKED_STOP, "locked", shift=start["error"] - early)
+    minutes = lock_run(setup, band, trims, locked_vctrl, coupling, LOCKED_STOP, "locked", release=start["release"],
+                       shift=start["error"] - early)
     print(f"locked_run_minutes = {minutes:.2f}")
     more, _, _, _ = judge_lock(setup, "locked", settling=False)
     failures += more

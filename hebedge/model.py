@@ -28,6 +28,8 @@ LOCK_LIMIT_S        = 100e-12
 SPUR_HARMONICS      = 24
 BB_CLOCK_TO_Q_S     = 0.15e-9
 ICP_CODE_NOMINAL    = 1
+DETECTOR_SPAN_S     = 50e-12     # skew either side of balance over which the detector gain is taken
+DETECTOR_VCTRL_V    = 0.85       # control voltage of the charge against skew measurement
 
 # Input-referred comparator noise seen by the samplers where the parameters
 # carry no noise measurement. It is the budget of the architecture.
@@ -79,6 +81,9 @@ class Parameters:
     divider_delay_s: float
     comparator_sigma_v: float
     taps_v: tuple
+    pfd_skew_s: tuple = None
+    pfd_charge_c: tuple = None
+    restart_delay_s: tuple = None
     noise: object = None
 
     def __post_init__(self):
@@ -118,6 +123,17 @@ def check(parameters):
     if not vctrl[0] < vctrl[1] < vctrl[2]:
         raise ModelError("icp_vctrl_v must increase")
     _triple("taps_v", p.taps_v, count=4, positive=True)
+    if (p.pfd_skew_s is None) != (p.pfd_charge_c is None):
+        raise ModelError("pfd_skew_s and pfd_charge_c come together")
+    if p.pfd_skew_s is not None:
+        skews = _triple("pfd_skew_s", p.pfd_skew_s, count=len(p.pfd_skew_s))
+        _triple("pfd_charge_c", p.pfd_charge_c, count=len(skews))
+        if len(skews) < 3 or any(b <= a for a, b in zip(skews, skews[1:])):
+            raise ModelError("pfd_skew_s must hold three or more rising skews")
+        if not (skews[0] <= -2 * DETECTOR_SPAN_S and skews[-1] >= 2 * DETECTOR_SPAN_S):
+            raise ModelError(f"pfd_skew_s must reach +-{2 * DETECTOR_SPAN_S * 1e12:.0f} ps")
+    if p.restart_delay_s is not None:
+        _triple("restart_delay_s", p.restart_delay_s, count=len(PATTERNS))
     if not isinstance(p.bands, dict):
         raise ModelError("bands must be a dict keyed by (mode, band)")
     for mode in PATTERNS:
@@ -239,6 +255,13 @@ class Tuning:
         return (f - self.intercept[-1]) / self.slope[-1]
 
 
+def restart_delay(parameters, mode):
+    """Capturing VCO rise to the first DIV rise after a restart, the divider delay without a measurement."""
+    if parameters.restart_delay_s is None:
+        return parameters.divider_delay_s
+    return float(parameters.restart_delay_s[mode])
+
+
 def pump_currents(parameters, vctrl, icp=ICP_CODE_NOMINAL):
     """Up and down currents at vctrl, held at the end values outside the measured points, scaled by (icp + 1)/2."""
     p = parameters
@@ -247,6 +270,62 @@ def pump_currents(parameters, vctrl, icp=ICP_CODE_NOMINAL):
     up = float(np.interp(vctrl, volts, p.icp_up_a))
     dn = float(np.interp(vctrl, volts, p.icp_dn_a))
     return scale * up, scale * dn
+
+
+# ----------------------------------------------------------------------------
+# Detector charge against skew
+# ----------------------------------------------------------------------------
+
+def event_charge(parameters, skew_s, vctrl=DETECTOR_VCTRL_V, icp=ICP_CODE_NOMINAL):
+    """Net charge of one edge pair in the event model: up for max(s, 0) + t_r, dn for max(-s, 0) + t_r."""
+    up, dn = pump_currents(parameters, vctrl, icp)
+    reset = parameters.pfd_reset_s
+    skew = np.asarray(skew_s, dtype=float)
+    return up * (np.maximum(skew, 0) + reset) - dn * (np.maximum(-skew, 0) + reset)
+
+
+def excess_charge(parameters):
+    """Measured charge of an edge pair less the event model's at the nominal pump code, as (skews, charges),
+    or None without a measurement. The loop scales it with its pump code and holds its end values outside
+    the measured skews."""
+    p = parameters
+    if p.pfd_skew_s is None:
+        return None
+    skews = np.asarray(p.pfd_skew_s, dtype=float)
+    return skews, np.asarray(p.pfd_charge_c, dtype=float) - event_charge(p, skews)
+
+
+def detector_balance(parameters):
+    """Skew at which the measured charge of an edge pair crosses zero (the event model's without a measurement)."""
+    p = parameters
+    if p.pfd_skew_s is None:
+        up, dn = pump_currents(p, DETECTOR_VCTRL_V)
+        return p.pfd_reset_s * (dn - up) / up
+    skews = np.asarray(p.pfd_skew_s, dtype=float)
+    charges = np.asarray(p.pfd_charge_c, dtype=float)
+    above = charges >= 0
+    crossing = np.nonzero(~above[:-1] & above[1:])[0]
+    if crossing.size != 1 or np.any(above[:-1] & ~above[1:]):
+        raise ModelError("measured edge-pair charge does not cross zero once, rising")
+    n = int(crossing[0])
+    return float(skews[n] - charges[n] * (skews[n + 1] - skews[n]) / (charges[n + 1] - charges[n]))
+
+
+def detector_gain(parameters, vctrl, icp=ICP_CODE_NOMINAL):
+    """Charge per second of skew near lock: the measured slope over +-DETECTOR_SPAN_S around the balance,
+    scaled by the pump current at vctrl against that at the measurement, or the mean pump current."""
+    p = parameters
+    up, dn = pump_currents(p, vctrl, icp)
+    static = (up + dn) / 2
+    if p.pfd_skew_s is None:
+        return static
+    balance = detector_balance(p)
+    skews = np.asarray(p.pfd_skew_s, dtype=float)
+    charges = np.asarray(p.pfd_charge_c, dtype=float)
+    ends = np.interp([balance - DETECTOR_SPAN_S, balance + DETECTOR_SPAN_S], skews, charges)
+    slope = (ends[1] - ends[0]) / (2 * DETECTOR_SPAN_S)
+    up0, dn0 = pump_currents(p, DETECTOR_VCTRL_V)
+    return slope * static / ((up0 + dn0) / 2)
 
 
 # ----------------------------------------------------------------------------
@@ -289,6 +368,10 @@ class Loop:
         self.preset = False
         self.enabled = True
         self.enable_at = NEVER
+        self.armed = False
+        self.released_at = NEVER
+        self.fbclk_fall_at = NEVER
+        self.excess = excess_charge(p)
         self.shift_s = 0.0
         self.shift_from = NEVER
 
@@ -297,6 +380,7 @@ class Loop:
         self.u = 0.0
         self.current = 0.0
         self.up = self.dn = False
+        self.up_at = self.dn_at = NEVER
         self.reset_at = NEVER
 
         # Reference timing
@@ -478,6 +562,12 @@ class Loop:
         self.mid_at = self.t + self.target / 2 / frequency
         self.idx_log.append((self.mid_at, (self.index + 1) % 6))
 
+        # FBCLK falls where IDX leaves 0, and an armed enable rises there
+        if self.index == 0:
+            self.fbclk_fall_at = self.mid_at
+            if self.armed and not self.enabled and self.enable_at == NEVER:
+                self.enable_at = self.mid_at
+
     def _sample(self, t):
         """Sampler of the present IDX and its margin, t + offset - t_div; it reads 1 where the margin is not negative."""
         decide = t + self.parameters.sampler_offset_s
@@ -497,6 +587,7 @@ class Loop:
         if not self.enabled or self.reset_at != NEVER or self.up:
             return
         self.up = True
+        self.up_at = t
         if self.dn:
             self.reset_at = t + self.parameters.pfd_reset_s
         self._pump()
@@ -509,40 +600,76 @@ class Loop:
         if not self.enabled or self.reset_at != NEVER or self.dn:
             return
         self.dn = True
+        self.dn_at = t
         if self.up:
             self.reset_at = t + self.parameters.pfd_reset_s
         self._pump()
 
     def _reset(self):
+        # The measured charge beyond the event model's lands on C2 at the reset
+        if self.excess is not None and not self.preset and self.fixed_hz is None:
+            scale = (self.icp + 1) / (ICP_CODE_NOMINAL + 1)
+            charge = scale * float(np.interp(self.dn_at - self.up_at, *self.excess))
+            self.vbar += charge / self.total_f
+            self.u += charge / self.parameters.c2_f
         self.up = self.dn = False
+        self.up_at = self.dn_at = NEVER
         self.reset_at = NEVER
         self._pump()
 
     def _enable(self):
         self.enabled = True
         self.enable_at = NEVER
+        self.released_at = self.t
         self._pump()
+
+    def arm(self):
+        """Request the PFD: it is released at the next FBCLK fall, as the logic's enable flop releases it."""
+        self.armed = True
+        if not self.enabled and self.enable_at == NEVER and self.fbclk_fall_at > self.t:
+            self.enable_at = self.fbclk_fall_at
 
     def disable(self):
         self.enabled = False
+        self.armed = False
         self.enable_at = NEVER
         self.up = self.dn = False
+        self.up_at = self.dn_at = NEVER
         self.reset_at = NEVER
         self._pump()
 
     def restart(self, fraction=None):
-        """Pattern restart at the present REF0 rise: edge 0 comes at the next VCO rise (or after `fraction` of a cycle)."""
+        """Pattern restart at the present REF0 rise, captured by the next VCO rise (or after `fraction` of a cycle).
+
+        Edge 0 comes the mode's restart delay after the capture, less the divider delay.
+        """
         if fraction is None:
             fraction = math.ceil(self.cycles) - self.cycles
         else:
             self.cycles = math.floor(self.cycles) + 1 - fraction
-        self.index = 5
-        self.phase = 0.0
-        self.target = max(fraction, 1e-9)
+        # Edge 0 of the restarted pattern sits at the capture moved by the restart delay less the divider
+        # delay. Where that lies in the past, as on the chip, the divider gives no DIV rise for edge 0.
+        frequency = self._frequency_at(self.vbar, self.u)
+        ahead = fraction + (restart_delay(self.parameters, self.mode) - self.parameters.divider_delay_s) * frequency
         self.div_at = NEVER
-        self.mid_at = self.t
+        self.fbclk_fall_at = NEVER
+        self.idx_log = [entry for entry in self.idx_log if entry[0] <= self.t]
         self.idx_log.append((self.t, 0))
         self.divider_running = True
+        if ahead > 0:
+            self.index = 5
+            self.phase = 0.0
+            self.target = max(ahead, 1e-9)
+            self.mid_at = self.t
+            return
+        self.index = 0
+        self.phase = -ahead
+        self.target = float(self.pattern[0])
+        self.last_rise = self.t + ahead / frequency + self.parameters.divider_delay_s
+        self.mid_at = self.t + (self.target / 2 + ahead) / frequency
+        self.idx_log.append((self.mid_at, 1))
+        if self.mid_at > self.t:
+            self.fbclk_fall_at = self.mid_at
 
     # Event loop
 
@@ -665,6 +792,7 @@ class Observation:
     pfd_errors_s: tuple
     frequency_hz: float
     idx_at_ref0: int = 0
+    released_at: float = None       # PFD release in this cycle, seconds after its REF0 rise
 
 
 DEFAULT_CONTROLS = {"band": 0, "trim": (TRIM_NOMINAL,) * 3, "tap": 1, "preset": True, "pfd_en": False,
@@ -675,8 +803,8 @@ class Chip:
     """The analog part of hebedge, one REF0 period a call.
 
     A call applies the controls at the REF0 rise that starts it and runs to the next REF0 rise. A rise of
-    sync restarts the pattern at that next rise. A rise of pfd_en takes effect in the middle of the long
-    gap after edge 1, as the PFD enable does on the chip. With preset set, the control voltage is held
+    sync restarts the pattern at that next rise. A rise of pfd_en releases the PFD at the next FBCLK fall,
+    where IDX leaves 0, as the logic's enable flop does. With preset set, the control voltage is held
     through the cycle and then moves 1 - exp(-T/PRESET_TAU_S) of the way to its tap.
     """
 
@@ -699,7 +827,7 @@ class Chip:
         self.comparator_noise_v = None
         self.random = random.Random(1)
 
-    def _apply(self, controls):
+    def _apply(self, controls, release_at=None):
         loop = self.loop
         new = dict(self.controls)
         new.update(controls)
@@ -737,8 +865,11 @@ class Chip:
 
         if not new["pfd_en"]:
             loop.disable()
-        elif not loop.enabled and loop.enable_at == NEVER:
-            loop.enable_at = loop.t + loop.period / 4
+        elif not loop.enabled and release_at is not None:
+            loop.armed = True
+            loop.enable_at = loop.t + release_at
+        elif not loop.enabled:
+            loop.arm()
 
         running = bool(new["rstb"]) and not self.divider_stalled
         if running and not loop.divider_running:
@@ -756,19 +887,30 @@ class Chip:
         self._sync = bool(new["sync"])
         self.controls = new
 
-    def cycle(self, controls):
+    def cycle(self, controls, release_at=None):
+        """One REF0 period. A PFD not yet released is released `release_at` seconds after this REF0 rise
+        where that is given, and otherwise at the first FBCLK fall after its request."""
         loop = self.loop
         if self._restart and loop.divider_running:
+            # IDX moves of the old pattern carried into this cycle never come
+            stale = [event for event in self._carry if event[1] == "fbclk"]
+            if stale:
+                self._fbclk = 1 - stale[0][2]
+            self._carry = [event for event in self._carry if event[1] != "fbclk"]
             loop.restart()
+            # The restart forces IDX 0, so FBCLK is high from this REF0 rise
+            if self._fbclk != 1:
+                self._carry.append((loop.t, "fbclk", 1))
+                self._fbclk = 1
         self._restart = False
-        self._apply(controls)
+        self._apply(controls, release_at)
 
         start = loop.t
         cycles = loop.cycles
         idx_now = loop._sample(start)[0] if loop.divider_running else 0
         loop.ref_log.clear()
         loop.bb_log.clear()
-        loop.idx_log.clear()
+        loop.idx_log[:] = [entry for entry in loop.idx_log if entry[0] > start]
         loop.div_log[:] = self._divider_tail
         loop.cycle()
         stop = loop.t
@@ -805,8 +947,10 @@ class Chip:
             errors[k] = error
         self._divider_tail = loop.div_log[-3:]
 
+        released = loop.released_at - start if start <= loop.released_at < stop else None
         return Observation(events=events, vctrl_v=loop.vctrl, pfd_errors_s=tuple(errors),
-                           frequency_hz=(loop.cycles - cycles) / (stop - start), idx_at_ref0=idx_now)
+                           frequency_hz=(loop.cycles - cycles) / (stop - start), idx_at_ref0=idx_now,
+                           released_at=released)
 
 
 # ----------------------------------------------------------------------------
@@ -940,6 +1084,13 @@ def locked_loop(parameters, mode, band, vctrl, trims=(TRIM_NOMINAL,) * 3, amplit
     return Loop(parameters, mode, band, vctrl, trims, amplitude_vpp, offsets_v)
 
 
+def aligned(samples):
+    """Refuse a loop whose IDX at the REF0 edge is not 0, since its pattern then sits off by whole edges."""
+    for k, index, _ in samples:
+        if k == 0 and index != 0:
+            raise ModelError(f"IDX at REF0 is {index}, not 0: the divider pattern is {index} edges off")
+
+
 def window_counts(loop, rng, cycles=WINDOW_CYCLES):
     """Late counts L_k of one window, the number of cycles in which bb_k = 1.
 
@@ -954,6 +1105,7 @@ def window_counts(loop, rng, cycles=WINDOW_CYCLES):
         loop.bb_log.clear()
         loop.cycle()
         samples = [(k, index, margin) for _, k, index, margin in loop.bb_log]
+        aligned(samples)
         for k, index, margin in samples:
             counts[index] += int(rng.random() < loop.late_probability(k, margin))
         history.append(samples)
@@ -1051,7 +1203,7 @@ class Linear:
 
     State x = (vbar, u, y), y the output advance in seconds. Between edges vbar' = 0, u' = -u/tau and
     y' = (K_vco/f_out)(vbar + u C1/(C1 + C2)). At edge k the pump adds charge -I_cp (r_k + y), where r_k is
-    the reference lateness, so x+ = M x- + g r_k with M = 1 - I_cp b c and g = -I_cp b, b = (1/(C1 + C2), 1/C2, 0).
+    the reference lateness and I_cp the detector gain near lock, so x+ = M x- + g r_k with M = 1 - I_cp b c and g = -I_cp b, b = (1/(C1 + C2), 1/C2, 0).
     """
 
     def __init__(self, parameters, mode, band, vctrl, icp=ICP_CODE_NOMINAL):
@@ -1064,8 +1216,7 @@ class Linear:
         self.kvco_hz = tuning.gain(vctrl)
         self.f_out = target_hz(p, mode)
         self.kappa = self.kvco_hz / self.f_out
-        up, dn = pump_currents(p, vctrl, icp)
-        self.current = (up + dn) / 2
+        self.current = detector_gain(p, vctrl, icp)
         self.times = [degrees / 360 * self.period for degrees in EDGE_DEGREES]
         self.b = np.array([1 / self.total_f, 1 / p.c2_f, 0.0])
         self.c = np.array([0.0, 0.0, 1.0])
@@ -1227,13 +1378,13 @@ def spur_dbc(parameters, mode, amplitude_vpp, offsets_v, detail=None):
 # Lock time and step response
 # ----------------------------------------------------------------------------
 
-def lock_time(parameters, mode, release_error, restart_phase, trims=None, span=10e-6):
-    """Time from release until every PFD error stays within 100 ps (inf if not within span).
+def released_loop(parameters, mode, release_error, restart_phase, trims=None):
+    """A loop just restarted and armed, as the sequencer leaves it at release.
 
     The band comes from band search, the trims from calibration at 0.8 Vpp, and the preset tap sits where
     the band runs release_error off the target. The control voltage starts PRESET_CYCLES of charging short
     of that tap, from tap 1 where band search held it. The pattern restarts at a REF0 rise with edge 0
-    restart_phase of a VCO cycle later, and the PFD and pump are released in the middle of the long gap.
+    restart_phase of a VCO cycle later, and the PFD is released at the first FBCLK fall after it.
     """
     band, _, _ = band_search(parameters, mode)
     if trims is None:
@@ -1245,14 +1396,27 @@ def lock_time(parameters, mode, release_error, restart_phase, trims=None, span=1
     loop = Loop(parameters, mode, band, start_v, trims)
     loop.disable()
     loop.restart(restart_phase)
-    release = loop.t + loop.period / 4
-    loop.enable_at = release
+    loop.arm()
+    return loop
+
+
+def settle_time(loop, span=10e-6):
+    """Time from release until every PFD error stays within 100 ps (inf if not within span).
+
+    A loop whose IDX at a REF0 edge after the first cycle is not 0 is refused.
+    """
     cycles = int(math.ceil(span / loop.period))
     found = []
     pending = []
-    for _ in range(cycles):
+    for n in range(cycles):
+        loop.bb_log.clear()
         loop.cycle()
+        if n:
+            aligned([(k, index, margin) for _, k, index, margin in loop.bb_log])
         found += settled_errors(loop, pending)
+    release = loop.released_at
+    if release == NEVER:
+        raise ModelError("the PFD was never released")
     late = [t for t, _, e in found if t > release and not abs(e) <= LOCK_LIMIT_S]
     if not late:
         return 0.0
@@ -1261,15 +1425,30 @@ def lock_time(parameters, mode, release_error, restart_phase, trims=None, span=1
     return late[-1] - release
 
 
-def step_response(parameters, mode, band, vctrl, trims, step_s, duration_s, settle=100):
-    """PFD errors after a reference phase step of step_s (+ = reference later), made at a sine peak."""
+def lock_time(parameters, mode, release_error, restart_phase, trims=None, span=10e-6):
+    """Time from release until every PFD error stays within 100 ps, from a restart (released_loop)."""
+    return settle_time(released_loop(parameters, mode, release_error, restart_phase, trims), span)
+
+
+def step_response(parameters, mode, band, vctrl, trims, step_s, duration_s, settle=100, at_edge=None, origin_s=None):
+    """PFD errors after a reference phase step of step_s (+ = reference later), made at a sine peak.
+
+    With at_edge the step starts at that edge of the cycle instead, and times count from origin_s after the
+    cycle's source zero crossing, as a bench that shifts its source between two edges counts them.
+    """
     loop = locked_loop(parameters, mode, band, vctrl, trims)
     loop.cycles_for(settle)
     loop.ref_log.clear()
     loop.div_log.clear()
-    step_at = loop.cycle_count * loop.period + loop.period / 4
+    cycle_start = loop.cycle_count * loop.period
+    step_at = cycle_start + loop.period / 4
+    shift_from = step_at
+    if at_edge is not None:
+        offsets = loop.offsets()
+        shift_from = cycle_start + (offsets[at_edge - 1] + offsets[at_edge]) / 2
+        step_at = cycle_start + origin_s
     loop.shift_s = step_s
-    loop.shift_from = step_at
+    loop.shift_from = shift_from
     found = []
     pending = []
     for _ in range(int(math.ceil(duration_s / loop.period)) + 2):

@@ -95,6 +95,7 @@ async def startup(dut, name, mode):
     near = all(abs(code - model_code) <= 1 for code, model_code in zip(trims, expected))
     checks.check(near, f"trims {trims}, model's calibration gives {tuple(expected)}")
     checks.check(bench.pin_errors == 0, f"{bench.pin_errors} cycles with pfd_en against its request")
+    checks.check(bench.release_errors == 0, f"{bench.release_errors} cycles with pfd_en rising off the model's release")
     quiet(checks, bench)
     figures = replayed(checks, bench)
     checks.close(lock_cycles=cycles, verdict_cycles=done, trims=list(trims), calibration_gap=bench.calibration_gap,
@@ -171,6 +172,7 @@ async def release(dut, name, mode, error):
     checks.check(bench.locked() and errors and max(errors) < 100e-12, "PFD errors above 100 ps after lock")
     checks.check(bench.last[2].idx_at_ref0 == 0, "pattern not aligned after lock")
     checks.check(bench.pin_errors == 0, f"{bench.pin_errors} cycles with pfd_en against its request")
+    checks.check(bench.release_errors == 0, f"{bench.release_errors} cycles with pfd_en rising off the model's release")
     checks.close(lock_cycles=cycles, restart_phase=worst)
 
 
@@ -216,6 +218,7 @@ async def shifted_pattern(dut):
     await bench.run(4)
     checks.check(bench.last[2].idx_at_ref0 == 0, "IDX at REF0's rise is not 0 after relock")
     checks.check(bench.pin_errors == 0, f"{bench.pin_errors} cycles with pfd_en against its request")
+    checks.check(bench.release_errors == 0, f"{bench.release_errors} cycles with pfd_en rising off the model's release")
     checks.close(caught_cycles=caught, relock_cycles=relock)
 
 
@@ -291,6 +294,7 @@ async def reference_loss(dut):
     checks.check("search" not in bench.states, "band search ran again after the reference returned")
     checks.check((bench.level("band"), bench.level("tap")) == (band, tap), "band or tap lost with the reference")
     checks.check(bench.pin_errors == 0, f"{bench.pin_errors} cycles with pfd_en against its request")
+    checks.check(bench.release_errors == 0, f"{bench.release_errors} cycles with pfd_en rising off the model's release")
     checks.close(flag_cycles=lost, relock_cycles=relock)
 
 

@@ -2,12 +2,15 @@
 # harness.py    RTL driven around the chip model, cycle by cycle
 # ============================================================================
 
+import copy
 import json
 import os
 import pickle
 from pathlib import Path
 
-from cocotb.triggers import Timer
+import cocotb
+from cocotb.triggers import RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from hebedge import model
 
@@ -133,6 +136,8 @@ class Bench:
         self.cycles = 0
         self.bb = 0
         self.pin_errors = 0
+        self.release_errors = 0
+        self.release_rises = []
         self.states = set()
         self.last = None
         self.quiet = 0
@@ -169,16 +174,26 @@ class Bench:
         await Timer(100, unit="ns")
         dut.rst_n.value = 1
         await Timer(10, unit="ns")
+        cocotb.start_soon(self.watch_release())
+
+    async def watch_release(self):
+        """Time of every pfd_en rise, in ps of simulation."""
+        while True:
+            await RisingEdge(self.dut.pfd_en)
+            self.release_rises.append(get_sim_time("ps"))
 
     async def cycle(self):
         """One reference period: controls to the model, its events back to the pins.
 
         REF0 rises first and the controls are read just after it, because the model applies them from
         that rise. The PFD enable goes to the model as the REF0-domain request of this cycle, since the
-        pin itself rises at the next FBCLK fall, inside the cycle.
+        pin itself rises at the next FBCLK fall, inside the cycle. The pin's own rise time is then held
+        against the model's release: a cycle in which they differ by more than a picosecond is counted,
+        and the model runs the cycle again from the pin's rise, so that it follows the pin.
         """
         dut = self.dut
         present = self.chip.reference_present
+        started = get_sim_time("ps")
         if present:
             dut.ref0.value = 1
         await Timer(1, unit="ps")
@@ -189,6 +204,8 @@ class Bench:
         if not armed and controls["pfd_en"]:
             self.pin_errors += 1
         controls["pfd_en"] = armed
+        before = copy.deepcopy(self.chip) if armed and not self.chip.loop.enabled else None
+        rises = len(self.release_rises)
         observation = self.chip.cycle(controls)
         now = 1
         for time, name, level in observation.events:
@@ -200,6 +217,8 @@ class Bench:
                 now = at
             self.apply(name, level)
         await Timer(PERIOD_PS - now, unit="ps")
+        pin = [(t - started) * 1e-12 for t in self.release_rises[rises:]]
+        observation = self.release(before, controls, observation, pin)
         # A loss of reference may clear the enable within the cycle
         still = int(dut.pfd_arm.value) and not int(dut.ref_lost.value)
         if armed and still and self.fbclk_edges(observation) and not int(dut.pfd_en.value):
@@ -208,6 +227,19 @@ class Bench:
         self.last = (self.state(), controls, observation)
         self.states.add(self.last[0])
         return observation
+
+    def release(self, before, controls, observation, pin):
+        """Hold the model's PFD release in this cycle against the pfd_en pin's rises in it."""
+        model_at = observation.released_at
+        if not pin and model_at is None:
+            return observation
+        if len(pin) == 1 and model_at is not None and abs(pin[0] - model_at) <= 1e-12:
+            return observation
+        self.release_errors += 1
+        if before is None or len(pin) != 1:
+            return observation
+        self.chip = before
+        return self.chip.cycle(controls, release_at=pin[0])
 
     def settling(self, controls):
         """Cycles since the last preset or tap change, kept at their least over cycles that a window counts."""

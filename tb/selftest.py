@@ -8,13 +8,14 @@ from pathlib import Path
 
 from tb.simulation import simulate
 
-CASES = ("trimmed", "fast", "slow", "trim_limit")
+CASES = ("trimmed", "worst_amplitude", "fast", "slow", "trim_limit")
 
 
 def errors(parameters, folder=None):
     """Wrong self-test verdicts of the RTL around Chip(parameters).
 
-    A trimmed loop must pass. Loops 1% fast and 1% slow and a calibration that ends at a trim limit must
+    A trimmed loop must pass, also at the amplitude and 3-sigma offsets whose calibration ends nearest a trim
+    limit. Loops 1% fast and 1% slow and a calibration that ends at a trim limit must
     fail. A case that leaves no verdict counts as wrong, and a simulation that cannot run raises
     tb.simulation.SimulationError.
     """

@@ -2,6 +2,8 @@
 # selftest_cases.py    self-test verdicts of the RTL around the model
 # ============================================================================
 
+import itertools
+
 import cocotb
 
 from hebedge import model
@@ -11,6 +13,7 @@ from tb.cases import start, searched, verdict
 VERDICT_CYCLES = 24000
 LIMIT_CODES    = 80         # threshold offset beyond the 64 codes of reach
 LIMIT_START    = 3
+WORST_AMPLITUDES_VPP = (0.64, 0.96)     # the specification's +-20% about 0.8 Vpp
 
 
 async def judge(dut, name, expected, setting_up):
@@ -31,6 +34,31 @@ async def judge(dut, name, expected, setting_up):
 async def trimmed(dut):
     settings = parameters()
     await judge(dut, "trimmed", "pass", lambda: start(dut, settings))
+
+
+def worst_trim(settings, mode=1):
+    """Amplitude and 3-sigma offsets whose model calibration ends nearest a trim limit."""
+    band, _ = searched(settings, mode)
+    vctrl = model.lock_voltage(settings, mode, band)
+    sigma = 3 * settings.comparator_sigma_v
+    cases = []
+    for amplitude in WORST_AMPLITUDES_VPP:
+        for signs in itertools.product((1, -1), repeat=3):
+            offsets = tuple(sigma * sign for sign in signs)
+            trims, _ = model.calibrate(settings, mode, amplitude, offsets, band, vctrl)
+            cases.append((min(min(trims), model.TRIM_MAX - max(trims)), amplitude, offsets))
+    return min(cases)
+
+
+@cocotb.test()
+async def worst_amplitude(dut):
+    settings = parameters()
+    spare, amplitude, offsets = worst_trim(settings)
+    dut._log.info(f"worst trim case: {amplitude} Vpp, offsets {tuple(round(o * 1e3, 2) for o in offsets)} mV, "
+                  f"{spare} codes spare in the model")
+    await judge(dut, "worst_amplitude", "pass",
+                lambda: start(dut, settings, search=False, codes=searched(settings, 1),
+                              amplitude_vpp=amplitude, offsets_v=offsets))
 
 
 @cocotb.test()

@@ -355,6 +355,61 @@ def test_divider_table_garbled(tmp_path):
         blocks.read_waves(tmp_path / "garbled.txt", ["clk", "div"])
 
 
+def restart_case(first_after_capture, index1=True, period=1e-9):
+    """Clock rises every period, REF0 at 8.3 ns, DIV rises before it and the first one after it."""
+    clock = np.arange(0.2e-9, 15e-9, period)
+    capture = clock[clock > 8.3e-9][0]
+    div = np.array([4.45e-9, 7.45e-9, capture + first_after_capture])
+    return clock, np.array([8.3e-9]), div, np.array([False, False, index1]), capture
+
+
+@pytest.mark.parametrize("late, expected", [(3.25e-9, -0.75e-9), (4.25e-9, 0.25e-9)])
+def test_restart_delay_from_edge_one(late, expected):
+    # edge 1 at capture + late gives edge 0 at late - 4 cycles
+    clock, ref0, div, index1, _ = restart_case(late)
+    delay, restart = blocks.restart_figures(clock, ref0, div, index1, (4, 16, 4, 4, 16, 4))
+    assert delay == pytest.approx(0.25e-9, abs=1e-15)
+    assert restart == pytest.approx(expected, abs=1e-15)
+
+
+def test_restart_without_edge_one_fails():
+    clock, ref0, div, index1, _ = restart_case(3.25e-9, index1=False)
+    with pytest.raises(BenchError, match="not edge 1"):
+        blocks.restart_figures(clock, ref0, div, index1, (4, 16, 4, 4, 16, 4))
+
+
+def test_restart_without_ref0_fails():
+    clock, _, div, index1, _ = restart_case(3.25e-9)
+    with pytest.raises(BenchError, match="no REF0"):
+        blocks.restart_figures(clock, np.array([]), div, index1, (4, 16, 4, 4, 16, 4))
+
+
+def test_restart_a_cycle_off_fails():
+    clock, ref0, div, index1, _ = restart_case(5.5e-9)
+    with pytest.raises(BenchError, match="more than a cycle"):
+        blocks.restart_figures(clock, ref0, div, index1, (4, 16, 4, 4, 16, 4))
+
+
+def test_charge_curve_sorted_and_checked():
+    points = [(50e-12, 3e-15), (-300e-12, -15e-15), (0.0, 0.1e-15), (-50e-12, -2.9e-15), (300e-12, 15e-15)]
+    skews, charges = blocks.charge_curve(points)
+    assert skews == (-300e-12, -50e-12, 0.0, 50e-12, 300e-12)
+    assert charges == (-15e-15, -2.9e-15, 0.1e-15, 3e-15, 15e-15)
+
+
+@pytest.mark.parametrize("points", [
+    [(0.0, 1e-15), (50e-12, 2e-15)],
+    [(-50e-12, 3e-15), (0.0, 0.1e-15), (50e-12, -3e-15)],
+    [(-50e-12, -3e-15), (0.0, 1.0), (50e-12, 3e-15)],
+    [(-50e-12, -3e-15), (0.0, float("nan")), (50e-12, 3e-15)],
+    [(-50e-12, -3e-15), (0.0, 1e-15), (0.0, 2e-15), (50e-12, 3e-15)],
+    [(-50e-12, -3e-15), (0.0, 1e-15), (25e-12, -1e-15), (50e-12, 3e-15)],
+])
+def test_charge_curve_refuses_bad_sweeps(points):
+    with pytest.raises(BenchError):
+        blocks.charge_curve(points)
+
+
 def test_pulse_widths():
     table = blocks.read_waves(CASES / "blocks_divider.txt", ["clk", "div"])
     assert blocks.pulse_width(table, "clk", 0.9, True, 2.5e-9) == pytest.approx(0.5e-9)

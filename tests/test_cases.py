@@ -2,6 +2,7 @@
 # test_cases.py    model rows and their worst cases
 # ============================================================================
 
+import json
 import sys
 import types
 
@@ -81,17 +82,47 @@ def test_spur_rows_keep_every_case_and_the_worst(quick, capsys, worst):
         detail.update(trims=(64, 64, 64), flags=(False, False, False))
         return -30.0 if n == worst else -50.0 - n
     quick.setattr(model, "spur_dbc", spur_dbc)
-    cases.spur_rows(cases.first_cut("tt"), 1)
+    codes = {}
+    cases.spur_rows(cases.first_cut("tt"), 1, codes)
     found = rows(capsys.readouterr().out)
     assert len(found["spur_dbc"]) == 24
     assert found["spur_worst_m1_dbc"] == [-30.0]
+    assert codes == {name: [64] * 24 for name in model.COMPARATORS}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trim_spare_at_both_ends(capsys, order):
+    codes = {"zero": [60, 70][::order], "high": [9, 120][::order], "low": [3, 101, 126][::order]}
+    cases.trim_spare(codes)
+    found = rows(capsys.readouterr().out)
+    assert found["trim_spare_high_low_codes"] == [9] and found["trim_spare_high_high_codes"] == [7]
+    assert found["trim_spare_low_low_codes"] == [3] and found["trim_spare_low_high_codes"] == [1]
+    assert sorted(found["trim_spare_codes"]) == [1, 3, 7, 9, 57, 60]
+
+
+def test_trim_spare_needs_every_comparator():
+    with pytest.raises(ValueError):
+        cases.trim_spare({"zero": [64], "high": [64]})
+    with pytest.raises(ValueError):
+        cases.trim_spare({"zero": [64], "high": [64], "low": []})
+
+
+def test_parameters_written_to_the_run_folder(tmp_path, capsys):
+    p = cases.first_cut("ss_hot")
+    cases.parameter_rows(p, tmp_path)
+    record = json.loads((tmp_path / "parameters.json").read_text())
+    assert record["corner"] == "ss_hot" and record["r1_ohm"] == pytest.approx(6.68e3)
+    assert record["bands"]["m1_b3"]["hertz"][0] == pytest.approx(p.bands[(1, 3)][1][0])
+    found = rows(capsys.readouterr().out)
+    assert found["param_icp_up_ua"] == [pytest.approx(39.7, rel=1e-3)]
+    assert found["param_restart_delay_m0_ps"] == [250.0]
 
 
 # ----------------------------------------------------------------------------
 # Missing parts fail the run after the rest is printed
 # ----------------------------------------------------------------------------
 
-def test_missing_noise_and_selftest_exit_non_zero(quick, capsys, monkeypatch):
+def test_missing_noise_and_selftest_exit_non_zero(quick, capsys, monkeypatch, tmp_path):
     quick.setattr(model, "lock_time", lambda *args, **kw: 1e-6)
     def spur_dbc(parameters, mode, amplitude, offsets, detail):
         detail.update(trims=(64, 64, 64), flags=(False, False, False))
@@ -101,7 +132,7 @@ def test_missing_noise_and_selftest_exit_non_zero(quick, capsys, monkeypatch):
     monkeypatch.setitem(sys.modules, "hebedge.noise", broken)
     monkeypatch.setitem(sys.modules, "tb.selftest", None)
     with pytest.raises(SystemExit) as stop:
-        cases.run(None, cases.first_cut("tt"))
+        cases.run({"folder": tmp_path}, cases.first_cut("tt"))
     assert stop.value.code == 1
     captured = capsys.readouterr()
     found = rows(captured.out)
@@ -111,8 +142,8 @@ def test_missing_noise_and_selftest_exit_non_zero(quick, capsys, monkeypatch):
     assert "noise" in captured.err and "self-test" in captured.err
 
 
-def test_garbled_parameters_stop_the_run():
+def test_garbled_parameters_stop_the_run(tmp_path):
     p = cases.first_cut("tt")
     p.r1_ohm = -1.0
     with pytest.raises(ValueError):
-        cases.run(None, p)
+        cases.run({"folder": tmp_path}, p)

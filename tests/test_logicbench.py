@@ -55,10 +55,11 @@ def test_case_without_record_counts_as_failed():
 
 
 def test_selftest_counts_wrong_and_missing_verdicts(monkeypatch, tmp_path):
+    # fast is wrong, worst_amplitude and trim_limit left no record
     records = {"trimmed": {"failed": []}, "fast": {"failed": ["wrong"]}, "slow": {"failed": []}}
     monkeypatch.setattr(selftest, "simulate", lambda *args, **kwargs: records)
     parameters = load_parameters()
-    assert selftest.errors(parameters, tmp_path) == 2
+    assert selftest.errors(parameters, tmp_path) == 3
 
 
 # ----------------------------------------------------------------------------

@@ -154,7 +154,8 @@ class StepModel:
     def __init__(self, extra=0.0):
         self.extra = extra
 
-    def step_response(self, parameters, mode, band, vctrl, trims, step_s, duration_s):
+    def step_response(self, parameters, mode, band, vctrl, trims, step_s, duration_s, at_edge, origin_s):
+        assert (at_edge, origin_s) == (1, loopbench.STEP_AT - loopbench.SINE_START)
         times = np.arange(0.0, duration_s, loopbench.PERIOD / 6)
         return times, step_s * np.exp(-times / 100e-9) + self.extra
 
@@ -188,7 +189,8 @@ class SlowModel(StepModel):
         super().__init__()
         self.tau = tau
 
-    def step_response(self, parameters, mode, band, vctrl, trims, step_s, duration_s):
+    def step_response(self, parameters, mode, band, vctrl, trims, step_s, duration_s, at_edge, origin_s):
+        assert (at_edge, origin_s) == (1, loopbench.STEP_AT - loopbench.SINE_START)
         times = np.arange(0.0, duration_s, loopbench.PERIOD / 6)
         return times, step_s * np.exp(-times / self.tau)
 
@@ -421,12 +423,41 @@ def test_behavioural_restart_error_and_capture(tmp_path, capsys, late):
     div = (26 + np.array(counts) - 0.2) / 1e9 + 240e-12
     refm = div[div < loopbench.START_STOP - 5e-9] + late
     time = np.arange(0.0, loopbench.START_STOP, 10e-12)
-    start = {"capture": 25.3e-9, "table": {"time": time, "refm": ramp_wave(time, refm, refm + 1e-9, edge=0.1e-9)}}
+    start = {"capture": 25.3e-9, "release": 27.9e-9,
+             "table": {"time": time, "refm": ramp_wave(time, refm, refm + 1e-9, edge=0.1e-9)}}
     path, error = loopbench.behavioural_blocks({"folder": tmp_path, "vdd": VDD}, parameters, 3, 0.7, start)
     assert error == pytest.approx(-late, abs=0.5e-12)
     out = capsys.readouterr().out
     assert "behavioural_restart_rise = 26" in out and "behavioural_capture_margin = 0.500" in out
     assert path.exists()
+
+
+# ----------------------------------------------------------------------------
+# Release at the first FBCLK fall
+# ----------------------------------------------------------------------------
+
+def release_table(ref0_rises, fbclk_falls, fbclk_rises):
+    time = np.arange(0.0, 80e-9, 10e-12)
+    return {"time": time, "ref0": ramp_wave(time, ref0_rises, [t + 25e-9 for t in ref0_rises], edge=0.1e-9),
+            "fbclk": ramp_wave(time, fbclk_rises, fbclk_falls, edge=0.1e-9)}
+
+
+def test_release_at_the_first_fbclk_fall_after_the_restart():
+    # an FBCLK fall before the restart's REF0 rise and a later one do not count
+    table = release_table([26.1e-9, 76.1e-9], [8.0e-9, 28.7e-9, 49.5e-9], [3.0e-9, 24.0e-9, 45.0e-9])
+    assert loopbench.release_instant(table, VDD) == pytest.approx(28.7e-9, abs=20e-12)
+
+
+def test_release_outside_the_short_gap_fails():
+    table = release_table([26.1e-9], [8.0e-9, 31.2e-9], [3.0e-9, 24.0e-9])
+    with pytest.raises(BenchError, match="short gap"):
+        loopbench.release_instant(table, VDD)
+
+
+def test_release_without_fbclk_fall_fails():
+    table = release_table([26.1e-9], [8.0e-9], [3.0e-9])
+    with pytest.raises(BenchError, match="no FBCLK fall"):
+        loopbench.release_instant(table, VDD)
 
 
 # ----------------------------------------------------------------------------

@@ -582,6 +582,167 @@ def test_chip_open_loop_ratio():
 
 
 # ----------------------------------------------------------------------------
+# Imperfect corner
+# ----------------------------------------------------------------------------
+
+def imperfect(**changes):
+    """Unequal thresholds, delays, trim steps and pump currents, as a measured corner has them."""
+    fields = dict(threshold_error_v=(1.5 * MV, -1.8 * MV, 2.5 * MV), trim_step_v=(1.0 * MV, 0.96 * MV, 1.04 * MV),
+                  delay_rise_s=(300 * PS, 340 * PS, 280 * PS), delay_fall_s=(330 * PS, 310 * PS, 300 * PS),
+                  icp_up_a=(52e-6,) * 3, icp_dn_a=(48e-6,) * 3, sampler_offset_s=3 * PS)
+    fields.update(changes)
+    return ideal(**fields)
+
+
+def test_threshold_error_spur_through_the_loop():
+    # a 1 mV zero-comparator offset delays edge 0 and advances edge 3 by delta = 1 mV / (g_c (A/2) w);
+    # the charge -I_dn delta at 0 and +I_up delta at T/2 has |Q_1| = (I_up + I_dn) delta / T, which the
+    # closed loop passes as y = (K/f) Z Q_1 / (jw (1 + G)), G = (K/f) Z 6 I / (T jw)
+    p = imperfect()
+    omega = 2 * math.pi * p.reference_hz
+    delta = 1 * MV / (p.coupling_gain * 0.4 * omega)
+    lateness = []
+    for offsets in ((0, 0, 0), (1 * MV, 0, 0)):
+        loop = model.locked_loop(p, 1, 6, 0.9, offsets_v=offsets)
+        loop.cycles_for(200)
+        loop.ref_log.clear()
+        loop.bb_log.clear()
+        loop.div_log.clear()
+        lateness.append(model.probe_cycle(loop, 480)[1])
+    found = model.spur_levels(lateness[1] - lateness[0], 960e6)[0]
+
+    total = p.c1_f + p.c2_f
+    tau = p.r1_ohm * p.c1_f * p.c2_f / total
+    z = (1 + 1j * omega * p.r1_ohm * p.c1_f) / (1j * omega * total * (1 + 1j * omega * tau))
+    kappa = 0.6 * 960e6 / 960e6
+    period = 1 / p.reference_hz
+    loop_gain = kappa * z * 6 * 50e-6 / (period * 1j * omega)
+    charge = (52e-6 + 48e-6) * delta / period
+    y = kappa * z * charge / (1j * omega * (1 + loop_gain))
+    expected = 20 * math.log10(2 * math.pi * 960e6 * abs(y))
+    assert found == pytest.approx(expected, abs=1.0)
+
+
+def test_calibration_codes_of_an_imperfect_corner():
+    # each comparator balances its two edges: x = (d_fall - d_rise) (A/2) w cos(theta) / 2 at the source,
+    # so code = 64 + (g_c x - e) / q
+    p = imperfect()
+    omega = 2 * math.pi * p.reference_hz
+    trims, flags = model.calibrate(p, 1, 0.8, (0, 0, 0), 6, 0.9)
+    for c, angle in enumerate((0, 30, 30)):
+        x = (p.delay_fall_s[c] - p.delay_rise_s[c]) * 0.4 * omega * math.cos(math.radians(angle)) / 2
+        expected = 64 + (p.coupling_gain * x - p.threshold_error_v[c]) / p.trim_step_v[c]
+        assert abs(trims[c] - expected) < 1.0, (c, trims[c], expected)
+    assert flags == (False, False, False)
+
+
+# ----------------------------------------------------------------------------
+# Detector charge against skew
+# ----------------------------------------------------------------------------
+
+SKEWS = tuple(s * PS for s in (-300, -100, -50, -25, 0, 25, 50, 100, 300))
+
+
+def with_detector(gain_a, balance_s=0.0):
+    """Ideal parameters whose measured edge-pair charge is gain_a (skew - balance_s)."""
+    return ideal(pfd_skew_s=SKEWS, pfd_charge_c=tuple(gain_a * (s - balance_s) for s in SKEWS))
+
+
+def test_detector_gain_and_balance_from_the_curve():
+    p = with_detector(60e-6, balance_s=4 * PS)
+    assert model.detector_balance(p) == pytest.approx(4 * PS, abs=0.01 * PS)
+    assert model.detector_gain(p, 0.85) == pytest.approx(60e-6, rel=1e-6)
+    assert model.detector_gain(ideal(), 0.85) == pytest.approx(50e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("skew", [40 * PS, -40 * PS])
+def test_excess_charge_lands_at_the_reset(skew):
+    # the event model gives I s, so the excess of a 60 uA curve is +-10 uA x 40 ps on C2
+    p = with_detector(60e-6)
+    loop = model.Loop(p, 1, 6, 0.9)
+    vbar, u = loop.vbar, loop.u
+    loop.up_at, loop.dn_at = 0.0, skew
+    loop._reset()
+    assert (loop.vbar - vbar) * (p.c1_f + p.c2_f) == pytest.approx(10e-6 * skew, rel=1e-6)
+    assert (loop.u - u) * p.c2_f == pytest.approx(10e-6 * skew, rel=1e-6)
+
+
+def test_bandwidth_follows_the_measured_gain():
+    f_measured, _ = model.bandwidth(with_detector(60e-6), 1, 6, 0.9)
+    f_scaled, _ = model.bandwidth(ideal(icp_up_a=(60e-6,) * 3, icp_dn_a=(60e-6,) * 3), 1, 6, 0.9)
+    f_static, _ = model.bandwidth(ideal(), 1, 6, 0.9)
+    assert f_measured == pytest.approx(f_scaled, rel=1e-6)
+    assert f_measured > 1.08 * f_static
+
+
+def test_detector_curve_must_reach_and_rise():
+    with pytest.raises(ValueError, match="reach"):
+        ideal(pfd_skew_s=(-50 * PS, 0.0, 50 * PS), pfd_charge_c=(-2e-15, 0.0, 2e-15))
+    with pytest.raises(ValueError, match="together"):
+        ideal(pfd_skew_s=SKEWS)
+    with pytest.raises(ValueError, match="cross zero"):
+        model.detector_gain(ideal(pfd_skew_s=SKEWS, pfd_charge_c=(1e-15,) * len(SKEWS)), 0.85)
+
+
+# ----------------------------------------------------------------------------
+# Restart and release
+# ----------------------------------------------------------------------------
+
+def first_div_after_restart(p, mode, fraction):
+    loop = model.Loop(p, mode, 6, 0.9)
+    loop.disable()
+    start = loop.t
+    loop.restart(fraction)
+    loop.cycle()
+    return start, [t for t, _ in loop.div_log if t > start], loop.tuning.frequency(0.9)
+
+
+@pytest.mark.parametrize("mode", [1, 0])
+def test_restart_delay_places_edge_one(mode):
+    # chip-like restart: edge 0 on the clock rise before the capture, so edge 1 comes short - 1 cycles after it
+    period = 1 / ideal().bands[(mode, 6)][1][2]
+    delays = [0.0, 0.0]
+    delays[mode] = -period + 250 * PS
+    p = ideal(restart_delay_s=tuple(delays))
+    start, rises, frequency = first_div_after_restart(p, mode, 0.4)
+    short = model.PATTERNS[mode][0]
+    assert rises[0] - start == pytest.approx((0.4 - 1 + short) / frequency + 250 * PS, abs=0.5 * PS)
+    start, rises, frequency = first_div_after_restart(ideal(), mode, 0.4)
+    assert rises[0] - start == pytest.approx(0.4 / frequency + 250 * PS, abs=0.5 * PS)
+
+
+def chip_to_release(p, release_at=None):
+    chip = model.Chip(p)
+    controls = dict(band=6, trim=(64, 64, 64), tap=1, preset=True, pfd_en=False, sync=False, icp=1, mode=1, rstb=True)
+    chip.cycle(controls)
+    chip.cycle(dict(controls, sync=True))
+    return chip.cycle(dict(controls, preset=False, pfd_en=True), release_at)
+
+
+def test_release_at_the_first_fbclk_fall():
+    observation = chip_to_release(ideal())
+    falls = [t for t, name, level in observation.events if name == "fbclk" and level == 0]
+    assert observation.released_at == pytest.approx(falls[0], abs=1e-15)
+    assert 1.5e-9 < observation.released_at < 4.17e-9
+    pinned = chip_to_release(ideal(), release_at=3.5e-9)
+    assert pinned.released_at == pytest.approx(3.5e-9, abs=1e-15)
+
+
+def test_calibration_refuses_a_shifted_pattern():
+    loop = model.Loop(ideal(), 1, 6, 0.9, divider_phase=0.5)
+    with pytest.raises(ValueError, match="IDX at REF0 is 3"):
+        model.calibrate_loop(loop)
+
+
+def test_lock_time_refuses_a_shifted_pattern():
+    loop = model.released_loop(ideal(), 1, 0.02, 0.5, trims=(64, 64, 64))
+    loop.index = (loop.index + 3) % 6
+    with pytest.raises(ValueError, match="IDX at REF0"):
+        model.settle_time(loop)
+    assert 0 < model.settle_time(model.released_loop(ideal(), 1, 0.02, 0.5, trims=(64, 64, 64))) < 3e-6
+
+
+# ----------------------------------------------------------------------------
 # Garbled input
 # ----------------------------------------------------------------------------
 
