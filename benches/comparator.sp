@@ -266,8 +266,13 @@ alter vt2 dc = 0
 alter vt1 dc = 0
 alter vt0 dc = 0
 let third = 50n / 3
-let need  = vector(4)
-let run   = 0
+
+* A level that no run sets must leave no spare, so each starts past the end
+* of the trim that it is judged against.
+let need    = vector(4) * 0
+let need[1] = vsup
+let need[2] = vsup
+let run     = 0
 while run < 2
   let peak = 0.32 + 0.16 * run
   alter @vemf[sin] = [ 0 $&peak 20meg ]
@@ -308,24 +313,28 @@ echo "coupling_gain = $&gain_l96"
 * Trim spare of the +-A/2 slicers
 * ----------------------------------------------------------------------------
 
-* A 10 mV offset works against the trim at either end of its range.
+* A 10 mV offset works against the trim at either end of its range. The
+* +A/2 need is lowest at 0.64 Vpp and the -A/2 need at 0.96 Vpp.
 let margin = 0.010
-let spare1 = (need[0] - margin) - thh[7]
-let spare2 = thh[9] - margin - need[2]
-let spare3 = thl[9] - margin - need[1]
-let spare4 = (need[3] - margin) - thl[7]
-let spare  = spare1
-if spare2 < spare
-  let spare = spare2
+if (length(need) = 4) & (length(thh) = 10) & (length(thl) = 10)
+  let high_low  = (need[0] - margin) - thh[7]
+  let high_high = thh[9] - margin - need[2]
+  let low_low   = (need[3] - margin) - thl[7]
+  let low_high  = thl[9] - margin - need[1]
+  compose ends values high_low high_high low_low low_high
+  let spare_mv     = vecmin(ends) * 1000
+  let high_low_mv  = high_low * 1000
+  let high_high_mv = high_high * 1000
+  let low_low_mv   = low_low * 1000
+  let low_high_mv  = low_high * 1000
+  echo "trim_spare_mv = $&spare_mv"
+  echo "trim_spare_low_mv = $&high_low_mv"
+  echo "trim_spare_high_mv = $&high_high_mv"
+  echo "trim_spare_low_mv = $&low_low_mv"
+  echo "trim_spare_high_mv = $&low_high_mv"
+else
+  echo "no trim spare: the thresholds or decision levels are incomplete"
 end
-if spare3 < spare
-  let spare = spare3
-end
-if spare4 < spare
-  let spare = spare4
-end
-let spare_mv = spare * 1000
-echo "trim_spare_mv = $&spare_mv"
 let shift_high_mv = (vmid - tap_h) * 1000
 let shift_low_mv  = (tap_l - vmid) * 1000
 echo "shift_mv = $&shift_high_mv"

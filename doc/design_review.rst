@@ -278,7 +278,10 @@ that is still open stands in the pending list of the sign-off.
      - medium
      - The +-A/2 taps are placed to centre the trim need over amplitude,
        supply and offset, and the spare at both ends is printed.
-     - Open.
+     - Comparator bench, every corner: trim_spare_low_mv and
+       trim_spare_high_mv of each +-A/2 trim (design failures, note 5.12).
+       The model's codes with the new taps are worked out, and the model
+       bench has not been run on them.
    * - DR-26
      - With the reference missing at power-up the divider reset waits for a
        REF0 edge, FBCLK never runs and ref_lost stays 0.

@@ -564,6 +564,77 @@ capacitance changes over the swing. The trim-spare figure now uses the level
 at which the real input waveform stays past the threshold for a third of the
 cycle.
 
+5.12 -A/2 trim ended at code 127 at ff_cold
+-------------------------------------------
+
+With the +-A/2 taps 25 ladder units from vcm the shift follows the supply
+(209.2 and 209.5 mV at ff_cold, 191.3 and 191.1 mV at ss_hot in the
+comparator testbench) while the sine does not. In the model testbench of the
+sign-off run of commit 3296f07 (parameters from the schematic blocks) the
+-A/2 calibration ended on code 127 at ff_cold and 0.64 Vpp in every sign
+pattern with a -3 sigma offset on that comparator, which raises the
+trim-limit flag on a loop whose spur passes. The lowest and highest codes over
+the spur cases of that run are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - +A/2 codes
+     - -A/2 codes
+   * - tt
+     - 11 to 100
+     - 27 to 115
+   * - ss_hot
+     - 14 to 109
+     - 9 to 106
+   * - ff_cold
+     - 6 to 90
+     - 45 to 127, clamped
+
+The +A/2 trim had 6 codes to spare at its low end (ff_cold, 0.64 Vpp) and 18
+at its high end (ss_hot, 0.96 Vpp). The -A/2 trim had 9 at its low end (ss_hot,
+0.96 Vpp) and none at its high end. Its -3 sigma cases sit 12 to 13 codes
+above its +3 sigma cases at ff_cold and 0.96 Vpp (58 against 45 and 46), so
+from code 116 of the +3 sigma cases at 0.64 Vpp the need there is about code
+128.5, past the end of the trim.
+
+bias_high was moved 0.8 units towards vcm (87.8 of the 224 units, 0.7055 V
+at 1.8 V) and bias_low 0.7 units (136.3 units, 1.0952 V), each inside its own
+segment pair, so that the other taps move by 0.07 mV at most at any corner
+(operating point of the comparator testbench's netlist). The change in need
+that the comparator testbench measured at each corner is given in the next
+table, in millivolts and in codes of that corner's trim step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - +A/2 need
+     - -A/2 need
+   * - tt
+     - +6.39 mV, +5.93 codes
+     - -5.64 mV, -5.24 codes
+   * - ss_hot
+     - +6.09 mV, +5.95 codes
+     - -5.35 mV, -5.22 codes
+   * - ff_cold
+     - +6.66 mV, +5.91 codes
+     - -5.90 mV, -5.24 codes
+
+Each need moved with its tap, within 0.05 mV of the printed shift. Worked
+out from the codes above and these changes, not from a model run, the model's
+codes become 17 to 106 and 22 to 110 at tt, 20 to 115 and 4 to 101 at ss_hot,
+and 12 to 96 and 40 to 123 at ff_cold (+A/2, then -A/2). That leaves each
++A/2 end 12 codes and each -A/2 end about 4 codes. The -A/2 need spans about
+120 codes over the corners, 16 more than the +A/2 need, so it cannot be given
+more at both ends by the tap alone.
+
+The comparator testbench's spare holds a flat 10 mV offset and leaves out the
+delays and threshold errors that the calibration meets, so its two ends do not
+balance in the same placement. After the change its least spare is 2.34 mV,
+at the +A/2 high end at ss_hot, where the model keeps an estimated 12 codes.
+
 6. Samplers and edge combiner
 =============================
 

@@ -9,9 +9,10 @@
 * Input coupling, one network a comparator
 * ----------------------------------------------------------------------------
 
-* The +-A/2 inputs rest 25 ladder units (200.9 mV at 1.8 V) below and above
-* vcm, so all three comparators decide at vcm. The shift is 204 mV times the
-* coupling gain g_c, which is about 0.98 with the pad and the 50 ohm source.
+* The +A/2 input rests 24.2 ladder units (194.5 mV at 1.8 V) below vcm and
+* the -A/2 input 24.3 units (195.3 mV) above it, so all three comparators
+* decide at vcm. The coupling gain g_c is about 0.98 with the pad and the
+* 50 ohm source.
 XCZ   refin   in_zero sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ 5.5 pF, 50 to 70 times the comparator input over its swing
 XCH   refin   in_high sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ as XCZ
 XCL   refin   in_low  sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ as XCZ
@@ -26,21 +27,27 @@ XRL   in_low  bias_low  vss sky130_fd_pr__res_high_po w=0.35 l=330 $ as XRZ
 * Every segment has the same length and its width sets the value, so head
 * resistance is the same share of each segment and the taps keep their
 * ratios over temperature. One unit is vdd/224, 40.1 ohm, 200 uA at 1.8 V.
-* The trim rails sit 8.5 units either side of vcm: at ff_cold and 0.64 Vpp the
-* -A/2 comparator needs 54 mV to bring its crossing to 30 degrees, plus 6.9 mV
-* of 3-sigma offset and 6.5 mV of threshold error, 68 mV against 71.7 mV of
-* reach; 8 units reached 67.5 mV, and 9 would step 1.19 mV a code at 1.89 V.
+* The trim rails sit 8.5 units either side of vcm: with the +-A/2 taps at 25
+* units the -A/2 comparator needed 68 mV at ff_cold and 0.64 Vpp against
+* 71.7 mV of reach, 8 units reached 67.5 mV, and 9 would step 1.19 mV a code
+* at 1.89 V.
+*
+* The +-A/2 taps follow the supply while the sine does not, so the +A/2 need
+* is lowest at ff_cold and 0.64 Vpp and highest at ss_hot and 0.96 Vpp, and
+* the -A/2 need the other way round. Each tap is placed so that its trim keeps
+* the same spare at both ends with 3-sigma offsets of either sign, about 12
+* codes for +A/2 and 4 for -A/2. One ladder unit moves a need by 7.5 codes.
 XL0   vss       vref_cp   vss sky130_fd_pr__res_high_po w=1.621  l=10 $ 56 units, vdd/4
 XL1   vref_cp   pre0      vss sky130_fd_pr__res_high_po w=4.803  l=10 $ 19 units
 XL2   pre0      pre1      vss sky130_fd_pr__res_high_po w=9.137  l=10 $ 10 units
-XL3   pre1      bias_high vss sky130_fd_pr__res_high_po w=45.733 l=10 $ 2 units
-XL4   bias_high pre2      vss sky130_fd_pr__res_high_po w=10.154 l=10 $ 9 units, bias_high is vcm less 25
+XL3   pre1      bias_high vss sky130_fd_pr__res_high_po w=32.66  l=10 $ 2.8 units, bias_high is vcm less 24.2, centres the +A/2 trim
+XL4   bias_high pre2      vss sky130_fd_pr__res_high_po w=11.146 l=10 $ 8.2 units, rest of the 11 from pre1 to pre2
 XL5   pre2      rail_lo   vss sky130_fd_pr__res_high_po w=12.187 l=10 $ 7.5 units
 XL6   rail_lo   vcm       vss sky130_fd_pr__res_high_po w=10.753 l=10 $ 8.5 units, half the trim span: reach at ff_cold, 0.64 Vpp
 XL7   vcm       pre3      vss sky130_fd_pr__res_high_po w=45.733 l=10 $ 2 units
 XL8   pre3      rail_hi   vss sky130_fd_pr__res_high_po w=14.065 l=10 $ 6.5 units
-XL9   rail_hi   bias_low  vss sky130_fd_pr__res_high_po w=5.532  l=10 $ 16.5 units, vcm plus 25
-XL10  bias_low  vdd       vss sky130_fd_pr__res_high_po w=1.039  l=10 $ 87 units
+XL9   rail_hi   bias_low  vss sky130_fd_pr__res_high_po w=5.778  l=10 $ 15.8 units, bias_low is vcm plus 24.3, centres the -A/2 trim
+XL10  bias_low  vdd       vss sky130_fd_pr__res_high_po w=1.0306 l=10 $ 87.7 units, rest of the 224
 
 * Preset taps, placed from the tuning curves of every band at tt, ss_hot and
 * ff_cold. Band search holds tap 1, and with the count thresholds (238, 248,

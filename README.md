@@ -5,15 +5,15 @@ of a die-to-die link, on SKY130 at 1.8 V. It multiplies a 20 MHz sine
 reference without a delay line. Three comparators slice the AC-coupled sine at
 0 and at half its amplitude either side, so every reference cycle gives six
 edges (0, 30, 150, 180, 210 and 330 degrees). Each comparator has its own
-coupling capacitor and bias resistor, and its input is biased at VCM, or 25
-ladder steps below or above it, so all three decide at VCM. An edge combiner
-turns each edge into one pulse (REFM), and a TSPC divider counts the cyclic
-pattern 4, 16, 4, 4, 16, 4 (or 3, 12, 3, 3, 12, 3 for 720 MHz), so that its
-edges meet the REFM edges one for one. The loop therefore updates at 120 MHz
-on average and carries a bandwidth of 3 to 6 MHz behind a 20 MHz reference. A
-control logic clocked by the squared reference searches the band, aligns the
-pattern, detects lock and loss of reference, and trims each comparator's
-threshold from the bang-bang signs of its two edges.
+coupling capacitor and bias resistor, and its input is biased at VCM, 24.2
+ladder steps below it (+A/2) or 24.3 above it (-A/2), so all three decide at
+VCM. An edge combiner turns each edge into one pulse (REFM), and a TSPC
+divider counts the cyclic pattern 4, 16, 4, 4, 16, 4 (or 3, 12, 3, 3, 12, 3
+for 720 MHz), so that its edges meet the REFM edges one for one. The loop
+therefore updates at 120 MHz on average and carries a bandwidth of 3 to 6 MHz
+behind a 20 MHz reference. A control logic clocked by the squared reference
+searches the band, aligns the pattern, detects lock and loss of reference, and
+trims each comparator's threshold from the bang-bang signs of its two edges.
 
 ```
  REFIN ─┤C_ac├─┬─ CMP_ZERO ─┐                    ┌──────────── CLKOUT (300 fF)
