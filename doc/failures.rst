@@ -601,10 +601,10 @@ from code 116 of the +3 sigma cases at 0.64 Vpp the need there is about code
 
 bias_high was moved 0.8 units towards vcm (87.8 of the 224 units, 0.7055 V
 at 1.8 V) and bias_low 0.7 units (136.3 units, 1.0952 V), each inside its own
-segment pair, so that the other taps move by 0.07 mV at most at any corner
-(operating point of the comparator testbench's netlist). The change in need
-that the comparator testbench measured at each corner is given in the next
-table, in millivolts and in codes of that corner's trim step.
+segment pair. In an operating point of the comparator testbench's netlist the
+other taps moved by 0.07 mV at most at any corner. The change in need that the
+comparator testbench measured at each corner is given in the next table, in
+millivolts and in codes of that corner's trim step.
 
 .. list-table::
    :header-rows: 1
@@ -627,13 +627,16 @@ out from the codes above and these changes, not from a model run, the model's
 codes become 17 to 106 and 22 to 110 at tt, 20 to 115 and 4 to 101 at ss_hot,
 and 12 to 96 and 40 to 123 at ff_cold (+A/2, then -A/2). That leaves each
 +A/2 end 12 codes and each -A/2 end about 4 codes. The -A/2 need spans about
-120 codes over the corners, 16 more than the +A/2 need, so it cannot be given
-more at both ends by the tap alone.
+120 codes over the corners (9 to 128.5), 16 more than the +A/2 need (6 to
+109), so the tap alone cannot give it more at both ends.
 
 The comparator testbench's spare holds a flat 10 mV offset and leaves out the
 delays and threshold errors that the calibration meets, so its two ends do not
 balance in the same placement. After the change its least spare is 2.34 mV,
 at the +A/2 high end at ss_hot, where the model keeps an estimated 12 codes.
+In the delay testbench the match moved by 0.51 ps at most (-12.81 to -5.24 ps
+at ff_cold), and the offsets of 20 mismatch samples at tt (seeds 1 to 20 in a
+deck of the comparator testbench's own) moved by 0.02 mV at most.
 
 6. Samplers and edge combiner
 =============================

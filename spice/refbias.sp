@@ -36,7 +36,7 @@ XRL   in_low  bias_low  vss sky130_fd_pr__res_high_po w=0.35 l=330 $ as XRZ
 * is lowest at ff_cold and 0.64 Vpp and highest at ss_hot and 0.96 Vpp, and
 * the -A/2 need the other way round. Each tap is placed so that its trim keeps
 * the same spare at both ends with 3-sigma offsets of either sign, about 12
-* codes for +A/2 and 4 for -A/2. One ladder unit moves a need by 7.5 codes.
+* codes for +A/2 and 4 for -A/2. One ladder unit moves a need by 7.4 codes.
 XL0   vss       vref_cp   vss sky130_fd_pr__res_high_po w=1.621  l=10 $ 56 units, vdd/4
 XL1   vref_cp   pre0      vss sky130_fd_pr__res_high_po w=4.803  l=10 $ 19 units
 XL2   pre0      pre1      vss sky130_fd_pr__res_high_po w=9.137  l=10 $ 10 units
