@@ -21,6 +21,7 @@
 .param tr    = 50p
 .param wref  = 0.65n
 .param vhold = 0.85
+.param wdiv  = {2/960e6}
 
 * time error of each event, DIV edge less REFM edge
 .param e0  = 0 e1  = 0 e2  = 0 e3  = 0 e4  = 0 e5  = 0 e6  = 0 e7  = 0
@@ -77,39 +78,39 @@ Vref28 sref29 sref28 PULSE(0 {-vdd} {t0+59*u} {tr} {tr} {wref} 1)
 Vref29 sref30 sref29 PULSE(0 {-vdd} {t0+60*u} {tr} {tr} {wref} 1)
 Vref30 sref31 sref30 PULSE(0 {-vdd} {t0+61*u} {tr} {tr} {wref} 1)
 
-* DIV, high from its edge to mid-gap
+* DIV, high for two clocks from its edge as in the divider
 Vdiv_base sdiv0 0 {vdd}
-Vdiv0  sdiv1  sdiv0  PULSE(0 {-vdd} {t0+1*u+e0} {tr} {tr} {2*u-tr} 1)
-Vdiv1  sdiv2  sdiv1  PULSE(0 {-vdd} {t0+5*u+e1} {tr} {tr} {0.5*u-tr} 1)
-Vdiv2  sdiv3  sdiv2  PULSE(0 {-vdd} {t0+6*u+e2} {tr} {tr} {0.5*u-tr} 1)
-Vdiv3  sdiv4  sdiv3  PULSE(0 {-vdd} {t0+7*u+e3} {tr} {tr} {2*u-tr} 1)
-Vdiv4  sdiv5  sdiv4  PULSE(0 {-vdd} {t0+11*u+e4} {tr} {tr} {0.5*u-tr} 1)
-Vdiv5  sdiv6  sdiv5  PULSE(0 {-vdd} {t0+12*u+e5} {tr} {tr} {0.5*u-tr} 1)
-Vdiv6  sdiv7  sdiv6  PULSE(0 {-vdd} {t0+13*u+e6} {tr} {tr} {2*u-tr} 1)
-Vdiv7  sdiv8  sdiv7  PULSE(0 {-vdd} {t0+17*u+e7} {tr} {tr} {0.5*u-tr} 1)
-Vdiv8  sdiv9  sdiv8  PULSE(0 {-vdd} {t0+18*u+e8} {tr} {tr} {0.5*u-tr} 1)
-Vdiv9  sdiv10 sdiv9  PULSE(0 {-vdd} {t0+19*u+e9} {tr} {tr} {2*u-tr} 1)
-Vdiv10 sdiv11 sdiv10 PULSE(0 {-vdd} {t0+23*u+e10} {tr} {tr} {0.5*u-tr} 1)
-Vdiv11 sdiv12 sdiv11 PULSE(0 {-vdd} {t0+24*u+e11} {tr} {tr} {0.5*u-tr} 1)
-Vdiv12 sdiv13 sdiv12 PULSE(0 {-vdd} {t0+25*u+e12} {tr} {tr} {2*u-tr} 1)
-Vdiv13 sdiv14 sdiv13 PULSE(0 {-vdd} {t0+29*u+e13} {tr} {tr} {0.5*u-tr} 1)
-Vdiv14 sdiv15 sdiv14 PULSE(0 {-vdd} {t0+30*u+e14} {tr} {tr} {0.5*u-tr} 1)
-Vdiv15 sdiv16 sdiv15 PULSE(0 {-vdd} {t0+31*u+e15} {tr} {tr} {2*u-tr} 1)
-Vdiv16 sdiv17 sdiv16 PULSE(0 {-vdd} {t0+35*u+e16} {tr} {tr} {0.5*u-tr} 1)
-Vdiv17 sdiv18 sdiv17 PULSE(0 {-vdd} {t0+36*u+e17} {tr} {tr} {0.5*u-tr} 1)
-Vdiv18 sdiv19 sdiv18 PULSE(0 {-vdd} {t0+37*u+e18} {tr} {tr} {2*u-tr} 1)
-Vdiv19 sdiv20 sdiv19 PULSE(0 {-vdd} {t0+41*u+e19} {tr} {tr} {0.5*u-tr} 1)
-Vdiv20 sdiv21 sdiv20 PULSE(0 {-vdd} {t0+42*u+e20} {tr} {tr} {0.5*u-tr} 1)
-Vdiv21 sdiv22 sdiv21 PULSE(0 {-vdd} {t0+43*u+e21} {tr} {tr} {2*u-tr} 1)
-Vdiv22 sdiv23 sdiv22 PULSE(0 {-vdd} {t0+47*u+e22} {tr} {tr} {0.5*u-tr} 1)
-Vdiv23 sdiv24 sdiv23 PULSE(0 {-vdd} {t0+48*u+e23} {tr} {tr} {0.5*u-tr} 1)
-Vdiv24 sdiv25 sdiv24 PULSE(0 {-vdd} {t0+49*u+e24} {tr} {tr} {2*u-tr} 1)
-Vdiv25 sdiv26 sdiv25 PULSE(0 {-vdd} {t0+53*u+e25} {tr} {tr} {0.5*u-tr} 1)
-Vdiv26 sdiv27 sdiv26 PULSE(0 {-vdd} {t0+54*u+e26} {tr} {tr} {0.5*u-tr} 1)
-Vdiv27 sdiv28 sdiv27 PULSE(0 {-vdd} {t0+55*u+e27} {tr} {tr} {2*u-tr} 1)
-Vdiv28 sdiv29 sdiv28 PULSE(0 {-vdd} {t0+59*u+e28} {tr} {tr} {0.5*u-tr} 1)
-Vdiv29 sdiv30 sdiv29 PULSE(0 {-vdd} {t0+60*u+e29} {tr} {tr} {0.5*u-tr} 1)
-Vdiv30 sdiv31 sdiv30 PULSE(0 {-vdd} {t0+61*u+e30} {tr} {tr} {2*u-tr} 1)
+Vdiv0  sdiv1  sdiv0  PULSE(0 {-vdd} {t0+1*u+e0} {tr} {tr} {wdiv-tr} 1)
+Vdiv1  sdiv2  sdiv1  PULSE(0 {-vdd} {t0+5*u+e1} {tr} {tr} {wdiv-tr} 1)
+Vdiv2  sdiv3  sdiv2  PULSE(0 {-vdd} {t0+6*u+e2} {tr} {tr} {wdiv-tr} 1)
+Vdiv3  sdiv4  sdiv3  PULSE(0 {-vdd} {t0+7*u+e3} {tr} {tr} {wdiv-tr} 1)
+Vdiv4  sdiv5  sdiv4  PULSE(0 {-vdd} {t0+11*u+e4} {tr} {tr} {wdiv-tr} 1)
+Vdiv5  sdiv6  sdiv5  PULSE(0 {-vdd} {t0+12*u+e5} {tr} {tr} {wdiv-tr} 1)
+Vdiv6  sdiv7  sdiv6  PULSE(0 {-vdd} {t0+13*u+e6} {tr} {tr} {wdiv-tr} 1)
+Vdiv7  sdiv8  sdiv7  PULSE(0 {-vdd} {t0+17*u+e7} {tr} {tr} {wdiv-tr} 1)
+Vdiv8  sdiv9  sdiv8  PULSE(0 {-vdd} {t0+18*u+e8} {tr} {tr} {wdiv-tr} 1)
+Vdiv9  sdiv10 sdiv9  PULSE(0 {-vdd} {t0+19*u+e9} {tr} {tr} {wdiv-tr} 1)
+Vdiv10 sdiv11 sdiv10 PULSE(0 {-vdd} {t0+23*u+e10} {tr} {tr} {wdiv-tr} 1)
+Vdiv11 sdiv12 sdiv11 PULSE(0 {-vdd} {t0+24*u+e11} {tr} {tr} {wdiv-tr} 1)
+Vdiv12 sdiv13 sdiv12 PULSE(0 {-vdd} {t0+25*u+e12} {tr} {tr} {wdiv-tr} 1)
+Vdiv13 sdiv14 sdiv13 PULSE(0 {-vdd} {t0+29*u+e13} {tr} {tr} {wdiv-tr} 1)
+Vdiv14 sdiv15 sdiv14 PULSE(0 {-vdd} {t0+30*u+e14} {tr} {tr} {wdiv-tr} 1)
+Vdiv15 sdiv16 sdiv15 PULSE(0 {-vdd} {t0+31*u+e15} {tr} {tr} {wdiv-tr} 1)
+Vdiv16 sdiv17 sdiv16 PULSE(0 {-vdd} {t0+35*u+e16} {tr} {tr} {wdiv-tr} 1)
+Vdiv17 sdiv18 sdiv17 PULSE(0 {-vdd} {t0+36*u+e17} {tr} {tr} {wdiv-tr} 1)
+Vdiv18 sdiv19 sdiv18 PULSE(0 {-vdd} {t0+37*u+e18} {tr} {tr} {wdiv-tr} 1)
+Vdiv19 sdiv20 sdiv19 PULSE(0 {-vdd} {t0+41*u+e19} {tr} {tr} {wdiv-tr} 1)
+Vdiv20 sdiv21 sdiv20 PULSE(0 {-vdd} {t0+42*u+e20} {tr} {tr} {wdiv-tr} 1)
+Vdiv21 sdiv22 sdiv21 PULSE(0 {-vdd} {t0+43*u+e21} {tr} {tr} {wdiv-tr} 1)
+Vdiv22 sdiv23 sdiv22 PULSE(0 {-vdd} {t0+47*u+e22} {tr} {tr} {wdiv-tr} 1)
+Vdiv23 sdiv24 sdiv23 PULSE(0 {-vdd} {t0+48*u+e23} {tr} {tr} {wdiv-tr} 1)
+Vdiv24 sdiv25 sdiv24 PULSE(0 {-vdd} {t0+49*u+e24} {tr} {tr} {wdiv-tr} 1)
+Vdiv25 sdiv26 sdiv25 PULSE(0 {-vdd} {t0+53*u+e25} {tr} {tr} {wdiv-tr} 1)
+Vdiv26 sdiv27 sdiv26 PULSE(0 {-vdd} {t0+54*u+e26} {tr} {tr} {wdiv-tr} 1)
+Vdiv27 sdiv28 sdiv27 PULSE(0 {-vdd} {t0+55*u+e27} {tr} {tr} {wdiv-tr} 1)
+Vdiv28 sdiv29 sdiv28 PULSE(0 {-vdd} {t0+59*u+e28} {tr} {tr} {wdiv-tr} 1)
+Vdiv29 sdiv30 sdiv29 PULSE(0 {-vdd} {t0+60*u+e29} {tr} {tr} {wdiv-tr} 1)
+Vdiv30 sdiv31 sdiv30 PULSE(0 {-vdd} {t0+61*u+e30} {tr} {tr} {wdiv-tr} 1)
 
 * one-hot index, moves at each DIV fall
 Vidx0_base sidx0_0 0 {vdd}
@@ -118,37 +119,37 @@ Vidx2_base sidx2_0 0 {vdd}
 Vidx3_base sidx3_0 0 {vdd}
 Vidx4_base sidx4_0 0 {vdd}
 Vidx5_base sidx5_0 0 {vdd}
-Vidx1_0  sidx1_1 sidx1_0 PULSE(0 {-vdd} 0 {tr} {tr} {t0+3*u+e0-tr} 1)
-Vidx2_1  sidx2_1 sidx2_0 PULSE(0 {-vdd} {t0+3*u+e0} {tr} {tr} {2.5*u+e1-e0-tr} 1)
-Vidx3_2  sidx3_1 sidx3_0 PULSE(0 {-vdd} {t0+5.5*u+e1} {tr} {tr} {1*u+e2-e1-tr} 1)
-Vidx4_3  sidx4_1 sidx4_0 PULSE(0 {-vdd} {t0+6.5*u+e2} {tr} {tr} {2.5*u+e3-e2-tr} 1)
-Vidx5_4  sidx5_1 sidx5_0 PULSE(0 {-vdd} {t0+9*u+e3} {tr} {tr} {2.5*u+e4-e3-tr} 1)
-Vidx0_5  sidx0_1 sidx0_0 PULSE(0 {-vdd} {t0+11.5*u+e4} {tr} {tr} {1*u+e5-e4-tr} 1)
-Vidx1_6  sidx1_2 sidx1_1 PULSE(0 {-vdd} {t0+12.5*u+e5} {tr} {tr} {2.5*u+e6-e5-tr} 1)
-Vidx2_7  sidx2_2 sidx2_1 PULSE(0 {-vdd} {t0+15*u+e6} {tr} {tr} {2.5*u+e7-e6-tr} 1)
-Vidx3_8  sidx3_2 sidx3_1 PULSE(0 {-vdd} {t0+17.5*u+e7} {tr} {tr} {1*u+e8-e7-tr} 1)
-Vidx4_9  sidx4_2 sidx4_1 PULSE(0 {-vdd} {t0+18.5*u+e8} {tr} {tr} {2.5*u+e9-e8-tr} 1)
-Vidx5_10 sidx5_2 sidx5_1 PULSE(0 {-vdd} {t0+21*u+e9} {tr} {tr} {2.5*u+e10-e9-tr} 1)
-Vidx0_11 sidx0_2 sidx0_1 PULSE(0 {-vdd} {t0+23.5*u+e10} {tr} {tr} {1*u+e11-e10-tr} 1)
-Vidx1_12 sidx1_3 sidx1_2 PULSE(0 {-vdd} {t0+24.5*u+e11} {tr} {tr} {2.5*u+e12-e11-tr} 1)
-Vidx2_13 sidx2_3 sidx2_2 PULSE(0 {-vdd} {t0+27*u+e12} {tr} {tr} {2.5*u+e13-e12-tr} 1)
-Vidx3_14 sidx3_3 sidx3_2 PULSE(0 {-vdd} {t0+29.5*u+e13} {tr} {tr} {1*u+e14-e13-tr} 1)
-Vidx4_15 sidx4_3 sidx4_2 PULSE(0 {-vdd} {t0+30.5*u+e14} {tr} {tr} {2.5*u+e15-e14-tr} 1)
-Vidx5_16 sidx5_3 sidx5_2 PULSE(0 {-vdd} {t0+33*u+e15} {tr} {tr} {2.5*u+e16-e15-tr} 1)
-Vidx0_17 sidx0_3 sidx0_2 PULSE(0 {-vdd} {t0+35.5*u+e16} {tr} {tr} {1*u+e17-e16-tr} 1)
-Vidx1_18 sidx1_4 sidx1_3 PULSE(0 {-vdd} {t0+36.5*u+e17} {tr} {tr} {2.5*u+e18-e17-tr} 1)
-Vidx2_19 sidx2_4 sidx2_3 PULSE(0 {-vdd} {t0+39*u+e18} {tr} {tr} {2.5*u+e19-e18-tr} 1)
-Vidx3_20 sidx3_4 sidx3_3 PULSE(0 {-vdd} {t0+41.5*u+e19} {tr} {tr} {1*u+e20-e19-tr} 1)
-Vidx4_21 sidx4_4 sidx4_3 PULSE(0 {-vdd} {t0+42.5*u+e20} {tr} {tr} {2.5*u+e21-e20-tr} 1)
-Vidx5_22 sidx5_4 sidx5_3 PULSE(0 {-vdd} {t0+45*u+e21} {tr} {tr} {2.5*u+e22-e21-tr} 1)
-Vidx0_23 sidx0_4 sidx0_3 PULSE(0 {-vdd} {t0+47.5*u+e22} {tr} {tr} {1*u+e23-e22-tr} 1)
-Vidx1_24 sidx1_5 sidx1_4 PULSE(0 {-vdd} {t0+48.5*u+e23} {tr} {tr} {2.5*u+e24-e23-tr} 1)
-Vidx2_25 sidx2_5 sidx2_4 PULSE(0 {-vdd} {t0+51*u+e24} {tr} {tr} {2.5*u+e25-e24-tr} 1)
-Vidx3_26 sidx3_5 sidx3_4 PULSE(0 {-vdd} {t0+53.5*u+e25} {tr} {tr} {1*u+e26-e25-tr} 1)
-Vidx4_27 sidx4_5 sidx4_4 PULSE(0 {-vdd} {t0+54.5*u+e26} {tr} {tr} {2.5*u+e27-e26-tr} 1)
-Vidx5_28 sidx5_5 sidx5_4 PULSE(0 {-vdd} {t0+57*u+e27} {tr} {tr} {2.5*u+e28-e27-tr} 1)
-Vidx0_29 sidx0_5 sidx0_4 PULSE(0 {-vdd} {t0+59.5*u+e28} {tr} {tr} {1*u+e29-e28-tr} 1)
-Vidx1_30 sidx1_6 sidx1_5 PULSE(0 {-vdd} {t0+60.5*u+e29} {tr} {tr} {2.5*u+e30-e29-tr} 1)
+Vidx1_0  sidx1_1 sidx1_0 PULSE(0 {-vdd} 0 {tr} {tr} {t0+1*u+e0+wdiv-tr} 1)
+Vidx2_1  sidx2_1 sidx2_0 PULSE(0 {-vdd} {t0+1*u+e0+wdiv} {tr} {tr} {4*u+e1-e0-tr} 1)
+Vidx3_2  sidx3_1 sidx3_0 PULSE(0 {-vdd} {t0+5*u+e1+wdiv} {tr} {tr} {1*u+e2-e1-tr} 1)
+Vidx4_3  sidx4_1 sidx4_0 PULSE(0 {-vdd} {t0+6*u+e2+wdiv} {tr} {tr} {1*u+e3-e2-tr} 1)
+Vidx5_4  sidx5_1 sidx5_0 PULSE(0 {-vdd} {t0+7*u+e3+wdiv} {tr} {tr} {4*u+e4-e3-tr} 1)
+Vidx0_5  sidx0_1 sidx0_0 PULSE(0 {-vdd} {t0+11*u+e4+wdiv} {tr} {tr} {1*u+e5-e4-tr} 1)
+Vidx1_6  sidx1_2 sidx1_1 PULSE(0 {-vdd} {t0+12*u+e5+wdiv} {tr} {tr} {1*u+e6-e5-tr} 1)
+Vidx2_7  sidx2_2 sidx2_1 PULSE(0 {-vdd} {t0+13*u+e6+wdiv} {tr} {tr} {4*u+e7-e6-tr} 1)
+Vidx3_8  sidx3_2 sidx3_1 PULSE(0 {-vdd} {t0+17*u+e7+wdiv} {tr} {tr} {1*u+e8-e7-tr} 1)
+Vidx4_9  sidx4_2 sidx4_1 PULSE(0 {-vdd} {t0+18*u+e8+wdiv} {tr} {tr} {1*u+e9-e8-tr} 1)
+Vidx5_10 sidx5_2 sidx5_1 PULSE(0 {-vdd} {t0+19*u+e9+wdiv} {tr} {tr} {4*u+e10-e9-tr} 1)
+Vidx0_11 sidx0_2 sidx0_1 PULSE(0 {-vdd} {t0+23*u+e10+wdiv} {tr} {tr} {1*u+e11-e10-tr} 1)
+Vidx1_12 sidx1_3 sidx1_2 PULSE(0 {-vdd} {t0+24*u+e11+wdiv} {tr} {tr} {1*u+e12-e11-tr} 1)
+Vidx2_13 sidx2_3 sidx2_2 PULSE(0 {-vdd} {t0+25*u+e12+wdiv} {tr} {tr} {4*u+e13-e12-tr} 1)
+Vidx3_14 sidx3_3 sidx3_2 PULSE(0 {-vdd} {t0+29*u+e13+wdiv} {tr} {tr} {1*u+e14-e13-tr} 1)
+Vidx4_15 sidx4_3 sidx4_2 PULSE(0 {-vdd} {t0+30*u+e14+wdiv} {tr} {tr} {1*u+e15-e14-tr} 1)
+Vidx5_16 sidx5_3 sidx5_2 PULSE(0 {-vdd} {t0+31*u+e15+wdiv} {tr} {tr} {4*u+e16-e15-tr} 1)
+Vidx0_17 sidx0_3 sidx0_2 PULSE(0 {-vdd} {t0+35*u+e16+wdiv} {tr} {tr} {1*u+e17-e16-tr} 1)
+Vidx1_18 sidx1_4 sidx1_3 PULSE(0 {-vdd} {t0+36*u+e17+wdiv} {tr} {tr} {1*u+e18-e17-tr} 1)
+Vidx2_19 sidx2_4 sidx2_3 PULSE(0 {-vdd} {t0+37*u+e18+wdiv} {tr} {tr} {4*u+e19-e18-tr} 1)
+Vidx3_20 sidx3_4 sidx3_3 PULSE(0 {-vdd} {t0+41*u+e19+wdiv} {tr} {tr} {1*u+e20-e19-tr} 1)
+Vidx4_21 sidx4_4 sidx4_3 PULSE(0 {-vdd} {t0+42*u+e20+wdiv} {tr} {tr} {1*u+e21-e20-tr} 1)
+Vidx5_22 sidx5_4 sidx5_3 PULSE(0 {-vdd} {t0+43*u+e21+wdiv} {tr} {tr} {4*u+e22-e21-tr} 1)
+Vidx0_23 sidx0_4 sidx0_3 PULSE(0 {-vdd} {t0+47*u+e22+wdiv} {tr} {tr} {1*u+e23-e22-tr} 1)
+Vidx1_24 sidx1_5 sidx1_4 PULSE(0 {-vdd} {t0+48*u+e23+wdiv} {tr} {tr} {1*u+e24-e23-tr} 1)
+Vidx2_25 sidx2_5 sidx2_4 PULSE(0 {-vdd} {t0+49*u+e24+wdiv} {tr} {tr} {4*u+e25-e24-tr} 1)
+Vidx3_26 sidx3_5 sidx3_4 PULSE(0 {-vdd} {t0+53*u+e25+wdiv} {tr} {tr} {1*u+e26-e25-tr} 1)
+Vidx4_27 sidx4_5 sidx4_4 PULSE(0 {-vdd} {t0+54*u+e26+wdiv} {tr} {tr} {1*u+e27-e26-tr} 1)
+Vidx5_28 sidx5_5 sidx5_4 PULSE(0 {-vdd} {t0+55*u+e27+wdiv} {tr} {tr} {4*u+e28-e27-tr} 1)
+Vidx0_29 sidx0_5 sidx0_4 PULSE(0 {-vdd} {t0+59*u+e28+wdiv} {tr} {tr} {1*u+e29-e28-tr} 1)
+Vidx1_30 sidx1_6 sidx1_5 PULSE(0 {-vdd} {t0+60*u+e29+wdiv} {tr} {tr} {1*u+e30-e29-tr} 1)
 
 * ----------------------------------------------------------------------------
 * Drivers and wire

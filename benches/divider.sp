@@ -109,72 +109,93 @@ destroy all
 alter vosc dc = 0
 
 * ----------------------------------------------------------------------------
-* Restart and index levels, 960 MHz
+* Restart and index levels, both modes
 * ----------------------------------------------------------------------------
 
-* The first div rise after the captured ref0 rise is edge 1. Each index and
-* div are read at every div rise, one clock after it and one clock before
-* the next, over two patterns.
-
-let per   = 1/960e6
-let hp    = per/2 - 30e-12
-let tstep = per/30
-set per   = "$&per"
-set hp    = "$&hp"
-set tstep = "$&tstep"
-alter @vclk[pulse] = [ 0 $vs 0.2e-9 30e-12 30e-12 $hp $per ]
-alter vmode dc = $vs
-tran $tstep 120n 0 $tstep
+* The first div rise after the captured ref0 rise is edge 1, whose place is
+* four clocks after ref0 in mode 1 and three in mode 0 (4.17 ns in both).
+* ref0 is moved in mode 0 so that it still rises 0.31 ns after a clock source
+* rise, because the restart error depends on that phase. Each index and div
+* are read at every div rise, one clock after it and one clock before the
+* next, over two patterns.
 
 set errors = 0
-set restart = 0
-let above = (v(div) gt $vh)*(time gt 11.9e-9)
-let n     = length(above)
-let ups   = above[1,n-1] - above[0,n-2]
-let count = mean(ups gt 0)*length(ups)
-set rises = "$&count"
-if $rises >= 13
-  meas tran tref when v(ref0)=$vh rise=1
-  let rise = vector(13)
-  let k = 0
-  while k < 13
-    let kk = k + 1
-    meas tran tk when v(div)=$vh rise=$&kk td=$&tref
-    let rise[k] = tk
-    let k = k + 1
+foreach mode 1 0
+  if $mode = 1
+    let per = 1/960e6
+    let place = 4
+    alter vmode dc = $vs
+  else
+    let per = 1/720e6
+    let place = 3
+    alter vmode dc = 0
   end
-  let rerr = (rise[0] - tref - 4*per)*1e12
-  set restart = "$&rerr"
+  let hp    = per/2 - 30e-12
+  let tstep = per/30
+  let edge0 = 0.2e-9 + floor(11.5e-9/per)*per + 0.31e-9
+  set per   = "$&per"
+  set hp    = "$&hp"
+  set tstep = "$&tstep"
+  set edge0 = "$&edge0"
+  alter @vclk[pulse] = [ 0 $vs 0.2e-9 30e-12 30e-12 $hp $per ]
+  alter @vref[pulse] = [ 0 $vs $edge0 50e-12 50e-12 25e-9 50e-9 ]
+  tran $tstep 120n 0 $tstep
 
-  let wrong = 0
-  let k = 0
-  while k < 12
-    let edge = k + 1 - 6*floor((k + 1)/6)
-    let next = edge + 1 - 6*(edge eq 5)
-    let ts = vector(3)
-    let ts[0] = rise[k]
-    let ts[1] = rise[k] + per
-    let ts[2] = rise[k + 1] - per
-    let s = 0
-    while s < 3
-      let at  = ts[s]
-      let idx = edge + (s eq 2)*(next - edge)
-      let j = 0
-      foreach name i0 i1 i2 i3 i4 i5 div
-        meas tran level find v($name) at=$&at
-        let want = (j eq idx)*(j lt 6) + (j eq 6)*((s eq 1) + 2*(s eq 0))
-        let wrong = wrong + (want eq 1)*(level lt $vhi) + (want eq 0)*(level gt $vlo)
-        let j = j + 1
-      end
-      let s = s + 1
+  let above = (v(div) gt $vh)*(time gt 11.5e-9)
+  let n     = length(above)
+  let ups   = above[1,n-1] - above[0,n-2]
+  let count = mean(ups gt 0)*length(ups)
+  set rises = "$&count"
+  if $rises >= 13
+    meas tran tref when v(ref0)=$vh rise=1
+    let rise = vector(13)
+    let k = 0
+    while k < 13
+      let kk = k + 1
+      meas tran tk when v(div)=$vh rise=$&kk td=$&tref
+      let rise[k] = tk
+      let k = k + 1
     end
-    let k = k + 1
+    let delay = (rise[0] - tref)*1e9
+    let rerr  = (rise[0] - tref - place*per)*1e12
+
+    let wrong = 0
+    let k = 0
+    while k < 12
+      let edge = k + 1 - 6*floor((k + 1)/6)
+      let next = edge + 1 - 6*(edge eq 5)
+      let ts = vector(3)
+      let ts[0] = rise[k]
+      let ts[1] = rise[k] + per
+      let ts[2] = rise[k + 1] - per
+      let s = 0
+      while s < 3
+        let at  = ts[s]
+        let idx = edge + (s eq 2)*(next - edge)
+        let j = 0
+        foreach name i0 i1 i2 i3 i4 i5 div
+          meas tran level find v($name) at=$&at
+          let want = (j eq idx)*(j lt 6) + (j eq 6)*((s eq 1) + 2*(s eq 0))
+          let wrong = wrong + (want eq 1)*(level lt $vhi) + (want eq 0)*(level gt $vlo)
+          let j = j + 1
+        end
+        let s = s + 1
+      end
+      let k = k + 1
+    end
+    let total = $errors + wrong
+    set errors = "$&total"
+    set restart$mode = "$&rerr"
+    set delay$mode   = "$&delay"
+  else
+    echo mode $mode gave $rises div rises after the restart, 13 are needed
+    let total = $errors + 999
+    set errors = "$&total"
+    set restart$mode = 1e6
+    set delay$mode   = 0
   end
-  set errors = "$&wrong"
-else
-  set errors = 999
+  destroy all
 end
-destroy all
 
 * ----------------------------------------------------------------------------
 * Counting limit, both modes
@@ -323,7 +344,12 @@ if $fclamp > 0
   echo "fclamp_mhz = $&fc"
   echo "headroom_pct = $&headroom"
 end
-echo "restart_error_ps = $restart"
+echo restart in mode 1 at 960 MHz
+echo "restart_error_ps = $restart1"
+echo "restart_delay_m1_ns = $delay1"
+echo restart in mode 0 at 720 MHz
+echo "restart_error_ps = $restart0"
+echo "restart_delay_m0_ns = $delay0"
 echo "idx_errors = $errors"
 .endc
 

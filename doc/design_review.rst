@@ -327,7 +327,8 @@ that is still open stands in the pending list of the sign-off.
      - high
      - The forced state never meets a live evaluation phase, and the
        divider bench checks the restart in both modes at every corner.
-     - Open.
+     - Project row divider_restart and row divider_index (divider bench,
+       both modes, every corner).
    * - DR-32
      - The PFD and pump's charge against DIV skew has a slope of 59.1, 47.7
        and 79.2 uA over +-30 ps at tt, ss_hot and ff_cold against static

@@ -414,6 +414,23 @@ The prescaler's dynamic output dips to about 1.07 V at a clock edge that does
 not change its state. A low-threshold output inverter keeps the dip off div
 and the ring clock (24 mV left at tt).
 
+3.5 Restart one clock late in the 720 MHz mode
+----------------------------------------------
+
+hold falls just after a clock rise, and it also cut pre1's evaluation foot,
+so the foot came back in the middle of an evaluation phase. In mode 1 the
+forced state gives pre1 nothing to evaluate there, but in mode 0 its input is
+high and pre1 stepped once more, which restarted the pattern one clock late.
+The release after a reset stepped in the same way. With ref0 0.31 ns after a
+clock rise in each mode, the divider testbench read restart errors of
++1346, +1425 and +1303 ps in mode 0 at tt, ss_hot and ff_cold against -40,
++34 and -93 ps in mode 1 (schematic), with IDX and DIV right in both modes.
+pre1's foot is now driven by a clocked copy of hold, which falls with hold
+and rises only in the next low clock phase. The testbench then reads -37 and
+-40 ps at tt, +38 and +38 ps at ss_hot and -91 and -86 ps at ff_cold (mode 1
+and mode 0), and a sweep of the ref0 phase over one clock in short decks at
+tt put the first edge at the same place after the clock rise in both modes.
+
 4. Phase detector and charge pump
 =================================
 
@@ -596,6 +613,18 @@ inputs widened by 8% and 16%.
 A strobe stage of 2 um length made a 1.9 ns strobe, so the reset landed on
 the next REFM edge and five signs were wrong at +2.1 ns. The length was cut
 to 0.7 um.
+
+6.5 Sampler testbench drove DIV to mid-gap
+------------------------------------------
+
+The samplers' testbench held DIV high up to the middle of the following gap.
+The divider ends each DIV pulse 2.083 ns after its edge (two clocks in mode
+1, one and a half in mode 0) and moves the index there, which is mid-gap only
+before a short gap. At edges 1 and 4, ahead of the long gaps, the -2.1 ns
+block therefore never had DIV fall and the index move before REFM, which is
+the case of note 6.1. The testbench now drives the divider's pulse width and
+index timing at every edge, and its signs stay right at the three corners
+(bbflops testbench, schematic).
 
 7. Preset taps, calibration and the model
 =========================================

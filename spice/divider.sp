@@ -19,12 +19,20 @@ XM5      pre1_x  pre2_n  pre1_b  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.84 l=0.15
 XM6      pre1_b  pre1_n  vss     vss  sky130_fd_pr__nfet_01v8_lvt  w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ mode 0 leg of the stack
 XM7      pre1_b  mode    vss     vss  sky130_fd_pr__nfet_01v8_lvt  w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ mode 1 leg, static
 
+* pre1 evaluation foot
+* hold falls just after a clock rise. pre1's foot stays cut until the clock
+* falls, because in mode 0 the forced state would otherwise step once more in
+* that evaluation phase and restart the pattern one clock late.
+XM_late_1 late_a  hold    vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ input, as in the hold flop
+XM_late_2 holdb_late clk  late_a  vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ clocked series device, opens in the low phase only
+XM_late_3 holdb_late hold vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ cuts the foot as hold rises, minimum
+
 * pre1 evaluation and output, set by hold
 XM8      pre1_y  clk     vdd     vdd  sky130_fd_pr__pfet_01v8      w=1.26 l=0.15 ad=0.365  as=0.365  pd=3.1   ps=3.1   $ precharge within the low phase
 XM9      pre1_y  holdb   vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ holds y high for set, off in counting
 XM10     pre1_y  pre1_x  pre1_d  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.26 l=0.15 ad=0.365  as=0.365  pd=3.1   ps=3.1   $ fast evaluation keeps the output dip small
 XM11     pre1_d  clk     pre1_e  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.26 l=0.15 ad=0.365  as=0.365  pd=3.1   ps=3.1   $ evaluation clock device, same width
-XM12     pre1_e  holdb   vss     vss  sky130_fd_pr__nfet_01v8_lvt  w=1.68 l=0.15 ad=0.487  as=0.487  pd=3.94  ps=3.94  $ wide so the hold cut adds little delay
+XM12     pre1_e  holdb_late vss     vss  sky130_fd_pr__nfet_01v8_lvt  w=1.68 l=0.15 ad=0.487  as=0.487  pd=3.94  ps=3.94  $ wide so the hold cut adds little delay
 XM13     pre1_n  pre1_y  vdd     vdd  sky130_fd_pr__pfet_01v8      w=1.68 l=0.15 ad=0.487  as=0.487  pd=3.94  ps=3.94  $ drives pre1 logic and the pre1_q inverter
 XM14     pre1_n  clk     pre1_f  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ weaker than evaluation, limits the dip
 XM15     pre1_f  pre1_y  vss     vss  sky130_fd_pr__nfet_01v8_lvt  w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ same as its series partner
@@ -104,7 +112,8 @@ XM50p    ring_clk ring_clkb vdd     vdd  sky130_fd_pr__pfet_01v8      w=3.36 l=0
 * arm turns the first ref0 rise after sync into a one-shot request. hold is the
 * output node of a flop that also makes the first capture of arm, which saves
 * a clock of latency. It lasts one clock in mode 0 and two in mode 1, so the
-* first edge after a restart comes three or four clocks after the capture.
+* first edge after a restart comes two or three clocks after the capture, at
+* its pattern place of three or four clocks after the clock rise before ref0.
 
 * request from the ref0 domain
 XC1      ref0 sync rstb vss vss vdd vdd arm arm_n sky130_fd_sc_hd__dfrbp_1 $ static, sync is held for 50 ns
@@ -164,10 +173,10 @@ XM81     hold_y  rst     hold_s  vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15
 XM82     hold_y  rst     vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ asserts hold at once in reset
 XM83     hold_y  hold_x  hold_d  vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ evaluation
 XM84     hold_d  clk     vss     vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ evaluation clock device, same width
-XM85     hold    hold_y  vdd     vdd  sky130_fd_pr__pfet_01v8      w=1.68 l=0.15 ad=0.487  as=0.487  pd=3.94  ps=3.94  $ drives four forcing gates and an inverter
+XM85     hold    hold_y  vdd     vdd  sky130_fd_pr__pfet_01v8      w=1.68 l=0.15 ad=0.487  as=0.487  pd=3.94  ps=3.94  $ drives four forcing gates, the foot stage and an inverter
 XM86     hold    clk     hold_f  vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ output stack, weaker than evaluation
 XM87     hold_f  hold_y  vss     vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ same as its series partner
-XM88n    holdb   hold    vss     vss  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ drives the forcing gates of nine flops
+XM88n    holdb   hold    vss     vss  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ drives five forcing gates and the ring inverter
 XM88p    holdb   hold    vdd     vdd  sky130_fd_pr__pfet_01v8      w=1.68 l=0.15 ad=0.487  as=0.487  pd=3.94  ps=3.94  $ pull-up, twice the NMOS
 XM89n    hold_ring holdb   vss     vss  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ drives the ring forcing gates
 XM89p    hold_ring holdb   vdd     vdd  sky130_fd_pr__pfet_01v8      w=1.68 l=0.15 ad=0.487  as=0.487  pd=3.94  ps=3.94  $ pull-up, twice the NMOS
@@ -316,6 +325,7 @@ Cw_clk       clk       vss 4f    $ wire, clock spine to six flops, about 35 um
 Cw_clkb      clkb      vss 1f    $ wire, local, about 8 um
 Cw_pre1_x    pre1_x    vss 0.5f  $ wire, inside the flop
 Cw_pre1_y    pre1_y    vss 0.5f  $ wire, inside the flop
+Cw_holdb_late holdb_late vss 0.5f $ wire, inside the flop
 Cw_pre1_n    pre1_n    vss 1f    $ wire, to its own input stage, about 8 um
 Cw_pre1_q    pre1_q    vss 1f    $ wire, to pre2, about 8 um
 Cw_pre2_x    pre2_x    vss 0.5f  $ wire, inside the flop
