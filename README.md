@@ -72,6 +72,23 @@ VCO's clamp frequency (or at 1250 MHz) and stops at the first pass, so its two
 figures are lower bounds.
 The pump window figures at 0.30 V are the end of the testbench's sweep.
 
+The divider_restart row (divider.restart_error_ps, +-200 ps, once per mode)
+was added after that run, with the repair of the 720 MHz restart. Its
+figures come from the divider testbench on commit c42b7fb (`signoff sim` at
+each corner, schematic) and are listed in the next table with the restart
+delay that the testbench also prints. The other divider rows of those runs
+equal the table above. The samplers' testbench of the same commit drives DIV
+with the divider's own pulse width and reads sampler offsets of -0.29 to
+0.98, -5.31 to 1.38 and -2.08 to 0.58 ps at tt, ss_hot and ff_cold with no
+wrong sign.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| restart error, 960 MHz (ps) | -37.0 | +37.6 | -91.0 |
+| restart error, 720 MHz (ps) | -39.7 | +37.7 | -86.4 |
+| REF0 rise to first DIV rise, 960 MHz (ns) | 4.130 | 4.204 | 4.076 |
+| REF0 rise to first DIV rise, 720 MHz (ns) | 4.127 | 4.204 | 4.080 |
+
 The model rows are listed in the next table (model, parameters from the
 schematic blocks at each corner). Bandwidth and peaking are printed once per
 mode, the spur once per case over 0.64, 0.8 and 0.96 Vpp and every sign
