@@ -305,7 +305,14 @@ that is still open stands in the pending list of the sign-off.
      - medium
      - One release instant for the RTL, the model and the loop bench; the
        logic bench drives the model from the pin's rise time.
-     - Open.
+     - All three release at the first FBCLK fall after the restart. The
+       model arms its PFD and releases it where IDX leaves 0, the loop bench
+       takes the FBCLK fall of its start run as the release of the later
+       runs (and shifts the reference between edge 0 and edge 1), and the
+       logic bench holds every pfd_en rise against the model's release and
+       runs the model from the pin's time when they differ. A copy of the
+       RTL with the enable moved to the FBCLK rise failed 54 logic bench
+       checks (run here, not a sign-off fault).
    * - DR-29
      - A count-error tolerance widened from 5 to 50 leaves the logic bench
        passing, and a model divider three indices off locks with zero
@@ -314,7 +321,12 @@ that is still open stands in the pending list of the sign-off.
      - A model control that adds or drops pattern completions, cases for
        the return to band search and the loss of lock, and a model that
        refuses a loop whose IDX at REF0 is not 0.
-     - Open.
+     - Model part: calibration and lock time refuse a loop whose IDX at a
+       REF0 edge is not 0 (unit tests start the divider three indices off),
+       and known-answer tests on a parameter set with unequal thresholds,
+       delays and pump currents check the spur of a 1 mV threshold error
+       through the closed loop and the codes that calibration reaches. The
+       logic part stays open for the logic repairs.
    * - DR-30
      - Resets released without synchronisers in their own clocks, status
        bits formed combinationally ahead of the SCK synchroniser, and

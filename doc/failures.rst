@@ -789,6 +789,31 @@ no trim takes out. The lock_phase row is met at every corner. The deterministic 
 stayed open, because the transistor run was still acquiring in its window;
 note 1.15 gives the attempt that meets it.
 
+7.7 Model kept the old pattern's FBCLK edges over a restart
+------------------------------------------------------------
+
+Once the logic bench held each pfd_en rise against the model's release, every
+lock case counted two to four cycles in which they differed: the model
+released at its first FBCLK fall after the restart, 2.0 to 3.0 ns after the
+REF0 rise, while the pin rose one cycle later. FBCLK edges of the old pattern
+that the previous cycle had carried over still reached the logic, the
+restart's own FBCLK rise was lost when the cycle's IDX log was cleared, and a
+restart whose edge 0 lay before the capture logged its IDX move before that
+clear. The restart now drops the carried FBCLK edges, raises FBCLK at the
+REF0 rise where it was low, and keeps IDX moves that lie ahead. The logic
+bench then counted no such cycle (run here at commit level, model with the
+typical parameters).
+
+7.8 Model bandwidth above 6 MHz with the measured detector gain
+-------------------------------------------------------------------
+
+With the measured charge against skew in the model (slope over +-50 ps at the
+balance) and the PFD and pump as they were, the model bench gave a detector
+gain of 58.3 uA at tt and 79.5 uA at ff_cold against static currents of about
+50 and 63.6 uA, and a bandwidth of 7.61 MHz (960 MHz) and 6.32 MHz (720 MHz)
+at ff_cold, against the 5.88 MHz that the static current gave (model bench
+runs made here, schematic). The bend had to go in the circuit (note 4.7).
+
 8. Control logic
 ================
 
