@@ -184,6 +184,8 @@ let window_low_v  = vx[lo]
 let window_high_v = vx[hi]
 let icp_up_ua     = iup0 * 1e6
 let icp_dn_ua     = idn0 * 1e6
+let icp_mid_ua    = (icp_up_ua + icp_dn_ua) / 2
+set icp_mid_ua = "$&icp_mid_ua"
 print window_low_v
 print window_high_v
 print icp_up_ua
@@ -244,6 +246,68 @@ let balance_ps = balance * 1e12
 set center = "$&balance"
 echo balance at 0.85 V
 echo balance_ps = $&balance_ps
+
+* ----------------------------------------------------------------------------
+* Detector gain at 0.85 V
+* ----------------------------------------------------------------------------
+
+* The slope of charge against skew is taken over 50 ps either side of the
+* balance and compared with the static current at 0.85 V from the ramp run.
+* Both runs set reltol to 1e-5 after the reset, because at the deck's 1e-4 the
+* charge of one run wanders by up to 0.1 fC, which is 2% of the slope. Each
+* charge starts at an impossible 1 C, so a failed measurement prints nothing.
+if $?center
+  if $?icp_mid_ua
+    set gain_inputs = 1
+  end
+end
+
+if $?gain_inputs
+  let skew_now = ($center) - 50e-12
+  alterparam skew = $&skew_now
+  reset
+  option reltol=1e-5
+  tran 5p 35n 0 20p
+  let qbelow = 1
+  meas tran qbelow integ i(vmeas) from=30.5n to=34.8n
+  set qbelow = "$&qbelow"
+
+  let skew_now = ($center) + 50e-12
+  alterparam skew = $&skew_now
+  reset
+  option reltol=1e-5
+  tran 5p 35n 0 20p
+  let qabove = 1
+  meas tran qabove integ i(vmeas) from=30.5n to=34.8n
+  if (abs(qabove) lt 1e-12) and (abs($qbelow) lt 1e-12)
+    let gain_ua = (qabove - ($qbelow)) / 100e-12 * 1e6
+    let gain_error_pct = 100 * (gain_ua / $icp_mid_ua - 1)
+    echo gain_static_ua = $icp_mid_ua
+    echo gain_ua = $&gain_ua
+    echo gain_error_pct = $&gain_error_pct
+  else
+    echo detector gain runs measured no charge
+  end
+else
+  echo detector gain has no balance or static current at 0.85 V
+end
+
+* charge against skew, for the model
+foreach skew -300e-12 -200e-12 -100e-12 -50e-12 -25e-12 0 25e-12 50e-12 100e-12 200e-12 300e-12
+  alterparam skew = $skew
+  reset
+  tran 5p 35n 0 20p
+  let qpoint = 1
+  meas tran qpoint integ i(vmeas) from=30.5n to=34.8n
+  if abs(qpoint) lt 1e-12
+    let point_ps = $skew * 1e12
+    let point_fc = qpoint * 1e15
+    echo gain_sweep_ps = $&point_ps
+    echo gain_sweep_fc = $&point_fc
+  else
+    echo no charge at skew $skew
+  end
+end
 
 foreach vb 0.6 1.1
   alterparam vbal = $vb

@@ -337,7 +337,10 @@ that is still open stands in the pending list of the sign-off.
      - The cause is removed so that the slope over +-50 ps stays within 10%
        of the static current, a cp bench row holds it, and the model takes
        the measured charge against skew.
-     - Open.
+     - Row detector_gain (cp bench, every corner) holds the slope, after a
+       narrower reset pair (hebedge design failures, note 4.7). The cp
+       bench prints the charge against skew over +-300 ps, which the model
+       does not take yet, so that part is open.
 
 2. Checked and found sound
 ==========================

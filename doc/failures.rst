@@ -473,6 +473,82 @@ halves that lead. The offset is now within 5.3 ps at the three corners and
 Wider PMOS cascodes were tried first and taken out again, and smaller steering
 switches met the offset at ff hot but made the up/down match worse there.
 
+4.7 Detector gain above the pump current near balance
+-----------------------------------------------------
+
+Near balance the net charge of an edge pair rose 14 to 15% faster with DIV
+skew than the static pump current, while over +-300 ps it rose only 1 to 2.5%
+faster. The pump was not the cause, because the charge followed the width
+difference of its vctrl-side gates (upb low, dn high) at 50.0 uA per ps at tt,
+within 1.3% of the static current. That width difference grew 1.2 times as
+fast as the skew. The 3 um reset pair pulled rstb down about 50 ps after the
+later state node rose, while that node stood near 1.5 V and its dump-side
+output was still near mid-rail. The reset then cleared the later cell sooner
+than the earlier one, which had settled. Between -30 and +30 ps the ends of
+upb and dn moved 8.5 ps against each other and the start of upb moved 2.5 ps.
+An earlier cell that fired about 100 ps before the reset has settled, so the
+extra charge stops growing beyond about 50 to 80 ps of skew.
+
+The reset pair was narrowed to 1.5 um, which holds the reset off until the
+later cell has settled. The longer pulse lets the dump switches finish their
+swing, which moved the balance 2 to 7 ps towards DIV early, most at 0.6 V, and
+a dnb pull-down of 0.55 um in place of 0.42 um takes most of that back.
+
+The attempts are listed in the next table. Each comes from a short deck of the
+cp testbench's balance runs at reltol 1e-5 (schematic, tt unless named). The
+slope is taken over 50 ps either side of zero skew, against the static
+current, and the balance at 0.6, 0.85 and 1.1 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - pulse at zero skew (ps)
+     - slope over +-50 ps
+     - balance (ps)
+   * - none
+     - 223
+     - +14.4%, +14.5% ss_hot, +15.1% ff_cold
+     - -2.0, -1.0, -1.4
+   * - state inverters at 4 and 2 um
+     -
+     - +16.7%
+     -
+   * - transmission gates at 1 um
+     -
+     - +12.6%
+     -
+   * - two inverters after the reset gate (note 4.8)
+     - 298
+     - +2.2%, +1.7% ss_hot, +2.2% ff_cold
+     - -10.8, -6.6, -3.0
+   * - reset pair at 1.5 um
+     - 262
+     - +6.0%, +5.2% ss_hot, +6.1% ff_cold
+     - -6.9, -2.8, -3.9
+   * - reset pair at 1.5 um, dnb pull-down at 0.55 um (kept)
+     - 263
+     - +5.9%
+     - -4.1, -0.4, -1.8; -3.1, 3.0, 6.2 ss_hot; -5.3, -1.6, -0.4 ff_cold
+
+The stronger state inverters made the gain worse, because the reset then
+came sooner as well. The cp testbench takes its gain runs at reltol 1e-5,
+since at the deck's 1e-4 the charge of one run wandered by up to 0.1 fC and
+its +-30 ps secant read 79.2 uA at ff_cold against 75.6 uA.
+
+4.8 Buffered reset moved the balance by corner
+----------------------------------------------
+
+Two inverters after the reset gate (2/1 and 4/2 um) brought the slope to
+within 2.2% of the static current, but the 75 ps longer pulse put the balance
+at -10.8 to -3.0 ps at tt, -12.5 to 3.2 ps at ss_hot and -11.4 to -0.7 ps at
+ff_cold (short deck as in note 4.7). Driver widths that centred it at one
+corner moved it at another, because the weak pull-downs follow the NMOS
+corner. The best set found (dnb pull-down 1.4 um, up pull-up 2 um) spanned
+-8.5 ps at ff_cold to 7.9 ps at ss_hot, which leaves almost none of the
+sampler's 10 ps. The buffer was dropped for the narrower reset pair, whose
+40 ps longer pulse moves the balance less.
+
 5. Reference path
 =================
 

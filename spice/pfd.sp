@@ -48,8 +48,14 @@ XMQPd  qdn   yd    vdd  vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 
 XMQNd  qdn   yd    vss  vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ mirror of the up side
 
 * rstb is low while both cells have fired or en is low
-XMRN1  rstb  qup   rn1  vss  sky130_fd_pr__nfet_01v8      w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ series pair sets the reset delay, drives four gates
-XMRN2  rn1   qdn   vss  vss  sky130_fd_pr__nfet_01v8      w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ series pair sets the reset delay, drives four gates
+*
+* The narrow series pair holds rstb off for about 90 ps after the later state
+* node rises (tt), until that cell's state and outputs have settled. With a
+* 3 um pair the reset came after 50 ps, when the later state stood near 1.5 V,
+* so it cleared the later cell sooner than the earlier one, and the charge
+* against skew rose 15% faster than the pump current within 50 ps of balance.
+XMRN1  rstb  qup   rn1  vss  sky130_fd_pr__nfet_01v8      w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ series pair sets the reset delay, narrow so the later cell settles first
+XMRN2  rn1   qdn   vss  vss  sky130_fd_pr__nfet_01v8      w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ series pair sets the reset delay, narrow so the later cell settles first
 XMRN3  rstb  enb   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ enable is quasi-static
 XMRP1  rp1   qup   vdd  vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ releases rstb once either cell clears
 XMRP2  rp1   qdn   vdd  vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ releases rstb once either cell clears
@@ -80,6 +86,10 @@ XMSN   rst   rstb  vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.121
 * before closing at one edge and closed before opening at the other, and the
 * charge shared on the steering nodes moved the balance point by 18 ps from
 * 0.85 to 1.1 V at ss_hot and put it at -18 to -31 ps at ss, -40 C and 1.71 V.
+*
+* The dnb pull-down is a little wider than dn's. The longer reset pulse lets the
+* dump switches finish their swing, which moved the balance 2 to 7 ps towards
+* DIV early at 0.6 V, and the earlier dnb fall takes most of that back.
 
 XMTNu  yru   vdd   yr   vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ narrow, delay match for the loaded state inverter
 XMTPu  yru   vss   yr   vdd  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ narrow, delay match for the loaded state inverter
@@ -97,7 +107,7 @@ XMTPd  ydu   vss   yd   vdd  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15 ad=0.145
 XMOPd  dn    ydu   vdd  vdd  sky130_fd_pr__pfet_01v8      w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ strong pull-up for a high crossing
 XMONd  dn    ydu   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak pull-down, width trims the balance point
 XMOPe  dnb   qdn   vdd  vdd  sky130_fd_pr__pfet_01v8      w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ same as the dn driver
-XMONe  dnb   qdn   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ same as the dn driver
+XMONe  dnb   qdn   vss  vss  sky130_fd_pr__nfet_01v8      w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68  ps=1.68  $ weak pull-down, a little above dn's to recentre the longer pulse
 XMXPd  dnb   dn    vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ mirror of the up side
 XMXNd  dnb   dn    vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ mirror of the up side
 XMYPd  dn    dnb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ mirror of the up side
