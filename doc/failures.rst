@@ -479,20 +479,21 @@ switches met the offset at ff hot but made the up/down match worse there.
 Near balance the net charge of an edge pair rose 14 to 15% faster with DIV
 skew than the static pump current, while over +-300 ps it rose only 1 to 2.5%
 faster. The pump was not the cause, because the charge followed the width
-difference of its vctrl-side gates (upb low, dn high) at 50.0 uA per ps at tt,
-within 1.3% of the static current. That width difference grew 1.2 times as
-fast as the skew. The 3 um reset pair pulled rstb down about 50 ps after the
-later state node rose, while that node stood near 1.5 V and its dump-side
-output was still near mid-rail. The reset then cleared the later cell sooner
-than the earlier one, which had settled. Between -30 and +30 ps the ends of
-upb and dn moved 8.5 ps against each other and the start of upb moved 2.5 ps.
-An earlier cell that fired about 100 ps before the reset has settled, so the
-extra charge stops growing beyond about 50 to 80 ps of skew.
+difference of its vctrl-side gates (upb low, dn high) at close to its static
+current, about 50 uA per ps at tt. That width difference grew 1.2 times as
+fast as the skew. The 3 um reset pair pulled rstb down 50 to 60 ps after the
+later state node crossed mid-rail, while that node stood near 1.5 V and its
+dump-side output was still near mid-rail. The reset then cleared the later
+cell sooner than the earlier one, which had settled. Between -30 and +30 ps
+the ends of upb and dn moved 8.5 ps against each other and the start of upb
+moved 2.5 ps. An earlier cell that fired about 100 ps before the reset has
+settled, so the extra charge stops growing beyond about 50 to 80 ps of skew.
 
-The reset pair was narrowed to 1.5 um, which holds the reset off until the
-later cell has settled. The longer pulse lets the dump switches finish their
-swing, which moved the balance 2 to 7 ps towards DIV early, most at 0.6 V, and
-a dnb pull-down of 0.55 um in place of 0.42 um takes most of that back.
+The reset pair was narrowed to 1.5 um, which holds the reset off for about 80
+ps, until the later state stands near 1.7 V (tt). The longer pulse lets the
+dump switches finish their swing, which moved the balance 2 to 7 ps towards
+DIV early, most at 0.6 V, and a dnb pull-down of 0.55 um in place of 0.42 um
+takes most of that back.
 
 The attempts are listed in the next table. Each comes from a short deck of the
 cp testbench's balance runs at reltol 1e-5 (schematic, tt unless named). The
@@ -528,13 +529,46 @@ current, and the balance at 0.6, 0.85 and 1.1 V.
      - -6.9, -2.8, -3.9
    * - reset pair at 1.5 um, dnb pull-down at 0.55 um (kept)
      - 263
-     - +5.9%
+     - +5.8%, +5.1% ss_hot, +6.1% ff_cold
      - -4.1, -0.4, -1.8; -3.1, 3.0, 6.2 ss_hot; -5.3, -1.6, -0.4 ff_cold
 
 The stronger state inverters made the gain worse, because the reset then
-came sooner as well. The cp testbench takes its gain runs at reltol 1e-5,
-since at the deck's 1e-4 the charge of one run wandered by up to 0.1 fC and
-its +-30 ps secant read 79.2 uA at ff_cold against 75.6 uA.
+came sooner as well. Over +-300 ps the kept design's slope is within 0.5% of
+the static current at tt and ff_cold and 3.1% below it at ss_hot.
+
+The cp and bbflops testbenches (signoff sim, schematic) give the figures in
+the next table before and after the change, at tt, ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - gain_ua (uA)
+     - 57.95, 47.84, 73.02
+     - 53.60, 44.07, 67.29
+   * - gain_error_pct (%)
+     - 14.39, 14.23, 14.95
+     - 5.81, 5.22, 5.94
+   * - reset_delay_ps (ps)
+     - 223, 288, 180
+     - 263, 346, 209
+   * - balance_ps, 0.6 to 1.1 V (ps)
+     - -1.0 to 1.6, -3.0 to 5.2, -2.8 to 1.2
+     - -2.8 to 2.5, -5.5 to 6.6, -3.5 to 0.2
+   * - bbflops offset_ps (ps)
+     - -0.26 to 1.60, -5.32 to 1.39, -1.68 to 0.22
+     - 0.21 to 3.10, -7.65 to 4.36, -0.24 to 2.15
+
+The before figures of the gain come from the same testbench run on the earlier
+PFD, and those of the samplers from the README's sign-off run. The sampler's
+least margin is now 2.4 ps, at ss_hot and 1.1 V. With the 1.5 um pair, a
+driver set that flattened the balance at ss_hot (up pull-up 2 um, dnb pull-
+down 0.7 um, -4.0 to -0.2 ps) put it at -9.5 ps at tt and -9.4 ps at ff_cold,
+so it was not kept. The cp testbench takes its gain runs at reltol 1e-5, since
+at the deck's 1e-4 the charge of one run wandered by up to 0.1 fC and its +-30
+ps secant read 79.2 uA at ff_cold against 75.6 uA.
 
 4.8 Buffered reset moved the balance by corner
 ----------------------------------------------

@@ -49,11 +49,11 @@ XMQNd  qdn   yd    vss  vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 
 
 * rstb is low while both cells have fired or en is low
 *
-* The narrow series pair holds rstb off for about 90 ps after the later state
-* node rises (tt), until that cell's state and outputs have settled. With a
-* 3 um pair the reset came after 50 ps, when the later state stood near 1.5 V,
-* so it cleared the later cell sooner than the earlier one, and the charge
-* against skew rose 15% faster than the pump current within 50 ps of balance.
+* The narrow series pair holds rstb high for about 80 ps after the later state
+* node crosses mid-rail (tt), until that node stands near 1.7 V. With a 3 um
+* pair the reset came after 50 to 60 ps, while the later state stood near
+* 1.5 V, so it cleared the later cell sooner than the earlier one, and the
+* charge against skew rose 15% faster than the pump current near balance.
 XMRN1  rstb  qup   rn1  vss  sky130_fd_pr__nfet_01v8      w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ series pair sets the reset delay, narrow so the later cell settles first
 XMRN2  rn1   qdn   vss  vss  sky130_fd_pr__nfet_01v8      w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ series pair sets the reset delay, narrow so the later cell settles first
 XMRN3  rstb  enb   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ enable is quasi-static
