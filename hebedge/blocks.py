@@ -848,9 +848,11 @@ def sampler_deck(setup):
              *[f"Cl_bb{k} bb{k} 0 5f" for k in range(6)]]
 
     # Charge balance by secant and one regula falsi step. The charge is taken on the last of
-    # four events, because an event's charge depends on the events before it.
+    # four events, because an event's charge depends on the events before it. At the deck's
+    # tolerance one run's charge wanders by 0.1 to 0.3 fC, a few ps of balance, so the charge
+    # runs tighten it; reset restores the deck's for the sampler runs.
     window = (last["balance"] - 1e-9, last["balance"] + 3e-9)
-    run = ["reset", f"tran 5p {stop['balance']:.6g} 0 {MAX_STEP:.3g}", "let charge = 1",
+    run = ["reset", "option reltol=1e-5", f"tran 5p {stop['balance']:.6g} 0 {MAX_STEP:.3g}", "let charge = 1",
            f"meas tran charge integ i(vhold) from={window[0]:.6g} to={window[1]:.6g}"]
     # Vectors made before the first run live in the constant plot and stay visible in every
     # later one. Others vanish with the plot of their run, so charges pass as shell variables.

@@ -25,6 +25,7 @@ TRIM_MAX            = 127
 WINDOW_CYCLES       = 256
 SEARCH_TARGET       = 256
 LOCK_LIMIT_S        = 100e-12
+SETTLED_CYCLES      = 20         # last reference cycles of a lock-time run, which must hold the lock
 SPUR_HARMONICS      = 24
 BB_CLOCK_TO_Q_S     = 0.15e-9
 ICP_CODE_NOMINAL    = 1
@@ -1403,7 +1404,9 @@ def released_loop(parameters, mode, release_error, restart_phase, trims=None):
 def settle_time(loop, span=10e-6):
     """Time from release until every PFD error stays within 100 ps (inf if not within span).
 
-    A loop whose IDX at a REF0 edge after the first cycle is not 0 is refused.
+    A loop whose IDX at a REF0 edge of the last SETTLED_CYCLES is not 0 is refused. Earlier edges are
+    not judged, because an acquisition 3% off frequency leaves DIV up to 2 ns off REF0 in the first
+    cycles, and IDX then reads its neighbour there.
     """
     cycles = int(math.ceil(span / loop.period))
     found = []
@@ -1411,7 +1414,7 @@ def settle_time(loop, span=10e-6):
     for n in range(cycles):
         loop.bb_log.clear()
         loop.cycle()
-        if n:
+        if n >= cycles - SETTLED_CYCLES:
             aligned([(k, index, margin) for _, k, index, margin in loop.bb_log])
         found += settled_errors(loop, pending)
     release = loop.released_at
@@ -1420,7 +1423,7 @@ def settle_time(loop, span=10e-6):
     late = [t for t, _, e in found if t > release and not abs(e) <= LOCK_LIMIT_S]
     if not late:
         return 0.0
-    if late[-1] > loop.t - 20 * loop.period:
+    if late[-1] > loop.t - SETTLED_CYCLES * loop.period:
         return math.inf
     return late[-1] - release
 
