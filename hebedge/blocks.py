@@ -50,9 +50,8 @@ FIRST_EVENT     = 2e-9
 EVENTS          = {"balance": 4, "decision": 2}
 SKEW_SPAN       = 32e-12
 BISECTIONS      = 6
-BALANCE_SKEW    = 20e-12
-BALANCE_RUNS    = 4
-GAIN_SKEWS      = (-300e-12, -100e-12, -50e-12, -25e-12, 0.0, 25e-12, 50e-12, 100e-12, 300e-12)
+RESET_SKEW      = 25e-12
+GAIN_SKEWS      = (-300e-12, -50e-12, -25e-12, 0.0, 25e-12, 50e-12, 300e-12)
 DIVIDER_STOP    = 15e-9
 MISMATCH_COPIES = 20
 MISMATCH_SEED   = 17
@@ -847,36 +846,21 @@ def sampler_deck(setup):
              "Cw_up up 0 4f", "Cw_upb upb 0 4f", "Cw_dn dn 0 4f", "Cw_dnb dnb 0 4f",
              *[f"Cl_bb{k} bb{k} 0 5f" for k in range(6)]]
 
-    # Charge balance by secant and one regula falsi step. The charge is taken on the last of
-    # four events, because an event's charge depends on the events before it. At the deck's
-    # tolerance one run's charge wanders by 0.1 to 0.3 fC, a few ps of balance, so the charge
-    # runs tighten it; reset restores the deck's for the sampler runs.
+    # Charge against skew, which gives the balance, the detector gain and the reset delay. The
+    # charge is taken on the last of four events, because an event's charge depends on the events
+    # before it. At the deck's tolerance one run's charge wanders by 0.1 to 0.3 fC, a few ps of
+    # balance, so the charge runs tighten it; reset restores the deck's for the sampler runs.
     window = (last["balance"] - 1e-9, last["balance"] + 3e-9)
     run = ["reset", "option reltol=1e-5", f"tran 5p {stop['balance']:.6g} 0 {MAX_STEP:.3g}", "let charge = 1",
            f"meas tran charge integ i(vhold) from={window[0]:.6g} to={window[1]:.6g}"]
     # Vectors made before the first run live in the constant plot and stay visible in every
-    # later one. Others vanish with the plot of their run, so charges pass as shell variables.
+    # later one. Others vanish with the plot of their run.
     script = ["set wr_singlescale", "let skew = 0", f"let low = {-SKEW_SPAN:.6g}", f"let high = {SKEW_SPAN:.6g}"]
-    for k, skew in enumerate((-BALANCE_SKEW, BALANCE_SKEW)):
-        script += [f"let skew = {skew:.6g}", "alterparam skew = $&skew", *run,
-                   f"echo balance_skew{k} = $&skew", f"echo balance_charge{k} = $&charge",
-                   f'set charge{k} = "$&charge"', f"wrdata blocks_pfd{k}.txt v(upb) v(dn)"]
-    script += [f"let skew = {-BALANCE_SKEW:.6g} - ($charge0)*{2 * BALANCE_SKEW:.6g}/(($charge1) - ($charge0))",
-               "alterparam skew = $&skew", *run,
-               "echo balance_skew2 = $&skew", "echo balance_charge2 = $&charge",
-               'set skew2 = "$&skew"', 'set charge2 = "$&charge"',
-               "if charge > 0",
-               f"let skew = {-BALANCE_SKEW:.6g} - ($charge0)*(($skew2) + {BALANCE_SKEW:.6g})/(($charge2) - ($charge0))",
-               "else",
-               f"let skew = ($skew2) - ($charge2)*({BALANCE_SKEW:.6g} - ($skew2))/(($charge1) - ($charge2))",
-               "end",
-               "alterparam skew = $&skew", *run,
-               "echo balance_skew3 = $&skew", "echo balance_charge3 = $&charge"]
-
-    # Charge against skew, for the detector gain near lock
     for k, skew in enumerate(GAIN_SKEWS):
         script += [f"let skew = {skew:.6g}", "alterparam skew = $&skew", *run,
                    f"echo gain_skew{k} = $&skew", f"echo gain_charge{k} = $&charge"]
+        if skew in (-RESET_SKEW, RESET_SKEW):
+            script.append(f"wrdata blocks_pfd{int(skew > 0)}.txt v(upb) v(dn)")
 
     # Sampler decision by bisection
     for k in range(BISECTIONS):
@@ -889,26 +873,19 @@ def sampler_deck(setup):
     minutes = simulate(setup, "blocks_sampler", "\n".join([*lines, *control(*script)]))
 
     text = (setup["folder"] / "blocks_sampler.log").read_text()
-    names = [f"{kind}{k}" for k in range(BALANCE_RUNS) for kind in ("balance_skew", "balance_charge")]
-    names += [f"{kind}{k}" for k in range(BISECTIONS) for kind in ("skew", "decision")]
+    names = [f"{kind}{k}" for k in range(BISECTIONS) for kind in ("skew", "decision")]
     names += [f"{kind}{k}" for k in range(len(GAIN_SKEWS)) for kind in ("gain_skew", "gain_charge")]
     values = read_values(text, names)
-    charges = []
-    for k in range(BALANCE_RUNS):
-        charge = values[f"balance_charge{k}"]
-        if abs(charge) > 1e-12:
-            raise BenchError(f"balance run {k} has no pump charge measurement")
-        charges.append((values[f"balance_skew{k}"], charge))
     decisions = []
     for k in range(BISECTIONS):
         decision = values[f"decision{k}"]
         if not -0.05 * setup["vdd"] <= decision <= 1.05 * setup["vdd"]:
             raise BenchError(f"sampler run {k} has no decision reading")
         decisions.append((values[f"skew{k}"], int(decision > setup["vdd"] / 2)))
-    offset = decision_point(decisions) - balance_point(charges)
     curve = charge_curve([(values[f"gain_skew{k}"], values[f"gain_charge{k}"]) for k in range(len(GAIN_SKEWS))])
+    offset = decision_point(decisions) - balance_point(list(zip(*curve)))
 
-    # Reset delay, as the later output's pulse when the other edge leads by BALANCE_SKEW
+    # Reset delay, as the later output's pulse when the other edge leads by RESET_SKEW
     half = setup["vdd"] / 2
     after = last["balance"] - 0.5e-9
     early = read_waves(setup["folder"] / "blocks_pfd0.txt", ["upb", "dn"])
@@ -1071,8 +1048,9 @@ def measure(setup):
     each tap code), the input means and the trim DAC step, a DC sweep gives the pump currents, and
     AC runs give the loop filter and the coupling at 20 MHz. Two sine runs at 0.64 and 0.96 Vpp
     separate each comparator's decision level from its rise and fall delays. Twenty mismatched
-    comparators on one ramp give the threshold sigma. The pump balance and the sampler decision
-    are searched on the DIV to REFM skew, and the divider is timed from its clock pin.
+    comparators on one ramp give the threshold sigma. The pump charge is swept over the DIV to
+    REFM skew and the sampler decision searched on it, and the divider is timed from its clock pin
+    in both modes.
     """
     values, _, _ = measure_all(setup)
     return parameters(values)

@@ -30,7 +30,7 @@ STEP_RAMP      = 2.5e-9                      # and done 0.6 ns ahead of edge 1's
 SETTLE_STOP    = 1.5e-6                      # settling run; the model's tail is under 8 ps of drift there
 LOCKED_CYCLES  = 10
 LOCKED_LEAD    = 2              # reference cycles at least between release and the jitter window
-LOCKED_STOP    = SYNC_DROP + (LOCKED_LEAD + LOCKED_CYCLES + 0.25) * PERIOD
+LOCKED_SPAN    = (LOCKED_LEAD + LOCKED_CYCLES + 0.25) * PERIOD   # release to the end of the locked run
 WINDOW         = 10 * PERIOD    # last ten reference cycles
 START_STOP     = 3 * PERIOD + 5e-9           # start run with the PFD off, to the last sample and edge it reads
 CAPTURE_GUARD  = 0.2                         # share of a VCO cycle kept between REF0 and the capturing edge
@@ -225,16 +225,24 @@ def edges(table, name, vdd, direction="rise"):
 
 
 def release_instant(table, vdd):
-    """First FBCLK fall after the restart's REF0 rise, where the logic's enable flop releases the PFD."""
-    capture = first_rise_after(edges(table, "ref0", vdd), SINE_START - 10e-9)
+    """First FBCLK fall after the restart's REF0 rise, where the logic's enable flop releases the PFD.
+
+    A restart moves IDX to 1 without passing 0, so FBCLK falls there only where IDX was 0 at the
+    restart, and otherwise after edge 0 of the next cycle. Either way it must fall in the short gap
+    after a REF0 rise.
+    """
+    ref0 = edges(table, "ref0", vdd)
+    capture = first_rise_after(ref0, SINE_START - 10e-9)
     falls = edges(table, "fbclk", vdd, "fall")
     later = falls[falls > capture]
     if later.size == 0:
         raise BenchError("no FBCLK fall after the restart")
     release = float(later[0])
-    if not capture < release < capture + PERIOD / 12:
-        raise BenchError(f"the first FBCLK fall comes {(release - capture) * 1e9:.2f} ns after REF0, "
-                         "outside the short gap after edge 0")
+    rise = float(ref0[ref0 < release][-1])
+    if not release - rise < PERIOD / 12 or release > capture + PERIOD + PERIOD / 12:
+        raise BenchError(f"the first FBCLK fall after the restart comes {(release - rise) * 1e9:.2f} ns after "
+                         f"a REF0 rise and {(release - capture) * 1e9:.2f} ns after the restart, outside the "
+                         "short gap after edge 0 of the restart's cycle or the next")
     return release
 
 
@@ -837,8 +845,8 @@ def loop_bench(setup):
     locked_vctrl = start_vctrl + (OUTPUT_HZ - start["frequency"]) / tuning.gain(start_vctrl)
     early = start["at"] * (1 - start["frequency"] / OUTPUT_HZ)
     print(f"locked_vctrl_start_v = {locked_vctrl:.4f}")
-    minutes = lock_run(setup, band, trims, locked_vctrl, coupling, LOCKED_STOP, "locked", release=start["release"],
-                       shift=start["error"] - early)
+    minutes = lock_run(setup, band, trims, locked_vctrl, coupling, start["release"] + LOCKED_SPAN, "locked",
+                       release=start["release"], shift=start["error"] - early)
     print(f"locked_run_minutes = {minutes:.2f}")
     more, _, _, _ = judge_lock(setup, "locked", settling=False)
     failures += more

@@ -99,7 +99,7 @@ def test_settled_table_passes_with_known_figures(tmp_path, capsys):
 
 
 def test_locked_table_gives_power_and_no_drift_judgement(tmp_path, capsys):
-    setup = write_lock(tmp_path, name="locked", stop=loopbench.LOCKED_STOP)
+    setup = write_lock(tmp_path, name="locked", stop=loopbench.SYNC_DROP + loopbench.LOCKED_SPAN)
     failures, _, _, _ = loopbench.judge_lock(setup, "locked", settling=False)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert failures == []
@@ -114,7 +114,7 @@ def test_pattern_three_edges_off_fails(tmp_path):
 
 
 def test_pattern_three_edges_off_fails_in_the_locked_run(tmp_path):
-    setup = write_lock(tmp_path, shift=3, name="locked", stop=loopbench.LOCKED_STOP)
+    setup = write_lock(tmp_path, shift=3, name="locked", stop=loopbench.SYNC_DROP + loopbench.LOCKED_SPAN)
     failures, _, _, _ = loopbench.judge_lock(setup, "locked", settling=False)
     assert any("IDX reads 3" in failure for failure in failures)
 
@@ -125,7 +125,7 @@ def test_swapped_sampler_signs_fail(tmp_path):
 
 
 def test_swapped_pump_outputs_fail(tmp_path):
-    setup = write_lock(tmp_path, swap_pump=True, name="locked", stop=loopbench.LOCKED_STOP)
+    setup = write_lock(tmp_path, swap_pump=True, name="locked", stop=loopbench.SYNC_DROP + loopbench.LOCKED_SPAN)
     failures, _, _, _ = loopbench.judge_lock(setup, "locked", settling=False)
     assert any("pump corrections" in failure for failure in failures)
 
@@ -437,7 +437,7 @@ def test_behavioural_restart_error_and_capture(tmp_path, capsys, late):
 # ----------------------------------------------------------------------------
 
 def release_table(ref0_rises, fbclk_falls, fbclk_rises):
-    time = np.arange(0.0, 80e-9, 10e-12)
+    time = np.arange(0.0, 150e-9, 10e-12)
     return {"time": time, "ref0": ramp_wave(time, ref0_rises, [t + 25e-9 for t in ref0_rises], edge=0.1e-9),
             "fbclk": ramp_wave(time, fbclk_rises, fbclk_falls, edge=0.1e-9)}
 
@@ -448,8 +448,20 @@ def test_release_at_the_first_fbclk_fall_after_the_restart():
     assert loopbench.release_instant(table, VDD) == pytest.approx(28.7e-9, abs=20e-12)
 
 
-def test_release_outside_the_short_gap_fails():
-    table = release_table([26.1e-9], [8.0e-9, 31.2e-9], [3.0e-9, 24.0e-9])
+def test_release_in_the_next_cycle_where_idx_was_not_zero():
+    table = release_table([26.1e-9, 76.1e-9], [8.0e-9, 78.1e-9], [3.0e-9, 73.0e-9])
+    assert loopbench.release_instant(table, VDD) == pytest.approx(78.1e-9, abs=20e-12)
+
+
+@pytest.mark.parametrize("fall", [31.2e-9, 81.2e-9])
+def test_release_outside_the_short_gap_fails(fall):
+    table = release_table([26.1e-9, 76.1e-9], [8.0e-9, fall], [3.0e-9, 24.0e-9])
+    with pytest.raises(BenchError, match="short gap"):
+        loopbench.release_instant(table, VDD)
+
+
+def test_release_two_cycles_late_fails():
+    table = release_table([26.1e-9, 76.1e-9, 126.1e-9], [8.0e-9, 128.1e-9], [3.0e-9, 124.0e-9])
     with pytest.raises(BenchError, match="short gap"):
         loopbench.release_instant(table, VDD)
 

@@ -728,6 +728,19 @@ def test_release_at_the_first_fbclk_fall():
     assert pinned.released_at == pytest.approx(3.5e-9, abs=1e-15)
 
 
+def test_chip_restart_releases_where_idx_was_zero():
+    # edge 0 of a chip restart lies before the capture, so IDX moves to 1 without passing 0
+    period = 1 / ideal().bands[(1, 6)][1][2]
+    p = ideal(restart_delay_s=(-period + 250 * PS, -period + 250 * PS))
+    aligned = model.released_loop(p, 1, 0.0, 0.5, trims=(64, 64, 64), prior_phase=0.0)
+    aligned.cycle()
+    off = model.released_loop(p, 1, 0.0, 0.5, trims=(64, 64, 64), prior_phase=0.5)
+    off.cycle()
+    off.cycle()
+    assert 1.5e-9 < aligned.released_at < 4.17e-9
+    assert 1.5e-9 < off.released_at - off.period < 4.17e-9
+
+
 def test_calibration_refuses_a_shifted_pattern():
     loop = model.Loop(ideal(), 1, 6, 0.9, divider_phase=0.5)
     with pytest.raises(ValueError, match="IDX at REF0 is 3"):
