@@ -92,7 +92,6 @@ def first_cut(corner="tt"):
 
 AMPLITUDES_VPP = (0.64, 0.8, 0.96)
 RESTART_PHASES = (0.0, 0.25, 0.5, 0.75)
-PRIOR_PHASES   = (0.0, 0.5)     # divider before the restart: IDX 0 at REF0, or three edges off
 
 
 def show(name, value, digits=4):
@@ -208,9 +207,7 @@ def lock_rows(parameters, mode, band, vctrl, worst_release):
     slowest = 0.0
     for sign in (1, -1):
         for phase in RESTART_PHASES:
-            for prior in PRIOR_PHASES:
-                slowest = max(slowest, model.lock_time(parameters, mode, sign * abs(worst_release), phase, trims,
-                                                       prior_phase=prior))
+            slowest = max(slowest, model.lock_time(parameters, mode, sign * abs(worst_release), phase, trims))
     show("lock_time_us", slowest * 1e6 if math.isfinite(slowest) else 1e3)
     show(f"lock_time_m{mode}_us", slowest * 1e6 if math.isfinite(slowest) else 1e3)
     return trims

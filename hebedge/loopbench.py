@@ -227,22 +227,18 @@ def edges(table, name, vdd, direction="rise"):
 def release_instant(table, vdd):
     """First FBCLK fall after the restart's REF0 rise, where the logic's enable flop releases the PFD.
 
-    A restart moves IDX to 1 without passing 0, so FBCLK falls there only where IDX was 0 at the
-    restart, and otherwise after edge 0 of the next cycle. Either way it must fall in the short gap
-    after a REF0 rise.
+    The divider's restart window holds FBCLK high from that rise to one clock after the capture, so
+    FBCLK must fall in the short gap after edge 0.
     """
-    ref0 = edges(table, "ref0", vdd)
-    capture = first_rise_after(ref0, SINE_START - 10e-9)
+    capture = first_rise_after(edges(table, "ref0", vdd), SINE_START - 10e-9)
     falls = edges(table, "fbclk", vdd, "fall")
     later = falls[falls > capture]
     if later.size == 0:
         raise BenchError("no FBCLK fall after the restart")
     release = float(later[0])
-    rise = float(ref0[ref0 < release][-1])
-    if not release - rise < PERIOD / 12 or release > capture + PERIOD + PERIOD / 12:
-        raise BenchError(f"the first FBCLK fall after the restart comes {(release - rise) * 1e9:.2f} ns after "
-                         f"a REF0 rise and {(release - capture) * 1e9:.2f} ns after the restart, outside the "
-                         "short gap after edge 0 of the restart's cycle or the next")
+    if not release < capture + PERIOD / 12:
+        raise BenchError(f"the first FBCLK fall comes {(release - capture) * 1e9:.2f} ns after the restart's "
+                         "REF0 rise, outside the short gap after edge 0")
     return release
 
 

@@ -372,7 +372,6 @@ class Loop:
         self.armed = False
         self.released_at = NEVER
         self.fbclk_fall_at = NEVER
-        self.restart_zero = False
         self.excess = excess_charge(p)
         self.shift_s = 0.0
         self.shift_from = NEVER
@@ -653,31 +652,27 @@ class Loop:
         # delay. Where that lies in the past, as on the chip, the divider gives no DIV rise for edge 0.
         frequency = self._frequency_at(self.vbar, self.u)
         ahead = fraction + (restart_delay(self.parameters, self.mode) - self.parameters.divider_delay_s) * frequency
-        was_zero = self.divider_running and self._sample(self.t)[0] == 0
         self.div_at = NEVER
         self.fbclk_fall_at = NEVER
         self.idx_log = [entry for entry in self.idx_log if entry[0] <= self.t]
+        self.idx_log.append((self.t, 0))
         self.divider_running = True
         if ahead > 0:
             self.index = 5
             self.phase = 0.0
             self.target = max(ahead, 1e-9)
             self.mid_at = self.t
-            self.idx_log.append((self.t, 0))
-            self.restart_zero = True
             return
 
-        # IDX goes to 1 without passing 0, so FBCLK only falls here where IDX was 0 at the restart,
-        # and otherwise at the next cycle's edge 0
+        # IDX goes to 1 without passing 0, and the divider's restart window holds FBCLK high from the
+        # REF0 rise to one clock after the capture, where it falls
         self.index = 0
         self.phase = -ahead
         self.target = float(self.pattern[0])
         self.last_rise = self.t + ahead / frequency + self.parameters.divider_delay_s
         self.mid_at = self.t + (self.target / 2 + ahead) / frequency
-        self.idx_log.append((self.mid_at, 1))
-        self.restart_zero = False
-        if was_zero and self.mid_at > self.t:
-            self.fbclk_fall_at = self.mid_at
+        self.fbclk_fall_at = self.t + (fraction + 1) / frequency + self.parameters.divider_delay_s
+        self.idx_log.append((self.fbclk_fall_at, 1))
 
     # Event loop
 
@@ -906,8 +901,8 @@ class Chip:
                 self._fbclk = 1 - stale[0][2]
             self._carry = [event for event in self._carry if event[1] != "fbclk"]
             loop.restart()
-            # A restart that forces IDX 0 raises FBCLK at this REF0 rise
-            if loop.restart_zero and self._fbclk != 1:
+            # FBCLK is high from the restart's REF0 rise
+            if self._fbclk != 1:
                 self._carry.append((loop.t, "fbclk", 1))
                 self._fbclk = 1
         self._restart = False
@@ -1386,12 +1381,8 @@ def spur_dbc(parameters, mode, amplitude_vpp, offsets_v, detail=None):
 # Lock time and step response
 # ----------------------------------------------------------------------------
 
-def released_loop(parameters, mode, release_error, restart_phase, trims=None, prior_phase=0.0):
+def released_loop(parameters, mode, release_error, restart_phase, trims=None):
     """A loop just restarted and armed, as the sequencer leaves it at release.
-
-    prior_phase places the divider before the restart, in reference cycles: 0 leaves IDX 0 at the
-    REF0 rise, as after a slip from lock, and 0.5 three edges off, as after band search, so that a
-    restart of the chip's kind releases a cycle later.
 
     The band comes from band search, the trims from calibration at 0.8 Vpp, and the preset tap sits where
     the band runs release_error off the target. The control voltage starts PRESET_CYCLES of charging short
@@ -1405,7 +1396,7 @@ def released_loop(parameters, mode, release_error, restart_phase, trims=None, pr
     tap_v = tuning.voltage(target_hz(parameters, mode) * (1 + release_error))
     short = math.exp(-PRESET_CYCLES / (parameters.reference_hz * PRESET_TAU_S))
     start_v = tap_v + (parameters.taps_v[1] - tap_v) * short
-    loop = Loop(parameters, mode, band, start_v, trims, divider_phase=prior_phase)
+    loop = Loop(parameters, mode, band, start_v, trims)
     loop.disable()
     loop.restart(restart_phase)
     loop.arm()
@@ -1439,9 +1430,9 @@ def settle_time(loop, span=10e-6):
     return late[-1] - release
 
 
-def lock_time(parameters, mode, release_error, restart_phase, trims=None, span=10e-6, prior_phase=0.0):
+def lock_time(parameters, mode, release_error, restart_phase, trims=None, span=10e-6):
     """Time from release until every PFD error stays within 100 ps, from a restart (released_loop)."""
-    return settle_time(released_loop(parameters, mode, release_error, restart_phase, trims, prior_phase), span)
+    return settle_time(released_loop(parameters, mode, release_error, restart_phase, trims), span)
 
 
 def step_response(parameters, mode, band, vctrl, trims, step_s, duration_s, settle=100, at_edge=None, origin_s=None):

@@ -302,10 +302,27 @@ XM102_1  i5_m    b3      vdd     vdd  sky130_fd_pr__pfet_01v8      w=1.26 l=0.15
 XM102_2  i5      b5_n    i5_m    vdd  sky130_fd_pr__pfet_01v8      w=1.26 l=0.15 ad=0.365  as=0.365  pd=3.1   ps=3.1   $ series pair, same width
 XM102_3  i5      b3      vss     vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ pull-down
 XM102_4  i5      b5_n    vss     vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ pull-down
-XM103_1  fbclk_m b0      vdd     vdd  sky130_fd_pr__pfet_01v8      w=1.26 l=0.15 ad=0.365  as=0.365  pd=3.1   ps=3.1   $ copy of index 0 for the logic
-XM103_2  fbclk   b5      fbclk_m vdd  sky130_fd_pr__pfet_01v8      w=1.26 l=0.15 ad=0.365  as=0.365  pd=3.1   ps=3.1   $ series pair, same width
-XM103_3  fbclk   b0      vss     vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ pull-down
-XM103_4  fbclk   b5      vss     vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ pull-down
+
+* FBCLK for the logic, index 0 or the restart window
+* The restart forces state 1 and skips index 0, so FBCLK alone would first
+* fall after edge 0 of the next cycle, a cycle of free running after the
+* preset. The window from arm to its second capture keeps FBCLK high from the
+* REF0 rise to one clock after the capture, so the logic's enable flop
+* releases the PFD in the short gap before edge 1, after REFM edge 0 has risen.
+XM103_1  fbclk_m b0      vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ index 0 is state 0, copy for the logic
+XM103_2  fbclk_i0 b5     fbclk_m vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ series pair, same width
+XM103_3  fbclk_i0 b0     vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ pull-down, minimum
+XM103_4  fbclk_i0 b5     vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ pull-down, minimum
+XM104n   fbclk_or fbclk_i0 vss   vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ b0 or b5, minimum
+XM104p   fbclk_or fbclk_i0 vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ pull-up, twice the NMOS
+XM105_1  window_n arm    vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ arm and not yet captured twice, minimum
+XM105_2  window_n seen2_n vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ parallel pull-up, same width
+XM105_3  window_n arm    window_m vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ series pair
+XM105_4  window_m seen2_n vss    vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ series pair, same width
+XM106_1  fbclk   fbclk_or vdd    vdd  sky130_fd_pr__pfet_01v8      w=1.26 l=0.15 ad=0.365  as=0.365  pd=3.1   ps=3.1   $ output, drives the logic's clock pin and wire
+XM106_2  fbclk   window_n vdd    vdd  sky130_fd_pr__pfet_01v8      w=1.26 l=0.15 ad=0.365  as=0.365  pd=3.1   ps=3.1   $ parallel pull-up, same width
+XM106_3  fbclk   fbclk_or fbclk_s vss  sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.365  as=0.365  pd=3.1   ps=3.1   $ series pair, twice the single pull-down
+XM106_4  fbclk_s window_n vss    vss  sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.365  as=0.365  pd=3.1   ps=3.1   $ series pair, same width
 
 * edge gate, high in states 11 0 1 and 5 6 7 (b1 == b4)
 XM104    gate_p  b1      vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ b1 & !b4 leg

@@ -58,10 +58,10 @@ def quick(monkeypatch):
     return monkeypatch
 
 
-@pytest.mark.parametrize("worst_sign, worst_prior", [(1, 0.0), (-1, 0.0), (1, 0.5), (-1, 0.5)])
-def test_lock_time_takes_the_slowest_case(quick, capsys, worst_sign, worst_prior):
-    def lock_time(parameters, mode, error, phase, trims=None, prior_phase=0.0):
-        return (2e-6 if error * worst_sign > 0 and phase == 0.5 and prior_phase == worst_prior else 1e-6)
+@pytest.mark.parametrize("worst_sign", [1, -1])
+def test_lock_time_takes_the_slowest_case(quick, capsys, worst_sign):
+    def lock_time(parameters, mode, error, phase, trims=None):
+        return (2e-6 if error * worst_sign > 0 and phase == 0.5 else 1e-6)
     quick.setattr(model, "lock_time", lock_time)
     cases.lock_rows(cases.first_cut("tt"), 1, 5, 0.84, 0.05)
     assert rows(capsys.readouterr().out)["lock_time_us"] == [2.0]

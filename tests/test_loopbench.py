@@ -448,20 +448,9 @@ def test_release_at_the_first_fbclk_fall_after_the_restart():
     assert loopbench.release_instant(table, VDD) == pytest.approx(28.7e-9, abs=20e-12)
 
 
-def test_release_in_the_next_cycle_where_idx_was_not_zero():
-    table = release_table([26.1e-9, 76.1e-9], [8.0e-9, 78.1e-9], [3.0e-9, 73.0e-9])
-    assert loopbench.release_instant(table, VDD) == pytest.approx(78.1e-9, abs=20e-12)
-
-
-@pytest.mark.parametrize("fall", [31.2e-9, 81.2e-9])
+@pytest.mark.parametrize("fall", [31.2e-9, 78.1e-9])
 def test_release_outside_the_short_gap_fails(fall):
     table = release_table([26.1e-9, 76.1e-9], [8.0e-9, fall], [3.0e-9, 24.0e-9])
-    with pytest.raises(BenchError, match="short gap"):
-        loopbench.release_instant(table, VDD)
-
-
-def test_release_two_cycles_late_fails():
-    table = release_table([26.1e-9, 76.1e-9, 126.1e-9], [8.0e-9, 128.1e-9], [3.0e-9, 124.0e-9])
     with pytest.raises(BenchError, match="short gap"):
         loopbench.release_instant(table, VDD)
 

@@ -728,17 +728,19 @@ def test_release_at_the_first_fbclk_fall():
     assert pinned.released_at == pytest.approx(3.5e-9, abs=1e-15)
 
 
-def test_chip_restart_releases_where_idx_was_zero():
-    # edge 0 of a chip restart lies before the capture, so IDX moves to 1 without passing 0
+@pytest.mark.parametrize("prior", [0.0, 0.5])
+def test_chip_restart_releases_one_clock_after_the_capture(prior):
+    # edge 0 of a chip restart lies before the capture; the restart window holds FBCLK high from the
+    # REF0 rise to one clock after the capture, whatever IDX was before
     period = 1 / ideal().bands[(1, 6)][1][2]
     p = ideal(restart_delay_s=(-period + 250 * PS, -period + 250 * PS))
-    aligned = model.released_loop(p, 1, 0.0, 0.5, trims=(64, 64, 64), prior_phase=0.0)
-    aligned.cycle()
-    off = model.released_loop(p, 1, 0.0, 0.5, trims=(64, 64, 64), prior_phase=0.5)
-    off.cycle()
-    off.cycle()
-    assert 1.5e-9 < aligned.released_at < 4.17e-9
-    assert 1.5e-9 < off.released_at - off.period < 4.17e-9
+    loop = model.Loop(p, 1, 6, 0.9, trims=(64, 64, 64), divider_phase=prior)
+    start = loop.t
+    loop.disable()
+    loop.restart(0.4)
+    loop.arm()
+    loop.cycle()
+    assert loop.released_at - start == pytest.approx(1.4 * period + 250 * PS, abs=0.5 * PS)
 
 
 def test_calibration_refuses_a_shifted_pattern():
