@@ -305,8 +305,10 @@ that is still open stands in the pending list of the sign-off.
      - medium
      - One release instant for the RTL, the model and the loop bench; the
        logic bench drives the model from the pin's rise time.
-     - All three release at the first FBCLK fall after the restart. The
-       model arms its PFD and releases it where IDX leaves 0, the loop bench
+     - All three release at the first FBCLK fall after the restart, which
+       the divider's restart window places one clock after the capture, in
+       the short gap before edge 1 (design failures, note 3.6). The model
+       arms its PFD and releases it at that fall, the loop bench
        takes the FBCLK fall of its start run as the release of the later
        runs (and shifts the reference between edge 0 and edge 1), and the
        logic bench holds every pfd_en rise against the model's release and

@@ -431,6 +431,22 @@ and rises only in the next low clock phase. The testbench then reads -37 and
 and mode 0), and a sweep of the ref0 phase over one clock in short decks at
 tt put the first edge at the same place after the clock rise in both modes.
 
+3.6 FBCLK first fell a cycle after the restart
+----------------------------------------------
+
+The restart loads state 1 and skips index 0, so with the PFD released at the
+first FBCLK fall after the restart the loop bench's start run at tt found that
+fall 51.95 ns after the restart's REF0 rise, in the next cycle. The VCO then
+runs free for a cycle at the preset's frequency, and the model, given the same
+release, locked two edges off (IDX 2 at REF0) in three of the eight fast cases
+at +3.45% release error at tt (model bench parameters of this session,
+schematic). The FBCLK output is now index 0 or a restart window, arm and not
+yet captured twice, which holds FBCLK high from the REF0 rise to one clock
+after the capture. In short decks at tt over five REF0 phases FBCLK rose
+0.32 ns after REF0 and fell 1.64 to 2.13 ns after it in mode 1 and 2.43 to
+3.24 ns in mode 0, with DIV edge 1 at 3.77 to 4.68 ns. The divider rows stay
+met at the three corners (divider bench runs of this session).
+
 4. Phase detector and charge pump
 =================================
 
@@ -910,9 +926,9 @@ that the previous cycle had carried over still reached the logic, the
 restart's own FBCLK rise was lost when the cycle's IDX log was cleared, and a
 restart whose edge 0 lay before the capture logged its IDX move before that
 clear. The restart now drops the carried FBCLK edges, raises FBCLK at the
-REF0 rise where it was low, and keeps IDX moves that lie ahead. The logic
-bench then counted no such cycle (run here at commit level, model with the
-typical parameters).
+REF0 rise where it was low (as the divider's restart window does, note 3.6),
+and keeps IDX moves that lie ahead. The logic bench then counted no such
+cycle (logic bench runs of this session, model with the typical parameters).
 
 7.8 Model bandwidth above 6 MHz with the measured detector gain
 -------------------------------------------------------------------
