@@ -280,8 +280,10 @@ that is still open stands in the pending list of the sign-off.
        supply and offset, and the spare at both ends is printed.
      - Comparator bench, every corner: trim_spare_low_mv and
        trim_spare_high_mv of each +-A/2 trim (design failures, note 5.12).
-       The model's codes with the new taps are worked out, and the model
-       bench has not been run on them.
+       Project row trim_ends (model bench, every corner) prints the codes
+       left at both ends of every trim over the model's calibrations, and
+       the self-test case worst_amplitude runs the RTL at the amplitude and
+       3-sigma offsets whose calibration ends nearest a limit.
    * - DR-26
      - With the reference missing at power-up the divider reset waits for a
        REF0 edge, FBCLK never runs and ref_lost stays 0.
@@ -356,9 +358,12 @@ that is still open stands in the pending list of the sign-off.
        of the static current, a cp bench row holds it, and the model takes
        the measured charge against skew.
      - Row detector_gain (cp bench, every corner) holds the slope, after a
-       narrower reset pair (hebedge design failures, note 4.7). The cp
-       bench prints the charge against skew over +-300 ps, which the model
-       does not take yet, so that part is open.
+       narrower reset pair (hebedge design failures, note 4.7). The block
+       measurement sweeps the charge against skew, the model adds the
+       measured charge beyond its own at each PFD reset and takes the
+       slope at the balance as the detector gain of its linear loop, and
+       the bandwidth, peaking and spur rows run on it. R1 was shortened to
+       keep the bandwidth inside 3 to 6 MHz (note 7.8).
 
 2. Checked and found sound
 ==========================

@@ -934,11 +934,20 @@ cycle (logic bench runs of this session, model with the typical parameters).
 -------------------------------------------------------------------
 
 With the measured charge against skew in the model (slope over +-50 ps at the
-balance) and the PFD and pump as they were, the model bench gave a detector
-gain of 58.3 uA at tt and 79.5 uA at ff_cold against static currents of about
-50 and 63.6 uA, and a bandwidth of 7.61 MHz (960 MHz) and 6.32 MHz (720 MHz)
-at ff_cold, against the 5.88 MHz that the static current gave (model bench
-runs made here, schematic). The bend had to go in the circuit (note 4.7).
+balance) and the PFD as it was, the model bench gave a detector gain of
+58.3 uA at tt and 79.5 uA at ff_cold against static currents of 50.7 and
+63.6 uA, and a bandwidth of 7.61 MHz at ff_cold and 960 MHz, against the
+5.88 MHz that the static current gave. The narrower reset pair (note 4.7)
+brought the block measurement's gain to 54.6, 44.9 and 69.0 uA (7.7, 7.2 and
+8.4% above the static current), and the bandwidth to 4.46 to 5.51, 3.29 to
+4.10 and 5.40 to 6.44 MHz at tt, ss_hot and ff_cold. Both ends of that spread
+come from the 960 MHz mode (band 7 at ss_hot with K_vco/f of 0.43 per volt,
+band 3 at ff_cold with 0.73 per volt), and their ratio of 1.96 leaves the
+3 to 6 MHz window little room. R1 was shortened from 16 to 14.7 um
+(5.57 to 5.16 kohm at tt), which gave 4.11 to 5.04, 3.03 to 3.75 and 4.99 to
+5.91 MHz with peaking of 1.2 dB at most. The margins are 1.1% at ss_hot and
+1.5% at ff_cold. All figures are model bench runs of this session on the
+schematic.
 
 8. Control logic
 ================
