@@ -3,6 +3,7 @@
 # ============================================================================
 
 import dataclasses
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -224,6 +225,18 @@ def edges(table, name, vdd, direction="rise"):
     return measure.edge_times(table["time"], table[name], vdd / 2, direction)
 
 
+def edge_rise(time, wave, vdd, after):
+    """Median 10-90% rise time of a wave's rises after `after`, each 10% crossing paired with the next 90% one."""
+    low = measure.edge_times(time, wave, 0.1 * vdd, "rise")
+    high = measure.edge_times(time, wave, 0.9 * vdd, "rise")
+    low = low[low > after]
+    rises = [float(high[high > t][0] - t) for t in low if np.any(high > t)]
+    rises = [r for r in rises if r < 1e-9]
+    if len(rises) < 3:
+        raise BenchError(f"{len(rises)} whole rises to time, at least 3 needed")
+    return float(np.median(rises))
+
+
 def release_instant(table, vdd):
     """First FBCLK fall after the restart's REF0 rise, where the logic's enable flop releases the PFD.
 
@@ -301,9 +314,11 @@ def start_run(setup, band, trims, vctrl, coupling, taus):
     release = release_instant(table, setup["vdd"])
     error, at, capture = restart_figures(table, setup["vdd"], "start", release)
     print(f"release_after_ref0_ns = {(release - capture) * 1e9:.3f}")
+    div_rise = edge_rise(table["time"], table["div"], setup["vdd"], SINE_START)
+    print(f"div_rise_ps = {div_rise * 1e12:.1f}")
     print(f"charge_minutes = {minutes:.2f}")
     return mended, {"frequency": frequency, "error": error, "at": at, "capture": capture, "table": table,
-                    "release": release,
+                    "release": release, "div_rise": div_rise,
                     "charges": charges, "early": early, "settled": settled, "taus": taus}
 
 
@@ -419,7 +434,7 @@ def chip_thresholds(parameters, trims, start, vdd):
 DIGITAL = Path(__file__).resolve().parent.parent / "benches" / "behavioural" / "digital.v"
 PHASE_NODE   = "behavioural_phase"    # oscillator phase beyond the target's, shared with the divider
 RATE_NODE    = "behavioural_ghz"      # oscillator frequency, shared with the divider
-DIVIDER_EDGE = 0.0175                 # divider outputs: tanh width in VCO cycles, 10-90% rise 2.2 w / f_out = 40 ps
+TANH_RISE = 2 * math.atanh(0.8)       # 10-90% rise of 0.5 (1 + tanh(x / w)) in units of w
 
 
 def divider_sequence(mode, rises):
@@ -482,7 +497,7 @@ def tuning_table(parameters, band):
     return volts, hertz
 
 
-def fitted_stand_ins(setup, parameters, band, init_phase, restart):
+def fitted_stand_ins(setup, parameters, band, init_phase, restart, rise):
     """Oscillator on the measured tuning curve of the band at this corner, and the pattern divider.
 
     Both are analog and smooth, because bridged digital edges cut the time step at every edge: a
@@ -492,8 +507,10 @@ def fitted_stand_ins(setup, parameters, band, init_phase, restart):
     to round-off, and its output is vdd/2 (1 + tanh(k sin(2 pi Phi))) with Phi = f_out t + phi + phi0,
     whose rise of about 70 ps matches the ring's. The divider reads the same phase and frequency:
     with n = Phi - f d - N0, the rises since the restart's rise N0 less the block measurement's
-    divider delay d, each output is its level before the restart plus a tanh step of 40 ps at each
-    of its toggles (divider_toggles), one pattern period of them repeated from a rise where none
+    divider delay d, each output is its level before the restart plus a tanh step at each of its
+    toggles (divider_toggles) whose 10-90% rise is the transistor divider's DIV rise `rise` from the
+    start run, so the PFD sees DIV cross its threshold as on the chip, one pattern period of them
+    repeated from a rise where none
     toggles. It restarts at the rise N0 that behavioural_blocks finds from the start run's REF0
     capture and reads neither sync, REF0 nor its mode pin, since the settling run holds one mode
     and one restart; the oscillator's band inputs are not read, since the run holds one band.
@@ -505,8 +522,10 @@ def fitted_stand_ins(setup, parameters, band, init_phase, restart):
              f"-v({RATE_NODE})*{1e9 * parameters.divider_delay_s:.10g}-{restart:d})")
     within = f"({rises}-{wrap}-{period}*floor(({rises}-{wrap})/{period}))"
 
+    width = rise * OUTPUT_HZ / TANH_RISE
+
     def step(x, at):
-        return f"0.5*(1+tanh(({x}-{at})/{DIVIDER_EDGE:g}))"
+        return f"0.5*(1+tanh(({x}-{at})/{width:.6g}))"
 
     def level(name):
         early = " ".join(f"{'+' if d > 0 else '-'}{step(rises, n)}" for n, d in before[name])
@@ -578,7 +597,7 @@ def behavioural_blocks(setup, parameters, band, vctrl, start):
     print(f"behavioural_init_phase_deg = {init_phase:.1f}")
     if not CAPTURE_GUARD < margin < 1 - CAPTURE_GUARD:
         raise BenchError(f"the behavioural restart capture margin is {margin:.2f} of a VCO cycle")
-    return fitted_stand_ins(setup, parameters, band, init_phase, restart), error
+    return fitted_stand_ins(setup, parameters, band, init_phase, restart, start["div_rise"]), error
 
 
 # ----------------------------------------------------------------------------

@@ -389,7 +389,7 @@ def stand_in_run(tmp_path, vctrl, restart=10, delay=240e-12):
         pytest.fail("ngspice is not installed")
     curve = ([0.5, 0.7, 0.9], [900e6, 1000e6, 1100e6])
     parameters = types.SimpleNamespace(bands={(loopbench.MODE, 3): curve}, divider_delay_s=delay)
-    loopbench.fitted_stand_ins({"folder": tmp_path, "vdd": VDD}, parameters, 3, 0.0, restart)
+    loopbench.fitted_stand_ins({"folder": tmp_path, "vdd": VDD}, parameters, 3, 0.0, restart, 86e-12)
     (tmp_path / "run.sp").write_text("\n".join([
         "* stand-ins alone", '.include "settle_stand_ins.sp"', f"Vdd vdd 0 {VDD}", f"Vc vctrl 0 {vctrl}",
         "xvco vctrl 0 0 0 vco vdd 0 vco", "xdiv vco 0 0 0 0 div i0 i1 i2 i3 i4 i5 fb vdd 0 divider",
@@ -423,7 +423,7 @@ def test_behavioural_restart_error_and_capture(tmp_path, capsys, late):
     div = (26 + np.array(counts) - 0.2) / 1e9 + 240e-12
     refm = div[div < loopbench.START_STOP - 5e-9] + late
     time = np.arange(0.0, loopbench.START_STOP, 10e-12)
-    start = {"capture": 25.3e-9, "release": 27.9e-9,
+    start = {"capture": 25.3e-9, "release": 27.9e-9, "div_rise": 86e-12,
              "table": {"time": time, "refm": ramp_wave(time, refm, refm + 1e-9, edge=0.1e-9)}}
     path, error = loopbench.behavioural_blocks({"folder": tmp_path, "vdd": VDD}, parameters, 3, 0.7, start)
     assert error == pytest.approx(-late, abs=0.5e-12)
@@ -459,6 +459,31 @@ def test_release_without_fbclk_fall_fails():
     table = release_table([26.1e-9], [8.0e-9], [3.0e-9])
     with pytest.raises(BenchError, match="no FBCLK fall"):
         loopbench.release_instant(table, VDD)
+
+
+@pytest.mark.parametrize("rise", [40e-12, 86e-12])
+def test_edge_rise_of_ramps(rise):
+    # ramp_wave's linear edges: 10-90% of a full-swing ramp of width w is 0.8 w
+    time = np.arange(0.0, 60e-9, 2e-12)
+    rises = [10e-9, 25e-9, 40e-9, 52e-9]
+    wave = ramp_wave(time, rises, [t + 2e-9 for t in rises], edge=rise / 0.8)
+    assert loopbench.edge_rise(time, wave, VDD, 5e-9) == pytest.approx(rise, rel=0.02)
+    assert loopbench.edge_rise(time, wave, VDD, 5e-9) != pytest.approx(2 * rise, rel=0.2)
+
+
+def test_edge_rise_needs_three_rises():
+    time = np.arange(0.0, 60e-9, 2e-12)
+    wave = ramp_wave(time, [10e-9, 25e-9, 40e-9], [12e-9, 27e-9, 42e-9], edge=0.1e-9)
+    with pytest.raises(BenchError):
+        loopbench.edge_rise(time, wave, VDD, 20e-9)
+
+
+def test_stand_in_edge_follows_the_measured_rise(tmp_path):
+    curve = ([0.5, 0.7, 0.9], [900e6, 1000e6, 1100e6])
+    parameters = types.SimpleNamespace(bands={(loopbench.MODE, 3): curve}, divider_delay_s=240e-12)
+    slow = loopbench.fitted_stand_ins({"folder": tmp_path, "vdd": VDD}, parameters, 3, 0.0, 10, 86e-12).read_text()
+    width = 86e-12 * loopbench.OUTPUT_HZ / loopbench.TANH_RISE
+    assert f"/{width:.6g}))" in slow and f"/{width / 2:.6g}))" not in slow
 
 
 # ----------------------------------------------------------------------------
