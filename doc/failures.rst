@@ -246,6 +246,23 @@ resolution. It shows that the restart's timing inside the divider depends on
 the time step, which the review's finding on the divider's restart (DR-31)
 also points at, and it is left open with that finding.
 
+1.16 Wrong pump signs at ss_hot from the stand-in divider's edge
+-----------------------------------------------------------------
+
+After the PFD's reset change (note 4.7) the settling run at ss_hot judged 5 of
+80 pump corrections wrong: edges 1 and 4, 30 to 34 ps late by the REFM and
+DIV crossings at half the supply, moved the control voltage by -0.1 to
+-32 uV on average, as if the PFD had seen no skew. The stand-in divider's
+outputs rose in 46 ps (10 to 90%), the transistor divider's DIV in 86 ps and
+REFM in 134 ps, so the stand-in's DIV crossed the PFD's input threshold later
+against its half-supply crossing than the chip's, and every settling-run edge
+read 15 to 20 ps later than in the run on transistors alone (edge means of
++11 to +46 ps against -8 to +28 ps). The stand-in's edges now take the DIV
+rise that the start run measures on the transistor divider (67.6, 82.4 and
+58.3 ps at tt, ss_hot and ff_cold). The settling run at ss_hot then judged
+no wrong sign, with edge means of +2 to +37 ps (loop bench runs of this
+session, schematic).
+
 2. Oscillator
 =============
 

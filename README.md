@@ -282,7 +282,7 @@ listed in the next table.
 | tz6..tz0, th6..th0, tl6..tl0 | in | trims of the zero, +A/2 and -A/2 comparators, 64 nominal, a higher code a higher threshold |
 | icp1, icp0 | in | charge-pump current, 25 uA a step from 25 uA (1 is nominal) |
 | preset, tap1, tap0 | in | hold the control voltage at one of four preset taps |
-| ref0, fbclk | out | squared reference and pattern clock, both 20 MHz, for the control logic |
+| ref0, fbclk | out | squared reference and pattern clock (high while IDX is 0, and over a restart), both 20 MHz, for the control logic |
 | high_o, low_o | out | +-A/2 comparator outputs, for loss-of-reference detection |
 | bb0..bb5 | out | sampler signs, 1 where the divider edge came first |
 | vdd, vss | supply | 1.8 V +-5% |
@@ -299,8 +299,9 @@ reference cycles in an FBCLK-domain counter (Gray-coded into the REF0 domain)
 and takes the band whose count is nearest 256. The preset tap is chosen from
 the same count, the preset is held for 64 reference cycles, and one pattern
 restart aligns the divider to REF0 before release. The PFD is enabled on the
-first FBCLK fall after the restart, which the divider places in the middle of
-a gap. Alignment is checked at every REF0 rise from 32 cycles after each
+first FBCLK fall after the restart, which the divider's restart window places
+one VCO clock after the capture, in the short gap before edge 1. The model and
+the loop testbench release at the same fall. Alignment is checked at every REF0 rise from 32 cycles after each
 release or restart, because FBCLK must read high there (IDX 0). Lock is
 declared when the count matches and the pattern is aligned. Calibration then
 runs in the background, in passes that repeat until one moves no code, and the
@@ -318,7 +319,7 @@ The ports of the logic are listed in the next table.
 | port | direction | function |
 |---|---|---|
 | ref0 | in | squared reference, the 20 MHz clock of the logic |
-| fbclk | in | pattern clock, high while IDX is 0 |
+| fbclk | in | pattern clock, high while IDX is 0 and from a restart's REF0 rise to one clock after its capture |
 | high, low | in | +-A/2 comparator outputs, for loss of reference |
 | bb[5:0] | in | sampler signs, 1 where the divider edge came first |
 | rst_n | in | asynchronous reset, active low |
