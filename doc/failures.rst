@@ -263,6 +263,21 @@ rise that the start run measures on the transistor divider (67.6, 82.4 and
 no wrong sign, with edge means of +2 to +37 ps (loop bench runs of this
 session, schematic).
 
+1.17 Sign-off run over its CPU budget again
+-------------------------------------------
+
+The CI job of commit 58354ec on a clean clone took 229.1 CPU-minutes against
+the 200 that a 2-core machine allows, up from 189.1 for commit 5a210f3. The
+divider testbench's second mode (+4.5 minutes), the cp testbench's skew sweep
+and tighter gain runs (+3.9), and the block measurement's seven charge runs at
+reltol 1e-5 and second divider mode (made by the model, loop and model-fault
+runs at three corners) added most of it, and the runs on transistors alone
+took 13.7 to 15.3 minutes a corner against 9.8 to 10.5 (their netlist gained
+the PFD's slower reset and the divider's restart window). The figure is open
+in the pending list. Not tried yet: a shorter skew sweep in the cp testbench,
+the mode 0 probes of the divider testbench at one speed, and the block
+measurement's charge runs at the deck's tolerance with more skews averaged.
+
 2. Oscillator
 =============
 

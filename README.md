@@ -28,7 +28,7 @@ trims each comparator's threshold from the bang-bang signs of its two edges.
 ## 1. Results
 
 The figures below come from one sign-off run (`make test`, `signoff run
-signoff/hebedge.toml`) on a clean clone of commit 3296f07 with an empty HOME,
+signoff/hebedge.toml`) on a clean clone of commit 58354ec with an empty HOME,
 made on 2026-12-21 on an 8-core machine, which ended SIGNOFF OPEN with exit 0:
 every binding row passed except the three rows of the logic flow, which is not
 built, and the three planted faults were caught. Block rows come from
@@ -43,25 +43,27 @@ The block rows are listed in the next table (schematic).
 
 | row | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| offset_zero, 3 sigma of 20 samples | comparator.offset_zero_mv | +-10 mV | -8.26 to 4.86 | | |
-| offset_high, 3 sigma of 20 samples | comparator.offset_high_mv | +-10 mV | -7.46 to 4.96 | | |
-| offset_low, 3 sigma of 20 samples | comparator.offset_low_mv | +-10 mV | -6.65 to 5.46 | | |
-| trim_step | comparator.trim_step_mv | 0.85 to 1.15 mV | 1.077 | 1.024 | 1.126 |
-| trim_dnl | comparator.trim_dnl_lsb | <= 0.5 LSB | 0.23 to 0.28 | 0.25 to 0.25 | 0.24 to 0.24 |
-| trim_spare | comparator.trim_spare_mv | >= 0 mV | 13.01 | 8.41 | 8.64 |
-| delay_match | delay.match_ps | +-20 ps | -4.6 to -2.4 | -0.3 to 1.6 | -13.1 to -5.6 |
+| offset_zero, 3 sigma of 20 samples | comparator.offset_zero_mv | +-10 mV | -8.27 worst | | |
+| offset_high, 3 sigma of 20 samples | comparator.offset_high_mv | +-10 mV | -7.46 worst | | |
+| offset_low, 3 sigma of 20 samples | comparator.offset_low_mv | +-10 mV | -6.64 worst | | |
+| trim_step | comparator.trim_step_mv | 0.85 to 1.15 mV | 1.077 to 1.078 | 1.024 | 1.126 to 1.127 |
+| trim_dnl | comparator.trim_dnl_lsb | <= 0.5 LSB | 0.24 to 0.28 | 0.25 to 0.26 | 0.24 to 0.24 |
+| trim_spare | comparator.trim_spare_mv | >= 0 mV | 16.09 | 2.34 | 15.29 |
+| delay_match | delay.match_ps | +-20 ps | -4.8 to -2.4 | -0.4 to 1.1 | -12.8 to -5.2 |
 | combiner_pulse_schematic | combiner.pulse_ns | 0.4 to 1.0 ns | 0.60 to 0.68 | 0.86 to 0.95 | 0.42 to 0.51 |
 | osc_low | osc.fmin_mhz | <= 720 MHz | 491.0 | 367.7 | 670.7 |
 | osc_high | osc.fmax_mhz | >= 960 MHz | 1441 | 1075 | 1889 |
 | band_overlap | osc.overlap_pct | >= 10 % | 28.5 | 17.8 | 34.1 |
 | divider_speed (lower bound) | divider.fmax_mhz | >= 1250 MHz | 1706 | 1250 | 2313 |
 | divider_headroom (lower bound) | divider.headroom_pct | >= 10 % | 12 | 12.7 | 12 |
-| divider_index | divider.idx_errors | 0 | 0 | 0 | 0 |
+| divider_index, both modes | divider.idx_errors | 0 | 0 | 0 | 0 |
+| divider_restart, both modes | divider.restart_error_ps | +-200 ps | -39.7 to -37.0 | 37.6 to 37.7 | -91.0 to -86.4 |
 | cp_window_low | cp.window_low_v | <= 0.5 V | 0.30 | 0.30 | 0.30 |
 | cp_window_high | cp.window_high_v | >= 1.2 V | 1.50 | 1.40 | 1.50 |
 | updown_match, 0.6 to 1.1 V | cp.updown_match_pct | +-2 % | -1.20 to 0.07 | -1.50 to 0.04 | -1.04 to 0.14 |
 | pfd_disabled | cp.reset_pulses | 0 | 0 | 0 | 0 |
-| sampler_offset, 0.6 to 1.1 V | bbflops.offset_ps | +-10 ps | -0.26 to 1.60 | -5.32 to 1.39 | -1.68 to 0.22 |
+| detector_gain, +-50 ps | cp.gain_error_pct | +-10 % | 5.81 | 5.22 | 5.94 |
+| sampler_offset, 0.6 to 1.1 V | bbflops.offset_ps | +-10 ps | -0.17 to 3.13 | -7.66 to 4.16 | -0.22 to 3.99 |
 | sampler_sign | bbflops.sign_errors | 0 | 0 | 0 | 0 |
 | startup_bias | startup.bias_ua | 14 to 26 uA | 19.7 | 19.3 | 19.7 |
 | startup_ring | startup.ring_mhz | >= 300 MHz | 475 | 349 | 657 |
@@ -72,22 +74,15 @@ VCO's clamp frequency (or at 1250 MHz) and stops at the first pass, so its two
 figures are lower bounds.
 The pump window figures at 0.30 V are the end of the testbench's sweep.
 
-The divider_restart row (divider.restart_error_ps, +-200 ps, once per mode)
-was added after that run, with the repair of the 720 MHz restart. Its
-figures come from the divider testbench on commit c42b7fb (`signoff sim` at
-each corner, schematic) and are listed in the next table with the restart
-delay that the testbench also prints. The other divider rows of those runs
-equal the table above. The samplers' testbench of the same commit drives DIV
-with the divider's own pulse width and reads sampler offsets of -0.29 to
-0.98, -5.31 to 1.38 and -2.08 to 0.58 ps at tt, ss_hot and ff_cold with no
-wrong sign.
-
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| restart error, 960 MHz (ps) | -37.0 | +37.6 | -91.0 |
-| restart error, 720 MHz (ps) | -39.7 | +37.7 | -86.4 |
-| REF0 rise to first DIV rise, 960 MHz (ns) | 4.130 | 4.204 | 4.076 |
-| REF0 rise to first DIV rise, 720 MHz (ns) | 4.127 | 4.204 | 4.080 |
+The divider testbench runs both modes at every corner. Its first DIV rise after
+the restarting REF0 rise came 4.130, 4.204 and 4.076 ns after it in the
+960 MHz mode and 4.127, 4.204 and 4.080 ns in the 720 MHz mode at tt, ss_hot
+and ff_cold. The detector gain is the slope of the net charge of an edge pair
+over +-50 ps about its balance, 53.6, 44.1 and 67.3 uA, against the static
+pump current of 50.7, 41.9 and 63.5 uA. The comparator testbench prints the
+spare at both ends of each +-A/2 trim with a 10 mV offset against it (22.1
+and 16.1, 20.2 and 18.7 mV at tt, 28.8 and 2.3, 8.9 and 23.1 mV at ss_hot,
+15.3 and 29.8, 29.9 and 15.3 mV at ff_cold, +A/2 then -A/2, low end first).
 
 The model rows are listed in the next table (model, parameters from the
 schematic blocks at each corner). Bandwidth and peaking are printed once per
@@ -98,28 +93,32 @@ simulation.
 
 | row | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| bandwidth | model.bandwidth_mhz | 3 to 6 MHz | 4.12 to 5.08 | 3.07 to 3.81 | 4.95 to 5.88 |
-| peaking | model.peaking_db | <= 2 dB | 0.89 to 1.04 | 0.89 to 1.04 | 1.00 to 1.13 |
-| spur | model.spur_dbc | <= -35 dBc | -42.5 worst | -51.4 worst | -36.2 worst |
-| spur_stretch | model.spur_dbc | <= -45 dBc | **-42.5** worst | -51.4 worst | **-36.2** worst |
-| random_jitter (estimate) | model.rj_ps | <= 10 ps | 6.74 to 8.26 | 7.59 to 8.91 | 6.14 to 7.29 |
-| random_jitter_stretch | model.rj_ps | <= 7 ps | **6.74 to 8.26** | **7.59 to 8.91** | **6.14 to 7.29** |
-| lock_time | model.lock_time_us | <= 5 us | 0.86 | 1.19 to 1.24 | 0.58 |
+| bandwidth | model.bandwidth_mhz | 3 to 6 MHz | 4.11 to 5.04 | 3.03 to 3.75 | 4.99 to 5.91 |
+| peaking | model.peaking_db | <= 2 dB | 0.95 to 1.10 | 0.95 to 1.11 | 1.06 to 1.20 |
+| spur | model.spur_dbc | <= -35 dBc | -45.1 worst | -46.3 worst | -39.8 worst |
+| spur_stretch | model.spur_dbc | <= -45 dBc | -45.1 worst | -46.3 worst | **-39.8** worst |
+| random_jitter (estimate) | model.rj_ps | <= 10 ps | 6.70 to 8.22 | 7.57 to 8.89 | 6.07 to 7.22 |
+| random_jitter_stretch | model.rj_ps | <= 7 ps | **6.70 to 8.22** | **7.57 to 8.89** | **6.07 to 7.22** |
+| lock_time | model.lock_time_us | <= 5 us | 0.77 | 1.15 to 1.22 | 0.55 |
 | selftest | model.selftest_errors | 0 | 0 | 0 | 0 |
+| trim_ends, codes left at either end | model.trim_spare_codes | >= 1 | 17 | 4 | 4 |
 
-The spur row is met at every corner since the trim rails moved from 8 to 8.5
-ladder units either side of vcm. Its worst case is at ff_cold, 960 MHz and
-0.64 Vpp, where the +-A/2 bias shift follows the supply (210.9 mV at 1.89 V)
-while A/2 g_c is 156 mV, and the -A/2 trim still ends at code 127 in the four
-sign patterns with a -3 sigma offset on that comparator. The 720 MHz cases
-stay under -40 dBc. The stretch rows of the spur and the random jitter are
-missed (bold), and gate nothing. In the model testbench runs of commit
-56bbbac, before the plate circuit, most of the jitter came from the ring
-devices (35 to 58%) and the VCO's current reference (39 to 62%), while
-comparators, pump and R1 gave 1 to 3% each. The plots of phase noise by
-source (doc/plots/phase_noise_*.png) were drawn by tools/noise_plot.py from
-those runs. Their random jitter estimates differ from this run's by 1.3% at
-most, and the split by source was not drawn again.
+The model takes the detector gain from the block measurement's charge against
+skew (54.6, 44.9 and 69.0 uA at tt, ss_hot and ff_cold), and R1 was shortened
+to keep the bandwidth inside 3 to 6 MHz on it (hebedge design failures, note
+7.8). Both ends of the bandwidth come from the 960 MHz mode, so their margins
+are thin (1.1% at ss_hot, 1.5% at ff_cold). The spur's worst case is at
+ff_cold, 960 MHz and 0.64 Vpp. The trim_ends row counts the codes left below
+the lowest and above the highest code of the model's 48 calibrations at each
+corner. The least, 4 codes, is at the -A/2 trim at ss_hot (0.96 Vpp) and at
+ff_cold (0.64 Vpp), and the self-test case at the amplitude and offsets
+nearest a limit passed at every corner. The stretch rows of the spur at
+ff_cold and of the random jitter are missed (bold), and gate nothing. In the
+model testbench runs of commit 56bbbac, before the plate circuit, most of the
+jitter came from the ring devices (35 to 58%) and the VCO's current reference
+(39 to 62%), while comparators, pump and R1 gave 1 to 3% each. The plots of
+phase noise by source (doc/plots/phase_noise_*.png) were redrawn by
+tools/noise_plot.py from this run's model testbench.
 
 The control logic rows are listed in the next table (logic testbench, no
 corner).
@@ -140,12 +139,12 @@ opens two reference cycles after release.
 | row | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | lock_typical_frequency | loop.freq_error_ppm | <= 100 ppm | 2.3 | | |
-| lock_typical_phase | loop.phase_error_ps | <= 100 ps | 38.6 | | |
-| lock_frequency | loop.freq_error_ppm | <= 100 ppm | 2.3 | 5.3 | 1.5 |
-| lock_phase | loop.phase_error_ps | <= 100 ps | 38.6 | 43.4 | 30.0 |
-| deterministic_jitter | loop.dj_pp_ps | <= 15 ps | 4.32 | 3.59 | 13.79 |
+| lock_typical_phase | loop.phase_error_ps | <= 100 ps | 32.6 | | |
+| lock_frequency | loop.freq_error_ppm | <= 100 ppm | 2.3 | 5.5 | 0.8 |
+| lock_phase | loop.phase_error_ps | <= 100 ps | 32.6 | 38.6 | 26.3 |
+| deterministic_jitter | loop.dj_pp_ps | <= 15 ps | 5.25 | 4.76 | 11.43 |
 | power | loop.power_mw | <= 20 mW | 6.29 | | |
-| model_agreement | loop.step_error_pct | <= 20 % | 5.4 | 6.3 | 3.7 |
+| model_agreement | loop.step_error_pct | <= 20 % | 6.9 | 8.4 | 3.8 |
 
 The next table gives what else the two runs printed.
 
@@ -154,70 +153,69 @@ The next table gives what else the two runs printed.
 | band, lock voltage of the model (V) | 6, 0.625 | 7, 0.864 | 3, 0.743 |
 | oscillator alone there, plates settled (MHz) | 954.2 | 958.2 | 958.9 |
 | start run: control voltage (V), frequency (MHz) | 0.6359, 959.15 | 0.8685, 958.16 | 0.7442, 958.89 |
-| trims zero, +A/2, -A/2 of the model's calibration | 64, 55, 71 | 60, 62, 57 | 64, 48, 87 |
-| trims after calibration on the start run's thresholds | 65, 58, 72 | 61, 64, 59 | 66, 50, 82 |
-| error left by the divider restart, start run (ps) | -475 | +464 | -367 |
-| change between the last two ten-cycle windows, settling run (ps) | 4.2 | 6.5 | 1.9 |
-| step seen by the transistors (ps) | 205.7 | 198.9 | 214.8 |
-| largest static difference, model against transistors (ps) | 17.3 | 19.8 | 14.7 |
+| trims zero, +A/2, -A/2 of the model's calibration | 64, 62, 66 | 60, 68, 52 | 64, 54, 81 |
+| trims after calibration on the start run's thresholds | 65, 64, 67 | 61, 70, 54 | 66, 56, 77 |
+| error left by the divider restart, start run (ps) | -497 | +424 | -401 |
+| PFD release, first FBCLK fall after the restart's REF0 rise (ns) | 1.580 | 2.582 | 1.661 |
+| DIV rise of the transistor divider, 10 to 90% (ps) | 67.6 | 82.4 | 58.3 |
+| change between the last two ten-cycle windows, settling run (ps) | 4.5 | 8.1 | 2.2 |
+| step seen by the transistors (ps) | 189.6 | 185.2 | 196.4 |
+| largest static difference, model against transistors (ps) | 13.5 | 15.2 | 8.9 |
 | IDX faults, wrong sampler signs, wrong pump signs, both runs | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 | start and end control voltage of the transistor run (V) | 0.6375, 0.6374 | 0.8730, 0.8728 | 0.7458, 0.7458 |
-| control voltage change across the window (mV) | +0.018 | -0.025 | +0.004 |
-| frequency error, first and last half of the window (ppm) | -11.1, -4.4 | -11.0, -11.1 | +2.6, +2.2 |
-| jitter of the window's last half (ps) | 4.01 | 3.28 | 13.25 |
-| edge errors of the transistor run by index (ps) | -7.7 to +29.2 | -15.7 to +24.3 | -21.3 to +30.4 |
-| supply power of the transistor run (mW) | 6.29 | 5.99 | 7.06 |
+| control voltage change across the window (mV) | -0.003 | -0.069 | +0.010 |
+| frequency error, first and last half of the window (ppm) | -4.3, -0.5 | +2.3, -6.3 | -2.1, +4.0 |
+| jitter of the window's last half (ps) | 5.09 | 2.87 | 11.17 |
+| edge errors of the transistor run by index (ps) | -9.5 to +29.9 | -8.3 to +28.3 | -26.6 to +22.8 |
+| supply power of the transistor run (mW) | 6.29 | 5.99 | 7.07 |
 
 The loop settles from the 0.2 ns step on the right pattern at every corner,
-and its response follows the model's within 7% of the step. The run on
-transistors alone now starts in lock: its control voltage moves by 0.025 mV
-or less across the window and its frequency error stays within 12 ppm. The
-deterministic jitter that remains is the pattern's own static error, each
-edge index's mean error after calibration. At ff_cold the +-A/2 comparators'
-rise-to-fall spacings sit 35 and 32 ps from balance, which leaves 13.79 ps
-against 15 (hebedge design failures, note 1.15). The lock plots
-(doc/plots/lock_*.png) were drawn by tools/plots.py from the settling
-waveforms of the same run.
+and its response follows the model's within 9% of the step. The PFD is
+released at the first FBCLK fall after the restart, in the short gap before
+edge 1, as the logic releases it, and the reference shift that takes out the
+restart error is ramped in between edge 0 and edge 1. The run on transistors
+alone starts in lock: its control voltage moves by 0.07 mV or less across
+the window and its frequency error stays within 7 ppm. The deterministic
+jitter that remains is the pattern's own static error, each edge index's mean
+error after calibration. The lock plots (doc/plots/lock_*.png) and the tuning
+plot were drawn by tools/plots.py from the settling waveforms and the osc
+testbench of the same run.
 
 ## 2. Run time
 
-The minutes of each testbench in the last whole CI run, on a clean clone of
-commit 5a210f3 (the same figures as the run of commit 3296f07, value by value),
-are given in the next table, as the span of its run folder's files while up
-to eight testbenches ran at once on the machine's 8 cores. Each runs one
-thread, so the span is close to its CPU time.
+The minutes of each testbench in the sign-off run of commit 58354ec are given
+in the next table, as the span of its run folder's files while up to eight
+testbenches ran at once on the machine's 8 cores. Each runs one thread, so
+the span is close to its CPU time.
 
 | testbench | tt | ss_hot | ff_cold | samples | all corners |
 |---|---|---|---|---|---|
-| comparator | 0.8 | 0.8 | 1.4 | 1.2 (20 at tt) | 4.1 |
-| delay | 1.7 | 1.8 | 1.9 | | 5.4 |
-| combiner | 0.4 | 0.4 | 0.3 | | 1.1 |
-| osc | 2.3 | 2.6 | 2.2 | | 7.1 |
-| divider | 2.7 | 2.6 | 2.8 | | 8.1 |
-| cp | 1.5 | 1.4 | 1.6 | | 4.5 |
-| bbflops | 2.0 | 1.8 | 2.0 | | 5.8 |
-| startup | 0.3 | 0.2 | 0.3 | | 0.8 |
-| model | 6.0 | 5.7 | 9.2 | | 20.8 |
-| loop | 38.1 | 36.2 | 40.5 | | 114.8 |
-| logic (no corner) | 0.9 | | | | 0.9 |
-| faults: comparator, logic, model at every corner of its row | | | | | 1.7, 0.8, 14.3 |
+| comparator | 0.8 | 0.7 | 1.5 | 1.0 (20 at tt) | 4.1 |
+| delay | 1.9 | 1.9 | 2.1 | | 5.9 |
+| combiner | 0.5 | 0.4 | 0.5 | | 1.4 |
+| osc | 2.2 | 2.6 | 2.3 | | 7.1 |
+| divider | 4.3 | 4.0 | 4.3 | | 12.6 |
+| cp | 2.8 | 2.6 | 3.1 | | 8.4 |
+| bbflops | 2.2 | 1.9 | 2.4 | | 6.6 |
+| startup | 0.4 | 0.3 | 0.4 | | 1.1 |
+| model | 8.1 | 8.2 | 10.8 | | 27.1 |
+| loop | 41.8 | 39.4 | 46.0 | | 127.2 |
+| logic (no corner) | 0.7 | | | | 0.7 |
+| faults: comparator, logic, model at every corner of its row | | | | | 2.4, 1.3, 22.8 |
 
-The whole CI job (Python set-up, 332 unit tests and the sign-off) took 55.2
-minutes of wall time and 189.1 CPU-minutes (187.4 user, 1.7 system), under
-the 200 CPU-minutes that a 2-core machine allows within the CI's 120 minutes.
-The loop testbench spends 7.7 to 10.6 minutes a corner on block measurements,
-the plate run, the coupling run, the trim DAC time constants and its
-three-cycle start run, 18.4 to 19.3 minutes on the 1.5 us settling run and
-9.8 to 10.5 minutes on the run on transistors alone, whose window now opens
-two reference cycles after release. The tuning curves with settled plates
-cost about 1.9 CPU-minutes a block measurement, which is made nine times in a
-sign-off run (model, loop and the model fault at three corners).
-
-The same work does not cost the same CPU time from one run to the next on
-this machine. The run of commit 3296f07, made with one more simulation on the
-machine throughout, took 70.5 minutes and 222.8 CPU-minutes (220.8 user, 1.9
-system), with the loop testbench's settling runs at 19.4 to 21.0 and its runs
-on transistors alone at 14.6 to 16.9 minutes a corner.
+The whole CI job (Python set-up, 388 unit tests and the sign-off) took 67.6
+minutes of wall time and 229.1 CPU-minutes (227.2 user, 2.0 system), which is
+**over** the 200 CPU-minutes that a 2-core machine allows within the CI's 120
+minutes. The run of commit 5a210f3 took 189.1. The testbenches added or
+widened since then account for most of the difference: the divider testbench
+checks both modes (+4.5 minutes), the cp testbench sweeps the charge against
+skew and runs its gain pair at a tighter tolerance (+3.9), the block
+measurement sweeps the pump charge at a tighter tolerance and times the
+divider in both modes, which the model, loop and model-fault runs each repeat
+at three corners, and the self-test adds a case. The loop testbench's run on
+transistors alone took 13.7 to 15.3 minutes a corner against 9.8 to 10.5, and
+its settling runs 16.6 to 18.5 against 18.4 to 19.3. The run time stands open
+in signoff/pending.
 
 ## 3. Set-up and use
 
@@ -370,14 +368,22 @@ model` and `... loop`) with every leaf block in `cell`. Each first measures
 its corner's blocks in short decks (hebedge/blocks.py): tuning curves of all
 eight bands with the band capacitor plates settled, pump currents at 0.6, 0.85 and 1.1 V, the loop filter, the taps,
 coupling gains, comparator thresholds, trim steps, rise and fall delays and
-mismatch sigma, the PFD reset delay, the sampler offset and the divider delay.
+mismatch sigma, the net pump charge of an edge pair over seven DIV skews from
+-300 to +300 ps (its balance, its slope at the balance and the PFD reset
+delay), the sampler offset, and the divider delay and each mode's restart
+delay. The model adds the measured charge beyond its own at each PFD reset
+and takes the slope as the detector gain of its linear loop, and it writes
+every measured parameter to parameters.json in the run folder.
 The comparator decks start each trim DAC output at its steady periodic value,
 from a two-cycle run and the output's time constant.
 The model testbench then runs the phase-domain model (hebedge/model.py) for
 bandwidth and peaking at the lock points that band search picks, the spur
 after calibration over 0.64, 0.8 and 0.96 Vpp and all eight sign patterns of
-3-sigma offsets, the lock time from the preset taps, and the control logic's
-self-test around the model. Random jitter is an estimate: ring noise from
+3-sigma offsets (with the codes left at both ends of every trim), the lock
+time from the preset taps, and the control logic's self-test around the
+model, which includes the amplitude and offsets whose calibration ends
+nearest a trim limit. Its calibration and lock time refuse a loop whose IDX
+at REF0 is not 0. Random jitter is an estimate: ring noise from
 `.noise` at 24 frozen points of the cycle weighted by the impulse sensitivity
 function from 24 charge kicks, the bias devices through the measured
 sensitivity of frequency to the bias gates, comparator, pump and R1 noise from
@@ -395,9 +401,11 @@ rise-to-fall spacing, and the model calibrates again on those thresholds; the
 later runs use these codes. The settling run (1.5 us) has an analog oscillator
 that integrates the band's measured tuning curve into its phase and a divider
 of smooth steps on that phase, restarting on the rise that the start run's
-REF0 capture gives and delayed by the block measurement's divider delay,
-everything else transistors; its reference is shifted at the sine peak where
-the PFD is released by the restart error and the 0.2 ns step. It gives the lock rows and is compared with
+REF0 capture gives, delayed by the block measurement's divider delay and
+rising as fast as the start run's DIV, everything else transistors. The later
+runs release the PFD at the start run's first FBCLK fall after the restart,
+and their reference is shifted between edge 0 and edge 1 by the restart error
+(and, in the settling run, the 0.2 ns step). It gives the lock rows and is compared with
 the model on the same step. The run on transistors alone starts in lock: its
 plates settled, its control voltage moved by the start run's frequency error,
 and its reference shifted by the restart error less what the new frequency
@@ -415,7 +423,10 @@ counts latches, runs the Icarus reset test and closes the RTL around the
 model's chip in cocotb: start-up in both modes, release at +-4% at the worst
 restart phase, a pattern shifted by three edges, calibration that cannot
 succeed, a loop 1% fast and slow, loss and return of the reference, a
-stalled divider, a mode change and register access.
+stalled divider, a mode change and register access. Every pfd_en rise is
+held against the model's release (the first FBCLK fall after the restart),
+and a cycle in which they differ fails the case; a copy of the RTL with the
+enable moved to the FBCLK rise failed 54 checks (run outside the sign-off).
 
 Three planted faults, each a patch that the sign-off applies to a copy, check
 that the testbenches catch a designer's slip: two trim bits crossed in the
