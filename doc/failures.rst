@@ -260,8 +260,9 @@ read 15 to 20 ps later than in the run on transistors alone (edge means of
 +11 to +46 ps against -8 to +28 ps). The stand-in's edges now take the DIV
 rise that the start run measures on the transistor divider (67.6, 82.4 and
 58.3 ps at tt, ss_hot and ff_cold). The settling run at ss_hot then judged
-no wrong sign, with edge means of +2 to +37 ps (loop bench runs of this
-session, schematic).
+no wrong sign, with edge means of +2 to +37 ps (loop testbench on commit
+a38fbda before the change and 063b339 after it, and the sign-off run of
+commit 58354ec, schematic).
 
 1.17 Sign-off run over its CPU budget again
 -------------------------------------------
@@ -471,13 +472,15 @@ first FBCLK fall after the restart the loop bench's start run at tt found that
 fall 51.95 ns after the restart's REF0 rise, in the next cycle. The VCO then
 runs free for a cycle at the preset's frequency, and the model, given the same
 release, locked two edges off (IDX 2 at REF0) in three of the eight fast cases
-at +3.45% release error at tt (model bench parameters of this session,
-schematic). The FBCLK output is now index 0 or a restart window, arm and not
+at +3.45% release error at tt (start run of the loop testbench on commit
+8446087, and the model on the parameters that the model testbench measured on
+commit 69d9563, schematic). The FBCLK output is now index 0 or a restart window, arm and not
 yet captured twice, which holds FBCLK high from the REF0 rise to one clock
 after the capture. In short decks at tt over five REF0 phases FBCLK rose
 0.32 ns after REF0 and fell 1.64 to 2.13 ns after it in mode 1 and 2.43 to
 3.24 ns in mode 0, with DIV edge 1 at 3.77 to 4.68 ns. The divider rows stay
-met at the three corners (divider bench runs of this session).
+met at the three corners (divider testbench on the change of commit
+d822ff0, schematic).
 
 4. Phase detector and charge pump
 =================================
@@ -960,7 +963,8 @@ restart whose edge 0 lay before the capture logged its IDX move before that
 clear. The restart now drops the carried FBCLK edges, raises FBCLK at the
 REF0 rise where it was low (as the divider's restart window does, note 3.6),
 and keeps IDX moves that lie ahead. The logic bench then counted no such
-cycle (logic bench runs of this session, model with the typical parameters).
+cycle (logic testbench on the code of commit d822ff0, model with the typical
+parameters).
 
 7.8 Model bandwidth above 6 MHz with the measured detector gain
 -------------------------------------------------------------------
@@ -978,8 +982,10 @@ band 3 at ff_cold with 0.73 per volt), and their ratio of 1.96 leaves the
 3 to 6 MHz window little room. R1 was shortened from 16 to 14.7 um
 (5.57 to 5.16 kohm at tt), which gave 4.11 to 5.04, 3.03 to 3.75 and 4.99 to
 5.91 MHz with peaking of 1.2 dB at most. The margins are 1.1% at ss_hot and
-1.5% at ff_cold. All figures are model bench runs of this session on the
-schematic.
+1.5% at ff_cold. The figures come from the model testbench on commit c965c06
+(before the reset change), d822ff0 (after it) and a38fbda (shorter R1), all
+on the schematic, and the sign-off run of commit 58354ec gave the same
+bandwidths.
 
 8. Control logic
 ================
