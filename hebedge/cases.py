@@ -159,7 +159,6 @@ def trim_spare(codes):
         show(f"trim_spare_{comparator}_high_codes", high)
         show("trim_spare_codes", low)
         show("trim_spare_codes", high)
-    return codes
 
 
 def parameter_rows(parameters, folder):

@@ -257,7 +257,8 @@ class Tuning:
 
 
 def restart_delay(parameters, mode):
-    """Capturing VCO rise to the first DIV rise after a restart, the divider delay without a measurement."""
+    """Capturing VCO rise to edge 0 of the restarted pattern (negative where edge 0 sits on the rise before
+    the capture), as the block measurement works it back from edge 1; the divider delay without a measurement."""
     if parameters.restart_delay_s is None:
         return parameters.divider_delay_s
     return float(parameters.restart_delay_s[mode])
