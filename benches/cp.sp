@@ -209,8 +209,12 @@ end
 * ----------------------------------------------------------------------------
 
 * Short runs with enable high from 4 ns and vctrl held at vbal. The net
-* charge of the seventh edge pair is taken at div skews of -30 and +30 ps at
-* 0.85 V, and a third run at the secant estimate refines the zero crossing.
+* charge of the second edge pair after enable (10.33 ns) is taken at div skews
+* of -30 and +30 ps at 0.85 V, and a third run at the secant estimate refines
+* the zero crossing. The first pair's charge depends on the operating point;
+* in a run of this deck at tt the second pair's charge stayed within 0.07 fC
+* of the seventh's at all eleven sweep skews, inside the 0.1 fC that one run
+* wanders at the deck's tolerance.
 * The other voltages start from the 0.85 V balance and take two secant steps
 * with the same gain. Results pass between runs as shell variables, since
 * each run opens a new plot.
@@ -223,14 +227,14 @@ alterparam vbal  = 0.85
 
 alterparam skew = -30p
 reset
-tran 5p 35n 0 20p
-meas tran qearly integ i(vmeas) from=30.5n to=34.8n
+tran 5p 14.2n 0 20p
+meas tran qearly integ i(vmeas) from=9.67n to=13.97n
 set qearly = "$&qearly"
 
 alterparam skew = 30p
 reset
-tran 5p 35n 0 20p
-meas tran qlate integ i(vmeas) from=30.5n to=34.8n
+tran 5p 14.2n 0 20p
+meas tran qlate integ i(vmeas) from=9.67n to=13.97n
 set qlate = "$&qlate"
 
 let gain = (($qlate) - ($qearly)) / 60e-12
@@ -239,8 +243,8 @@ set gain = "$&gain"
 set third = "$&third"
 alterparam skew = $third
 reset
-tran 5p 35n 0 20p
-meas tran qthird integ i(vmeas) from=30.5n to=34.8n
+tran 5p 14.2n 0 20p
+meas tran qthird integ i(vmeas) from=9.67n to=13.97n
 let balance = ($third) - qthird / ($gain)
 let balance_ps = balance * 1e12
 set center = "$&balance"
@@ -267,18 +271,18 @@ if $?gain_inputs
   alterparam skew = $&skew_now
   reset
   option reltol=1e-5
-  tran 5p 35n 0 20p
+  tran 5p 14.2n 0 20p
   let qbelow = 1
-  meas tran qbelow integ i(vmeas) from=30.5n to=34.8n
+  meas tran qbelow integ i(vmeas) from=9.67n to=13.97n
   set qbelow = "$&qbelow"
 
   let skew_now = ($center) + 50e-12
   alterparam skew = $&skew_now
   reset
   option reltol=1e-5
-  tran 5p 35n 0 20p
+  tran 5p 14.2n 0 20p
   let qabove = 1
-  meas tran qabove integ i(vmeas) from=30.5n to=34.8n
+  meas tran qabove integ i(vmeas) from=9.67n to=13.97n
   if (abs(qabove) lt 1e-12) and (abs($qbelow) lt 1e-12)
     let gain_ua = (qabove - ($qbelow)) / 100e-12 * 1e6
     let gain_error_pct = 100 * (gain_ua / $icp_mid_ua - 1)
@@ -296,9 +300,9 @@ end
 foreach skew -300e-12 -200e-12 -100e-12 -50e-12 -25e-12 0 25e-12 50e-12 100e-12 200e-12 300e-12
   alterparam skew = $skew
   reset
-  tran 5p 35n 0 20p
+  tran 5p 14.2n 0 20p
   let qpoint = 1
-  meas tran qpoint integ i(vmeas) from=30.5n to=34.8n
+  meas tran qpoint integ i(vmeas) from=9.67n to=13.97n
   if abs(qpoint) lt 1e-12
     let point_ps = $skew * 1e12
     let point_fc = qpoint * 1e15
@@ -315,8 +319,8 @@ foreach vb 0.6 1.1
   foreach pass 1 2
     alterparam skew = $guess
     reset
-    tran 5p 35n 0 20p
-    meas tran qnow integ i(vmeas) from=30.5n to=34.8n
+    tran 5p 14.2n 0 20p
+    meas tran qnow integ i(vmeas) from=9.67n to=13.97n
     let next = ($guess) - qnow / ($gain)
     set guess = "$&next"
   end

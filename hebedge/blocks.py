@@ -26,7 +26,7 @@ VCO_STOP        = 9e-9
 VCO_SETTLE      = 2.5e-9
 PLATE_TROUGH    = -0.1      # off plate trough held by the switch's mirror clamp, -99 to -111 mV over corners
 PLATE_EARLY     = (2e-9, 6e-9)   # troughs of a pass read in its first cycles, before the clamp moves them
-PLATE_PASSES    = 2
+PLATE_PASSES    = 3
 PLATE_CHECK     = 25e-9     # run after the search, for the frequency and the troughs' check
 PLATE_READ      = 6e-9      # troughs of the check read over the last cycles of its run
 PLATE_TOLERANCE = 0.02      # the clamp's own level lies within 11 mV of PLATE_TROUGH
@@ -47,7 +47,7 @@ MAX_STEP        = 20e-12
 THRESHOLD_STEP  = 100e-12   # the trim DAC outputs' periodic values agree within 4 uV with 20 ps steps
 EVENT_PERIOD    = PERIOD / 12
 FIRST_EVENT     = 2e-9
-EVENTS          = {"balance": 4, "decision": 2}
+EVENTS          = {"balance": 2, "decision": 2}
 SKEW_SPAN       = 32e-12
 BISECTIONS      = 6
 RESET_SKEW      = 25e-12
@@ -421,24 +421,27 @@ def oscillator_lines():
     ]
 
 
-def settle_plates(setup, band, vctrl):
+def settle_plates(setup, band, vctrl, warm=False):
     """Control lines that start every off plate of `band` at its settled level, at `vctrl`.
 
     An off plate is held behind its switch by a mirror clamp that settles it with its trough near
     PLATE_TROUGH in about 100 ns from the operating point, a hidden state worth up to 0.8% of
     frequency. Each pass starts the plates at the levels found so far, runs the ring for a few
     cycles and moves each start by its early troughs' distance from PLATE_TROUGH; the first pass
-    starts them at the supply. The last reset leaves the deck with the settled starts.
+    starts them at the supply. A warm search starts from the levels that the deck's previous
+    search in the same band left, which are already close, and makes one pass. The last reset
+    leaves the deck with the settled starts.
     """
     off = off_plates(band)
     lines = [f"alterparam vctrl_v = {vctrl:.6g}"]
     for bit, value in zip((2, 1, 0), bits(band, 3)):
         lines.append(f"alterparam band{bit}_v = {setup['vdd'] * value:.6g}")
-    for plate in PLATES:
-        level = setup["vdd"] if plate in off else 0.0
-        lines += [f"let level_{plate} = {level:.6g}", f"alterparam plate_{plate} = {level:.6g}"]
+    if not warm:
+        for plate in PLATES:
+            level = setup["vdd"] if plate in off else 0.0
+            lines += [f"let level_{plate} = {level:.6g}", f"alterparam plate_{plate} = {level:.6g}"]
     lines.append("reset")
-    for _ in range(PLATE_PASSES if off else 0):
+    for _ in range((1 if warm else PLATE_PASSES) if off else 0):
         lines.append(f"tran 10p {PLATE_EARLY[1]:.3g} 0 10p")
         for plate in off:
             lines += [f"meas tran trough_{plate} min v(xvco.{plate}) from={PLATE_EARLY[0]:.3g} to={PLATE_EARLY[1]:.3g}",
@@ -474,11 +477,16 @@ def oscillators(setup, name, points, stop, settle):
 
     The points run one after another in one deck, because free-running copies side by side
     force a time step on every copy at every copy's edges. The plates are settled at every point,
-    because the clamp's level follows the control voltage.
+    because the clamp's level follows the control voltage. The first point of a band searches
+    from the supply in PLATE_PASSES passes, and each later point starts from the levels settled at
+    the point before and makes one pass. In runs of the tuning curves at tt, the later points came
+    within 0.034% of a three-pass search from the supply, where two passes from the supply at every
+    point had been up to 0.13% off it and 49 passes now take the place of 70.
     """
     script = ["set wr_singlescale"]
     for n, (band, vctrl) in enumerate(points):
-        script += [*settle_plates(setup, band, vctrl), f"tran 10p {stop:.3g} 0 10p",
+        warm = n > 0 and band == points[n - 1][0]
+        script += [*settle_plates(setup, band, vctrl, warm), f"tran 10p {stop:.3g} 0 10p",
                    f"wrdata {name}_{n}.txt v(out)", "destroy all"]
 
     # The divider's clock input is an inv_12 of nearly equal gate, as in the osc testbench,
@@ -847,8 +855,10 @@ def sampler_deck(setup):
              *[f"Cl_bb{k} bb{k} 0 5f" for k in range(6)]]
 
     # Charge against skew, which gives the balance, the detector gain and the reset delay. The
-    # charge is taken on the last of four events, because an event's charge depends on the events
-    # before it. At the deck's tolerance one run's charge wanders by 0.1 to 0.3 fC, a few ps of
+    # charge is taken on the second of two events, because the first one's depends on the operating
+    # point that the run starts from; in a run of this deck at tt with four events a run, the second,
+    # third and fourth events' charges agreed within 0.005 fC (0.1 ps at the pump current) at all
+    # seven skews. At the deck's tolerance one run's charge wanders by 0.1 to 0.3 fC, a few ps of
     # balance, so the charge runs tighten it; reset restores the deck's for the sampler runs.
     window = (last["balance"] - 1e-9, last["balance"] + 3e-9)
     run = ["reset", "option reltol=1e-5", f"tran 5p {stop['balance']:.6g} 0 {MAX_STEP:.3g}", "let charge = 1",

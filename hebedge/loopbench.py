@@ -36,7 +36,8 @@ WINDOW         = 10 * PERIOD    # last ten reference cycles
 START_STOP     = 3 * PERIOD + 5e-9           # start run with the PFD off, to the last sample and edge it reads
 CAPTURE_GUARD  = 0.2                         # share of a VCO cycle kept between REF0 and the capturing edge
 SAMPLER_READ   = 3e-9           # after a REFM edge, inside the shortest gap of 4.17 ns
-MAX_STEP       = 20e-12
+MAX_STEP       = 20e-12         # runs with the transistor ring: about 50 steps a VCO cycle
+SETTLE_STEP    = 30e-12         # settling run, whose oscillator integrates its phase (lock_run)
 EDGE_SHARPNESS = 5              # behavioural oscillator: 10-90% rise 2.2/(2 pi k f), 70 ps at 1 GHz like the ring
 ICP_CODE       = 1
 MODE           = 1
@@ -184,11 +185,16 @@ def lock_probes():
     return probes, names
 
 
-def lock_run(setup, band, trims, vctrl, coupling, stop, name, release=None, shift=0.0):
+def lock_run(setup, band, trims, vctrl, coupling, stop, name, release=None, shift=0.0, max_step=MAX_STEP):
     """Whole chip from preset codes: restart at the first REF0 rise after sync, PFD released at `release`
     (the first FBCLK fall after the restart, as the logic releases it) or never.
 
-    `shift` moves the reference between edge 0 and edge 1 of the restart.
+    `shift` moves the reference between edge 0 and edge 1 of the restart. A run with the transistor
+    ring keeps MAX_STEP, because the ring's frequency depends on the step. The settling run's
+    oscillator integrates its phase, and at tt its run at SETTLE_STEP took 12.2 CPU-minutes against
+    15.4 at MAX_STEP, with the phase error of its last ten cycles 2.1 ps larger, each index's mean
+    error within 3.4 ps, the drift within 0.3 ps and the same faults (none); at 40 ps the phase
+    error grew by 11.1 ps.
     """
     restart = SINE_START - 10e-9
     probes, _ = lock_probes()
@@ -207,7 +213,7 @@ def lock_run(setup, band, trims, vctrl, coupling, stop, name, release=None, shif
         *[f".ic v(xdut.xvco.{plate})={level:.6g}" for plate, level in coupling.get("plates", {}).items()
           if "vco" not in setup.get("stand_in_names", [])],
         f".save {' '.join(probes)}",
-        f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
+        f".tran {MAX_STEP:.3g} {stop:.6g} 0 {max_step:.3g}",
         ".control",
         "set wr_singlescale",
         "run",
@@ -849,7 +855,7 @@ def loop_bench(setup):
     # Settling run
     behavioural = dict(setup, stand_ins=[stand_ins], stand_in_names=["vco", "divider"])
     minutes = lock_run(behavioural, band, trims, vctrl, coupling, SETTLE_STOP, "settle", release=start["release"],
-                       shift=behavioural_error + PHASE_STEP)
+                       shift=behavioural_error + PHASE_STEP, max_step=SETTLE_STEP)
     print(f"settle_run_minutes = {minutes:.2f}")
     failures, ref_times, errors, indices = judge_lock(setup, "settle", settling=True)
     codes = tuple(trims[key] for key in "zhl")

@@ -496,3 +496,32 @@ def test_plate_search_moves_each_off_plate_from_its_trough():
     moves = [line for line in lines if line.startswith("let level_") and "trough_" in line]
     assert len(moves) == blocks.PLATE_PASSES * 3
     assert lines[-1] == "reset"
+
+
+def test_warm_plate_search_keeps_the_levels_found_before_and_makes_one_pass():
+    lines = blocks.settle_plates({"vdd": 1.8}, 2, 0.9, warm=True)
+    assert "alterparam vctrl_v = 0.9" in lines
+    assert not any(line.startswith("let level_") and "trough_" not in line for line in lines)
+    assert not any(line.startswith("alterparam plate_") and "$&level_" not in line for line in lines)
+    moves = [line for line in lines if line.startswith("let level_") and "trough_" in line]
+    assert len(moves) == 3
+    assert lines[-1] == "reset"
+
+
+def test_band_zero_makes_no_pass_cold_or_warm():
+    for warm in (False, True):
+        lines = blocks.settle_plates({"vdd": 1.8}, 0, 0.9, warm=warm)
+        assert not any(line.startswith("tran ") for line in lines)
+
+
+def test_tuning_points_search_warm_only_after_a_point_of_the_same_band(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(blocks, "settle_plates", lambda setup, band, vctrl, warm=False: calls.append((band, warm)) or [])
+    monkeypatch.setattr(blocks, "simulate", lambda setup, name, body: 0.0)
+    def no_waves(path, names):
+        raise BenchError("no waves in this test")
+
+    monkeypatch.setattr(blocks, "read_waves", no_waves)
+    with pytest.raises(BenchError):
+        blocks.oscillators({"vdd": 1.8, "folder": tmp_path}, "osc", [(3, 0.5), (3, 0.7), (4, 0.5), (4, 0.7), (3, 0.9)], 9e-9, 2.5e-9)
+    assert calls == [(3, False), (3, True), (4, False), (4, True), (3, False)]

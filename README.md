@@ -366,7 +366,9 @@ mismatch samples at tt, in which only the mid-code threshold is searched.
 The model and loop testbenches are one script (`python3 -m hebedge.loopbench
 model` and `... loop`) with every leaf block in `cell`. Each first measures
 its corner's blocks in short decks (hebedge/blocks.py): tuning curves of all
-eight bands with the band capacitor plates settled, pump currents at 0.6, 0.85 and 1.1 V, the loop filter, the taps,
+eight bands with the band capacitor plates settled (three passes from the
+supply at a band's first control voltage, then one pass from the levels of
+the point before), pump currents at 0.6, 0.85 and 1.1 V, the loop filter, the taps,
 coupling gains, comparator thresholds, trim steps, rise and fall delays and
 mismatch sigma, the net pump charge of an edge pair over seven DIV skews from
 -300 to +300 ps (its balance, its slope at the balance and the PFD reset
@@ -398,7 +400,8 @@ offset, each trim DAC output's steady periodic value, the frequency and the
 error that the divider restart leaves. From the same run each
 comparator's threshold is read as the model needs it to give that comparator's
 rise-to-fall spacing, and the model calibrates again on those thresholds; the
-later runs use these codes. The settling run (1.5 us) has an analog oscillator
+later runs use these codes. The settling run (1.5 us, 30 ps largest step
+against 20 ps in the runs with the transistor ring) has an analog oscillator
 that integrates the band's measured tuning curve into its phase and a divider
 of smooth steps on that phase, restarting on the rise that the start run's
 REF0 capture gives, delayed by the block measurement's divider delay and
@@ -430,9 +433,12 @@ enable moved to the FBCLK rise failed 54 checks (run outside the sign-off).
 
 Three planted faults, each a patch that the sign-off applies to a copy, check
 that the testbenches catch a designer's slip: two trim bits crossed in the
-comparator (trim_dnl), a loop-filter resistor drawn at half its length
-(bandwidth), and the -A/2 comparator's edges swapped in the calibration logic
-(logic_bench). The sign-off run caught all three. The layout fault comes with
+comparator (trim_dnl_typical), a loop-filter resistor drawn at half its
+length (bandwidth_typical), and the -A/2 comparator's edges swapped in the
+calibration logic (logic_bench). A fault reruns its row at every corner of
+the row, so the two circuit faults are aimed at rows held at tt alone, the
+trim DNL and the bandwidth there, and each reruns its testbench once; the
+rows trim_dnl and bandwidth hold every corner in the main run. The sign-off run caught all three. The layout fault comes with
 the drawn blocks.
 
 ## 7. Documents
