@@ -273,11 +273,39 @@ divider testbench's second mode (+4.5 minutes), the cp testbench's skew sweep
 and tighter gain runs (+3.9), and the block measurement's seven charge runs at
 reltol 1e-5 and second divider mode (made by the model, loop and model-fault
 runs at three corners) added most of it, and the runs on transistors alone
-took 13.7 to 15.3 minutes a corner against 9.8 to 10.5 (their netlist gained
-the PFD's slower reset and the divider's restart window). The figure is open
-in the pending list. Not tried yet: a shorter skew sweep in the cp testbench,
-the mode 0 probes of the divider testbench at one speed, and the block
-measurement's charge runs at the deck's tolerance with more skews averaged.
+took 13.7 to 15.3 minutes a corner against 9.8 to 10.5. That last difference
+is not the netlist's: 150 ns of the tt transistor run with the PFD and
+divider of commit 5a210f3 took 195 to 199 CPU-seconds against 197 with the
+present ones, over the same 7733 to 7735 time points, one per 20 ps step, so
+those runs are bound by the step and the figures of the two machines differ.
+
+Attempt 2 (commit b9faafc) cut work rather than accuracy where the runs
+showed it could:
+
+- The two circuit faults rerun their testbench at every corner of their row.
+  They now aim at rows held at tt alone (trim_dnl_typical and
+  bandwidth_typical, with the limits of trim_dnl and bandwidth), so the model
+  testbench runs four times in a sign-off run instead of six.
+- The settling run, whose oscillator integrates its phase, runs at a 30 ps
+  largest step. At tt its run took 12.2 CPU-minutes against 15.4 at 20 ps,
+  with the phase error of the last ten cycles 2.1 ps larger (34.6 against
+  32.6 ps), each index's mean error within 3.4 ps and the drift within 0.3
+  ps; at 40 ps the phase error grew by 11.1 ps, so 40 ps was not taken. The
+  runs with the transistor ring keep 20 ps, because the ring's frequency
+  depends on the step.
+- The block measurement takes the pump charge on the second of two edge pairs
+  instead of the fourth of four: in a run at tt the second, third and fourth
+  pairs agreed within 0.005 fC at all seven skews. The cp testbench takes its
+  charges on the second pair after enable instead of the seventh (within
+  0.07 fC at all eleven sweep skews at tt; detector gain 5.98% against
+  5.81%).
+- The tuning curves search each band's plates from the supply in three passes
+  at its first control voltage and warm, in one pass from the point before,
+  at the others: 49 passes instead of 70, and within 0.034% of a three-pass
+  search at every point, where two passes from the supply had been 0.13% off.
+  The slope at the tt lock point moved from 532.9 to 528.4 MHz/V with the
+  warm search after a two-pass first point, which is why the first point
+  takes three passes (bandwidth at ss_hot 3.053 MHz on the final search).
 
 2. Oscillator
 =============
