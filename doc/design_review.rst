@@ -290,7 +290,10 @@ that is still open stands in the pending list of the sign-off.
      - high
      - The loss detector resets to lost and only observed toggles clear it;
        the divider reset does not wait for REF0.
-     - Open.
+     - Logic testbench case late_reference. The reference is held off for
+       20 us from reset, ref_lost and its STATUS bit read 1 while FBCLK
+       runs, and the reference then starts, locks and passes as in the
+       start-up cases.
    * - DR-27
      - A loop that gave up and then relocked still reads FAIL, and a loop
        that passed keeps PASS after a divider stall drops lock.

@@ -1034,3 +1034,12 @@ The sampler signs pass two flops, so the first window after a code change
 counted two cycles taken at the old code. Each window now waits three cycles
 after a change, and the trims then agree with the model's.
 
+8.3 No loss of reference with the reference missing from power-up
+-----------------------------------------------------------------
+
+With the reference held off for 20 us from reset the logic bench read ref_lost
+0 and STATUS 0x00. The divider reset was released only through the REF0
+reset synchroniser, so FBCLK never ran, and the FBCLK-domain detector had
+reset to "not lost". The detector now resets to lost and only a toggle of
+the +-A/2 comparators clears it, and the divider reset follows rst_n, so
+FBCLK runs from the VCO with no reference (case late_reference).

@@ -82,11 +82,13 @@ module fbclk_domain
     .q     (toggles)
   );
 
+  // The detector starts lost, so a reference missing from power-up is
+  // flagged, and only a toggle seen after reset clears it.
   always_ff @(posedge fbclk or negedge fb_rst_n)
     if (!fb_rst_n) begin
       toggles_last <= '0;
-      idle_cycles  <= '0;
-      ref_lost     <= 1'b0;
+      idle_cycles  <= '1;
+      ref_lost     <= 1'b1;
     end else begin
       toggles_last <= toggles;
       if (toggles != toggles_last)

@@ -179,6 +179,7 @@ module hebedge_logic
 
   sequencer u_sequencer (
     .clk              (ref0),
+    .rst_n,
     .chip_rst_n,
     .core_rst_n,
     .fbclk,

@@ -8,6 +8,7 @@ module sequencer
   import hebedge_pkg::*;
 (
   input  logic                   clk,
+  input  logic                   rst_n,
   input  logic                   chip_rst_n,
   input  logic                   core_rst_n,
   input  logic                   fbclk,
@@ -366,6 +367,7 @@ module sequencer
 
   logic [2:0] band_kept;
   logic [1:0] tap_kept;
+  logic       divider_run;
   logic       reset_end;
 
   assign reset_end = (state == RESET) && timer == 11'(RESET_CYCLES - 1) && !fresh_request
@@ -379,13 +381,13 @@ module sequencer
       fresh       <= 1'b1;
       band_kept   <= BAND_RESET;
       tap_kept    <= TAP_RESET;
-      rstb        <= 1'b0;
+      divider_run <= 1'b1;
       band        <= BAND_RESET;
       tap         <= TAP_RESET;
     end else begin
-      rstb <= (state != RESET);
-      band <= (state == SEARCH) ? search_band : band_kept;
-      tap  <= (state == SEARCH) ? 2'd1 : tap_kept;
+      divider_run <= (state != RESET);
+      band        <= (state == SEARCH) ? search_band : band_kept;
+      tap         <= (state == SEARCH) ? 2'd1 : tap_kept;
 
       if (fresh_request) begin
         mode        <= mode_request;
@@ -412,6 +414,13 @@ module sequencer
   // --------------------------------------------------------------------------
   // Outputs
   // --------------------------------------------------------------------------
+
+  // The divider reset is released by rst_n itself, so FBCLK runs from the VCO
+  // and the loss detector works with no reference. divider_run is held at 1
+  // through the chip reset and rst_n is steady while it moves, so only one
+  // input changes at a time and rstb cannot glitch. The divider retimes the
+  // release to its own clock.
+  assign rstb = rst_n && divider_run;
 
   assign calibrate = (state == LOCKED) && calibrate_enable;
   assign trim_load = reset_end && fresh;

@@ -19,6 +19,7 @@ LOCK_CYCLES    = 600
 VERDICT_CYCLES = 8000
 RELEASE_ERROR  = 0.04
 SETTLE_CYCLES  = 200       # comparator thresholds settle in 10 us after a ladder tap change
+ABSENT_CYCLES  = 400       # 20 us with no reference from reset
 PHASES         = (0.0, 0.25, 0.5, 0.75, 0.99)     # restart fractions of a VCO cycle
 
 
@@ -68,11 +69,14 @@ def verdict(bench):
     return int(bench.dut.u_sequencer.selftest_done.value) == 1
 
 
-async def startup(dut, name, mode):
+async def startup(dut, name, mode, absent=0):
+    """Start-up to a self-test verdict, with the reference held off for `absent` cycles from reset."""
     settings = parameters()
     checks = Checks(name, dut._log)
     band, tap = searched(settings, mode)
-    bench = await start(dut, settings, mode=mode)
+    bench = await start(dut, settings, mode=mode, knobs={"reference_present": not absent})
+    if absent:
+        await without_reference(checks, bench, absent)
 
     cycles = await bench.run(START_CYCLES, until=Bench.locked)
     checks.check(cycles is not None, "no lock from start-up")
@@ -100,6 +104,23 @@ async def startup(dut, name, mode):
     figures = replayed(checks, bench)
     checks.close(lock_cycles=cycles, verdict_cycles=done, trims=list(trims), calibration_gap=bench.calibration_gap,
                  **figures)
+
+
+async def without_reference(checks, bench, cycles):
+    """No reference from reset: loss flagged and read over SPI, with the divider running on the VCO."""
+    cleared = 0
+    rises = 0
+    for _ in range(cycles):
+        observation = await bench.cycle()
+        cleared += bench.level("ref_lost") == 0
+        rises += sum(1 for _, name, level in observation.events if name == "fbclk" and level == 1)
+    checks.check(cleared == 0, f"ref_lost low in {cleared} of {cycles} cycles with no reference")
+    checks.check(rises > 0, "FBCLK did not run with no reference")
+    checks.check(bench.level("rstb") == 1, "divider held in reset with no reference")
+    checks.check(bench.level("pfd_en") == 0 and bench.level("preset") == 1, "PFD on or preset off with no reference")
+    status = await bench.read(STATUS)
+    checks.check(status & REF_LOST and not status & LOCK, f"status {status:#04x} with no reference")
+    bench.chip.reference_present = True
 
 
 # ----------------------------------------------------------------------------
@@ -139,6 +160,11 @@ async def startup_960(dut):
 @cocotb.test()
 async def startup_720(dut):
     await startup(dut, "startup_720", 0)
+
+
+@cocotb.test()
+async def late_reference(dut):
+    await startup(dut, "late_reference", 1, absent=ABSENT_CYCLES)
 
 
 # ----------------------------------------------------------------------------

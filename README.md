@@ -308,7 +308,10 @@ self-test monitors the frequency over 1024 reference cycles.
 Loss of reference is taken from the +-A/2 comparators, which the FBCLK domain
 watches through their own Gray counters, since noise can keep the zero
 comparator toggling. It holds the preset with the PFD off until the reference
-returns, and the relock keeps the calibrated codes. A watchdog in the REF0
+returns, and the relock keeps the calibrated codes. The detector resets to the
+lost state and only a toggle clears it, and the divider reset is released
+with rst_n rather than by a REF0 edge, so a reference missing from power-up
+is flagged while FBCLK runs from the VCO. A watchdog in the REF0
 domain catches a stalled divider, and three failed restarts or a count error
 above 2% send the sequencer back to band search.
 
@@ -325,12 +328,12 @@ The ports of the logic are listed in the next table.
 | miso | out | SPI |
 | mode | out | 1 for 960 MHz |
 | sync | out | one REF0 cycle, the pattern restarts at the next REF0 rise |
-| rstb | out | divider reset, low for 4 REF0 cycles at each sequence start |
+| rstb | out | divider reset, low while rst_n is low and for 4 REF0 cycles at each sequence start |
 | pfd_en | out | rises at the first FBCLK fall after a restart, falls at once |
 | band[2:0], tap[1:0], preset | out | VCO band, preset tap, control voltage held at the tap |
 | trim_zero, trim_high, trim_low [6:0] | out | comparator trims, 64 nominal |
 | icp[1:0] | out | pump current code |
-| lock, ref_lost | out | status |
+| lock, ref_lost | out | status (ref_lost is set from reset until the +-A/2 comparators toggle) |
 
 Registers are reached over SPI mode 0 in 16-bit frames, MSB first: bit 15
 selects a write, bits 14 to 8 hold the address and bits 7 to 0 the data. MISO
@@ -347,7 +350,7 @@ in the next table.
 | | | 5 | w | 0 | 1 runs the sequence again (reads 0) |
 | 0x01 | START_CODES | 2:0, 5:4 | rw | 4, 1 | start band and preset tap |
 | 0x02 to 0x04 | START_ZERO, START_HIGH, START_LOW | 6:0 | rw | 64 | start trims |
-| 0x08 | STATUS | 7:0 | r | 0 | lock, ref_lost, self-test done, pass, fail, trim limit, frequency flag, calibrated (bits 0 to 7) |
+| 0x08 | STATUS | 7:0 | r | 0x02 | lock, ref_lost, self-test done, pass, fail, trim limit, frequency flag, calibrated (bits 0 to 7) |
 | 0x09 | CODES | 2:0, 5:4, 7 | r | 0x94 | working band, tap and mode |
 | 0x0A to 0x0C | TRIM_ZERO, TRIM_HIGH, TRIM_LOW | 6:0 | r | 64 | working trims |
 | 0x0D | SEQUENCE | 3:0, 5:4 | r | 0 | sequencer state, failed restarts |
@@ -423,10 +426,11 @@ and the ten before them.
 
 The logic testbench (`python3 -m tb.logicbench`) synthesises rtl/ in Yosys,
 counts latches, runs the Icarus reset test and closes the RTL around the
-model's chip in cocotb: start-up in both modes, release at +-4% at the worst
-restart phase, a pattern shifted by three edges, calibration that cannot
-succeed, a loop 1% fast and slow, loss and return of the reference, a
-stalled divider, a mode change and register access. Every pfd_en rise is
+model's chip in cocotb: start-up in both modes and with the reference held
+off for 20 us from reset, release at +-4% at the worst restart phase, a
+pattern shifted by three edges, calibration that cannot succeed, a loop 1%
+fast and slow, loss and return of the reference, a stalled divider, a mode
+change and register access. Every pfd_en rise is
 held against the model's release (the first FBCLK fall after the restart),
 and a cycle in which they differ fails the case; a copy of the RTL with the
 enable moved to the FBCLK rise failed 54 checks (run outside the sign-off).
