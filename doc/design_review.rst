@@ -298,10 +298,15 @@ that is still open stands in the pending list of the sign-off.
      - A loop that gave up and then relocked still reads FAIL, and a loop
        that passed keeps PASS after a divider stall drops lock.
      - medium
-     - The verdict clears on every return to acquisition, the monitor runs
-       again in each lock, and a calibration ending on code 0 or 127 raises
-       the trim-limit flag.
-     - Open.
+     - The verdict clears whenever lock is taken or lost, the verdict of a
+       give-up stands until the next lock, the monitor runs again in each
+       lock, and a calibration ending on code 0 or 127 raises the
+       trim-limit flag.
+     - Logic testbench cases relock_after_give_up (a loop 1% fast gives up,
+       comes back to frequency and passes), stall_after_pass (no verdict is
+       read once a 60-cycle stall drops lock, and the next lock passes) and
+       calibration_rail (the +A/2 trim ends on code 0 without a step past
+       it and raises the flag).
    * - DR-28
      - The RTL releases the PFD at the first FBCLK fall after a restart,
        2.57 ns after the REF0 rise, while the model and the loop bench

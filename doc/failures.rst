@@ -1043,3 +1043,21 @@ reset synchroniser, so FBCLK never ran, and the FBCLK-domain detector had
 reset to "not lost". The detector now resets to lost and only a toggle of
 the +-A/2 comparators clears it, and the divider reset follows rst_n, so
 FBCLK runs from the VCO with no reference (case late_reference).
+
+8.4 Self-test verdict kept after the loop it judged
+---------------------------------------------------
+
+The frequency monitor ran once until a rerun. A loop that gave up and then
+relocked still read FAIL in its new lock (status 0x55), and a loop that had
+passed still read PASS with LOCK at 0 after a 60-cycle divider stall (status
+0x8c). The verdict now clears when lock is taken or lost, and the monitor runs
+in each lock (cases relock_after_give_up and stall_after_pass).
+
+8.5 Calibration ending on code 0 passed the self-test
+-----------------------------------------------------
+
+The trim-limit flag was raised only when calibration asked for a step past
+code 0 or 127. With the +A/2 balance between codes 0 and 1, nearer 0, and a
+start at code 0, calibration ended on code 0 without asking past it and the
+self-test read PASS (status 0x8d). A calibration that ends on code 0 or 127
+now raises the flag as well (case calibration_rail).

@@ -122,8 +122,14 @@ module calibration
     else if (run && &finished && !(|moved))
       calibrated <= 1'b1;
 
+  // A calibration that asked past a limit or ended on code 0 or 127 has no
+  // spare range left.
+  logic at_rail;
+
+  assign at_rail    = trim_zero == 7'd0 || trim_zero == 7'd127 || trim_high == 7'd0 || trim_high == 7'd127
+                   || trim_low == 7'd0 || trim_low == 7'd127;
   assign done       = calibrated;
-  assign trim_limit = |limit;
+  assign trim_limit = |limit || (calibrated && at_rail);
 
 endmodule
 

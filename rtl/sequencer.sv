@@ -180,12 +180,14 @@ module sequencer
   logic [COUNT_WIDTH-1:0] monitor_error;
   logic                   monitor_end;
   logic                   monitor_in_lock;
+  logic                   lock_lost;
 
   assign monitor_count = count - monitor_snapshot;
   assign monitor_error = (monitor_count >= COUNT_WIDTH'(MONITOR_WINDOW))
                        ? monitor_count - COUNT_WIDTH'(MONITOR_WINDOW)
                        : COUNT_WIDTH'(MONITOR_WINDOW) - monitor_count;
   assign monitor_end   = monitoring && monitor_timer == 11'(MONITOR_WINDOW);
+  assign lock_lost     = (state == LOCKED) && (slip || (window_end && !count_good));
 
   assign selftest_pass = selftest_done && monitor_in_lock && !frequency_flag
                       && !trim_limit && (calibrated || !calibrate_enable);
@@ -226,7 +228,7 @@ module sequencer
         lock       <= 1'b0;
         restarts   <= '0;
         monitoring <= 1'b0;
-        if (fresh_request) begin
+        if (fresh_request || state == LOCKED) begin
           selftest_done  <= 1'b0;
           frequency_flag <= 1'b0;
         end
@@ -319,13 +321,20 @@ module sequencer
               state      <= ACQUIRE;
             end
 
+            // A verdict belongs to one lock and clears as lock is taken or lost.
+            // The verdict of a give-up stands until then.
+            if (lock_lost || (window_end && state == ACQUIRE && count_good)) begin
+              selftest_done  <= 1'b0;
+              frequency_flag <= 1'b0;
+            end
+
             // self-test once calibration has finished
-            if (state == LOCKED && !slip && !monitoring && !selftest_done
+            if (state == LOCKED && !lock_lost && !monitoring && !selftest_done
                 && (calibrated || !calibrate_enable)) begin
               monitoring       <= 1'b1;
               monitor_timer    <= 11'd1;
               monitor_snapshot <= count;
-            end else if (monitoring && !slip) begin
+            end else if (monitoring && !lock_lost) begin
               monitor_timer <= monitor_timer + 1'b1;
               if (monitor_end) begin
                 monitoring      <= 1'b0;

@@ -10,7 +10,7 @@ from cocotb.triggers import Timer
 from hebedge import model
 from tb.harness import (Bench, Checks, parameters, control_word, CONTROL, START_CODES, START_ZERO,
                         START_HIGH, START_LOW, STATUS, CODES, TRIM_ZERO, TRIM_HIGH, TRIM_LOW, SEQUENCE,
-                        LOCK, REF_LOST, PASS, FAIL, LIMIT, FREQUENCY)
+                        LOCK, REF_LOST, DONE, PASS, FAIL, LIMIT, FREQUENCY)
 
 OUTPUTS        = ("mode", "sync", "rstb", "pfd_en", "band", "trim_zero", "trim_high", "trim_low", "icp",
                   "preset", "tap", "lock", "ref_lost", "miso")
@@ -20,6 +20,8 @@ VERDICT_CYCLES = 8000
 RELEASE_ERROR  = 0.04
 SETTLE_CYCLES  = 200       # comparator thresholds settle in 10 us after a ladder tap change
 ABSENT_CYCLES  = 400       # 20 us with no reference from reset
+STALL_CYCLES   = 60
+RAIL_SHARE     = 3         # imbalance at the rail code against the code above it, 1 to this
 PHASES         = (0.0, 0.25, 0.5, 0.75, 0.99)     # restart fractions of a VCO cycle
 
 
@@ -288,6 +290,105 @@ async def loop_fast(dut):
 async def loop_slow(dut):
     _, checks, figures = await failing_selftest(dut, "loop_slow", FREQUENCY, knobs={"open_loop_ratio": 0.99})
     checks.close(**figures)
+
+
+def rail_offset(settings, mode, band, vctrl):
+    """+A/2 offset that leaves the expected imbalance at trim code 0 negative and RAIL_SHARE times smaller
+    than the positive one at code 1, so calibration from code 0 ends there without asking past it."""
+    def expected(offset, code):
+        loop = model.locked_loop(settings, mode, band, vctrl, (model.TRIM_NOMINAL, code, model.TRIM_NOMINAL),
+                                 offsets_v=(0.0, offset, 0.0))
+        loop.cycles_for(64)
+        loop.bb_log.clear()
+        loop.cycle()
+        late = {index: loop.late_probability(k, margin) for _, k, index, margin in loop.bb_log}
+        return late[model.RISING_EDGE[1]] - late[model.FALLING_EDGE[1]]
+
+    balanced, _ = model.calibrate(settings, mode, 0.8, (0.0, 0.0, 0.0), band, vctrl)
+    low = (balanced[1] - 2) * settings.trim_step_v[1]
+    high = (balanced[1] + 2) * settings.trim_step_v[1]
+    for _ in range(30):
+        middle = (low + high) / 2
+        if RAIL_SHARE * expected(middle, 0) + expected(middle, 1) > 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+@cocotb.test()
+async def calibration_rail(dut):
+    """The +A/2 balance just above trim code 0, from start code 0: calibration ends on 0 and flags a limit."""
+    settings = parameters()
+    band, _ = searched(settings, 1)
+    vctrl = model.lock_voltage(settings, 1, band)
+    offset = rail_offset(settings, 1, band, vctrl)
+    trims = (model.TRIM_NOMINAL, 0, model.TRIM_NOMINAL)
+    expected, flags = model.calibrate(settings, 1, 0.8, (0.0, offset, 0.0), band, vctrl, trims=trims)
+    bench, checks, figures = await failing_selftest(dut, "calibration_rail", LIMIT, offsets_v=(0.0, offset, 0.0),
+                                                    trims=trims)
+    checks.check(expected[1] == 0 and not flags[1],
+                 f"model's calibration gives +A/2 code {expected[1]} and flag {flags[1]}, not 0 and no step past it")
+    checks.check(bench.level("trim_high") == 0, f"trim_high ends at {bench.level('trim_high')}, not 0")
+    limit = int(bench.dut.u_calibration.u_high.limit.value)
+    checks.check(limit == 0, "the +A/2 channel asked past code 0")
+    checks.check(int(bench.dut.u_calibration.calibrated.value) == 1, "calibration did not end")
+    quiet(checks, bench)
+    figures.update(replayed(checks, bench))
+    checks.close(offset_mv=offset * 1e3, calibration_gap=bench.calibration_gap, **figures)
+
+
+# ----------------------------------------------------------------------------
+# Self-test verdict through a loss of lock
+# ----------------------------------------------------------------------------
+
+async def verdict_in_lock(checks, bench, what):
+    """Run to the next lock, where no verdict may stand, and on to its own verdict; the status read then."""
+    relock = await bench.run(START_CYCLES, until=Bench.locked)
+    checks.check(relock is not None, f"no relock {what}")
+    status = await bench.read(STATUS)
+    checks.check(not status & (DONE | PASS | FAIL | FREQUENCY), f"verdict standing at the relock {what} "
+                 f"(status {status:#04x})")
+    done = await bench.run(VERDICT_CYCLES, until=verdict)
+    checks.check(done is not None, f"no self-test verdict in the lock {what}")
+    return relock, done, await bench.read(STATUS)
+
+
+@cocotb.test()
+async def relock_after_give_up(dut):
+    """A loop 1% fast gives up with a failing verdict, then comes back to frequency, relocks and passes."""
+    bench, checks, figures = await failing_selftest(dut, "relock_after_give_up", FREQUENCY,
+                                                    knobs={"open_loop_ratio": 1.01})
+    checks.check(not bench.locked(), "lock with the loop 1% fast")
+
+    bench.chip.open_loop_ratio = None
+    relock, done, status = await verdict_in_lock(checks, bench, "after the give-up")
+    checks.check(status & PASS and not status & (FAIL | FREQUENCY),
+                 f"self-test of the relocked loop did not pass (status {status:#04x})")
+    checks.close(relock_cycles=relock, second_verdict_cycles=done, second_status=status, **figures)
+
+
+@cocotb.test()
+async def stall_after_pass(dut):
+    """A trimmed loop passes, its divider stalls, and no pass may be read until the next lock's verdict."""
+    settings = parameters()
+    checks = Checks("stall_after_pass", dut._log)
+    bench = await start(dut, settings, search=False, codes=searched(settings, 1))
+    done = await bench.run(VERDICT_CYCLES, until=verdict)
+    checks.check(done is not None, "no self-test verdict")
+    status = await bench.read(STATUS)
+    checks.check(status & PASS and status & LOCK, f"self-test of a trimmed loop did not pass (status {status:#04x})")
+
+    bench.chip.divider_stalled = True
+    await bench.run(STALL_CYCLES)
+    status = await bench.read(STATUS)
+    checks.check(not status & LOCK, f"lock kept with the divider stalled (status {status:#04x})")
+    checks.check(not status & (DONE | PASS), f"verdict kept after the stall dropped lock (status {status:#04x})")
+
+    bench.chip.divider_stalled = False
+    relock, again, status = await verdict_in_lock(checks, bench, "after the stall")
+    checks.check(status & PASS and not status & FAIL, f"self-test after the stall did not pass (status {status:#04x})")
+    checks.close(verdict_cycles=done, relock_cycles=relock, second_verdict_cycles=again)
 
 
 # ----------------------------------------------------------------------------

@@ -303,7 +303,12 @@ the loop testbench release at the same fall. Alignment is checked at every REF0 
 release or restart, because FBCLK must read high there (IDX 0). Lock is
 declared when the count matches and the pattern is aligned. Calibration then
 runs in the background, in passes that repeat until one moves no code, and the
-self-test monitors the frequency over 1024 reference cycles.
+self-test monitors the frequency over 1024 reference cycles. The monitor runs
+again in each lock, and the verdict is cleared whenever lock is taken or lost,
+so PASS is never read without LOCK. A loop that gives up after three failed
+restarts gets a verdict from its monitor window, which stands until the next
+lock. The trim-limit flag is raised by a calibration that asks past code 0 or
+127 or ends on either.
 
 Loss of reference is taken from the +-A/2 comparators, which the FBCLK domain
 watches through their own Gray counters, since noise can keep the zero
@@ -350,7 +355,7 @@ in the next table.
 | | | 5 | w | 0 | 1 runs the sequence again (reads 0) |
 | 0x01 | START_CODES | 2:0, 5:4 | rw | 4, 1 | start band and preset tap |
 | 0x02 to 0x04 | START_ZERO, START_HIGH, START_LOW | 6:0 | rw | 64 | start trims |
-| 0x08 | STATUS | 7:0 | r | 0x02 | lock, ref_lost, self-test done, pass, fail, trim limit, frequency flag, calibrated (bits 0 to 7) |
+| 0x08 | STATUS | 7:0 | r | 0x02 | lock, ref_lost, self-test done, pass, fail, trim limit, frequency flag, calibrated (bits 0 to 7). Bits 2, 3, 4 and 6 are the verdict of the present lock or of the last give-up |
 | 0x09 | CODES | 2:0, 5:4, 7 | r | 0x94 | working band, tap and mode |
 | 0x0A to 0x0C | TRIM_ZERO, TRIM_HIGH, TRIM_LOW | 6:0 | r | 64 | working trims |
 | 0x0D | SEQUENCE | 3:0, 5:4 | r | 0 | sequencer state, failed restarts |
@@ -428,9 +433,10 @@ The logic testbench (`python3 -m tb.logicbench`) synthesises rtl/ in Yosys,
 counts latches, runs the Icarus reset test and closes the RTL around the
 model's chip in cocotb: start-up in both modes and with the reference held
 off for 20 us from reset, release at +-4% at the worst restart phase, a
-pattern shifted by three edges, calibration that cannot succeed, a loop 1%
-fast and slow, loss and return of the reference, a stalled divider, a mode
-change and register access. Every pfd_en rise is
+pattern shifted by three edges, calibration that cannot succeed or that ends
+on code 0, a loop 1% fast and slow, the verdict of a loop that gives up and
+then relocks and of a passed loop whose divider stalls, loss and return of the
+reference, a stalled divider, a mode change and register access. Every pfd_en rise is
 held against the model's release (the first FBCLK fall after the restart),
 and a cycle in which they differ fails the case; a copy of the RTL with the
 enable moved to the FBCLK rise failed 54 checks (run outside the sign-off).
