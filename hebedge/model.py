@@ -797,6 +797,7 @@ class Observation:
     frequency_hz: float
     idx_at_ref0: int = 0
     released_at: float = None       # PFD release in this cycle, seconds after its REF0 rise
+    miscounted: int = 0             # pattern completions added (+) or dropped (-) at the FBCLK pin
 
 
 DEFAULT_CONTROLS = {"band": 0, "trim": (TRIM_NOMINAL,) * 3, "tap": 1, "preset": True, "pfd_en": False,
@@ -810,6 +811,9 @@ class Chip:
     sync restarts the pattern at that next rise. A rise of pfd_en releases the PFD at the next FBCLK fall,
     where IDX leaves 0, as the logic's enable flop does. With preset set, the control voltage is held
     through the cycle and then moves 1 - exp(-T/PRESET_TAU_S) of the way to its tap.
+
+    miscount() adds or drops pattern completions at the FBCLK pin, one a cycle, while the divider and
+    its alignment stay as they are.
     """
 
     def __init__(self, parameters, mode=1, amplitude_vpp=0.8, offsets_v=(0, 0, 0), reference_phase=0.0):
@@ -828,8 +832,23 @@ class Chip:
         self._carry = []
         self._divider_tail = []
         self._fbclk = 0
+        self._miscount = 0
+        self._held = False
+        self._fell_at = None
         self.comparator_noise_v = None
         self.random = random.Random(1)
+
+    def miscount(self, completions):
+        """Add (positive) or drop (negative) this many pattern completions at the FBCLK pin.
+
+        One completion changes in each cycle that starts aligned with the PFD released, so the logic's
+        count over a window is off by that number while IDX at REF0 stays 0. A drop holds FBCLK high
+        from one pulse into the next, and an addition puts a short pulse in the middle of the low phase,
+        so FBCLK is still high at every REF0 rise. A new call replaces what is left of the last one.
+        """
+        if isinstance(completions, bool) or not isinstance(completions, int):
+            raise ModelError(f"completions to add or drop must be a whole number, not {completions!r}")
+        self._miscount = completions
 
     def _apply(self, controls, release_at=None):
         loop = self.loop
@@ -884,6 +903,7 @@ class Chip:
             if self._fbclk and not self.divider_stalled:
                 self._carry.append((loop.t, "fbclk", 0))
                 self._fbclk = 0
+            self._held = False
         loop._pump()
 
         if new["sync"] and not self._sync:
@@ -902,6 +922,7 @@ class Chip:
                 self._fbclk = 1 - stale[0][2]
             self._carry = [event for event in self._carry if event[1] != "fbclk"]
             loop.restart()
+            self._held = False
             # FBCLK is high from the restart's REF0 rise
             if self._fbclk != 1:
                 self._carry.append((loop.t, "fbclk", 1))
@@ -912,6 +933,7 @@ class Chip:
         start = loop.t
         cycles = loop.cycles
         idx_now = loop._sample(start)[0] if loop.divider_running else 0
+        aligned = loop.divider_running and loop.enabled and idx_now == 0
         loop.ref_log.clear()
         loop.bb_log.clear()
         loop.idx_log[:] = [entry for entry in loop.idx_log if entry[0] > start]
@@ -933,11 +955,7 @@ class Chip:
             else:
                 value = int(margin >= 0)
             events.append((t + BB_CLOCK_TO_Q_S, f"bb{index}", value))
-        for t, index in loop.idx_log:
-            level = int(index == 0)
-            if level != self._fbclk:
-                events.append((t, "fbclk", level))
-                self._fbclk = level
+        miscounted = self._fbclk_events(events, start, aligned)
         events.sort(key=lambda event: event[0])
         self._carry = [event for event in events if event[0] >= stop]
         events = [(t - start, name, level) for t, name, level in events if t < stop]
@@ -954,7 +972,40 @@ class Chip:
         released = loop.released_at - start if start <= loop.released_at < stop else None
         return Observation(events=events, vctrl_v=loop.vctrl, pfd_errors_s=tuple(errors),
                            frequency_hz=(loop.cycles - cycles) / (stop - start), idx_at_ref0=idx_now,
-                           released_at=released)
+                           released_at=released, miscounted=miscounted)
+
+    def _fbclk_events(self, events, start, aligned):
+        """FBCLK moves from the IDX log, with at most one completion added or dropped; the change made."""
+        changed = 0
+        for t, index in self.loop.idx_log:
+            level = int(index == 0)
+
+            # A dropped completion keeps FBCLK high until the next pulse would have risen
+            if self._held:
+                self._held = level == 0
+                continue
+            if level == self._fbclk:
+                continue
+            if aligned and not changed and self._miscount < 0 and level == 0:
+                self._held = True
+                self._miscount += 1
+                changed = -1
+                continue
+
+            # An added completion is a pulse over the middle quarter of the low phase
+            if aligned and not changed and self._miscount > 0 and level == 1 and self._fell_at is not None:
+                low = t - self._fell_at
+                if self._fell_at + 3 * low / 8 >= start:
+                    events.append((self._fell_at + 3 * low / 8, "fbclk", 1))
+                    events.append((self._fell_at + 5 * low / 8, "fbclk", 0))
+                    self._miscount -= 1
+                    changed = 1
+
+            events.append((t, "fbclk", level))
+            self._fbclk = level
+            if not level:
+                self._fell_at = t
+        return changed
 
 
 # ----------------------------------------------------------------------------

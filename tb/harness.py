@@ -138,6 +138,7 @@ class Bench:
         self.pin_errors = 0
         self.release_errors = 0
         self.release_rises = []
+        self.miscounted = 0
         self.states = set()
         self.last = None
         self.quiet = 0
@@ -219,6 +220,7 @@ class Bench:
         await Timer(PERIOD_PS - now, unit="ps")
         pin = [(t - started) * 1e-12 for t in self.release_rises[rises:]]
         observation = self.release(before, controls, observation, pin)
+        self.miscounted += observation.miscounted
         # A loss of reference may clear the enable within the cycle
         still = int(dut.pfd_arm.value) and not int(dut.ref_lost.value)
         if armed and still and self.fbclk_edges(observation) and not int(dut.pfd_en.value):

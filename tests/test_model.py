@@ -2,6 +2,7 @@
 # test_model.py    known-answer tests of the phase-domain model
 # ============================================================================
 
+import copy
 import dataclasses
 import json
 import math
@@ -755,6 +756,71 @@ def test_lock_time_refuses_a_shifted_pattern():
     with pytest.raises(ValueError, match="IDX at REF0"):
         model.settle_time(loop)
     assert 0 < model.settle_time(model.released_loop(ideal(), 1, 0.02, 0.5, trims=(64, 64, 64))) < 3e-6
+
+
+# ----------------------------------------------------------------------------
+# Completions added or dropped at FBCLK
+# ----------------------------------------------------------------------------
+
+def locked_chip():
+    chip = model.Chip(ideal())
+    controls = dict(band=6, trim=(64, 64, 64), tap=1, preset=True, pfd_en=False, sync=False, icp=1, mode=1, rstb=True)
+    chip.cycle(controls)
+    chip.cycle(dict(controls, sync=True))
+    chip.cycle(controls)
+    running = dict(controls, preset=False, pfd_en=True)
+    for _ in range(60):
+        chip.cycle(running)
+    return chip, running
+
+
+def fbclk_window(chip, controls, cycles=40):
+    """FBCLK rises, FBCLK levels at the REF0 rises, IDX at REF0, changes reported and PFD errors over a window."""
+    rises = 0
+    level = None
+    levels = set()
+    indices = set()
+    changes = 0
+    errors = []
+    for _ in range(cycles):
+        observation = chip.cycle(controls)
+        if level is not None:
+            levels.add(level)
+        indices.add(observation.idx_at_ref0)
+        changes += observation.miscounted
+        errors.append(observation.pfd_errors_s)
+        for _, name, value in observation.events:
+            if name == "fbclk":
+                rises += level == 0 and value == 1
+                level = value
+    return rises, levels, indices, changes, errors
+
+
+@pytest.mark.parametrize("completions", [-5, 5, -1])
+def test_miscount_moves_the_count_and_keeps_the_alignment(completions):
+    chip, running = locked_chip()
+    plain = copy.deepcopy(chip)
+    chip.miscount(completions)
+    rises, levels, indices, changes, errors = fbclk_window(chip, running)
+    plain_rises, _, _, _, plain_errors = fbclk_window(plain, running)
+    assert plain_rises == 40
+    assert rises == plain_rises + completions
+    assert changes == completions
+    assert levels == {1} and indices == {0}
+    assert np.array_equal(np.array(errors), np.array(plain_errors), equal_nan=True)
+
+
+def test_miscount_waits_for_the_released_pfd():
+    chip = model.Chip(ideal())
+    chip.miscount(-3)
+    controls = dict(band=6, trim=(64, 64, 64), tap=1, preset=True, pfd_en=False, sync=False, icp=1, mode=1, rstb=True)
+    assert sum(chip.cycle(controls).miscounted for _ in range(20)) == 0
+
+
+@pytest.mark.parametrize("garbled", [2.5, "3", True, None])
+def test_garbled_miscount_fails(garbled):
+    with pytest.raises(ValueError, match="whole number"):
+        model.Chip(ideal()).miscount(garbled)
 
 
 # ----------------------------------------------------------------------------
