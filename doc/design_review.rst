@@ -329,8 +329,15 @@ that is still open stands in the pending list of the sign-off.
        REF0 edge is not 0 (unit tests start the divider three indices off),
        and known-answer tests on a parameter set with unequal thresholds,
        delays and pump currents check the spur of a 1 mV threshold error
-       through the closed loop and the codes that calibration reaches. The
-       logic part stays open for the logic repairs.
+       through the closed loop and the codes that calibration reaches.
+       Logic part: the model's chip adds or drops pattern completions at
+       FBCLK with IDX at 0 on every REF0 rise. The logic bench's case
+       bad_window keeps lock over a window one completion off and falls
+       back to acquisition on windows two and five off, and its case
+       count_error_search goes through reset to band search on a window
+       six off either way and relocks in the model's band. A copy of the
+       RTL with the count-error tolerance at 50 failed 6 logic bench checks
+       (run here, not a sign-off fault).
    * - DR-30
      - Resets released without synchronisers in their own clocks, status
        bits formed combinationally ahead of the SCK synchroniser, and

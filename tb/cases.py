@@ -20,6 +20,9 @@ VERDICT_CYCLES = 8000
 RELEASE_ERROR  = 0.04
 SETTLE_CYCLES  = 200       # comparator thresholds settle in 10 us after a ladder tap change
 PHASES         = (0.0, 0.25, 0.5, 0.75, 0.99)     # restart fractions of a VCO cycle
+WINDOW_CYCLES  = 256
+LOCK_TOLERANCE = 1         # completions a window in lock may be off
+COUNT_LIMIT    = 5         # completions off in a window before the sequence starts again, 2% of 256
 
 
 # ----------------------------------------------------------------------------
@@ -322,6 +325,89 @@ async def divider_stall(dut):
     checks.check(relock is not None, "no relock after the divider resumed")
     checks.check("search" in bench.states, "band search did not run after the stall")
     checks.close(watchdog_cycles=dropped, relock_cycles=relock)
+
+
+# ----------------------------------------------------------------------------
+# Count errors with the pattern aligned
+# ----------------------------------------------------------------------------
+
+def window_started(bench):
+    return bench.state() == "locked" and int(bench.dut.u_sequencer.timer.value) == 1
+
+
+async def miscounted(checks, bench, completions, cycles, until):
+    """Completions added or dropped from the next cycle on; the cycles run until `until` holds, or None."""
+    bench.watch()
+    before = bench.miscounted
+    bench.chip.miscount(completions)
+    count = await bench.run(cycles, until=until)
+    changed = bench.miscounted - before
+    checks.check(changed == completions, f"the model changed {changed:+d} completions, not {completions:+d}")
+    return count
+
+
+@cocotb.test()
+async def bad_window(dut):
+    """Windows in lock off by one, two and five completions, each starting at a window's first cycle."""
+    settings = parameters()
+    checks = Checks("bad_window", dut._log)
+    bench = await start(dut, settings, search=False, calibrate=False, codes=searched(settings, 1))
+    checks.check(await bench.run(LOCK_CYCLES, until=Bench.locked) is not None, "no lock before the count errors")
+
+    # Within the lock tolerance
+    ended = await miscounted(checks, bench, LOCK_TOLERANCE, WINDOW_CYCLES + 1, window_started)
+    checks.check(ended == WINDOW_CYCLES, f"next window started after {ended} cycles in lock")
+    checks.check(bench.locked() and bench.states == {"locked"},
+                 f"lock dropped on a window {LOCK_TOLERANCE:+d} completion off (states {sorted(bench.states)})")
+
+    # Beyond the lock tolerance, up to the count-error limit
+    drops = []
+    for completions in (-(LOCK_TOLERANCE + 1), COUNT_LIMIT):
+        dropped = await miscounted(checks, bench, completions, WINDOW_CYCLES + 1, lambda b: not b.locked())
+        checks.check(dropped == WINDOW_CYCLES,
+                     f"lock dropped after {dropped} cycles on a window {completions:+d} completions off")
+        checks.check(bench.state() == "acquire", f"state {bench.state()} after a window {completions:+d} off")
+        relock = await bench.run(WINDOW_CYCLES + 1, until=Bench.locked)
+        checks.check(relock == WINDOW_CYCLES, f"relock after {relock} cycles, not at the next window")
+        checks.check(bench.states == {"locked", "acquire"},
+                     f"states {sorted(bench.states)} around a window {completions:+d} completions off")
+        drops.append(dropped)
+
+    checks.check(bench.last[2].idx_at_ref0 == 0, "IDX at REF0's rise is not 0")
+    checks.check(bench.pin_errors == 0, f"{bench.pin_errors} cycles with pfd_en against its request")
+    checks.check(bench.release_errors == 0, f"{bench.release_errors} cycles with pfd_en rising off the model's release")
+    checks.close(drop_cycles=drops)
+
+
+@cocotb.test()
+async def count_error_search(dut):
+    """Windows in lock one completion past the count-error limit, each way, send the sequence back to band search."""
+    settings = parameters()
+    checks = Checks("count_error_search", dut._log)
+    band, tap = searched(settings, 1)
+    bench = await start(dut, settings, calibrate=False)
+    checks.check(await bench.run(START_CYCLES, until=Bench.locked) is not None, "no lock from start-up")
+
+    drops, relocks = [], []
+    for completions in (-(COUNT_LIMIT + 1), COUNT_LIMIT + 1):
+        dropped = await miscounted(checks, bench, completions, WINDOW_CYCLES + 1, lambda b: b.state() == "reset")
+        checks.check(dropped == WINDOW_CYCLES,
+                     f"reset after {dropped} cycles on a window {completions:+d} completions off")
+        checks.check(bench.states == {"locked", "reset"} and not bench.locked(),
+                     f"states {sorted(bench.states)}, lock {bench.level('lock')} at a window {completions:+d} off")
+        relock = await bench.run(START_CYCLES, until=Bench.locked)
+        checks.check(relock is not None, f"no relock after a window {completions:+d} completions off")
+        checks.check("search" in bench.states, f"band search did not run after a window {completions:+d} off")
+        found = (bench.level("band"), bench.level("tap"))
+        checks.check(found == (band, tap), f"band and tap {found} after the search, model's search gives {(band, tap)}")
+        drops.append(dropped)
+        relocks.append(relock)
+
+    await bench.run(4)
+    checks.check(bench.last[2].idx_at_ref0 == 0, "IDX at REF0's rise is not 0 after relock")
+    checks.check(bench.pin_errors == 0, f"{bench.pin_errors} cycles with pfd_en against its request")
+    checks.check(bench.release_errors == 0, f"{bench.release_errors} cycles with pfd_en rising off the model's release")
+    checks.close(drop_cycles=drops, relock_cycles=relocks)
 
 
 # ----------------------------------------------------------------------------

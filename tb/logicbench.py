@@ -18,7 +18,8 @@ from tb.simulation import ROOT, SimulationError, simulate, sources, TOP
 PARAMETERS = ROOT / "tests" / "cases" / "logic_parameters.json"
 CASES      = ("reset", "startup_960", "startup_720", "release_960_fast", "release_960_slow",
               "release_720_fast", "release_720_slow", "shifted_pattern", "calibration_limit", "loop_fast",
-              "loop_slow", "reference_loss", "divider_stall", "mode_change", "registers")
+              "loop_slow", "reference_loss", "divider_stall", "bad_window", "count_error_search",
+              "mode_change", "registers")
 LATCHES    = re.compile(r"^\s*(\d+)\s+\$(_DLATCH\w*|dlatch\w*|_SR_\w*|sr)\s*$", re.MULTILINE)
 CELLS      = re.compile(r"^\s*(\d+)\s+cells\s*$", re.MULTILINE)
 

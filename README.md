@@ -426,10 +426,16 @@ counts latches, runs the Icarus reset test and closes the RTL around the
 model's chip in cocotb: start-up in both modes, release at +-4% at the worst
 restart phase, a pattern shifted by three edges, calibration that cannot
 succeed, a loop 1% fast and slow, loss and return of the reference, a
-stalled divider, a mode change and register access. Every pfd_en rise is
-held against the model's release (the first FBCLK fall after the restart),
-and a cycle in which they differ fails the case; a copy of the RTL with the
-enable moved to the FBCLK rise failed 54 checks (run outside the sign-off).
+stalled divider, windows in lock counted off with the pattern aligned, a mode
+change and register access. Every pfd_en rise is held against the model's
+release (the first FBCLK fall after the restart), and a cycle in which they
+differ fails the case; a copy of the RTL with the enable moved to the FBCLK
+rise failed 54 checks (run outside the sign-off). The count-error windows
+pin both limits of the sequencer. Lock holds at one completion off, drops
+at two and five, and the sequence starts again with a band search at six,
+so a copy with the count-error tolerance widened from 5 to 50 failed 6
+checks (run outside the sign-off, patch in tests/faults, not a sign-off
+fault).
 
 Three planted faults, each a patch that the sign-off applies to a copy, check
 that the testbenches catch a designer's slip: two trim bits crossed in the
