@@ -1234,7 +1234,8 @@ def calibrate_loop(loop, windows=300, seed=1, passes=None):
             if passes is not None:
                 passes.append(tuple(codes))
             if calibration_pass_end(codes, start, previous, done):
-                return tuple(codes), tuple(flags)
+                ends = [flag or code in (0, TRIM_MAX) for flag, code in zip(flags, codes)]
+                return tuple(codes), tuple(ends)
     raise ModelError(f"calibration did not finish in {windows} windows")
 
 
@@ -1242,7 +1243,8 @@ def calibrate(parameters, mode, amplitude_vpp, offsets_v, band, vctrl, trims=(TR
     """Trims (zero, high, low) and trim-limit flags after repeated passes of the calibration rule.
 
     Each pass runs the rule from the codes the last one finished on, and the first pass from `trims`.
-    Calibration ends after a pass that leaves every code where it began. A flag once set stays set.
+    Calibration ends after a pass that leaves every code where it began. A flag once set stays set, and
+    a calibration that ends on code 0 or TRIM_MAX raises it too, as the logic does.
     """
     loop = locked_loop(parameters, mode, band, vctrl, trims, amplitude_vpp, offsets_v)
     loop.cycles_for(settle)

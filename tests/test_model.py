@@ -400,6 +400,19 @@ def test_limit_repeats_and_keeps_its_flag(monkeypatch):
     assert trims == (64, 0, 64) and flags == (False, True, False)
 
 
+@pytest.mark.parametrize("start, balance, end", [(2, 0.4, 0), (125, 126.6, 127)])
+def test_ending_on_an_end_code_raises_the_flag(monkeypatch, start, balance, end):
+    stub = Balances((64, start, 64), lambda codes: 63.6, lambda codes: balance, lambda codes: 64.3)
+    trims, flags, passes = run_passes(monkeypatch, stub)
+    assert trims == (64, end, 64) and flags == (False, True, False)
+
+
+def test_ending_next_to_an_end_code_raises_no_flag(monkeypatch):
+    stub = Balances((64, 3, 64), lambda codes: 63.6, lambda codes: 1.4, lambda codes: 64.3)
+    trims, flags, passes = run_passes(monkeypatch, stub)
+    assert trims == (64, 1, 64) and flags == (False, False, False)
+
+
 def test_flag_outlasts_a_step_off_the_limit():
     codes, start, previous, done, flags = [60, 0, 64], [64, 2, 64], [(61, 5), None, None], [True] * 3, [False, True, False]
     assert not model.calibration_pass_end(codes, start, previous, done)
