@@ -8,7 +8,7 @@ LOCK    := build/lock
 PLOTS   := build/plots
 LOCKS   ?= $(LOCK)
 
-.PHONY: setup lock plots test unit signoff crossings fine-step clean
+.PHONY: setup lock plots test unit signoff crossings fine-step logic-faults clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -58,6 +58,13 @@ crossings:
 
 fine-step:
 	$(PYTHON) tools/fine_step.py --run $(LOCK)/spec/loop/tt --step 5e-12
+
+# ----------------------------------------------------------------------------
+# Logic testbench on each deliberate test bug of the logic, outside CI
+# ----------------------------------------------------------------------------
+
+logic-faults:
+	$(PYTHON) tools/logic_faults.py --out build/logic_faults
 
 clean:
 	rm -rf build

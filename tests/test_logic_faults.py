@@ -1,0 +1,51 @@
+# ============================================================================
+# test_logic_faults.py    reader of the logic testbench's result
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import logic_faults  # noqa: E402
+
+OUTPUT = """case                 checks failed
+reset                     0      0
+startup_960              16      3
+bad_window               17      0
+count_error_search       16      6
+cells = 2605
+latches = 0
+reset_unknowns = 0
+failures = 9
+cpu_minutes = 1.08
+"""
+
+
+def test_failures_and_failing_cases_are_read():
+    assert logic_faults.bench_result(OUTPUT) == (9, {"startup_960": 3, "count_error_search": 6})
+
+
+def test_a_clean_run_reads_zero():
+    text = OUTPUT.replace("16      3", "16      0").replace("16      6", "16      0").replace("failures = 9", "failures = 0")
+    assert logic_faults.bench_result(text) == (0, {})
+
+
+@pytest.mark.parametrize("text", [
+    OUTPUT.replace("failures = 9\n", ""),
+    OUTPUT + "failures = 9\n",
+    OUTPUT.replace("failures = 9", "failures = nine"),
+    OUTPUT.replace("failures = 9", "failures = 6"),
+    "failures = 0\n",
+    "",
+])
+def test_missing_or_garbled_output_fails(text):
+    with pytest.raises(logic_faults.FaultError):
+        logic_faults.bench_result(text)
+
+
+def test_every_listed_patch_says_it_is_a_deliberate_bug():
+    for patch in logic_faults.PATCHES:
+        first = (logic_faults.ROOT / patch).read_text().splitlines()[0]
+        assert first.startswith("Deliberate test bug")

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+# ============================================================================
+# logic_faults.py    logic testbench on deliberately broken RTL copies
+# ============================================================================
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Deliberate test bugs of the control logic, outside the sign-off's faults
+PATCHES = [
+    "tests/faults/logic_pfd_enable_rise.patch",
+    "tests/faults/logic_count_tolerance_wide.patch",
+    "tests/faults/logic_calibration_go_back_inverted.patch",
+]
+
+FAILURES = re.compile(r"^failures = (\d+)\s*$", re.MULTILINE)
+CASE_ROW = re.compile(r"^(\w+)\s+(\d+)\s+(\d+)\s*$", re.MULTILINE)
+COPIED   = ["rtl", "tb", "hebedge", "tests/cases"]
+
+
+class FaultError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Bench output
+# ----------------------------------------------------------------------------
+
+def bench_result(text):
+    """(failures, {case: failed checks}) from the logic testbench's output."""
+    found = FAILURES.findall(text)
+    if len(found) != 1:
+        raise FaultError(f"{len(found)} 'failures = N' lines in the testbench output, one expected")
+    cases = {name: int(failed) for name, _, failed in CASE_ROW.findall(text)}
+    if not cases:
+        raise FaultError("no case rows in the testbench output")
+    if sum(cases.values()) != int(found[0]):
+        raise FaultError(f"case rows add up to {sum(cases.values())} failed checks, the bench printed {found[0]}")
+    return int(found[0]), {name: failed for name, failed in cases.items() if failed}
+
+
+# ----------------------------------------------------------------------------
+# One patch on a copy
+# ----------------------------------------------------------------------------
+
+def run_patch(patch, folder):
+    copy = folder / Path(patch).stem
+    if copy.exists():
+        shutil.rmtree(copy)
+    for part in COPIED:
+        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__", "sim_build*"))
+    applied = subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / patch)], cwd=copy, capture_output=True, text=True)
+    if applied.returncode != 0:
+        raise FaultError(f"{patch} does not apply: {(applied.stdout + applied.stderr).strip()}")
+    done = subprocess.run([sys.executable, "-m", "tb.logicbench"], cwd=copy, capture_output=True, text=True)
+    (copy / "logicbench.log").write_text(done.stdout + done.stderr)
+    return bench_result(done.stdout)
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="logic testbench on each deliberate test bug")
+    parser.add_argument("--out", default=str(ROOT / "build" / "logic_faults"))
+    options = parser.parse_args(arguments)
+    folder = Path(options.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    missed = []
+    for patch in PATCHES:
+        failures, cases = run_patch(patch, folder)
+        where = ", ".join(f"{name} {count}" for name, count in cases.items()) or "none"
+        print(f"{Path(patch).stem:40s} failed checks {failures:3d}   ({where})")
+        if failures == 0:
+            missed.append(patch)
+    if missed:
+        print(f"logic testbench passed with {len(missed)} deliberate bug(s): {', '.join(missed)}")
+        return 1
+    print(f"logic testbench failed on all {len(PATCHES)} deliberate bugs")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except FaultError as error:
+        print(f"logic faults: {error}", file=sys.stderr)
+        sys.exit(1)
