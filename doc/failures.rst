@@ -1034,3 +1034,31 @@ The sampler signs pass two flops, so the first window after a code change
 counted two cycles taken at the old code. Each window now waits three cycles
 after a change, and the trims then agree with the model's.
 
+8.3 Settings words mixed across a REF0 rise
+-------------------------------------------
+
+The settings crossed from SCK to REF0 through one two-flop synchroniser a bit.
+In a logic testbench case that ends each of 30 writes within 1 ns of a REF0
+rise, and lets every bit that changed inside that aperture enter the first
+stage as its old or new value at random, 23 REF0 cycles held a word that was
+never written (START_HIGH at 46 between 63 and 64, for one). The REF0 side now
+takes a word only when two successive resolved samples agree, which the SCK
+side allows because it holds every word for at least a frame. The first run
+of the case on the repaired logic also counted the reset words, held until
+the first writes arrived, as mixed, and the case now allows them.
+
+8.4 Resets and clears released outside their own clocks
+-------------------------------------------------------
+
+A check of the synthesised netlist listed 24 registers that crossed clock
+domains unsafely. Every SCK register and the +-A/2 comparator counters were
+released straight by rst_n, pfd_en was cleared through gates of pfd_arm,
+ref_lost and rst_n, and three status bits were formed by gates ahead of the
+SCK synchroniser. Each clock now releases rst_n through its own reset
+synchroniser, the status is registered in REF0, and pfd_arm alone clears
+pfd_en, which a loss of reference or a reset reaches through the REF0 core
+reset. The registered status lags the flags by one REF0 cycle, so the cases
+read STATUS a reference cycle after their verdict. The first version of the
+check passed pfd_en, whose input is a constant, as a reset synchroniser stage,
+and a stage now needs a second flop whose output resets other flops.
+

@@ -52,9 +52,27 @@ module fbclk_domain
   logic [2:0] high_gray;
   logic [2:0] low_count;
   logic [2:0] low_gray;
+  logic       high_rst_n;
+  logic       low_rst_n;
 
-  always_ff @(posedge high or negedge rst_n)
-    if (!rst_n) begin
+  // The comparators stop with the reference, so a reset asserted while it is
+  // away holds both counters until the second rise of their own comparator
+  // after it returns. The detector's first toggle then comes two reference
+  // cycles later, and nothing else waits on it.
+  reset_synchroniser u_high_reset (
+    .clk (high),
+    .rst_n,
+    .q_n (high_rst_n)
+  );
+
+  reset_synchroniser u_low_reset (
+    .clk (low),
+    .rst_n,
+    .q_n (low_rst_n)
+  );
+
+  always_ff @(posedge high or negedge high_rst_n)
+    if (!high_rst_n) begin
       high_count <= '0;
       high_gray  <= '0;
     end else begin
@@ -62,8 +80,8 @@ module fbclk_domain
       high_gray  <= (high_count + 1'b1) ^ ((high_count + 1'b1) >> 1);
     end
 
-  always_ff @(posedge low or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge low or negedge low_rst_n)
+    if (!low_rst_n) begin
       low_count <= '0;
       low_gray  <= '0;
     end else begin
@@ -100,15 +118,15 @@ module fbclk_domain
   // PFD enable
   // --------------------------------------------------------------------------
 
-  // The enable rises on the first FBCLK fall after the restart, which lies in
-  // the middle of the gap after edge 0, well clear of every REFM and DIV edge.
-  // It drops at once when the REF0 domain withdraws pfd_arm.
-  logic pfd_clear_n;
-
-  assign pfd_clear_n = pfd_arm && !ref_lost && rst_n;
-
-  always_ff @(negedge fbclk or negedge pfd_clear_n)
-    if (!pfd_clear_n)
+  // The enable rises on the first FBCLK fall after the restart, in the short
+  // gap before edge 1. Its only clear is pfd_arm, a documented asynchronous
+  // clear, so the PFD stops at the REF0 rise that withdraws the arm, and a
+  // loss of reference or rst_n reaches it through the REF0 core reset. The
+  // restart releases the clear 2.1 to 2.6 ns ahead of the setting fall; in the
+  // give-up monitor the arm may rise at any FBCLK phase, and the enable then
+  // settles one FBCLK cycle late at worst.
+  always_ff @(negedge fbclk or negedge pfd_arm)
+    if (!pfd_arm)
       pfd_en <= 1'b0;
     else
       pfd_en <= 1'b1;

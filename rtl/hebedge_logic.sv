@@ -154,8 +154,11 @@ module hebedge_logic
   logic [6:0] high_s;
   logic [6:0] low_s;
 
-  synchroniser #(.WIDTH(32), .RESET({1'b1, ICP_RESET, 1'b1, 1'b1, 1'b0, BAND_RESET, TAP_RESET,
-                                    TRIM_RESET, TRIM_RESET, TRIM_RESET})) u_settings (
+  // The SCK side changes a register only on the last rise of a write frame,
+  // and frames are longer than a REF0 period, so every word is held long
+  // enough to be seen twice.
+  word_synchroniser #(.WIDTH(32), .RESET({1'b1, ICP_RESET, 1'b1, 1'b1, 1'b0, BAND_RESET, TAP_RESET,
+                                         TRIM_RESET, TRIM_RESET, TRIM_RESET})) u_settings (
     .clk   (ref0),
     .rst_n (chip_rst_n),
     .d     ({mode_request, icp_request, search_enable, calibrate_enable, rerun, band_start,
@@ -229,8 +232,22 @@ module hebedge_logic
   // Status
   // --------------------------------------------------------------------------
 
-  assign status = {calibrated, frequency_flag, trim_limit, selftest_done && !selftest_pass,
-                   selftest_pass, selftest_done, ref_lost, lock};
+  // Every bit crosses to SCK from a flop of its own domain. ref_lost is taken
+  // straight from the FBCLK domain, because REF0 stops with the reference.
+  logic [5:0] status_flags;
+  logic       status_lock;
+
+  always_ff @(posedge ref0 or negedge core_rst_n)
+    if (!core_rst_n) begin
+      status_flags <= '0;
+      status_lock  <= 1'b0;
+    end else begin
+      status_flags <= {calibrated, frequency_flag, trim_limit, selftest_done && !selftest_pass,
+                       selftest_pass, selftest_done};
+      status_lock  <= lock;
+    end
+
+  assign status = {status_flags, ref_lost, status_lock};
   assign codes  = {mode, 1'b0, tap, 1'b0, band};
   assign sequence_state = {2'b00, restarts, state_code};
 

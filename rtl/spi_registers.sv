@@ -49,6 +49,20 @@ module spi_registers
   localparam logic [6:0] SEQUENCE       = 7'h0d;
 
   // --------------------------------------------------------------------------
+  // Reset in the SCK domain
+  // --------------------------------------------------------------------------
+
+  // SCK runs only inside frames, so the release waits for the first two rises
+  // of the first frame, well ahead of its write on the sixteenth.
+  logic sck_rst_n;
+
+  reset_synchroniser u_reset (
+    .clk   (sck),
+    .rst_n,
+    .q_n   (sck_rst_n)
+  );
+
+  // --------------------------------------------------------------------------
   // Shift register, reset by CSN between frames
   // --------------------------------------------------------------------------
 
@@ -57,6 +71,9 @@ module spi_registers
   logic [7:0]  out;
   logic        miso_q;
 
+  // CSN is driven by the master in the SCK frame and falls half an SCK period
+  // before the first rise, so it serves as the frame reset without a
+  // synchroniser, which would cost the frame its first two bits.
   always_ff @(posedge sck or posedge csn)
     if (csn) begin
       bits  <= '0;
@@ -71,8 +88,9 @@ module spi_registers
   // Status from the REF0 domain
   // --------------------------------------------------------------------------
 
-  // The REF0 values are quasi-static and pass two SCK edges before the data
-  // phase of a frame begins.
+  // Each bit comes from a flop of the REF0 or FBCLK domain and passes two SCK
+  // rises before the data phase of a frame begins. The codes, trims and state
+  // change at most once in a REF0 cycle and are read as quasi-static.
   logic [7:0] status_s;
   logic [7:0] codes_s;
   logic [6:0] zero_s;
@@ -82,7 +100,7 @@ module spi_registers
 
   synchroniser #(.WIDTH(45)) u_status (
     .clk   (sck),
-    .rst_n,
+    .rst_n (sck_rst_n),
     .d     ({status, codes, trim_zero_now, trim_high_now, trim_low_now, sequence_state}),
     .q     ({status_s, codes_s, zero_s, high_s, low_s, sequence_s})
   );
@@ -138,8 +156,8 @@ module spi_registers
   assign write_address = shift[13:7];
   assign write_data    = {shift[6:0], mosi};
 
-  always_ff @(posedge sck or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge sck or negedge sck_rst_n)
+    if (!sck_rst_n) begin
       mode             <= 1'b1;
       icp              <= ICP_RESET;
       search_enable    <= 1'b1;

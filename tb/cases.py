@@ -6,11 +6,13 @@ import dataclasses
 
 import cocotb
 from cocotb.triggers import Timer
+from cocotb.utils import get_sim_time
 
 from hebedge import model
-from tb.harness import (Bench, Checks, parameters, control_word, CONTROL, START_CODES, START_ZERO,
-                        START_HIGH, START_LOW, STATUS, CODES, TRIM_ZERO, TRIM_HIGH, TRIM_LOW, SEQUENCE,
-                        LOCK, REF_LOST, PASS, FAIL, LIMIT, FREQUENCY)
+from tb.harness import (Bench, Checks, Metastability, parameters, control_word, CONTROL, START_CODES,
+                        START_ZERO, START_HIGH, START_LOW, CODES, TRIM_ZERO, TRIM_HIGH, TRIM_LOW,
+                        SEQUENCE, LOCK, REF_LOST, PASS, FAIL, LIMIT, FREQUENCY, PERIOD_PS, SPI_HALF_PS,
+                        APERTURE_PS)
 
 OUTPUTS        = ("mode", "sync", "rstb", "pfd_en", "band", "trim_zero", "trim_high", "trim_low", "icp",
                   "preset", "tap", "lock", "ref_lost", "miso")
@@ -85,7 +87,7 @@ async def startup(dut, name, mode):
     done = await bench.run(VERDICT_CYCLES, until=verdict)
     checks.check(done is not None, "no self-test verdict")
     checks.check("acquire" not in bench.states and bench.locked(), "lock lost during calibration")
-    status = await bench.read(STATUS)
+    status = await bench.status()
     checks.check(status & PASS and not status & FAIL, f"self-test of a trimmed loop did not pass (status {status:#04x})")
     checks.check(not status & LIMIT, "trim-limit flag")
     trims = tuple(bench.level(name) for name in ("trim_zero", "trim_high", "trim_low"))
@@ -233,7 +235,7 @@ async def failing_selftest(dut, name, flag, **chip):
     bench = await start(dut, settings, search=False, codes=searched(settings, 1), trims=trims, **chip)
     done = await bench.run(VERDICT_CYCLES, until=verdict)
     checks.check(done is not None, "no self-test verdict")
-    status = await bench.read(STATUS)
+    status = await bench.status()
     checks.check(status & FAIL and not status & PASS, f"self-test did not fail (status {status:#04x})")
     checks.check(status & flag, f"flag {flag:#04x} not set (status {status:#04x})")
     return bench, checks, dict(verdict_cycles=done, status=status)
@@ -380,7 +382,7 @@ async def registers(dut):
     checks.check(bench.locked(), "no lock")
 
     # Status and working codes against the pins
-    status = await bench.read(STATUS)
+    status = await bench.status()
     codes = await bench.read(CODES)
     checks.check(status & LOCK and not status & REF_LOST, f"status {status:#04x} in lock")
     checks.check(codes & 0x07 == bench.level("band") and (codes >> 4) & 3 == bench.level("tap")
@@ -392,3 +394,92 @@ async def registers(dut):
     checks.check(sequence & 0x0F == 6, f"sequence state {sequence & 0x0F} in lock")
     checks.check(await bench.read(0x7F) == 0, "unused address reads non-zero")
     checks.close()
+
+
+# ----------------------------------------------------------------------------
+# Settings written across REF0 rises
+# ----------------------------------------------------------------------------
+
+# Each register swaps between two words that differ in every bit of a field
+SWAPS         = ((CONTROL, (control_word(icp=1, search=False, calibrate=False),
+                            control_word(icp=2, search=False, calibrate=False))),
+                 (START_CODES, (0x14, 0x23)),
+                 (START_ZERO, (64, 63)),
+                 (START_HIGH, (63, 64)),
+                 (START_LOW, (64, 63)))
+SWAP_WRITES   = 30
+LAST_RISE_PS  = 32 * SPI_HALF_PS      # frame start to the sixteenth SCK rise
+
+
+def settings_seen(dut):
+    """The settings as the REF0 domain holds them, one tuple a register."""
+    sequencer, calibration = dut.u_sequencer, dut.u_calibration
+    return {
+        CONTROL: (int(sequencer.mode_request.value), int(dut.icp.value), int(sequencer.search_enable.value),
+                  int(sequencer.calibrate_enable.value)),
+        START_CODES: (int(sequencer.band_start.value), int(sequencer.tap_start.value)),
+        START_ZERO: int(calibration.zero_start.value),
+        START_HIGH: int(calibration.high_start.value),
+        START_LOW: int(calibration.low_start.value),
+    }
+
+
+def settings_of(address, data):
+    if address == CONTROL:
+        return (data & 1, data >> 1 & 3, data >> 3 & 1, data >> 4 & 1)
+    if address == START_CODES:
+        return (data & 7, data >> 4 & 3)
+    return data
+
+
+@cocotb.test()
+async def settings_crossing(dut):
+    """Every write ends inside a REF0 synchroniser's aperture, and REF0 must never hold a mixed word."""
+    settings = parameters()
+    checks = Checks("settings_crossing", dut._log)
+    codes = (4, 1)
+    bench = await start(dut, settings, search=False, calibrate=False, codes=codes)
+    metastability = Metastability(dut, seed=30)
+    metastability.start()
+    # Reset words are held until the first ones written arrive
+    allowed = {address: {settings_of(address, word) for word in words} for address, words in SWAPS}
+    allowed[CONTROL].add(settings_of(CONTROL, control_word()))
+    allowed[START_CODES].add(settings_of(START_CODES, codes[0] | codes[1] << 4))
+    for address in (START_ZERO, START_HIGH, START_LOW):
+        allowed[address].add(64)
+
+    # REF0 values after every rise
+    mixed = []
+
+    async def watch():
+        while True:
+            await dut.ref0.rising_edge
+            await Timer(2, unit="ps")
+            for address, value in settings_seen(dut).items():
+                if value not in allowed[address]:
+                    mixed.append((address, value))
+
+    # REF0 rises every period from the run's start, and each write's last SCK rise lands just ahead of one
+    watcher = cocotb.start_soon(watch())
+    origin = get_sim_time("ps")
+    cycles = (SWAP_WRITES + 2) * (LAST_RISE_PS + 3 * SPI_HALF_PS) // PERIOD_PS + 20
+    task = cocotb.start_soon(bench.run(cycles))
+    last = {}
+    for index in range(SWAP_WRITES):
+        address, words = SWAPS[index % len(SWAPS)]
+        word = words[index // len(SWAPS) % 2]
+        ahead = 100 + (index * 197) % (APERTURE_PS - 200)
+        now = get_sim_time("ps")
+        rise = origin + ((now + LAST_RISE_PS + ahead - origin) // PERIOD_PS + 1) * PERIOD_PS
+        await Timer(rise - ahead - LAST_RISE_PS - now, unit="ps")
+        await bench.write(address, word)
+        last[address] = settings_of(address, word)
+    await task
+    watcher.cancel()
+
+    checks.check(metastability.resolved > 0, "no input changed inside a synchroniser's aperture")
+    checks.check(not mixed, f"{len(mixed)} REF0 cycles held a word never written (register, value): {mixed[:3]}")
+    seen = settings_seen(dut)
+    checks.check(all(seen[address] == value for address, value in last.items()),
+                 f"REF0 settings {seen} after the last writes {last}")
+    checks.close(writes=SWAP_WRITES, resolved=metastability.resolved, mixed=len(mixed))

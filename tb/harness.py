@@ -6,9 +6,11 @@ import copy
 import json
 import os
 import pickle
+import random
 from pathlib import Path
 
 import cocotb
+from cocotb.handle import HierarchyObject
 from cocotb.triggers import RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
@@ -16,6 +18,7 @@ from hebedge import model
 
 PERIOD_PS   = 50_000
 SPI_HALF_PS = 50_000
+APERTURE_PS = 1_000       # bus skew and flop aperture taken together at a synchroniser
 STATES      = ("idle", "reset", "search", "preset", "restart", "acquire", "locked", "give_up")
 
 # ----------------------------------------------------------------------------
@@ -123,6 +126,62 @@ class Replay:
                 self.passes += 1
                 self.calibrated = model.calibration_pass_end(current, start, previous, done)
         self.expected = tuple(current)
+
+
+# ----------------------------------------------------------------------------
+# Synchronisers that resolve at random
+# ----------------------------------------------------------------------------
+
+def synchronisers(handle):
+    """Every instance below `handle` with a clock, a data input and a first stage."""
+    for child in handle:
+        if not isinstance(child, HierarchyObject):
+            continue
+        names = {sub._name for sub in child}
+        if {"clk", "d", "stage"} <= names:
+            yield child
+        else:
+            yield from synchronisers(child)
+
+
+class Metastability:
+    """Each bit of a synchroniser's input that changed within APERTURE_PS before its clock rise enters the
+    first stage as its old or its new value at random, bit by bit, as skew and metastability would leave it."""
+
+    def __init__(self, dut, seed):
+        self.random = random.Random(seed)
+        self.instances = list(synchronisers(dut))
+        self.changes = {}
+        self.resolved = 0
+
+    def start(self):
+        for instance in self.instances:
+            self.changes[instance._path] = (None, 0, 0)
+            cocotb.start_soon(self.follow(instance))
+            cocotb.start_soon(self.resolve(instance))
+
+    async def follow(self, instance):
+        before = int(instance.d.value)
+        while True:
+            await instance.d.value_change
+            after = int(instance.d.value)
+            self.changes[instance._path] = (get_sim_time("ps"), before, after)
+            before = after
+
+    async def resolve(self, instance):
+        while True:
+            await instance.clk.rising_edge
+            edge = get_sim_time("ps")
+            await Timer(1, unit="ps")
+            changed_at, before, after = self.changes[instance._path]
+            if changed_at is None or not edge - APERTURE_PS <= changed_at <= edge:
+                continue
+            changed = before ^ after
+            chosen = self.random.getrandbits(len(instance.d))
+            stage = int(instance.stage.value)
+            value = (stage & ~changed) | (((after & chosen) | (before & ~chosen)) & changed)
+            instance.stage.value = value
+            self.resolved += 1
 
 
 # ----------------------------------------------------------------------------
@@ -305,3 +364,7 @@ class Bench:
     async def read(self, address):
         return await self.frame(address << 8)
 
+    async def status(self):
+        """STATUS over SPI, a reference cycle on, since the REF0 status register takes the flags a cycle late."""
+        await self.run(1)
+        return await self.read(STATUS)

@@ -13,12 +13,13 @@ from pathlib import Path
 import numpy as np
 
 from hebedge import model
+from tb.domains import unsafe_crossings
 from tb.simulation import ROOT, SimulationError, simulate, sources, TOP
 
 PARAMETERS = ROOT / "tests" / "cases" / "logic_parameters.json"
 CASES      = ("reset", "startup_960", "startup_720", "release_960_fast", "release_960_slow",
               "release_720_fast", "release_720_slow", "shifted_pattern", "calibration_limit", "loop_fast",
-              "loop_slow", "reference_loss", "divider_stall", "mode_change", "registers")
+              "loop_slow", "reference_loss", "divider_stall", "mode_change", "registers", "settings_crossing")
 LATCHES    = re.compile(r"^\s*(\d+)\s+\$(_DLATCH\w*|dlatch\w*|_SR_\w*|sr)\s*$", re.MULTILINE)
 CELLS      = re.compile(r"^\s*(\d+)\s+cells\s*$", re.MULTILINE)
 
@@ -45,10 +46,11 @@ def load_parameters(path=PARAMETERS):
 # ----------------------------------------------------------------------------
 
 def synthesise(folder):
-    """Yosys through read_slang and a flat synth; (cells, latches) from its statistics."""
+    """Yosys through read_slang and a flat synth; (cells, latches, unsafe crossings) of the netlist."""
     folder.mkdir(parents=True, exist_ok=True)
     files = " ".join(str(path) for path in sources())
-    script = f"read_slang {files} --top {TOP}\nsynth -flatten -top {TOP}\ntee -o {folder / 'stat.txt'} stat\n"
+    script = (f"read_slang {files} --top {TOP}\nsynth -flatten -top {TOP}\n"
+              f"write_json {folder / 'netlist.json'}\ntee -o {folder / 'stat.txt'} stat\n")
     (folder / "synth.ys").write_text(script)
     environment = dict(os.environ, TMPDIR="/tmp")
     try:
@@ -59,7 +61,9 @@ def synthesise(folder):
     (folder / "synth.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"yosys failed, see {folder / 'synth.log'}")
-    return cell_counts((folder / "stat.txt").read_text())
+    cells, latches = cell_counts((folder / "stat.txt").read_text())
+    netlist = json.loads((folder / "netlist.json").read_text())
+    return cells, latches, unsafe_crossings(netlist, TOP)
 
 
 def cell_counts(text):
@@ -92,7 +96,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench")).resolve()
     start = time.process_time()
     try:
-        cells, latches = synthesise(folder / "synthesis")
+        cells, latches, crossings = synthesise(folder / "synthesis")
         parameters = load_parameters()
         records = simulate(folder / "simulation", "tb.cases", parameters)
     except (BenchError, SimulationError, OSError, ValueError, KeyError) as error:
@@ -112,10 +116,15 @@ def main():
         for text in record["failed"]:
             print(f"    {text}")
 
-    failures = tally(records)
+    print(f"{'unsafe crossings':<20} {len(crossings):>6}")
+    for text in crossings:
+        print(f"    {text}")
+
+    failures = tally(records) + len(crossings)
     children = os.times().children_user + os.times().children_system
     print(f"cells = {cells}")
     print(f"latches = {latches}")
+    print(f"unsafe_crossings = {len(crossings)}")
     print(f"reset_unknowns = {records['reset']['reset_unknowns']}")
     print(f"failures = {failures}")
     print(f"cpu_minutes = {(time.process_time() - start + children) / 60:.2f}")

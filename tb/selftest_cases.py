@@ -7,7 +7,7 @@ import itertools
 import cocotb
 
 from hebedge import model
-from tb.harness import Checks, parameters, STATUS, PASS, FAIL, LIMIT, FREQUENCY
+from tb.harness import Checks, parameters, PASS, FAIL, LIMIT, FREQUENCY
 from tb.cases import start, searched, verdict
 
 VERDICT_CYCLES = 24000
@@ -21,7 +21,7 @@ async def judge(dut, name, expected, setting_up):
     checks = Checks(name, dut._log)
     bench = await setting_up()
     done = await bench.run(VERDICT_CYCLES, until=verdict)
-    status = await bench.read(STATUS)
+    status = await bench.status()
     if expected == "pass":
         right = bool(status & PASS) and not status & FAIL
     else:

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from tb import harness, logicbench, selftest, simulation
+from tb.domains import unsafe_crossings
 from tb.logicbench import BenchError, cell_counts, load_parameters, tally
 
 STAT = """
@@ -60,6 +61,70 @@ def test_selftest_counts_wrong_and_missing_verdicts(monkeypatch, tmp_path):
     monkeypatch.setattr(selftest, "simulate", lambda *args, **kwargs: records)
     parameters = load_parameters()
     assert selftest.errors(parameters, tmp_path) == 3
+
+
+# ----------------------------------------------------------------------------
+# Clock-domain crossings of a netlist
+# ----------------------------------------------------------------------------
+
+PORTS = {"fast": 2, "slow": 3, "rst_n": 4, "enable": 5}
+
+
+def flop(q, clock, d, reset=None, kind="$_DFF_P_"):
+    pins = {"C": [clock], "D": [d], "Q": [q]}
+    if reset is not None:
+        pins["R"] = [reset]
+        kind = "$_DFF_PN0_"
+    return {"type": kind, "port_directions": {pin: "output" if pin == "Q" else "input" for pin in pins},
+            "connections": pins}
+
+
+def gate(kind, inputs, output):
+    pins = dict(zip("AB", ([bit] for bit in inputs)), Y=[output])
+    return {"type": kind, "port_directions": {pin: "output" if pin == "Y" else "input" for pin in pins},
+            "connections": pins}
+
+
+def design(cells, names):
+    """A flat yosys JSON module with four inputs, the cells given and named nets."""
+    ports = {name: {"direction": "input", "bits": [bit]} for name, bit in PORTS.items()}
+    netnames = {name: {"hide_name": 0, "bits": [bit]} for name, bit in {**PORTS, **names}.items()}
+    return {"modules": {"top": {"ports": ports, "cells": dict(enumerate(cells)), "netnames": netnames}}}
+
+
+def test_reset_from_an_input_is_unsafe():
+    cells = [flop(10, PORTS["slow"], PORTS["enable"], reset=PORTS["rst_n"])]
+    found = unsafe_crossings(design(cells, {"count": 10}), "top")
+    assert len(found) == 1 and "count (slow): asynchronous reset released by rst_n" in found[0]
+
+
+def test_reset_through_a_synchroniser_is_safe():
+    cells = [flop(11, PORTS["slow"], "1", reset=PORTS["rst_n"]),
+             flop(12, PORTS["slow"], 11, reset=PORTS["rst_n"]),
+             flop(10, PORTS["slow"], PORTS["enable"], reset=12)]
+    assert unsafe_crossings(design(cells, {"count": 10, "stage": 11, "slow_rst_n": 12}), "top") == []
+
+
+def test_logic_ahead_of_a_synchroniser_is_unsafe():
+    cells = [flop(10, PORTS["fast"], PORTS["enable"]),
+             flop(11, PORTS["fast"], PORTS["rst_n"]),
+             gate("$_AND_", (10, 11), 12),
+             flop(13, PORTS["slow"], 12)]
+    found = unsafe_crossings(design(cells, {"done": 10, "pass": 11, "stage": 13}), "top")
+    assert found == ["stage (slow): data from done, pass crosses through logic (1 bit)"]
+
+
+def test_register_to_synchroniser_is_safe():
+    cells = [flop(10, PORTS["fast"], PORTS["enable"]), flop(13, PORTS["slow"], 10)]
+    assert unsafe_crossings(design(cells, {"done": 10, "stage": 13}), "top") == []
+
+
+def test_only_the_documented_clear_is_allowed():
+    cells = [flop(10, PORTS["fast"], PORTS["enable"]),
+             flop(11, PORTS["slow"], "1", reset=10),
+             flop(12, PORTS["slow"], "1", reset=10)]
+    found = unsafe_crossings(design(cells, {"pfd_arm": 10, "pfd_en": 11, "other": 12}), "top")
+    assert found == ["other (slow): asynchronous reset released by pfd_arm, not synchronised (1 bit)"]
 
 
 # ----------------------------------------------------------------------------

@@ -356,6 +356,26 @@ Band search takes 8 x 264 REF0 cycles, lock is declared 32 + 256 cycles after
 release, each calibration window takes 259 cycles and the self-test monitor
 1024.
 
+The logic has five clocks (REF0, FBCLK, the +-A/2 comparator outputs high and
+low, and SCK). Each releases rst_n through a two-flop reset synchroniser of
+its own, so a reset is asserted at once and released on a clock edge of the
+domain it resets. The comparator clocks stop with the reference, so their
+counters stay reset until the reference returns. A written setting reaches
+REF0 four REF0 cycles after the sixteenth SCK rise of its frame. The crossings
+and the scheme of each are listed in the next table.
+
+| from | to | signals | scheme |
+|---|---|---|---|
+| rst_n | every clock | reset | asserted at once, released by the domain's reset synchroniser |
+| FBCLK | REF0 | ref_lost | asserts the REF0 core reset at once, released by its synchroniser |
+| csn | SCK | frame reset of the shift register and MISO | released by the master half an SCK period before the first rise |
+| REF0 | FBCLK | pfd_arm | only clear of pfd_en, released 2.1 to 2.6 ns before the FBCLK fall that sets it |
+| FBCLK | REF0 | pattern completions (12 bits, Gray) | two-flop synchroniser a bit |
+| FBCLK | REF0 | fbclk level | two-flop synchroniser |
+| high, low | FBCLK | comparator counts (3 bits each, Gray) | two-flop synchroniser a bit |
+| REF0, FBCLK | SCK | status bits, working codes, trims and state | two-flop synchroniser a bit, each bit from a flop (status registered in REF0, ref_lost from FBCLK) |
+| SCK | REF0 | settings (mode, icp, enables, rerun, start codes and trims, 32 bits) | word held by the SCK side for at least a frame, taken when two resolved REF0 samples agree |
+
 ## 6. Verification
 
 The block testbenches in benches/ run at the corners of the specification
@@ -426,8 +446,15 @@ counts latches, runs the Icarus reset test and closes the RTL around the
 model's chip in cocotb: start-up in both modes, release at +-4% at the worst
 restart phase, a pattern shifted by three edges, calibration that cannot
 succeed, a loop 1% fast and slow, loss and return of the reference, a
-stalled divider, a mode change and register access. Every pfd_en rise is
-held against the model's release (the first FBCLK fall after the restart),
+stalled divider, a mode change, register access, and settings written so that
+each write ends within 1 ns of a REF0 rise, while every synchroniser takes a
+bit that changed inside that aperture as its old or new value at random (no
+word that was never written may reach REF0). A check of the synthesised
+netlist lists every register whose asynchronous reset is released neither by
+a flop of its own clock nor by a documented clear (pfd_arm on pfd_en, csn on
+the SPI frame), and every crossing with logic between its flops, and each
+line counts as a failure (unsafe crossings). Every pfd_en rise is held
+against the model's release (the first FBCLK fall after the restart),
 and a cycle in which they differ fails the case; a copy of the RTL with the
 enable moved to the FBCLK rise failed 54 checks (run outside the sign-off).
 
