@@ -244,7 +244,9 @@ reason. `make crossings` runs each block's shortest testbench at the
 crossings of the specification's ranges (ss at -40 C, ff at 125 C with
 1.71 V) and writes doc/crossings.rst. After `make lock`, `make fine-step`
 repeats its start run and its run on transistors alone at a 5 ps maximum step
-(about 60 CPU-minutes). Neither is part of CI.
+(about 60 CPU-minutes). `make logic-faults` runs the logic testbench on each
+deliberate test bug of the logic (about 4 CPU-minutes, section 6). None of
+them is part of CI.
 
 ## 4. Blocks
 
@@ -469,6 +471,17 @@ model's release (the first FBCLK fall after the restart), and a cycle in
 which they differ fails the case. The count-error windows pin both limits of
 the sequencer. Lock holds at one completion off, drops at two and five, and
 the sequence starts again with a band search at six.
+
+`make logic-faults` runs the logic testbench on a copy of the sources with
+each deliberate test bug of the logic in tests/faults applied. They are not
+sign-off faults, whose logic fault is the swapped -A/2 edges below. The next
+table gives the failed checks of each, from one run on the merged logic.
+
+| deliberate bug | failed checks | cases that failed |
+|---|---|---|
+| PFD enable clocked on the FBCLK rise (logic_pfd_enable_rise) | 105 | 17 of 22 cases, every start-up, release and lock case among them |
+| count-error tolerance widened from 5 to 50 (logic_count_tolerance_wide) | 6 | count_error_search |
+| calibration finishing on the code of larger imbalance (logic_calibration_go_back_inverted) | 13 | startup_960, startup_720, late_reference, calibration_limit, calibration_rail |
 
 Three planted faults, each a patch that the sign-off applies to a copy, check
 that the testbenches catch a designer's slip: two trim bits crossed in the
