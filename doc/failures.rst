@@ -307,6 +307,12 @@ showed it could:
   warm search after a two-pass first point, which is why the first point
   takes three passes (bandwidth at ss_hot 3.053 MHz on the final search).
 
+The CI job of commit 38e36fb on a clean clone then took 157.3 CPU-minutes and
+46.3 minutes of wall time, with every row as before except the figures these
+changes move (README, sections 1 and 2). Part of the fall from 229.1 is the
+machine's: the run on transistors alone, which these changes leave alone,
+took 11.3 to 13.3 minutes a corner against 13.7 to 15.3.
+
 2. Oscillator
 =============
 

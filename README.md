@@ -28,7 +28,7 @@ trims each comparator's threshold from the bang-bang signs of its two edges.
 ## 1. Results
 
 The figures below come from one sign-off run (`make test`, `signoff run
-signoff/hebedge.toml`) on a clean clone of commit 58354ec with an empty HOME,
+signoff/hebedge.toml`) on a clean clone of commit 38e36fb with an empty HOME,
 made on 2026-12-21 on an 8-core machine, which ended SIGNOFF OPEN with exit 0:
 every binding row passed except the three rows of the logic flow, which is not
 built, and the three planted faults were caught. Block rows come from
@@ -48,6 +48,7 @@ The block rows are listed in the next table (schematic).
 | offset_low, 3 sigma of 20 samples | comparator.offset_low_mv | +-10 mV | -6.64 worst | | |
 | trim_step | comparator.trim_step_mv | 0.85 to 1.15 mV | 1.077 to 1.078 | 1.024 | 1.126 to 1.127 |
 | trim_dnl | comparator.trim_dnl_lsb | <= 0.5 LSB | 0.24 to 0.28 | 0.25 to 0.26 | 0.24 to 0.24 |
+| trim_dnl_typical, the trim fault's row | comparator.trim_dnl_lsb | <= 0.5 LSB | 0.24 to 0.28 | | |
 | trim_spare | comparator.trim_spare_mv | >= 0 mV | 16.09 | 2.34 | 15.29 |
 | delay_match | delay.match_ps | +-20 ps | -4.8 to -2.4 | -0.4 to 1.1 | -12.8 to -5.2 |
 | combiner_pulse_schematic | combiner.pulse_ns | 0.4 to 1.0 ns | 0.60 to 0.68 | 0.86 to 0.95 | 0.42 to 0.51 |
@@ -62,7 +63,7 @@ The block rows are listed in the next table (schematic).
 | cp_window_high | cp.window_high_v | >= 1.2 V | 1.50 | 1.40 | 1.50 |
 | updown_match, 0.6 to 1.1 V | cp.updown_match_pct | +-2 % | -1.20 to 0.07 | -1.50 to 0.04 | -1.04 to 0.14 |
 | pfd_disabled | cp.reset_pulses | 0 | 0 | 0 | 0 |
-| detector_gain, +-50 ps | cp.gain_error_pct | +-10 % | 5.81 | 5.22 | 5.94 |
+| detector_gain, +-50 ps | cp.gain_error_pct | +-10 % | 5.98 | 5.96 | 5.96 |
 | sampler_offset, 0.6 to 1.1 V | bbflops.offset_ps | +-10 ps | -0.17 to 3.13 | -7.66 to 4.16 | -0.22 to 3.99 |
 | sampler_sign | bbflops.sign_errors | 0 | 0 | 0 | 0 |
 | startup_bias | startup.bias_ua | 14 to 26 uA | 19.7 | 19.3 | 19.7 |
@@ -78,7 +79,7 @@ The divider testbench runs both modes at every corner. Its first DIV rise after
 the restarting REF0 rise came 4.130, 4.204 and 4.076 ns after it in the
 960 MHz mode and 4.127, 4.204 and 4.080 ns in the 720 MHz mode at tt, ss_hot
 and ff_cold. The detector gain is the slope of the net charge of an edge pair
-over +-50 ps about its balance, 53.6, 44.1 and 67.3 uA, against the static
+over +-50 ps about its balance, 53.7, 44.4 and 67.3 uA, against the static
 pump current of 50.7, 41.9 and 63.5 uA. The comparator testbench prints the
 spare at both ends of each +-A/2 trim with a 10 mV offset against it (22.1
 and 16.1, 20.2 and 18.7 mV at tt, 28.8 and 2.3, 8.9 and 23.1 mV at ss_hot,
@@ -93,27 +94,28 @@ simulation.
 
 | row | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| bandwidth | model.bandwidth_mhz | 3 to 6 MHz | 4.11 to 5.04 | 3.03 to 3.75 | 4.99 to 5.91 |
-| peaking | model.peaking_db | <= 2 dB | 0.95 to 1.10 | 0.95 to 1.11 | 1.06 to 1.20 |
-| spur | model.spur_dbc | <= -35 dBc | -45.1 worst | -46.3 worst | -39.8 worst |
-| spur_stretch | model.spur_dbc | <= -45 dBc | -45.1 worst | -46.3 worst | **-39.8** worst |
-| random_jitter (estimate) | model.rj_ps | <= 10 ps | 6.70 to 8.22 | 7.57 to 8.89 | 6.07 to 7.22 |
-| random_jitter_stretch | model.rj_ps | <= 7 ps | **6.70 to 8.22** | **7.57 to 8.89** | **6.07 to 7.22** |
-| lock_time | model.lock_time_us | <= 5 us | 0.77 | 1.15 to 1.22 | 0.55 |
+| bandwidth | model.bandwidth_mhz | 3 to 6 MHz | 4.09 to 5.04 | 3.05 to 3.78 | 4.98 to 5.90 |
+| bandwidth_typical, the loop-filter fault's row | model.bandwidth_mhz | 3 to 6 MHz | 4.09 to 5.04 | | |
+| peaking | model.peaking_db | <= 2 dB | 0.95 to 1.10 | 0.94 to 1.10 | 1.06 to 1.20 |
+| spur | model.spur_dbc | <= -35 dBc | -44.7 worst | -45.2 worst | -39.8 worst |
+| spur_stretch | model.spur_dbc | <= -45 dBc | **-44.7** worst | -45.2 worst | **-39.8** worst |
+| random_jitter (estimate) | model.rj_ps | <= 10 ps | 6.71 to 8.25 | 7.52 to 8.88 | 6.05 to 7.22 |
+| random_jitter_stretch | model.rj_ps | <= 7 ps | **6.71 to 8.25** | **7.52 to 8.88** | **6.05 to 7.22** |
+| lock_time | model.lock_time_us | <= 5 us | 0.77 to 0.80 | 1.15 to 1.22 | 0.55 |
 | selftest | model.selftest_errors | 0 | 0 | 0 | 0 |
 | trim_ends, codes left at either end | model.trim_spare_codes | >= 1 | 17 | 4 | 4 |
 
 The model takes the detector gain from the block measurement's charge against
-skew (54.6, 44.9 and 69.0 uA at tt, ss_hot and ff_cold), and R1 was shortened
+skew (54.6, 45.2 and 68.9 uA at tt, ss_hot and ff_cold), and R1 was shortened
 to keep the bandwidth inside 3 to 6 MHz on it (hebedge design failures, note
 7.8). Both ends of the bandwidth come from the 960 MHz mode, so their margins
-are thin (1.1% at ss_hot, 1.5% at ff_cold). The spur's worst case is at
+are thin (1.8% at ss_hot, 1.6% at ff_cold). The spur's worst case is at
 ff_cold, 960 MHz and 0.64 Vpp. The trim_ends row counts the codes left below
 the lowest and above the highest code of the model's 48 calibrations at each
 corner. The least, 4 codes, is at the -A/2 trim at ss_hot (0.96 Vpp) and at
 ff_cold (0.64 Vpp), and the self-test case at the amplitude and offsets
-nearest a limit passed at every corner. The stretch rows of the spur at
-ff_cold and of the random jitter are missed (bold), and gate nothing. In the
+nearest a limit passed at every corner. The stretch rows of the spur at tt
+and ff_cold and of the random jitter are missed (bold), and gate nothing. In the
 model testbench runs of commit 56bbbac, before the plate circuit, most of the
 jitter came from the ring devices (35 to 58%) and the VCO's current reference
 (39 to 62%), while comparators, pump and R1 gave 1 to 3% each. The plots of
@@ -131,42 +133,42 @@ corner).
 
 The loop rows are listed in the next table (schematic, noiseless
 transients). The frequency, phase and model-agreement rows come from the
-settling run (1.5 us, oscillator and divider behavioural and fitted at the
-corner, every other block transistors); the jitter and power rows come from
+settling run (1.5 us at a 30 ps largest step, oscillator and divider
+behavioural and fitted at the corner, every other block transistors); the jitter and power rows come from
 ten reference cycles on transistors alone, started in lock, whose window
 opens two reference cycles after release.
 
 | row | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| lock_typical_frequency | loop.freq_error_ppm | <= 100 ppm | 2.3 | | |
-| lock_typical_phase | loop.phase_error_ps | <= 100 ps | 32.6 | | |
-| lock_frequency | loop.freq_error_ppm | <= 100 ppm | 2.3 | 5.5 | 0.8 |
-| lock_phase | loop.phase_error_ps | <= 100 ps | 32.6 | 38.6 | 26.3 |
-| deterministic_jitter | loop.dj_pp_ps | <= 15 ps | 5.25 | 4.76 | 11.43 |
+| lock_typical_frequency | loop.freq_error_ppm | <= 100 ppm | 2.2 | | |
+| lock_typical_phase | loop.phase_error_ps | <= 100 ps | 34.5 | | |
+| lock_frequency | loop.freq_error_ppm | <= 100 ppm | 2.2 | 5.9 | 11.6 |
+| lock_phase | loop.phase_error_ps | <= 100 ps | 34.5 | 37.8 | 29.3 |
+| deterministic_jitter | loop.dj_pp_ps | <= 15 ps | 5.33 | 4.46 | 11.77 |
 | power | loop.power_mw | <= 20 mW | 6.29 | | |
-| model_agreement | loop.step_error_pct | <= 20 % | 6.9 | 8.4 | 3.8 |
+| model_agreement | loop.step_error_pct | <= 20 % | 8.5 | 8.3 | 3.8 |
 
 The next table gives what else the two runs printed.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, lock voltage of the model (V) | 6, 0.625 | 7, 0.864 | 3, 0.743 |
-| oscillator alone there, plates settled (MHz) | 954.2 | 958.2 | 958.9 |
-| start run: control voltage (V), frequency (MHz) | 0.6359, 959.15 | 0.8685, 958.16 | 0.7442, 958.89 |
-| trims zero, +A/2, -A/2 of the model's calibration | 64, 62, 66 | 60, 68, 52 | 64, 54, 81 |
+| band, lock voltage of the model (V) | 6, 0.627 | 7, 0.866 | 3, 0.743 |
+| oscillator alone there, plates settled (MHz) | 955.0 | 959.0 | 959.2 |
+| start run: control voltage (V), frequency (MHz) | 0.6359, 959.15 | 0.8687, 958.24 | 0.7443, 958.95 |
+| trims zero, +A/2, -A/2 of the model's calibration | 64, 62, 66 | 60, 68, 52 | 64, 54, 82 |
 | trims after calibration on the start run's thresholds | 65, 64, 67 | 61, 70, 54 | 66, 56, 77 |
-| error left by the divider restart, start run (ps) | -497 | +424 | -401 |
-| PFD release, first FBCLK fall after the restart's REF0 rise (ns) | 1.580 | 2.582 | 1.661 |
-| DIV rise of the transistor divider, 10 to 90% (ps) | 67.6 | 82.4 | 58.3 |
-| change between the last two ten-cycle windows, settling run (ps) | 4.5 | 8.1 | 2.2 |
-| step seen by the transistors (ps) | 189.6 | 185.2 | 196.4 |
-| largest static difference, model against transistors (ps) | 13.5 | 15.2 | 8.9 |
+| error left by the divider restart, start run (ps) | -494 | +426 | -397 |
+| PFD release, first FBCLK fall after the restart's REF0 rise (ns) | 1.584 | 2.585 | 1.661 |
+| DIV rise of the transistor divider, 10 to 90% (ps) | 67.6 | 82.8 | 58.3 |
+| change between the last two ten-cycle windows, settling run (ps) | 4.9 | 8.9 | 3.4 |
+| step seen by the transistors (ps) | 190.3 | 187.5 | 210.4 |
+| largest static difference, model against transistors (ps) | 15.9 | 14.3 | 12.1 |
 | IDX faults, wrong sampler signs, wrong pump signs, both runs | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 | start and end control voltage of the transistor run (V) | 0.6375, 0.6374 | 0.8730, 0.8728 | 0.7458, 0.7458 |
-| control voltage change across the window (mV) | -0.003 | -0.069 | +0.010 |
-| frequency error, first and last half of the window (ppm) | -4.3, -0.5 | +2.3, -6.3 | -2.1, +4.0 |
-| jitter of the window's last half (ps) | 5.09 | 2.87 | 11.17 |
-| edge errors of the transistor run by index (ps) | -9.5 to +29.9 | -8.3 to +28.3 | -26.6 to +22.8 |
+| control voltage change across the window (mV) | +0.011 | -0.058 | +0.061 |
+| frequency error, first and last half of the window (ppm) | -6.2, +0.0 | +2.2, -5.0 | +4.1, +0.1 |
+| jitter of the window's last half (ps) | 5.09 | 2.86 | 7.73 |
+| edge errors of the transistor run by index (ps) | -9.4 to +30.1 | -7.8 to +28.9 | -26.1 to +22.9 |
 | supply power of the transistor run (mW) | 6.29 | 5.99 | 7.07 |
 
 The loop settles from the 0.2 ns step on the right pattern at every corner,
@@ -183,39 +185,40 @@ testbench of the same run.
 
 ## 2. Run time
 
-The minutes of each testbench in the sign-off run of commit 58354ec are given
+The minutes of each testbench in the sign-off run of commit 38e36fb are given
 in the next table, as the span of its run folder's files while up to eight
 testbenches ran at once on the machine's 8 cores. Each runs one thread, so
-the span is close to its CPU time.
+the span is close to its CPU time, with some waiting for a core in it.
 
 | testbench | tt | ss_hot | ff_cold | samples | all corners |
 |---|---|---|---|---|---|
-| comparator | 0.8 | 0.7 | 1.5 | 1.0 (20 at tt) | 4.1 |
-| delay | 1.9 | 1.9 | 2.1 | | 5.9 |
-| combiner | 0.5 | 0.4 | 0.5 | | 1.4 |
-| osc | 2.2 | 2.6 | 2.3 | | 7.1 |
-| divider | 4.3 | 4.0 | 4.3 | | 12.6 |
-| cp | 2.8 | 2.6 | 3.1 | | 8.4 |
-| bbflops | 2.2 | 1.9 | 2.4 | | 6.6 |
-| startup | 0.4 | 0.3 | 0.4 | | 1.1 |
-| model | 8.1 | 8.2 | 10.8 | | 27.1 |
-| loop | 41.8 | 39.4 | 46.0 | | 127.2 |
-| logic (no corner) | 0.7 | | | | 0.7 |
-| faults: comparator, logic, model at every corner of its row | | | | | 2.4, 1.3, 22.8 |
+| comparator | 0.5 | 0.5 | 0.8 | under 0.1 each (20 at tt) | 1.8 and the samples |
+| delay | 2.0 | 1.8 | 2.4 | | 6.2 |
+| combiner | 0.5 | 0.5 | 0.5 | | 1.5 |
+| osc | 1.6 | 1.9 | 1.5 | | 5.0 |
+| divider | 2.8 | 2.6 | 3.8 | | 9.2 |
+| cp | 1.5 | 1.3 | 1.7 | | 4.5 |
+| bbflops | 1.7 | 1.7 | 1.8 | | 5.2 |
+| startup | 0.5 | 0.5 | 0.4 | | 1.4 |
+| model | 7.3 | 7.4 | 10.7 | | 25.4 |
+| loop | 32.6 | 29.2 | 36.1 | | 97.9 |
+| logic (no corner) | 0.6 | | | | 0.6 |
+| faults: comparator, logic, model at tt | | | | | 0.5, 0.9, 6.5 |
 
-The whole CI job (Python set-up, 388 unit tests and the sign-off) took 67.6
-minutes of wall time and 229.1 CPU-minutes (227.2 user, 2.0 system), which is
-**over** the 200 CPU-minutes that a 2-core machine allows within the CI's 120
-minutes. The run of commit 5a210f3 took 189.1. The testbenches added or
-widened since then account for most of the difference: the divider testbench
-checks both modes (+4.5 minutes), the cp testbench sweeps the charge against
-skew and runs its gain pair at a tighter tolerance (+3.9), the block
-measurement sweeps the pump charge at a tighter tolerance and times the
-divider in both modes, which the model, loop and model-fault runs each repeat
-at three corners, and the self-test adds a case. The loop testbench's run on
-transistors alone took 13.7 to 15.3 minutes a corner against 9.8 to 10.5, and
-its settling runs 16.6 to 18.5 against 18.4 to 19.3. The run time stands open
-in signoff/pending.
+The whole CI job (Python set-up, 391 unit tests and the sign-off) took 46.3
+minutes of wall time and 157.3 CPU-minutes (155.8 user, 1.4 system), within
+the 200 CPU-minutes that a 2-core machine allows within the CI's 120 minutes.
+The run of commit 58354ec had taken 229.1. The two circuit faults now aim at
+rows held at tt alone, so the model testbench runs four times instead of six,
+the settling run takes a 30 ps largest step (10.7, 9.1 and 11.2 minutes
+against 16.6 to 18.5), the block measurement and the cp testbench take the
+pump charge on the second edge pair instead of the fourth and the seventh,
+and the tuning curves search the band plates warm from the point before
+(hebedge design failures, note 1.17). The loop testbench printed its own
+CPU-minutes: the block measurement 3.68, 3.62 and 5.03, the start run 3.39,
+3.09 and 4.19, the settling run 10.70, 9.06 and 11.20 and the run on
+transistors alone 12.89, 11.28 and 13.31 at tt, ss_hot and ff_cold. The same
+work has moved by a fifth between runs on machines of this kind.
 
 ## 3. Set-up and use
 
