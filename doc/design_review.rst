@@ -322,9 +322,10 @@ that is still open stands in the pending list of the sign-off.
        takes the FBCLK fall of its start run as the release of the later
        runs (and shifts the reference between edge 0 and edge 1), and the
        logic bench holds every pfd_en rise against the model's release and
-       runs the model from the pin's time when they differ. A copy of the
-       RTL with the enable moved to the FBCLK rise failed 54 logic bench
-       checks (run here, not a sign-off fault).
+       runs the model from the pin's time when they differ. The deliberate
+       test bug logic_pfd_enable_rise, the enable clocked on the FBCLK
+       rise, failed 105 logic bench checks in make logic-faults (not a
+       sign-off fault).
    * - DR-29
      - A count-error tolerance widened from 5 to 50 leaves the logic bench
        passing, and a model divider three indices off locks with zero
@@ -343,9 +344,9 @@ that is still open stands in the pending list of the sign-off.
        bad_window keeps lock over a window one completion off and falls
        back to acquisition on windows two and five off, and its case
        count_error_search goes through reset to band search on a window
-       six off either way and relocks in the model's band. A copy of the
-       RTL with the count-error tolerance at 50 failed 6 logic bench checks
-       (run here, not a sign-off fault).
+       six off either way and relocks in the model's band. The deliberate
+       test bug logic_count_tolerance_wide, the tolerance at 50, failed 6
+       logic bench checks in make logic-faults (not a sign-off fault).
    * - DR-30
      - Resets released without synchronisers in their own clocks, status
        bits formed combinationally ahead of the SCK synchroniser, and
