@@ -311,7 +311,11 @@ The CI job of commit 38e36fb on a clean clone then took 157.3 CPU-minutes and
 46.3 minutes of wall time, with every row as before except the figures these
 changes move (README, sections 1 and 2). Part of the fall from 229.1 is the
 machine's: the run on transistors alone, which these changes leave alone,
-took 11.3 to 13.3 minutes a corner against 13.7 to 15.3.
+took 11.3 to 13.3 minutes a corner against 13.7 to 15.3. The next CI job, of
+commit b5e83c0 with the logic repairs, took 197.2 CPU-minutes on the same
+machine later that day with the same figures in every row, the same settling
+deck at tt taking 13.86 minutes against 10.70. The budget is met in both
+runs, with little to spare on a slow machine.
 
 2. Oscillator
 =============

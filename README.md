@@ -28,7 +28,7 @@ trims each comparator's threshold from the bang-bang signs of its two edges.
 ## 1. Results
 
 The figures below come from one sign-off run (`make test`, `signoff run
-signoff/hebedge.toml`) on a clean clone of commit 38e36fb with an empty HOME,
+signoff/hebedge.toml`) on a clean clone of commit b5e83c0 with an empty HOME,
 made on 2026-12-21 on an 8-core machine, which ended SIGNOFF OPEN with exit 0:
 every binding row passed except the three rows of the logic flow, which is not
 built, and the three planted faults were caught. Block rows come from
@@ -185,40 +185,46 @@ testbench of the same run.
 
 ## 2. Run time
 
-The minutes of each testbench in the sign-off run of commit 38e36fb are given
+The minutes of each testbench in the sign-off run of commit b5e83c0 are given
 in the next table, as the span of its run folder's files while up to eight
 testbenches ran at once on the machine's 8 cores. Each runs one thread, so
 the span is close to its CPU time, with some waiting for a core in it.
 
 | testbench | tt | ss_hot | ff_cold | samples | all corners |
 |---|---|---|---|---|---|
-| comparator | 0.5 | 0.5 | 0.8 | under 0.1 each (20 at tt) | 1.8 and the samples |
-| delay | 2.0 | 1.8 | 2.4 | | 6.2 |
-| combiner | 0.5 | 0.5 | 0.5 | | 1.5 |
-| osc | 1.6 | 1.9 | 1.5 | | 5.0 |
-| divider | 2.8 | 2.6 | 3.8 | | 9.2 |
-| cp | 1.5 | 1.3 | 1.7 | | 4.5 |
-| bbflops | 1.7 | 1.7 | 1.8 | | 5.2 |
-| startup | 0.5 | 0.5 | 0.4 | | 1.4 |
-| model | 7.3 | 7.4 | 10.7 | | 25.4 |
-| loop | 32.6 | 29.2 | 36.1 | | 97.9 |
-| logic (no corner) | 0.6 | | | | 0.6 |
-| faults: comparator, logic, model at tt | | | | | 0.5, 0.9, 6.5 |
+| comparator | 0.8 | 0.8 | 1.1 | under 0.1 each (20 at tt) | 2.7 and the samples |
+| delay | 1.5 | 1.8 | 1.7 | | 5.0 |
+| combiner | 0.4 | 0.4 | 0.5 | | 1.3 |
+| osc | 2.8 | 2.6 | 2.8 | | 8.2 |
+| divider | 4.0 | 3.8 | 4.5 | | 12.3 |
+| cp | 1.9 | 2.0 | 2.2 | | 6.1 |
+| bbflops | 2.3 | 2.3 | 2.5 | | 7.1 |
+| startup | 0.4 | 0.4 | 0.4 | | 1.2 |
+| model | 7.5 | 7.7 | 11.3 | | 26.5 |
+| loop | 39.0 | 35.9 | 45.1 | | 120.0 |
+| logic (no corner) | 1.6 | | | | 1.6 |
+| faults: comparator, logic, model at tt | | | | | 0.6, 2.6, 7.0 |
 
-The whole CI job (Python set-up, 391 unit tests and the sign-off) took 46.3
-minutes of wall time and 157.3 CPU-minutes (155.8 user, 1.4 system), within
-the 200 CPU-minutes that a 2-core machine allows within the CI's 120 minutes.
-The run of commit 58354ec had taken 229.1. The two circuit faults now aim at
-rows held at tt alone, so the model testbench runs four times instead of six,
-the settling run takes a 30 ps largest step (10.7, 9.1 and 11.2 minutes
-against 16.6 to 18.5), the block measurement and the cp testbench take the
-pump charge on the second edge pair instead of the fourth and the seventh,
-and the tuning curves search the band plates warm from the point before
-(hebedge design failures, note 1.17). The loop testbench printed its own
-CPU-minutes: the block measurement 3.68, 3.62 and 5.03, the start run 3.39,
-3.09 and 4.19, the settling run 10.70, 9.06 and 11.20 and the run on
-transistors alone 12.89, 11.28 and 13.31 at tt, ss_hot and ff_cold. The same
-work has moved by a fifth between runs on machines of this kind.
+The whole CI job (Python set-up, 416 unit tests and the sign-off) took 58.2
+minutes of wall time and 197.2 CPU-minutes (195.5 user, 1.7 system), within
+the 200 CPU-minutes that a 2-core machine allows within the CI's 120 minutes,
+but only just. The run of commit 38e36fb, the same testbenches before the
+logic repairs, took 157.3 CPU-minutes and 46.3 minutes on the same machine
+earlier the same day, and every figure of the two runs is the same. The
+difference is mostly the machine's speed: the same settling deck at tt took
+13.86 CPU-minutes in the later run against 10.70, and the osc testbench 2.8
+against 1.6. The logic testbench grew from 0.6 to 1.6 minutes with its new
+cases and netlist check, and the logic fault reruns it. The run of commit
+58354ec had taken 229.1 CPU-minutes. Since then the two circuit faults aim
+at rows held at tt alone, so the model testbench runs four times instead of
+six, the settling run takes a 30 ps largest step, the block measurement and
+the cp testbench take the pump charge on the second edge pair instead of the
+fourth and the seventh, and the tuning curves search the band plates warm
+from the point before (hebedge design failures, note 1.17). The loop
+testbench printed its own CPU-minutes in the run of b5e83c0: the block
+measurement 4.45, 4.50 and 5.66, the start run 3.98, 3.52 and 4.20, the
+settling run 13.86, 12.06 and 15.47 and the run on transistors alone 15.53,
+14.57 and 17.99 at tt, ss_hot and ff_cold.
 
 ## 3. Set-up and use
 
