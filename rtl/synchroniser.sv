@@ -40,19 +40,21 @@ module word_synchroniser #(
   output logic [WIDTH-1:0] q
 );
 
-  logic [WIDTH-1:0] stage;
   logic [WIDTH-1:0] resolved;
   logic [WIDTH-1:0] previous;
 
+  synchroniser #(.WIDTH(WIDTH), .RESET(RESET)) u_stages (
+    .clk,
+    .rst_n,
+    .d,
+    .q (resolved)
+  );
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      stage    <= RESET;
-      resolved <= RESET;
       previous <= RESET;
       q        <= RESET;
     end else begin
-      stage    <= d;
-      resolved <= stage;
       previous <= resolved;
       if (resolved == previous)
         q <= previous;

@@ -49,6 +49,15 @@ async def start(dut, settings, mode=1, search=True, calibrate=True, codes=None, 
     return bench
 
 
+async def locked_at_960(dut, name, ahead):
+    """A bench started in band and tap with calibration off, run to lock; (settings, checks, bench)."""
+    settings = parameters()
+    checks = Checks(name, dut._log)
+    bench = await start(dut, settings, search=False, calibrate=False, codes=searched(settings, 1))
+    checks.check(await bench.run(LOCK_CYCLES, until=Bench.locked) is not None, f"no lock {ahead}")
+    return settings, checks, bench
+
+
 def searched(settings, mode):
     band, tap, _ = model.band_search(settings, mode)
     return band, tap
@@ -235,10 +244,7 @@ async def release_720_slow(dut):
 
 @cocotb.test()
 async def shifted_pattern(dut):
-    settings = parameters()
-    checks = Checks("shifted_pattern", dut._log)
-    bench = await start(dut, settings, search=False, calibrate=False, codes=searched(settings, 1))
-    checks.check(await bench.run(LOCK_CYCLES, until=Bench.locked) is not None, "no lock before the shift")
+    settings, checks, bench = await locked_at_960(dut, "shifted_pattern", "before the shift")
 
     # The pattern 4,16,4 repeats every three edges, so only IDX moves
     loop = bench.chip.loop
@@ -478,10 +484,7 @@ async def miscounted(checks, bench, completions, cycles, until):
 @cocotb.test()
 async def bad_window(dut):
     """Windows in lock off by one, two and five completions, each starting at a window's first cycle."""
-    settings = parameters()
-    checks = Checks("bad_window", dut._log)
-    bench = await start(dut, settings, search=False, calibrate=False, codes=searched(settings, 1))
-    checks.check(await bench.run(LOCK_CYCLES, until=Bench.locked) is not None, "no lock before the count errors")
+    settings, checks, bench = await locked_at_960(dut, "bad_window", "before the count errors")
 
     # Within the lock tolerance
     ended = await miscounted(checks, bench, LOCK_TOLERANCE, WINDOW_CYCLES + 1, window_started)
@@ -545,10 +548,7 @@ async def count_error_search(dut):
 
 @cocotb.test()
 async def mode_change(dut):
-    settings = parameters()
-    checks = Checks("mode_change", dut._log)
-    bench = await start(dut, settings, search=False, calibrate=False, codes=searched(settings, 1))
-    checks.check(await bench.run(LOCK_CYCLES, until=Bench.locked) is not None, "no lock at 960 MHz")
+    settings, checks, bench = await locked_at_960(dut, "mode_change", "at 960 MHz")
 
     await bench.write(CONTROL, control_word(mode=0, calibrate=False))
     bench.watch()

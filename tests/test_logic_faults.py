@@ -15,28 +15,36 @@ reset                     0      0
 startup_960              16      3
 bad_window               17      0
 count_error_search       16      6
+unsafe crossings          2
+    pfd_en (fbclk): asynchronous reset released by ref_lost through logic, not synchronised
+    high_count (high): asynchronous reset released by rst_n, not synchronised (3 bits)
 cells = 2605
 latches = 0
+unsafe_crossings = 2
 reset_unknowns = 0
-failures = 9
+failures = 11
 cpu_minutes = 1.08
 """
 
 
 def test_failures_and_failing_cases_are_read():
-    assert logic_faults.bench_result(OUTPUT) == (9, {"startup_960": 3, "count_error_search": 6})
+    assert logic_faults.bench_result(OUTPUT) == (11, {"startup_960": 3, "count_error_search": 6,
+                                                      "unsafe crossings": 2})
 
 
 def test_a_clean_run_reads_zero():
-    text = OUTPUT.replace("16      3", "16      0").replace("16      6", "16      0").replace("failures = 9", "failures = 0")
+    text = (OUTPUT.replace("16      3", "16      0").replace("16      6", "16      0")
+            .replace("unsafe_crossings = 2", "unsafe_crossings = 0").replace("failures = 11", "failures = 0"))
     assert logic_faults.bench_result(text) == (0, {})
 
 
 @pytest.mark.parametrize("text", [
-    OUTPUT.replace("failures = 9\n", ""),
-    OUTPUT + "failures = 9\n",
-    OUTPUT.replace("failures = 9", "failures = nine"),
-    OUTPUT.replace("failures = 9", "failures = 6"),
+    OUTPUT.replace("failures = 11\n", ""),
+    OUTPUT + "failures = 11\n",
+    OUTPUT.replace("failures = 11", "failures = eleven"),
+    OUTPUT.replace("failures = 11", "failures = 9"),
+    OUTPUT.replace("unsafe_crossings = 2\n", ""),
+    OUTPUT.replace("unsafe_crossings = 2", "unsafe_crossings = 0"),
     "failures = 0\n",
     "",
 ])

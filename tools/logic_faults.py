@@ -20,6 +20,7 @@ PATCHES = [
 ]
 
 FAILURES = re.compile(r"^failures = (\d+)\s*$", re.MULTILINE)
+CROSSING = re.compile(r"^unsafe_crossings = (\d+)\s*$", re.MULTILINE)
 CASE_ROW = re.compile(r"^(\w+)\s+(\d+)\s+(\d+)\s*$", re.MULTILINE)
 COPIED   = ["rtl", "tb", "hebedge", "tests/cases"]
 
@@ -33,13 +34,18 @@ class FaultError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 def bench_result(text):
-    """(failures, {case: failed checks}) from the logic testbench's output."""
+    """(failures, {case: failed checks}) from the logic testbench's output, the netlist's unsafe
+    crossings counted as one more case."""
     found = FAILURES.findall(text)
     if len(found) != 1:
         raise FaultError(f"{len(found)} 'failures = N' lines in the testbench output, one expected")
+    crossings = CROSSING.findall(text)
+    if len(crossings) != 1:
+        raise FaultError(f"{len(crossings)} 'unsafe_crossings = N' lines in the testbench output, one expected")
     cases = {name: int(failed) for name, _, failed in CASE_ROW.findall(text)}
     if not cases:
         raise FaultError("no case rows in the testbench output")
+    cases["unsafe crossings"] = int(crossings[0])
     if sum(cases.values()) != int(found[0]):
         raise FaultError(f"case rows add up to {sum(cases.values())} failed checks, the bench printed {found[0]}")
     return int(found[0]), {name: failed for name, failed in cases.items() if failed}

@@ -484,7 +484,8 @@ the sequence starts again with a band search at six.
 `make logic-faults` runs the logic testbench on a copy of the sources with
 each deliberate test bug of the logic in tests/faults applied. They are not
 sign-off faults, whose logic fault is the swapped -A/2 edges below. The next
-table gives the failed checks of each, from one run on the merged logic.
+table gives the failed checks of each, from a run on the logic of commit
+b5e83c0, which gave the same counts when it was repeated on the next commit.
 
 | deliberate bug | failed checks | cases that failed |
 |---|---|---|
