@@ -485,7 +485,9 @@ the sequence starts again with a band search at six.
 each deliberate test bug of the logic in tests/faults applied. They are not
 sign-off faults, whose logic fault is the swapped -A/2 edges below. The next
 table gives the failed checks of each, from a run on the logic of commit
-b5e83c0, which gave the same counts when it was repeated on the next commit.
+b5e83c0. The run was repeated with the same counts after the changes to the
+testbench's start of the locked cases and to the word synchroniser that
+followed that commit.
 
 | deliberate bug | failed checks | cases that failed |
 |---|---|---|
