@@ -4,11 +4,13 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/hebedge.toml
+CONFIGS := signoff/frontend.toml signoff/hebedge.toml
+DRAWN   := comparator edge_combiner
 LOCK    := build/lock
 PLOTS   := build/plots
 LOCKS   ?= $(LOCK)
 
-.PHONY: setup lock plots test unit signoff crossings fine-step logic-faults clean
+.PHONY: setup layout layout-plots lock plots test unit signoff crossings fine-step logic-faults clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -18,11 +20,22 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # ----------------------------------------------------------------------------
+# Drawn cells: GDS from the klayout.db scripts, and their pictures
+# ----------------------------------------------------------------------------
+
+layout:
+	@mkdir -p build/gds
+	@for cell in $(DRAWN); do $(PYTHON) layout/$$cell.py || exit 1; done
+
+layout-plots: layout
+	$(PYTHON) tools/layout_plot.py $(DRAWN) --out doc/plots
+
+# ----------------------------------------------------------------------------
 # Main job: typical-corner lock on transistors, with its plots
 # ----------------------------------------------------------------------------
 
 # The plots are drawn whatever the rows show, and the target then ends with the bench's status.
-lock: setup
+lock: setup layout
 	@status=0; \
 	signoff sim $(CONFIG) loop --corner tt --out $(LOCK) || status=$$?; \
 	$(MAKE) --no-print-directory plots || { [ $$status -ne 0 ] || status=1; }; \
@@ -37,13 +50,16 @@ plots:
 # Tests: measurement code, then the whole sign-off
 # ----------------------------------------------------------------------------
 
-test: setup unit signoff
+test: setup unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q
 
+# Both configurations run, whatever the first one's verdict.
 signoff:
-	signoff run $(CONFIG)
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Crossings: block benches at ss cold and ff hot, outside CI

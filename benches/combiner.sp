@@ -28,6 +28,11 @@ XDL   src_l 0 0 vdd vdd cl sky130_fd_sc_hd__buf_2
 * Combiner and its loads
 * ----------------------------------------------------------------------------
 
+* The front end's configuration lists only the drawn cells, so the loads
+* come in here. Where a block is a listed cell, signoff drops the include.
+.include "$ROOT/spice/pfd.sp"
+.include "$ROOT/spice/bbflops.sp"
+
 XEC   cz ch cl refm ref0 vdd 0 edge_combiner
 XPFD  refm low low up upb dn dnb vdd 0 pfd
 XBB   refm low low low low low low low bb0 bb1 bb2 bb3 bb4 bb5 vdd 0 bbflops

@@ -6,6 +6,12 @@
 * Supply and bias
 * ----------------------------------------------------------------------------
 
+* The front end's configuration lists only the drawn cells, so the bias and
+* reference blocks come in here. Where a block is a listed cell, signoff
+* drops the include.
+.include "$ROOT/spice/bias.sp"
+.include "$ROOT/spice/refbias.sp"
+
 Vdd   vdd   0  {vdd}
 Rh1   vdd   half  100k
 Rh2   half  0     100k

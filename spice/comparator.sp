@@ -47,13 +47,6 @@ XM10  outb  mid   vdd     vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15  ad=0.
 XM11  out   outb  vss     vss  sky130_fd_pr__nfet_01v8     w=1.2   l=0.15  ad=0.348  as=0.348  pd=2.98   ps=2.98   $ drives the combiner input
 XM12  out   outb  vdd     vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ drives the combiner input
 
-Cw_outn outn vss 2f $ wire, about 15 um
-Cw_outp outp vss 2f $ wire, about 15 um
-Cw_mir  mir  vss 1f $ wire, about 8 um
-Cw_mid  mid  vss 1f $ wire, about 8 um
-Cw_outb outb vss 1f $ wire, about 8 um
-Cw_out  out  vss 3f $ wire, about 25 um
-
 * ----------------------------------------------------------------------------
 * Trim bit inverters
 * ----------------------------------------------------------------------------

@@ -119,31 +119,4 @@ XMno_z    refm      pulse_z   so1       vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.1
 XMno_h    so1       pulse_h   so2       vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ three in series, trailing edge only
 XMno_l    so2       pulse_l   vss       vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ three in series, trailing edge only
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-Cw_inb_z      inb_z     vss 1f   $ wire, about 8 um
-Cw_rise_z     rise_z    vss 1f   $ wire, about 8 um
-Cw_fall_z     fall_z    vss 1f   $ wire, about 8 um
-Cw_ref0       ref0      vss 3f   $ wire, about 25 um
-Cw_dly2_z     dly2_z    vss 0.5f $ wire, about 4 um
-Cw_dly3_z     dly3_z    vss 0.5f $ wire, about 4 um
-Cw_pulse_z    pulse_z   vss 1.5f $ wire, about 12 um
-Cw_inb_h      inb_h     vss 1f   $ wire, about 8 um
-Cw_rise_h     rise_h    vss 1f   $ wire, about 8 um
-Cw_fall_h     fall_h    vss 1f   $ wire, about 8 um
-Cw_dly1_h     dly1_h    vss 1f   $ wire, about 8 um
-Cw_dly2_h     dly2_h    vss 0.5f $ wire, about 4 um
-Cw_dly3_h     dly3_h    vss 0.5f $ wire, about 4 um
-Cw_pulse_h    pulse_h   vss 1.5f $ wire, about 12 um
-Cw_inb_l      inb_l     vss 1f   $ wire, about 8 um
-Cw_rise_l     rise_l    vss 1f   $ wire, about 8 um
-Cw_fall_l     fall_l    vss 1f   $ wire, about 8 um
-Cw_dly1_l     dly1_l    vss 1f   $ wire, about 8 um
-Cw_dly2_l     dly2_l    vss 0.5f $ wire, about 4 um
-Cw_dly3_l     dly3_l    vss 0.5f $ wire, about 4 um
-Cw_pulse_l    pulse_l   vss 1.5f $ wire, about 12 um
-Cw_refm       refm      vss 2f   $ wire, about 16 um to the output pin
-
 .ends edge_combiner
