@@ -261,7 +261,7 @@ def edge_slice(pen):
     square(pen, MET1, d1, Y_PULSE, LANDING)
 
     # long and short delay stages
-    g_d2, d2, _, end = inverter(end + 0.27, 0.42, 2.0, length=0.8)
+    g_d2, d2, _, end = inverter(end + 0.27, 0.42, 2.0, length=0.73)
     g_d3, d3, _, end = inverter(end + 0.27, 0.42, 0.42)
     for source, gate in ((d1, g_d2), (d2, g_d3)):
         poly_pad(pen, gate, Y_STUB)

@@ -25,8 +25,8 @@ XMnt_z    fall_z    vdd       inb_z     vss sky130_fd_pr__nfet_01v8 w=2.4  l=0.1
 * the pulse tail, never the leading edge.
 XMpd1_z   ref0      inb_z     vdd       vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ drives REF0 and the long stage
 XMnd1_z   ref0      inb_z     vss       vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ half the PMOS
-XMpd2_z   dly2_z    ref0      vdd       vdd sky130_fd_pr__pfet_01v8 w=2    l=0.8  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ long channel sets the pulse width
-XMnd2_z   dly2_z    ref0      vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel sets the pulse width
+XMpd2_z   dly2_z    ref0      vdd       vdd sky130_fd_pr__pfet_01v8 w=2    l=0.73 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ long channel sets the pulse width, 0.73 centres it in 0.4 to 1.0 ns as drawn
+XMnd2_z   dly2_z    ref0      vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.73 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel sets the pulse width, 0.73 centres it in 0.4 to 1.0 ns as drawn
 XMpd3_z   dly3_z    dly2_z    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, keeps both delayed phases close
 XMnd3_z   dly3_z    dly2_z    vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, keeps both delayed phases close
 
@@ -59,8 +59,8 @@ XMnt_h    fall_h    vdd       inb_h     vss sky130_fd_pr__nfet_01v8 w=2.4  l=0.1
 * delay line
 XMpd1_h   dly1_h    inb_h     vdd       vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ copy of the REF0 driver, same load on inb
 XMnd1_h   dly1_h    inb_h     vss       vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ copy of the REF0 driver
-XMpd2_h   dly2_h    dly1_h    vdd       vdd sky130_fd_pr__pfet_01v8 w=2    l=0.8  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ same as the zero input
-XMnd2_h   dly2_h    dly1_h    vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as the zero input
+XMpd2_h   dly2_h    dly1_h    vdd       vdd sky130_fd_pr__pfet_01v8 w=2    l=0.73 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ same as the zero input
+XMnd2_h   dly2_h    dly1_h    vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.73 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as the zero input
 XMpd3_h   dly3_h    dly2_h    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as the zero input
 XMnd3_h   dly3_h    dly2_h    vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as the zero input
 
@@ -91,8 +91,8 @@ XMnt_l    fall_l    vdd       inb_l     vss sky130_fd_pr__nfet_01v8 w=2.4  l=0.1
 * delay line
 XMpd1_l   dly1_l    inb_l     vdd       vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ copy of the REF0 driver, same load on inb
 XMnd1_l   dly1_l    inb_l     vss       vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ copy of the REF0 driver
-XMpd2_l   dly2_l    dly1_l    vdd       vdd sky130_fd_pr__pfet_01v8 w=2    l=0.8  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ same as the zero input
-XMnd2_l   dly2_l    dly1_l    vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as the zero input
+XMpd2_l   dly2_l    dly1_l    vdd       vdd sky130_fd_pr__pfet_01v8 w=2    l=0.73 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ same as the zero input
+XMnd2_l   dly2_l    dly1_l    vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.73 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as the zero input
 XMpd3_l   dly3_l    dly2_l    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as the zero input
 XMnd3_l   dly3_l    dly2_l    vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as the zero input
 
