@@ -359,7 +359,7 @@ that is still open stands in the pending list of the sign-off.
        24 on the logic before the repair and 0 after) and the case
        settings_crossing, whose writes end inside a synchroniser's aperture
        (23 REF0 cycles with a mixed word before the repair, none after).
-       The crossings and their schemes are listed in hebedge, section 5
+       The crossings and their schemes are listed in hebedge, section 6
        (Control logic). The SDC waits for the flow, which is not built.
    * - DR-31
      - In the 720 MHz mode the divider restarts one VCO clock late (+1.00 ns

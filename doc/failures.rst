@@ -10,8 +10,9 @@ Each note gives what failed, its cause and the fix. The circuit figures come
 from schematic simulations made while designing, either in the block's
 testbench or in a short hand-written deck of the same block at the corner
 named. Figures of sections 7 and 8 come from the phase-domain model or the
-logic testbench, as each note says. None comes from an extracted layout. The
-signed-off figures are in the README.
+logic testbench, as each note says. Those of section 9 come from signoff's
+DRC and LVS of the drawn cells, or from a testbench on their extracted
+netlists where the note says so. The signed-off figures are in the README.
 
 1. Loop testbench
 =================
@@ -1099,4 +1100,63 @@ reset. The registered status lags the flags by one REF0 cycle, so the cases
 read STATUS a reference cycle after their verdict. The first version of the
 check passed pfd_en, whose input is a constant, as a reset synchroniser stage,
 and a stage now needs a second flop whose output resets other flops.
+
+9. Layout
+=========
+
+The device checks were drawn in scratch cells of one device of each kind and
+run through ``signoff extract`` and the KLayout and Magic decks before each
+cell was drawn. Notes 9.1 to 9.4 were met there, and 9.5 and 9.6 in the whole
+cells.
+
+9.1 Lone metal landings under the minimum area
+----------------------------------------------
+
+A lone mcon landing of 0.29 x 0.26 um on met1 broke met1.6 (0.083 um2) in
+both decks. Landings are drawn at 0.34 x 0.26 um. Two poly contact pads
+placed diagonally 0.27 um apart also broke npc.2, so pad npc closer than
+0.28 um is drawn as one shape.
+
+9.2 Notches in li between gate bars and via pads
+------------------------------------------------
+
+A 0.17 um li wire between a 0.33 um gate bar and a 0.33 um via pad left a
+0.135 um notch (li.3), and a li block that tied a dummy gate of the input
+pair to the tail came within 0.07 um of the next strip. Links to a gate bar
+are drawn at the bar's full height, and the dummy tie runs as a 0.17 um line
+up the outer tail strip before it turns onto the bar.
+
+9.3 PMOS well too close to the deep n-well
+------------------------------------------
+
+A PMOS n-well 4 um from the input pair's deep n-well broke Magic's nwell.7,
+which asks for 4.5 um. The comparator keeps 4.6 um.
+
+9.4 Dummy resistor legs with no contacts
+----------------------------------------
+
+A dummy res_high_po bar with no contacts extracts as a resistor between two
+floating nets, which fails the match. Both ends of each dummy leg are tied
+to vss, so it is a shorted device and LVS drops it.
+
+9.5 Narrow n-well over a lone tap
+---------------------------------
+
+In the combiner's NAND quadrant, which has no PMOS, the n-well over the n-tap
+was 0.77 um tall and broke nwell.1 in both decks. It is drawn 0.845 um tall.
+
+9.6 Combiner pulse at its limit once drawn
+------------------------------------------
+
+On the extracted combiner the REFM pulse grew by 5 to 7% over the schematic
+with estimated wire loads, to 0.916 to 0.998 ns at ss_hot against the 1.0 ns
+limit (0.440 to 0.556 ns at ff_cold), because the drawn ref0 and delay nets
+carry more capacitance than the estimates. The zero slice is the longest,
+because its first delay stage also drives REF0. The long delay stage was
+shortened from 0.8 to 0.73 um in the schematic and the layout, which only
+moves the pulse's tail, and the combiner testbench on the extracted cell then
+read 0.596 to 0.698, 0.876 to 0.954 and 0.420 to 0.531 ns at tt, ss_hot and
+ff_cold (front end configuration, runs of commit ed37a13 outside CI). At the
+crossings it read 0.712 to 0.894 ns (ss, -40 C, 1.71 V, low R and C) and
+0.618 to 0.677 ns (ff, 125 C, 1.71 V, high R and C).
 

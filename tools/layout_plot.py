@@ -13,7 +13,7 @@ import klayout.lay as lay
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
-def draw(gds, png, width):
+def draw(gds, png, size):
     if not gds.exists():
         raise SystemExit(f"no layout: {gds}")
     if not LAYER_PROPERTIES.exists():
@@ -27,9 +27,9 @@ def draw(gds, png, width):
     view.max_hier()
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
-    height = max(200, round(width * box.height() / max(box.width(), 1e-3)))
+    scale = size / max(box.width(), box.height())
     png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), width, height)
+    view.save_image(str(png), max(100, round(box.width() * scale)), max(100, round(box.height() * scale)))
     return box
 
 
@@ -38,10 +38,10 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", default="doc/plots")
-    parser.add_argument("--width", type=int, default=700)
+    parser.add_argument("--size", type=int, default=900, help="longer side in pixels")
     args = parser.parse_args(argv)
     for cell in args.cells:
-        box = draw(Path(args.gds) / f"{cell}.gds", Path(args.out) / f"layout_{cell}.png", args.width)
+        box = draw(Path(args.gds) / f"{cell}.gds", Path(args.out) / f"layout_{cell}.png", args.size)
         print(f"{cell}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
 
 

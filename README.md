@@ -229,14 +229,14 @@ settling run 13.86, 12.06 and 15.47 and the run on transistors alone 15.53,
 ## 3. Set-up and use
 
 Two commands do all the set-up on a fresh machine with the tools of this
-workplace (ngspice, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`,
-and `signoff`; Verilator for ngspice's `vlnggen` only for the bring-up
+workplace (ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout, the SKY130
+PDK under `$PDK_ROOT`, and `signoff`; Verilator for ngspice's `vlnggen` only for the bring-up
 stand-ins of `--behavioural`, which CI does not run).
 
 | command | what it does |
 |---|---|
-| `make lock` | installs the Python packages, runs the loop testbench at the typical corner and draws the plots in doc/plots |
-| `make test` | installs the Python packages, runs the unit tests and then `signoff run signoff/hebedge.toml` |
+| `make lock` | installs the Python packages, draws the layouts, runs the loop testbench at the typical corner and draws the plots in doc/plots |
+| `make test` | installs the Python packages, runs the unit tests, draws the layouts and then runs `signoff run` on signoff/frontend.toml and signoff/hebedge.toml |
 
 `make lock` takes about 35 CPU-minutes. It prints one line a row, such as
 `row deterministic_jitter, met on the schematic: 4.32 ps (at most 15) at tt`,
@@ -246,7 +246,9 @@ which is not zero when a row misses or a run fails. A run that fails before
 the settling run leaves no lock waveforms, so only the tuning plot is drawn.
 
 `signoff` is the sign-off tool that the project needs, and it must be on the
-path. Its last line is the verdict, and only SIGNOFF PASS is signed off. While
+path. Its last line is the verdict, and only SIGNOFF PASS is signed off. The
+front end's configuration runs first, and the loop's configuration runs
+whatever its verdict, so that `make test` fails if either fails. While
 rows of the specification are open the verdict is SIGNOFF OPEN, and every
 open row and unbuilt part stands in signoff/pending with its best figure and
 reason. `make crossings` runs each block's shortest testbench at the
@@ -254,7 +256,7 @@ crossings of the specification's ranges (ss at -40 C, ff at 125 C with
 1.71 V) and writes doc/crossings.rst. After `make lock`, `make fine-step`
 repeats its start run and its run on transistors alone at a 5 ps maximum step
 (about 60 CPU-minutes). `make logic-faults` runs the logic testbench on each
-deliberate test bug of the logic (about 4 CPU-minutes, section 6). None of
+deliberate test bug of the logic (about 4 CPU-minutes, section 7). None of
 them is part of CI.
 
 ## 4. Blocks
@@ -277,8 +279,10 @@ every size beside the device. The table lists them with their ports.
 | output driver | spice/outdrv.sp | in clkout vdd vss |
 | top level | spice/hebedge.sp | see below |
 
-The top level carries estimated wire loads between the blocks. Its ports are
-listed in the next table.
+The top level carries estimated wire loads between the blocks. The drawn
+comparator and edge combiner carry none inside, because every simulation
+takes them as extracted (section 5). The ports of the top level are listed in
+the next table.
 
 | port | direction | function |
 |---|---|---|
@@ -299,7 +303,52 @@ listed in the next table.
 The four preset taps sit at 75, 85, 96 and 114 of the ladder's 224 units
 (0.603, 0.683, 0.771 and 0.916 V at 1.8 V). Band search holds tap 1, and a
 count below 238, 248 or 264 picks tap 3, 2 or 1, otherwise tap 0.
-## 5. Control logic
+## 5. Layout
+
+The comparator and the edge combiner are drawn by one klayout.db script each
+(layout/comparator.py and layout/edge_combiner.py, run by `make layout`),
+which places the schematic's devices and draws their wires on the kit's
+layers at chosen coordinates. The GDS is remade by every run and is not kept
+in the repository. Both configurations simulate the two cells as Magic
+extracts them (capacitance only), and the front end's configuration
+(signoff/frontend.toml) holds their DRC in the kit's KLayout deck and Magic's
+full rules, their netgen LVS and the rows of the drawn cells. The next table
+gives what that configuration printed in the sign-off run of commit
+LAYOUT_RUN.
+
+| cell | size (um) | area (um2) | wiring capacitance (fF) | devices matched in LVS |
+|---|---|---|---|---|
+| comparator | 53.3 x 225.0 | 11990 | 461.6 | 81 |
+| edge_combiner | 23.8 x 11.7 | 278 | 58.6 | 66 |
+
+Most of the comparator is its trim DAC: 24 res_high_po bars of 180 um side
+by side at a 2.2 um pitch in ladder order, with a dummy bar at each end whose
+ends are tied to vss so that LVS drops it. The 30 x 30 um threshold MIM lies
+over the bars, and its vss bottom plate shields them. The seven leg switch
+banks, each beside its trim bit inverter, sit in one row above the bars, with
+rail_hi and rail_lo along them on met2, and the core sits above the banks.
+The input pair is drawn as 18 fingers of 7.5 um in a common-centroid order
+(dummy, A A B B B B A A A A B B B B A A, dummy) in its deep n-well, inside
+the n-well ring that guards it, with tail taps on both sides. The load,
+keeper and mirror pairs are each drawn side by side on one diffusion, and
+outn and outp run side by side on met2 to the loads. Of the extracted wiring,
+84 fF lies on the threshold node (the MIM's lead, beside its 1.85 pF), and
+17.2 and 17.6 fF on outn and outp. The level above reaches the trim bits,
+ibias, in and out on met1 pads inside the cell.
+
+The edge combiner draws one slice (a PMOS row over an NMOS row) once and
+places it three times, mirrored so that the three XNOR outputs meet the NAND
+in the middle. Each pulse net carries 2.5 to 2.8 fF, and the slices' inner
+nets agree within 0.01 fF.
+
+The pictures (doc/plots/layout_comparator.png and
+doc/plots/layout_edge_combiner.png) are drawn from the GDS by
+tools/layout_plot.py (`make layout-plots`).
+
+![comparator](doc/plots/layout_comparator.png)
+![edge combiner](doc/plots/layout_edge_combiner.png)
+
+## 6. Control logic
 
 The control logic (rtl/, top module `hebedge_logic`) is synthesisable
 SystemVerilog clocked by REF0. It presets the band, trims and control voltage
@@ -395,12 +444,16 @@ and the scheme of each are listed in the next table.
 | REF0, FBCLK | SCK | status bits, working codes, trims and state | two-flop synchroniser a bit, each bit from a flop (status registered in REF0, ref_lost from FBCLK) |
 | SCK | REF0 | settings (mode, icp, enables, rerun, start codes and trims, 32 bits) | word held by the SCK side for at least a frame, taken when two resolved REF0 samples agree |
 
-## 6. Verification
+## 7. Verification
 
 The block testbenches in benches/ run at the corners of the specification
 (tt, ss_hot and ff_cold) under `signoff`, on schematics with junction areas
-and estimated wire loads. The comparator testbench adds 20 fixed-seed
-mismatch samples at tt, in which only the mid-code threshold is searched.
+and estimated wire loads, and on the comparator and edge combiner as
+extracted from their layouts. The comparator testbench adds 20 fixed-seed
+mismatch samples at tt, in which only the mid-code threshold is searched. The
+front end's configuration runs the comparator and combiner testbenches (the
+same decks) for its rows on the drawn cells, and includes the schematics of
+the blocks around them, which the loop's configuration lists as cells.
 
 The model and loop testbenches are one script (`python3 -m hebedge.loopbench
 model` and `... loop`) with every leaf block in `cell`. Each first measures
@@ -495,21 +548,31 @@ followed that commit.
 | count-error tolerance widened from 5 to 50 (logic_count_tolerance_wide) | 6 | count_error_search |
 | calibration finishing on the code of larger imbalance (logic_calibration_go_back_inverted) | 13 | startup_960, startup_720, late_reference, calibration_limit, calibration_rail |
 
-Three planted faults, each a patch that the sign-off applies to a copy, check
-that the testbenches catch a designer's slip: two trim bits crossed in the
-comparator (trim_dnl_typical), a loop-filter resistor drawn at half its
-length (bandwidth_typical), and the -A/2 comparator's edges swapped in the
-calibration logic (logic_bench). A fault reruns its row at every corner of
-the row, so the two circuit faults are aimed at rows held at tt alone, the
-trim DNL and the bandwidth there, and each reruns its testbench once; the
-rows trim_dnl and bandwidth hold every corner in the main run. The sign-off run caught all three. The layout fault comes with
-the drawn blocks.
+Four planted faults, each a patch that the sign-off applies to a copy, check
+that the checks catch a designer's slip. They are listed in the next table.
 
-## 7. Documents
+| fault | slip | configuration | caught by |
+|---|---|---|---|
+| comparator_bits_2_3_crossed | trim bits 2 and 3 crossed in the comparator's port list | hebedge | trim_dnl_typical |
+| loopfilter_r1_half_length | loop-filter resistor R1 drawn at half its length | hebedge | bandwidth_typical |
+| logic_low_edges_swapped | the -A/2 comparator's edges swapped in the calibration logic | hebedge | logic_bench |
+| layout_dummy_leg_shorted | the DAC's last leg bar joined to the dummy bar beside it | frontend | lvs |
+
+The crossed trim bits keep the layout's labels, so LVS passes and the
+extracted netlist takes the crossed port order, which the trim DNL shows. A
+fault reruns its row at every corner of the row, so the two circuit faults
+are aimed at rows held at tt alone, the trim DNL and the bandwidth there, and
+each reruns its testbench once. The rows trim_dnl and bandwidth hold every
+corner in the main run. The layout fault is drawn by a patch to the layout
+script, and `make layout` draws the GDS again in the copy. The sign-off run
+of commit FAULT_RUN caught all four.
+
+## 8. Documents
 
 - doc/design_review.rst: review findings of the plan and of the first cut,
   each with its fix and covering run.
 - doc/failures.rst: design failures met, with cause and fix.
 - doc/crossings.rst: block testbenches at the crossings of the ranges.
 - doc/plots: tuning curves and lock transients (tools/plots.py, `make
-  plots`), and phase noise by source (tools/noise_plot.py).
+  plots`), phase noise by source (tools/noise_plot.py), and the drawn cells
+  (tools/layout_plot.py, `make layout-plots`).
