@@ -1160,3 +1160,44 @@ ff_cold (front end configuration, runs of commit ed37a13 outside CI). At the
 crossings it read 0.712 to 0.894 ns (ss, -40 C, 1.71 V, low R and C) and
 0.618 to 0.677 ns (ff, 125 C, 1.71 V, high R and C).
 
+
+9.7 Whole-chip operating point lost at ss_hot
+---------------------------------------------
+
+With both drawn cells extracted, the loop testbench's coupling deck, which
+takes the comparator inputs' means from the whole chip's operating point and
+their gains and leads at 20 MHz, did not converge at ss_hot: dynamic and true
+gmin stepping and source stepping failed, and ngspice's transient operating
+point then ran for 34 minutes without end, until the CI run of commit deaf38b
+was stopped. At DC the zero comparator's input sits at its threshold, so its
+output and REF0 sit near their trip points and drive the divider and the ring
+with them. The schematic comparators had converged there only by true gmin
+stepping, and at tt the extracted ones still did. The front end alone
+(reference bias, bias, three comparators and combiner) converged at the first
+try, and so did the whole chip held in reset. The deck now holds rstb low, as
+at power-up, which leaves the front end's inputs as they are: at tt the
+means, gains and leads with and without reset agreed to five digits (lead of
+the zero input -4.3250 against -4.3248 mrad).
+
+9.8 Restart capture too close to a VCO edge at ss_hot
+-----------------------------------------------------
+
+With the extracted cells, the loop testbench's start run at ss_hot
+captured the restart's REF0 rise 0.150 of a VCO cycle before the capturing
+VCO rise, inside the bench's guard of 0.2 of a cycle, so a later run might
+restart one VCO cycle early or late, and the bench stopped. The schematic run
+of commit b5e83c0 had passed the guard there. The ring's phase at the restart
+is set by how it starts at t = 0 (ring1 held low at the operating point).
+The start run is now repeated, where it falls inside the guard, with ring1
+started high. A first try kept the plate starts searched for ring1 low: the
+start run then read 960.07 MHz against 958.24 MHz with ring1 low, because an
+off plate's charge follows its ring node, and the run on transistors alone,
+set from that frequency, started 0.1% fast and was still acquiring (control
+voltage moved by -6.3 mV across its window, deterministic jitter 205 ps).
+The repeat now searches the plate starts again for ring1 high in the
+oscillator alone (0.06 CPU-minutes).
+With those starts the repeated start run read 958.12 MHz and
+captured 0.628 of a cycle before the capturing edge, and the run on
+transistors alone started in lock: its control voltage moved by -0.14 mV
+across the window and its deterministic jitter was 7.22 ps (the loop
+testbench alone at ss_hot under `signoff sim`, outside CI).

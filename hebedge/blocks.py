@@ -404,8 +404,9 @@ def off_plates(band):
     return [plate for plate in PLATES if (band >> int(plate[-1])) & 1]
 
 
-def oscillator_lines():
-    """One VCO loaded as in the chip, with its band, control voltage and plate starts as parameters."""
+def oscillator_lines(ring1=0.0):
+    """One VCO loaded as in the chip, with its band, control voltage and plate starts as parameters,
+    started with ring1 at `ring1`."""
     return [
         ".param vctrl_v=0.85 band2_v=0 band1_v=0 band0_v=0",
         ".param " + " ".join(f"plate_{plate}=0" for plate in PLATES),
@@ -416,7 +417,7 @@ def oscillator_lines():
         "xout ck out vdd 0 outdrv",
         "Cw_ck ck 0 12f",
         "Cload out 0 300f",
-        ".ic v(xvco.ring1)=0 " + " ".join(f"v(xvco.{plate})={{plate_{plate}}}" for plate in PLATES),
+        f".ic v(xvco.ring1)={ring1:.6g} " + " ".join(f"v(xvco.{plate})={{plate_{plate}}}" for plate in PLATES),
         ".save v(out) " + " ".join(f"v(xvco.{plate})" for plate in PLATES),
     ]
 
@@ -451,17 +452,20 @@ def settle_plates(setup, band, vctrl, warm=False):
     return lines
 
 
-def plate_levels(setup, band, vctrl):
+def plate_levels(setup, band, vctrl, ring1=0.0, name="plates"):
     """Settled start of each band capacitor plate and the oscillator's frequency there, from a short
-    run of the oscillator alone at the band and control voltage."""
+    run of the oscillator alone at the band and control voltage, started with ring1 at `ring1`.
+
+    The starts hold for that start of the ring only: an off plate's charge follows its ring node.
+    """
     off = off_plates(band)
     script = ["set wr_singlescale", *settle_plates(setup, band, vctrl),
               *[f"echo plate_{plate} = $&level_{plate}" for plate in PLATES],
               f"tran 10p {PLATE_CHECK:.3g} 0 10p",
-              f"wrdata plates.txt v(out) {' '.join(f'v(xvco.{plate})' for plate in off)}"]
-    minutes = simulate(setup, "plates", "\n".join([*oscillator_lines(), *control(*script)]))
-    levels = read_values((setup["folder"] / "plates.log").read_text(), [f"plate_{plate}" for plate in PLATES])
-    table = read_waves(setup["folder"] / "plates.txt", ["out", *off])
+              f"wrdata {name}.txt v(out) {' '.join(f'v(xvco.{plate})' for plate in off)}"]
+    minutes = simulate(setup, name, "\n".join([*oscillator_lines(ring1), *control(*script)]))
+    levels = read_values((setup["folder"] / f"{name}.log").read_text(), [f"plate_{plate}" for plate in PLATES])
+    table = read_waves(setup["folder"] / f"{name}.txt", ["out", *off])
     frequency = mean_frequency(rises(table, "out", setup["vdd"] / 2), VCO_SETTLE, PLATE_CHECK)
     late = table["time"] > PLATE_CHECK - PLATE_READ
     for plate in off:

@@ -43,6 +43,14 @@ ICP_CODE       = 1
 MODE           = 1
 
 
+class CaptureTooClose(BenchError):
+    """The restart's REF0 rise fell inside the guard of a VCO edge."""
+
+    def __init__(self, message, margin):
+        super().__init__(message)
+        self.margin = margin
+
+
 def top_instance():
     trims = " ".join(f"t{name}{bit}" for name in "zhl" for bit in range(6, -1, -1))
     return (f"xdut refin clkout mode sync rstb pfd_en band2 band1 band0 {trims} icp1 icp0 preset tap1 tap0 "
@@ -117,13 +125,18 @@ def loads():
 def coupling_lead(setup, band, trims):
     """Input means from the whole chip's operating point, then each input's gain and lead at 20 MHz.
 
-    The whole chip is used, so every coupling network sees its own loads.
+    The whole chip is used, so every coupling network sees its own loads. It is held in reset, as at
+    power-up: with rstb high the zero comparator's input sits at its threshold at DC, so its output
+    and REF0 sit near their trip points and lead the divider and the ring to an operating point that
+    Newton's method did not reach at ss_hot (gmin and source stepping failed, and ngspice's transient
+    operating point then ran without end). Reset leaves the front end's inputs as they are: at tt
+    the means, gains and leads agreed with those taken out of reset to five digits.
     """
     inputs = comparator_inputs()
     names = [f"{kind}_{name}" for name in inputs for kind in ("mean", "lead", "gain")] + ["pad_lead", "pad_gain"]
     body = "\n".join([
         *controls(band, trims, preset=False, tap=1, mode=MODE),
-        *logic_drivers(rstb=[(0, 1)], sync=[(0, 0)], pfd_en=[(0, 0)]),
+        *logic_drivers(rstb=[(0, 0)], sync=[(0, 0)], pfd_en=[(0, 0)]),
         "Vsine emf 0 dc 0 ac 1",
         "Rsource emf refin 50",
         "Cpad refin 0 1p $ pad and ESD, estimate",
@@ -209,7 +222,7 @@ def lock_run(setup, band, trims, vctrl, coupling, stop, name, release=None, shif
         *loads(),
         f".ic v(xdut.vctrl)={vctrl:.5f}",
         *[f".ic v(xdut.xcmp_{key}.thr)={value:.6g}" for key, value in coupling.get("thresholds", {}).items()],
-        *[".ic v(xdut.xvco.ring1)=0"] * ("vco" not in setup.get("stand_in_names", [])),
+        *[f".ic v(xdut.xvco.ring1)={coupling.get('ring1', 0.0):.6g}"] * ("vco" not in setup.get("stand_in_names", [])),
         *[f".ic v(xdut.xvco.{plate})={level:.6g}" for plate, level in coupling.get("plates", {}).items()
           if "vco" not in setup.get("stand_in_names", [])],
         f".save {' '.join(probes)}",
@@ -277,21 +290,29 @@ def restart_figures(table, vdd, name, release):
     half = vdd / 2
     refm = measure.edge_times(table["time"], table["refm"], half, "rise")
     div = measure.edge_times(table["time"], table["div"], half, "rise")
-    ref0 = measure.edge_times(table["time"], table["ref0"], half, "rise")
-    clock = measure.edge_times(table["time"], table["vco_out"], half, "rise")
     released = refm[(refm > release) & (refm < table["time"][-1] - SAMPLER_READ)]
     ref_times, errors = measure.pfd_errors(released, div, window=3e-9)
     first = float(ref_times[0])
     error = measure.restart_error(ref_times, errors, first, 2 * PERIOD)
+    capture, margin = capture_margin(table, vdd, name)
+    print(f"{name}_restart_error_ps = {error * 1e12:.2f}")
+    print(f"{name}_capture_margin = {margin:.3f}")
+    return error, first, capture
+
+
+def capture_margin(table, vdd, name):
+    """The restart's REF0 rise and its distance to the capturing VCO rise, in VCO cycles, refused
+    inside the guard of either VCO edge."""
+    half = vdd / 2
+    ref0 = measure.edge_times(table["time"], table["ref0"], half, "rise")
+    clock = measure.edge_times(table["time"], table["vco_out"], half, "rise")
     capture = first_rise_after(ref0, SINE_START - 10e-9)
     period = float(np.median(np.diff(clock[(clock > capture - 10e-9) & (clock < capture + 10e-9)])))
     margin = (first_rise_after(clock, capture) - capture) / period
-    print(f"{name}_restart_error_ps = {error * 1e12:.2f}")
-    print(f"{name}_capture_margin = {margin:.3f}")
     if not CAPTURE_GUARD < margin < 1 - CAPTURE_GUARD:
-        raise BenchError(f"the {name} run's REF0 rise falls {margin:.2f} of a VCO cycle before the capturing "
-                         f"edge, too close to a VCO edge to repeat in the next run")
-    return error, first, capture
+        raise CaptureTooClose(f"the {name} run's REF0 rise falls {margin:.2f} of a VCO cycle before the capturing "
+                              f"edge, too close to a VCO edge to repeat in the next run", margin)
+    return capture, margin
 
 
 def start_run(setup, band, trims, vctrl, coupling, taus):
@@ -307,6 +328,7 @@ def start_run(setup, band, trims, vctrl, coupling, taus):
     minutes = lock_run(setup, band, trims, vctrl, coupling, stop=START_STOP, name="start")
     _, names = lock_probes()
     table = measure.read_table(setup["folder"] / "start.txt", names)
+    capture_margin(table, setup["vdd"], "start")
     clock = measure.edge_times(table["time"], table["clkout"], setup["vdd"] / 2, "rise")
     frequency = measure.mean_frequency(clock, SINE_START, START_STOP)
     print(f"start_frequency_mhz = {frequency / 1e6:.3f}")
@@ -845,7 +867,20 @@ def loop_bench(setup):
 
     taus, _ = threshold_tau(setup, trims)
     coupling = dict(coupling_lead(setup, band, trims), plates=plates)
-    coupling, start = start_run(setup, band, trims, start_vctrl, coupling, taus)
+    # The ring starts with ring1 low. Where the restart's REF0 rise then falls within the guard of a
+    # VCO edge, the start run is repeated with ring1 high, which moves the ring's phase at the
+    # restart, on plate starts searched for that start of the ring, and the run on transistors alone
+    # starts the same way.
+    try:
+        coupling, start = start_run(setup, band, trims, start_vctrl, coupling, taus)
+    except CaptureTooClose as error:
+        print(f"start_first_capture_margin = {error.margin:.3f}")
+        plates, again, minutes = blocks.plate_levels(setup, band, vctrl, ring1=setup["vdd"], name="plates_high")
+        print(f"plates_high_frequency_mhz = {again / 1e6:.3f}")
+        print(f"plates_high_minutes = {minutes:.2f}")
+        coupling = dict(coupling, ring1=setup["vdd"], plates=plates)
+        coupling, start = start_run(setup, band, trims, start_vctrl, coupling, taus)
+    print(f"start_ring1_v = {coupling.get('ring1', 0.0):.3f}")
     parameters, trims, coupling, moved = chip_calibration(parameters, band, vctrl, trims, coupling, start, setup["vdd"])
     start = dict(start, error=start["error"] - moved)
     stand_ins, behavioural_error = behavioural_blocks(setup, parameters, band, vctrl, start)

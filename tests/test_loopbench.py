@@ -461,6 +461,40 @@ def test_release_without_fbclk_fall_fails():
         loopbench.release_instant(table, VDD)
 
 
+def capture_table(ref0_rise, clock_phase, period=1.04e-9):
+    """REF0 rising once at `ref0_rise`, and a VCO clock of `period` whose rises sit at `clock_phase` cycles."""
+    time = np.arange(0.0, 60e-9, 5e-12)
+    rises = [(n + clock_phase) * period for n in range(int(60e-9 / period) - 1)]
+    return {"time": time, "ref0": ramp_wave(time, [ref0_rise], [ref0_rise + 25e-9], edge=0.05e-9),
+            "vco_out": ramp_wave(time, rises, [t + period / 2 for t in rises], edge=0.05e-9)}
+
+
+@pytest.mark.parametrize("phase, margin", [(0.3, 0.35), (0.7, 0.75)])
+def test_capture_margin_known(phase, margin):
+    # REF0 at 25.95 ns is 24.952 cycles of 1.04 ns in, so the next rise of a clock at phase p
+    # comes (p + 25 - 24.952) or (p + 24 - 24.952) cycles later
+    ref0 = 25.95e-9
+    capture, found = loopbench.capture_margin(capture_table(ref0, phase), VDD, "start")
+    assert capture == pytest.approx(ref0, abs=10e-12)
+    assert found == pytest.approx((phase - ref0 / 1.04e-9) % 1.0, abs=0.02)
+    assert found == pytest.approx(margin, abs=0.02)
+
+
+@pytest.mark.parametrize("phase", [0.05, 0.85])
+def test_capture_margin_inside_either_guard_fails(phase):
+    with pytest.raises(loopbench.CaptureTooClose) as caught:
+        loopbench.capture_margin(capture_table(25.95e-9, phase), VDD, "start")
+    assert caught.value.margin == pytest.approx((phase - 25.95 / 1.04) % 1.0, abs=0.02)
+    assert isinstance(caught.value, BenchError)
+
+
+def test_capture_margin_without_ref0_rise_fails():
+    table = capture_table(25.95e-9, 0.3)
+    table["ref0"] = np.zeros_like(table["time"])
+    with pytest.raises(BenchError, match="no rise"):
+        loopbench.capture_margin(table, VDD, "start")
+
+
 @pytest.mark.parametrize("rise", [40e-12, 86e-12])
 def test_edge_rise_of_ramps(rise):
     # ramp_wave's linear edges: 10-90% of a full-swing ramp of width w is 0.8 w

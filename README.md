@@ -487,9 +487,16 @@ two-run scheme, because a whole-chip run long enough to settle a 0.2 ns step
 (1.5 us) costs about 33 CPU-minutes a corner. A short run of the oscillator
 alone at the model's band and lock voltage gives each off band plate's settled
 start and a first lock voltage. A three-cycle start run of the whole chip
-with the PFD off, at that voltage, gives each comparator input's charge
+with the PFD off, at that voltage, with ring1 started low, gives each comparator input's charge
 offset, each trim DAC output's steady periodic value, the frequency and the
-error that the divider restart leaves. From the same run each
+error that the divider restart leaves. Where its restart's REF0 rise falls
+within 0.2 of a VCO cycle of either VCO edge, so that a later run might
+capture it on the next or the last edge, the start run is repeated with
+ring1 started high, on plate starts searched again for that start, which
+moves the ring's phase at the restart, and the run on transistors alone
+starts its ring and plates the same way. The coupling gains and
+leads come from the whole chip held in reset (hebedge design failures, note
+9.7). From the same run each
 comparator's threshold is read as the model needs it to give that comparator's
 rise-to-fall spacing, and the model calibrates again on those thresholds; the
 later runs use these codes. The settling run (1.5 us, 30 ps largest step
