@@ -1201,3 +1201,25 @@ captured 0.628 of a cycle before the capturing edge, and the run on
 transistors alone started in lock: its control voltage moved by -0.14 mV
 across the window and its deterministic jitter was 7.22 ps (the loop
 testbench alone at ss_hot under `signoff sim`, outside CI).
+
+9.9 Calibration that never ends at ff_cold
+------------------------------------------
+
+In the sign-off run of commit 0136d0d, with both cells extracted, the model
+testbench's self-test printed one error at ff_cold. The case worst_amplitude
+first searches, in the model, the amplitude and 3-sigma offsets whose
+calibration ends nearest a trim limit, and one of its sixteen calibrations
+(0.64 Vpp, offsets +, + and - on the zero, +A/2 and -A/2 comparators, mode
+1) did not end in 300 windows, so the case stopped before the logic ran.
+Each pass moved the -A/2 trim between codes 121 and 122 (imbalance about
+-120 to -190 at 121 and +140 to +170 at 122), and the zero and +A/2 trims
+stepped out by one code and back within every pass, so the -A/2 channel
+compared its two codes while the other channels stood at different codes,
+and each pass ended on the code it had moved to. The case ran with the
+architecture's comparator noise budget of 0.3 mV; the model testbench's own
+calibration of the same case, with the measured comparator noise, ended at
+code 122. The rule in the model and in the RTL repeats passes until one moves
+no code, with no limit on passes, so a chip in that state would never finish
+calibrating or give a self-test verdict. This is not mended yet: the row
+stands in the pending list, and a limit on passes, in the RTL and the model
+alike, is the fix to be tried.

@@ -27,83 +27,125 @@ trims each comparator's threshold from the bang-bang signs of its two edges.
 
 ## 1. Results
 
-The figures below come from one sign-off run (`make test`, `signoff run
-signoff/hebedge.toml`) on a clean clone of commit b5e83c0 with an empty HOME,
-made on 2026-12-21 on an 8-core machine, which ended SIGNOFF OPEN with exit 0:
-every binding row passed except the three rows of the logic flow, which is not
-built, and the three planted faults were caught. Block rows come from
-schematic simulations with junction areas and estimated wire loads, the model
-rows from the phase-domain model whose parameters the model testbench measured
-on the same schematics at the same corner, and the loop rows from the two runs
-of the loop testbench, on schematics. No layout is drawn yet, so no figure
-comes from an extracted layout. Where a testbench prints a row more than once
-(per comparator, flop, voltage, mode or case) the range is given.
+The figures below come from one sign-off run (`make test`, which runs
+`signoff run` on signoff/frontend.toml and then on signoff/hebedge.toml) on a
+clean clone of commit 0136d0d with an empty HOME, made on 2026-12-22 on an
+8-core machine. The front end's configuration ended SIGNOFF PASS. The loop's
+configuration ended SIGNOFF FAIL: every binding row passed except the three
+rows of the logic flow, which is not built, and the self-test row at ff_cold
+(one error, hebedge design failures, note 9.9), which this run is the first
+to miss and which now stands in the pending list; all four planted faults
+were caught. The comparator and the edge combiner are simulated in every
+testbench of both configurations as Magic extracts them from their drawn
+layouts (capacitance only), and every other block from its schematic with
+junction areas and estimated wire loads. The column "from" of each table says
+which: "extracted" for a row whose testbench holds a drawn cell, "schematic"
+for one that holds none, "model" for the phase-domain model, whose parameters
+the model testbench measured at the same corner on the same netlists, and
+"chip" for the whole chip on transistors with the two drawn cells extracted.
+Where a testbench prints a row more than once (per comparator, flop, voltage,
+mode or case) the range is given.
 
-The block rows are listed in the next table (schematic).
+The next table gives the rows that the drawn cells move, before them (the
+sign-off run of commit b5e83c0 on schematics with estimated wire loads) and
+after them (this run). The offsets are 3 sigma of 20 mismatch samples at tt.
 
-| row | figure | limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| offset_zero, 3 sigma of 20 samples | comparator.offset_zero_mv | +-10 mV | -8.27 worst | | |
-| offset_high, 3 sigma of 20 samples | comparator.offset_high_mv | +-10 mV | -7.46 worst | | |
-| offset_low, 3 sigma of 20 samples | comparator.offset_low_mv | +-10 mV | -6.64 worst | | |
-| trim_step | comparator.trim_step_mv | 0.85 to 1.15 mV | 1.077 to 1.078 | 1.024 | 1.126 to 1.127 |
-| trim_dnl | comparator.trim_dnl_lsb | <= 0.5 LSB | 0.24 to 0.28 | 0.25 to 0.26 | 0.24 to 0.24 |
-| trim_dnl_typical, the trim fault's row | comparator.trim_dnl_lsb | <= 0.5 LSB | 0.24 to 0.28 | | |
-| trim_spare | comparator.trim_spare_mv | >= 0 mV | 16.09 | 2.34 | 15.29 |
-| delay_match | delay.match_ps | +-20 ps | -4.8 to -2.4 | -0.4 to 1.1 | -12.8 to -5.2 |
-| combiner_pulse_schematic | combiner.pulse_ns | 0.4 to 1.0 ns | 0.60 to 0.68 | 0.86 to 0.95 | 0.42 to 0.51 |
-| osc_low | osc.fmin_mhz | <= 720 MHz | 491.0 | 367.7 | 670.7 |
-| osc_high | osc.fmax_mhz | >= 960 MHz | 1441 | 1075 | 1889 |
-| band_overlap | osc.overlap_pct | >= 10 % | 28.5 | 17.8 | 34.1 |
-| divider_speed (lower bound) | divider.fmax_mhz | >= 1250 MHz | 1706 | 1250 | 2313 |
-| divider_headroom (lower bound) | divider.headroom_pct | >= 10 % | 12 | 12.7 | 12 |
-| divider_index, both modes | divider.idx_errors | 0 | 0 | 0 | 0 |
-| divider_restart, both modes | divider.restart_error_ps | +-200 ps | -39.7 to -37.0 | 37.6 to 37.7 | -91.0 to -86.4 |
-| cp_window_low | cp.window_low_v | <= 0.5 V | 0.30 | 0.30 | 0.30 |
-| cp_window_high | cp.window_high_v | >= 1.2 V | 1.50 | 1.40 | 1.50 |
-| updown_match, 0.6 to 1.1 V | cp.updown_match_pct | +-2 % | -1.20 to 0.07 | -1.50 to 0.04 | -1.04 to 0.14 |
-| pfd_disabled | cp.reset_pulses | 0 | 0 | 0 | 0 |
-| detector_gain, +-50 ps | cp.gain_error_pct | +-10 % | 5.98 | 5.96 | 5.96 |
-| sampler_offset, 0.6 to 1.1 V | bbflops.offset_ps | +-10 ps | -0.17 to 3.13 | -7.66 to 4.16 | -0.22 to 3.99 |
-| sampler_sign | bbflops.sign_errors | 0 | 0 | 0 | 0 |
-| startup_bias | startup.bias_ua | 14 to 26 uA | 19.7 | 19.3 | 19.7 |
-| startup_ring | startup.ring_mhz | >= 300 MHz | 475 | 349 | 657 |
+| row | limit | before, tt | before, ss_hot | before, ff_cold | after, tt | after, ss_hot | after, ff_cold |
+|---|---|---|---|---|---|---|---|
+| offset_zero (mV) | +-10 | -8.27 | | | -5.12 | | |
+| offset_high (mV) | +-10 | -7.46 | | | -6.93 | | |
+| offset_low (mV) | +-10 | -6.64 | | | 7.38 | | |
+| trim_step (mV) | 0.85 to 1.15 | 1.077 to 1.078 | 1.024 | 1.126 to 1.127 | 1.078 | 1.018 | 1.126 to 1.127 |
+| trim_spare (mV) | >= 0 | 16.09 | 2.34 | 15.29 | 16.17 | 1.39 | 14.58 |
+| delay_match (ps) | +-20 | -4.8 to -2.4 | -0.4 to 1.1 | -12.8 to -5.2 | -3.6 to -2.1 | -1.1 to -0.1 | -12.1 to -5.0 |
+| combiner pulse (ns) | 0.4 to 1.0 | 0.60 to 0.68 | 0.86 to 0.95 | 0.42 to 0.51 | 0.60 to 0.70 | 0.88 to 0.95 | 0.42 to 0.53 |
+| lock_frequency (ppm) | <= 100 | 2.2 | 5.9 | 11.6 | 5.8 | 5.7 | 7.7 |
+| lock_phase (ps) | <= 100 | 34.5 | 37.8 | 29.3 | 33.5 | 45.4 | 25.0 |
+| spur (dBc) | <= -35 | -44.7 | -45.2 | -39.8 | -43.4 | -48.5 | -38.3 |
+| deterministic_jitter (ps) | <= 15 | 5.33 | 4.46 | 11.77 | 4.67 | 7.22 | 9.06 |
+| model_agreement (%) | <= 20 | 8.5 | 8.3 | 3.8 | 8.6 | 8.2 | 5.3 |
+| selftest (errors) | 0 | 0 | 0 | 0 | 0 | 0 | **1** |
 
-The oscillator figures are taken with the band capacitor plates settled
-(hebedge design failures, note 2.5). The divider search starts 12% above the
-VCO's clamp frequency (or at 1250 MHz) and stops at the first pass, so its two
-figures are lower bounds.
-The pump window figures at 0.30 V are the end of the testbench's sweep.
+The combiner's pulse after drawing comes from the front end's row
+combiner_pulse; before, from the loop configuration's schematic row of the
+same testbench. The long delay stage was shortened to 0.73 um when the drawn
+cell first read 0.998 ns at ss_hot (note 9.6), so the "before" pulse is that
+of the 0.8 um stage. The lock rows moved by up to 7.6 ps of phase, the spur
+by up to 3.3 dB (at ss_hot, better) and the deterministic jitter by -2.7 to
++2.8 ps. The least trim spare, at the +A/2 trim's high end at ss_hot, fell
+from 2.34 to 1.39 mV.
 
-The divider testbench runs both modes at every corner. Its first DIV rise after
-the restarting REF0 rise came 4.130, 4.204 and 4.076 ns after it in the
-960 MHz mode and 4.127, 4.204 and 4.080 ns in the 720 MHz mode at tt, ss_hot
-and ff_cold. The detector gain is the slope of the net charge of an edge pair
-over +-50 ps about its balance, 53.7, 44.4 and 67.3 uA, against the static
-pump current of 50.7, 41.9 and 63.5 uA. The comparator testbench prints the
-spare at both ends of each +-A/2 trim with a 10 mV offset against it (22.1
-and 16.1, 20.2 and 18.7 mV at tt, 28.8 and 2.3, 8.9 and 23.1 mV at ss_hot,
-15.3 and 29.8, 29.9 and 15.3 mV at ff_cold, +A/2 then -A/2, low end first).
+The block rows are listed in the next table.
 
-The model rows are listed in the next table (model, parameters from the
-schematic blocks at each corner). Bandwidth and peaking are printed once per
-mode, the spur once per case over 0.64, 0.8 and 0.96 Vpp and every sign
-pattern of 3-sigma offsets in both modes, and the random jitter is an
-estimate from device noise and simulated sensitivities, not a noise
-simulation.
+| row | figure | limit | from | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| offset_zero, 3 sigma of 20 samples | comparator.offset_zero_mv | +-10 mV | extracted | -5.12 worst | | |
+| offset_high, 3 sigma of 20 samples | comparator.offset_high_mv | +-10 mV | extracted | -6.93 worst | | |
+| offset_low, 3 sigma of 20 samples | comparator.offset_low_mv | +-10 mV | extracted | 7.38 worst | | |
+| trim_step | comparator.trim_step_mv | 0.85 to 1.15 mV | extracted | 1.078 | 1.018 | 1.126 to 1.127 |
+| comparator_trim_step, front end | comparator.trim_step_mv | 0.85 to 1.15 mV | extracted | 1.078 | 1.018 | 1.126 to 1.127 |
+| trim_dnl | comparator.trim_dnl_lsb | <= 0.5 LSB | extracted | 0.25 to 0.26 | 0.24 to 0.26 | 0.24 to 0.25 |
+| trim_dnl_typical, the trim fault's row | comparator.trim_dnl_lsb | <= 0.5 LSB | extracted | 0.25 to 0.26 | | |
+| trim_spare | comparator.trim_spare_mv | >= 0 mV | extracted | 16.17 | 1.39 | 14.58 |
+| delay_match | delay.match_ps | +-20 ps | extracted | -3.6 to -2.1 | -1.1 to -0.1 | -12.1 to -5.0 |
+| combiner_pulse, front end | combiner.pulse_ns | 0.4 to 1.0 ns | extracted | 0.60 to 0.70 | 0.88 to 0.95 | 0.42 to 0.53 |
+| osc_low | osc.fmin_mhz | <= 720 MHz | schematic | 491.0 | 367.7 | 670.7 |
+| osc_high | osc.fmax_mhz | >= 960 MHz | schematic | 1441 | 1075 | 1889 |
+| band_overlap | osc.overlap_pct | >= 10 % | schematic | 28.5 | 17.8 | 34.1 |
+| divider_speed (lower bound) | divider.fmax_mhz | >= 1250 MHz | schematic | 1706 | 1250 | 2313 |
+| divider_headroom (lower bound) | divider.headroom_pct | >= 10 % | schematic | 12 | 12.7 | 12 |
+| divider_index, both modes | divider.idx_errors | 0 | schematic | 0 | 0 | 0 |
+| divider_restart, both modes | divider.restart_error_ps | +-200 ps | schematic | -39.7 to -37.0 | 37.6 to 37.7 | -91.0 to -86.4 |
+| cp_window_low | cp.window_low_v | <= 0.5 V | schematic | 0.30 | 0.30 | 0.30 |
+| cp_window_high | cp.window_high_v | >= 1.2 V | schematic | 1.50 | 1.40 | 1.50 |
+| updown_match, 0.6 to 1.1 V | cp.updown_match_pct | +-2 % | schematic | -1.20 to 0.07 | -1.50 to 0.04 | -1.04 to 0.14 |
+| pfd_disabled | cp.reset_pulses | 0 | schematic | 0 | 0 | 0 |
+| detector_gain, +-50 ps | cp.gain_error_pct | +-10 % | schematic | 5.98 | 5.96 | 5.96 |
+| sampler_offset, 0.6 to 1.1 V | bbflops.offset_ps | +-10 ps | schematic | -0.17 to 3.13 | -7.66 to 4.16 | -0.22 to 3.99 |
+| sampler_sign | bbflops.sign_errors | 0 | schematic | 0 | 0 | 0 |
+| startup_bias | startup.bias_ua | 14 to 26 uA | schematic | 19.7 | 19.3 | 19.7 |
+| startup_ring | startup.ring_mhz | >= 300 MHz | schematic | 475 | 349 | 657 |
 
-| row | figure | limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| bandwidth | model.bandwidth_mhz | 3 to 6 MHz | 4.09 to 5.04 | 3.05 to 3.78 | 4.98 to 5.90 |
-| bandwidth_typical, the loop-filter fault's row | model.bandwidth_mhz | 3 to 6 MHz | 4.09 to 5.04 | | |
-| peaking | model.peaking_db | <= 2 dB | 0.95 to 1.10 | 0.94 to 1.10 | 1.06 to 1.20 |
-| spur | model.spur_dbc | <= -35 dBc | -44.7 worst | -45.2 worst | -39.8 worst |
-| spur_stretch | model.spur_dbc | <= -45 dBc | **-44.7** worst | -45.2 worst | **-39.8** worst |
-| random_jitter (estimate) | model.rj_ps | <= 10 ps | 6.71 to 8.25 | 7.52 to 8.88 | 6.05 to 7.22 |
-| random_jitter_stretch | model.rj_ps | <= 7 ps | **6.71 to 8.25** | **7.52 to 8.88** | **6.05 to 7.22** |
-| lock_time | model.lock_time_us | <= 5 us | 0.77 to 0.80 | 1.15 to 1.22 | 0.55 |
-| selftest | model.selftest_errors | 0 | 0 | 0 | 0 |
-| trim_ends, codes left at either end | model.trim_spare_codes | >= 1 | 17 | 4 | 4 |
+The comparator testbench holds the drawn comparator (extracted) with the
+reference bias and bias schematics, the delay testbench the drawn comparators
+and combiner, and the front end's rows are the same two testbenches under
+signoff/frontend.toml. The oscillator figures are taken with the band
+capacitor plates settled (hebedge design failures, note 2.5). The divider
+search starts 12% above the VCO's clamp frequency (or at 1250 MHz) and stops
+at the first pass, so its two figures are lower bounds. The pump window
+figures at 0.30 V are the end of the testbench's sweep.
+
+The divider testbench runs both modes at every corner. Its figures are those
+of the run of commit b5e83c0, whose testbench and blocks this run shares: its
+first DIV rise after the restarting REF0 rise came 4.130, 4.204 and 4.076 ns
+after it in the 960 MHz mode and 4.127, 4.204 and 4.080 ns in the 720 MHz
+mode at tt, ss_hot and ff_cold. In this run the detector gain, the slope of the net
+charge of an edge pair over +-50 ps about its balance, was 53.7, 44.4 and
+67.3 uA at tt, ss_hot and ff_cold, against the static pump current of 50.7, 41.9 and 63.5 uA. The
+comparator testbench prints the spare at both ends of each +-A/2 trim with a
+10 mV offset against it (22.1 and 16.2, 21.1 and 17.9 mV at tt, 29.2 and
+1.4, 9.9 and 21.5 mV at ss_hot, 15.1 and 30.1, 30.8 and 14.6 mV at ff_cold,
++A/2 then -A/2, low end first).
+
+The model rows are listed in the next table (model, parameters measured on
+the extracted comparator and combiner and the schematics of the other blocks
+at each corner). Bandwidth and peaking are printed once per mode, the spur
+once per case over 0.64, 0.8 and 0.96 Vpp and every sign pattern of 3-sigma
+offsets in both modes, and the random jitter is an estimate from device
+noise and simulated sensitivities, not a noise simulation.
+
+| row | figure | limit | from | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| bandwidth | model.bandwidth_mhz | 3 to 6 MHz | model | 4.09 to 5.04 | 3.05 to 3.78 | 4.98 to 5.90 |
+| bandwidth_typical, the loop-filter fault's row | model.bandwidth_mhz | 3 to 6 MHz | model | 4.09 to 5.04 | | |
+| peaking | model.peaking_db | <= 2 dB | model | 0.95 to 1.10 | 0.94 to 1.10 | 1.06 to 1.20 |
+| spur | model.spur_dbc | <= -35 dBc | model | -43.4 worst | -48.5 worst | -38.3 worst |
+| spur_stretch | model.spur_dbc | <= -45 dBc | model | **-43.4** worst | -48.5 worst | **-38.3** worst |
+| random_jitter (estimate) | model.rj_ps | <= 10 ps | model | 6.70 to 8.24 | 7.51 to 8.87 | 6.04 to 7.21 |
+| random_jitter_stretch | model.rj_ps | <= 7 ps | model | **6.70 to 8.24** | **7.51 to 8.87** | **6.04 to 7.21** |
+| lock_time | model.lock_time_us | <= 5 us | model | 0.77 to 0.78 | 1.17 to 1.22 | 0.55 |
+| selftest | model.selftest_errors | 0 | model and RTL | 0 | 0 | **1** |
+| trim_ends, codes left at either end | model.trim_spare_codes | >= 1 | model | 18 | 6 | 5 |
 
 The model takes the detector gain from the block measurement's charge against
 skew (54.6, 45.2 and 68.9 uA at tt, ss_hot and ff_cold), and R1 was shortened
@@ -112,18 +154,22 @@ to keep the bandwidth inside 3 to 6 MHz on it (hebedge design failures, note
 are thin (1.8% at ss_hot, 1.6% at ff_cold). The spur's worst case is at
 ff_cold, 960 MHz and 0.64 Vpp. The trim_ends row counts the codes left below
 the lowest and above the highest code of the model's 48 calibrations at each
-corner. The least, 4 codes, is at the -A/2 trim at ss_hot (0.96 Vpp) and at
-ff_cold (0.64 Vpp), and the self-test case at the amplitude and offsets
-nearest a limit passed at every corner. The stretch rows of the spur at tt
-and ff_cold and of the random jitter are missed (bold), and gate nothing. In the
-model testbench runs of commit 56bbbac, before the plate circuit, most of the
-jitter came from the ring devices (35 to 58%) and the VCO's current reference
-(39 to 62%), while comparators, pump and R1 gave 1 to 3% each. The plots of
-phase noise by source (doc/plots/phase_noise_*.png) were redrawn by
-tools/noise_plot.py from this run's model testbench.
+corner. The least, 5 codes, is at the -A/2 trim's high end at ff_cold
+(0.64 Vpp), and 6 at its low end at ss_hot. The self-test missed at ff_cold
+because the model's search for its worst case met a calibration that never
+ends (note 9.9); the other four self-test cases passed there, and all five
+at tt and ss_hot. The stretch rows of the spur at tt and ff_cold and of the
+random jitter are missed (bold), and gate nothing. In the model testbench
+runs of commit 56bbbac, before the plate circuit, most of the jitter came
+from the ring devices (35 to 58%) and the VCO's current reference (39 to
+62%), while comparators, pump and R1 gave 1 to 3% each; in this run's
+estimate at ff_cold they gave 35 to 36%, 60 to 63% and under 3% each. The
+plots of phase noise by source (doc/plots/phase_noise_*.png) were drawn by
+tools/noise_plot.py from the model testbench of the run of commit b5e83c0,
+on schematics, and were not redrawn from this run.
 
 The control logic rows are listed in the next table (logic testbench, no
-corner).
+corner, RTL).
 
 | row | figure | limit | result |
 |---|---|---|---|
@@ -131,22 +177,22 @@ corner).
 | logic_reset | logic.reset_unknowns | 0 | 0 |
 | logic_latches | logic.latches | 0 | 0 |
 
-The loop rows are listed in the next table (schematic, noiseless
-transients). The frequency, phase and model-agreement rows come from the
-settling run (1.5 us at a 30 ps largest step, oscillator and divider
-behavioural and fitted at the corner, every other block transistors); the jitter and power rows come from
+The loop rows are listed in the next table (chip, noiseless transients). The
+frequency, phase and model-agreement rows come from the settling run (1.5 us
+at a 30 ps largest step, oscillator and divider behavioural and fitted at the
+corner, every other block transistors); the jitter and power rows come from
 ten reference cycles on transistors alone, started in lock, whose window
 opens two reference cycles after release.
 
-| row | figure | limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| lock_typical_frequency | loop.freq_error_ppm | <= 100 ppm | 2.2 | | |
-| lock_typical_phase | loop.phase_error_ps | <= 100 ps | 34.5 | | |
-| lock_frequency | loop.freq_error_ppm | <= 100 ppm | 2.2 | 5.9 | 11.6 |
-| lock_phase | loop.phase_error_ps | <= 100 ps | 34.5 | 37.8 | 29.3 |
-| deterministic_jitter | loop.dj_pp_ps | <= 15 ps | 5.33 | 4.46 | 11.77 |
-| power | loop.power_mw | <= 20 mW | 6.29 | | |
-| model_agreement | loop.step_error_pct | <= 20 % | 8.5 | 8.3 | 3.8 |
+| row | figure | limit | from | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| lock_typical_frequency | loop.freq_error_ppm | <= 100 ppm | chip | 5.8 | | |
+| lock_typical_phase | loop.phase_error_ps | <= 100 ps | chip | 33.5 | | |
+| lock_frequency | loop.freq_error_ppm | <= 100 ppm | chip | 5.8 | 5.7 | 7.7 |
+| lock_phase | loop.phase_error_ps | <= 100 ps | chip | 33.5 | 45.4 | 25.0 |
+| deterministic_jitter | loop.dj_pp_ps | <= 15 ps | chip | 4.67 | 7.22 | 9.06 |
+| power | loop.power_mw | <= 20 mW | chip | 6.44 | | |
+| model_agreement | loop.step_error_pct | <= 20 % | chip and model | 8.6 | 8.2 | 5.3 |
 
 The next table gives what else the two runs printed.
 
@@ -154,77 +200,82 @@ The next table gives what else the two runs printed.
 |---|---|---|---|
 | band, lock voltage of the model (V) | 6, 0.627 | 7, 0.866 | 3, 0.743 |
 | oscillator alone there, plates settled (MHz) | 955.0 | 959.0 | 959.2 |
-| start run: control voltage (V), frequency (MHz) | 0.6359, 959.15 | 0.8687, 958.24 | 0.7443, 958.95 |
-| trims zero, +A/2, -A/2 of the model's calibration | 64, 62, 66 | 60, 68, 52 | 64, 54, 82 |
-| trims after calibration on the start run's thresholds | 65, 64, 67 | 61, 70, 54 | 66, 56, 77 |
-| error left by the divider restart, start run (ps) | -494 | +426 | -397 |
-| PFD release, first FBCLK fall after the restart's REF0 rise (ns) | 1.584 | 2.585 | 1.661 |
-| DIV rise of the transistor divider, 10 to 90% (ps) | 67.6 | 82.8 | 58.3 |
-| change between the last two ten-cycle windows, settling run (ps) | 4.9 | 8.9 | 3.4 |
-| step seen by the transistors (ps) | 190.3 | 187.5 | 210.4 |
-| largest static difference, model against transistors (ps) | 15.9 | 14.3 | 12.1 |
+| start run: control voltage (V), frequency (MHz) | 0.6359, 959.14 | 0.8687, 958.12 | 0.7443, 958.95 |
+| start run: ring1 started at (V), restart capture before the VCO rise (cycles) | 0, 0.278 | 1.71, 0.628 (0.150 with ring1 low) | 0, 0.405 |
+| trims zero, +A/2, -A/2 of the model's calibration | 64, 61, 65 | 61, 68, 53 | 64, 54, 81 |
+| trims after calibration on the start run's thresholds | 64, 63, 67 | 61, 70, 55 | 66, 56, 77 |
+| error left by the divider restart, start run (ps) | +445 | -222 | -490 |
+| PFD release, first FBCLK fall after the restart's REF0 rise (ns) | 2.553 | 1.952 | 1.596 |
+| DIV rise of the transistor divider, 10 to 90% (ps) | 66.8 | 81.9 | 58.3 |
+| change between the last two ten-cycle windows, settling run (ps) | 4.2 | 8.3 | 0.3 |
+| step seen by the transistors (ps) | 185.2 | 189.3 | 195.5 |
+| largest static difference, model against transistors (ps) | 15.2 | 15.7 | 7.7 |
 | IDX faults, wrong sampler signs, wrong pump signs, both runs | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| start and end control voltage of the transistor run (V) | 0.6375, 0.6374 | 0.8730, 0.8728 | 0.7458, 0.7458 |
-| control voltage change across the window (mV) | +0.011 | -0.058 | +0.061 |
-| frequency error, first and last half of the window (ppm) | -6.2, +0.0 | +2.2, -5.0 | +4.1, +0.1 |
-| jitter of the window's last half (ps) | 5.09 | 2.86 | 7.73 |
-| edge errors of the transistor run by index (ps) | -9.4 to +30.1 | -7.8 to +28.9 | -26.1 to +22.9 |
-| supply power of the transistor run (mW) | 6.29 | 5.99 | 7.07 |
+| start and end control voltage of the transistor run (V) | 0.6375, 0.6374 | 0.8733, 0.8727 | 0.7458, 0.7458 |
+| control voltage change across the window (mV) | +0.007 | -0.143 | +0.076 |
+| frequency error, first and last half of the window (ppm) | -11.4, -1.7 | -0.7, -16.8 | -14.9, +8.2 |
+| jitter of the window's last half (ps) | 3.50 | 3.70 | 4.53 |
+| supply power of the transistor run (mW) | 6.44 | 6.11 | 7.22 |
 
 The loop settles from the 0.2 ns step on the right pattern at every corner,
 and its response follows the model's within 9% of the step. The PFD is
 released at the first FBCLK fall after the restart, in the short gap before
 edge 1, as the logic releases it, and the reference shift that takes out the
 restart error is ramped in between edge 0 and edge 1. The run on transistors
-alone starts in lock: its control voltage moves by 0.07 mV or less across
-the window and its frequency error stays within 7 ppm. The deterministic
-jitter that remains is the pattern's own static error, each edge index's mean
-error after calibration. The lock plots (doc/plots/lock_*.png) and the tuning
-plot were drawn by tools/plots.py from the settling waveforms and the osc
-testbench of the same run.
+alone starts in lock: its control voltage moves by 0.15 mV or less across
+the window and its frequency error stays within 17 ppm. At ss_hot the start
+run captured the restart 0.150 of a VCO cycle from an edge with ring1 low, so
+it was repeated with ring1 high (note 9.8). The deterministic jitter that
+remains is the pattern's own static error, each edge index's mean error
+after calibration. The lock plots (doc/plots/lock_*.png) and the tuning plot
+were drawn by tools/plots.py from the settling waveforms and the osc
+testbench of the run of commit b5e83c0, on schematics, and were not redrawn
+from this run.
 
 ## 2. Run time
 
-The minutes of each testbench in the sign-off run of commit b5e83c0 are given
+The minutes of each testbench in the sign-off run of commit 0136d0d are given
 in the next table, as the span of its run folder's files while up to eight
 testbenches ran at once on the machine's 8 cores. Each runs one thread, so
 the span is close to its CPU time, with some waiting for a core in it.
 
-| testbench | tt | ss_hot | ff_cold | samples | all corners |
-|---|---|---|---|---|---|
-| comparator | 0.8 | 0.8 | 1.1 | under 0.1 each (20 at tt) | 2.7 and the samples |
-| delay | 1.5 | 1.8 | 1.7 | | 5.0 |
-| combiner | 0.4 | 0.4 | 0.5 | | 1.3 |
-| osc | 2.8 | 2.6 | 2.8 | | 8.2 |
-| divider | 4.0 | 3.8 | 4.5 | | 12.3 |
-| cp | 1.9 | 2.0 | 2.2 | | 6.1 |
-| bbflops | 2.3 | 2.3 | 2.5 | | 7.1 |
-| startup | 0.4 | 0.4 | 0.4 | | 1.2 |
-| model | 7.5 | 7.7 | 11.3 | | 26.5 |
-| loop | 39.0 | 35.9 | 45.1 | | 120.0 |
-| logic (no corner) | 1.6 | | | | 1.6 |
-| faults: comparator, logic, model at tt | | | | | 0.6, 2.6, 7.0 |
+| configuration | testbench | tt | ss_hot | ff_cold | samples | all corners |
+|---|---|---|---|---|---|---|
+| frontend | comparator | 1.0 | 0.9 | 1.5 | | 3.4 |
+| frontend | combiner | 0.4 | 0.3 | 0.3 | | 1.0 |
+| frontend | DRC, LVS and extraction of both cells | | | | | under 0.2 |
+| frontend | fault layout_dummy_leg_shorted | | | | | under 0.1 |
+| hebedge | comparator | 0.9 | 1.0 | 1.6 | under 0.1 each (20 at tt, 1.4 in all) | 3.5 and the samples |
+| hebedge | delay | 1.8 | 2.0 | 2.3 | | 6.1 |
+| hebedge | osc | 1.0 | 1.1 | 1.0 | | 3.1 |
+| hebedge | divider | 1.6 | 1.6 | 1.7 | | 4.9 |
+| hebedge | cp | 0.8 | 0.7 | 0.9 | | 2.4 |
+| hebedge | bbflops | 0.9 | 0.8 | 1.0 | | 2.7 |
+| hebedge | startup | 0.3 | 0.2 | 0.2 | | 0.7 |
+| hebedge | model | 4.8 | 4.8 | 8.3 | | 17.9 |
+| hebedge | loop | 26.8 | 26.9 | 30.5 | | 84.2 |
+| hebedge | logic (no corner) | 0.6 | | | | 0.6 |
+| hebedge | faults: comparator, logic, model at tt | | | | | 0.6, 0.9, 3.3 |
 
-The whole CI job (Python set-up, 416 unit tests and the sign-off) took 58.2
-minutes of wall time and 197.2 CPU-minutes (195.5 user, 1.7 system), within
-the 200 CPU-minutes that a 2-core machine allows within the CI's 120 minutes,
-but only just. The run of commit 38e36fb, the same testbenches before the
-logic repairs, took 157.3 CPU-minutes and 46.3 minutes on the same machine
-earlier the same day, and every figure of the two runs is the same. The
-difference is mostly the machine's speed: the same settling deck at tt took
-13.86 CPU-minutes in the later run against 10.70, and the osc testbench 2.8
-against 1.6. The logic testbench grew from 0.6 to 1.6 minutes with its new
-cases and netlist check, and the logic fault reruns it. The run of commit
-58354ec had taken 229.1 CPU-minutes. Since then the two circuit faults aim
-at rows held at tt alone, so the model testbench runs four times instead of
-six, the settling run takes a 30 ps largest step, the block measurement and
-the cp testbench take the pump charge on the second edge pair instead of the
-fourth and the seventh, and the tuning curves search the band plates warm
-from the point before (hebedge design failures, note 1.17). The loop
-testbench printed its own CPU-minutes in the run of b5e83c0: the block
-measurement 4.45, 4.50 and 5.66, the start run 3.98, 3.52 and 4.20, the
-settling run 13.86, 12.06 and 15.47 and the run on transistors alone 15.53,
-14.57 and 17.99 at tt, ss_hot and ff_cold.
+The whole CI job (Python set-up, 423 unit tests, the layouts and both
+sign-off configurations) took 38.2 minutes of wall time and 137.5
+CPU-minutes (136.2 user, 1.3 system), within the 200 CPU-minutes that a
+2-core machine allows within the CI's 120 minutes. The same testbenches on
+schematics took 197.2 CPU-minutes in the run of commit b5e83c0 and 157.3 in
+that of commit 38e36fb, on a slower or busier machine: the osc testbench
+alone took 2.8 and 1.6 minutes there against 1.0 here, so the machine, not
+the drawn cells, sets most of the difference. The run of commit 58354ec had
+taken 229.1 CPU-minutes. Since then the two circuit faults aim at rows held
+at tt alone, so the model testbench runs four times instead of six, the
+settling run takes a 30 ps largest step, the block measurement and the cp
+testbench take the pump charge on the second edge pair instead of the fourth
+and the seventh, and the tuning curves search the band plates warm from the
+point before (hebedge design failures, note 1.17). The loop testbench
+printed its own CPU-minutes in this run: the block measurement 3.40, 3.06
+and 4.60, the start run 3.19, 2.80 and 3.88, the settling run 10.10, 8.67
+and 10.18 and the run on transistors alone 9.71, 8.93 and 10.96 at tt,
+ss_hot and ff_cold; at ss_hot the repeated start run (note 9.8) added about
+2.8.
 
 ## 3. Set-up and use
 
@@ -314,7 +365,7 @@ extracts them (capacitance only), and the front end's configuration
 (signoff/frontend.toml) holds their DRC in the kit's KLayout deck and Magic's
 full rules, their netgen LVS and the rows of the drawn cells. The next table
 gives what that configuration printed in the sign-off run of commit
-LAYOUT_RUN.
+0136d0d.
 
 | cell | size (um) | area (um2) | wiring capacitance (fF) | devices matched in LVS |
 |---|---|---|---|---|
@@ -572,7 +623,7 @@ are aimed at rows held at tt alone, the trim DNL and the bandwidth there, and
 each reruns its testbench once. The rows trim_dnl and bandwidth hold every
 corner in the main run. The layout fault is drawn by a patch to the layout
 script, and `make layout` draws the GDS again in the copy. The sign-off run
-of commit FAULT_RUN caught all four.
+of commit 0136d0d caught all four.
 
 ## 8. Documents
 
