@@ -1220,6 +1220,15 @@ architecture's comparator noise budget of 0.3 mV; the model testbench's own
 calibration of the same case, with the measured comparator noise, ended at
 code 122. The rule in the model and in the RTL repeats passes until one moves
 no code, with no limit on passes, so a chip in that state would never finish
-calibrating or give a self-test verdict. This is not mended yet: the row
-stands in the pending list, and a limit on passes, in the RTL and the model
-alike, is the fix to be tried.
+calibrating or give a self-test verdict. Over the three corners, both modes,
+0.64, 0.8 and 0.96 Vpp and the eight offset patterns at that noise, 132 of
+144 calibrations ended in 2 or 3 passes, 4 in 4 or 5, 5 dithered for 56 to
+114 passes before the noise let one end, and 3 never ended, all at ff_cold
+and 0.64 Vpp. Calibration now ends, in the RTL and the model alike, when
+the eighth pass finishes, moved or not (PASS_LIMIT in the RTL's package and
+the model), so a code that moves between two neighbours on every pass ends
+on one of them, one code from balance. The model testbench at ff_cold
+(under `signoff sim`, outside CI) then printed no self-test error, with its
+spur, trim ends and calibrations unchanged, and the logic testbench passed
+every case. The logic testbench holds no case whose calibration dithers, so
+the RTL's limit is run only by the self-test cases around the model.

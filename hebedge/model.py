@@ -22,6 +22,10 @@ FALLING_EDGE        = (3, 2, 4)
 BANDS               = 8
 TRIM_NOMINAL        = 64
 TRIM_MAX            = 127
+# Passes of calibration at most, as the RTL counts them. Calibrations of the
+# sign-off run of commit 0136d0d ended in 2 to 5 passes, or dithered: a code that
+# moves between two neighbours on every pass ends on one of them at the limit.
+PASS_LIMIT          = 8
 WINDOW_CYCLES       = 256
 SEARCH_TARGET       = 256
 LOCK_LIMIT_S        = 100e-12
@@ -1218,22 +1222,25 @@ def calibration_pass_end(codes, start, previous, done):
 
 
 def calibrate_loop(loop, windows=300, seed=1, passes=None):
-    """Passes of calibration_step until one leaves every code where it began; (trims, flags)."""
+    """Passes of calibration_step until one leaves every code where it began, or PASS_LIMIT passes have
+    ended; (trims, flags)."""
     rng = np.random.default_rng(seed)
     codes = list(loop.trims)
     start = list(codes)
     previous = [None] * 3
     done = [False] * 3
     flags = [False] * 3
+    ended = 0
     for _ in range(windows):
         counts = window_counts(loop, rng)
         imbalance = [counts[RISING_EDGE[c]] - counts[FALLING_EDGE[c]] for c in range(3)]
         calibration_step(codes, previous, imbalance, done, flags)
         loop.set_trims(codes)
         if all(done):
+            ended += 1
             if passes is not None:
                 passes.append(tuple(codes))
-            if calibration_pass_end(codes, start, previous, done):
+            if ended >= PASS_LIMIT or calibration_pass_end(codes, start, previous, done):
                 ends = [flag or code in (0, TRIM_MAX) for flag, code in zip(flags, codes)]
                 return tuple(codes), tuple(ends)
     raise ModelError(f"calibration did not finish in {windows} windows")
@@ -1243,7 +1250,7 @@ def calibrate(parameters, mode, amplitude_vpp, offsets_v, band, vctrl, trims=(TR
     """Trims (zero, high, low) and trim-limit flags after repeated passes of the calibration rule.
 
     Each pass runs the rule from the codes the last one finished on, and the first pass from `trims`.
-    Calibration ends after a pass that leaves every code where it began. A flag once set stays set, and
+    Calibration ends after a pass that leaves every code where it began, or after PASS_LIMIT passes. A flag once set stays set, and
     a calibration that ends on code 0 or TRIM_MAX raises it too, as the logic does.
     """
     loop = locked_loop(parameters, mode, band, vctrl, trims, amplitude_vpp, offsets_v)

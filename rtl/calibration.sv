@@ -107,19 +107,32 @@ module calibration
   );
 
   // --------------------------------------------------------------------------
-  // Passes, repeated until one moves no code
+  // Passes, repeated until one moves no code or PASS_LIMIT have run
   // --------------------------------------------------------------------------
 
   // The window that follows the last finish already counts the finished
   // codes, so the restart a cycle later leaves it to open the new pass.
-  assign restart = run && &finished && |moved && !calibrated;
+  // Calibration also ends when the pass numbered PASS_LIMIT finishes, moved
+  // or not, so that a code moving between two neighbours on every pass ends.
+  logic [3:0] passes;
+  logic       last_pass;
+  assign last_pass = passes == 4'(PASS_LIMIT - 1);
+  assign restart   = run && &finished && |moved && !calibrated && !last_pass;
+
+  always_ff @(posedge clk or negedge core_rst_n)
+    if (!core_rst_n)
+      passes <= '0;
+    else if (load)
+      passes <= '0;
+    else if (restart)
+      passes <= passes + 1'b1;
 
   always_ff @(posedge clk or negedge core_rst_n)
     if (!core_rst_n)
       calibrated <= 1'b0;
     else if (load)
       calibrated <= 1'b0;
-    else if (run && &finished && !(|moved))
+    else if (run && &finished && (!(|moved) || last_pass))
       calibrated <= 1'b1;
 
   // A calibration that asked past a limit or ended on code 0 or 127 has no

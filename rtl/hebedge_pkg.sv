@@ -32,6 +32,11 @@ package hebedge_pkg;
   localparam int MONITOR_TOLERANCE  = 5;     // more is above 0.5% of 1024
   localparam int RESTART_LIMIT      = 3;
 
+  // Passes of calibration at most. Calibrations of the model ended in 2 to 5
+  // passes or dithered: a code that moves between two neighbours on every
+  // pass ends on one of them at the limit.
+  localparam int PASS_LIMIT         = 8;
+
   // FBCLK cycles with no toggle of either half-amplitude comparator
   localparam int LOSS_CYCLES        = 8;
 

@@ -427,6 +427,27 @@ def test_pass_end_without_a_move():
     assert done == [True] * 3
 
 
+class Dither(Balances):
+    """A -A/2 channel whose first window of a pass reads +-15 and its later ones +-12, with its balance
+    between codes 121 and 122, so that every pass ends on the code it moved to; the other two at balance."""
+
+    def counts(self, loop, rng):
+        self.windows += 1
+        counts = [128] * 6
+        size = 15 if self.windows % 2 else 12
+        counts[model.RISING_EDGE[2]] += size if self.trims[2] >= 122 else -size
+        return counts
+
+
+def test_dithering_calibration_ends_at_the_pass_limit(monkeypatch):
+    stub = Dither((64, 64, 122))
+    trims, flags, passes = run_passes(monkeypatch, stub)
+    assert model.PASS_LIMIT == 8
+    assert passes == [(64, 64, 121), (64, 64, 122)] * 4
+    assert trims == (64, 64, 122) and flags == (False, False, False)
+    assert stub.windows == 16
+
+
 def test_calibration_out_of_windows_fails(monkeypatch):
     stub = Balances((64, 64, 64), lambda codes: 30.4, lambda codes: 64.4, lambda codes: 64.3)
     monkeypatch.setattr(model, "window_counts", stub.counts)
