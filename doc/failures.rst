@@ -1231,4 +1231,5 @@ on one of them, one code from balance. The model testbench at ff_cold
 (under `signoff sim`, outside CI) then printed no self-test error, with its
 spur, trim ends and calibrations unchanged, and the logic testbench passed
 every case. The logic testbench holds no case whose calibration dithers, so
-the RTL's limit is run only by the self-test cases around the model.
+the RTL's limit is run only by the self-test cases around the model. The sign-off run of commit f14dcbe then printed no self-test
+error at any corner and every other figure as before.

@@ -29,13 +29,13 @@ trims each comparator's threshold from the bang-bang signs of its two edges.
 
 The figures below come from one sign-off run (`make test`, which runs
 `signoff run` on signoff/frontend.toml and then on signoff/hebedge.toml) on a
-clean clone of commit 0136d0d with an empty HOME, made on 2026-12-22 on an
-8-core machine. The front end's configuration ended SIGNOFF PASS. The loop's
-configuration ended SIGNOFF FAIL: every binding row passed except the three
-rows of the logic flow, which is not built, and the self-test row at ff_cold
-(one error, hebedge design failures, note 9.9), which this run is the first
-to miss and which now stands in the pending list; all four planted faults
-were caught. The comparator and the edge combiner are simulated in every
+clean clone of commit f14dcbe with an empty HOME, made on 2026-12-22 on an
+8-core machine, which ended with exit 0. The front end's configuration ended
+SIGNOFF PASS. The loop's configuration ended SIGNOFF OPEN: every binding row
+passed except the three rows of the logic flow, which is not built, and all
+four planted faults were caught. The run of commit 0136d0d before it, the
+same but for the calibration's limit on passes, had printed the same figures
+except one self-test error at ff_cold (hebedge design failures, note 9.9). The comparator and the edge combiner are simulated in every
 testbench of both configurations as Magic extracts them from their drawn
 layouts (capacitance only), and every other block from its schematic with
 junction areas and estimated wire loads. The column "from" of each table says
@@ -64,7 +64,7 @@ after them (this run). The offsets are 3 sigma of 20 mismatch samples at tt.
 | spur (dBc) | <= -35 | -44.7 | -45.2 | -39.8 | -43.4 | -48.5 | -38.3 |
 | deterministic_jitter (ps) | <= 15 | 5.33 | 4.46 | 11.77 | 4.67 | 7.22 | 9.06 |
 | model_agreement (%) | <= 20 | 8.5 | 8.3 | 3.8 | 8.6 | 8.2 | 5.3 |
-| selftest (errors) | 0 | 0 | 0 | 0 | 0 | 0 | **1** |
+| selftest (errors) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 The combiner's pulse after drawing comes from the front end's row
 combiner_pulse; before, from the loop configuration's schematic row of the
@@ -144,7 +144,7 @@ noise and simulated sensitivities, not a noise simulation.
 | random_jitter (estimate) | model.rj_ps | <= 10 ps | model | 6.70 to 8.24 | 7.51 to 8.87 | 6.04 to 7.21 |
 | random_jitter_stretch | model.rj_ps | <= 7 ps | model | **6.70 to 8.24** | **7.51 to 8.87** | **6.04 to 7.21** |
 | lock_time | model.lock_time_us | <= 5 us | model | 0.77 to 0.78 | 1.17 to 1.22 | 0.55 |
-| selftest | model.selftest_errors | 0 | model and RTL | 0 | 0 | **1** |
+| selftest | model.selftest_errors | 0 | model and RTL | 0 | 0 | 0 |
 | trim_ends, codes left at either end | model.trim_spare_codes | >= 1 | model | 18 | 6 | 5 |
 
 The model takes the detector gain from the block measurement's charge against
@@ -155,10 +155,11 @@ are thin (1.8% at ss_hot, 1.6% at ff_cold). The spur's worst case is at
 ff_cold, 960 MHz and 0.64 Vpp. The trim_ends row counts the codes left below
 the lowest and above the highest code of the model's 48 calibrations at each
 corner. The least, 5 codes, is at the -A/2 trim's high end at ff_cold
-(0.64 Vpp), and 6 at its low end at ss_hot. The self-test missed at ff_cold
-because the model's search for its worst case met a calibration that never
-ends (note 9.9); the other four self-test cases passed there, and all five
-at tt and ss_hot. The stretch rows of the spur at tt and ff_cold and of the
+(0.64 Vpp), and 6 at its low end at ss_hot. In the run of commit 0136d0d
+the self-test missed at ff_cold, because the model's search for its worst
+case met a calibration that never ended; calibration now ends after eight
+passes, in the RTL and the model (note 9.9), and all five self-test cases
+passed at every corner. The stretch rows of the spur at tt and ff_cold and of the
 random jitter are missed (bold), and gate nothing. In the model testbench
 runs of commit 56bbbac, before the plate circuit, most of the jitter came
 from the ring devices (35 to 58%) and the VCO's current reference (39 to
@@ -234,48 +235,50 @@ from this run.
 
 ## 2. Run time
 
-The minutes of each testbench in the sign-off run of commit 0136d0d are given
+The minutes of each testbench in the sign-off run of commit f14dcbe are given
 in the next table, as the span of its run folder's files while up to eight
 testbenches ran at once on the machine's 8 cores. Each runs one thread, so
 the span is close to its CPU time, with some waiting for a core in it.
 
 | configuration | testbench | tt | ss_hot | ff_cold | samples | all corners |
 |---|---|---|---|---|---|---|
-| frontend | comparator | 1.0 | 0.9 | 1.5 | | 3.4 |
-| frontend | combiner | 0.4 | 0.3 | 0.3 | | 1.0 |
+| frontend | comparator | 0.9 | 0.9 | 1.5 | | 3.3 |
+| frontend | combiner | 0.2 | 0.2 | 0.2 | | 0.7 |
 | frontend | DRC, LVS and extraction of both cells | | | | | under 0.2 |
 | frontend | fault layout_dummy_leg_shorted | | | | | under 0.1 |
-| hebedge | comparator | 0.9 | 1.0 | 1.6 | under 0.1 each (20 at tt, 1.4 in all) | 3.5 and the samples |
-| hebedge | delay | 1.8 | 2.0 | 2.3 | | 6.1 |
-| hebedge | osc | 1.0 | 1.1 | 1.0 | | 3.1 |
-| hebedge | divider | 1.6 | 1.6 | 1.7 | | 4.9 |
-| hebedge | cp | 0.8 | 0.7 | 0.9 | | 2.4 |
-| hebedge | bbflops | 0.9 | 0.8 | 1.0 | | 2.7 |
-| hebedge | startup | 0.3 | 0.2 | 0.2 | | 0.7 |
-| hebedge | model | 4.8 | 4.8 | 8.3 | | 17.9 |
-| hebedge | loop | 26.8 | 26.9 | 30.5 | | 84.2 |
+| hebedge | comparator | 0.9 | 0.9 | 1.5 | under 0.1 each (20 at tt) | 3.3 and the samples |
+| hebedge | delay | 1.5 | 1.5 | 1.9 | | 4.9 |
+| hebedge | osc | 1.0 | 1.2 | 1.0 | | 3.2 |
+| hebedge | divider | 1.6 | 1.5 | 1.6 | | 4.7 |
+| hebedge | cp | 0.8 | 0.8 | 0.8 | | 2.3 |
+| hebedge | bbflops | 0.9 | 0.8 | 0.9 | | 2.7 |
+| hebedge | startup | 0.2 | 0.1 | 0.2 | | 0.5 |
+| hebedge | model | 4.0 | 4.2 | 7.1 | | 15.2 |
+| hebedge | loop | 24.1 | 24.6 | 26.5 | | 75.2 |
 | hebedge | logic (no corner) | 0.6 | | | | 0.6 |
-| hebedge | faults: comparator, logic, model at tt | | | | | 0.6, 0.9, 3.3 |
+| hebedge | faults: comparator, logic, model at tt | | | | | 0.6, 0.8, 3.2 |
 
-The whole CI job (Python set-up, 423 unit tests, the layouts and both
-sign-off configurations) took 38.2 minutes of wall time and 137.5
-CPU-minutes (136.2 user, 1.3 system), within the 200 CPU-minutes that a
-2-core machine allows within the CI's 120 minutes. The same testbenches on
-schematics took 197.2 CPU-minutes in the run of commit b5e83c0 and 157.3 in
-that of commit 38e36fb, on a slower or busier machine: the osc testbench
-alone took 2.8 and 1.6 minutes there against 1.0 here, so the machine, not
-the drawn cells, sets most of the difference. The run of commit 58354ec had
-taken 229.1 CPU-minutes. Since then the two circuit faults aim at rows held
-at tt alone, so the model testbench runs four times instead of six, the
-settling run takes a 30 ps largest step, the block measurement and the cp
-testbench take the pump charge on the second edge pair instead of the fourth
-and the seventh, and the tuning curves search the band plates warm from the
-point before (hebedge design failures, note 1.17). The loop testbench
-printed its own CPU-minutes in this run: the block measurement 3.40, 3.06
-and 4.60, the start run 3.19, 2.80 and 3.88, the settling run 10.10, 8.67
-and 10.18 and the run on transistors alone 9.71, 8.93 and 10.96 at tt,
-ss_hot and ff_cold; at ss_hot the repeated start run (note 9.8) added about
-2.8.
+The whole CI job (Python set-up, 424 unit tests, the layouts and both
+sign-off configurations) took 33.9 minutes of wall time and 122.7
+CPU-minutes (121.7 user, 1.0 system), within the 200 CPU-minutes that a
+2-core machine allows within the CI's 120 minutes. The run of commit
+0136d0d, with the same testbenches, took 137.5 CPU-minutes and 38.2 minutes
+on the same machine earlier the same day. The same testbenches on schematics
+took 197.2 CPU-minutes in the run of commit b5e83c0 and 157.3 in that of
+commit 38e36fb, on a slower or busier machine: the osc testbench alone took
+2.8 and 1.6 minutes there against 1.0 here, so the machine, not the drawn
+cells, sets most of the difference. The run of commit 58354ec had taken
+229.1 CPU-minutes. Since then the two circuit faults aim at rows held at tt
+alone, so the model testbench runs four times instead of six, the settling
+run takes a 30 ps largest step, the block measurement and the cp testbench
+take the pump charge on the second edge pair instead of the fourth and the
+seventh, and the tuning curves search the band plates warm from the point
+before (hebedge design failures, note 1.17). The loop testbench printed its
+own CPU-minutes in this run: the block measurement 2.71, 2.57 and 3.57, the
+start run 2.85, 2.40 and 3.07, the settling run 8.91, 7.94 and 9.57 and the
+run on transistors alone 9.29, 8.66 and 9.43 at tt, ss_hot and ff_cold; at
+ss_hot the repeated start run (note 9.8) is one of the two start runs whose
+minutes the start figure counts only once, about 2.4 more.
 
 ## 3. Set-up and use
 
@@ -365,7 +368,7 @@ extracts them (capacitance only), and the front end's configuration
 (signoff/frontend.toml) holds their DRC in the kit's KLayout deck and Magic's
 full rules, their netgen LVS and the rows of the drawn cells. The next table
 gives what that configuration printed in the sign-off run of commit
-0136d0d.
+f14dcbe.
 
 | cell | size (um) | area (um2) | wiring capacitance (fF) | devices matched in LVS |
 |---|---|---|---|---|
@@ -413,7 +416,9 @@ one VCO clock after the capture, in the short gap before edge 1. The model and
 the loop testbench release at the same fall. Alignment is checked at every REF0 rise from 32 cycles after each
 release or restart, because FBCLK must read high there (IDX 0). Lock is
 declared when the count matches and the pattern is aligned. Calibration then
-runs in the background, in passes that repeat until one moves no code, and the
+runs in the background, in passes that repeat until one moves no code or
+eight have run (so that a code moving between two neighbours on every pass
+ends on one of them, hebedge design failures, note 9.9), and the
 self-test monitors the frequency over 1024 reference cycles. The monitor runs
 again in each lock, and the verdict is cleared whenever lock is taken or lost,
 so PASS is never read without LOCK. A loop that gives up after three failed
@@ -623,7 +628,7 @@ are aimed at rows held at tt alone, the trim DNL and the bandwidth there, and
 each reruns its testbench once. The rows trim_dnl and bandwidth hold every
 corner in the main run. The layout fault is drawn by a patch to the layout
 script, and `make layout` draws the GDS again in the copy. The sign-off run
-of commit 0136d0d caught all four.
+of commit f14dcbe caught all four.
 
 ## 8. Documents
 
