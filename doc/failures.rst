@@ -1171,13 +1171,15 @@ gmin stepping and source stepping failed, and ngspice's transient operating
 point then ran for 34 minutes without end, until the CI run of commit deaf38b
 was stopped. At DC the zero comparator's input sits at its threshold, so its
 output and REF0 sit near their trip points and drive the divider and the ring
-with them. The schematic comparators had converged there only by true gmin
-stepping, and at tt the extracted ones still did. The front end alone
+with them. In the same deck the schematic comparator converged there only by
+true gmin stepping, and at tt the extracted one still did. The front end alone
 (reference bias, bias, three comparators and combiner) converged at the first
-try, and so did the whole chip held in reset. The deck now holds rstb low, as
-at power-up, which leaves the front end's inputs as they are: at tt the
-means, gains and leads with and without reset agreed to five digits (lead of
-the zero input -4.3250 against -4.3248 mrad).
+try, and so did the whole chip held in reset (the deck of that run, rerun in
+ngspice with those changes, extracted cells). The deck now holds rstb low, as
+at power-up, which leaves the front end's inputs as they are: on the tt deck
+of the same run, with the extracted cells, the means, gains and leads with
+and without reset agreed to five digits (lead of the zero input -4.3250
+against -4.3248 mrad).
 
 9.8 Restart capture too close to a VCO edge at ss_hot
 -----------------------------------------------------
@@ -1200,7 +1202,8 @@ With those starts the repeated start run read 958.12 MHz and
 captured 0.628 of a cycle before the capturing edge, and the run on
 transistors alone started in lock: its control voltage moved by -0.14 mV
 across the window and its deterministic jitter was 7.22 ps (the loop
-testbench alone at ss_hot under `signoff sim`, outside CI).
+testbench alone at ss_hot under `signoff sim` on the code of commit 0136d0d,
+extracted cells, outside CI; the 960.07 MHz try ran the same way before it).
 
 9.9 Calibration that never ends at ff_cold
 ------------------------------------------
@@ -1220,15 +1223,17 @@ architecture's comparator noise budget of 0.3 mV; the model testbench's own
 calibration of the same case, with the measured comparator noise, ended at
 code 122. The rule in the model and in the RTL repeats passes until one moves
 no code, with no limit on passes, so a chip in that state would never finish
-calibrating or give a self-test verdict. Over the three corners, both modes,
-0.64, 0.8 and 0.96 Vpp and the eight offset patterns at that noise, 132 of
+calibrating or give a self-test verdict. In the model, on the self-test
+parameters of that run (extracted comparator and combiner) at each corner,
+over both modes, 0.64, 0.8 and 0.96 Vpp and the eight offset patterns at
+that noise, 132 of
 144 calibrations ended in 2 or 3 passes, 4 in 4 or 5, 5 dithered for 56 to
 114 passes before the noise let one end, and 3 never ended, all at ff_cold
 and 0.64 Vpp. Calibration now ends, in the RTL and the model alike, when
 the eighth pass finishes, moved or not (PASS_LIMIT in the RTL's package and
 the model), so a code that moves between two neighbours on every pass ends
 on one of them, one code from balance. The model testbench at ff_cold
-(under `signoff sim`, outside CI) then printed no self-test error, with its
+(under `signoff sim` on the code of commit f14dcbe, outside CI) then printed no self-test error, with its
 spur, trim ends and calibrations unchanged, and the logic testbench passed
 every case. The logic testbench holds no case whose calibration dithers, so
 the RTL's limit is run only by the self-test cases around the model. The sign-off run of commit f14dcbe then printed no self-test

@@ -281,8 +281,9 @@ def first_rise_after(edges, when):
     return float(later[0])
 
 
-def restart_figures(table, vdd, name, release):
-    """PFD error at the first edge after release and the margin of the restart capture.
+def restart_figures(table, vdd, name, release, capture, margin):
+    """PFD error at the first edge after release, printed with the restart capture's instant and
+    margin that capture_margin found.
 
     The divider restarts on the first VCO rise after the first REF0 rise that follows sync; a
     REF0 rise close to a VCO rise may be captured one cycle early or late in a later run.
@@ -294,7 +295,6 @@ def restart_figures(table, vdd, name, release):
     ref_times, errors = measure.pfd_errors(released, div, window=3e-9)
     first = float(ref_times[0])
     error = measure.restart_error(ref_times, errors, first, 2 * PERIOD)
-    capture, margin = capture_margin(table, vdd, name)
     print(f"{name}_restart_error_ps = {error * 1e12:.2f}")
     print(f"{name}_capture_margin = {margin:.3f}")
     return error, first, capture
@@ -328,7 +328,7 @@ def start_run(setup, band, trims, vctrl, coupling, taus):
     minutes = lock_run(setup, band, trims, vctrl, coupling, stop=START_STOP, name="start")
     _, names = lock_probes()
     table = measure.read_table(setup["folder"] / "start.txt", names)
-    capture_margin(table, setup["vdd"], "start")
+    capture, margin = capture_margin(table, setup["vdd"], "start")
     clock = measure.edge_times(table["time"], table["clkout"], setup["vdd"] / 2, "rise")
     frequency = measure.mean_frequency(clock, SINE_START, START_STOP)
     print(f"start_frequency_mhz = {frequency / 1e6:.3f}")
@@ -340,7 +340,7 @@ def start_run(setup, band, trims, vctrl, coupling, taus):
     for key in INPUTS:
         print(f"threshold_{key}_start_mv = {(settled[key] - table[f'threshold_{key}'][0]) * 1e3:.3f}")
     release = release_instant(table, setup["vdd"])
-    error, at, capture = restart_figures(table, setup["vdd"], "start", release)
+    error, at, capture = restart_figures(table, setup["vdd"], "start", release, capture, margin)
     print(f"release_after_ref0_ns = {(release - capture) * 1e9:.3f}")
     div_rise = edge_rise(table["time"], table["div"], setup["vdd"], SINE_START)
     print(f"div_rise_ps = {div_rise * 1e12:.1f}")

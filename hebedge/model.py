@@ -22,9 +22,11 @@ FALLING_EDGE        = (3, 2, 4)
 BANDS               = 8
 TRIM_NOMINAL        = 64
 TRIM_MAX            = 127
-# Passes of calibration at most, as the RTL counts them. Calibrations of the
-# sign-off run of commit 0136d0d ended in 2 to 5 passes, or dithered: a code that
-# moves between two neighbours on every pass ends on one of them at the limit.
+# Passes of calibration at most, as the RTL counts them (PASS_LIMIT of its
+# package). On the self-test parameters of the sign-off run of commit 0136d0d,
+# at the comparator noise budget, the model's calibrations ended in 2 to 5
+# passes or dithered: a code that moves between two neighbours on every pass
+# ends on one of them at the limit.
 PASS_LIMIT          = 8
 WINDOW_CYCLES       = 256
 SEARCH_TARGET       = 256

@@ -6,6 +6,7 @@ import copy
 import dataclasses
 import json
 import math
+import re
 import types
 from pathlib import Path
 
@@ -894,3 +895,24 @@ def test_bad_control_fails():
     chip = model.Chip(ideal())
     with pytest.raises(ValueError):
         chip.cycle({"trim": (64, 128, 64)})
+
+
+# ----------------------------------------------------------------------------
+# Constants that the model and the RTL's package both hold
+# ----------------------------------------------------------------------------
+
+def package_constant(name):
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "hebedge_pkg.sv").read_text()
+    found = re.findall(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+    assert len(found) == 1, f"{name} is not in the RTL's package once"
+    return int(found[0])
+
+
+@pytest.mark.parametrize("name", ["PASS_LIMIT", "PRESET_CYCLES"])
+def test_model_and_rtl_agree_on(name):
+    assert getattr(model, name) == package_constant(name)
+
+
+def test_package_constant_missing_fails():
+    with pytest.raises(AssertionError, match="not in the RTL's package"):
+        package_constant("NO_SUCH_CONSTANT")
