@@ -30,7 +30,7 @@ Xrf   ref_src  0 0 vdd vdd ref0  sky130_fd_sc_hd__buf_2
 * Divider and loads
 * ----------------------------------------------------------------------------
 
-Xdut  clk mode sync ref0 rstb div i0 i1 i2 i3 i4 i5 fbclk vdd 0 divider
+Xdut  clk mode sync ref0 rstb sync div i0 i1 i2 i3 i4 i5 fbclk pfd_en vdd 0 divider
 
 * inv_4 matches the PFD's div input (about 8 fF), inv_1 the sampler buffer
 Xpfd  div   0 0 vdd vdd pfd_in  sky130_fd_sc_hd__inv_4
@@ -45,6 +45,7 @@ Xi3   i3    0 0 vdd vdd i3_in   sky130_fd_sc_hd__inv_1
 Xi4   i4    0 0 vdd vdd i4_in   sky130_fd_sc_hd__inv_1
 Xi5   i5    0 0 vdd vdd i5_in   sky130_fd_sc_hd__inv_1
 Xfb   fbclk 0 0 vdd vdd fb_in   sky130_fd_sc_hd__inv_1
+Cen   pfd_en 0 2f $ the PFD's enable gate
 
 * ----------------------------------------------------------------------------
 * Oscillator at its clamp, fastest band

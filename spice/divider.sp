@@ -2,7 +2,7 @@
 * divider.sp    TSPC pattern divider with restart and edge index
 * ============================================================================
 
-.subckt divider clk mode sync ref0 rstb div i0 i1 i2 i3 i4 i5 fbclk vdd vss
+.subckt divider clk mode sync ref0 rstb pfd_arm div i0 i1 i2 i3 i4 i5 fbclk pfd_en vdd vss
 
 * ----------------------------------------------------------------------------
 * Prescaler, divide by 4 (mode high) or 3
@@ -109,11 +109,12 @@ XM50p    ring_clk ring_clkb vdd     vdd  sky130_fd_pr__pfet_01v8      w=3.36 l=0
 * ----------------------------------------------------------------------------
 * Restart and reset control
 * ----------------------------------------------------------------------------
-* arm turns the first ref0 rise after sync into a one-shot request. hold is the
-* output node of a flop that also makes the first capture of arm, which saves
-* a clock of latency. It lasts one clock in mode 0 and two in mode 1, so the
-* first edge after a restart comes two or three clocks after the capture, at
-* its pattern place of three or four clocks after the clock rise before ref0.
+* arm turns the first ref0 rise after sync into a one-shot request, and one
+* static flop on the VCO clock captures it. hold lasts from that capture to
+* one clock after it in mode 0 and two in mode 1, so the first edge after a
+* restart comes three or four clocks after the capturing clock rise, at its
+* pattern place. A REF0 rise too close to a clock rise is captured one clock
+* later, and the whole restart moves with it.
 
 * request from the ref0 domain
 XC1      ref0 sync rstb vss vss vdd vdd arm arm_n sky130_fd_sc_hd__dfrbp_1 $ static, sync is held for 50 ns
@@ -130,52 +131,55 @@ XM66     alive_f alive_y vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15
 XM67n    alive   alive_b vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ static copy for the hold logic
 XM67p    alive   alive_b vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ pull-up, twice the NMOS
 
-* capture history of arm
-XM_seen1_1 seen1_a arm_n   vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ input, output true and low while idle
+* capture of the request
+* arm is sampled by this static flop alone. Its output feeds the forcing, the
+* restart window and the late chain, so every VCO phase of the REF0 rise gives
+* one whole restart, at worst one clock later.
+XC2      clk arm rstb vss vss vdd vdd cap cap_n sky130_fd_sc_hd__dfrbp_1 $ static, resolves within a cycle where a TSPC stage may not
+
+* seen1, the capture one clock later
+XM_seen1_1 seen1_a cap_n   vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ input, output true and low while idle
 XM_seen1_2 seen1_x clk     seen1_a vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ clocked series device, same width
-XM_seen1_3 seen1_x arm_n   vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ pulls x down, half the PMOS
+XM_seen1_3 seen1_x cap_n   vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ pulls x down, half the PMOS
 XM_seen1_4 seen1_y clk     vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ precharge
 XM_seen1_7 seen1_y seen1_x seen1_d vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ evaluation
 XM_seen1_8 seen1_d clk     vss     vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ evaluation clock device, same width
 XM_seen1_9 seen1   seen1_y vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ output pull-up
 XM_seen1_10 seen1   clk     seen1_f vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ weak output stack limits the clock-edge dip
 XM_seen1_11 seen1_f seen1_y vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ same as its series partner
-XM_seen2_1 seen2_a seen1   vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ input, second capture, output inverted
-XM_seen2_2 seen2_x clk     seen2_a vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ clocked series device, same width
-XM_seen2_3 seen2_x seen1   vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ pulls x down, half the PMOS
-XM_seen2_4 seen2_y clk     vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ precharge
-XM_seen2_7 seen2_y seen2_x seen2_d vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ evaluation
-XM_seen2_8 seen2_d clk     vss     vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ evaluation clock device, same width
-XM_seen2_9 seen2_n seen2_y vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ output pull-up
-XM_seen2_10 seen2_n clk     seen2_f vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ weak output stack limits the clock-edge dip
-XM_seen2_11 seen2_f seen2_y vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ same as its series partner
 XM70n    mode_n  mode    vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ static
 XM70p    mode_n  mode    vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ pull-up, twice the NMOS
-XM71_1   late_n  seen1   vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ static-rate gate, minimum
-XM71_2   late_n  mode_n  vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ pull-up
-XM71_3   late_n  seen1   late_n_m vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ series pair
-XM71_4   late_n_m mode_n  vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ series pair, same width
-XM72_1   late    seen2_n vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ static-rate gate, minimum
-XM72_2   late    late_n  vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ pull-up
-XM72_3   late    seen2_n late_m  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ series pair
-XM72_4   late_m  late_n  vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ series pair, same width
 
-* hold flop, x = !alive | arm & !late
-XM73     hold_a  alive   vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ reset leg
-XM74     hold_c  arm_n   vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ series pair for the restart term
-XM75     hold_a  late    hold_c  vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ same as its partner
-XM76     hold_x  clk     hold_a  vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ clocked series device
-XM77     hold_x  alive   hold_b  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ series pull-down, minimum
-XM78     hold_b  arm_n   vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ parallel leg, minimum
-XM79     hold_b  late    vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ parallel leg, minimum
-XM80     hold_s  clk     vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ precharge
-XM81     hold_y  rst     hold_s  vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ cuts precharge in reset
-XM82     hold_y  rst     vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ asserts hold at once in reset
-XM83     hold_y  hold_x  hold_d  vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ evaluation
-XM84     hold_d  clk     vss     vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ evaluation clock device, same width
-XM85     hold    hold_y  vdd     vdd  sky130_fd_pr__pfet_01v8      w=1.68 l=0.15 ad=0.487  as=0.487  pd=3.94  ps=3.94  $ drives four forcing gates, the foot stage and an inverter
-XM86     hold    clk     hold_f  vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ output stack, weaker than evaluation
-XM87     hold_f  hold_y  vss     vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ same as its series partner
+* end of hold, one clock after the capture in mode 0 and two in mode 1
+* late_in = !(mode & seen1 | !mode & cap)
+XM71_1   late_in_m mode    vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ static-rate gate, minimum
+XM71_2   late_in_m seen1   vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ parallel pull-up, same width
+XM71_3   late_in mode_n  late_in_m vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ series with the pair above
+XM71_4   late_in cap     late_in_m vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ parallel, same width
+XM72_1   late_in mode    late_in_a vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ mode 1 leg
+XM72_2   late_in_a seen1 vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ same as its series partner
+XM72_3   late_in mode_n  late_in_b vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ mode 0 leg
+XM72_4   late_in_b cap   vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ same as its series partner
+XM_lf_1  lf_a    late_in vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ input, output true
+XM_lf_2  lf_x    clk     lf_a    vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ clocked series device, same width
+XM_lf_3  lf_x    late_in vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ pulls x down, half the PMOS
+XM_lf_4  lf_y    clk     vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ precharge
+XM_lf_7  lf_y    lf_x    lf_d    vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ evaluation
+XM_lf_8  lf_d    clk     vss     vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ evaluation clock device, same width
+XM_lf_9  late    lf_y    vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ output pull-up
+XM_lf_10 late    clk     lf_f    vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ weak output stack limits the clock-edge dip
+XM_lf_11 lf_f    lf_y    vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ same as its series partner
+
+* hold = !alive | cap & !late
+* A gate, not a flop, so hold follows the one capture. It rises a flop delay
+* after the capturing clock rise and falls just after the rise that sets late.
+XM73     hold_m  cap_n   vdd     vdd  sky130_fd_pr__pfet_01v8      w=2.52 l=0.15 ad=0.731  as=0.731  pd=5.62  ps=5.62  $ series pair, drives about 10 fF of forcing gates
+XM74     hold    late    hold_m  vdd  sky130_fd_pr__pfet_01v8      w=2.52 l=0.15 ad=0.731  as=0.731  pd=5.62  ps=5.62  $ same as its series partner
+XM75     hold    alive   vdd     vdd  sky130_fd_pr__pfet_01v8      w=1.26 l=0.15 ad=0.365  as=0.365  pd=3.1   ps=3.1   $ reset leg, timing free
+XM76     hold    cap_n   hold_n  vss  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ parallel pull-down
+XM77     hold    late    hold_n  vss  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ ends hold, same width
+XM78     hold_n  alive   vss     vss  sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.365  as=0.365  pd=3.1   ps=3.1   $ series foot, wider
+
 XM88n    holdb   hold    vss     vss  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ drives five forcing gates and the ring inverter
 XM88p    holdb   hold    vdd     vdd  sky130_fd_pr__pfet_01v8      w=1.68 l=0.15 ad=0.487  as=0.487  pd=3.94  ps=3.94  $ pull-up, twice the NMOS
 XM89n    hold_ring holdb   vss     vss  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ drives the ring forcing gates
@@ -304,25 +308,67 @@ XM102_3  i5      b3      vss     vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15
 XM102_4  i5      b5_n    vss     vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ pull-down
 
 * FBCLK for the logic, index 0 or the restart window
-* The restart forces state 1 and skips index 0, so FBCLK alone would first
-* fall after edge 0 of the next cycle, a cycle of free running after the
-* preset. The window from arm to its second capture keeps FBCLK high from the
-* REF0 rise to one clock after the capture, so the logic's enable flop
-* releases the PFD in the short gap before edge 1, after REFM edge 0 has risen.
+* The restart forces state 1 and skips index 0, so FBCLK would first fall
+* after edge 0 of the next cycle, a cycle of free running after the preset.
+* The window, from the capture to one clock after it, stands in for index 0.
+* Both go through a flop on the VCO clock, so FBCLK changes only on its rises
+* and no pulse is shorter than a VCO period.
 XM103_1  fbclk_m b0      vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ index 0 is state 0, copy for the logic
 XM103_2  fbclk_i0 b5     fbclk_m vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ series pair, same width
 XM103_3  fbclk_i0 b0     vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ pull-down, minimum
 XM103_4  fbclk_i0 b5     vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ pull-down, minimum
-XM104n   fbclk_or fbclk_i0 vss   vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ b0 or b5, minimum
-XM104p   fbclk_or fbclk_i0 vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ pull-up, twice the NMOS
-XM105_1  window_n arm    vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ arm and not yet captured twice, minimum
-XM105_2  window_n seen2_n vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ parallel pull-up, same width
-XM105_3  window_n arm    window_m vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ series pair
-XM105_4  window_m seen2_n vss    vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ series pair, same width
-XM106_1  fbclk   fbclk_or vdd    vdd  sky130_fd_pr__pfet_01v8      w=1.26 l=0.15 ad=0.365  as=0.365  pd=3.1   ps=3.1   $ output, drives the logic's clock pin and wire
-XM106_2  fbclk   window_n vdd    vdd  sky130_fd_pr__pfet_01v8      w=1.26 l=0.15 ad=0.365  as=0.365  pd=3.1   ps=3.1   $ parallel pull-up, same width
-XM106_3  fbclk   fbclk_or fbclk_s vss  sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.365  as=0.365  pd=3.1   ps=3.1   $ series pair, twice the single pull-down
-XM106_4  fbclk_s window_n vss    vss  sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.365  as=0.365  pd=3.1   ps=3.1   $ series pair, same width
+XM_win_1 window_m cap_n  vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ window = cap & !seen1, minimum
+XM_win_2 window  seen1   window_m vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ series pair, same width
+XM_win_3 window  cap_n   vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ pull-down, minimum
+XM_win_4 window  seen1   vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ pull-down, minimum
+XM_fbd_1 fbd_m   window  vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ fbclk_d = !(window | index 0)
+XM_fbd_2 fbclk_d fbclk_i0 fbd_m  vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ series pair, same width
+XM_fbd_3 fbclk_d window  vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ pull-down, minimum
+XM_fbd_4 fbclk_d fbclk_i0 vss    vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ pull-down, minimum
+XM_fb_1  fb_a    fbclk_d vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ input, output true
+XM_fb_2  fb_x    clk     fb_a    vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ clocked series device, same width
+XM_fb_3  fb_x    fbclk_d vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ pulls x down, half the PMOS
+XM_fb_4  fb_y    clk     vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ precharge
+XM_fb_7  fb_y    fb_x    fb_d    vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ evaluation
+XM_fb_8  fb_d    clk     vss     vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ evaluation clock device, same width
+XM_fb_9  fb_q    fb_y    vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ output pull-up
+XM_fb_10 fb_q    clk     fb_f    vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ weak output stack limits the clock-edge dip
+XM_fb_11 fb_f    fb_y    vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ same as its series partner
+
+* FBCLK buffer
+* The flop's high output dips at each clock rise. A weak first pull-up keeps
+* the dip off FBCLK, which clocks the logic.
+XM106n   fb_qb   fb_q    vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
+XM106p   fb_qb   fb_q    vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ weak, filters the dip
+XM107n   fbclk   fb_qb   vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ falls with fb_qb's slow rise, minimum
+XM107p   fbclk   fb_qb   vdd     vdd  sky130_fd_pr__pfet_01v8      w=1.26 l=0.15 ad=0.365  as=0.365  pd=3.1   ps=3.1   $ drives the logic's clock pin and wire
+
+* PFD release
+* released is set at the clock that ends the window while the logic's static
+* pfd_arm is high, and clears a clock after pfd_arm falls. The AND with
+* pfd_arm closes the PFD at once when the logic withdraws the arm.
+* rel_in = !((released | window) & pfd_arm)
+XM_rin_1 rel_in  pfd_arm vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ arm leg
+XM_rin_2 rel_in  released rin_m  vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ series pair, same width
+XM_rin_3 rin_m   window  vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ same as its series partner
+XM_rin_4 rel_in  released rin_n  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ hold leg
+XM_rin_5 rel_in  window  rin_n   vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ set leg
+XM_rin_6 rin_n   pfd_arm vss     vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ series foot
+XM_rel_1 rel_a   rel_in  vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ input, output true
+XM_rel_2 rel_x   clk     rel_a   vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ clocked series device, same width
+XM_rel_3 rel_x   rel_in  vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ pulls x down, half the PMOS
+XM_rel_4 rel_y   clk     vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ precharge
+XM_rel_7 rel_y   rel_x   rel_d   vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ evaluation
+XM_rel_8 rel_d   clk     vss     vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.186  as=0.186  pd=1.86  ps=1.86  $ evaluation clock device, same width
+XM_rel_9 released rel_y  vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ output pull-up
+XM_rel_10 released clk   rel_f   vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ weak output stack limits the clock-edge dip
+XM_rel_11 rel_f  rel_y   vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ same as its series partner
+XM_en_1  pfd_enb released vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ pfd_en = released & pfd_arm
+XM_en_2  pfd_enb pfd_arm vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ parallel pull-up, same width
+XM_en_3  pfd_enb released en_m   vss  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ series pair, twice the single pull-down
+XM_en_4  en_m    pfd_arm vss     vss  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ same as its series partner
+XM_en_5  pfd_en  pfd_enb vss     vss  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ drives the PFD's enable, about 5 fF with wire
+XM_en_6  pfd_en  pfd_enb vdd     vdd  sky130_fd_pr__pfet_01v8      w=1.68 l=0.15 ad=0.487  as=0.487  pd=3.94  ps=3.94  $ pull-up, twice the NMOS
 
 * edge gate, high in states 11 0 1 and 5 6 7 (b1 == b4)
 XM104    gate_p  b1      vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26  $ b1 & !b4 leg
@@ -363,5 +409,8 @@ Cw_b5_n      b5_n      vss 1f    $ wire, ring to decode, about 8 um
 Cw_b5        b5        vss 1f    $ wire, back to the ring start, about 8 um
 Cw_hold      hold      vss 2f    $ wire, to the prescaler, about 15 um
 Cw_hold_ring hold_ring vss 4f    $ wire, across the ring, about 30 um
+Cw_cap       cap       vss 1f    $ wire, to the flops and gates, about 8 um
+Cw_fbclk_i0  fbclk_i0  vss 1f    $ wire, decode to the FBCLK flop, about 8 um
+Cw_pfd_en    pfd_en    vss 1f    $ wire, to the PFD's enable pin, about 8 um
 
 .ends divider

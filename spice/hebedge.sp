@@ -2,7 +2,7 @@
 * hebedge.sp    PLL top level with estimated wire loads
 * ============================================================================
 
-.subckt hebedge refin clkout mode sync rstb pfd_en band2 band1 band0
+.subckt hebedge refin clkout mode sync rstb pfd_arm band2 band1 band0
 + tz6 tz5 tz4 tz3 tz2 tz1 tz0 th6 th5 th4 th3 th2 th1 th0
 + tl6 tl5 tl4 tl3 tl2 tl1 tl0 icp1 icp0 preset tap1 tap0
 + ref0 fbclk high_o low_o bb0 bb1 bb2 bb3 bb4 bb5 vdd vss
@@ -35,7 +35,7 @@ xbb   refm div i0 i1 i2 i3 i4 i5 bb0 bb1 bb2 bb3 bb4 bb5 vdd vss bbflops
 * ----------------------------------------------------------------------------
 
 xvco  vctrl band2 band1 band0 vco_out vdd vss vco
-xdiv  vco_out mode sync ref0_int rstb div i0 i1 i2 i3 i4 i5 fbclk vdd vss divider
+xdiv  vco_out mode sync ref0_int rstb pfd_arm div i0 i1 i2 i3 i4 i5 fbclk pfd_en vdd vss divider
 xout  vco_out clkout vdd vss outdrv
 
 * ----------------------------------------------------------------------------
