@@ -10,7 +10,7 @@ LOCK    := build/lock
 PLOTS   := build/plots
 LOCKS   ?= $(LOCK)
 
-.PHONY: setup layout layout-plots lock plots test unit signoff crossings fine-step logic-faults clean
+.PHONY: setup layout layout-plots lock lock-720 plots test unit signoff crossings fine-step logic-faults clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -41,6 +41,10 @@ lock: setup layout
 	$(MAKE) --no-print-directory plots || { [ $$status -ne 0 ] || status=1; }; \
 	[ $$status -eq 0 ] || echo "loop bench at tt: exit $$status, see the rows above and $(LOCK)"; \
 	exit $$status
+
+# The same bench in mode 0, at 720 MHz, once at tt; its figures are recorded in the README.
+lock-720: setup layout
+	HEBEDGE_MODE=0 signoff sim $(CONFIG) loop --corner tt --out build/lock-720
 
 plots:
 	signoff sim $(CONFIG) osc --corner tt --out $(PLOTS)/osc

@@ -4,6 +4,7 @@
 
 import dataclasses
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -20,7 +21,8 @@ from hebedge.refpath import INPUTS, TAPS, TRIMS
 # ----------------------------------------------------------------------------
 
 REFERENCE_HZ   = 20e6
-OUTPUT_HZ      = 960e6
+MODE           = int(os.environ.get("HEBEDGE_MODE", "1"))    # 0 for the 720 MHz run of make lock-720
+OUTPUT_HZ      = blocks.TARGET_HZ.get(MODE, math.nan)
 PERIOD         = 1 / REFERENCE_HZ
 AMPLITUDE_VPP  = 0.8
 SINE_START     = 25e-9          # first zero-crossing rise on the comparators
@@ -40,7 +42,7 @@ MAX_STEP       = 20e-12         # runs with the transistor ring: about 50 steps 
 SETTLE_STEP    = 30e-12         # settling run, whose oscillator integrates its phase (lock_run)
 EDGE_SHARPNESS = 5              # behavioural oscillator: 10-90% rise 2.2/(2 pi k f), 70 ps at 1 GHz like the ring
 ICP_CODE       = 1
-MODE           = 1
+RELEASE_LIMIT  = 0.25           # share of a VCO cycle between the locked run's release and the start run's
 
 
 class CaptureTooClose(BenchError):
@@ -53,7 +55,7 @@ class CaptureTooClose(BenchError):
 
 def top_instance():
     trims = " ".join(f"t{name}{bit}" for name in "zhl" for bit in range(6, -1, -1))
-    return (f"xdut refin clkout mode sync rstb pfd_en band2 band1 band0 {trims} icp1 icp0 preset tap1 tap0 "
+    return (f"xdut refin clkout mode sync rstb pfd_arm band2 band1 band0 {trims} icp1 icp0 preset tap1 tap0 "
             "ref0 fbclk high_o low_o bb0 bb1 bb2 bb3 bb4 bb5 vdd 0 hebedge")
 
 
@@ -72,10 +74,10 @@ def controls(band, trims, preset, tap, mode=1):
     return lines
 
 
-def logic_drivers(rstb, sync, pfd_en):
+def logic_drivers(rstb, sync, pfd_arm):
     """Control edges through kit buffers, as the control logic would drive them."""
     lines = []
-    for name, points in (("rstb", rstb), ("sync", sync), ("pfd_en", pfd_en)):
+    for name, points in (("rstb", rstb), ("sync", sync), ("pfd_arm", pfd_arm)):
         wave = " ".join(f"{t:.4g} {{vdd*{v}}}" for t, v in points)
         lines += [f"Vsrc_{name} src_{name} 0 PWL({wave})",
                   f"xdrv_{name} src_{name} 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_1"]
@@ -136,7 +138,7 @@ def coupling_lead(setup, band, trims):
     names = [f"{kind}_{name}" for name in inputs for kind in ("mean", "lead", "gain")] + ["pad_lead", "pad_gain"]
     body = "\n".join([
         *controls(band, trims, preset=False, tap=1, mode=MODE),
-        *logic_drivers(rstb=[(0, 0)], sync=[(0, 0)], pfd_en=[(0, 0)]),
+        *logic_drivers(rstb=[(0, 0)], sync=[(0, 0)], pfd_arm=[(0, 0)]),
         "Vsine emf 0 dc 0 ac 1",
         "Rsource emf refin 50",
         "Cpad refin 0 1p $ pad and ESD, estimate",
@@ -179,13 +181,13 @@ def coupling_lead(setup, band, trims):
 # ----------------------------------------------------------------------------
 
 LOCK_VECTORS = ["refm", "div", "ref0", "clkout", "vctrl", "idd",
-                *[f"i{k}" for k in range(6)], *[f"bb{k}" for k in range(6)], "vco_out", "fbclk"]
+                *[f"i{k}" for k in range(6)], *[f"bb{k}" for k in range(6)], "vco_out", "fbclk", "pfd_en"]
 
 
 def lock_probes():
     probes = ["v(xdut.refm)", "v(xdut.div)", "v(xdut.ref0_int)", "v(clkout)", "v(xdut.vctrl)", "i(vdd)",
               *[f"v(xdut.i{k})" for k in range(6)], *[f"v(bb{k})" for k in range(6)],
-              "v(xdut.vco_out)", "v(fbclk)"]
+              "v(xdut.vco_out)", "v(fbclk)", "v(xdut.pfd_en)"]
     names = list(LOCK_VECTORS)
     for name, (node, tap) in comparator_inputs().items():
         probes.append(f"v(xdut.{node})")
@@ -198,9 +200,9 @@ def lock_probes():
     return probes, names
 
 
-def lock_run(setup, band, trims, vctrl, coupling, stop, name, release=None, shift=0.0, max_step=MAX_STEP):
-    """Whole chip from preset codes: restart at the first REF0 rise after sync, PFD released at `release`
-    (the first FBCLK fall after the restart, as the logic releases it) or never.
+def lock_run(setup, band, trims, vctrl, coupling, stop, name, armed=False, shift=0.0, max_step=MAX_STEP):
+    """Whole chip from preset codes: restart at the first REF0 rise after sync, and with `armed` the
+    logic's pfd_arm raised with sync, so the divider releases the PFD at the restart window's end.
 
     `shift` moves the reference between edge 0 and edge 1 of the restart. A run with the transistor
     ring keeps MAX_STEP, because the ring's frequency depends on the step. The settling run's
@@ -211,12 +213,12 @@ def lock_run(setup, band, trims, vctrl, coupling, stop, name, release=None, shif
     """
     restart = SINE_START - 10e-9
     probes, _ = lock_probes()
-    enable = [(0, 0)] if release is None else [(0, 0), (release, 0), (release + 0.1e-9, 1)]
+    arm = [(0, 0), (restart, 0), (restart + 0.1e-9, 1)] if armed else [(0, 0)]
     body = "\n".join([
         *controls(band, trims, preset=False, tap=1, mode=MODE),
         *logic_drivers(rstb=[(0, 0), (5e-9, 0), (5.1e-9, 1)],
                        sync=[(0, 0), (restart, 0), (restart + 0.1e-9, 1), (SYNC_DROP, 1), (SYNC_DROP + 0.1e-9, 0)],
-                       pfd_en=enable),
+                       pfd_arm=arm),
         *reference_source(coupling, shift, prefix="xdut."),
         top_instance(),
         *loads(),
@@ -256,21 +258,40 @@ def edge_rise(time, wave, vdd, after):
     return float(np.median(rises))
 
 
-def release_instant(table, vdd):
-    """First FBCLK fall after the restart's REF0 rise, where the logic's enable flop releases the PFD.
+def release_instant(table, vdd, parameters):
+    """The divider's PFD release for the start run's restart, which runs unarmed: the first VCO rise after
+    the restart's REF0 rise plus the release delay that the restart sweep gives at that REF0 phase.
 
-    The divider's restart window holds FBCLK high from that rise to one clock after the capture, so
-    FBCLK must fall in the short gap after edge 0.
+    The release must fall in the short gap after edge 0.
     """
     capture = first_rise_after(edges(table, "ref0", vdd), SINE_START - 10e-9)
-    falls = edges(table, "fbclk", vdd, "fall")
-    later = falls[falls > capture]
-    if later.size == 0:
-        raise BenchError("no FBCLK fall after the restart")
-    release = float(later[0])
-    if not release < capture + PERIOD / 12:
-        raise BenchError(f"the first FBCLK fall comes {(release - capture) * 1e9:.2f} ns after the restart's "
-                         "REF0 rise, outside the short gap after edge 0")
+    clock = edges(table, "vco_out", vdd)
+    first = first_rise_after(clock, capture)
+    period = float(np.median(np.diff(clock[(clock > capture - 10e-9) & (clock < capture + 10e-9)])))
+    _, delay = model.restart_timing(parameters, MODE, (first - capture) / period)
+    release = first + delay
+    if not capture < release < capture + PERIOD / 12:
+        raise BenchError(f"the release comes {(release - capture) * 1e9:.2f} ns after the restart's REF0 rise, "
+                         "outside the short gap after edge 0")
+    return release
+
+
+def locked_release(table, vdd, expected):
+    """The divider's own pfd_en rise in the locked run, held against the release that the start run gave.
+
+    The locked run starts a little off the start run's frequency, so the capture may move by part of a
+    VCO cycle, never by a whole one.
+    """
+    capture = first_rise_after(edges(table, "ref0", vdd), SINE_START - 10e-9)
+    rises = edges(table, "pfd_en", vdd)
+    if rises.size != 1:
+        raise BenchError(f"{rises.size} pfd_en rises in the locked run, one expected")
+    release = float(rises[0])
+    offset = release - expected
+    print(f"locked_release_after_ref0_ns = {(release - capture) * 1e9:.3f}")
+    print(f"locked_release_offset_ps = {offset * 1e12:.1f}")
+    if abs(offset) > RELEASE_LIMIT / OUTPUT_HZ:
+        raise BenchError(f"the divider released the PFD {offset * 1e12:.0f} ps off the start run's release")
     return release
 
 
@@ -315,7 +336,7 @@ def capture_margin(table, vdd, name):
     return capture, margin
 
 
-def start_run(setup, band, trims, vctrl, coupling, taus):
+def start_run(setup, band, trims, vctrl, coupling, taus, parameters):
     """The whole chip for three cycles with the PFD off, to start the later runs in their steady state.
 
     The comparator pairs hold a different gate charge at the operating point than on average over a
@@ -339,7 +360,7 @@ def start_run(setup, band, trims, vctrl, coupling, taus):
         print(f"input_{key}_charge_mv = {charges[key] * 1e3:.3f}")
     for key in INPUTS:
         print(f"threshold_{key}_start_mv = {(settled[key] - table[f'threshold_{key}'][0]) * 1e3:.3f}")
-    release = release_instant(table, setup["vdd"])
+    release = release_instant(table, setup["vdd"], parameters)
     error, at, capture = restart_figures(table, setup["vdd"], "start", release, capture, margin)
     print(f"release_after_ref0_ns = {(release - capture) * 1e9:.3f}")
     div_rise = edge_rise(table["time"], table["div"], setup["vdd"], SINE_START)
@@ -525,7 +546,7 @@ def tuning_table(parameters, band):
     return volts, hertz
 
 
-def fitted_stand_ins(setup, parameters, band, init_phase, restart, rise):
+def fitted_stand_ins(setup, parameters, band, init_phase, restart, rise, release):
     """Oscillator on the measured tuning curve of the band at this corner, and the pattern divider.
 
     Both are analog and smooth, because bridged digital edges cut the time step at every edge: a
@@ -541,7 +562,8 @@ def fitted_stand_ins(setup, parameters, band, init_phase, restart, rise):
     repeated from a rise where none
     toggles. It restarts at the rise N0 that behavioural_blocks finds from the start run's REF0
     capture and reads neither sync, REF0 nor its mode pin, since the settling run holds one mode
-    and one restart; the oscillator's band inputs are not read, since the run holds one band.
+    and one restart; the oscillator's band inputs are not read, since the run holds one band. pfd_en
+    follows pfd_arm from `release`, the start run's release instant.
     """
     volts, hertz = tuning_table(parameters, band)
     pairs = ", ".join(f"{v:.6g},{f:.6g}" for v, f in zip(volts, hertz))
@@ -575,9 +597,10 @@ def fitted_stand_ins(setup, parameters, band, init_phase, restart, rise):
         f"Bout out vss V = 0.5*v(vdd,vss)*(1+tanh({EDGE_SHARPNESS:g}*sin(2*pi*({OUTPUT_HZ:.10g}*time+v({PHASE_NODE})"
         f"+{init_phase / 360:.10g}))))",
         ".ends vco",
-        ".subckt divider clk mode sync ref0 rstb div i0 i1 i2 i3 i4 i5 fbclk vdd vss",
+        ".subckt divider clk mode sync ref0 rstb pfd_arm div i0 i1 i2 i3 i4 i5 fbclk pfd_en vdd vss",
         *[f"B{name} {node} vss V = v(vdd,vss)*{level(name)}" for name, node in outputs.items()],
         f"Bfbclk fbclk vss V = v(vdd,vss)*{level('i0')}",
+        f"Bpfd_en pfd_en vss V = v(pfd_arm,vss)*0.5*(1+tanh((time-{release:.6g})/{rise / TANH_RISE:.6g}))",
         ".ends divider",
         "",
     ]
@@ -625,7 +648,7 @@ def behavioural_blocks(setup, parameters, band, vctrl, start):
     print(f"behavioural_init_phase_deg = {init_phase:.1f}")
     if not CAPTURE_GUARD < margin < 1 - CAPTURE_GUARD:
         raise BenchError(f"the behavioural restart capture margin is {margin:.2f} of a VCO cycle")
-    return fitted_stand_ins(setup, parameters, band, init_phase, restart, start["div_rise"]), error
+    return fitted_stand_ins(setup, parameters, band, init_phase, restart, start["div_rise"], start["release"]), error
 
 
 # ----------------------------------------------------------------------------
@@ -683,6 +706,7 @@ def judge_lock(setup, name, settling):
         print(f"dj_pp_ps = {measure.tie_peak_to_peak(window_clock) * 1e12:.2f}")
         print(f"power_mw = {measure.mean_power(table['time'], table['idd'], setup['vdd'], start, stop) * 1e3:.3f}")
         acquiring(table, clock, start, stop)
+        threshold_changes(table, start, stop)
 
     # Per-index errors and inputs
     for k in range(6):
@@ -728,6 +752,17 @@ def acquiring(table, clock, start, stop):
     print(f"locked_freq_error_first_half_ppm = {halves[0]:.3f}")
     print(f"locked_freq_error_last_half_ppm = {halves[1]:.3f}")
     print(f"locked_dj_last_half_ps = {measure.tie_peak_to_peak(late) * 1e12:.2f}")
+
+
+def threshold_changes(table, start, stop):
+    """Each trim DAC output's mean over the window's last reference cycle less that over its first."""
+    changes = {}
+    for name in INPUTS:
+        first = measure.mean_value(table["time"], table[f"threshold_{name}"], start, start + PERIOD)
+        last = measure.mean_value(table["time"], table[f"threshold_{name}"], stop - PERIOD, stop)
+        changes[name] = last - first
+        print(f"locked_threshold_{name}_change_mv = {changes[name] * 1e3:.3f}")
+    return changes
 
 
 def responses(expected, measured, own, tail):
@@ -824,8 +859,9 @@ def model_bench(setup):
 def chip_calibration(parameters, band, vctrl, trims, coupling, start, vdd):
     """Calibration in the model on the thresholds that the start run shows; the later runs start from its codes.
 
-    Each trim DAC output's starting value moves by its code change times the trim step, and the
-    reference edges move on average by what the model gives for the new codes, which is taken out
+    Each trim DAC output's starting value moves by its code change times the trim step at the DAC
+    output (the model's step is referred to the zero comparator's input, so it is scaled back by the
+    two inputs' coupling gains), and the reference edges move on average by what the model gives for the new codes, which is taken out
     of the restart errors that the start run measured at the old codes (returned as `moved`).
     """
     corrected = chip_thresholds(parameters, trims, start, vdd)
@@ -837,7 +873,8 @@ def chip_calibration(parameters, band, vctrl, trims, coupling, start, vdd):
     mended = dict(coupling, thresholds=dict(coupling["thresholds"]))
     for c, name in enumerate(model.COMPARATORS):
         new[TRIMS[name]] = int(codes[c])
-        mended["thresholds"][name] += (codes[c] - old[c]) * corrected.trim_step_v[c]
+        node_step = corrected.trim_step_v[c] * coupling[f"gain_{name}"] / coupling["gain_zero"]
+        mended["thresholds"][name] += (codes[c] - old[c]) * node_step
         print(f"chip_trim_{name}_code = {int(codes[c])}")
     before = model.edge_offsets(corrected, AMPLITUDE_VPP, old, (0.0, 0.0, 0.0))
     after = model.edge_offsets(corrected, AMPLITUDE_VPP, tuple(codes), (0.0, 0.0, 0.0))
@@ -855,6 +892,8 @@ def loop_bench(setup):
     show the count and the sign of every correction, the jitter and the power.
     """
     started = cpu_seconds()
+    print(f"mode = {MODE}")
+    print(f"output_mhz = {OUTPUT_HZ / 1e6:.1f}")
     parameters, band, vctrl, trims = model_codes(setup, blocks, model)
     tuning = model.Tuning(*parameters.bands[(MODE, band)])
 
@@ -872,14 +911,14 @@ def loop_bench(setup):
     # restart, on plate starts searched for that start of the ring, and the run on transistors alone
     # starts the same way.
     try:
-        coupling, start = start_run(setup, band, trims, start_vctrl, coupling, taus)
+        coupling, start = start_run(setup, band, trims, start_vctrl, coupling, taus, parameters)
     except CaptureTooClose as error:
         print(f"start_first_capture_margin = {error.margin:.3f}")
         plates, again, minutes = blocks.plate_levels(setup, band, vctrl, ring1=setup["vdd"], name="plates_high")
         print(f"plates_high_frequency_mhz = {again / 1e6:.3f}")
         print(f"plates_high_minutes = {minutes:.2f}")
         coupling = dict(coupling, ring1=setup["vdd"], plates=plates)
-        coupling, start = start_run(setup, band, trims, start_vctrl, coupling, taus)
+        coupling, start = start_run(setup, band, trims, start_vctrl, coupling, taus, parameters)
     print(f"start_ring1_v = {coupling.get('ring1', 0.0):.3f}")
     parameters, trims, coupling, moved = chip_calibration(parameters, band, vctrl, trims, coupling, start, setup["vdd"])
     start = dict(start, error=start["error"] - moved)
@@ -889,7 +928,7 @@ def loop_bench(setup):
 
     # Settling run
     behavioural = dict(setup, stand_ins=[stand_ins], stand_in_names=["vco", "divider"])
-    minutes = lock_run(behavioural, band, trims, vctrl, coupling, SETTLE_STOP, "settle", release=start["release"],
+    minutes = lock_run(behavioural, band, trims, vctrl, coupling, SETTLE_STOP, "settle", armed=True,
                        shift=behavioural_error + PHASE_STEP, max_step=SETTLE_STEP)
     print(f"settle_run_minutes = {minutes:.2f}")
     failures, ref_times, errors, indices = judge_lock(setup, "settle", settling=True)
@@ -902,9 +941,11 @@ def loop_bench(setup):
     early = start["at"] * (1 - start["frequency"] / OUTPUT_HZ)
     print(f"locked_vctrl_start_v = {locked_vctrl:.4f}")
     minutes = lock_run(setup, band, trims, locked_vctrl, coupling, start["release"] + LOCKED_SPAN, "locked",
-                       release=start["release"], shift=start["error"] - early)
+                       armed=True, shift=start["error"] - early)
     print(f"locked_run_minutes = {minutes:.2f}")
     more, _, _, _ = judge_lock(setup, "locked", settling=False)
+    _, names = lock_probes()
+    locked_release(measure.read_table(setup["folder"] / "locked.txt", names), setup["vdd"], start["release"])
     failures += more
     if failures:
         raise BenchError("; ".join(failures))
@@ -936,6 +977,8 @@ def stand_ins(folder, names):
 def main(arguments):
     if not arguments or arguments[0] not in ("model", "loop"):
         raise BenchError("usage: python3 -m hebedge.loopbench model|loop [--behavioural BLOCK,...]")
+    if MODE not in model.PATTERNS:
+        raise BenchError(f"HEBEDGE_MODE must be 0 (720 MHz) or 1 (960 MHz), not {os.environ.get('HEBEDGE_MODE')!r}")
     setup = corner()
     setup["folder"].mkdir(parents=True, exist_ok=True)
     setup["kit_cells"] = kit_cells(setup)

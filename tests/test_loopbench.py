@@ -389,14 +389,16 @@ def stand_in_run(tmp_path, vctrl, restart=10, delay=240e-12):
         pytest.fail("ngspice is not installed")
     curve = ([0.5, 0.7, 0.9], [900e6, 1000e6, 1100e6])
     parameters = types.SimpleNamespace(bands={(loopbench.MODE, 3): curve}, divider_delay_s=delay)
-    loopbench.fitted_stand_ins({"folder": tmp_path, "vdd": VDD}, parameters, 3, 0.0, restart, 86e-12)
+    loopbench.fitted_stand_ins({"folder": tmp_path, "vdd": VDD}, parameters, 3, 0.0, restart, 86e-12, 30e-9)
     (tmp_path / "run.sp").write_text("\n".join([
         "* stand-ins alone", '.include "settle_stand_ins.sp"', f"Vdd vdd 0 {VDD}", f"Vc vctrl 0 {vctrl}",
-        "xvco vctrl 0 0 0 vco vdd 0 vco", "xdiv vco 0 0 0 0 div i0 i1 i2 i3 i4 i5 fb vdd 0 divider",
-        ".tran 10p 80n 0 10p", ".control", "set wr_singlescale", "run", "wrdata run.txt v(vco) v(div) v(i1)",
+        f"Varm arm 0 PWL(0 0 20n 0 20.1n {VDD} 50n {VDD} 50.1n 0)",
+        "xvco vctrl 0 0 0 vco vdd 0 vco", "xdiv vco 0 0 0 0 arm div i0 i1 i2 i3 i4 i5 fb en vdd 0 divider",
+        ".tran 10p 80n 0 10p", ".control", "set wr_singlescale", "run", "wrdata run.txt v(vco) v(div) v(i1) v(en)",
         ".endc", ".end", ""]))
     subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, check=True, capture_output=True)
-    table = measure.read_table(tmp_path / "run.txt", ["vco", "div", "i1"])
+    table = measure.read_table(tmp_path / "run.txt", ["vco", "div", "i1", "en"])
+    stand_in_run.enable = [measure.edge_times(table["time"], table["en"], VDD / 2, way) for way in ("rise", "fall")]
     return [measure.edge_times(table["time"], table[name], VDD / 2, "rise") for name in ("vco", "div", "i1")]
 
 
@@ -412,6 +414,14 @@ def test_stand_in_divider_restarts_on_its_rise_with_its_delay(tmp_path):
     assert np.allclose(div[:expected.size], expected[:div.size], atol=1e-12)
     assert div.size >= 5
     assert i1[0] == pytest.approx(11 / 1050e6 + 240e-12, abs=1e-12)
+
+
+def test_stand_in_releases_at_its_instant_while_armed(tmp_path):
+    # armed from 20 to 50 ns, released at 30 ns: pfd_en rises at the release and falls with the arm
+    stand_in_run(tmp_path, 0.8)
+    rises, falls = stand_in_run.enable
+    assert rises.size == 1 and rises[0] == pytest.approx(30e-9, abs=20e-12)
+    assert falls.size == 1 and falls[0] == pytest.approx(50.05e-9, abs=50e-12)
 
 
 @pytest.mark.parametrize("late", [100e-12, -60e-12])
@@ -433,32 +443,57 @@ def test_behavioural_restart_error_and_capture(tmp_path, capsys, late):
 
 
 # ----------------------------------------------------------------------------
-# Release at the first FBCLK fall
+# Release instant of the start run and of the locked run
 # ----------------------------------------------------------------------------
 
-def release_table(ref0_rises, fbclk_falls, fbclk_rises):
-    time = np.arange(0.0, 150e-9, 10e-12)
-    return {"time": time, "ref0": ramp_wave(time, ref0_rises, [t + 25e-9 for t in ref0_rises], edge=0.1e-9),
-            "fbclk": ramp_wave(time, fbclk_rises, fbclk_falls, edge=0.1e-9)}
+def test_release_from_the_first_vco_rise_and_the_sweep(monkeypatch):
+    # REF0 at 25.95 ns and clock rises at 0.3 of a 1.04 ns cycle: the first rise after REF0 is
+    # 26.312 ns, 0.348 of a cycle later, and the sweep's release delay is counted from it
+    asked = []
+
+    def timing(parameters, mode, fraction):
+        asked.append((mode, fraction))
+        return 0.0, 1.2e-9
+
+    monkeypatch.setattr(loopbench.model, "restart_timing", timing)
+    release = loopbench.release_instant(capture_table(25.95e-9, 0.3), VDD, None)
+    assert release == pytest.approx(26.312e-9 + 1.2e-9, abs=15e-12)
+    assert asked[0][0] == loopbench.MODE
+    assert asked[0][1] == pytest.approx(0.348, abs=0.02)
 
 
-def test_release_at_the_first_fbclk_fall_after_the_restart():
-    # an FBCLK fall before the restart's REF0 rise and a later one do not count
-    table = release_table([26.1e-9, 76.1e-9], [8.0e-9, 28.7e-9, 49.5e-9], [3.0e-9, 24.0e-9, 45.0e-9])
-    assert loopbench.release_instant(table, VDD) == pytest.approx(28.7e-9, abs=20e-12)
-
-
-@pytest.mark.parametrize("fall", [31.2e-9, 78.1e-9])
-def test_release_outside_the_short_gap_fails(fall):
-    table = release_table([26.1e-9, 76.1e-9], [8.0e-9, fall], [3.0e-9, 24.0e-9])
+@pytest.mark.parametrize("delay", [-0.5e-9, 4.0e-9])
+def test_release_outside_the_short_gap_fails(monkeypatch, delay):
+    monkeypatch.setattr(loopbench.model, "restart_timing", lambda parameters, mode, fraction: (0.0, delay))
     with pytest.raises(BenchError, match="short gap"):
-        loopbench.release_instant(table, VDD)
+        loopbench.release_instant(capture_table(25.95e-9, 0.3), VDD, None)
 
 
-def test_release_without_fbclk_fall_fails():
-    table = release_table([26.1e-9], [8.0e-9], [3.0e-9])
-    with pytest.raises(BenchError, match="no FBCLK fall"):
-        loopbench.release_instant(table, VDD)
+def enable_table(rises):
+    time = np.arange(0.0, 60e-9, 5e-12)
+    return {"time": time, "ref0": ramp_wave(time, [25.95e-9], [50.95e-9], edge=0.05e-9),
+            "pfd_en": ramp_wave(time, rises, [59e-9] * len(rises), edge=0.05e-9) if rises else 0 * time}
+
+
+@pytest.mark.parametrize("offset", [-200e-12, 150e-12])
+def test_locked_release_within_a_quarter_cycle(capsys, offset):
+    release = loopbench.locked_release(enable_table([27.5e-9 + offset]), VDD, 27.5e-9)
+    assert release == pytest.approx(27.5e-9 + offset, abs=10e-12)
+    out = capsys.readouterr().out
+    assert f"locked_release_offset_ps = {offset * 1e12:.1f}" in out
+    assert "locked_release_after_ref0_ns = " in out
+
+
+@pytest.mark.parametrize("offset", [-400e-12, 300e-12])
+def test_locked_release_far_off_fails(offset):
+    with pytest.raises(BenchError, match="off the start run"):
+        loopbench.locked_release(enable_table([27.5e-9 + offset]), VDD, 27.5e-9)
+
+
+@pytest.mark.parametrize("rises", [[], [27.5e-9, 40e-9]])
+def test_locked_release_needs_exactly_one_rise(rises):
+    with pytest.raises(BenchError, match="pfd_en rises"):
+        loopbench.locked_release(enable_table(rises), VDD, 27.5e-9)
 
 
 def capture_table(ref0_rise, clock_phase, period=1.04e-9):
@@ -515,7 +550,7 @@ def test_edge_rise_needs_three_rises():
 def test_stand_in_edge_follows_the_measured_rise(tmp_path):
     curve = ([0.5, 0.7, 0.9], [900e6, 1000e6, 1100e6])
     parameters = types.SimpleNamespace(bands={(loopbench.MODE, 3): curve}, divider_delay_s=240e-12)
-    slow = loopbench.fitted_stand_ins({"folder": tmp_path, "vdd": VDD}, parameters, 3, 0.0, 10, 86e-12).read_text()
+    slow = loopbench.fitted_stand_ins({"folder": tmp_path, "vdd": VDD}, parameters, 3, 0.0, 10, 86e-12, 30e-9).read_text()
     width = 86e-12 * loopbench.OUTPUT_HZ / loopbench.TANH_RISE
     assert f"/{width:.6g}))" in slow and f"/{width / 2:.6g}))" not in slow
 
@@ -558,6 +593,27 @@ def test_acquiring_halves_in_either_order(capsys):
     assert printed["locked_freq_error_first_half_ppm"] == pytest.approx(0, abs=20)
     assert printed["locked_freq_error_last_half_ppm"] == pytest.approx(400, abs=20)
     assert printed["locked_dj_last_half_ps"] == pytest.approx(10, abs=0.5)
+
+
+def test_threshold_changes_known(capsys):
+    # a ripple of a whole reference cycle averages out; the drift is 0.3 mV up, 0.12 mV down and none
+    start, stop = 0.0, 10 * loopbench.PERIOD
+    time = np.arange(start, stop + 1e-12, 0.1e-9)
+    ripple = 1e-3 * np.sin(2 * np.pi * time / loopbench.PERIOD)
+    table = {"time": time}
+    for name, drift in (("zero", 0.3e-3), ("high", -0.12e-3), ("low", 0.0)):
+        table[f"threshold_{name}"] = 0.6 + ripple + drift * time / (stop - loopbench.PERIOD)
+    changes = loopbench.threshold_changes(table, start, stop)
+    assert changes["zero"] == pytest.approx(0.3e-3, abs=2e-6)
+    assert changes["high"] == pytest.approx(-0.12e-3, abs=2e-6)
+    assert changes["low"] == pytest.approx(0.0, abs=2e-6)
+    assert "locked_threshold_high_change_mv = -0.120" in capsys.readouterr().out
+
+
+def test_threshold_changes_without_threshold_fails():
+    time = np.arange(0.0, 10 * loopbench.PERIOD, 0.1e-9)
+    with pytest.raises(KeyError):
+        loopbench.threshold_changes({"time": time, "threshold_zero": 0 * time}, 0.0, time[-1])
 
 
 def test_acquiring_without_clock_fails():

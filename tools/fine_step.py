@@ -50,7 +50,7 @@ def main():
     parser.add_argument("--vdd", type=float, default=1.8)
     args = parser.parse_args()
     folder = Path(args.run)
-    names = ("start_vctrl_v", "start_frequency_mhz", "locked_vctrl_start_v")
+    names = ("start_vctrl_v", "start_frequency_mhz", "locked_vctrl_start_v", "release_after_ref0_ns")
     coarse = blocks.read_values((folder / "command.log").read_text(), names)
 
     # Start run at the finer step: frequency and restart error there
@@ -59,7 +59,9 @@ def main():
     table = measure.read_table(folder / "start_fine.txt", loopbench.lock_probes()[1])
     clock = measure.edge_times(table["time"], table["clkout"], args.vdd / 2, "rise")
     frequency = measure.mean_frequency(clock, loopbench.SINE_START, loopbench.START_STOP)
-    error, at, _ = loopbench.restart_figures(table, args.vdd, "start_fine")
+    capture, margin = loopbench.capture_margin(table, args.vdd, "start_fine")
+    release = capture + coarse["release_after_ref0_ns"] * 1e-9
+    error, at, _ = loopbench.restart_figures(table, args.vdd, "start_fine", release, capture, margin)
 
     # Locked run at the finer step, started as the testbench starts it from its own start run
     moved = coarse["locked_vctrl_start_v"] - coarse["start_vctrl_v"]

@@ -121,7 +121,9 @@ aout [clock] [out] to_analog
 + duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
 .ends vco
 
-.subckt divider clk mode sync ref0 rstb div i0 i1 i2 i3 i4 i5 fbclk vdd vss
+* pfd_en follows the arm level at once, where the divider releases at its restart window's end
+.subckt divider clk mode sync ref0 rstb pfd_arm div i0 i1 i2 i3 i4 i5 fbclk pfd_en vdd vss
+Bpfd_en pfd_en vss V = v(pfd_arm,vss)
 ain  [rstb ref0 sync mode clk] [nd rd sd md ckd] to_digital
 adiv [nd rd sd md ckd] [fb x5 x4 x3 x2 x1 x0 dv] pattern
 aout [fb x5 x4 x3 x2 x1 x0 dv] [fbclk i5 i4 i3 i2 i1 i0 div] to_analog
