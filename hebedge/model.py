@@ -91,6 +91,7 @@ class Parameters:
     pfd_skew_s: tuple = None
     pfd_charge_c: tuple = None
     restart_delay_s: tuple = None
+    restart_sweep: tuple = None
     noise: object = None
 
     def __post_init__(self):
@@ -111,6 +112,26 @@ def _triple(name, values, count=3, positive=False):
     if values is None or len(values) != count:
         raise ModelError(f"{name} must hold {count} values")
     return tuple(_finite(f"{name}[{n}]", value, positive) for n, value in enumerate(values))
+
+
+def _sweep(sweep):
+    if isinstance(sweep, (str, bytes)) or not hasattr(sweep, "__len__") or len(sweep) != len(PATTERNS):
+        raise ModelError(f"restart_sweep must hold the points of {len(PATTERNS)} modes")
+    for mode in sorted(PATTERNS):
+        points = sweep[mode]
+        if isinstance(points, (str, bytes)) or not hasattr(points, "__len__") or not len(points):
+            raise ModelError(f"restart_sweep of mode {mode} holds no point")
+        fractions = []
+        for n, point in enumerate(points):
+            name = f"restart_sweep[{mode}][{n}]"
+            if isinstance(point, (str, bytes)) or not hasattr(point, "__len__"):
+                raise ModelError(f"{name} must hold fraction, edge0_s and release_s")
+            fraction, _, _ = _triple(name, point)
+            if not 0 <= fraction < 1:
+                raise ModelError(f"{name} has fraction {fraction}, outside 0 to 1")
+            fractions.append(fraction)
+        if any(b <= a for a, b in zip(fractions, fractions[1:])):
+            raise ModelError(f"restart_sweep of mode {mode} must rise in fraction")
 
 
 def check(parameters):
@@ -141,6 +162,8 @@ def check(parameters):
             raise ModelError(f"pfd_skew_s must reach +-{2 * DETECTOR_SPAN_S * 1e12:.0f} ps")
     if p.restart_delay_s is not None:
         _triple("restart_delay_s", p.restart_delay_s, count=len(PATTERNS))
+    if p.restart_sweep is not None:
+        _sweep(p.restart_sweep)
     if not isinstance(p.bands, dict):
         raise ModelError("bands must be a dict keyed by (mode, band)")
     for mode in PATTERNS:
@@ -270,6 +293,35 @@ def restart_delay(parameters, mode):
     return float(parameters.restart_delay_s[mode])
 
 
+def restart_timing(parameters, mode, fraction, vco_hz=None):
+    """(edge0_s, release_s) of a restart whose capturing VCO rise comes `fraction` of a VCO cycle after
+    the REF0 rise, both from that VCO rise: edge 0 of the restarted pattern, and the rise of the divider's
+    PFD enable.
+
+    They come from the point of restart_sweep nearest in fraction, measured round the cycle because
+    fraction wraps at 1 (the lower fraction on a tie). Parameters without a sweep take edge 0 from
+    restart_delay() and the release one VCO cycle (at vco_hz, the mode's target if not given) plus the
+    divider delay after the capture. That is where the FBCLK fall released the PFD before the divider
+    had a release latch, and it keeps the older parameter sets working.
+    """
+    fraction = _finite("restart fraction", fraction)
+    if not 0 <= fraction <= 1:
+        raise ModelError(f"restart fraction {fraction} is outside 0 to 1")
+    if mode not in PATTERNS:
+        raise ModelError(f"no mode {mode!r}")
+    if parameters.restart_sweep is None:
+        frequency = target_hz(parameters, mode) if vco_hz is None else _finite("vco_hz", vco_hz, positive=True)
+        return restart_delay(parameters, mode), 1 / frequency + parameters.divider_delay_s
+    points = parameters.restart_sweep[mode]
+
+    def distance(point):
+        gap = abs(float(point[0]) - fraction) % 1
+        return min(gap, 1 - gap)
+
+    nearest = min(points, key=distance)
+    return float(nearest[1]), float(nearest[2])
+
+
 def pump_currents(parameters, vctrl, icp=ICP_CODE_NOMINAL):
     """Up and down currents at vctrl, held at the end values outside the measured points, scaled by (icp + 1)/2."""
     p = parameters
@@ -378,7 +430,8 @@ class Loop:
         self.enable_at = NEVER
         self.armed = False
         self.released_at = NEVER
-        self.fbclk_fall_at = NEVER
+        self.restarted_at = NEVER
+        self.release_instant = NEVER
         self.excess = excess_charge(p)
         self.shift_s = 0.0
         self.shift_from = NEVER
@@ -570,12 +623,6 @@ class Loop:
         self.mid_at = self.t + self.target / 2 / frequency
         self.idx_log.append((self.mid_at, (self.index + 1) % 6))
 
-        # FBCLK falls where IDX leaves 0, and an armed enable rises there
-        if self.index == 0:
-            self.fbclk_fall_at = self.mid_at
-            if self.armed and not self.enabled and self.enable_at == NEVER:
-                self.enable_at = self.mid_at
-
     def _sample(self, t):
         """Sampler of the present IDX and its margin, t + offset - t_div; it reads 1 where the margin is not negative."""
         decide = t + self.parameters.sampler_offset_s
@@ -632,10 +679,10 @@ class Loop:
         self._pump()
 
     def arm(self):
-        """Request the PFD: it is released at the next FBCLK fall, as the logic's enable flop releases it."""
+        """pfd_arm high: the PFD opens at the last restart's release instant if that is still to come."""
         self.armed = True
-        if not self.enabled and self.enable_at == NEVER and self.fbclk_fall_at > self.t:
-            self.enable_at = self.fbclk_fall_at
+        if not self.enabled and self.enable_at == NEVER and self.release_instant > self.t:
+            self.enable_at = self.release_instant
 
     def disable(self):
         self.enabled = False
@@ -649,18 +696,24 @@ class Loop:
     def restart(self, fraction=None):
         """Pattern restart at the present REF0 rise, captured by the next VCO rise (or after `fraction` of a cycle).
 
-        Edge 0 comes the mode's restart delay after the capture, less the divider delay.
+        Edge 0 and the PFD release come from restart_timing() at that fraction. The release instant is kept,
+        and an armed loop opens its PFD there.
         """
         if fraction is None:
             fraction = math.ceil(self.cycles) - self.cycles
         else:
             self.cycles = math.floor(self.cycles) + 1 - fraction
-        # Edge 0 of the restarted pattern sits at the capture moved by the restart delay less the divider
-        # delay. Where that lies in the past, as on the chip, the divider gives no DIV rise for edge 0.
         frequency = self._frequency_at(self.vbar, self.u)
-        ahead = fraction + (restart_delay(self.parameters, self.mode) - self.parameters.divider_delay_s) * frequency
+        edge0, release = restart_timing(self.parameters, self.mode, fraction, frequency)
+        self.restarted_at = self.t
+        self.release_instant = self.t + fraction / frequency + release
+        if self.armed and not self.enabled:
+            self.enable_at = self.release_instant
+
+        # Edge 0 of the restarted pattern sits at the capture moved by edge0 less the divider delay.
+        # Where that lies in the past, as on the chip, the divider gives no DIV rise for edge 0.
+        ahead = fraction + (edge0 - self.parameters.divider_delay_s) * frequency
         self.div_at = NEVER
-        self.fbclk_fall_at = NEVER
         self.idx_log = [entry for entry in self.idx_log if entry[0] <= self.t]
         self.idx_log.append((self.t, 0))
         self.divider_running = True
@@ -678,8 +731,7 @@ class Loop:
         self.target = float(self.pattern[0])
         self.last_rise = self.t + ahead / frequency + self.parameters.divider_delay_s
         self.mid_at = self.t + (self.target / 2 + ahead) / frequency
-        self.fbclk_fall_at = self.t + (fraction + 1) / frequency + self.parameters.divider_delay_s
-        self.idx_log.append((self.fbclk_fall_at, 1))
+        self.idx_log.append((self.t + (fraction + 1) / frequency + self.parameters.divider_delay_s, 1))
 
     # Event loop
 
@@ -803,10 +855,11 @@ class Observation:
     frequency_hz: float
     idx_at_ref0: int = 0
     released_at: float = None       # PFD release in this cycle, seconds after its REF0 rise
+    restarted_at: float = None      # REF0 rise of the restart behind that release, on the same scale
     miscounted: int = 0             # pattern completions added (+) or dropped (-) at the FBCLK pin
 
 
-DEFAULT_CONTROLS = {"band": 0, "trim": (TRIM_NOMINAL,) * 3, "tap": 1, "preset": True, "pfd_en": False,
+DEFAULT_CONTROLS = {"band": 0, "trim": (TRIM_NOMINAL,) * 3, "tap": 1, "preset": True, "pfd_arm": False,
                     "sync": False, "icp": ICP_CODE_NOMINAL, "mode": 1, "rstb": True}
 
 
@@ -814,9 +867,10 @@ class Chip:
     """The analog part of hebedge, one REF0 period a call.
 
     A call applies the controls at the REF0 rise that starts it and runs to the next REF0 rise. A rise of
-    sync restarts the pattern at that next rise. A rise of pfd_en releases the PFD at the next FBCLK fall,
-    where IDX leaves 0, as the logic's enable flop does. With preset set, the control voltage is held
-    through the cycle and then moves 1 - exp(-T/PRESET_TAU_S) of the way to its tap.
+    sync restarts the pattern at that next rise, and the divider opens the PFD at the restart's release
+    instant (restart_timing) if pfd_arm is high in that cycle. pfd_arm low shuts the PFD at once, and
+    pfd_arm rising with no restart opens nothing. With preset set, the control voltage is held through
+    the cycle and then moves 1 - exp(-T/PRESET_TAU_S) of the way to its tap.
 
     miscount() adds or drops pattern completions at the FBCLK pin, one a cycle, while the divider and
     its alignment stay as they are.
@@ -856,8 +910,11 @@ class Chip:
             raise ModelError(f"completions to add or drop must be a whole number, not {completions!r}")
         self._miscount = completions
 
-    def _apply(self, controls, release_at=None):
+    def _apply(self, controls):
         loop = self.loop
+        unknown = sorted(set(controls) - set(DEFAULT_CONTROLS))
+        if unknown:
+            raise ModelError(f"no such control: {', '.join(unknown)}")
         new = dict(self.controls)
         new.update(controls)
         for key in ("band", "tap", "icp", "mode"):
@@ -892,11 +949,8 @@ class Chip:
         else:
             loop.fixed_hz = None
 
-        if not new["pfd_en"]:
+        if not new["pfd_arm"]:
             loop.disable()
-        elif not loop.enabled and release_at is not None:
-            loop.armed = True
-            loop.enable_at = loop.t + release_at
         elif not loop.enabled:
             loop.arm()
 
@@ -917,9 +971,8 @@ class Chip:
         self._sync = bool(new["sync"])
         self.controls = new
 
-    def cycle(self, controls, release_at=None):
-        """One REF0 period. A PFD not yet released is released `release_at` seconds after this REF0 rise
-        where that is given, and otherwise at the first FBCLK fall after its request."""
+    def cycle(self, controls):
+        """One REF0 period from this REF0 rise, with `controls` applied there."""
         loop = self.loop
         if self._restart and loop.divider_running:
             # IDX moves of the old pattern carried into this cycle never come
@@ -934,7 +987,7 @@ class Chip:
                 self._carry.append((loop.t, "fbclk", 1))
                 self._fbclk = 1
         self._restart = False
-        self._apply(controls, release_at)
+        self._apply(controls)
 
         start = loop.t
         cycles = loop.cycles
@@ -975,10 +1028,13 @@ class Chip:
             errors[k] = error
         self._divider_tail = loop.div_log[-3:]
 
-        released = loop.released_at - start if start <= loop.released_at < stop else None
+        released = restarted = None
+        if start <= loop.released_at < stop:
+            released = loop.released_at - start
+            restarted = loop.restarted_at - start
         return Observation(events=events, vctrl_v=loop.vctrl, pfd_errors_s=tuple(errors),
                            frequency_hz=(loop.cycles - cycles) / (stop - start), idx_at_ref0=idx_now,
-                           released_at=released, miscounted=miscounted)
+                           released_at=released, restarted_at=restarted, miscounted=miscounted)
 
     def _fbclk_events(self, events, start, aligned):
         """FBCLK moves from the IDX log, with at most one completion added or dropped; the change made."""
@@ -1449,8 +1505,8 @@ def released_loop(parameters, mode, release_error, restart_phase, trims=None):
 
     The band comes from band search, the trims from calibration at 0.8 Vpp, and the preset tap sits where
     the band runs release_error off the target. The control voltage starts PRESET_CYCLES of charging short
-    of that tap, from tap 1 where band search held it. The pattern restarts at a REF0 rise with edge 0
-    restart_phase of a VCO cycle later, and the PFD is released at the first FBCLK fall after it.
+    of that tap, from tap 1 where band search held it. The pattern restarts at a REF0 rise captured
+    restart_phase of a VCO cycle later, and the PFD is released at the restart's release instant.
     """
     band, _, _ = band_search(parameters, mode)
     if trims is None:

@@ -1,5 +1,5 @@
 // ============================================================================
-// fbclk_domain.sv    pattern counter, reference monitor and PFD enable
+// fbclk_domain.sv    pattern counter and reference monitor
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -11,10 +11,8 @@ module fbclk_domain
   input  logic                   rst_n,
   input  logic                   high,
   input  logic                   low,
-  input  logic                   pfd_arm,
   output logic [COUNT_WIDTH-1:0] completions_gray,
-  output logic                   ref_lost,
-  output logic                   pfd_en
+  output logic                   ref_lost
 );
 
   logic fb_rst_n;
@@ -115,22 +113,5 @@ module fbclk_domain
         idle_cycles <= idle_cycles + 1'b1;
       ref_lost <= (idle_cycles >= LOSS_CYCLES);
     end
-
-  // --------------------------------------------------------------------------
-  // PFD enable
-  // --------------------------------------------------------------------------
-
-  // The enable rises on the first FBCLK fall after the restart, in the short
-  // gap before edge 1. Its only clear is pfd_arm, a documented asynchronous
-  // clear, so the PFD stops at the REF0 rise that withdraws the arm, and a
-  // loss of reference or rst_n reaches it through the REF0 core reset. The
-  // restart releases the clear 2.1 to 2.6 ns ahead of the setting fall; in the
-  // give-up monitor the arm may rise at any FBCLK phase, and the enable then
-  // settles one FBCLK cycle late at worst.
-  always_ff @(negedge fbclk or negedge pfd_arm)
-    if (!pfd_arm)
-      pfd_en <= 1'b0;
-    else
-      pfd_en <= 1'b1;
 
 endmodule

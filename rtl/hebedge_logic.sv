@@ -22,7 +22,7 @@ module hebedge_logic
   output logic       mode,
   output logic       sync,
   output logic       rstb,
-  output logic       pfd_en,
+  output logic       pfd_arm,
   output logic [2:0] band,
   output logic [6:0] trim_zero,
   output logic [6:0] trim_high,
@@ -58,17 +58,14 @@ module hebedge_logic
   // --------------------------------------------------------------------------
 
   logic [COUNT_WIDTH-1:0] completions_gray;
-  logic                   pfd_arm;
 
   fbclk_domain u_fbclk (
     .fbclk,
     .rst_n,
     .high,
     .low,
-    .pfd_arm,
     .completions_gray,
-    .ref_lost,
-    .pfd_en
+    .ref_lost
   );
 
   // --------------------------------------------------------------------------

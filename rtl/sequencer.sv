@@ -271,16 +271,21 @@ module sequencer
             end
           end
 
+          // The divider captures sync at the next REF0 rise and releases the
+          // PFD itself one VCO clock after that capture, if pfd_arm is high
+          // then. pfd_arm rises with sync, a whole REF0 period ahead of the
+          // capture, so it is a static level at the release and no path runs
+          // from this flop into the release instant.
           RESTART: begin
             timer <= timer + 1'b1;
             if (timer == 11'd0) begin
-              sync <= 1'b1;
-            end else begin
-              timer   <= '0;
+              sync    <= 1'b1;
               pfd_arm <= 1'b1;
-              preset  <= 1'b0;
-              blank   <= '0;
-              state   <= ACQUIRE;
+            end else begin
+              timer  <= '0;
+              preset <= 1'b0;
+              blank  <= '0;
+              state  <= ACQUIRE;
             end
           end
 
@@ -345,10 +350,13 @@ module sequencer
             end
           end
 
-          // The PFD stays on through the third failed restart, so a loop that
-          // is off frequency gets its monitor window before the new search.
+          // After the third failed restart the loop gets one more restart and
+          // a monitor window before the new search, so a loop that is off
+          // frequency is measured. The divider opens the PFD only at a
+          // restart, so sync goes out with pfd_arm as in RESTART.
           GIVE_UP: begin
             if (monitor_timer == 11'd0) begin
+              sync             <= 1'b1;
               pfd_arm          <= 1'b1;
               monitor_snapshot <= count;
             end

@@ -14,7 +14,7 @@ from tb.harness import (Bench, Checks, Metastability, parameters, control_word, 
                         SEQUENCE, LOCK, REF_LOST, DONE, PASS, FAIL, LIMIT, FREQUENCY, PERIOD_PS, SPI_HALF_PS,
                         APERTURE_PS)
 
-OUTPUTS        = ("mode", "sync", "rstb", "pfd_en", "band", "trim_zero", "trim_high", "trim_low", "icp",
+OUTPUTS        = ("mode", "sync", "rstb", "pfd_arm", "band", "trim_zero", "trim_high", "trim_low", "icp",
                   "preset", "tap", "lock", "ref_lost", "miso")
 START_CYCLES   = 4000
 LOCK_CYCLES    = 600
@@ -81,6 +81,14 @@ def replayed(checks, bench):
     return dict(windows=replay.windows, passes=replay.passes)
 
 
+def armed(checks, bench):
+    """The arm level at each of the model's PFD releases, as figures for the case's record."""
+    checks.check(bench.releases > 0, "no PFD release in the model to hold pfd_arm against")
+    checks.check(bench.arm_errors == 0, f"{bench.arm_errors} of {bench.releases} PFD releases with pfd_arm not "
+                 f"high from the REF0 rise before the capture")
+    return dict(arm_timing_errors=bench.arm_errors, releases=bench.releases)
+
+
 def verdict(bench):
     return int(bench.dut.u_sequencer.selftest_done.value) == 1
 
@@ -114,12 +122,10 @@ async def startup(dut, name, mode, absent=0):
     # Comparator noise makes the signs near balance random, so each code may end one step away
     near = all(abs(code - model_code) <= 1 for code, model_code in zip(trims, expected))
     checks.check(near, f"trims {trims}, model's calibration gives {tuple(expected)}")
-    checks.check(bench.pin_errors == 0, f"{bench.pin_errors} cycles with pfd_en against its request")
-    checks.check(bench.release_errors == 0, f"{bench.release_errors} cycles with pfd_en rising off the model's release")
     quiet(checks, bench)
     figures = replayed(checks, bench)
     checks.close(lock_cycles=cycles, verdict_cycles=done, trims=list(trims), calibration_gap=bench.calibration_gap,
-                 **figures)
+                 **figures, **armed(checks, bench))
 
 
 async def without_reference(checks, bench, cycles):
@@ -133,7 +139,8 @@ async def without_reference(checks, bench, cycles):
     checks.check(cleared == 0, f"ref_lost low in {cleared} of {cycles} cycles with no reference")
     checks.check(rises > 0, "FBCLK did not run with no reference")
     checks.check(bench.level("rstb") == 1, "divider held in reset with no reference")
-    checks.check(bench.level("pfd_en") == 0 and bench.level("preset") == 1, "PFD on or preset off with no reference")
+    checks.check(bench.level("pfd_arm") == 0 and bench.level("preset") == 1,
+                 "PFD armed or preset off with no reference")
     status = await bench.status()
     checks.check(status & REF_LOST and not status & LOCK, f"status {status:#04x} with no reference")
     bench.chip.reference_present = True
@@ -213,9 +220,7 @@ async def release(dut, name, mode, error):
     errors = [abs(e) for e in bench.last[2].pfd_errors_s if e == e]
     checks.check(bench.locked() and errors and max(errors) < 100e-12, "PFD errors above 100 ps after lock")
     checks.check(bench.last[2].idx_at_ref0 == 0, "pattern not aligned after lock")
-    checks.check(bench.pin_errors == 0, f"{bench.pin_errors} cycles with pfd_en against its request")
-    checks.check(bench.release_errors == 0, f"{bench.release_errors} cycles with pfd_en rising off the model's release")
-    checks.close(lock_cycles=cycles, restart_phase=worst)
+    checks.close(lock_cycles=cycles, restart_phase=worst, **armed(checks, bench))
 
 
 @cocotb.test()
@@ -256,9 +261,7 @@ async def shifted_pattern(dut):
     checks.check(relock is not None, "no lock after the restart")
     await bench.run(4)
     checks.check(bench.last[2].idx_at_ref0 == 0, "IDX at REF0's rise is not 0 after relock")
-    checks.check(bench.pin_errors == 0, f"{bench.pin_errors} cycles with pfd_en against its request")
-    checks.check(bench.release_errors == 0, f"{bench.release_errors} cycles with pfd_en rising off the model's release")
-    checks.close(caught_cycles=caught, relock_cycles=relock)
+    checks.close(caught_cycles=caught, relock_cycles=relock, **armed(checks, bench))
 
 
 # ----------------------------------------------------------------------------
@@ -288,19 +291,19 @@ async def calibration_limit(dut):
     checks.check(calibrated == 1, "calibration did not end with the +A/2 trim held at its limit")
     quiet(checks, bench)
     figures.update(replayed(checks, bench))
-    checks.close(calibration_gap=bench.calibration_gap, **figures)
+    checks.close(calibration_gap=bench.calibration_gap, **figures, **armed(checks, bench))
 
 
 @cocotb.test()
 async def loop_fast(dut):
-    _, checks, figures = await failing_selftest(dut, "loop_fast", FREQUENCY, knobs={"open_loop_ratio": 1.01})
-    checks.close(**figures)
+    bench, checks, figures = await failing_selftest(dut, "loop_fast", FREQUENCY, knobs={"open_loop_ratio": 1.01})
+    checks.close(**figures, **armed(checks, bench))
 
 
 @cocotb.test()
 async def loop_slow(dut):
-    _, checks, figures = await failing_selftest(dut, "loop_slow", FREQUENCY, knobs={"open_loop_ratio": 0.99})
-    checks.close(**figures)
+    bench, checks, figures = await failing_selftest(dut, "loop_slow", FREQUENCY, knobs={"open_loop_ratio": 0.99})
+    checks.close(**figures, **armed(checks, bench))
 
 
 def rail_offset(settings, mode, band, vctrl):
@@ -346,7 +349,7 @@ async def calibration_rail(dut):
     checks.check(int(bench.dut.u_calibration.calibrated.value) == 1, "calibration did not end")
     quiet(checks, bench)
     figures.update(replayed(checks, bench))
-    checks.close(offset_mv=offset * 1e3, calibration_gap=bench.calibration_gap, **figures)
+    checks.close(offset_mv=offset * 1e3, calibration_gap=bench.calibration_gap, **figures, **armed(checks, bench))
 
 
 # ----------------------------------------------------------------------------
@@ -376,7 +379,8 @@ async def relock_after_give_up(dut):
     relock, done, status = await verdict_in_lock(checks, bench, "after the give-up")
     checks.check(status & PASS and not status & (FAIL | FREQUENCY),
                  f"self-test of the relocked loop did not pass (status {status:#04x})")
-    checks.close(relock_cycles=relock, second_verdict_cycles=done, second_status=status, **figures)
+    checks.close(relock_cycles=relock, second_verdict_cycles=done, second_status=status, **figures,
+                 **armed(checks, bench))
 
 
 @cocotb.test()
@@ -399,7 +403,7 @@ async def stall_after_pass(dut):
     bench.chip.divider_stalled = False
     relock, again, status = await verdict_in_lock(checks, bench, "after the stall")
     checks.check(status & PASS and not status & FAIL, f"self-test after the stall did not pass (status {status:#04x})")
-    checks.close(verdict_cycles=done, relock_cycles=relock, second_verdict_cycles=again)
+    checks.close(verdict_cycles=done, relock_cycles=relock, second_verdict_cycles=again, **armed(checks, bench))
 
 
 # ----------------------------------------------------------------------------
@@ -419,7 +423,7 @@ async def reference_loss(dut):
     checks.check(lost is not None, "loss of reference not flagged within 20 cycles")
     await bench.run(20)
     checks.check(bench.level("preset") == 1, "preset not held while the reference is away")
-    checks.check(bench.level("pfd_en") == 0, "PFD left on while the reference is away")
+    checks.check(bench.level("pfd_arm") == 0, "PFD left armed while the reference is away")
     checks.check(bench.level("lock") == 0, "lock kept while the reference is away")
     checks.check(bench.level("rstb") == 1, "divider held in reset while the reference is away")
 
@@ -431,9 +435,7 @@ async def reference_loss(dut):
     checks.check(relock is not None, "no relock after the reference returned")
     checks.check("search" not in bench.states, "band search ran again after the reference returned")
     checks.check((bench.level("band"), bench.level("tap")) == (band, tap), "band or tap lost with the reference")
-    checks.check(bench.pin_errors == 0, f"{bench.pin_errors} cycles with pfd_en against its request")
-    checks.check(bench.release_errors == 0, f"{bench.release_errors} cycles with pfd_en rising off the model's release")
-    checks.close(flag_cycles=lost, relock_cycles=relock)
+    checks.close(flag_cycles=lost, relock_cycles=relock, **armed(checks, bench))
 
 
 # ----------------------------------------------------------------------------
@@ -459,7 +461,7 @@ async def divider_stall(dut):
     relock = await bench.run(START_CYCLES, until=Bench.locked)
     checks.check(relock is not None, "no relock after the divider resumed")
     checks.check("search" in bench.states, "band search did not run after the stall")
-    checks.close(watchdog_cycles=dropped, relock_cycles=relock)
+    checks.close(watchdog_cycles=dropped, relock_cycles=relock, **armed(checks, bench))
 
 
 # ----------------------------------------------------------------------------
@@ -506,9 +508,7 @@ async def bad_window(dut):
         drops.append(dropped)
 
     checks.check(bench.last[2].idx_at_ref0 == 0, "IDX at REF0's rise is not 0")
-    checks.check(bench.pin_errors == 0, f"{bench.pin_errors} cycles with pfd_en against its request")
-    checks.check(bench.release_errors == 0, f"{bench.release_errors} cycles with pfd_en rising off the model's release")
-    checks.close(drop_cycles=drops)
+    checks.close(drop_cycles=drops, **armed(checks, bench))
 
 
 @cocotb.test()
@@ -537,9 +537,7 @@ async def count_error_search(dut):
 
     await bench.run(4)
     checks.check(bench.last[2].idx_at_ref0 == 0, "IDX at REF0's rise is not 0 after relock")
-    checks.check(bench.pin_errors == 0, f"{bench.pin_errors} cycles with pfd_en against its request")
-    checks.check(bench.release_errors == 0, f"{bench.release_errors} cycles with pfd_en rising off the model's release")
-    checks.close(drop_cycles=drops, relock_cycles=relocks)
+    checks.close(drop_cycles=drops, relock_cycles=relocks, **armed(checks, bench))
 
 
 # ----------------------------------------------------------------------------
@@ -563,7 +561,7 @@ async def mode_change(dut):
     await bench.run(8)
     checks.check(bench.last[2].idx_at_ref0 == 0 and abs(bench.last[2].frequency_hz / 720e6 - 1) < 1e-3,
                  "loop not at 720 MHz and aligned")
-    checks.close(relock_cycles=relock)
+    checks.close(relock_cycles=relock, **armed(checks, bench))
 
 
 # ----------------------------------------------------------------------------
@@ -606,7 +604,7 @@ async def registers(dut):
     sequence = await bench.read(SEQUENCE)
     checks.check(sequence & 0x0F == 6, f"sequence state {sequence & 0x0F} in lock")
     checks.check(await bench.read(0x7F) == 0, "unused address reads non-zero")
-    checks.close()
+    checks.close(**armed(checks, bench))
 
 
 # ----------------------------------------------------------------------------
@@ -695,4 +693,4 @@ async def settings_crossing(dut):
     seen = settings_seen(dut)
     checks.check(all(seen[address] == value for address, value in last.items()),
                  f"REF0 settings {seen} after the last writes {last}")
-    checks.close(writes=SWAP_WRITES, resolved=metastability.resolved, mixed=len(mixed))
+    checks.close(writes=SWAP_WRITES, resolved=metastability.resolved, mixed=len(mixed), **armed(checks, bench))

@@ -7,7 +7,6 @@ PASSING       = ("$_BUF_", "$_NOT_")
 
 # Asynchronous clears released from another domain by design, as (flop, source)
 DOCUMENTED    = (
-    ("pfd_en", "pfd_arm"),      # released 2.1 to 2.6 ns ahead of the setting FBCLK fall
     ("u_registers.", "csn"),    # frame reset, falls half an SCK period before the first rise
 )
 

@@ -2,7 +2,6 @@
 # harness.py    RTL driven around the chip model, cycle by cycle
 # ============================================================================
 
-import copy
 import json
 import os
 import pickle
@@ -11,7 +10,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.handle import HierarchyObject
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 from hebedge import model
@@ -194,9 +193,9 @@ class Bench:
         self.chip = chip
         self.cycles = 0
         self.bb = 0
-        self.pin_errors = 0
-        self.release_errors = 0
-        self.release_rises = []
+        self.arm_changes = []
+        self.arm_errors = 0
+        self.releases = 0
         self.miscounted = 0
         self.states = set()
         self.last = None
@@ -214,7 +213,7 @@ class Bench:
             "trim": (self.level("trim_zero"), self.level("trim_high"), self.level("trim_low")),
             "tap": self.level("tap"),
             "preset": bool(self.level("preset")),
-            "pfd_en": bool(self.level("pfd_en")),
+            "pfd_arm": bool(self.level("pfd_arm")),
             "sync": bool(self.level("sync")),
             "icp": self.level("icp"),
             "mode": self.level("mode"),
@@ -234,22 +233,20 @@ class Bench:
         await Timer(100, unit="ns")
         dut.rst_n.value = 1
         await Timer(10, unit="ns")
-        cocotb.start_soon(self.watch_release())
+        self.arm_changes = [(get_sim_time("ps"), str(self.dut.pfd_arm.value) == "1")]
+        cocotb.start_soon(self.watch_arm())
 
-    async def watch_release(self):
-        """Time of every pfd_en rise, in ps of simulation."""
+    async def watch_arm(self):
+        """Time and level of every pfd_arm change, in ps of simulation."""
         while True:
-            await RisingEdge(self.dut.pfd_en)
-            self.release_rises.append(get_sim_time("ps"))
+            await self.dut.pfd_arm.value_change
+            self.arm_changes.append((get_sim_time("ps"), str(self.dut.pfd_arm.value) == "1"))
 
     async def cycle(self):
         """One reference period: controls to the model, its events back to the pins.
 
         REF0 rises first and the controls are read just after it, because the model applies them from
-        that rise. The PFD enable goes to the model as the REF0-domain request of this cycle, since the
-        pin itself rises at the next FBCLK fall, inside the cycle. The pin's own rise time is then held
-        against the model's release: a cycle in which they differ by more than a picosecond is counted,
-        and the model runs the cycle again from the pin's rise, so that it follows the pin.
+        that rise.
         """
         dut = self.dut
         present = self.chip.reference_present
@@ -260,12 +257,6 @@ class Bench:
         controls = self.controls()
         self.settling(controls)
         self.replay.sample()
-        armed = bool(int(dut.pfd_arm.value))
-        if not armed and controls["pfd_en"]:
-            self.pin_errors += 1
-        controls["pfd_en"] = armed
-        before = copy.deepcopy(self.chip) if armed and not self.chip.loop.enabled else None
-        rises = len(self.release_rises)
         observation = self.chip.cycle(controls)
         now = 1
         for time, name, level in observation.events:
@@ -277,30 +268,27 @@ class Bench:
                 now = at
             self.apply(name, level)
         await Timer(PERIOD_PS - now, unit="ps")
-        pin = [(t - started) * 1e-12 for t in self.release_rises[rises:]]
-        observation = self.release(before, controls, observation, pin)
+        self.arm_timing(started, observation)
         self.miscounted += observation.miscounted
-        # A loss of reference may clear the enable within the cycle
-        still = int(dut.pfd_arm.value) and not int(dut.ref_lost.value)
-        if armed and still and self.fbclk_edges(observation) and not int(dut.pfd_en.value):
-            self.pin_errors += 1
         self.cycles += 1
         self.last = (self.state(), controls, observation)
         self.states.add(self.last[0])
         return observation
 
-    def release(self, before, controls, observation, pin):
-        """Hold the model's PFD release in this cycle against the pfd_en pin's rises in it."""
-        model_at = observation.released_at
-        if not pin and model_at is None:
-            return observation
-        if len(pin) == 1 and model_at is not None and abs(pin[0] - model_at) <= 1e-12:
-            return observation
-        self.release_errors += 1
-        if before is None or len(pin) != 1:
-            return observation
-        self.chip = before
-        return self.chip.cycle(controls, release_at=pin[0])
+    def arm_timing(self, started, observation):
+        """Count a model release at which pfd_arm was not high from the REF0 rise before the captured one.
+
+        The divider latches the release from pfd_arm one VCO clock after its capture, so pfd_arm must be a
+        level settled a whole REF0 period ahead of that capture, and nothing may move it until the release.
+        """
+        if observation.released_at is None:
+            return
+        self.releases += 1
+        release = started + observation.released_at * 1e12
+        since = started + observation.restarted_at * 1e12 - PERIOD_PS
+        changes = [(t, high) for t, high in self.arm_changes if t <= release]
+        if not changes or not changes[-1][1] or changes[-1][0] > since:
+            self.arm_errors += 1
 
     def settling(self, controls):
         """Cycles since the last preset or tap change, kept at their least over cycles that a window counts."""
@@ -311,10 +299,6 @@ class Bench:
         if int(calibration.run.value) and int(calibration.settle.value) == 0:
             gap = self.quiet if self.calibration_gap is None else min(self.calibration_gap, self.quiet)
             self.calibration_gap = gap
-
-    @staticmethod
-    def fbclk_edges(observation):
-        return any(name == "fbclk" and level == 0 for _, name, level in observation.events)
 
     def apply(self, name, level):
         if name.startswith("bb"):

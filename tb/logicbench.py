@@ -22,6 +22,7 @@ CASES      = ("reset", "startup_960", "startup_720", "late_reference", "release_
               "loop_fast", "loop_slow", "calibration_rail", "relock_after_give_up", "stall_after_pass",
               "reference_loss", "divider_stall", "bad_window", "count_error_search", "mode_change", "registers",
               "settings_crossing")
+ARMED      = tuple(case for case in CASES if case != "reset")
 LATCHES    = re.compile(r"^\s*(\d+)\s+\$(_DLATCH\w*|dlatch\w*|_SR_\w*|sr)\s*$", re.MULTILINE)
 CELLS      = re.compile(r"^\s*(\d+)\s+cells\s*$", re.MULTILINE)
 
@@ -94,6 +95,19 @@ def tally(records, cases=CASES):
     return failures
 
 
+def arm_timing_errors(records, cases=ARMED):
+    """Model releases with a late arm level, summed over the cases; None if a case left no record."""
+    total = 0
+    for case in cases:
+        record = records.get(case)
+        if record is None:
+            return None
+        if not isinstance(record.get("arm_timing_errors"), int):
+            raise BenchError(f"case {case} gives no count of arm timing errors")
+        total += record["arm_timing_errors"]
+    return total
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench")).resolve()
     start = time.process_time()
@@ -106,6 +120,11 @@ def main():
         return 1
     if "reset" not in records:
         print("logic bench cannot run: the reset test left no record", file=sys.stderr)
+        return 1
+    try:
+        arm_errors = arm_timing_errors(records)
+    except BenchError as error:
+        print(f"logic bench cannot run: {error}", file=sys.stderr)
         return 1
 
     print(f"{'case':<20} {'checks':>6} {'failed':>6}")
@@ -128,6 +147,9 @@ def main():
     print(f"latches = {latches}")
     print(f"unsafe_crossings = {len(crossings)}")
     print(f"reset_unknowns = {records['reset']['reset_unknowns']}")
+    # A case that left no record is already counted as failed, and no figure stands for it
+    if arm_errors is not None:
+        print(f"arm_timing_errors = {arm_errors}")
     print(f"failures = {failures}")
     print(f"cpu_minutes = {(time.process_time() - start + children) / 60:.2f}")
     return 0

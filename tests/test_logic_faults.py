@@ -2,6 +2,7 @@
 # test_logic_faults.py    reader of the logic testbench's result
 # ============================================================================
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -16,12 +17,13 @@ startup_960              16      3
 bad_window               17      0
 count_error_search       16      6
 unsafe crossings          2
-    pfd_en (fbclk): asynchronous reset released by ref_lost through logic, not synchronised
+    ref_lost (fbclk): asynchronous reset released by rst_n through logic, not synchronised
     high_count (high): asynchronous reset released by rst_n, not synchronised (3 bits)
 cells = 2605
 latches = 0
 unsafe_crossings = 2
 reset_unknowns = 0
+arm_timing_errors = 2
 failures = 11
 cpu_minutes = 1.08
 """
@@ -51,6 +53,13 @@ def test_a_clean_run_reads_zero():
 def test_missing_or_garbled_output_fails(text):
     with pytest.raises(logic_faults.FaultError):
         logic_faults.bench_result(text)
+
+
+def test_every_listed_patch_applies_to_the_rtl():
+    for patch in logic_faults.PATCHES:
+        done = subprocess.run(["patch", "-p1", "-s", "--dry-run", "-i", str(logic_faults.ROOT / patch)],
+                              cwd=logic_faults.ROOT, capture_output=True, text=True)
+        assert done.returncode == 0, f"{patch}: {done.stdout}{done.stderr}"
 
 
 def test_every_listed_patch_says_it_is_a_deliberate_bug():

@@ -63,6 +63,67 @@ def test_selftest_counts_wrong_and_missing_verdicts(monkeypatch, tmp_path):
     assert selftest.errors(parameters, tmp_path) == 3
 
 
+def test_arm_timing_errors_add_up():
+    records = {"a": {"arm_timing_errors": 2}, "b": {"arm_timing_errors": 0}, "c": {"arm_timing_errors": 1}}
+    assert logicbench.arm_timing_errors(records, cases=("a", "b", "c")) == 3
+
+
+def test_arm_timing_errors_without_a_record_stand_for_nothing():
+    assert logicbench.arm_timing_errors({"a": {"arm_timing_errors": 0}}, cases=("a", "b")) is None
+
+
+@pytest.mark.parametrize("record", [{}, {"arm_timing_errors": None}, {"arm_timing_errors": "0"}])
+def test_garbled_arm_timing_record_fails(record):
+    with pytest.raises(BenchError, match="arm timing"):
+        logicbench.arm_timing_errors({"a": record}, cases=("a",))
+
+
+# ----------------------------------------------------------------------------
+# Arm level at the model's releases
+# ----------------------------------------------------------------------------
+
+STARTED = 10 * harness.PERIOD_PS
+
+
+def arm_errors(changes, released_at=1.3e-9, restarted_at=0.0):
+    """Arm timing errors of one cycle starting at STARTED whose model released `released_at` after it."""
+    bench = harness.Bench(SimpleNamespace(), None)
+    bench.arm_changes = list(changes)
+    observation = SimpleNamespace(released_at=released_at, restarted_at=restarted_at)
+    bench.arm_timing(STARTED, observation)
+    return bench.arm_errors, bench.releases
+
+
+def test_arm_raised_a_period_ahead_of_the_capture_passes():
+    since = STARTED - harness.PERIOD_PS
+    assert arm_errors([(0, False), (since, True)]) == (0, 1)
+    assert arm_errors([(0, False), (since - 1, True), (STARTED + 2000, False)]) == (0, 1)
+
+
+@pytest.mark.parametrize("changes", [
+    [(0, False), (STARTED, True)],                                         # raised at the capture
+    [(0, False), (STARTED - harness.PERIOD_PS + 1, True)],
+    [(0, False), (1000, True), (STARTED + 500, False)],                     # fell before the release
+    [(0, False), (1000, True), (STARTED - 9000, False), (STARTED - 8000, True)],
+    [(0, False)],
+    [],
+])
+def test_late_or_missing_arm_is_counted(changes):
+    assert arm_errors(changes) == (1, 1)
+
+
+def test_arm_is_held_against_the_captured_rise_not_the_cycle():
+    # a release in the cycle after its restart's REF0 rise judges the arm from two rises back
+    changes = [(0, False), (STARTED - 2 * harness.PERIOD_PS, True)]
+    assert arm_errors(changes, released_at=1.3e-9, restarted_at=-50e-9) == (0, 1)
+    changes = [(0, False), (STARTED - harness.PERIOD_PS, True)]
+    assert arm_errors(changes, released_at=1.3e-9, restarted_at=-50e-9) == (1, 1)
+
+
+def test_cycle_without_release_is_not_counted():
+    assert arm_errors([(0, False)], released_at=None, restarted_at=None) == (0, 0)
+
+
 # ----------------------------------------------------------------------------
 # Clock-domain crossings of a netlist
 # ----------------------------------------------------------------------------
@@ -123,8 +184,8 @@ def test_only_the_documented_clear_is_allowed():
     cells = [flop(10, PORTS["fast"], PORTS["enable"]),
              flop(11, PORTS["slow"], "1", reset=10),
              flop(12, PORTS["slow"], "1", reset=10)]
-    found = unsafe_crossings(design(cells, {"pfd_arm": 10, "pfd_en": 11, "other": 12}), "top")
-    assert found == ["other (slow): asynchronous reset released by pfd_arm, not synchronised (1 bit)"]
+    found = unsafe_crossings(design(cells, {"csn": 10, "u_registers.frame": 11, "other": 12}), "top")
+    assert found == ["other (slow): asynchronous reset released by csn, not synchronised (1 bit)"]
 
 
 # ----------------------------------------------------------------------------

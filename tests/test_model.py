@@ -565,12 +565,11 @@ def test_lock_time_from_a_release_error():
 def test_chip_locks_aligned():
     p = ideal()
     chip = model.Chip(p)
-    controls = dict(band=6, trim=(64, 64, 64), tap=1, preset=True, pfd_en=False, sync=False, icp=1, mode=1, rstb=True)
+    controls = dict(band=6, trim=(64, 64, 64), tap=1, preset=True, pfd_arm=False, sync=False, icp=1, mode=1, rstb=True)
     chip.cycle(controls)
-    chip.cycle(dict(controls, sync=True))
-    chip.cycle(controls)
+    chip.cycle(dict(controls, sync=True, pfd_arm=True))
     for _ in range(100):
-        observation = chip.cycle(dict(controls, preset=False, pfd_en=True))
+        observation = chip.cycle(dict(controls, preset=False, pfd_arm=True))
     assert observation.frequency_hz == pytest.approx(960e6, rel=1e-6)
     assert np.nanmax(np.abs(observation.pfd_errors_s)) < 5 * PS
     events = observation.events
@@ -584,7 +583,7 @@ def test_chip_locks_aligned():
 def test_chip_preset_charges_toward_its_tap(cycles):
     p = ideal()
     chip = model.Chip(p)
-    controls = dict(band=6, trim=(64, 64, 64), tap=3, preset=True, pfd_en=False, sync=False, icp=1, mode=1, rstb=True)
+    controls = dict(band=6, trim=(64, 64, 64), tap=3, preset=True, pfd_arm=False, sync=False, icp=1, mode=1, rstb=True)
     for _ in range(cycles):
         held = chip.cycle(controls).vctrl_v
     released = chip.cycle(dict(controls, preset=False)).vctrl_v
@@ -601,7 +600,8 @@ def test_preset_hold_leaves_under_two_percent():
 def test_chip_signs_follow_an_offset():
     p = ideal()
     chip = model.Chip(p, offsets_v=(0, 5 * MV, 0))
-    controls = dict(band=6, trim=(64, 64, 64), tap=1, preset=False, pfd_en=True, sync=False, icp=1, mode=1, rstb=True)
+    controls = dict(band=6, trim=(64, 64, 64), tap=1, preset=False, pfd_arm=True, sync=False, icp=1, mode=1, rstb=True)
+    chip.cycle(dict(controls, sync=True))
     for _ in range(60):
         observation = chip.cycle(controls)
     signs = {name: level for _, name, level in observation.events if name.startswith("bb")}
@@ -613,7 +613,7 @@ def test_chip_signs_follow_an_offset():
 def test_chip_open_loop_ratio():
     chip = model.Chip(ideal())
     chip.open_loop_ratio = 1.01
-    observation = chip.cycle(dict(band=6, preset=False, pfd_en=True))
+    observation = chip.cycle(dict(band=6, preset=False, pfd_arm=True))
     assert observation.frequency_hz == pytest.approx(1.01 * 960e6)
 
 
@@ -747,21 +747,142 @@ def test_restart_delay_places_edge_one(mode):
     assert rises[0] - start == pytest.approx(0.4 / frequency + 250 * PS, abs=0.5 * PS)
 
 
-def chip_to_release(p, release_at=None):
-    chip = model.Chip(p)
-    controls = dict(band=6, trim=(64, 64, 64), tap=1, preset=True, pfd_en=False, sync=False, icp=1, mode=1, rstb=True)
-    chip.cycle(controls)
-    chip.cycle(dict(controls, sync=True))
-    return chip.cycle(dict(controls, preset=False, pfd_en=True), release_at)
+SWEEP = (((0.10, -1100 * PS, 1300 * PS), (0.50, -900 * PS, 1700 * PS), (0.80, -700 * PS, 2100 * PS)),
+         ((0.25, -800 * PS, 1500 * PS), (0.75, -600 * PS, 1900 * PS)))
 
 
-def test_release_at_the_first_fbclk_fall():
-    observation = chip_to_release(ideal())
-    falls = [t for t, name, level in observation.events if name == "fbclk" and level == 0]
-    assert observation.released_at == pytest.approx(falls[0], abs=1e-15)
-    assert 1.5e-9 < observation.released_at < 4.17e-9
-    pinned = chip_to_release(ideal(), release_at=3.5e-9)
-    assert pinned.released_at == pytest.approx(3.5e-9, abs=1e-15)
+@pytest.mark.parametrize("mode, fraction, expected", [
+    (0, 0.28, (-1100 * PS, 1300 * PS)),
+    (0, 0.32, (-900 * PS, 1700 * PS)),
+    (0, 0.70, (-700 * PS, 2100 * PS)),
+    (0, 0.97, (-1100 * PS, 1300 * PS)),      # 0.13 round the wrap to 0.10, 0.17 back to 0.80
+    (0, 0.0, (-1100 * PS, 1300 * PS)),
+    (0, 1.0, (-1100 * PS, 1300 * PS)),
+    (1, 0.45, (-800 * PS, 1500 * PS)),
+    (1, 0.55, (-600 * PS, 1900 * PS)),
+    (1, 0.99, (-600 * PS, 1900 * PS)),
+    (1, 0.5, (-800 * PS, 1500 * PS)),        # a tie takes the lower fraction
+])
+def test_restart_timing_takes_the_nearest_point(mode, fraction, expected):
+    found = model.restart_timing(ideal(restart_sweep=SWEEP), mode, fraction)
+    assert found == pytest.approx(expected, abs=1e-15)
+
+
+def test_restart_timing_without_a_sweep():
+    # the release falls one VCO cycle and the divider delay after the capture, as the FBCLK fall did
+    assert model.restart_timing(ideal(), 1, 0.3) == pytest.approx((250 * PS, 1 / 960e6 + 250 * PS), abs=1e-15)
+    assert model.restart_timing(ideal(), 0, 0.3) == pytest.approx((250 * PS, 1 / 720e6 + 250 * PS), abs=1e-15)
+    assert model.restart_timing(ideal(), 1, 0.3, vco_hz=500e6)[1] == pytest.approx(2e-9 + 250 * PS, abs=1e-15)
+    delayed = ideal(restart_delay_s=(-600 * PS, -800 * PS))
+    assert model.restart_timing(delayed, 0, 0.3)[0] == pytest.approx(-600 * PS, abs=1e-15)
+    assert model.restart_timing(delayed, 1, 0.3)[0] == pytest.approx(-800 * PS, abs=1e-15)
+
+
+@pytest.mark.parametrize("fraction", [1.5, -0.1, math.nan, "half", None])
+def test_restart_timing_refuses_a_garbled_fraction(fraction):
+    with pytest.raises(ValueError, match="fraction"):
+        model.restart_timing(ideal(restart_sweep=SWEEP), 1, fraction)
+
+
+def test_restart_timing_refuses_an_unknown_mode():
+    with pytest.raises(ValueError, match="mode"):
+        model.restart_timing(ideal(restart_sweep=SWEEP), 2, 0.5)
+
+
+@pytest.mark.parametrize("sweep, match", [
+    (SWEEP[:1], "2 modes"),
+    (SWEEP + SWEEP[:1], "2 modes"),
+    ("sweep", "2 modes"),
+    (((), SWEEP[1]), "no point"),
+    ((tuple(reversed(SWEEP[0])), SWEEP[1]), "rise in fraction"),
+    ((SWEEP[0][:1] * 2, SWEEP[1]), "rise in fraction"),
+    ((((1.0, 0.0, 1e-9),), SWEEP[1]), "outside"),
+    ((((-0.2, 0.0, 1e-9),), SWEEP[1]), "outside"),
+    ((((0.2, math.nan, 1e-9),), SWEEP[1]), "finite"),
+    ((((0.2, 0.0),), SWEEP[1]), "3 values"),
+    (((0.2,), SWEEP[1]), "fraction, edge0_s and release_s"),
+    ((((0.2, "late", 1e-9),), SWEEP[1]), "not a number"),
+])
+def test_garbled_restart_sweep_fails(sweep, match):
+    with pytest.raises(ValueError, match=match):
+        ideal(restart_sweep=sweep)
+
+
+def test_swept_restart_places_edge_one_and_the_release():
+    # fraction 0.4 takes the 0.5 point of mode 0: edge 0 900 ps before the capture, release 1.7 ns after it
+    p = ideal(restart_sweep=SWEEP)
+    loop = model.Loop(p, 0, 6, 0.9)
+    loop.disable()
+    start = loop.t
+    loop.restart(0.4)
+    loop.arm()
+    loop.cycle()
+    frequency = loop.tuning.frequency(0.9)
+    capture = start + 0.4 / frequency
+    rises = [t for t, _ in loop.div_log if t > start]
+    assert rises[0] - capture == pytest.approx(-900 * PS + 3 / frequency, abs=0.5 * PS)
+    assert loop.released_at - capture == pytest.approx(1700 * PS, abs=0.5 * PS)
+    assert loop.restarted_at == start
+
+
+CONTROLS = dict(band=6, trim=(64, 64, 64), tap=1, preset=True, pfd_arm=False, sync=False, icp=1, mode=1, rstb=True)
+
+
+def test_chip_releases_at_the_sweep_release_instant():
+    chip = model.Chip(ideal(restart_sweep=SWEEP))
+    chip.cycle(CONTROLS)
+    before = chip.cycle(dict(CONTROLS, sync=True, pfd_arm=True))
+    assert before.released_at is None and not chip.loop.enabled
+    fraction = math.ceil(chip.loop.cycles) - chip.loop.cycles
+    frequency = chip.loop.frequency()
+    release = 1500 * PS if min(abs(fraction - 0.25), 1 - abs(fraction - 0.25)) < abs(fraction - 0.75) else 1900 * PS
+    observation = chip.cycle(dict(CONTROLS, preset=False, pfd_arm=True))
+    assert observation.released_at == pytest.approx(fraction / frequency + release, abs=1e-15)
+    assert observation.restarted_at == 0.0
+    assert chip.loop.enabled
+
+
+@pytest.mark.parametrize("arms", [(False, False), (True, False)])
+def test_chip_release_needs_pfd_arm_in_the_restart_cycle(arms):
+    # the sync cycle's level does not matter; the level through the restart's own cycle does
+    chip = model.Chip(ideal(restart_sweep=SWEEP))
+    chip.cycle(dict(CONTROLS, sync=True, pfd_arm=arms[0]))
+    observation = chip.cycle(dict(CONTROLS, preset=False, pfd_arm=arms[1]))
+    assert observation.released_at is None and not chip.loop.enabled
+
+
+def test_chip_release_with_pfd_arm_raised_at_the_capture():
+    chip = model.Chip(ideal(restart_sweep=SWEEP))
+    chip.cycle(dict(CONTROLS, sync=True))
+    observation = chip.cycle(dict(CONTROLS, preset=False, pfd_arm=True))
+    assert observation.released_at is not None and chip.loop.enabled
+
+
+def test_chip_pfd_arm_without_a_restart_releases_nothing():
+    chip = model.Chip(ideal(restart_sweep=SWEEP))
+    chip.cycle(dict(CONTROLS, sync=True))
+    chip.cycle(dict(CONTROLS, preset=False))
+    released = [chip.cycle(dict(CONTROLS, preset=False, pfd_arm=True)).released_at for _ in range(40)]
+    assert released == [None] * 40 and not chip.loop.enabled
+
+
+def test_chip_pfd_arm_low_disables_at_once():
+    chip = model.Chip(ideal(restart_sweep=SWEEP))
+    running = dict(CONTROLS, preset=False, pfd_arm=True)
+    chip.cycle(dict(CONTROLS, sync=True, pfd_arm=True))
+    for _ in range(60):
+        chip.cycle(running)
+    assert chip.loop.enabled
+    vbar = chip.loop.vbar
+    chip.cycle(dict(running, pfd_arm=False))
+    assert not chip.loop.enabled and chip.loop.vbar == vbar
+    observation = chip.cycle(running)
+    assert observation.released_at is None and not chip.loop.enabled and chip.loop.vbar == vbar
+
+
+def test_chip_refuses_an_unknown_control():
+    with pytest.raises(ValueError, match="pfd_en"):
+        model.Chip(ideal()).cycle(dict(CONTROLS, pfd_en=True))
 
 
 @pytest.mark.parametrize("prior", [0.0, 0.5])
@@ -799,11 +920,10 @@ def test_lock_time_refuses_a_shifted_pattern():
 
 def locked_chip():
     chip = model.Chip(ideal())
-    controls = dict(band=6, trim=(64, 64, 64), tap=1, preset=True, pfd_en=False, sync=False, icp=1, mode=1, rstb=True)
+    controls = dict(band=6, trim=(64, 64, 64), tap=1, preset=True, pfd_arm=False, sync=False, icp=1, mode=1, rstb=True)
     chip.cycle(controls)
-    chip.cycle(dict(controls, sync=True))
-    chip.cycle(controls)
-    running = dict(controls, preset=False, pfd_en=True)
+    chip.cycle(dict(controls, sync=True, pfd_arm=True))
+    running = dict(controls, preset=False, pfd_arm=True)
     for _ in range(60):
         chip.cycle(running)
     return chip, running
@@ -848,7 +968,7 @@ def test_miscount_moves_the_count_and_keeps_the_alignment(completions):
 def test_miscount_waits_for_the_released_pfd():
     chip = model.Chip(ideal())
     chip.miscount(-3)
-    controls = dict(band=6, trim=(64, 64, 64), tap=1, preset=True, pfd_en=False, sync=False, icp=1, mode=1, rstb=True)
+    controls = dict(band=6, trim=(64, 64, 64), tap=1, preset=True, pfd_arm=False, sync=False, icp=1, mode=1, rstb=True)
     assert sum(chip.cycle(controls).miscounted for _ in range(20)) == 0
 
 

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Deliberate test bugs of the control logic, outside the sign-off's faults
 PATCHES = [
-    "tests/faults/logic_pfd_enable_rise.patch",
+    "tests/faults/logic_arm_at_capture.patch",
     "tests/faults/logic_count_tolerance_wide.patch",
     "tests/faults/logic_calibration_go_back_inverted.patch",
 ]
