@@ -284,23 +284,6 @@ def pulse_width(table, name, level, high, after):
     return stop[0] - start[0]
 
 
-def clock_delay(clock_rises, output_rises, period):
-    """Mean delay from the latest clock rise to each output rise, which must agree within 10 ps."""
-    clock_rises = np.asarray(clock_rises, dtype=float)
-    delays = []
-    for when in output_rises:
-        before = clock_rises[clock_rises < when]
-        if before.size == 0:
-            raise BenchError(f"no clock rise before the output rise at {when * 1e9:.3f} ns")
-        delays.append(when - before[-1])
-    if not delays:
-        raise BenchError("no output rises to time")
-    delays = np.array(delays)
-    if np.ptp(delays) > 10e-12 or delays.max() > 0.9 * period:
-        raise BenchError(f"output delays {np.round(delays * 1e12, 1).tolist()} ps do not agree")
-    return float(delays.mean())
-
-
 def threshold_crossings(sweep, outputs, level):
     """Input voltage at which each output crosses `level`, exactly once over the sweep."""
     sweep = np.asarray(sweep, dtype=float)
@@ -912,88 +895,39 @@ def sampler_deck(setup):
 # Divider delay
 # ----------------------------------------------------------------------------
 
-def divider_run(setup, mode):
-    """The divider from its reset to a restart and on, clocked at its mode's target.
+MODEL_SLOTS = 12     # REF0 phases a mode for the model's restart timing; the restart bench runs 24
 
-    Gives the clock, REF0 and DIV rises, and for each DIV rise whether IDX 1 is high there.
+
+def sweep_timing(slots):
+    """Divider delay in mode 1, each mode's median restart delay (mode 0, mode 1) and each mode's
+    restart points for the model, from the restart sweep's slots of each mode ({mode: slots}).
+
+    The divider delay is the clock rise to DIV rise of the last edge before each REF0 rise, which
+    must agree within 10 ps over the sweep. A restart delay is the first clock rise after REF0 to
+    edge 0 of the restarted pattern (restart.slot_figures).
     """
-    clock = 1 / TARGET_HZ[mode]
-    name = f"blocks_divider_m{mode}"
-    lines = ["Vdd vdd 0 {vdd}",
-             "Vlow low 0 0",
-             f"Vclk clksrc 0 PULSE(0 {{vdd}} 0.2n 30p 30p {clock / 2 - 30e-12:.6g} {clock:.6g})",
-             "xck1 clksrc 0 0 vdd vdd ckmid sky130_fd_sc_hd__buf_1",
-             "xck2 ckmid 0 0 vdd vdd clk sky130_fd_sc_hd__inv_12",
-             "xout clk clkout vdd 0 outdrv",
-             "Cload clkout 0 300f",
-             "Cw_vco_out clk 0 12f",
-             f"Vmode mode 0 {{vdd*{mode}}}",
-             "Vrst rstsrc 0 PWL(0 0 3n 0 3.05n {vdd})",
-             "Vsync syncsrc 0 PWL(0 0 7n 0 7.05n {vdd})",
-             "Vref refsrc 0 PULSE(0 {vdd} 8.3n 50p 50p 25n 50n)",
-             "xrs rstsrc 0 0 vdd vdd rstb sky130_fd_sc_hd__buf_1",
-             "xsy syncsrc 0 0 vdd vdd sync sky130_fd_sc_hd__buf_1",
-             "xrf refsrc 0 0 vdd vdd ref0 sky130_fd_sc_hd__buf_1",
-             "xdiv clk mode sync ref0 rstb div i0 i1 i2 i3 i4 i5 fbclk vdd 0 divider",
-             "xpfd low div vdd up upb dn dnb vdd 0 pfd",
-             "xbb low div i0 i1 i2 i3 i4 i5 bb0 bb1 bb2 bb3 bb4 bb5 vdd 0 bbflops",
-             "Cw_div div 0 10f",
-             *[f"Cw_idx{k} i{k} 0 6f" for k in range(6)],
-             ".save v(clk) v(div) v(ref0) v(i1)",
-             f".tran 10p {DIVIDER_STOP:.3g} 0 {MAX_STEP:.3g}"]
-    minutes = simulate(setup, name, "\n".join(
-        [*lines, *control("set wr_singlescale", "run", f"wrdata {name}.txt v(clk) v(div) v(ref0) v(i1)")]))
-    table = read_waves(setup["folder"] / f"{name}.txt", ["clk", "div", "ref0", "i1"])
-    half = setup["vdd"] / 2
-    edges = rises(table, "div", half)
-    index1 = np.interp(edges, table["time"], table["i1"]) > half
-    return rises(table, "clk", half), rises(table, "ref0", half), edges, index1, minutes
+    from hebedge import restart
 
-
-def restart_figures(clock, ref0, div, index1, pattern):
-    """Clock rise to DIV rise after the reset, and the restart delay: capturing clock rise to edge 0 of the
-    restarted pattern.
-
-    The divider gives no DIV rise for edge 0 of a restart, so edge 0 is worked back from edge 1, the first
-    DIV rise after REF0, by the short gap before it. Edge 1 is known by IDX 1. The delay is negative
-    where edge 0 sits on the clock rise before the capture.
-    """
-    period = float(np.median(np.diff(clock)))
-    output = div[div > 3.5e-9]
-    if output.size < 2:
-        raise BenchError(f"{output.size} DIV rises after the reset, at least 2 needed")
-    if ref0.size < 1:
-        raise BenchError("no REF0 rise in the divider run")
-    capture = clock[clock > ref0[0]]
-    later = np.asarray(div) > ref0[0]
-    after = np.asarray(div)[later]
-    if capture.size < 1 or after.size < 1:
-        raise BenchError("no clock or DIV rise after the REF0 rise of the divider run")
-    if not np.asarray(index1)[later][0]:
-        raise BenchError("the first DIV rise after REF0 is not edge 1 (IDX 1 low)")
-    restart = float(after[0] - pattern[0] * period - capture[0])
-    if not -period < restart < period:
-        raise BenchError(f"edge 0 of the restart lies {restart * 1e9:.3f} ns from the capturing clock rise, "
-                         "more than a cycle")
-    return clock_delay(clock, output, period), restart
+    if sorted(slots) != [0, 1]:
+        raise BenchError(f"restart sweeps of modes {sorted(slots)}, both 0 and 1 needed")
+    delays = [slot["delay_s"] for slot in slots[1]]
+    if not delays or np.ptp(delays) > 10e-12:
+        raise BenchError(f"divider delays {np.round(np.array(delays) * 1e12, 1).tolist()} ps do not agree")
+    points = {mode: restart.model_points(slots[mode]) for mode in (0, 1)}
+    medians = tuple(float(np.median([edge0 for _, edge0, _ in points[mode]])) for mode in (0, 1))
+    return float(np.mean(delays)), medians, (points[0], points[1])
 
 
 def divider_delay(setup):
-    """VCO edge at the divider's clock pin to DIV rise in mode 1, and each mode's restart delay (mode 0, mode 1).
+    """sweep_timing of a MODEL_SLOTS restart sweep in each mode, and its CPU-minutes."""
+    from hebedge import restart
 
-    A restart delay is the time from the clock rise that first follows the REF0 rise to edge 0 of the
-    restarted pattern (restart_figures).
-    """
     minutes = 0.0
-    restarts = {}
-    delay = None
+    slots = {}
     for mode in (1, 0):
-        clock, ref0, div, index1, spent = divider_run(setup, mode)
+        slots[mode], spent = restart.run_sweep(setup, mode, MODEL_SLOTS)
         minutes += spent
-        mode_delay, restarts[mode] = restart_figures(clock, ref0, div, index1, PATTERNS[mode])
-        if mode == 1:
-            delay = mode_delay
-    return delay, (restarts[0], restarts[1]), minutes
+    return (*sweep_timing(slots), minutes)
 
 
 # ----------------------------------------------------------------------------
@@ -1003,7 +937,7 @@ def divider_delay(setup):
 FIELDS = ("corner", "vdd", "reference_hz", "coupling_gain", "shift_v", "trim_step_v", "threshold_error_v",
           "delay_rise_s", "delay_fall_s", "icp_vctrl_v", "icp_up_a", "icp_dn_a", "pfd_reset_s",
           "r1_ohm", "c1_f", "c2_f", "bands", "sampler_offset_s", "divider_delay_s",
-          "comparator_sigma_v", "taps_v", "pfd_skew_s", "pfd_charge_c", "restart_delay_s")
+          "comparator_sigma_v", "taps_v", "pfd_skew_s", "pfd_charge_c", "restart_delay_s", "restart_sweep")
 
 
 def measure_all(setup):
@@ -1025,7 +959,7 @@ def measure_all(setup):
     comparators = comparator_figures(edges, path["inputs"], shift_volts(setup))
     spread, minutes["mismatch"] = comparator_sigma(setup)
     offset, reset, (skews, charges), minutes["sampler"] = sampler_deck(setup)
-    delay, restarts, minutes["divider"] = divider_delay(setup)
+    delay, restarts, sweeps, minutes["divider"] = divider_delay(setup)
 
     values = {
         "corner": setup["name"],
@@ -1045,6 +979,7 @@ def measure_all(setup):
         "sampler_offset_s": offset,
         "divider_delay_s": delay,
         "restart_delay_s": restarts,
+        "restart_sweep": sweeps,
         "pfd_skew_s": skews,
         "pfd_charge_c": charges,
         "comparator_sigma_v": spread,
@@ -1063,8 +998,8 @@ def measure(setup):
     AC runs give the loop filter and the coupling at 20 MHz. Two sine runs at 0.64 and 0.96 Vpp
     separate each comparator's decision level from its rise and fall delays. Twenty mismatched
     comparators on one ramp give the threshold sigma. The pump charge is swept over the DIV to
-    REFM skew and the sampler decision searched on it, and the divider is timed from its clock pin
-    in both modes.
+    REFM skew and the sampler decision searched on it, and the divider's restart is swept over
+    MODEL_SLOTS REF0 phases in both modes.
     """
     values, _, _ = measure_all(setup)
     return parameters(values)

@@ -331,23 +331,6 @@ def test_balance_shared_skew():
 # Divider delay and pulse widths
 # ----------------------------------------------------------------------------
 
-def test_divider_delay_known():
-    table = blocks.read_waves(CASES / "blocks_divider.txt", ["clk", "div"])
-    clock = blocks.rises(table, "clk", 0.9)
-    output = blocks.rises(table, "div", 0.9)
-    assert blocks.clock_delay(clock, output, 1e-9) == pytest.approx(300e-12, abs=1e-15)
-
-
-def test_divider_delay_disagrees():
-    with pytest.raises(BenchError):
-        blocks.clock_delay([1e-9, 2e-9, 3e-9], [1.2e-9, 2.4e-9], 1e-9)
-
-
-def test_divider_delay_without_clock():
-    with pytest.raises(BenchError):
-        blocks.clock_delay([3e-9], [1.2e-9], 1e-9)
-
-
 def test_divider_table_garbled(tmp_path):
     text = (CASES / "blocks_divider.txt").read_text().replace("1.8   1.8", "1.8   x", 1)
     (tmp_path / "garbled.txt").write_text(text)
@@ -355,39 +338,37 @@ def test_divider_table_garbled(tmp_path):
         blocks.read_waves(tmp_path / "garbled.txt", ["clk", "div"])
 
 
-def restart_case(first_after_capture, index1=True, period=1e-9):
-    """Clock rises every period, REF0 at 8.3 ns, DIV rises before it and the first one after it."""
-    clock = np.arange(0.2e-9, 15e-9, period)
-    capture = clock[clock > 8.3e-9][0]
-    div = np.array([4.45e-9, 7.45e-9, capture + first_after_capture])
-    return clock, np.array([8.3e-9]), div, np.array([False, False, index1]), capture
+def sweep_slot(fraction, edge0, release, delay=250e-12, failed=False):
+    return {"slot": 0, "fraction": fraction, "edge0_s": edge0, "release_s": release, "delay_s": delay,
+            "failed": failed}
 
 
-@pytest.mark.parametrize("late, expected", [(3.25e-9, -0.75e-9), (4.25e-9, 0.25e-9)])
-def test_restart_delay_from_edge_one(late, expected):
-    # edge 1 at capture + late gives edge 0 at late - 4 cycles
-    clock, ref0, div, index1, _ = restart_case(late)
-    delay, restart = blocks.restart_figures(clock, ref0, div, index1, (4, 16, 4, 4, 16, 4))
-    assert delay == pytest.approx(0.25e-9, abs=1e-15)
-    assert restart == pytest.approx(expected, abs=1e-15)
+def test_sweep_timing_known():
+    slots = {1: [sweep_slot(0.7, -0.3e-9, 1.5e-9, 246e-12), sweep_slot(0.2, -0.1e-9, 1.4e-9, 254e-12),
+                 sweep_slot(0.5, -0.2e-9, 1.6e-9, 250e-12)],
+             0: [sweep_slot(0.4, 0.2e-9, 1.9e-9, 300e-12), sweep_slot(0.9, 0.4e-9, 2.1e-9, 330e-12)]}
+    delay, medians, points = blocks.sweep_timing(slots)
+    assert delay == pytest.approx(250e-12, abs=1e-15)               # mode 1 alone
+    assert medians == pytest.approx((0.3e-9, -0.2e-9), abs=1e-15)   # mode 0 first
+    assert points[1] == ((0.2, -0.1e-9, 1.4e-9), (0.5, -0.2e-9, 1.6e-9), (0.7, -0.3e-9, 1.5e-9))
+    assert points[0][0] == (0.4, 0.2e-9, 1.9e-9)
 
 
-def test_restart_without_edge_one_fails():
-    clock, ref0, div, index1, _ = restart_case(3.25e-9, index1=False)
-    with pytest.raises(BenchError, match="not edge 1"):
-        blocks.restart_figures(clock, ref0, div, index1, (4, 16, 4, 4, 16, 4))
+def test_sweep_timing_delays_disagree():
+    slots = {1: [sweep_slot(0.2, 0, 1e-9, 240e-12), sweep_slot(0.5, 0, 1e-9, 260e-12)], 0: [sweep_slot(0.4, 0, 1e-9)]}
+    with pytest.raises(BenchError, match="do not agree"):
+        blocks.sweep_timing(slots)
 
 
-def test_restart_without_ref0_fails():
-    clock, _, div, index1, _ = restart_case(3.25e-9)
-    with pytest.raises(BenchError, match="no REF0"):
-        blocks.restart_figures(clock, np.array([]), div, index1, (4, 16, 4, 4, 16, 4))
-
-
-def test_restart_a_cycle_off_fails():
-    clock, ref0, div, index1, _ = restart_case(5.5e-9)
-    with pytest.raises(BenchError, match="more than a cycle"):
-        blocks.restart_figures(clock, ref0, div, index1, (4, 16, 4, 4, 16, 4))
+@pytest.mark.parametrize("slots", [
+    {1: [sweep_slot(0.2, 0, 1e-9)]},
+    {1: [sweep_slot(0.2, 0, 1e-9)], 0: [sweep_slot(0.4, 0, 1e-9, failed=True)]},
+    {1: [sweep_slot(0.2, 0, 1e-9)], 0: [sweep_slot(0.4, 0, None)]},
+    {1: [], 0: [sweep_slot(0.4, 0, 1e-9)]},
+])
+def test_sweep_timing_refuses_missing_or_failed_slots(slots):
+    with pytest.raises(BenchError):
+        blocks.sweep_timing(slots)
 
 
 def test_charge_curve_sorted_and_checked():
