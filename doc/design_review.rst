@@ -17,10 +17,14 @@ DR-11 to DR-18, and the change of the reference front end that DR-11 brought
 was reviewed once more (DR-19 to DR-22, DR-19 withdrawn after a rerun). The
 logic, the model and the three-corner lock were then read side by side, with
 short decks on the sign-off run's netlists, probes of the logic bench and two
-deliberate changes to copies of the RTL (DR-23 to DR-32). The table gives each finding with its failing case, its severity, the fix and the
-run that covers it. The figures in the failing cases come from the reviews'
-hand calculations and short decks, not from the sign-off. A covering row
-that is still open stands in the pending list of the sign-off.
+deliberate changes to copies of the RTL (DR-23 to DR-32). A review of the
+repairs that followed, with short decks on the landed netlists, gave DR-33 to
+DR-40. DR-35, DR-36, DR-38 and DR-39 are taken up separately and are not yet
+in the table. The table gives each finding with its failing case, its
+severity, the fix and the run that covers it. The figures in the failing cases
+come from the reviews' hand calculations and short decks, not from the
+sign-off. A covering row that is still open stands in the pending list of the
+sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -325,7 +329,8 @@ that is still open stands in the pending list of the sign-off.
        runs the model from the pin's time when they differ. The deliberate
        test bug logic_pfd_enable_rise, the enable clocked on the FBCLK
        rise, failed 105 logic bench checks in make logic-faults (not a
-       sign-off fault).
+       sign-off fault). DR-34 has since moved the release into the
+       divider, and that test bug was replaced by logic_arm_at_capture.
    * - DR-29
      - A count-error tolerance widened from 5 to 50 leaves the logic bench
        passing, and a model divider three indices off locks with zero
@@ -385,6 +390,83 @@ that is still open stands in the pending list of the sign-off.
        slope at the balance as the detector gain of its linear loop, and
        the bandwidth, peaking and spur rows run on it. R1 was shortened to
        keep the bandwidth inside 3 to 6 MHz (note 7.8).
+   * - DR-33
+     - The restart request was sampled by two TSPC flops, hold and seen1.
+       In the 720 MHz mode, with the request rising 110 to 200 ps before a
+       VCO rise at tt (a band about 50 to 150 ps wide at ss_hot), seen1
+       took it and hold did not, and late then blocked hold. hold peaked at
+       0.127 V (request 153 ps before the clock) and the divider kept its
+       old count, about one restart in fifteen. Mode 1 restarted at all
+       nine phases tried.
+     - high
+     - One static kit flop (sky130_fd_sc_hd__dfrbp_1) on the VCO clock
+       captures the request, and its output alone feeds hold, the restart
+       window and the late chain. hold is a gate, !alive | cap & !late,
+       and late ends it one clock after the capture in mode 0 and two in
+       mode 1.
+     - Restart bench, every corner: row restart_failures (0) over 24 REF0
+       phases in both modes. It counts restarts in which hold is not
+       asserted, edge 1 is missing or more than 200 ps from its place,
+       IDX 1 is low after it, or a DIV rise comes between the release and
+       edge 1.
+   * - DR-34
+     - The PFD must open after REFM edge 0 and before both edge-1s. FBCLK
+       fell 1.6 to 3.4 ns after REF0 over the capture phase and the mode
+       (at ss_hot in mode 0 with a one-clock slip the fall came at 3.44 ns,
+       REFM edge 1 at 4.17 ns and DIV edge 1 at 4.90 ns), while the logic's
+       falling-edge flop alone takes 0.50 ns at tt and 0.91 ns at ss,
+       100 C, 1.60 V from its clock pin, before its clock tree and output
+       buffer. A release between the two edge-1s pairs one of them with the
+       other's edge 2, a 16.7 ns error.
+     - high
+     - The divider makes the release. Its latch (released) is set at the
+       VCO clock that ends the restart window while the logic's static
+       pfd_arm is high, and pfd_en = pfd_arm & released, so the PFD opens
+       one VCO clock after the capture and closes at once when pfd_arm
+       falls. The sequencer raises pfd_arm with sync, a whole REF0 period
+       before the captured REF0 rise, so no timing path runs from the
+       logic into the release. The model and the loop bench release at the
+       divider's instant, and a give-up restarts the pattern with pfd_arm
+       raised for its monitor window.
+     - Restart bench, every corner: rows restart_release_margin (at least
+       0.5 ns from the release to the earlier edge 1), restart_after_edge0
+       (at least 0.5 ns after REF0) and restart_releases_missing (0), both
+       modes. The loop bench's locked run holds the divider's own pfd_en
+       rise against the start run's release and fails beyond a quarter VCO
+       cycle. The logic bench's row logic_arm_timing (0) requires pfd_arm
+       high from the REF0 rise before the captured one until each release
+       of the model. The sign-off fault logic_arm_at_capture, pfd_arm
+       raised at the captured REF0 rise, failed 21 logic bench checks in a
+       run of make logic-faults outside CI, the arm check in every case
+       but reset.
+   * - DR-37
+     - At tt in mode 0 with REF0 5.25 ns into the pattern, i0 fell 0.15 ns
+       after REF0 and the request raised FBCLK again 47 ps later. FBCLK
+       clocked the logic's completion counter and its PFD enable flop, and
+       a pulse that short can
+       leave a flop metastable or move one bit of a Gray counter and not
+       its neighbour.
+     - medium, for the flow
+     - FBCLK is index 0 or the restart window retimed by a TSPC flop on
+       the VCO clock, so it changes only on VCO rises and no pulse is
+       shorter than a VCO period.
+     - Restart bench, every corner: rows restart_fbclk_high and
+       restart_fbclk_low (at least one VCO period) over 24 REF0 phases in
+       both modes.
+   * - DR-40
+     - The trim DAC outputs (time constant about 230 ns) still moved
+       across the ten-cycle jitter window, by up to 0.30 mV (-A/2 at
+       ss_hot) in the 960 MHz sign-off runs and 0.31 mV at 720 MHz, where
+       edges 4 and 5 moved +5.7 and -5.5 ps. Part of the deterministic
+       jitter was this drift.
+     - low
+     - The threshold nodes start at their settled level, moved by each
+       code change times the trim step at the DAC output. The model's step
+       is referred to the zero comparator's input and had been used
+       unscaled.
+     - Loop bench, every corner: the locked run prints each trim DAC
+       output's change across its window
+       (locked_threshold_<name>_change_mv). No row holds it.
 
 2. Checked and found sound
 ==========================

@@ -521,6 +521,41 @@ after the capture. In short decks at tt over five REF0 phases FBCLK rose
 met at the three corners (divider testbench on the change of commit
 d822ff0, schematic).
 
+3.7 Restarts lost at some REF0 phases
+-------------------------------------
+
+The restart testbench swept REF0 over 24 phases of a VCO period in both
+modes, with REF0 meeting the old count at a new place each time, on the
+divider of commit d684731 under the new ports (pfd_en held low, because that
+divider has no release). At tt, mode 0 never asserted hold at phases 0.289
+and 0.248 of a cycle before the next VCO rise, and mode 1 placed edge 1 a
+cycle early (-1043.7 and -1042.3 ps) at 0.356 and 0.315. At ss_hot, mode 0
+never asserted hold at 0.368 and 0.328, and mode 1 placed edge 1 a cycle
+early at 0.511, 0.468 and 0.428. The divider bench had placed REF0 at one
+phase only. The cause was two TSPC flops, hold and seen1, sampling the
+asynchronous arm. Where one caught arm a clock before the other, late (from
+seen1 in mode 0, from seen2 in mode 1) blocked hold or ended it a clock
+early. arm is now captured by one static kit flop, whose output alone drives
+hold (now a gate), the seen chain and the restart window. The same sweep of
+the new divider gave no failed restart at tt, ss_hot and ff_cold (runs of
+the restart testbench alone under `signoff sim`, schematic, outside CI).
+In these sweeps FBCLK's shortest pulses on the old divider were 1.155 cycles
+high and 1.937 low at tt. No REF0 rise fell in the few tens of ps after an
+index 0 fall where the 47 ps runt of the review's case forms, so this sweep
+did not show that runt.
+
+3.8 FBCLK high pulse a picosecond short at ff_cold
+--------------------------------------------------
+
+With FBCLK retimed on the VCO clock, its one-clock high pulse at the
+restart measured 1.009, 1.022 and 0.999 VCO periods at tt, ss_hot and
+ff_cold, because the buffer's fall was only a few ps slower than its rise.
+The first buffer's weak pull-up was lengthened from 0.15 to 0.5 um, so
+FBCLK's fall is clearly the slower edge. The high pulse then measured 1.093
+periods at tt and 1.064 at ff_cold, with the restart and release figures
+unchanged (runs of the restart testbench alone under `signoff sim`,
+schematic, outside CI).
+
 4. Phase detector and charge pump
 =================================
 

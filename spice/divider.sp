@@ -112,8 +112,8 @@ XM50p    ring_clk ring_clkb vdd     vdd  sky130_fd_pr__pfet_01v8      w=3.36 l=0
 * arm turns the first ref0 rise after sync into a one-shot request, and one
 * static flop on the VCO clock captures it. hold lasts from that capture to
 * one clock after it in mode 0 and two in mode 1, so the first edge after a
-* restart comes three or four clocks after the capturing clock rise, at its
-* pattern place. A REF0 rise too close to a clock rise is captured one clock
+* restart comes two clocks (mode 0) or three (mode 1) after the capturing clock
+* rise, at its pattern place. A REF0 rise too close to a clock rise is captured one clock
 * later, and the whole restart moves with it.
 
 * request from the ref0 domain
@@ -337,9 +337,10 @@ XM_fb_11 fb_f    fb_y    vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15
 
 * FBCLK buffer
 * The flop's high output dips at each clock rise. A weak first pull-up keeps
-* the dip off FBCLK, which clocks the logic.
+* the dip off FBCLK, which clocks the logic, and makes FBCLK's fall the slower
+* edge, so a one-clock high pulse is never shorter than a VCO period.
 XM106n   fb_qb   fb_q    vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-XM106p   fb_qb   fb_q    vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ weak, filters the dip
+XM106p   fb_qb   fb_q    vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ weak and long, filters the dip and slows FBCLK's fall
 XM107n   fbclk   fb_qb   vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42  $ falls with fb_qb's slow rise, minimum
 XM107p   fbclk   fb_qb   vdd     vdd  sky130_fd_pr__pfet_01v8      w=1.26 l=0.15 ad=0.365  as=0.365  pd=3.1   ps=3.1   $ drives the logic's clock pin and wire
 

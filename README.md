@@ -9,20 +9,25 @@ coupling capacitor and bias resistor, and its input is biased at VCM, 24.2
 ladder steps below it (+A/2) or 24.3 above it (-A/2), so all three decide at
 VCM. An edge combiner turns each edge into one pulse (REFM), and a TSPC
 divider counts the cyclic pattern 4, 16, 4, 4, 16, 4 (or 3, 12, 3, 3, 12, 3
-for 720 MHz), so that its edges meet the REFM edges one for one. The loop
-therefore updates at 120 MHz on average and carries a bandwidth of 3 to 6 MHz
-behind a 20 MHz reference. A control logic clocked by the squared reference
+for 720 MHz), so that its edges meet the REFM edges one for one. After each
+pattern restart the divider opens the PFD itself, at VCO-clock timing, while
+the logic holds a static arm level (pfd_arm). The loop therefore updates at
+120 MHz on average and carries a bandwidth of 3 to 6 MHz behind a 20 MHz
+reference. A control logic clocked by the squared reference
 searches the band, aligns the pattern, detects lock and loss of reference, and
 trims each comparator's threshold from the bang-bang signs of its two edges.
 
 ```
- REFIN ─┤C_ac├─┬─ CMP_ZERO ─┐                    ┌──────────── CLKOUT (300 fF)
+ REFIN ─┤C_ac├─┬─ CMP_ZERO ─┐
  (50 Ω)  (x3)  ├─ CMP_HIGH ─┼─ EDGE ── REFM ─ PFD ─ CP ─ LF ─ VCO ─┬─ OUTDRV
- VCM,taps ─────┘  CMP_LOW  ─┘ COMBINER       │  UP/DN  VCTRL     │
-  (REFBIAS)          ▲ trims      │ REF0     └──── DIV ◄── DIVIDER ◄┘
-                     │            ▼                   IDX │   │ FBCLK
-        BIAS      CONTROL LOGIC (SV, REF0) ◄─ BB[5:0] ─ BBFLOPS   ▼
-                  band, trims, tap, sync, preset ◄── pattern count, watchdog
+ VCM,taps ─────┘  CMP_LOW  ─┘ COMBINER        ▲ ▲ UP/DN  VCTRL     │    ▼
+  (REFBIAS)          ▲ trims      │ REF0  DIV │ │ pfd_en           │  CLKOUT
+                     │            ├─────────►DIVIDER ◄─────────────┘  (300 fF)
+                     │            │  ┌─ FBCLK ─┘ ▲
+                     │            ▼  ▼           │ mode, sync, rstb, pfd_arm
+        BIAS      CONTROL LOGIC (SV, REF0) ──────┘
+                  band, trims,       ▲
+                  tap, preset, icp   └─ BB[5:0] ─ BBFLOPS ◄─ REFM, DIV, IDX
 ```
 
 ## 1. Results
@@ -219,19 +224,20 @@ The next table gives what else the two runs printed.
 | supply power of the transistor run (mW) | 6.44 | 6.11 | 7.22 |
 
 The loop settles from the 0.2 ns step on the right pattern at every corner,
-and its response follows the model's within 9% of the step. The PFD is
-released at the first FBCLK fall after the restart, in the short gap before
-edge 1, as the logic releases it, and the reference shift that takes out the
-restart error is ramped in between edge 0 and edge 1. The run on transistors
-alone starts in lock: its control voltage moves by 0.15 mV or less across
-the window and its frequency error stays within 17 ppm. At ss_hot the start
-run captured the restart 0.150 of a VCO cycle from an edge with ring1 low, so
-it was repeated with ring1 high (note 9.8). The deterministic jitter that
-remains is the pattern's own static error, each edge index's mean error
+and its response follows the model's within 9% of the step. In this run the
+PFD was released at the first FBCLK fall after the restart, in the short gap
+before edge 1, where the logic's own flop then released it. The divider has
+since taken over the release (section 4). The reference shift that takes out
+the restart error is ramped in between edge 0 and edge 1. The run on
+transistors alone starts in lock: its control voltage moves by 0.15 mV or less
+across the window and its frequency error stays within 17 ppm. At ss_hot the
+start run captured the restart 0.150 of a VCO cycle from an edge with ring1
+low, so it was repeated with ring1 high (note 9.8). The deterministic jitter
+that remains is the pattern's own static error, each edge index's mean error
 after calibration. The lock plots (doc/plots/lock_*.png) and the tuning plot
-were drawn by tools/plots.py from the settling waveforms and the osc
-testbench of the run of commit b5e83c0, on schematics, and were not redrawn
-from this run.
+were drawn by tools/plots.py from the settling waveforms and the osc testbench
+of the run of commit b5e83c0, on schematics, and were not redrawn from this
+run.
 
 ## 2. Run time
 
@@ -309,9 +315,11 @@ reason. `make crossings` runs each block's shortest testbench at the
 crossings of the specification's ranges (ss at -40 C, ff at 125 C with
 1.71 V) and writes doc/crossings.rst. After `make lock`, `make fine-step`
 repeats its start run and its run on transistors alone at a 5 ps maximum step
-(about 60 CPU-minutes). `make logic-faults` runs the logic testbench on each
-deliberate test bug of the logic (about 4 CPU-minutes, section 7). None of
-them is part of CI.
+(about 60 CPU-minutes). `make lock-720` runs the loop testbench once in the
+720 MHz mode at tt (HEBEDGE_MODE=0) into build/lock-720, and the testbench
+prints the mode and output frequency that it ran (mode, output_mhz).
+`make logic-faults` runs the logic testbench on each deliberate test bug of
+the logic (about 4 CPU-minutes, section 7). None of them is part of CI.
 
 ## 4. Blocks
 
@@ -328,7 +336,7 @@ every size beside the device. The table lists them with their ports.
 | charge pump | spice/chargepump.sp | up upb dn dnb vref_cp icp1 icp0 preset vpreset vctrl vdd vss |
 | loop filter | spice/loopfilter.sp | vctrl vss |
 | VCO | spice/vco.sp | vctrl b2 b1 b0 out vdd vss |
-| divider | spice/divider.sp | clk mode sync ref0 rstb div i0..i5 fbclk vdd vss |
+| divider | spice/divider.sp | clk mode sync ref0 rstb pfd_arm div i0..i5 fbclk pfd_en vdd vss |
 | samplers | spice/bbflops.sp | refm div i0..i5 bb0..bb5 vdd vss |
 | output driver | spice/outdrv.sp | in clkout vdd vss |
 | top level | spice/hebedge.sp | see below |
@@ -344,12 +352,12 @@ the next table.
 | clkout | out | 960 or 720 MHz clock into 300 fF |
 | mode | in | 1 for 960 MHz, 0 for 720 MHz |
 | sync, rstb | in | one-shot pattern restart at the next REF0 rise; divider reset (low) |
-| pfd_en | in | low holds the PFD reset; released in a gap after a restart |
+| pfd_arm | in | static level from the logic (REF0 domain). While it is high the divider opens the PFD after the next restart, and the PFD closes at once when it falls |
 | band2..band0 | in | VCO band, 0 slowest |
 | tz6..tz0, th6..th0, tl6..tl0 | in | trims of the zero, +A/2 and -A/2 comparators, 64 nominal, a higher code a higher threshold |
 | icp1, icp0 | in | charge-pump current, 25 uA a step from 25 uA (1 is nominal) |
 | preset, tap1, tap0 | in | hold the control voltage at one of four preset taps |
-| ref0, fbclk | out | squared reference and pattern clock (high while IDX is 0, and over a restart), both 20 MHz, for the control logic |
+| ref0, fbclk | out | squared reference and pattern clock (high while IDX is 0, and over the restart window, changing only on VCO rises), both 20 MHz, for the control logic |
 | high_o, low_o | out | +-A/2 comparator outputs, for loss-of-reference detection |
 | bb0..bb5 | out | sampler signs, 1 where the divider edge came first |
 | vdd, vss | supply | 1.8 V +-5% |
@@ -357,6 +365,34 @@ the next table.
 The four preset taps sit at 75, 85, 96 and 114 of the ladder's 224 units
 (0.603, 0.683, 0.771 and 0.916 V at 1.8 V). Band search holds tap 1, and a
 count below 238, 248 or 264 picks tap 3, 2 or 1, otherwise tap 0.
+
+The divider restarts its pattern at the first REF0 rise after sync and then
+opens the PFD. The nodes that do this are listed in the next table.
+
+| node | made by | function |
+|---|---|---|
+| arm | kit flop on REF0, D = sync | restart request |
+| cap | kit flop sky130_fd_sc_hd__dfrbp_1 on the VCO clock, D = arm | the one capture of the request |
+| seen1 | TSPC flop, D = cap | cap one clock later |
+| late | TSPC flop | rises one clock after the capture in mode 0 and two in mode 1 |
+| hold | gate, !alive \| cap & !late | forces the prescaler and ring to the state of the first edge |
+| window | gate, cap & !seen1 | restart window, one clock from the capture |
+| fbclk | TSPC flop on the VCO clock, D = index 0 \| window | pattern clock for the logic |
+| released | TSPC flop on the VCO clock, D = (released \| window) & pfd_arm | release latch |
+| pfd_en | gate, pfd_arm & released | enable of the PFD |
+
+Only cap samples the request, and its output alone feeds hold, the window
+and the late chain, so every REF0 phase gives one whole restart. A REF0 rise
+too close to a VCO rise is captured one clock later, and the whole restart
+moves with it. The static kit flop is used here because it resolves within a
+VCO cycle where a TSPC stage may not. FBCLK changes only on VCO rises, so no
+FBCLK pulse is shorter than a VCO period. released is set at the clock that
+ends the window while pfd_arm is high, so the PFD opens one VCO clock after
+the capture, in the short gap after REFM edge 0 and before both edge-1s. It
+closes at once when pfd_arm falls, and released clears a clock later. The
+logic raises pfd_arm a whole REF0 period before the captured REF0 rise, so no
+timing path runs from the logic into the release instant.
+
 ## 5. Layout
 
 The comparator and the edge combiner are drawn by one klayout.db script each
@@ -410,11 +446,13 @@ with the PFD off, searches the band by counting pattern completions over 256
 reference cycles in an FBCLK-domain counter (Gray-coded into the REF0 domain)
 and takes the band whose count is nearest 256. The preset tap is chosen from
 the same count, the preset is held for 64 reference cycles, and one pattern
-restart aligns the divider to REF0 before release. The PFD is enabled on the
-first FBCLK fall after the restart, which the divider's restart window places
-one VCO clock after the capture, in the short gap before edge 1. The model and
-the loop testbench release at the same fall. Alignment is checked at every REF0 rise from 32 cycles after each
-release or restart, because FBCLK must read high there (IDX 0). Lock is
+restart aligns the divider to REF0 before release. The sequencer raises
+pfd_arm together with sync, a whole REF0 period before the REF0 rise that the
+divider captures, and the divider opens the PFD one VCO clock after that
+capture (section 4). pfd_arm is therefore a static level at the release. The
+model and the loop testbench release at the divider's instant. Alignment is
+checked at every REF0 rise from 32 cycles after each release or restart,
+because FBCLK must read high there (IDX 0). Lock is
 declared when the count matches and the pattern is aligned. Calibration then
 runs in the background, in passes that repeat until one moves no code or
 eight have run (so that a code moving between two neighbours on every pass
@@ -422,9 +460,10 @@ ends on one of them, hebedge design failures, note 9.9), and the
 self-test monitors the frequency over 1024 reference cycles. The monitor runs
 again in each lock, and the verdict is cleared whenever lock is taken or lost,
 so PASS is never read without LOCK. A loop that gives up after three failed
-restarts gets a verdict from its monitor window, which stands until the next
-lock. The trim-limit flag is raised by a calibration that asks past code 0 or
-127 or ends on either.
+restarts is restarted once more with pfd_arm raised, because the divider opens
+the PFD only at a restart, and gets a verdict from its monitor window, which
+stands until the next lock. The trim-limit flag is raised by a calibration
+that asks past code 0 or 127 or ends on either.
 
 Loss of reference is taken from the +-A/2 comparators, which the FBCLK domain
 watches through their own Gray counters, since noise can keep the zero
@@ -441,7 +480,7 @@ The ports of the logic are listed in the next table.
 | port | direction | function |
 |---|---|---|
 | ref0 | in | squared reference, the 20 MHz clock of the logic |
-| fbclk | in | pattern clock, high while IDX is 0 and from a restart's REF0 rise to one clock after its capture |
+| fbclk | in | pattern clock, high while IDX is 0 and over the divider's restart window, changing only on VCO rises |
 | high, low | in | +-A/2 comparator outputs, for loss of reference |
 | bb[5:0] | in | sampler signs, 1 where the divider edge came first |
 | rst_n | in | asynchronous reset, active low |
@@ -450,7 +489,7 @@ The ports of the logic are listed in the next table.
 | mode | out | 1 for 960 MHz |
 | sync | out | one REF0 cycle, the pattern restarts at the next REF0 rise |
 | rstb | out | divider reset, low while rst_n is low and for 4 REF0 cycles at each sequence start |
-| pfd_en | out | rises at the first FBCLK fall after a restart, falls at once |
+| pfd_arm | out | static arm of the divider's PFD release, raised with sync, cleared by a reset, a slip or the end of the give-up monitor |
 | band[2:0], tap[1:0], preset | out | VCO band, preset tap, control voltage held at the tap |
 | trim_zero, trim_high, trim_low [6:0] | out | comparator trims, 64 nominal |
 | icp[1:0] | out | pump current code |
@@ -493,7 +532,7 @@ and the scheme of each are listed in the next table.
 | rst_n | every clock | reset | asserted at once, released by the domain's reset synchroniser |
 | FBCLK | REF0 | ref_lost | asserts the REF0 core reset at once, released by its synchroniser |
 | csn | SCK | frame reset of the shift register and MISO | released by the master half an SCK period before the first rise |
-| REF0 | FBCLK | pfd_arm | only clear of pfd_en, released 2.1 to 2.6 ns before the FBCLK fall that sets it |
+| REF0 | VCO (divider) | pfd_arm | static level into the divider's release latch, settled a whole REF0 period before the captured REF0 rise |
 | FBCLK | REF0 | pattern completions (12 bits, Gray) | two-flop synchroniser a bit |
 | FBCLK | REF0 | fbclk level | two-flop synchroniser |
 | high, low | FBCLK | comparator counts (3 bits each, Gray) | two-flop synchroniser a bit |
@@ -511,107 +550,133 @@ front end's configuration runs the comparator and combiner testbenches (the
 same decks) for its rows on the drawn cells, and includes the schematics of
 the blocks around them, which the loop's configuration lists as cells.
 
+The restart testbench (`python3 -m hebedge.restart`) runs the divider alone at
+every corner, with capacitors as its loads. In each mode it restarts the
+pattern at 24 REF0 phases across one VCO period, and the REF0 rise meets the
+old count at a different place from one restart to the next. It prints a line
+a restart and the figures in the next table, each the total or the worst over
+both modes.
+
+| row | figure | limit | what it counts |
+|---|---|---|---|
+| restart_failures | restart.failures | 0 | restarts in which hold is not asserted, DIV edge 1 is missing or more than 200 ps from its place, IDX 1 is low after it, or a DIV rise comes between the release and edge 1 |
+| restart_fbclk_high, restart_fbclk_low | restart.fbclk_high_cycles, restart.fbclk_low_cycles | >= 1 VCO period | FBCLK's shortest high and low pulse |
+| restart_releases_missing | restart.releases_missing | 0 | restarts with no pfd_en rise |
+| restart_release_margin | restart.release_margin_ns | >= 0.5 ns | release to the earlier of DIV edge 1 and REFM edge 1 (4.17 ns after REF0) |
+| restart_after_edge0 | restart.release_after_edge0_ns | >= 0.5 ns | REF0 rise (edge 0) to the release |
+
 The model and loop testbenches are one script (`python3 -m hebedge.loopbench
 model` and `... loop`) with every leaf block in `cell`. Each first measures
 its corner's blocks in short decks (hebedge/blocks.py): tuning curves of all
 eight bands with the band capacitor plates settled (three passes from the
-supply at a band's first control voltage, then one pass from the levels of
-the point before), pump currents at 0.6, 0.85 and 1.1 V, the loop filter, the taps,
-coupling gains, comparator thresholds, trim steps, rise and fall delays and
-mismatch sigma, the net pump charge of an edge pair over seven DIV skews from
--300 to +300 ps (its balance, its slope at the balance and the PFD reset
-delay), the sampler offset, and the divider delay and each mode's restart
-delay. The model adds the measured charge beyond its own at each PFD reset
-and takes the slope as the detector gain of its linear loop, and it writes
-every measured parameter to parameters.json in the run folder.
-The comparator decks start each trim DAC output at its steady periodic value,
-from a two-cycle run and the output's time constant.
-The model testbench then runs the phase-domain model (hebedge/model.py) for
-bandwidth and peaking at the lock points that band search picks, the spur
-after calibration over 0.64, 0.8 and 0.96 Vpp and all eight sign patterns of
-3-sigma offsets (with the codes left at both ends of every trim), the lock
-time from the preset taps, and the control logic's self-test around the
-model, which includes the amplitude and offsets whose calibration ends
-nearest a trim limit. Its calibration and lock time refuse a loop whose IDX
-at REF0 is not 0. Random jitter is an estimate: ring noise from
-`.noise` at 24 frozen points of the cycle weighted by the impulse sensitivity
-function from 24 charge kicks, the bias devices through the measured
-sensitivity of frequency to the bias gates, comparator, pump and R1 noise from
-`.noise`, each shaped by the model's transfer functions (hebedge/noise.py).
-The loop testbench calibrates in the model and then uses the specification's
-two-run scheme, because a whole-chip run long enough to settle a 0.2 ns step
-(1.5 us) costs about 33 CPU-minutes a corner. A short run of the oscillator
-alone at the model's band and lock voltage gives each off band plate's settled
-start and a first lock voltage. A three-cycle start run of the whole chip
-with the PFD off, at that voltage, with ring1 started low, gives each comparator input's charge
-offset, each trim DAC output's steady periodic value, the frequency and the
-error that the divider restart leaves. Where its restart's REF0 rise falls
-within 0.2 of a VCO cycle of either VCO edge, so that a later run might
-capture it on the next or the last edge, the start run is repeated with
-ring1 started high, on plate starts searched again for that start, which
-moves the ring's phase at the restart, and the run on transistors alone
-starts its ring and plates the same way. The coupling gains and
-leads come from the whole chip held in reset (hebedge design failures, note
-9.7). From the same run each
-comparator's threshold is read as the model needs it to give that comparator's
-rise-to-fall spacing, and the model calibrates again on those thresholds; the
-later runs use these codes. The settling run (1.5 us, 30 ps largest step
-against 20 ps in the runs with the transistor ring) has an analog oscillator
-that integrates the band's measured tuning curve into its phase and a divider
-of smooth steps on that phase, restarting on the rise that the start run's
-REF0 capture gives, delayed by the block measurement's divider delay and
-rising as fast as the start run's DIV, everything else transistors. The later
-runs release the PFD at the start run's first FBCLK fall after the restart,
-and their reference is shifted between edge 0 and edge 1 by the restart error
-(and, in the settling run, the 0.2 ns step). It gives the lock rows and is compared with
-the model on the same step. The run on transistors alone starts in lock: its
-plates settled, its control voltage moved by the start run's frequency error,
-and its reference shifted by the restart error less what the new frequency
-gains from t = 0 to the release. Its ten-cycle window opens two reference
-cycles after release and gives the time interval error of CLKOUT and the
-supply power, with the control voltage change and the frequency error of each
-half of the window, which show a run still acquiring. Both
-runs are judged from IDX at every REF0 rise, the sampler signs, and the sign
-of every pump correction (the area of the control voltage after each edge);
-the settling run also from the change between the last ten reference cycles
-and the ten before them.
+supply at a band's first control voltage, then one pass from the levels of the
+point before), pump currents at 0.6, 0.85 and 1.1 V, the loop filter, the
+taps, coupling gains, comparator thresholds, trim steps, rise and fall delays
+and mismatch sigma, the net pump charge of an edge pair over seven DIV skews
+from -300 to +300 ps (its balance, its slope at the balance and the PFD reset
+delay), the sampler offset, and a 12-phase restart sweep in each mode on the
+restart testbench's deck, which gives the divider delay and, at each REF0
+phase, edge 0 and the release of the restart. The model takes a restart's
+timing from the sweep point nearest its phase. It adds the measured charge
+beyond its own at each PFD reset and takes the slope as the detector gain of
+its linear loop, and it writes every measured parameter to parameters.json in
+the run folder. The comparator decks start each trim DAC output at its steady
+periodic value, from a two-cycle run and the output's time constant. The model
+testbench then runs the phase-domain model (hebedge/model.py) for bandwidth
+and peaking at the lock points that band search picks, the spur after
+calibration over 0.64, 0.8 and 0.96 Vpp and all eight sign patterns of 3-sigma
+offsets (with the codes left at both ends of every trim), the lock time from
+the preset taps, and the control logic's self-test around the model, which
+includes the amplitude and offsets whose calibration ends nearest a trim
+limit. Its calibration and lock time refuse a loop whose IDX at REF0 is not 0.
+Random jitter is an estimate: ring noise from `.noise` at 24 frozen points of
+the cycle weighted by the impulse sensitivity function from 24 charge kicks,
+the bias devices through the measured sensitivity of frequency to the bias
+gates, comparator, pump and R1 noise from `.noise`, each shaped by the model's
+transfer functions (hebedge/noise.py). The loop testbench calibrates in the
+model and then uses the specification's two-run scheme, because a whole-chip
+run long enough to settle a 0.2 ns step (1.5 us) costs about 33 CPU-minutes a
+corner. A short run of the oscillator alone at the model's band and lock
+voltage gives each off band plate's settled start and a first lock voltage. A
+three-cycle start run of the whole chip with pfd_arm low, at that voltage,
+with ring1 started low, gives each comparator input's charge offset, each trim
+DAC output's steady periodic value, the frequency and the error that the
+divider restart leaves. Where its restart's REF0 rise falls within 0.2 of a
+VCO cycle of either VCO edge, so that a later run might capture it on the next
+or the last edge, the start run is repeated with ring1 started high, on plate
+starts searched again for that start, which moves the ring's phase at the
+restart, and the run on transistors alone starts its ring and plates the same
+way. The coupling gains and leads come from the whole chip held in reset
+(hebedge design failures, note 9.7). From the same run each comparator's
+threshold is read as the model needs it to give that comparator's rise-to-fall
+spacing, and the model calibrates again on those thresholds; the later runs
+use these codes. Each trim DAC output of the later runs starts at its settled
+level, moved by its code change times the trim step at the DAC output. The
+settling run (1.5 us, 30 ps largest step against 20 ps in the runs with the
+transistor ring) has an analog oscillator that integrates the band's measured
+tuning curve into its phase and a divider of smooth steps on that phase,
+restarting on the rise that the start run's REF0 capture gives, delayed by the
+block measurement's divider delay and rising as fast as the start run's DIV,
+with a pfd_en that steps at the start run's release instant while pfd_arm is
+high, everything else transistors. The later runs raise pfd_arm with sync, so
+the divider releases the PFD. The start run is not armed, and its release
+instant is taken as the first VCO rise after its restart's REF0 rise plus the
+sweep's release delay at that phase. The reference of the later runs is
+shifted between edge 0 and edge 1 by the restart error (and, in the settling
+run, the 0.2 ns step). The settling run gives the lock rows and is compared
+with the model on the same step. The run on transistors alone starts in lock:
+its plates settled, its control voltage moved by the start run's frequency
+error, and its reference shifted by the restart error less what the new
+frequency gains from t = 0 to the release. Its ten-cycle window opens two
+reference cycles after release and gives the time interval error of CLKOUT and
+the supply power, with the control voltage change and the frequency error of
+each half of the window, which show a run still acquiring, and each trim DAC
+output's change across the window (`locked_threshold_<name>_change_mv`). Its
+own pfd_en rise is held against the start run's release
+(locked_release_after_ref0_ns, locked_release_offset_ps), and the run fails if
+they differ by more than a quarter of a VCO cycle. Both runs are judged from
+IDX at every REF0 rise, the sampler signs, and the sign of every pump
+correction (the area of the control voltage after each edge); the settling run
+also from the change between the last ten reference cycles and the ten before
+them.
 
 The logic testbench (`python3 -m tb.logicbench`) synthesises rtl/ in Yosys,
 counts latches, runs the Icarus reset test and closes the RTL around the
-model's chip in cocotb: start-up in both modes and with the reference held
-off for 20 us from reset, release at +-4% at the worst restart phase, a
-pattern shifted by three edges, calibration that cannot succeed or that ends
-on code 0, a loop 1% fast and slow, the verdict of a loop that gives up and
-then relocks and of a passed loop whose divider stalls, loss and return of the
+model's chip in cocotb: start-up in both modes and with the reference held off
+for 20 us from reset, release at +-4% at the worst restart phase, a pattern
+shifted by three edges, calibration that cannot succeed or that ends on code
+0, a loop 1% fast and slow, the verdict of a loop that gives up and then
+relocks and of a passed loop whose divider stalls, loss and return of the
 reference, a stalled divider, windows in lock counted off with the pattern
 aligned, a mode change, register access, and settings written so that each
 write ends within 1 ns of a REF0 rise, while every synchroniser takes a bit
 that changed inside that aperture as its old or new value at random (no word
 that was never written may reach REF0). A check of the synthesised netlist
-lists every register whose asynchronous reset is released neither by a flop
-of its own clock nor by a documented clear (pfd_arm on pfd_en, csn on the SPI
-frame), and every crossing with logic between its flops, and each line counts
-as a failure (unsafe crossings). Every pfd_en rise is held against the
-model's release (the first FBCLK fall after the restart), and a cycle in
-which they differ fails the case. The count-error windows pin both limits of
-the sequencer. Lock holds at one completion off, drops at two and five, and
-the sequence starts again with a band search at six.
+lists every register whose asynchronous reset is released neither by a flop of
+its own clock nor by a documented clear (csn on the SPI frame), and every
+crossing with logic between its flops, and each line counts as a failure
+(unsafe crossings). The model's chip opens its PFD at each restart's release
+instant while pfd_arm is high. At every release it makes, pfd_arm must have
+been high since the REF0 rise before the captured one and must not have moved
+since. A release that breaks this fails the case and is counted in
+logic.arm_timing_errors (row logic_arm_timing, limit 0). The count-error
+windows pin both limits of the sequencer. Lock holds at one completion off,
+drops at two and five, and the sequence starts again with a band search at
+six.
 
 `make logic-faults` runs the logic testbench on a copy of the sources with
-each deliberate test bug of the logic in tests/faults applied. They are not
-sign-off faults, whose logic fault is the swapped -A/2 edges below. The next
-table gives the failed checks of each, from a run on the logic of commit
-b5e83c0. The run was repeated with the same counts after the changes to the
-testbench's start of the locked cases and to the word synchroniser that
-followed that commit.
+each deliberate test bug of the logic in tests/faults applied. Of these,
+logic_arm_at_capture is also a sign-off fault (below). The next table gives
+the failed checks of each, from a run of `make logic-faults` outside CI on
+the logic of commit ba2bad4, the first with the static pfd_arm.
 
 | deliberate bug | failed checks | cases that failed |
 |---|---|---|
-| PFD enable clocked on the FBCLK rise (logic_pfd_enable_rise) | 105 | 17 of 22 cases, every start-up, release and lock case among them |
+| pfd_arm raised one REF0 cycle later, at the captured REF0 rise (logic_arm_at_capture) | 21 | 21 of 22 cases, every case but reset, each on the arm check (logic.arm_timing_errors 36) |
 | count-error tolerance widened from 5 to 50 (logic_count_tolerance_wide) | 6 | count_error_search |
 | calibration finishing on the code of larger imbalance (logic_calibration_go_back_inverted) | 13 | startup_960, startup_720, late_reference, calibration_limit, calibration_rail |
 
-Four planted faults, each a patch that the sign-off applies to a copy, check
+Five planted faults, each a patch that the sign-off applies to a copy, check
 that the checks catch a designer's slip. They are listed in the next table.
 
 | fault | slip | configuration | caught by |
@@ -619,6 +684,7 @@ that the checks catch a designer's slip. They are listed in the next table.
 | comparator_bits_2_3_crossed | trim bits 2 and 3 crossed in the comparator's port list | hebedge | trim_dnl_typical |
 | loopfilter_r1_half_length | loop-filter resistor R1 drawn at half its length | hebedge | bandwidth_typical |
 | logic_low_edges_swapped | the -A/2 comparator's edges swapped in the calibration logic | hebedge | logic_bench |
+| logic_arm_at_capture | pfd_arm raised at the REF0 rise that the divider captures, not a REF0 period before it | hebedge | logic_arm_timing |
 | layout_dummy_leg_shorted | the DAC's last leg bar joined to the dummy bar beside it | frontend | lvs |
 
 The crossed trim bits keep the layout's labels, so LVS passes and the
@@ -628,12 +694,13 @@ are aimed at rows held at tt alone, the trim DNL and the bandwidth there, and
 each reruns its testbench once. The rows trim_dnl and bandwidth hold every
 corner in the main run. The layout fault is drawn by a patch to the layout
 script, and `make layout` draws the GDS again in the copy. The sign-off run
-of commit f14dcbe caught all four.
+of commit f14dcbe caught the four faults that it held. logic_arm_at_capture
+was added after that run.
 
 ## 8. Documents
 
-- doc/design_review.rst: review findings of the plan and of the first cut,
-  each with its fix and covering run.
+- doc/design_review.rst: review findings of the plan, the first cut and the
+  repairs that followed, each with its fix and covering run.
 - doc/failures.rst: design failures met, with cause and fix.
 - doc/crossings.rst: block testbenches at the crossings of the ranges.
 - doc/plots: tuning curves and lock transients (tools/plots.py, `make
