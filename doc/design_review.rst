@@ -452,7 +452,10 @@ sign-off.
        shorter than a VCO period.
      - Restart bench, every corner: rows restart_fbclk_high and
        restart_fbclk_low (at least one VCO period) over 24 REF0 phases in
-       both modes.
+       both modes. On the old divider this sweep put no REF0 rise where
+       the runt forms and showed no pulse under 1.155 periods (hebedge
+       design failures, note 3.7), so the rows hold the retimed FBCLK but
+       were not shown to catch the runt.
    * - DR-40
      - The trim DAC outputs (time constant about 230 ns) still moved
        across the ten-cycle jitter window, by up to 0.30 mV (-A/2 at
