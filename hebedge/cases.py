@@ -172,6 +172,8 @@ def parameter_rows(parameters, folder):
         if field.name == "bands":
             value = {f"m{mode}_b{band}": {"volts": [float(v) for v in curve[0]], "hertz": [float(f) for f in curve[1]]}
                      for (mode, band), curve in sorted(value.items())}
+        elif field.name == "restart_sweep" and value is not None:
+            value = {f"m{mode}": [[float(v) for v in point] for point in value[mode]] for mode in sorted(model.PATTERNS)}
         elif isinstance(value, (tuple, list)):
             value = [float(v) for v in value]
         record[field.name] = value

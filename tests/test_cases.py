@@ -2,6 +2,7 @@
 # test_cases.py    model rows and their worst cases
 # ============================================================================
 
+import dataclasses
 import json
 import sys
 import types
@@ -116,6 +117,15 @@ def test_parameters_written_to_the_run_folder(tmp_path, capsys):
     found = rows(capsys.readouterr().out)
     assert found["param_icp_up_ua"] == [pytest.approx(39.7, rel=1e-3)]
     assert found["param_restart_delay_m0_ps"] == [250.0]
+
+
+def test_restart_sweep_written_by_mode(tmp_path, capsys):
+    sweep = (((0.1, 0.2e-9, 1.9e-9), (0.6, 0.3e-9, 2.0e-9)), ((0.4, -0.2e-9, 1.5e-9),))
+    p = dataclasses.replace(cases.first_cut("tt"), restart_sweep=sweep)
+    cases.parameter_rows(p, tmp_path)
+    record = json.loads((tmp_path / "parameters.json").read_text())
+    assert record["restart_sweep"]["m0"] == [[0.1, 0.2e-9, 1.9e-9], [0.6, 0.3e-9, 2.0e-9]]
+    assert record["restart_sweep"]["m1"] == [[0.4, -0.2e-9, 1.5e-9]]
 
 
 # ----------------------------------------------------------------------------
