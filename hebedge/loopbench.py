@@ -754,6 +754,23 @@ def acquiring(table, clock, start, stop):
     print(f"locked_dj_last_half_ps = {measure.tie_peak_to_peak(late) * 1e12:.2f}")
 
 
+def settled_thresholds(table, shift):
+    """Each trim DAC output at the settling run's last whole reference cycle, at the reference phase
+    of t = 0, for the run on transistors alone to start from.
+
+    The settling run holds the later codes for six of the outputs' time constants, where the start
+    run's two samples leave a fast first-cycle step and the input charge's drift in the estimate.
+    Its reference is `shift` seconds late at the end, so the phase of t = 0 falls `shift` after a
+    whole number of periods.
+    """
+    stop = table["time"][-1]
+    cycles = math.floor((stop - shift) / PERIOD)
+    at = cycles * PERIOD + shift
+    if cycles < 1 or at < SETTLE_STOP / 2:
+        raise BenchError(f"the settling run ends at {stop * 1e9:.1f} ns, too early for its settled thresholds")
+    return {name: float(np.interp(at, table["time"], table[f"threshold_{name}"])) for name in INPUTS}
+
+
 def threshold_changes(table, start, stop):
     """Each trim DAC output's mean over the window's last reference cycle less that over its first."""
     changes = {}
@@ -928,10 +945,16 @@ def loop_bench(setup):
 
     # Settling run
     behavioural = dict(setup, stand_ins=[stand_ins], stand_in_names=["vco", "divider"])
+    settle_shift = behavioural_error + PHASE_STEP
     minutes = lock_run(behavioural, band, trims, vctrl, coupling, SETTLE_STOP, "settle", armed=True,
-                       shift=behavioural_error + PHASE_STEP, max_step=SETTLE_STEP)
+                       shift=settle_shift, max_step=SETTLE_STEP)
     print(f"settle_run_minutes = {minutes:.2f}")
     failures, ref_times, errors, indices = judge_lock(setup, "settle", settling=True)
+    _, names = lock_probes()
+    settled = settled_thresholds(measure.read_table(setup["folder"] / "settle.txt", names), settle_shift)
+    for name in INPUTS:
+        print(f"locked_threshold_{name}_start_mv = {(settled[name] - coupling['thresholds'][name]) * 1e3:.3f}")
+    coupling = dict(coupling, thresholds=settled)
     codes = tuple(trims[key] for key in "zhl")
     print(f"step_error_pct = {step_error(model, parameters, band, vctrl, codes, ref_times, errors, indices):.2f}")
 
