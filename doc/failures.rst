@@ -318,6 +318,29 @@ machine later that day with the same figures in every row, the same settling
 deck at tt taking 13.86 minutes against 10.70. The budget is met in both
 runs, with little to spare on a slow machine.
 
+1.18 Trim DAC outputs still moving in the jitter window
+------------------------------------------------------
+
+The run on transistors alone started each trim DAC output at the level that
+the start run's samples at two and three periods give, with the output's
+time constant, moved by the code change of the calibration on the chip. In
+the loop testbench at tt (under `signoff sim`, outside CI) the outputs still
+moved by -0.064, +0.147 and +0.274 mV (zero, +A/2, -A/2) across the ten-cycle
+window at 960 MHz, and by -0.063, +0.147 and +0.274 mV at 720 MHz. The first
+attempt scaled the model's trim step, which is referred to the zero
+comparator's input, back to the DAC output by the two inputs' coupling gains.
+Those gains were 0.9771, 0.9766 and 0.9709, so it changed nothing. The
+outputs' samples at whole periods in that run showed why. Each stepped by
+-1.0, -0.2 and -0.6 mV within the first cycle and then drifted with the
+outputs' time constant, and the start run's own samples did not follow one
+exponential (0.89968, 0.89982 and 0.89957 V at 0, 1 and 2 periods on the zero
+comparator's output), so two samples and a time constant cannot place the
+level. The run on
+transistors alone now starts each output at its level at the end of the
+settling run, which holds the same codes for 1.5 us (six time constants), read
+at the reference phase of t = 0 (its reference ends shifted by the step and
+the restart error).
+
 2. Oscillator
 =============
 

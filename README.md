@@ -610,9 +610,10 @@ way. The coupling gains and leads come from the whole chip held in reset
 (hebedge design failures, note 9.7). From the same run each comparator's
 threshold is read as the model needs it to give that comparator's rise-to-fall
 spacing, and the model calibrates again on those thresholds; the later runs
-use these codes. Each trim DAC output of the later runs starts at its settled
-level, moved by its code change times the trim step at the DAC output. The
-settling run (1.5 us, 30 ps largest step against 20 ps in the runs with the
+use these codes. Each trim DAC output of the settling run starts at the level
+that the start run's samples give, moved by its code change, and the run on
+transistors alone starts each at its level at the settling run's end, at the
+reference phase of t = 0. The settling run (1.5 us, 30 ps largest step against 20 ps in the runs with the
 transistor ring) has an analog oscillator that integrates the band's measured
 tuning curve into its phase and a divider of smooth steps on that phase,
 restarting on the rise that the start run's REF0 capture gives, delayed by the
