@@ -180,6 +180,8 @@ def coupling_lead(setup, band, trims):
 # Whole transistor lock run
 # ----------------------------------------------------------------------------
 
+REFERENCE_NODES = ("vcm", "bias_high", "bias_low", "rail_lo", "rail_hi", "vref_cp")   # the reference bias's capacitors
+
 LOCK_VECTORS = ["refm", "div", "ref0", "clkout", "vctrl", "idd",
                 *[f"i{k}" for k in range(6)], *[f"bb{k}" for k in range(6)], "vco_out", "fbclk", "pfd_en"]
 
@@ -197,6 +199,9 @@ def lock_probes():
     for name in INPUTS:
         probes.append(f"v(xdut.xcmp_{name}.thr)")
         names.append(f"threshold_{name}")
+    for node in REFERENCE_NODES:
+        probes.append(f"v(xdut.{node})")
+        names.append(f"reference_{node}")
     return probes, names
 
 
@@ -224,6 +229,7 @@ def lock_run(setup, band, trims, vctrl, coupling, stop, name, armed=False, shift
         *loads(),
         f".ic v(xdut.vctrl)={vctrl:.5f}",
         *[f".ic v(xdut.xcmp_{key}.thr)={value:.6g}" for key, value in coupling.get("thresholds", {}).items()],
+        *[f".ic v(xdut.{node})={value:.6g}" for node, value in coupling.get("reference", {}).items()],
         *[f".ic v(xdut.xvco.ring1)={coupling.get('ring1', 0.0):.6g}"] * ("vco" not in setup.get("stand_in_names", [])),
         *[f".ic v(xdut.xvco.{plate})={level:.6g}" for plate, level in coupling.get("plates", {}).items()
           if "vco" not in setup.get("stand_in_names", [])],
@@ -754,21 +760,25 @@ def acquiring(table, clock, start, stop):
     print(f"locked_dj_last_half_ps = {measure.tie_peak_to_peak(late) * 1e12:.2f}")
 
 
-def settled_thresholds(table, shift):
-    """Each trim DAC output at the settling run's last whole reference cycle, at the reference phase
-    of t = 0, for the run on transistors alone to start from.
+def settled_levels(table, shift):
+    """Each trim DAC output and each capacitor node of the reference bias at the settling run's last
+    whole reference cycle, at the reference phase of t = 0, for the run on transistors alone to start
+    from: ({comparator: volts}, {node: volts}).
 
     The settling run holds the later codes for six of the outputs' time constants, where the start
-    run's two samples leave a fast first-cycle step and the input charge's drift in the estimate.
-    Its reference is `shift` seconds late at the end, so the phase of t = 0 falls `shift` after a
-    whole number of periods.
+    run's two samples leave a fast first-cycle step and the input charge's drift in the estimate. The
+    reference bias's nodes start at their operating point otherwise, about 0.3 mV off their cycle
+    mean, and the trim DAC outputs follow them. The settling run's reference is `shift` seconds late
+    at the end, so the phase of t = 0 falls `shift` after a whole number of periods.
     """
     stop = table["time"][-1]
     cycles = math.floor((stop - shift) / PERIOD)
     at = cycles * PERIOD + shift
     if cycles < 1 or at < SETTLE_STOP / 2:
         raise BenchError(f"the settling run ends at {stop * 1e9:.1f} ns, too early for its settled thresholds")
-    return {name: float(np.interp(at, table["time"], table[f"threshold_{name}"])) for name in INPUTS}
+    thresholds = {name: float(np.interp(at, table["time"], table[f"threshold_{name}"])) for name in INPUTS}
+    reference = {node: float(np.interp(at, table["time"], table[f"reference_{node}"])) for node in REFERENCE_NODES}
+    return thresholds, reference
 
 
 def threshold_changes(table, start, stop):
@@ -951,10 +961,10 @@ def loop_bench(setup):
     print(f"settle_run_minutes = {minutes:.2f}")
     failures, ref_times, errors, indices = judge_lock(setup, "settle", settling=True)
     _, names = lock_probes()
-    settled = settled_thresholds(measure.read_table(setup["folder"] / "settle.txt", names), settle_shift)
+    settled, reference = settled_levels(measure.read_table(setup["folder"] / "settle.txt", names), settle_shift)
     for name in INPUTS:
         print(f"locked_threshold_{name}_start_mv = {(settled[name] - coupling['thresholds'][name]) * 1e3:.3f}")
-    coupling = dict(coupling, thresholds=settled)
+    coupling = dict(coupling, thresholds=settled, reference=reference)
     codes = tuple(trims[key] for key in "zhl")
     print(f"step_error_pct = {step_error(model, parameters, band, vctrl, codes, ref_times, errors, indices):.2f}")
 

@@ -611,7 +611,7 @@ def test_threshold_changes_known(capsys):
 
 
 @pytest.mark.parametrize("shift", [-0.3e-9, 0.2e-9])
-def test_settled_thresholds_at_the_phase_of_t0(shift):
+def test_settled_levels_at_the_phase_of_t0(shift):
     # each output decays to its own level with a 1 mV ripple on the reference phase, so the phase
     # of t = 0 reads the level alone and the shift left out or taken the wrong way reads 38 uV off
     time = np.arange(0.0, loopbench.SETTLE_STOP + 1e-12, 0.05e-9)
@@ -620,16 +620,28 @@ def test_settled_thresholds_at_the_phase_of_t0(shift):
     levels = {"zero": 0.8974, "high": 0.8990, "low": 0.9031}
     for name, level in levels.items():
         table[f"threshold_{name}"] = level + 1e-3 * np.exp(-time / 240e-9) + 1e-3 * np.sin(2 * np.pi * phase)
-    found = loopbench.settled_thresholds(table, shift)
+    for n, node in enumerate(loopbench.REFERENCE_NODES):
+        table[f"reference_{node}"] = 0.5 + 0.1 * n - 1e-3 * np.exp(-time / 60e-9) - 1e-3 * np.cos(2 * np.pi * phase)
+    found, reference = loopbench.settled_levels(table, shift)
     for name, level in levels.items():
         assert found[name] == pytest.approx(level, abs=5e-6)
+    for n, node in enumerate(loopbench.REFERENCE_NODES):
+        assert reference[node] == pytest.approx(0.5 + 0.1 * n - 1e-3, abs=5e-6)
 
 
-def test_settled_thresholds_of_a_short_run_fail():
+def test_settled_levels_of_a_short_run_fail():
     time = np.arange(0.0, 200e-9, 0.1e-9)
-    table = {"time": time, **{f"threshold_{name}": 0 * time for name in ("zero", "high", "low")}}
+    table = {"time": time, **{f"threshold_{name}": 0 * time for name in ("zero", "high", "low")},
+             **{f"reference_{node}": 0 * time for node in loopbench.REFERENCE_NODES}}
     with pytest.raises(BenchError, match="too early"):
-        loopbench.settled_thresholds(table, 0.0)
+        loopbench.settled_levels(table, 0.0)
+
+
+def test_settled_levels_without_reference_node_fail():
+    time = np.arange(0.0, loopbench.SETTLE_STOP, 0.1e-9)
+    table = {"time": time, **{f"threshold_{name}": 0 * time for name in ("zero", "high", "low")}}
+    with pytest.raises(KeyError):
+        loopbench.settled_levels(table, 0.0)
 
 
 def test_threshold_changes_without_threshold_fails():
