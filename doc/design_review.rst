@@ -463,11 +463,12 @@ sign-off.
        edges 4 and 5 moved +5.7 and -5.5 ps. Part of the deterministic
        jitter was this drift.
      - low
-     - The run on transistors alone starts each threshold node at its
-       level at the settling run's end, which has held the same codes for
-       six time constants, at the reference phase of t = 0. Scaling the
-       start run's estimate by the trim step at the DAC output first
-       changed nothing (hebedge design failures, note 1.18).
+     - The run on transistors alone starts each threshold node, and each
+       capacitor node of the reference bias (VCM, the bias taps, the trim
+       rails and the pump reference), at its level at the settling run's
+       end, which has held the same codes for six time constants, at the
+       reference phase of t = 0 (hebedge design failures, note 1.18, with
+       the two attempts before it).
      - Loop bench, every corner: the locked run prints each trim DAC
        output's change across its window
        (locked_threshold_<name>_change_mv). No row holds it.

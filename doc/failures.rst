@@ -335,11 +335,19 @@ outputs' samples at whole periods in that run showed why. Each stepped by
 outputs' time constant, and the start run's own samples did not follow one
 exponential (0.89968, 0.89982 and 0.89957 V at 0, 1 and 2 periods on the zero
 comparator's output), so two samples and a time constant cannot place the
-level. The run on
-transistors alone now starts each output at its level at the end of the
-settling run, which holds the same codes for 1.5 us (six time constants), read
-at the reference phase of t = 0 (its reference ends shifted by the step and
-the restart error).
+level. The second attempt started each output at its level at the end of the
+settling run, which holds the same codes for 1.5 us (six time constants),
+read at the reference phase of t = 0 (its reference ends shifted by the step
+and the restart error). That moved the starts by 0.01 to 0.18 mV, and in the
+CI job of commit dc96e9c the outputs still moved by -0.121, +0.085 and +0.227
+mV at tt, -0.102, -0.180 and +0.208 mV at ss_hot and -0.069, +0.160 and
++0.015 mV at ff_cold. In the tt run on transistors alone the reference bias's
+taps (VCM and the two +-A/2 bias taps) rose by 0.27 mV over the first five
+cycles from their operating point to their cycle mean, while the trim DAC
+outputs, whose ladders hang from the trim rails of the same bias, kept
+moving over the whole window. The third attempt also starts the reference bias's capacitor nodes
+(VCM, both bias taps, both trim rails and the pump reference) at their levels
+at the settling run's end.
 
 2. Oscillator
 =============

@@ -612,8 +612,9 @@ threshold is read as the model needs it to give that comparator's rise-to-fall
 spacing, and the model calibrates again on those thresholds; the later runs
 use these codes. Each trim DAC output of the settling run starts at the level
 that the start run's samples give, moved by its code change, and the run on
-transistors alone starts each at its level at the settling run's end, at the
-reference phase of t = 0. The settling run (1.5 us, 30 ps largest step against 20 ps in the runs with the
+transistors alone starts each, with the capacitor nodes of the reference bias
+(VCM, the bias taps, the trim rails and the pump reference), at its level at
+the settling run's end, at the reference phase of t = 0. The settling run (1.5 us, 30 ps largest step against 20 ps in the runs with the
 transistor ring) has an analog oscillator that integrates the band's measured
 tuning curve into its phase and a divider of smooth steps on that phase,
 restarting on the rise that the start run's REF0 capture gives, delayed by the
