@@ -348,6 +348,16 @@ outputs, whose ladders hang from the trim rails of the same bias, kept
 moving over the whole window. The third attempt also starts the reference bias's capacitor nodes
 (VCM, both bias taps, both trim rails and the pump reference) at their levels
 at the settling run's end.
+In the CI job of commit 617dc1f those nodes then stayed within 0.02 mV over
+the window, and the trim DAC outputs moved by -0.227, -0.021 and +0.122 mV
+at tt, -0.169, -0.245 and +0.141 mV at ss_hot and -0.208, +0.019 and -0.123
+mV at ff_cold, no smaller than before. At tt each output's first-cycle mean
+lay -0.405, -0.027 and +0.272 mV from its mean over the settling run's last
+cycle, although it started at that run's level at the same phase, and it
+then drifted toward that mean. The step comes within the first cycle, and
+its cause was not found. The deterministic jitter read 4.55, 6.78 and 4.75
+ps against 4.95, 7.12 and 5.45 ps in the job of commit dc96e9c. The outputs'
+change across the window is printed at every corner, and no row holds it.
 
 2. Oscillator
 =============
