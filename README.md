@@ -32,28 +32,32 @@ trims each comparator's threshold from the bang-bang signs of its two edges.
 
 ## 1. Results
 
-The figures below come from one sign-off run (`make test`, which runs
-`signoff run` on signoff/frontend.toml and then on signoff/hebedge.toml) on a
-clean clone of commit f14dcbe with an empty HOME, made on 2026-12-22 on an
-8-core machine, which ended with exit 0. The front end's configuration ended
-SIGNOFF PASS. The loop's configuration ended SIGNOFF OPEN: every binding row
-passed except the three rows of the logic flow, which is not built, and all
-four planted faults were caught. The run of commit 0136d0d before it, the
-same but for the calibration's limit on passes, had printed the same figures
-except one self-test error at ff_cold (hebedge design failures, note 9.9). The comparator and the edge combiner are simulated in every
-testbench of both configurations as Magic extracts them from their drawn
-layouts (capacitance only), and every other block from its schematic with
-junction areas and estimated wire loads. The column "from" of each table says
-which: "extracted" for a row whose testbench holds a drawn cell, "schematic"
-for one that holds none, "model" for the phase-domain model, whose parameters
-the model testbench measured at the same corner on the same netlists, and
-"chip" for the whole chip on transistors with the two drawn cells extracted.
-Where a testbench prints a row more than once (per comparator, flop, voltage,
-mode or case) the range is given.
+The figures below come from the CI job of commit 617dc1f (`.ci/run`, which
+runs `make test`, that is the Python set-up, the unit tests, the layouts and
+then `signoff run` on signoff/frontend.toml and signoff/hebedge.toml). It ran
+on a clean clone with an empty HOME on 2026-12-22, on an 8-core machine with
+nothing else running, and ended with exit code 0. The front end's
+configuration ended SIGNOFF PASS. The loop's configuration ended SIGNOFF OPEN
+and is not signed off. Of its 52 rows 49 passed, and the three rows of the
+logic flow (logic_violations, logic_setup and logic_hold) are open because the
+OpenROAD flow of the control logic is not built, so no violation count or
+slack exists yet. All five planted faults were caught (section 7). The
+comparator and the edge combiner are simulated in every testbench of both
+configurations as Magic extracts them from their drawn layouts (capacitance
+only), and every other block from its schematic with junction areas and
+estimated wire loads. The column "from" of each table says which: "extracted"
+for a row whose testbench holds a drawn cell, "schematic" for one that holds
+none, "model" for the phase-domain model, whose parameters the model
+testbench measured at the same corner on the same netlists, and "chip" for the
+whole chip on transistors with the two drawn cells extracted. Where a
+testbench prints a row more than once (per comparator, flop, voltage, mode or
+case) the range is given.
 
-The next table gives the rows that the drawn cells move, before them (the
-sign-off run of commit b5e83c0 on schematics with estimated wire loads) and
-after them (this run). The offsets are 3 sigma of 20 mismatch samples at tt.
+The next table is the record of the change that brought in the drawn cells.
+It compares two earlier sign-off runs, that of commit b5e83c0 on schematics
+with estimated wire loads (before) and that of commit f14dcbe with the drawn
+cells (after), and does not come from the run above. The offsets are 3 sigma
+of 20 mismatch samples at tt.
 
 | row | limit | before, tt | before, ss_hot | before, ff_cold | after, tt | after, ss_hot | after, ff_cold |
 |---|---|---|---|---|---|---|---|
@@ -80,7 +84,7 @@ by up to 3.3 dB (at ss_hot, better) and the deterministic jitter by -2.7 to
 +2.8 ps. The least trim spare, at the +A/2 trim's high end at ss_hot, fell
 from 2.34 to 1.39 mV.
 
-The block rows are listed in the next table.
+The block rows of the run of commit 617dc1f are listed in the next table.
 
 | row | figure | limit | from | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -100,7 +104,13 @@ The block rows are listed in the next table.
 | divider_speed (lower bound) | divider.fmax_mhz | >= 1250 MHz | schematic | 1706 | 1250 | 2313 |
 | divider_headroom (lower bound) | divider.headroom_pct | >= 10 % | schematic | 12 | 12.7 | 12 |
 | divider_index, both modes | divider.idx_errors | 0 | schematic | 0 | 0 | 0 |
-| divider_restart, both modes | divider.restart_error_ps | +-200 ps | schematic | -39.7 to -37.0 | 37.6 to 37.7 | -91.0 to -86.4 |
+| divider_restart, both modes | divider.restart_error_ps | +-200 ps | schematic | -25.3 to -22.7 | 46.8 to 53.4 | -80.7 to -70.5 |
+| restart_failures, both modes | restart.failures | 0 | schematic | 0 | 0 | 0 |
+| restart_fbclk_high | restart.fbclk_high_cycles | >= 1 VCO period | schematic | 1.093 | 1.130 | 1.064 |
+| restart_fbclk_low | restart.fbclk_low_cycles | >= 1 VCO period | schematic | 5.907 | 5.869 | 5.934 |
+| restart_releases_missing | restart.releases_missing | 0 | schematic | 0 | 0 | 0 |
+| restart_release_margin | restart.release_margin_ns | >= 0.5 ns | schematic | 1.054 | 0.885 | 1.133 |
+| restart_after_edge0 | restart.release_after_edge0_ns | >= 0.5 ns | schematic | 1.446 | 1.620 | 1.336 |
 | cp_window_low | cp.window_low_v | <= 0.5 V | schematic | 0.30 | 0.30 | 0.30 |
 | cp_window_high | cp.window_high_v | >= 1.2 V | schematic | 1.50 | 1.40 | 1.50 |
 | updown_match, 0.6 to 1.1 V | cp.updown_match_pct | +-2 % | schematic | -1.20 to 0.07 | -1.50 to 0.04 | -1.04 to 0.14 |
@@ -120,17 +130,22 @@ search starts 12% above the VCO's clamp frequency (or at 1250 MHz) and stops
 at the first pass, so its two figures are lower bounds. The pump window
 figures at 0.30 V are the end of the testbench's sweep.
 
-The divider testbench runs both modes at every corner. Its figures are those
-of the run of commit b5e83c0, whose testbench and blocks this run shares: its
-first DIV rise after the restarting REF0 rise came 4.130, 4.204 and 4.076 ns
-after it in the 960 MHz mode and 4.127, 4.204 and 4.080 ns in the 720 MHz
-mode at tt, ss_hot and ff_cold. In this run the detector gain, the slope of the net
-charge of an edge pair over +-50 ps about its balance, was 53.7, 44.4 and
-67.3 uA at tt, ss_hot and ff_cold, against the static pump current of 50.7, 41.9 and 63.5 uA. The
-comparator testbench prints the spare at both ends of each +-A/2 trim with a
-10 mV offset against it (22.1 and 16.2, 21.1 and 17.9 mV at tt, 29.2 and
-1.4, 9.9 and 21.5 mV at ss_hot, 15.1 and 30.1, 30.8 and 14.6 mV at ff_cold,
-+A/2 then -A/2, low end first).
+The divider testbench runs both modes at every corner. Its first DIV rise
+after the restarting REF0 rise came 4.141, 4.220 and 4.086 ns after it in the
+960 MHz mode and 4.144, 4.213 and 4.096 ns in the 720 MHz mode at tt, ss_hot
+and ff_cold. The restart testbench restarted the divider at 24 REF0 phases in
+each mode at every corner, and no restart failed or went without a release.
+The shortest FBCLK pulses were 1.064 VCO periods high (ff_cold) and 5.869 low
+(ss_hot). The release came at least 1.336 ns after edge 0 and at least
+0.885 ns before the earlier edge 1. The least margin to edge 1 fell in the
+720 MHz mode at every corner, and the smallest of all at ss_hot. The detector
+gain, the slope of the net charge of an edge pair over +-50 ps about its
+balance, was 53.7, 44.4 and 67.3 uA at tt, ss_hot and ff_cold, against the
+static pump current of 50.7, 41.9 and 63.5 uA. The comparator testbench
+prints the spare at both ends of each +-A/2 trim with a 10 mV offset against
+it (22.1 and 16.2, 21.1 and 17.9 mV at tt, 29.2 and 1.4, 9.9 and 21.5 mV at
+ss_hot, 15.1 and 30.1, 30.8 and 14.6 mV at ff_cold, +A/2 then -A/2, low end
+first).
 
 The model rows are listed in the next table (model, parameters measured on
 the extracted comparator and combiner and the schematics of the other blocks
@@ -148,31 +163,33 @@ noise and simulated sensitivities, not a noise simulation.
 | spur_stretch | model.spur_dbc | <= -45 dBc | model | **-43.4** worst | -48.5 worst | **-38.3** worst |
 | random_jitter (estimate) | model.rj_ps | <= 10 ps | model | 6.70 to 8.24 | 7.51 to 8.87 | 6.04 to 7.21 |
 | random_jitter_stretch | model.rj_ps | <= 7 ps | model | **6.70 to 8.24** | **7.51 to 8.87** | **6.04 to 7.21** |
-| lock_time | model.lock_time_us | <= 5 us | model | 0.77 to 0.78 | 1.17 to 1.22 | 0.55 |
+| lock_time | model.lock_time_us | <= 5 us | model | 0.77 to 0.78 | 1.17 | 0.55 |
 | selftest | model.selftest_errors | 0 | model and RTL | 0 | 0 | 0 |
 | trim_ends, codes left at either end | model.trim_spare_codes | >= 1 | model | 18 | 6 | 5 |
 
 The model takes the detector gain from the block measurement's charge against
 skew (54.6, 45.2 and 68.9 uA at tt, ss_hot and ff_cold), and R1 was shortened
 to keep the bandwidth inside 3 to 6 MHz on it (hebedge design failures, note
-7.8). Both ends of the bandwidth come from the 960 MHz mode, so their margins
-are thin (1.8% at ss_hot, 1.6% at ff_cold). The spur's worst case is at
-ff_cold, 960 MHz and 0.64 Vpp. The trim_ends row counts the codes left below
-the lowest and above the highest code of the model's 48 calibrations at each
-corner. The least, 5 codes, is at the -A/2 trim's high end at ff_cold
-(0.64 Vpp), and 6 at its low end at ss_hot. In the run of commit 0136d0d
-the self-test missed at ff_cold, because the model's search for its worst
-case met a calibration that never ended; calibration now ends after eight
-passes, in the RTL and the model (note 9.9), and all five self-test cases
-passed at every corner. The stretch rows of the spur at tt and ff_cold and of the
-random jitter are missed (bold), and gate nothing. In the model testbench
-runs of commit 56bbbac, before the plate circuit, most of the jitter came
-from the ring devices (35 to 58%) and the VCO's current reference (39 to
-62%), while comparators, pump and R1 gave 1 to 3% each; in this run's
-estimate at ff_cold they gave 35 to 36%, 60 to 63% and under 3% each. The
-plots of phase noise by source (doc/plots/phase_noise_*.png) were drawn by
-tools/noise_plot.py from the model testbench of the run of commit b5e83c0,
-on schematics, and were not redrawn from this run.
+7.8). It takes each restart's edge 0 and release from the block measurement's
+12-phase restart sweep. Both ends of the bandwidth come from the 960 MHz
+mode, so their margins are thin (1.8% at ss_hot, 1.6% at ff_cold). The spur's
+worst case is at ff_cold, 960 MHz and 0.64 Vpp. The trim_ends row counts the
+codes left below the lowest and above the highest code of the model's 48
+calibrations at each corner. The least, 5 codes, is at the -A/2 trim's high
+end at ff_cold (0.64 Vpp), and 6 at its low end at ss_hot. In the run of
+commit 0136d0d the self-test missed at ff_cold, because the model's search
+for its worst case met a calibration that never ended. Calibration now ends
+after eight passes, in the RTL and the model (note 9.9), and in this run the
+self-test gave no wrong verdict at any corner. The stretch rows of the spur
+at tt and ff_cold and of the random jitter are missed (bold), and gate
+nothing. In the model testbench runs of commit 56bbbac, before the plate
+circuit, most of the jitter came from the ring devices (35 to 58%) and the
+VCO's current reference (39 to 62%), while comparators, pump and R1 gave 1 to
+3% each. In this run's estimate at ff_cold they gave 35 to 36%, 60 to 63%
+and under 3% each. The plots of phase noise by source
+(doc/plots/phase_noise_*.png) were drawn by tools/noise_plot.py from the
+model testbench of the run of commit b5e83c0, on schematics, and were not
+redrawn from this run.
 
 The control logic rows are listed in the next table (logic testbench, no
 corner, RTL).
@@ -182,109 +199,157 @@ corner, RTL).
 | logic_bench | logic.failures | 0 | 0 |
 | logic_reset | logic.reset_unknowns | 0 | 0 |
 | logic_latches | logic.latches | 0 | 0 |
+| logic_arm_timing | logic.arm_timing_errors | 0 | 0 |
+
+The logic testbench ran its 22 cases without a failed check, and no release
+of the model's chip came with pfd_arm raised late or moved.
 
 The loop rows are listed in the next table (chip, noiseless transients). The
 frequency, phase and model-agreement rows come from the settling run (1.5 us
 at a 30 ps largest step, oscillator and divider behavioural and fitted at the
-corner, every other block transistors); the jitter and power rows come from
+corner, every other block transistors). The jitter and power rows come from
 ten reference cycles on transistors alone, started in lock, whose window
 opens two reference cycles after release.
 
 | row | figure | limit | from | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| lock_typical_frequency | loop.freq_error_ppm | <= 100 ppm | chip | 5.8 | | |
-| lock_typical_phase | loop.phase_error_ps | <= 100 ps | chip | 33.5 | | |
-| lock_frequency | loop.freq_error_ppm | <= 100 ppm | chip | 5.8 | 5.7 | 7.7 |
-| lock_phase | loop.phase_error_ps | <= 100 ps | chip | 33.5 | 45.4 | 25.0 |
-| deterministic_jitter | loop.dj_pp_ps | <= 15 ps | chip | 4.67 | 7.22 | 9.06 |
-| power | loop.power_mw | <= 20 mW | chip | 6.44 | | |
-| model_agreement | loop.step_error_pct | <= 20 % | chip and model | 8.6 | 8.2 | 5.3 |
+| lock_typical_frequency | loop.freq_error_ppm | <= 100 ppm | chip | 2.3 | | |
+| lock_typical_phase | loop.phase_error_ps | <= 100 ps | chip | 33.4 | | |
+| lock_frequency | loop.freq_error_ppm | <= 100 ppm | chip | 2.3 | 5.6 | 5.9 |
+| lock_phase | loop.phase_error_ps | <= 100 ps | chip | 33.4 | 45.0 | 23.4 |
+| deterministic_jitter | loop.dj_pp_ps | <= 15 ps | chip | 4.55 | 6.78 | 4.75 |
+| power | loop.power_mw | <= 20 mW | chip | 6.47 | | |
+| model_agreement | loop.step_error_pct | <= 20 % | chip and model | 7.1 | 8.0 | 3.8 |
 
-The next table gives what else the two runs printed.
+The next table gives what else the loop testbench printed at each corner.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, lock voltage of the model (V) | 6, 0.627 | 7, 0.866 | 3, 0.743 |
+| band, lock voltage of the model (V) | 6, 0.6265 | 7, 0.8663 | 3, 0.7431 |
 | oscillator alone there, plates settled (MHz) | 955.0 | 959.0 | 959.2 |
-| start run: control voltage (V), frequency (MHz) | 0.6359, 959.14 | 0.8687, 958.12 | 0.7443, 958.95 |
-| start run: ring1 started at (V), restart capture before the VCO rise (cycles) | 0, 0.278 | 1.71, 0.628 (0.150 with ring1 low) | 0, 0.405 |
+| start run: control voltage (V), frequency (MHz) | 0.6359, 959.127 | 0.8687, 958.124 | 0.7443, 958.955 |
+| start run: ring1 started at (V), restart capture before the VCO rise (cycles) | 0, 0.281 | 1.71, 0.630 (0.152 with ring1 low) | 0, 0.406 |
 | trims zero, +A/2, -A/2 of the model's calibration | 64, 61, 65 | 61, 68, 53 | 64, 54, 81 |
 | trims after calibration on the start run's thresholds | 64, 63, 67 | 61, 70, 55 | 66, 56, 77 |
-| error left by the divider restart, start run (ps) | +445 | -222 | -490 |
-| PFD release, first FBCLK fall after the restart's REF0 rise (ns) | 2.553 | 1.952 | 1.596 |
-| DIV rise of the transistor divider, 10 to 90% (ps) | 66.8 | 81.9 | 58.3 |
-| change between the last two ten-cycle windows, settling run (ps) | 4.2 | 8.3 | 0.3 |
-| step seen by the transistors (ps) | 185.2 | 189.3 | 195.5 |
-| largest static difference, model against transistors (ps) | 15.2 | 15.7 | 7.7 |
+| error left by the divider restart, start run (ps) | -593 | -217 | -487 |
+| divider's release after the restart's REF0 rise, predicted by the start run and own in the run on transistors alone (ns) | 1.495, 1.483 | 1.916, 1.834 | 1.587, 1.561 |
+| offset of the divider's own release from the predicted instant, run on transistors alone (ps) | -32.3 | -63.2 | -33.0 |
+| DIV rise of the transistor divider, 10 to 90% (ps) | 67.6 | 82.5 | 58.2 |
+| change between the last two ten-cycle windows, settling run (ps) | 4.7 | 8.2 | 1.8 |
+| settled start of the trim DAC outputs zero, +A/2, -A/2, settling run's end less the start run's estimate (mV) | +0.131, +0.147, +0.108 | +0.147, +0.128, +0.184 | -0.008, +0.038, +0.116 |
+| step seen by the transistors (ps) | 187.8 | 189.6 | 199.7 |
+| largest static difference, model against transistors (ps) | 14.35 | 15.47 | 7.13 |
 | IDX faults, wrong sampler signs, wrong pump signs, both runs | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| start and end control voltage of the transistor run (V) | 0.6375, 0.6374 | 0.8733, 0.8727 | 0.7458, 0.7458 |
-| control voltage change across the window (mV) | +0.007 | -0.143 | +0.076 |
-| frequency error, first and last half of the window (ppm) | -11.4, -1.7 | -0.7, -16.8 | -14.9, +8.2 |
-| jitter of the window's last half (ps) | 3.50 | 3.70 | 4.53 |
-| supply power of the transistor run (mW) | 6.44 | 6.11 | 7.22 |
+| start and end control voltage of the transistor run (V) | 0.6376, 0.6374 | 0.8733, 0.8728 | 0.7458, 0.7458 |
+| control voltage change across the window (mV) | -0.025 | -0.142 | +0.002 |
+| trim DAC output change across the window, zero, +A/2, -A/2 (mV) | -0.227, -0.021, +0.122 | -0.169, -0.245, +0.141 | -0.208, +0.019, -0.123 |
+| frequency error, first and last half of the window (ppm) | -4.0, -4.1 | +0.2, -16.5 | +6.8, +4.7 |
+| jitter of the window's last half (ps) | 4.29 | 3.79 | 4.80 |
+| supply power of the transistor run (mW) | 6.47 | 6.13 | 7.25 |
 
 The loop settles from the 0.2 ns step on the right pattern at every corner,
-and its response follows the model's within 9% of the step. In this run the
-PFD was released at the first FBCLK fall after the restart, in the short gap
-before edge 1, where the logic's own flop then released it. The divider has
-since taken over the release (section 4). The reference shift that takes out
-the restart error is ramped in between edge 0 and edge 1. The run on
-transistors alone starts in lock: its control voltage moves by 0.15 mV or less
-across the window and its frequency error stays within 17 ppm. At ss_hot the
-start run captured the restart 0.150 of a VCO cycle from an edge with ring1
-low, so it was repeated with ring1 high (note 9.8). The deterministic jitter
-that remains is the pattern's own static error, each edge index's mean error
-after calibration. The lock plots (doc/plots/lock_*.png) and the tuning plot
-were drawn by tools/plots.py from the settling waveforms and the osc testbench
-of the run of commit b5e83c0, on schematics, and were not redrawn from this
-run.
+and its response follows the model's within 8% of the step. The settling
+run's divider stand-in opens the PFD at the instant that the start run
+predicts from the restart sweep. In the run on transistors alone the divider
+opened it itself, 32 to 63 ps before that prediction, in the short
+gap after edge 0 (section 4). The reference shift that takes out the restart
+error is ramped in between edge 0 and edge 1. The run on transistors alone
+starts in lock. Its control voltage moves by 0.142 mV or less across the
+window, its frequency error stays within 17 ppm, and no trim DAC output moves
+by more than 0.245 mV. The settling run's end differs from the start run's
+estimate of each trim DAC output by 0.184 mV or less. At ss_hot the start run
+captured the restart 0.152 of a VCO cycle from an edge with ring1 low, so it
+was repeated with ring1 high (note 9.8). The deterministic jitter that
+remains is the pattern's own static error, each edge index's mean error after
+calibration. The lock plots (doc/plots/lock_*.png) and the tuning plot were
+drawn by tools/plots.py from the settling waveforms and the osc testbench of
+the run of commit b5e83c0, on schematics, and were not redrawn from this run.
+
+The 720 MHz mode was locked on transistors by `make lock-720`, which runs the
+loop testbench in mode 0 at tt. It ran once on the clean clone of commit
+617dc1f after the CI job above, on the same machine, and ended with exit 0
+(the testbench printed mode 0 and 720.0 MHz). Its figures are given in the
+next table (chip, noiseless transients, as at 960 MHz).
+
+| figure | 720 MHz, tt |
+|---|---|
+| band, lock voltage of the model (V) | 3, 0.743 |
+| lock_frequency, lock_phase, settling run | 3.4 ppm, 32.7 ps |
+| deterministic_jitter, run on transistors alone (ps) | 3.30 |
+| power, run on transistors alone (mW) | 6.12 |
+| model_agreement (%) | 8.9 |
+| frequency and phase error, run on transistors alone | 1.0 ppm, 29.0 ps |
+| error left by the divider restart, start run (ps) | -588 |
+| restart capture before the VCO rise, start run (cycles) | 0.465 |
+| PFD release after the restart's REF0 rise, start run's prediction and the divider's own (ns) | 2.197, 2.196 |
+| IDX faults, wrong sampler signs, wrong pump signs, both runs | 0, 0, 0 |
+| trim DAC output change across the window, zero, +A/2, -A/2 (mV) | -0.226, -0.021, +0.122 |
+
+Every row held in this mode has the same limit as at 960 MHz, and each was
+met. The testbench took 3.4 CPU-minutes for the block measurement, 9.1 for
+the settling run and 6.5 for the run on transistors alone.
 
 ## 2. Run time
 
-The minutes of each testbench in the sign-off run of commit f14dcbe are given
-in the next table, as the span of its run folder's files while up to eight
+The minutes of each testbench in the run of commit 617dc1f are given in the
+next table, as the span of its run folder's files while up to eight
 testbenches ran at once on the machine's 8 cores. Each runs one thread, so
-the span is close to its CPU time, with some waiting for a core in it.
+the span is close to its CPU time, with some waiting for a core in it. The
+DRC, LVS and extraction figure is the sum of the three checks' seconds in the
+front end's report.
 
 | configuration | testbench | tt | ss_hot | ff_cold | samples | all corners |
 |---|---|---|---|---|---|---|
-| frontend | comparator | 0.9 | 0.9 | 1.5 | | 3.3 |
-| frontend | combiner | 0.2 | 0.2 | 0.2 | | 0.7 |
-| frontend | DRC, LVS and extraction of both cells | | | | | under 0.2 |
+| frontend | comparator | 0.6 | 0.5 | 0.9 | | 2.0 |
+| frontend | combiner | 0.2 | 0.2 | 0.2 | | 0.5 |
+| frontend | DRC, LVS and extraction of both cells | | | | | 0.1 |
 | frontend | fault layout_dummy_leg_shorted | | | | | under 0.1 |
-| hebedge | comparator | 0.9 | 0.9 | 1.5 | under 0.1 each (20 at tt) | 3.3 and the samples |
-| hebedge | delay | 1.5 | 1.5 | 1.9 | | 4.9 |
-| hebedge | osc | 1.0 | 1.2 | 1.0 | | 3.2 |
-| hebedge | divider | 1.6 | 1.5 | 1.6 | | 4.7 |
-| hebedge | cp | 0.8 | 0.8 | 0.8 | | 2.3 |
-| hebedge | bbflops | 0.9 | 0.8 | 0.9 | | 2.7 |
-| hebedge | startup | 0.2 | 0.1 | 0.2 | | 0.5 |
-| hebedge | model | 4.0 | 4.2 | 7.1 | | 15.2 |
-| hebedge | loop | 24.1 | 24.6 | 26.5 | | 75.2 |
-| hebedge | logic (no corner) | 0.6 | | | | 0.6 |
-| hebedge | faults: comparator, logic, model at tt | | | | | 0.6, 0.8, 3.2 |
+| hebedge | comparator | 0.5 | 0.5 | 1.0 | under 0.1 each (20 at tt) | 2.1, and 1.0 for the samples |
+| hebedge | delay | 0.9 | 1.1 | 1.3 | | 3.3 |
+| hebedge | osc | 1.1 | 1.4 | 1.0 | | 3.5 |
+| hebedge | divider | 1.5 | 1.6 | 1.9 | | 5.0 |
+| hebedge | restart | 3.5 | 3.5 | 3.3 | | 10.3 |
+| hebedge | cp | 0.8 | 0.8 | 0.9 | | 2.6 |
+| hebedge | bbflops | 0.9 | 0.9 | 1.1 | | 2.8 |
+| hebedge | startup | 0.2 | 0.2 | 0.2 | | 0.5 |
+| hebedge | model | 5.6 | 5.4 | 8.4 | | 19.4 |
+| hebedge | loop | 24.1 | 25.3 | 27.7 | | 77.1 |
+| hebedge | logic (no corner) | 0.7 | | | | 0.7 |
+| hebedge | fault comparator_bits_2_3_crossed, comparator | 0.5 | | | | 0.5 |
+| hebedge | fault logic_low_edges_swapped, logic | 0.9 | | | | 0.9 |
+| hebedge | fault logic_arm_at_capture, logic | 0.6 | | | | 0.6 |
+| hebedge | fault loopfilter_r1_half_length, model | 5.0 | | | | 5.0 |
 
-The whole CI job (Python set-up, 424 unit tests, the layouts and both
-sign-off configurations) took 33.9 minutes of wall time and 122.7
-CPU-minutes (121.7 user, 1.0 system), within the 200 CPU-minutes that a
-2-core machine allows within the CI's 120 minutes. The run of commit
-0136d0d, with the same testbenches, took 137.5 CPU-minutes and 38.2 minutes
-on the same machine earlier the same day. The same testbenches on schematics
-took 197.2 CPU-minutes in the run of commit b5e83c0 and 157.3 in that of
-commit 38e36fb, on a slower or busier machine: the osc testbench alone took
-2.8 and 1.6 minutes there against 1.0 here, so the machine, not the drawn
-cells, sets most of the difference. The run of commit 58354ec had taken
-229.1 CPU-minutes. Since then the two circuit faults aim at rows held at tt
-alone, so the model testbench runs four times instead of six, the settling
-run takes a 30 ps largest step, the block measurement and the cp testbench
-take the pump charge on the second edge pair instead of the fourth and the
-seventh, and the tuning curves search the band plates warm from the point
-before (hebedge design failures, note 1.17). The loop testbench printed its
-own CPU-minutes in this run: the block measurement 2.71, 2.57 and 3.57, the
-start run 2.85, 2.40 and 3.07, the settling run 8.91, 7.94 and 9.57 and the
-run on transistors alone 9.29, 8.66 and 9.43 at tt, ss_hot and ff_cold; at
-ss_hot the repeated start run (note 9.8) is one of the two start runs whose
-minutes the start figure counts only once, about 2.4 more.
+The whole CI job (Python set-up, 534 unit tests, the layouts and both
+sign-off configurations) took 36 minutes 15 seconds of wall time and 138.3
+CPU-minutes (136.7 user, 1.6 system). That is 61.7 CPU-minutes under the 200
+that a 2-core machine allows within the CI's 120 minutes. Against the run of
+commit f14dcbe, this run adds the restart testbench and the restart sweep in
+every block measurement. The run of commit f14dcbe took 33.9 minutes of wall
+time and 122.7 CPU-minutes (121.7 user, 1.0 system) with 424 unit tests, and
+the run of commit 0136d0d, with the same testbenches as f14dcbe, took 137.5
+CPU-minutes and 38.2 minutes on the same machine earlier the same day. The
+same testbenches on schematics took 197.2 CPU-minutes in the run of commit
+b5e83c0 and 157.3 in that of commit 38e36fb, on a slower or busier machine.
+The osc testbench alone took 2.8 and 1.6 minutes there against 1.0 in the run
+of commit f14dcbe, so the machine, not the drawn cells, sets most of the
+difference. The run of commit 58354ec had taken 229.1 CPU-minutes. Since then
+the two circuit faults aim at rows held at tt alone, so the model testbench
+runs four times instead of six, the settling run takes a 30 ps largest step,
+the block measurement and the cp testbench take the pump charge on the second
+edge pair instead of the fourth and the seventh, and the tuning curves search
+the band plates warm from the point before (hebedge design failures, note
+1.17).
+
+The Python testbenches printed their own CPU-minutes in this run. In the
+loop testbench the block measurement took 4.53, 4.26 and 5.60 (2.71, 2.57 and
+3.57 in the run of commit f14dcbe, before the restart sweep), the start run
+2.37, 2.09 and 2.70, the settling run 7.46, 7.55 and 8.17 and the run on
+transistors alone 9.42, 8.67 and 10.71 at tt, ss_hot and ff_cold. At ss_hot
+the first start run, with ring1 low (note 9.8), prints no minutes of its own.
+What codes_minutes (8.99) leaves after the figures printed before it gives
+that run about 2.3 more. The model testbench took 5.59, 5.35 and 8.32, the
+restart testbench 3.53, 3.45 and 3.30 and the logic testbench 0.66.
 
 ## 3. Set-up and use
 
@@ -681,13 +746,13 @@ the logic of commit ba2bad4, the first with the static pfd_arm.
 Five planted faults, each a patch that the sign-off applies to a copy, check
 that the checks catch a designer's slip. They are listed in the next table.
 
-| fault | slip | configuration | caught by |
-|---|---|---|---|
-| comparator_bits_2_3_crossed | trim bits 2 and 3 crossed in the comparator's port list | hebedge | trim_dnl_typical |
-| loopfilter_r1_half_length | loop-filter resistor R1 drawn at half its length | hebedge | bandwidth_typical |
-| logic_low_edges_swapped | the -A/2 comparator's edges swapped in the calibration logic | hebedge | logic_bench |
-| logic_arm_at_capture | pfd_arm raised at the REF0 rise that the divider captures, not a REF0 period before it | hebedge | logic_arm_timing |
-| layout_dummy_leg_shorted | the DAC's last leg bar joined to the dummy bar beside it | frontend | lvs |
+| fault | slip | configuration | caught by | result in the run of commit 617dc1f |
+|---|---|---|---|---|
+| comparator_bits_2_3_crossed | trim bits 2 and 3 crossed in the comparator's port list | hebedge | trim_dnl_typical | 8.14 LSB at tt |
+| loopfilter_r1_half_length | loop-filter resistor R1 drawn at half its length | hebedge | bandwidth_typical | 2.61 MHz at tt |
+| logic_low_edges_swapped | the -A/2 comparator's edges swapped in the calibration logic | hebedge | logic_bench | 22 failed checks |
+| logic_arm_at_capture | pfd_arm raised at the REF0 rise that the divider captures, not a REF0 period before it | hebedge | logic_arm_timing | 36 arm timing errors |
+| layout_dummy_leg_shorted | the DAC's last leg bar joined to the dummy bar beside it | frontend | lvs | 40 nets in the layout against 41 in the schematic |
 
 The crossed trim bits keep the layout's labels, so LVS passes and the
 extracted netlist takes the crossed port order, which the trim DNL shows. A
@@ -696,8 +761,8 @@ are aimed at rows held at tt alone, the trim DNL and the bandwidth there, and
 each reruns its testbench once. The rows trim_dnl and bandwidth hold every
 corner in the main run. The layout fault is drawn by a patch to the layout
 script, and `make layout` draws the GDS again in the copy. The sign-off run
-of commit f14dcbe caught the four faults that it held. logic_arm_at_capture
-was added after that run.
+of commit 617dc1f applied all five, four in the loop's configuration and one
+in the front end's, and caught each of them.
 
 ## 8. Documents
 
