@@ -270,10 +270,7 @@ def release_instant(table, vdd, parameters):
 
     The release must fall in the short gap after edge 0.
     """
-    capture = first_rise_after(edges(table, "ref0", vdd), SINE_START - 10e-9)
-    clock = edges(table, "vco_out", vdd)
-    first = first_rise_after(clock, capture)
-    period = float(np.median(np.diff(clock[(clock > capture - 10e-9) & (clock < capture + 10e-9)])))
+    capture, first, period = restart_phase(table, vdd)
     _, delay = model.restart_timing(parameters, MODE, (first - capture) / period)
     release = first + delay
     if not capture < release < capture + PERIOD / 12:
@@ -327,15 +324,19 @@ def restart_figures(table, vdd, name, release, capture, margin):
     return error, first, capture
 
 
+def restart_phase(table, vdd):
+    """The restart's REF0 rise, the first VCO rise after it and the VCO period around it."""
+    capture = first_rise_after(edges(table, "ref0", vdd), SINE_START - 10e-9)
+    clock = edges(table, "vco_out", vdd)
+    period = float(np.median(np.diff(clock[(clock > capture - 10e-9) & (clock < capture + 10e-9)])))
+    return capture, first_rise_after(clock, capture), period
+
+
 def capture_margin(table, vdd, name):
     """The restart's REF0 rise and its distance to the capturing VCO rise, in VCO cycles, refused
     inside the guard of either VCO edge."""
-    half = vdd / 2
-    ref0 = measure.edge_times(table["time"], table["ref0"], half, "rise")
-    clock = measure.edge_times(table["time"], table["vco_out"], half, "rise")
-    capture = first_rise_after(ref0, SINE_START - 10e-9)
-    period = float(np.median(np.diff(clock[(clock > capture - 10e-9) & (clock < capture + 10e-9)])))
-    margin = (first_rise_after(clock, capture) - capture) / period
+    capture, first, period = restart_phase(table, vdd)
+    margin = (first - capture) / period
     if not CAPTURE_GUARD < margin < 1 - CAPTURE_GUARD:
         raise CaptureTooClose(f"the {name} run's REF0 rise falls {margin:.2f} of a VCO cycle before the capturing "
                               f"edge, too close to a VCO edge to repeat in the next run", margin)
