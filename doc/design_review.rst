@@ -472,7 +472,8 @@ sign-off.
      - Loop bench, every corner: the locked run prints each trim DAC
        output's change across its window
        (locked_threshold_<name>_change_mv). No row holds it. In the CI job
-       of commit 617dc1f the outputs still moved by up to 0.245 mV, from a
+       of commit 617dc1f (chip, extracted comparators) the outputs still
+       moved by up to 0.245 mV, from a
        step in their first cycle whose cause was not found (note 1.18).
 
 2. Checked and found sound
