@@ -27,8 +27,8 @@ Vmm   mm    0  {MC_MM_SWITCH}
 
 * The pad sits on its 50 ohm source and each comparator input is forced
 * through its own 50 ohm, against which a bias resistor 200 mV away pulls
-* by 30 uV. The sine runs lift those forcing resistors.
-Vemf  emf   0     dc 0 sin(0 0 20meg)
+* by 30 uV.
+Vemf  emf   0     0
 Rsrc  emf   refin 50
 Cpad  refin 0     1p
 
@@ -99,16 +99,12 @@ set op_vdd = "$&v(vdd)"
 set op_vcm = "$&v(vcm)"
 set op_lo  = "$&v(rail_lo)"
 set op_hi  = "$&v(rail_hi)"
-set op_bh  = "$&v(bias_high)"
-set op_bl  = "$&v(bias_low)"
 set op_mm  = "$&v(mm)"
 setplot const
 let vsup   = $op_vdd
 let vmid   = $op_vcm
 let base   = $op_lo
 let span   = $op_hi - base
-let tap_h  = $op_bh
-let tap_l  = $op_bl
 let sample = $op_mm
 
 * A mismatch sample needs only the mid-code threshold. Code 64 comes first
@@ -251,100 +247,6 @@ echo "trim_dnl_lsb = $&dnlz"
 echo "trim_dnl_lsb = $&dnlh"
 echo "trim_dnl_lsb = $&dnll"
 
-* ----------------------------------------------------------------------------
-* Decision levels the trim must reach
-* ----------------------------------------------------------------------------
-
-* Calibration balances the two edges of a slicer, which holds its input
-* above (+A/2) or below (-A/2) the decision level for exactly a third of the
-* cycle. That level is found on the real input waveform, so the nonlinear
-* input capacitance is counted, by a straight line through two trial levels
-* 0.97 and 1.0 times the swing's quarter-amplitude point. The input's cycle
-* mean is its tap in the steady state, so the start-up residue is taken out.
-alter rz = 1e12
-alter rh = 1e12
-alter rl = 1e12
-alter vt6 dc = vsup
-alter vt5 dc = 0
-alter vt4 dc = 0
-alter vt3 dc = 0
-alter vt2 dc = 0
-alter vt1 dc = 0
-alter vt0 dc = 0
-let third = 50n / 3
-
-* A level that no run sets must leave no spare, so each starts past the end
-* of the trim that it is judged against.
-let need    = vector(4) * 0
-let need[1] = vsup
-let need[2] = vsup
-let run     = 0
-while run < 2
-  let peak = 0.32 + 0.16 * run
-  alter @vemf[sin] = [ 0 $&peak 20meg ]
-  let h1 = tap_h + 0.97 * peak / 2
-  let h2 = tap_h + peak / 2
-  let l1 = tap_l - 0.97 * peak / 2
-  let l2 = tap_l - peak / 2
-  tran 20p 50n 0 20p
-  meas tran hr1 when v(in_high)=$&h1 rise=1 td=1n
-  meas tran hf1 when v(in_high)=$&h1 fall=1 td=1n
-  meas tran hr2 when v(in_high)=$&h2 rise=1 td=1n
-  meas tran hf2 when v(in_high)=$&h2 fall=1 td=1n
-  meas tran lf1 when v(in_low)=$&l1  fall=1 td=1n
-  meas tran lr1 when v(in_low)=$&l1  rise=1 td=30n
-  meas tran lf2 when v(in_low)=$&l2  fall=1 td=1n
-  meas tran lr2 when v(in_low)=$&l2  rise=1 td=30n
-  meas tran mean_h avg v(in_high) from=0 to=50n
-  meas tran mean_l avg v(in_low)  from=0 to=50n
-  set level_h = "$&h1 + (third - ($&hf1 - $&hr1)) * ($&h2 - $&h1) / (($&hf2 - $&hr2) - ($&hf1 - $&hr1)) - ($&mean_h - tap_h)"
-  set level_l = "$&l1 + (third - ($&lr1 - $&lf1)) * ($&l2 - $&l1) / (($&lr2 - $&lf2) - ($&lr1 - $&lf1)) - ($&mean_l - tap_l)"
-  setplot const
-  let need[2 * run]     = $level_h
-  let need[2 * run + 1] = $level_l
-  destroy all
-  let run = run + 1
-end
-
-let gain_h64 = (need[0] - tap_h) / 0.16
-let gain_l64 = (tap_l - need[1]) / 0.16
-let gain_h96 = (need[2] - tap_h) / 0.24
-let gain_l96 = (tap_l - need[3]) / 0.24
-echo "coupling_gain = $&gain_h64"
-echo "coupling_gain = $&gain_l64"
-echo "coupling_gain = $&gain_h96"
-echo "coupling_gain = $&gain_l96"
-
-* ----------------------------------------------------------------------------
-* Trim spare of the +-A/2 slicers
-* ----------------------------------------------------------------------------
-
-* A 10 mV offset works against the trim at either end of its range. The
-* +A/2 need is lowest at 0.64 Vpp and the -A/2 need at 0.96 Vpp.
-let margin = 0.010
-if (length(need) = 4) & (length(thh) = 10) & (length(thl) = 10)
-  let high_low  = (need[0] - margin) - thh[7]
-  let high_high = thh[9] - margin - need[2]
-  let low_low   = (need[3] - margin) - thl[7]
-  let low_high  = thl[9] - margin - need[1]
-  compose ends values high_low high_high low_low low_high
-  let spare_mv     = vecmin(ends) * 1000
-  let high_low_mv  = high_low * 1000
-  let high_high_mv = high_high * 1000
-  let low_low_mv   = low_low * 1000
-  let low_high_mv  = low_high * 1000
-  echo "trim_spare_mv = $&spare_mv"
-  echo "trim_spare_low_mv = $&high_low_mv"
-  echo "trim_spare_high_mv = $&high_high_mv"
-  echo "trim_spare_low_mv = $&low_low_mv"
-  echo "trim_spare_high_mv = $&low_high_mv"
-else
-  echo "no trim spare: the thresholds or decision levels are incomplete"
-end
-let shift_high_mv = (vmid - tap_h) * 1000
-let shift_low_mv  = (tap_l - vmid) * 1000
-echo "shift_mv = $&shift_high_mv"
-echo "shift_mv = $&shift_low_mv"
 end
 .endc
 

@@ -931,6 +931,60 @@ In the delay testbench the match moved by 0.51 ps at most (-12.81 to -5.24 ps
 at ff_cold), and the offsets of 20 mismatch samples at tt (seeds 1 to 20 in a
 deck of the comparator testbench's own) moved by 0.02 mV at most.
 
+5.13 Trim spare taken from the static threshold
+----------------------------------------------
+
+The comparator testbench took each +-A/2 need as the level that the input
+waveform stays past for a third of the cycle, and the trim's reach from the
+static thresholds of a slow ramp. Calibration instead balances the timing of
+the comparator's rising and falling REFM edges, which also counts the
+comparator's rise-to-fall delay difference and its threshold on a 20 MHz
+input. In the CI job of commit 617dc1f the testbench left the +A/2 trim 14.58
+mV at its low end (ff_cold, 0.64 Vpp) and 1.39 mV at its high end (ss_hot,
+0.96 Vpp), while the model's calibrations put their least spare on the -A/2
+trim (trim_ends 5 codes at ff_cold).
+
+The model testbench now finds each need on transistors. The reference path,
+comparators and combiner run at two trim codes 8 apart about the model's own
+calibrated code, both amplitudes at once, with every coupling network and
+trim DAC output started at its periodic state, and a straight line through
+the two gaps between the comparator's REFM rises gives the code at which they
+lie a third of a cycle apart. The trim's ends come from a DC sweep of the
+reference path at codes 0 and 127. In `signoff sim` runs of the model
+testbench on this change, with the extracted comparator and combiner and
+before the oscillator gain was taken at the lock point, the spares with 10 mV
+of offset against the trim were as follows, in millivolts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - +A/2 low end
+     - +A/2 high end
+     - -A/2 low end
+     - -A/2 high end
+   * - tt
+     - 16.00
+     - 21.23
+     - 20.64
+     - 16.73
+   * - ss_hot
+     - 20.87
+     - 12.42
+     - 3.67
+     - 25.37
+   * - ff_cold
+     - 11.00
+     - 32.09
+     - 41.69
+     - 4.02
+
+The model's calibrated codes lay within -0.9 to +1.6 codes of the balancing
+codes at every corner and amplitude, so the taps that note 5.12 placed from
+the model's codes stand. Equal spare at both ends would move bias_high by 0.09
+units and bias_low by 0.02, under one code each, and they were left where
+they are. The static spare section was taken out of the comparator testbench.
+
 6. Samplers and edge combiner
 =============================
 

@@ -11,7 +11,7 @@ from hebedge import refpath
 from hebedge.decks import BenchError, bits, kit_cells, simulate
 from hebedge.measure import decay_ratio, edge_times, read_table, settled_level
 from hebedge.measure import mean_frequency as frequency_between
-from hebedge.model import BANDS, PATTERNS, Parameters
+from hebedge.model import BANDS, PATTERNS, Parameters, Tuning, band_search, lock_voltage
 from hebedge.refpath import INPUTS, TRIMS, reference_path
 
 # ----------------------------------------------------------------------------
@@ -24,6 +24,11 @@ TARGET_HZ       = {1: 960e6, 0: 720e6}
 VCTRL_POINTS    = (0.5, 0.675, 0.85, 1.025, 1.2)
 VCO_STOP        = 9e-9
 VCO_SETTLE      = 2.5e-9
+KVCO_STEP       = 0.015     # lock pair either side of the lock voltage
+KVCO_GUARD      = 0.03      # tuning points this near the lock voltage give way to the pair
+KVCO_STOP       = 20e-9
+KVCO_SETTLE     = 10e-9
+KVCO_ROUNDS     = 2
 PLATE_TROUGH    = -0.1      # off plate trough held by the switch's mirror clamp, -99 to -111 mV over corners
 PLATE_EARLY     = (2e-9, 6e-9)   # troughs of a pass read in its first cycles, before the clamp moves them
 PLATE_PASSES    = 3
@@ -507,6 +512,86 @@ def band_table(curves):
 
 
 # ----------------------------------------------------------------------------
+# Oscillator gain at the lock points
+# ----------------------------------------------------------------------------
+
+def refined_curve(volts, hertz, vctrl, pair):
+    """The curve with the pair measured KVCO_STEP either side of `vctrl` in place of its points
+    within KVCO_GUARD of it, so that the segment holding `vctrl` is the pair's own slope."""
+    pair = [float(value) for value in pair]
+    if len(pair) != 2 or not all(math.isfinite(value) and value > 0 for value in pair):
+        raise BenchError(f"the lock pair at {vctrl:.4f} V needs two frequencies, got {pair}")
+    volts = np.asarray(volts, dtype=float)
+    hertz = np.asarray(hertz, dtype=float)
+    keep = np.abs(volts - vctrl) >= KVCO_GUARD
+    volts = np.concatenate([volts[keep], [vctrl - KVCO_STEP, vctrl + KVCO_STEP]])
+    hertz = np.concatenate([hertz[keep], pair])
+    order = np.argsort(volts)
+    volts, hertz = volts[order], hertz[order]
+    if np.any(np.diff(volts) <= 0) or np.any(np.diff(hertz) <= 0):
+        points = ", ".join(f"{v:.4f} V {f / 1e6:.2f} MHz" for v, f in zip(volts, hertz))
+        raise BenchError(f"the curve refined at {vctrl:.4f} V does not tune upward: {points}")
+    return volts, hertz
+
+
+def lock_point(values, mode):
+    """Band and lock voltage of `mode` as the model finds them on the block figures `values`."""
+    measured = parameters(values)
+    band, _, _ = band_search(measured, mode)
+    return band, float(lock_voltage(measured, mode, band))
+
+
+def lock_gains(setup, values):
+    """Tuning curves refined by a measured pair at each mode's lock point, and the CPU-minutes.
+
+    The oscillator runs KVCO_STEP below and above each lock voltage in the mode's band, loaded and
+    with its plates settled as at the tuning points, and the pair goes into that band's curve. Where
+    the band or the lock voltage on the refined curve leaves the pair, one more pair is run around
+    the new lock point.
+    """
+    grid = values["bands"]
+    bands = dict(grid)
+    pending = {mode: lock_point(values, mode) for mode in sorted(TARGET_HZ, reverse=True)}
+    minutes = 0.0
+    for round_index in range(KVCO_ROUNDS):
+        points = [(band, vctrl + side * KVCO_STEP) for band, vctrl in pending.values() for side in (-1, 1)]
+        # The pair is read from 10 ns on. The ring's frequency still falls by 0.1 to 0.2% over its first
+        # 10 ns (band 6 at tt), more at the lower voltage, which took 1.2% off a 30 mV slope read from
+        # 2.5 ns. The tuning points keep their short run, so the pair sits up to 0.2% below them.
+        found, spent = oscillators(setup, f"blocks_kvco{round_index}", points, KVCO_STOP, KVCO_SETTLE)
+        minutes += spent
+        if len(found) != len(points):
+            raise BenchError(f"{len(found)} lock pair frequencies for {len(points)} runs")
+        for n, (mode, (band, vctrl)) in enumerate(pending.items()):
+            bands[(mode, band)] = refined_curve(*bands[(mode, band)], vctrl, found[2 * n:2 * n + 2])
+
+        moved = {}
+        for mode, (band, vctrl) in pending.items():
+            again = lock_point(dict(values, bands=bands), mode)
+            if again[0] != band or not vctrl - KVCO_STEP < again[1] < vctrl + KVCO_STEP:
+                moved[mode] = again
+        if not moved:
+            break
+        left = pending
+        pending = moved
+    else:
+        text = "; ".join(f"mode {mode} moved to band {band} at {vctrl:.4f} V from the pair {left[mode][1] - KVCO_STEP:.4f} "
+                         f"to {left[mode][1] + KVCO_STEP:.4f} V in band {left[mode][0]}"
+                         for mode, (band, vctrl) in pending.items())
+        raise BenchError(f"the lock point leaves its pair a second time: {text}")
+
+    for mode in sorted(TARGET_HZ, reverse=True):
+        band, vctrl = lock_point(dict(values, bands=bands), mode)
+        local = Tuning(*bands[(mode, band)]).gain(vctrl)
+        chord = Tuning(*grid[(mode, band)]).gain(vctrl)
+        print(f"kvco_lock_m{mode}_mhz_per_v = {local / 1e6:.2f}")
+        print(f"kvco_chord_m{mode}_mhz_per_v = {chord / 1e6:.2f}")
+        print(f"kvco_lock_over_chord_m{mode}_pct = {100 * local / chord:.2f}")
+    print(f"kvco_minutes = {minutes:.2f}")
+    return bands, minutes
+
+
+# ----------------------------------------------------------------------------
 # Reference path bias, pump currents and loop filter
 # ----------------------------------------------------------------------------
 
@@ -641,16 +726,18 @@ def wrapper_subcircuit():
     return [f".subckt blocks_path refin {trims} tap1 tap0 vdd", *reference_path(), ".ends blocks_path"]
 
 
-def slicer_deck(path, stop, thresholds=None, max_step=MAX_STEP):
+def slicer_deck(path, stop, thresholds=None, max_step=MAX_STEP, codes=None):
     """Both amplitude copies of the reference path from START_PHASE, every coupling network in its
-    steady state, and each trim DAC output at the given start value or else its operating point."""
+    steady state, and each trim DAC output at the given start value or else its operating point.
+    Trim codes are keyed (copy, comparator) and default to TRIM_NOMINAL."""
     inputs = path["inputs"]
     omega = 2 * math.pi * REFERENCE_HZ
     lead = inputs["zero"]["lead"]
+    codes = codes or {}
     lines = ["Vdd vdd 0 {vdd}", "Vtap1 tap1 0 0", "Vtap0 tap0 0 {vdd}", *wrapper_subcircuit()]
     for name, amplitude in SLICER_COPIES:
         half = amplitude / 2
-        trims = " ".join(trim_nodes(TRIM_NOMINAL) for _ in COMPARATORS)
+        trims = " ".join(trim_nodes(codes.get((name, comparator), TRIM_NOMINAL)) for comparator in COMPARATORS)
         lines += [f"Bsine_{name} emf_{name} 0 V = {half:.6g}*sin({omega:.9g}*time+{START_PHASE - lead:.9g})",
                   f"Rsource_{name} emf_{name} refin_{name} 50",
                   f"Cpad_{name} refin_{name} 0 1p $ pad and ESD, estimate",
@@ -665,7 +752,7 @@ def slicer_deck(path, stop, thresholds=None, max_step=MAX_STEP):
     return lines + [f".tran {max_step:.3g} {stop:.6g} 0 {max_step:.3g}"]
 
 
-def slicer_thresholds(setup, path, taus):
+def slicer_thresholds(setup, path, taus, codes=None, deck="blocks_thresholds"):
     """Each trim DAC output's steady periodic value at START_PHASE, for both amplitudes.
 
     The input pair kicks the output through its gate capacitance, so over a cycle the output
@@ -675,15 +762,16 @@ def slicer_thresholds(setup, path, taus):
     v_ss = v(2T) + g (v(2T) - v(T)) / (1 - g), g = exp(-T / tau).
     """
     saves = [f"v(xpath_{name}.{THRESHOLDS[comparator]})" for name, _ in SLICER_COPIES for comparator in COMPARATORS]
-    body = "\n".join([*slicer_deck(path, 2 * PERIOD, max_step=THRESHOLD_STEP), f".save {' '.join(saves)}",
-                      *control("set wr_singlescale", "run", f"wrdata blocks_thresholds.txt {' '.join(saves)}")])
-    minutes = simulate(setup, "blocks_thresholds", body)
+    body = "\n".join([*slicer_deck(path, 2 * PERIOD, max_step=THRESHOLD_STEP, codes=codes), f".save {' '.join(saves)}",
+                      *control("set wr_singlescale", "run", f"wrdata {deck}.txt {' '.join(saves)}")])
+    minutes = simulate(setup, deck, body)
     keys = [(name, comparator) for name, _ in SLICER_COPIES for comparator in COMPARATORS]
-    table = read_waves(setup["folder"] / "blocks_thresholds.txt", [f"{name}_{comparator}" for name, comparator in keys])
+    table = read_waves(setup["folder"] / f"{deck}.txt", [f"{name}_{comparator}" for name, comparator in keys])
     found = {}
     for name, comparator in keys:
         early, late = np.interp((PERIOD, 2 * PERIOD), table["time"], table[f"{name}_{comparator}"])
-        ratio = math.exp(-PERIOD / taus[comparator])
+        tau = taus[(name, comparator)] if (name, comparator) in taus else taus[comparator]
+        ratio = math.exp(-PERIOD / tau)
         try:
             found[(name, comparator)] = settled_level(early, late, ratio)
         except ValueError as error:
@@ -985,15 +1073,16 @@ def measure_all(setup):
         "comparator_sigma_v": spread,
         "taps_v": path["taps_v"],
     }
+    values["bands"], minutes["kvco"] = lock_gains(setup, values)
     extras = {"curves": curves, "at_middle": at_middle, "vref_cp_v": path["vref_cp_v"], "inputs": path["inputs"], "edges": edges}
     return values, extras, minutes
 
 
 def measure(setup):
-    """model.Parameters for the set-up's corner, from seven short decks in the run folder's blocks/.
+    """model.Parameters for the set-up's corner, from short decks in the run folder's blocks/.
 
-    The VCO runs in every band at the middle control voltage, then over VCTRL_POINTS in the three
-    bands nearest each target. Operating points of the reference path give the taps (vpreset at
+    The VCO runs over VCTRL_POINTS in every band, then in a pair 15 mV either side of each mode's
+    lock voltage for the oscillator's gain there. Operating points of the reference path give the taps (vpreset at
     each tap code), the input means and the trim DAC step, a DC sweep gives the pump currents, and
     AC runs give the loop filter and the coupling at 20 MHz. Two sine runs at 0.64 and 0.96 Vpp
     separate each comparator's decision level from its rise and fall delays. Twenty mismatched

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hebedge import blocks, cases, measure, model
+from hebedge import balance, blocks, cases, measure, model
 from hebedge.blocks import threshold_tau
 from hebedge.decks import BenchError, bits, corner, cpu_seconds, kit_cells, levels_above, simulate
 from hebedge.refpath import INPUTS, TAPS, TRIMS
@@ -880,6 +880,7 @@ def model_codes(setup, blocks, model):
 def model_bench(setup):
     started = cpu_seconds()
     parameters = blocks.measure(setup)
+    balance.run(setup, parameters)
     cases.run(setup, parameters)
     print(f"model_minutes = {(cpu_seconds() - started) / 60:.2f}")
 

@@ -34,9 +34,12 @@ XRL   in_low  bias_low  vss sky130_fd_pr__res_high_po w=0.35 l=330 $ as XRZ
 *
 * The +-A/2 taps follow the supply while the sine does not, so the +A/2 need
 * is lowest at ff_cold and 0.64 Vpp and highest at ss_hot and 0.96 Vpp, and
-* the -A/2 need the other way round. Each tap is placed so that its trim keeps
-* the same spare at both ends with 3-sigma offsets of either sign, about 12
-* codes for +A/2 and 4 for -A/2. One ladder unit moves a need by 7.4 codes.
+* the -A/2 need the other way round. The need is the code at which the
+* comparator's two REFM edges lie a third of a cycle apart, as calibration
+* leaves them. With 10 mV of offset against the trim the +A/2 trim keeps 11.0
+* and 12.4 mV at its low and high end, the -A/2 trim 3.7 and 4.0 mV. Equal
+* spare would move the taps by 0.09 and 0.02 units, under one code, so they
+* stay. One ladder unit moves a need by 7.4 codes.
 XL0   vss       vref_cp   vss sky130_fd_pr__res_high_po w=1.621  l=10 $ 56 units, vdd/4
 XL1   vref_cp   pre0      vss sky130_fd_pr__res_high_po w=4.803  l=10 $ 19 units
 XL2   pre0      pre1      vss sky130_fd_pr__res_high_po w=9.137  l=10 $ 10 units
