@@ -43,6 +43,7 @@ KICK_CHARGE     = 1e-15
 KICK_WIDTH      = 20e-12           # flat top, with 5 ps ramps
 PHASE_POINTS    = 24
 TUNE_CURRENT    = 2e-6
+GATE_CURRENT    = 10e-9            # +-, into voff of two more copies
 SEARCH_A        = 3e-6             # input current span of the threshold search
 SEARCH_ROUNDS   = 5
 SEARCH_POINTS   = 20
@@ -50,11 +51,14 @@ LOAD_F          = 25e-15
 SLICER_LOAD_F   = 6e-15
 RING_NODES      = ("ring1", "ring2", "ring3")
 
-# Devices of the VCO that set the starving currents. They carry no signal of
-# the cycle, so their noise is taken through the frequency sensitivity to the
-# two bias gates and not through the impulse sensitivity.
+# Devices of the VCO that set the starving currents and the band plates' off
+# gate (voff). They carry no signal of the cycle, so their noise is taken
+# through the frequency sensitivity to pbias, nbias and voff and not through
+# the impulse sensitivity.
 BIAS_DEVICES = ("xmvi", "xrdeg", "xmclamp", "xrfloor", "xrclamp_top", "xrclamp_bot",
                 "xmpdiode", "xmpcopy", "xmndiode")
+PLATE_GATE_DEVICES = ("xmoffsrc", "xmoffref")
+BIAS_GATES = ("pbias", "nbias", "voff")
 
 FATAL = ("error", "timestep too small", "aborted", "singular matrix", "no such vector",
          "fatal", "could not find", "not available")
@@ -332,19 +336,40 @@ def last_rise_phase(rises, moment, period):
     return ((moment - earlier[-1]) / period) % 1.0
 
 
-def bias_sensitivity(segments):
-    """Frequency sensitivity (Hz/V) to the PMOS and NMOS bias gates from three steady segments.
+def bias_sensitivity(pairs):
+    """Frequency sensitivity (Hz/V) to pbias, nbias and voff from three pairs of steady segments.
 
-    segments holds (frequency, pbias, nbias) means of the baseline, the NMOS-gate step and
-    the PMOS-gate step.
+    Each segment is the (frequency, pbias, nbias, voff) mean of one window, and each pair
+    (before, after) is one perturbation. All three gates are solved together, because a
+    pbias step also moves voff through the plate gate's mirror.
     """
-    base, step_n, step_p = (np.asarray(segment, dtype=float) for segment in segments)
-    matrix = np.array([step_n[1:] - base[1:], step_p[1:] - base[1:]])
-    change = np.array([step_n[0] - base[0], step_p[0] - base[0]])
-    if abs(np.linalg.det(matrix)) < 1e-12:
-        raise NoiseError("bias steps did not move the bias gates independently")
-    k_p, k_n = np.linalg.solve(matrix, change)
-    return float(k_p), float(k_n)
+    if len(pairs) != len(BIAS_GATES):
+        raise NoiseError(f"{len(pairs)} bias perturbations for {len(BIAS_GATES)} gates")
+    rows, change = [], []
+    for before, after in pairs:
+        before, after = np.asarray(before, dtype=float), np.asarray(after, dtype=float)
+        if before.shape != (4,) or after.shape != (4,) or not np.all(np.isfinite([*before, *after])):
+            raise NoiseError("a bias segment is not four finite means")
+        rows.append(after[1:] - before[1:])
+        change.append(after[0] - before[0])
+    matrix = np.array(rows)
+    lengths = np.linalg.norm(matrix, axis=1)
+    if np.any(lengths == 0) or np.linalg.svd(matrix / lengths[:, None], compute_uv=False)[-1] < 1e-3:
+        raise NoiseError("bias perturbations did not move the bias gates independently")
+    k_p, k_n, k_off = np.linalg.solve(matrix, np.array(change))
+    return float(k_p), float(k_n), float(k_off)
+
+
+def steady_segment(table, copy, start, end, level):
+    """(frequency, pbias, nbias, voff) of one copy over the last two thirds of a window."""
+    rises = measure.edge_times(table["time"], table[f"{copy}.ring1"], level, "rise")
+    inside = rises[(rises > start + (end - start) / 3) & (rises < end)]
+    if inside.size < 4:
+        raise NoiseError(f"{copy}: too few cycles in a bias segment")
+    window = (table["time"] >= inside[0]) & (table["time"] <= inside[-1])
+    weights = np.gradient(table["time"])[window]
+    means = [np.average(table[f"{copy}.{node}"][window], weights=weights) for node in BIAS_GATES]
+    return [(inside.size - 1) / (inside[-1] - inside[0]), *means]
 
 
 # ----------------------------------------------------------------------------
@@ -362,7 +387,13 @@ def oscillator_lines(vdd, band, vctrl, copies):
 
 
 def measure_ring(setup, mode, band, vctrl, period_guess):
-    """ISF from kicks, bias-gate sensitivity, and ring voltages at points along one cycle."""
+    """ISF from kicks, bias-gate sensitivity, and ring voltages at points along one cycle.
+
+    The two voff copies carry a fixed current either way from the start and are compared
+    over the same window, so the ring's own settling drops out of their difference. At tt
+    and 960 MHz that settling, mostly voff's own, moved the frequency 0.75 MHz over the
+    first 100 ns, against 0.67 MHz between the two copies.
+    """
     vdd = setup["vdd"]
     step = period_guess / STEPS_A_CYCLE
     first = SETTLE_CYCLES * period_guess
@@ -370,15 +401,17 @@ def measure_ring(setup, mode, band, vctrl, period_guess):
     stop = kicks[-1][0] + (KICK_SPACING + 1) * period_guess
     third = (stop - first) / 3
     n_step, p_step = first + third, first + 2 * third
-    copies = ("xvco", "xkick", "xtune")
+    copies = ("xvco", "xkick", "xtune", "xgate_up", "xgate_down")
     saved = [f"v({copy}.{node})" for copy in copies[:2] for node in RING_NODES]
-    saved += ["v(xtune.ring1)", "v(xtune.pbias)", "v(xtune.nbias)"]
+    saved += [f"v({copy}.{node})" for copy in copies[2:] for node in ("ring1", *BIAS_GATES)]
     name = f"noise_ring_m{mode}"
     body = "\n".join([
         *oscillator_lines(vdd, band, vctrl, copies),
         *[kick_source(node, kicks) for node in RING_NODES],
         f"Itune_n 0 xtune.nbias PWL(0 0 {n_step:.6e} 0 {n_step + 1e-10:.6e} {TUNE_CURRENT:.3g})",
         f"Itune_p 0 xtune.pbias PWL(0 0 {p_step:.6e} 0 {p_step + 1e-10:.6e} {TUNE_CURRENT:.3g})",
+        f"Igate_up 0 xgate_up.voff dc {GATE_CURRENT:.3g}",
+        f"Igate_down xgate_down.voff 0 dc {GATE_CURRENT:.3g}",
         ".ic " + " ".join(f"v({copy}.ring1)=0" for copy in copies),
         ".options num_threads=1",
         ".control",
@@ -403,18 +436,11 @@ def measure_ring(setup, mode, band, vctrl, period_guess):
     period = float(np.mean(np.diff(settled)))
     phases, sensitivity = isf_from_edges(reference, kicked, kicks, KICK_CHARGE, period)
 
-    # tuning copy segments
-    tune_rises = measure.edge_times(table["time"], table["xtune.ring1"], level, "rise")
-    segments = []
-    for start, end in ((first, n_step), (n_step, p_step), (p_step, stop)):
-        inside = tune_rises[(tune_rises > start + (end - start) / 3) & (tune_rises < end)]
-        if inside.size < 4:
-            raise NoiseError(f"{name}: too few cycles in a bias-step segment")
-        window = (table["time"] >= inside[0]) & (table["time"] <= inside[-1])
-        weights = np.gradient(table["time"])[window]
-        means = [np.average(table[f"xtune.{node}"][window], weights=weights) for node in ("pbias", "nbias")]
-        segments.append([(inside.size - 1) / (inside[-1] - inside[0]), *means])
-    k_p, k_n = bias_sensitivity(segments)
+    # bias gate sensitivity
+    base, step_n, step_p = (steady_segment(table, "xtune", start, end, level)
+                            for start, end in ((first, n_step), (n_step, p_step), (p_step, stop)))
+    gate_up, gate_down = (steady_segment(table, copy, first, stop, level) for copy in ("xgate_up", "xgate_down"))
+    k_p, k_n, k_off = bias_sensitivity([(base, step_n), (base, step_p), (gate_down, gate_up)])
 
     # frozen points over the last settled cycle
     anchor = settled[-2]
@@ -426,7 +452,8 @@ def measure_ring(setup, mode, band, vctrl, period_guess):
                    for node in RING_NODES]
         points.append((voltages, weights))
     return {"period_s": period, "isf_phase": phases, "isf_rad_per_c": sensitivity,
-            "k_pbias_hz_v": k_p, "k_nbias_hz_v": k_n, "points": points, "minutes": minutes}
+            "k_pbias_hz_v": k_p, "k_nbias_hz_v": k_n, "k_voff_hz_v": k_off, "points": points,
+            "minutes": minutes}
 
 
 def frozen_ring_noise(setup, mode, band, vctrl, ring):
@@ -435,55 +462,101 @@ def frozen_ring_noise(setup, mode, band, vctrl, ring):
     The densities are averaged over the cycle. That is exact for white noise, but for
     flicker noise only the cycle mean of the weighted current upconverts, and its square
     is never more than the mean square used here, so the ring's flicker term reads high.
+    Returns the sweep, each device's free-running phase density and the density at voff.
     """
     name = f"noise_frozen_m{mode}"
     lines = [*oscillator_lines(setup["vdd"], band, vctrl, ("xvco",))]
     lines += [f"Vf{k} xvco.{node} 0 dc 0" for k, node in enumerate(RING_NODES, 1)]
     lines += ["H1 sum1 0 Vf1 1", "H2 sum2 sum1 Vf2 1", "H3 rate sum2 Vf3 1",
               f"Ep pterm 0 xvco.pbias 0 {ring['k_pbias_hz_v']:.6g}",
-              f"En frequency pterm xvco.nbias 0 {ring['k_nbias_hz_v']:.6g}",
+              f"En nterm pterm xvco.nbias 0 {ring['k_nbias_hz_v']:.6g}",
+              f"Eg frequency nterm xvco.voff 0 {ring['k_voff_hz_v']:.6g}",
               ".options num_threads=1", ".control", "set filetype=ascii"]
     for k, (voltages, weights) in enumerate(ring["points"]):
         for index, (voltage, weight) in enumerate(zip(voltages, weights), 1):
             lines += [f"alter vf{index} dc={voltage:.6g}", f"alter h{index} gain={weight:.6g}"]
         lines += [f"noise v(rate) Vctrl {SWEEP} 1", "setplot previous", f"write {name}_{k}.raw"]
-    lines += [f"noise v(frequency) Vctrl {SWEEP} 1", "setplot previous", f"write {name}_bias.raw", ".endc"]
+
+    # bias gates at the last frozen point
+    lines += [f"noise v(frequency) Vctrl {SWEEP} 1", "setplot previous", f"write {name}_bias.raw",
+              f"noise v(xvco.voff) Vctrl {SWEEP} 1", "setplot previous", f"write {name}_voff.raw", ".endc"]
     minutes = run_deck(setup, name, "\n".join(lines))
     folder = Path(setup["folder"])
 
-    ring_devices = {}
-    frequencies = None
+    point_totals = []
     for k in range(len(ring["points"])):
         vectors = read_raw(folder / f"{name}_{k}.raw")
         negative_check(vectors, name)
         frequencies, totals, _ = device_densities(vectors)
-        for path, density in totals.items():
-            if is_bias(path):
-                continue
-            ring_devices[path] = ring_devices.get(path, 0) + density / len(ring["points"])
+        point_totals.append(totals)
     vectors = read_raw(folder / f"{name}_bias.raw")
     negative_check(vectors, name)
-    bias_frequencies, totals, _ = device_densities(vectors)
-    if not np.allclose(bias_frequencies, frequencies):
+    bias_frequencies, gate_totals, _ = device_densities(vectors)
+    vectors = read_raw(folder / f"{name}_voff.raw")
+    negative_check(vectors, name)
+    voff_frequencies, _, _ = device_densities(vectors)
+    if not (np.allclose(bias_frequencies, frequencies) and np.allclose(voff_frequencies, frequencies)):
         raise NoiseError(f"{name}: sweeps differ")
-    bias_devices = {path: density for path, density in totals.items() if is_bias(path)}
-    if not bias_devices:
-        raise NoiseError(f"{name}: no VCO bias device in the noise output")
+    devices = vco_devices(frequencies, point_totals, gate_totals)
+    return frequencies, devices, vectors["onoise_spectrum"] ** 2, minutes
 
-    # rad^2/s^2/Hz and Hz^2/Hz to free-running phase, rad^2/Hz
-    devices = {path: density / (2 * np.pi * frequencies) ** 2 for path, density in ring_devices.items()}
-    devices.update({path: density / frequencies ** 2 for path, density in bias_devices.items()})
-    return frequencies, devices, minutes
+
+def group_of(path):
+    """'bias', 'plate_gate' or 'ring' for a device's instance path."""
+    device = path.rsplit(".", 1)[-1]
+    if device.startswith(PLATE_GATE_DEVICES):
+        return "plate_gate"
+    if device.startswith(BIAS_DEVICES):
+        return "bias"
+    return "ring"
 
 
 def is_bias(path):
-    return path.rsplit(".", 1)[-1].startswith(BIAS_DEVICES)
+    return group_of(path) == "bias"
+
+
+def vco_devices(frequencies, point_totals, gate_totals):
+    """Free-running phase density (rad^2/Hz) of every VCO device, each from one run only.
+
+    point_totals holds the squared rate densities (rad^2/s^2/Hz) of the frozen points and
+    gate_totals the squared frequency densities (Hz^2/Hz) of the bias gates' run. Ring
+    devices are averaged over the points. Bias and plate-gate devices are taken from the
+    gates' run alone, and their share in the frozen points is dropped.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not point_totals:
+        raise NoiseError("no frozen points")
+    if np.any(frequencies <= 0):
+        raise NoiseError("noise sweep has a frequency at or below zero")
+    ring = {}
+    for totals in point_totals:
+        for path, density in totals.items():
+            if group_of(path) == "ring":
+                ring[path] = ring.get(path, 0) + np.asarray(density, dtype=float) / len(point_totals)
+    gates = {path: np.asarray(density, dtype=float) for path, density in gate_totals.items()
+             if group_of(path) != "ring"}
+    for group, what in (("bias", "VCO bias"), ("plate_gate", "band-plate gate")):
+        if not any(group_of(path) == group for path in gates):
+            raise NoiseError(f"no {what} device in the noise output")
+    if not ring:
+        raise NoiseError("no ring device in the noise output")
+
+    # rad^2/s^2/Hz and Hz^2/Hz to free-running phase, rad^2/Hz
+    devices = {path: density / (2 * np.pi * frequencies) ** 2 for path, density in ring.items()}
+    devices.update({path: density / frequencies ** 2 for path, density in gates.items()})
+    return devices
 
 
 def split_vco(devices):
-    ring = sum(density for path, density in devices.items() if not is_bias(path))
-    bias = sum(density for path, density in devices.items() if is_bias(path))
-    return ring, bias
+    """Phase densities of the ring, bias and plate-gate devices."""
+    parts = {}
+    for path, density in devices.items():
+        group = group_of(path)
+        parts[group] = parts.get(group, 0) + np.asarray(density, dtype=float)
+    missing = [group for group in ("ring", "bias", "plate_gate") if group not in parts]
+    if missing:
+        raise NoiseError(f"no VCO device in the group {', '.join(missing)}")
+    return parts["ring"], parts["bias"], parts["plate_gate"]
 
 
 # ----------------------------------------------------------------------------
@@ -665,9 +738,10 @@ def measure_noise(setup, parameters, points=None):
 
     VCO: S_phi(f) = <(sum_k h_k i_k)^2>_cycle / (2 pi f)^2 for the ring devices, with the
     ISF h_k (rad/C) of each ring node from charge kicks and the node currents i_k from
-    .noise at frozen points of one cycle, plus S_f / f^2 for the bias devices, with S_f the
-    density of K_p v(pbias) + K_n v(nbias). Comparators: rms edge time at the decision
-    point. Pump: output current with both sources on, times the duty in lock. R1: 4kTR.
+    .noise at frozen points of one cycle, plus S_f / f^2 for the bias and plate-gate devices,
+    with S_f the density of K_p v(pbias) + K_n v(nbias) + K_off v(voff). Comparators: rms
+    edge time at the decision point. Pump: output current with both sources on, times the
+    duty in lock. R1: 4kTR.
     points gives {mode: (band, vctrl)}; without it the model's band search chooses them.
     """
     started = time.monotonic()
@@ -679,15 +753,17 @@ def measure_noise(setup, parameters, points=None):
     for mode in (1, 0):
         band, vctrl = points[mode]
         ring = measure_ring(setup, mode, band, vctrl, 1 / OUTPUT_HZ[mode])
-        freqs, devices, frozen_minutes = frozen_ring_noise(setup, mode, band, vctrl, ring)
+        freqs, devices, voff_density, frozen_minutes = frozen_ring_noise(setup, mode, band, vctrl, ring)
         if frequencies is not None and not np.allclose(freqs, frequencies):
             raise NoiseError("noise sweeps differ between runs")
         frequencies = freqs
-        ring_part, bias_part = split_vco(devices)
+        ring_part, bias_part, gate_part = split_vco(devices)
         vco[mode] = {"band": band, "vctrl_v": vctrl, "frequency_hz": 1 / ring["period_s"],
-                     "ring": ring_part, "bias": bias_part, "devices": devices,
+                     "ring": ring_part, "bias": bias_part, "plate_gate": gate_part, "devices": devices,
+                     "voff_v2_hz": voff_density,
                      "isf_phase": ring["isf_phase"], "isf_rad_per_c": ring["isf_rad_per_c"],
-                     "k_pbias_hz_v": ring["k_pbias_hz_v"], "k_nbias_hz_v": ring["k_nbias_hz_v"]}
+                     "k_pbias_hz_v": ring["k_pbias_hz_v"], "k_nbias_hz_v": ring["k_nbias_hz_v"],
+                     "k_voff_hz_v": ring["k_voff_hz_v"]}
         minutes += ring["minutes"] + frozen_minutes
 
     sigmas, comparator_minutes = comparator_noise(setup, parameters.reference_hz)
@@ -738,9 +814,13 @@ def source_densities(noise, mode, grid):
     if mode not in noise.vco:
         raise NoiseError(f"no VCO noise measured for mode {mode}")
     vco = noise.vco[mode]
+    missing = [key for key in ("ring", "bias", "plate_gate") if key not in vco]
+    if missing:
+        raise NoiseError(f"VCO noise of mode {mode} lacks {', '.join(missing)}")
     return {
         "ring": ("vco", log_interp(grid, noise.frequencies_hz, vco["ring"])),
         "vco_bias": ("vco", log_interp(grid, noise.frequencies_hz, vco["bias"])),
+        "plate_gate": ("vco", log_interp(grid, noise.frequencies_hz, vco["plate_gate"])),
         "comparator": ("reference", np.full_like(grid, noise.reference_s2_hz)),
         "pump": ("pump", log_interp(grid, noise.frequencies_hz, noise.pump_a2_hz)),
         "r1": ("r1", np.full_like(grid, noise.r1_v2_hz)),
@@ -802,7 +882,9 @@ def write_results(folder, noise, jitter):
         "minutes": noise.minutes, "frequencies_hz": listed(noise.frequencies_hz),
         "vco": {str(mode): {"band": entry["band"], "vctrl_v": entry["vctrl_v"],
                             "frequency_hz": entry["frequency_hz"], "ring": listed(entry["ring"]),
-                            "bias": listed(entry["bias"])}
+                            "bias": listed(entry["bias"]), "plate_gate": listed(entry["plate_gate"]),
+                            "voff_v2_hz": listed(entry["voff_v2_hz"]),
+                            **{key: entry[key] for key in ("k_pbias_hz_v", "k_nbias_hz_v", "k_voff_hz_v")}}
                 for mode, entry in noise.vco.items()},
         "reference_s2_hz": noise.reference_s2_hz, "comparator_sigma_s": list(noise.comparator_sigma_s),
         "pump_a2_hz": listed(noise.pump_a2_hz), "pump_duty": noise.pump_duty, "r1_v2_hz": noise.r1_v2_hz,

@@ -116,12 +116,14 @@ def second_order_loop(natural_hz=2e6, damping=0.9):
     return transfer
 
 
-def quiet_noise(frequencies, ring=None, reference=0.0):
+def quiet_noise(frequencies, ring=None, reference=0.0, plate_gate=None):
     zero = np.zeros_like(frequencies)
     return noise.Noise(corner="tt", temperature_k=300.0, frequencies_hz=frequencies,
                        vco={1: {"band": 5, "vctrl_v": 0.85, "frequency_hz": 960e6,
-                                "ring": zero if ring is None else ring,
-                                "bias": zero}},
+                                "ring": zero if ring is None else ring, "bias": zero,
+                                "plate_gate": zero if plate_gate is None else plate_gate,
+                                "voff_v2_hz": zero, "k_pbias_hz_v": -1.4e9, "k_nbias_hz_v": 3.0e9,
+                                "k_voff_hz_v": 7.0e7}},
                        reference_s2_hz=reference, comparator_sigma_s=(0, 0, 0), comparator_noise_v=(0, 0, 0),
                        pump_a2_hz=zero, pump_duty=0.0, r1_v2_hz=0.0)
 
@@ -220,14 +222,43 @@ def test_duty_scaling_of_pump_noise():
     assert np.allclose(scaled, [0.1 * 2 + 0.01 * 8, 0.1 * 2 + 0.01 * 2, 0.2])
 
 
-def test_bias_sensitivity_solves_both_orders():
-    k_p, k_n = -1.3e9, 2.5e9
-    base = (960e6, 1.0, 0.8)
-    step_n = (960e6 + k_n * 0.004 + k_p * 0.0, 1.0, 0.804)
-    step_p = (960e6 + k_p * 0.006 + k_n * -0.002, 1.006, 0.798)
-    assert noise.bias_sensitivity([base, step_n, step_p]) == pytest.approx((k_p, k_n))
-    with pytest.raises(noise.NoiseError):
-        noise.bias_sensitivity([base, base, base])
+GAINS = (-1.4e9, 3.0e9, 7.3e7)                        # Hz/V on pbias, nbias, voff
+
+
+def segment(pbias, nbias, voff, gains=GAINS):
+    start = (1.0, 0.8, 0.5)
+    change = np.subtract((pbias, nbias, voff), start)
+    return (955e6 + float(np.dot(gains, change)), pbias, nbias, voff)
+
+
+def perturbations(gains=GAINS):
+    base = segment(1.0, 0.8, 0.5, gains)
+    step_n = segment(1.0, 0.809, 0.495, gains)            # voff still settling
+    step_p = segment(1.0056, 0.8054, 0.4937, gains)       # pbias pulls voff down through its mirror
+    down, up = segment(1.0, 0.8, 0.4950, gains), segment(1.0, 0.8, 0.5042, gains)
+    return [(base, step_n), (base, step_p), (down, up)]
+
+
+def test_bias_sensitivity_solves_all_three_gates_in_any_order():
+    pairs = perturbations()
+    assert noise.bias_sensitivity(pairs) == pytest.approx(GAINS, rel=1e-9)
+    assert noise.bias_sensitivity(pairs[::-1]) == pytest.approx(GAINS, rel=1e-9)
+    assert noise.bias_sensitivity([(after, before) for before, after in pairs]) == pytest.approx(GAINS, rel=1e-9)
+    halved = (-1.4e9, 3.0e9, 3.65e7)
+    assert noise.bias_sensitivity(perturbations(halved)) == pytest.approx(halved, rel=1e-9)
+
+
+def test_bias_sensitivity_dependent_missing_or_garbled_fails():
+    pairs = perturbations()
+    base = pairs[0][0]
+    for broken in ([(base, base)] * 3,
+                   [pairs[0], pairs[0], pairs[2]],
+                   pairs[:2],
+                   pairs + [pairs[0]],
+                   [pairs[0], pairs[1], (pairs[2][0], (np.nan, 1.0, 0.8, 0.5))],
+                   [pairs[0], pairs[1], (pairs[2][0], (955e6, 1.0, 0.8))]):
+        with pytest.raises(noise.NoiseError):
+            noise.bias_sensitivity(broken)
 
 
 def test_lock_point_prefers_mid_window_in_either_order():
@@ -248,6 +279,9 @@ def test_device_names():
     assert noise.device_of("onoise_r.xvco.xrdeg.rbody") == ("xvco.xrdeg", "")
     assert noise.device_of("onoise_spectrum") is None
     assert noise.is_bias("xvco.xmndiode3") and not noise.is_bias("xvco.xmns1")
+    assert noise.group_of("xvco.xmoffsrc") == noise.group_of("xvco.xmoffref") == "plate_gate"
+    assert noise.group_of("xvco.xminv1n") == noise.group_of("xvco.xms1_2") == "ring"
+    assert not noise.is_bias("xvco.xmoffref")
 
 
 def test_comparator_path_drops_the_combiner_and_its_wires():
@@ -259,6 +293,136 @@ def test_comparator_path_drops_the_combiner_and_its_wires():
     assert kept[0] == lines[0] and "Cw_cz cz 0 5f" in kept
     assert not any(line.split()[0] in ("xcombiner", "xbuf_ref0", "Cw_refm", "Cl_ref0") for line in kept)
     assert kept[-1].startswith("Cl_cz cz 0 6f")
+
+
+# ----------------------------------------------------------------------------
+# Band-plate gate
+# ----------------------------------------------------------------------------
+
+K_OFF   = 70.7e6                                          # Hz/V
+S_VOFF  = (100e-9) ** 2                                   # V^2/Hz, flat
+
+
+def test_plate_gate_phase_density_from_a_flat_voff():
+    frequencies = np.logspace(3, 10, 71)
+    flat = np.full_like(frequencies, K_OFF ** 2 * S_VOFF)
+    devices = noise.vco_devices(frequencies, [{"xvco.xmn1": np.ones_like(frequencies)}],
+                                {"xvco.xmoffref": flat, "xvco.xmpdiode": np.zeros_like(frequencies)})
+    at_1mhz = int(np.argmin(np.abs(frequencies - 1e6)))
+    # L(1 MHz) = K^2 S_v / (2 f^2) = 4.998e15 * 1e-14 / 2e12
+    assert devices["xvco.xmoffref"][at_1mhz] == pytest.approx(4.998e-11, rel=1e-3)
+    assert 10 * np.log10(devices["xvco.xmoffref"][at_1mhz] / 2) == pytest.approx(-106.02, abs=0.01)
+    # a ring current density is rad^2/s^2/Hz, so it is divided by (2 pi f)^2, not f^2
+    assert devices["xvco.xmn1"][at_1mhz] == pytest.approx(1 / (2 * np.pi * 1e6) ** 2)
+
+
+def test_plate_gate_jitter_through_a_flat_transfer():
+    frequencies = np.logspace(3, 10, 71)
+    phase = K_OFF ** 2 * S_VOFF / frequencies ** 2
+
+    def flat(parameters, mode, band, vctrl, grid):
+        return {"reference": 0 * grid, "vco": np.ones_like(grid), "pump": 0 * grid, "r1": 0 * grid}
+
+    rj, shares, psd = noise.random_jitter(None, quiet_noise(frequencies, plate_gate=phase), 1, 5, 0.85,
+                                          transfer=flat, points=4000)
+    low, high = noise.BAND_HZ
+    expected = np.sqrt(K_OFF ** 2 * S_VOFF * (1 / low - 1 / high)) / (2 * np.pi * 960e6)
+    assert expected == pytest.approx(3.70e-12, rel=2e-3)
+    assert rj == pytest.approx(expected, rel=1e-3)
+    assert shares["plate_gate"] == pytest.approx(1.0)
+    assert shares["ring"] == shares["vco_bias"] == 0
+    assert psd["plate_gate"][0] == pytest.approx(K_OFF ** 2 * S_VOFF / low ** 2, rel=1e-6)
+
+
+def test_plate_gate_devices_are_counted_once():
+    frequencies = np.array([1e5, 1e6, 1e7])
+    ones = np.ones(3)
+    # every device shows in every run, as ngspice lists them all
+    everyone = {"xvco.xmn1": 4 * ones, "xvco.xminv1n": 2 * ones, "xvco.xmoffsrc": 1e6 * ones,
+                "xvco.xmoffref": 1e6 * ones, "xvco.xmpdiode": 1e6 * ones}
+    points = [everyone, dict(everyone, **{"xvco.xmn1": 8 * ones})]
+    gates = {"xvco.xmn1": 1e9 * ones, "xvco.xminv1n": 1e9 * ones, "xvco.xmoffsrc": 3 * ones,
+             "xvco.xmoffref": 5 * ones, "xvco.xmpdiode": 7 * ones}
+    devices = noise.vco_devices(frequencies, points, gates)
+    assert set(devices) == set(everyone)
+    rate = (2 * np.pi * frequencies) ** 2
+    assert devices["xvco.xmn1"] == pytest.approx(6 / rate)
+    assert devices["xvco.xminv1n"] == pytest.approx(2 / rate)
+    ring, bias, plate_gate = noise.split_vco(devices)
+    assert plate_gate == pytest.approx(8 / frequencies ** 2)
+    assert bias == pytest.approx(7 / frequencies ** 2)
+    assert ring == pytest.approx(8 / rate)
+    assert ring + bias + plate_gate == pytest.approx(sum(devices.values()))
+
+
+def test_plate_gate_missing_fails():
+    frequencies = np.array([1e5, 1e6, 1e7])
+    ones = np.ones(3)
+    ring = [{"xvco.xmn1": ones}]
+    for gates in ({"xvco.xmpdiode": ones}, {"xvco.xmoffref": ones}, {"xvco.xmn1": ones}):
+        with pytest.raises(noise.NoiseError):
+            noise.vco_devices(frequencies, ring, gates)
+    with pytest.raises(noise.NoiseError):
+        noise.vco_devices(frequencies, [], {"xvco.xmpdiode": ones, "xvco.xmoffref": ones})
+    with pytest.raises(noise.NoiseError):
+        noise.split_vco({"xvco.xmn1": ones, "xvco.xmpdiode": ones})
+    measured = quiet_noise(np.logspace(3, 10, 71), reference=1e-27)
+    del measured.vco[1]["plate_gate"]
+    with pytest.raises(noise.NoiseError):
+        noise.random_jitter(None, measured, 1, 5, 0.85, transfer=first_order(3e6))
+
+
+# Stand-in VCO of resistors in kit-like wrappers, so ngspice names their noise
+# as it names the kit's. E buffers keep voff and nbias off pbias's impedance.
+STAND_IN = """
+.subckt unit a b r=1k
+Rbody a b {r}
+.ends unit
+.subckt vco vctrl b2 b1 b0 out vdd vss
+XMvi     vctrl pbias unit r=10k
+XMpdiode pbias vss   unit r=10k
+Ebias    pcopy vss pbias vss 1
+XMpcopy  pcopy nbias unit r=30k
+XMndiode nbias vss   unit r=10k
+XMoffsrc pcopy voff  unit r=1meg
+XMoffref voff  vss   unit r=1meg
+XMp1     vctrl ring1 unit r=20k
+XMn1     ring1 vss   unit r=20k
+XMn2     ring2 vss   unit r=40k
+XMn3     ring3 vss   unit r=40k
+XMbuf    out   vss   unit r=1k
+.ends vco
+"""
+
+
+def test_frozen_run_puts_voff_through_its_own_gain(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    netlist = tmp_path / "vco.spice"
+    netlist.write_text(STAND_IN)
+    setup = {"header": header, "netlist": netlist, "folder": tmp_path, "vdd": VDD, "name": "tt"}
+    gains = {"k_pbias_hz_v": -1.4e9, "k_nbias_hz_v": 3.0e9, "k_voff_hz_v": K_OFF}
+    ring = dict(gains, points=[([0.9, 0.9, 0.9], [2e13, 1e13, -1e13]), ([0.9, 0.9, 0.9], [4e13, 1e13, -1e13])])
+    frequencies, devices, voff, _ = noise.frozen_ring_noise(setup, 1, 6, 0.85, ring)
+
+    four_kt = 4 * noise.BOLTZMANN * (27 + noise.KELVIN)
+    at = int(np.argmin(np.abs(frequencies - 1e6)))
+    f = frequencies[at]
+    gate_gain = K_OFF ** 2 * four_kt * 0.5e6 / f ** 2
+    assert devices["xvco.xmoffref"][at] == pytest.approx(gate_gain / 2, rel=1e-3)
+    assert devices["xvco.xmoffsrc"][at] == pytest.approx(gate_gain / 2, rel=1e-3)
+    # pbias noise reaches the frequency directly and through voff's half divider
+    pbias_gain = (-1.4e9 + K_OFF / 2 + 3.0e9 * 0.25) ** 2
+    assert devices["xvco.xmvi"][at] == pytest.approx(pbias_gain * four_kt * 2.5e3 / f ** 2, rel=1e-3)
+    # 4kT/R times the node impedance squared: 7.5 kohm at nbias, 5 kohm at pbias
+    assert devices["xvco.xmndiode"][at] == pytest.approx(9e18 * four_kt / 10e3 * 7.5e3 ** 2 / f ** 2, rel=1e-3)
+    # ring currents weighted by the mean square of their ISF over the two points
+    rate = (2 * np.pi * f) ** 2
+    assert devices["xvco.xmn1"][at] == pytest.approx((4e26 + 16e26) / 2 * four_kt / 20e3 / rate, rel=1e-3)
+    assert devices["xvco.xmn3"][at] == pytest.approx(1e26 * four_kt / 40e3 / rate, rel=1e-3)
+    assert voff[at] == pytest.approx(four_kt * (0.5e6 + 2 * 2.5e3 / 4), rel=1e-3)
+    _, _, gate_part = noise.split_vco(devices)
+    assert gate_part[at] == pytest.approx(gate_gain, rel=1e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -356,6 +520,10 @@ def test_results_round_trip_and_plot(tmp_path):
     out = tmp_path / "phase_noise_tt.png"
     plot_tool().plot(data, out)
     assert out.read_bytes()[:4] == b"\x89PNG"
+    assert data["vco"]["1"]["k_voff_hz_v"] == 7.0e7
+    del data["jitter"]["1"]["psd"]["plate_gate"]
+    with pytest.raises(noise.NoiseError):
+        plot_tool().plot(data, tmp_path / "without_gate.png")
 
 
 def test_results_missing_or_garbled_fail(tmp_path):

@@ -15,8 +15,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hebedge import noise  # noqa: E402
 
-LABELS = {"ring": "ring devices", "vco_bias": "VCO current reference", "comparator": "comparators",
-          "pump": "charge pump", "r1": "R1"}
+LABELS = {"ring": "ring devices", "vco_bias": "VCO current reference", "plate_gate": "band-plate gate",
+          "comparator": "comparators", "pump": "charge pump", "r1": "R1"}
 
 
 def find_results(folder):
