@@ -10,7 +10,7 @@ LOCK    := build/lock
 PLOTS   := build/plots
 LOCKS   ?= $(LOCK)
 
-.PHONY: setup layout layout-plots lock lock-720 plots test unit signoff crossings fine-step logic-faults clean
+.PHONY: setup layout layout-plots lock lock-720 plots test unit signoff crossings fine-step logic-faults logic-parameters clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -85,6 +85,15 @@ fine-step:
 
 logic-faults:
 	$(PYTHON) tools/logic_faults.py --out build/logic_faults
+
+# ----------------------------------------------------------------------------
+# Logic testbench parameters from a model run at tt, outside CI
+# ----------------------------------------------------------------------------
+
+# RUN is the run folder (a `signoff sim --out` folder will do) and SOURCE names the run
+logic-parameters:
+	@[ -n "$(RUN)" ] && [ -n "$(SOURCE)" ] || { echo 'usage: make logic-parameters RUN=<folder> SOURCE="<run>"'; exit 2; }
+	$(PYTHON) tools/logic_parameters.py $(RUN) --run "$(SOURCE)"
 
 clean:
 	rm -rf build
