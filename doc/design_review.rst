@@ -18,9 +18,9 @@ was reviewed once more (DR-19 to DR-22, DR-19 withdrawn after a rerun). The
 logic, the model and the three-corner lock were then read side by side, with
 short decks on the sign-off run's netlists, probes of the logic bench and two
 deliberate changes to copies of the RTL (DR-23 to DR-32). A review of the
-repairs that followed, with short decks on the landed netlists, gave DR-33 to
-DR-40. DR-35, DR-36, DR-38 and DR-39 are taken up separately and are not yet
-in the table. The table gives each finding with its failing case, its
+repairs that followed, with short decks on the landed netlists, and a check of
+the model against closed forms gave DR-33 to DR-40. The table gives each
+finding with its failing case, its
 severity, the fix and the run that covers it. The figures in the failing cases
 come from the reviews' hand calculations and short decks, not from the
 sign-off. A covering row that is still open stands in the pending list of the
@@ -439,6 +439,43 @@ sign-off.
        raised at the captured REF0 rise, failed 21 logic bench checks in a
        run of make logic-faults outside CI, the arm check in every case
        but reset.
+   * - DR-35
+     - The comparator bench and the model disagreed on where the +-A/2
+       trims are centred. The bench left the +A/2 trim 15.3 mV at its low
+       end (ff_cold, 0.64 Vpp) and 2.3 mV at its high end (ss_hot,
+       0.96 Vpp) with a 10 mV offset against it, while the model's least
+       spare (4 codes) was on the -A/2 trim. The bench took the static
+       threshold, while calibration balances the timing of the rising and
+       falling edges, the comparator's rise-to-fall delay difference
+       included.
+     - medium
+     - The need is the code at which the comparator's two REFM rises lie a
+       third of a cycle apart on transistors (reference path, comparators,
+       combiner and the samplers' REFM load), found by a straight line
+       through two trial codes 8 apart at 0.64 and 0.96 Vpp. The model's
+       calibrated code is checked against it, and the trim's spare at
+       both ends with a 10 mV offset is taken from it. The taps, placed
+       earlier from the model's codes, lie under one code from equal spare
+       at both ends and were left (hebedge design failures, note 5.13).
+     - Model bench, every corner: row trim_spare (at least 0 mV) and row
+       trim_centre_model (the model's code within 2 codes of the balancing
+       code), both +-A/2 comparators at both amplitudes. The static spare
+       of the comparator bench was removed.
+   * - DR-36
+     - The band plates' off gate voff (70.7 MHz/V at tt, 182, 121 and
+       89 nV/rtHz at 0.1, 1 and 10 MHz) was not among the bias sources of
+       the random-jitter estimate, and the frozen-point sensitivity could
+       not see a modulation through it. A hand estimate gave about
+       0.8 ps rms.
+     - low
+     - voff is a source of its own (band-plate gate). Two more copies of
+       the oscillator carry 10 nA into and out of voff for the whole run,
+       and one solve gives the gains to pbias, nbias and voff together,
+       because a pbias step also moves voff through its mirror. A .noise
+       run at voff gives its density, and its two devices are taken out of
+       the ring's sum.
+     - Model bench, every corner: rj_m<mode>_share_plate_gate and the
+       random_jitter rows. The phase noise by source is drawn with it.
    * - DR-37
      - At tt in mode 0 with REF0 5.25 ns into the pattern, i0 fell 0.15 ns
        after REF0 and the request raised FBCLK again 47 ps later. FBCLK
@@ -456,6 +493,32 @@ sign-off.
        the runt forms and showed no pulse under 1.155 periods (hebedge
        design failures, note 3.7), so the rows hold the retimed FBCLK but
        were not shown to catch the runt.
+   * - DR-38
+     - The model's oscillator gain was the chord between tuning points
+       0.175 V apart, so it jumped at each point (0.6499 against 0.6501 V
+       moved it from 533 to 635 MHz/V in the logic bench's typical set). A
+       smooth fit through the sign-off run's points differed from the chord
+       by +4 to +7% at tt, +4.5 to +7.8% at ss_hot and -2.6 to -3.5% at
+       ff_cold, against bandwidth margins of 1.8% and 1.6%.
+     - medium
+     - The block measurement finds each mode's band and lock voltage on the
+       tuning curves, runs the oscillator 15 mV either side of the lock
+       voltage with its plates settled, and puts that pair in place of the
+       curve's points within 30 mV, so the model's loop gain, its lock
+       voltage and the settling run's stand-in oscillator take the local
+       slope. A lock point that leaves the pair gets one more pair.
+     - Model bench, every corner: rows bandwidth and peaking on the measured
+       gain, with kvco_lock_m<mode>_mhz_per_v and the chord it replaced
+       printed beside them. The loop bench's block measurement takes the
+       same pair.
+   * - DR-39
+     - tests/cases/logic_parameters.json was the first cut's typical set
+       (R1 5.70 kohm against 5.16 kohm in the netlist, the first cut's
+       pump currents and tuning curves).
+     - low
+     - tools/logic_parameters.py writes the set from the parameters that a
+       model bench run at tt writes, and the file names that run.
+     - The logic bench and its rows run on the written set.
    * - DR-40
      - The trim DAC outputs (time constant about 230 ns) still moved
        across the ten-cycle jitter window, by up to 0.30 mV (-A/2 at

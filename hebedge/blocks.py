@@ -22,17 +22,16 @@ REFERENCE_HZ    = 20e6
 PERIOD          = 1 / REFERENCE_HZ
 TARGET_HZ       = {1: 960e6, 0: 720e6}
 VCTRL_POINTS    = (0.5, 0.675, 0.85, 1.025, 1.2)
-VCO_STOP        = 9e-9
-VCO_SETTLE      = 2.5e-9
+VCO_SETTLE      = 10e-9     # tuning points and lock pairs read from here to VCO_STOP
+VCO_STOP        = 20e-9
 KVCO_STEP       = 0.015     # lock pair either side of the lock voltage
 KVCO_GUARD      = 0.03      # tuning points this near the lock voltage give way to the pair
-KVCO_STOP       = 20e-9
-KVCO_SETTLE     = 10e-9
 KVCO_ROUNDS     = 2
 PLATE_TROUGH    = -0.1      # off plate trough held by the switch's mirror clamp, -99 to -111 mV over corners
 PLATE_EARLY     = (2e-9, 6e-9)   # troughs of a pass read in its first cycles, before the clamp moves them
 PLATE_PASSES    = 3
 PLATE_CHECK     = 25e-9     # run after the search, for the frequency and the troughs' check
+PLATE_SETTLE    = 2.5e-9    # the check's frequency is read from here to PLATE_CHECK
 PLATE_READ      = 6e-9      # troughs of the check read over the last cycles of its run
 PLATE_TOLERANCE = 0.02      # the clamp's own level lies within 11 mV of PLATE_TROUGH
 ICP_VCTRL       = (0.6, 0.85, 1.1)
@@ -136,7 +135,7 @@ def mean_frequency(edges, start, stop):
 
 
 def check_curve(band, curve):
-    if np.any(np.diff(curve) <= 0):
+    if not np.all(np.isfinite(curve)) or np.any(np.diff(curve) <= 0):
         raise BenchError(f"band {band} does not tune upward: {[round(f / 1e6, 2) for f in curve]} MHz")
 
 
@@ -454,7 +453,7 @@ def plate_levels(setup, band, vctrl, ring1=0.0, name="plates"):
     minutes = simulate(setup, name, "\n".join([*oscillator_lines(ring1), *control(*script)]))
     levels = read_values((setup["folder"] / f"{name}.log").read_text(), [f"plate_{plate}" for plate in PLATES])
     table = read_waves(setup["folder"] / f"{name}.txt", ["out", *off])
-    frequency = mean_frequency(rises(table, "out", setup["vdd"] / 2), VCO_SETTLE, PLATE_CHECK)
+    frequency = mean_frequency(rises(table, "out", setup["vdd"] / 2), PLATE_SETTLE, PLATE_CHECK)
     late = table["time"] > PLATE_CHECK - PLATE_READ
     for plate in off:
         trough = float(np.min(table[plate][late]))
@@ -495,7 +494,16 @@ def oscillators(setup, name, points, stop, settle):
 def tuning_curves(setup):
     """Curves over VCTRL_POINTS of every band, since band search and the preset taps span them all."""
     points = [(band, vctrl) for band in range(BANDS) for vctrl in VCTRL_POINTS]
+
+    # Every point is read from 10 ns on, as the lock pairs are. Over its first 10 ns the ring's
+    # frequency still falls by 0.07 to 0.21% (band 6 at tt), most at the low control voltages, and a
+    # 30 mV slope read from 2.5 ns came out 1.2% low. From 10 to 20 ns it was within 0.02% of its
+    # value from 20 to 30 ns.
     found, minutes = oscillators(setup, "blocks_vco", points, VCO_STOP, VCO_SETTLE)
+    print(f"vco_minutes = {minutes:.2f}")
+    if len(found) != len(points):
+        raise BenchError(f"{len(found)} tuning point frequencies for {len(points)} runs")
+
     curves = {band: np.array(found[band * len(VCTRL_POINTS):(band + 1) * len(VCTRL_POINTS)])
               for band in range(BANDS)}
     at_middle = [curve[len(VCTRL_POINTS) // 2] for curve in curves.values()]
@@ -555,10 +563,9 @@ def lock_gains(setup, values):
     minutes = 0.0
     for round_index in range(KVCO_ROUNDS):
         points = [(band, vctrl + side * KVCO_STEP) for band, vctrl in pending.values() for side in (-1, 1)]
-        # The pair is read from 10 ns on. The ring's frequency still falls by 0.1 to 0.2% over its first
-        # 10 ns (band 6 at tt), more at the lower voltage, which took 1.2% off a 30 mV slope read from
-        # 2.5 ns. The tuning points keep their short run, so the pair sits up to 0.2% below them.
-        found, spent = oscillators(setup, f"blocks_kvco{round_index}", points, KVCO_STOP, KVCO_SETTLE)
+        # The pair is read in the tuning points' window, VCO_SETTLE to VCO_STOP, so that it lies on
+        # their curve and the segments either side of it keep their slope.
+        found, spent = oscillators(setup, f"blocks_kvco{round_index}", points, VCO_STOP, VCO_SETTLE)
         minutes += spent
         if len(found) != len(points):
             raise BenchError(f"{len(found)} lock pair frequencies for {len(points)} runs")

@@ -134,6 +134,13 @@ def test_curve_must_rise():
         blocks.check_curve(3, np.array([700e6, 750e6, 740e6, 800e6, 850e6]))
 
 
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_curve_must_be_finite(bad):
+    blocks.check_curve(3, np.array([700e6, 750e6, 780e6, 800e6, 850e6]))
+    with pytest.raises(BenchError):
+        blocks.check_curve(3, np.array([700e6, 750e6, bad, 800e6, 850e6]))
+
+
 # ----------------------------------------------------------------------------
 # Comparator edges
 # ----------------------------------------------------------------------------

@@ -39,7 +39,7 @@ def block_values(curve=truth):
 
 def fake_oscillators(calls, frequency):
     def run(setup, name, points, stop, settle):
-        assert (stop, settle) == (blocks.KVCO_STOP, blocks.KVCO_SETTLE)
+        assert (stop, settle) == (blocks.VCO_STOP, blocks.VCO_SETTLE)
         calls.append(list(points))
         return [frequency(band, vctrl, len(calls)) for band, vctrl in points], 0.01
     return run
@@ -47,6 +47,55 @@ def fake_oscillators(calls, frequency):
 
 def printed(text):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+
+
+# ----------------------------------------------------------------------------
+# Read window
+# ----------------------------------------------------------------------------
+
+def test_tuning_points_and_lock_pairs_share_the_settled_window(monkeypatch, capsys):
+    windows = []
+    def run(setup, name, points, stop, settle):
+        windows.append((name, stop, settle))
+        return [truth(band, vctrl) for band, vctrl in points], 0.25
+
+    monkeypatch.setattr(blocks, "oscillators", run)
+    curves, at_middle, minutes = blocks.tuning_curves({})
+    values = block_values()
+    values["bands"] = blocks.band_table(curves)
+    blocks.lock_gains({}, values)
+
+    assert [name for name, _, _ in windows] == ["blocks_vco", "blocks_kvco0"]
+    assert {(stop, settle) for _, stop, settle in windows} == {(blocks.VCO_STOP, blocks.VCO_SETTLE)}
+    assert blocks.VCO_SETTLE == pytest.approx(10e-9) and blocks.VCO_STOP == pytest.approx(20e-9)
+    assert printed(capsys.readouterr().out)["vco_minutes"] == pytest.approx(0.25)
+    assert minutes == pytest.approx(0.25)
+
+
+def test_tuning_curves_keep_band_and_voltage_order(monkeypatch):
+    monkeypatch.setattr(blocks, "oscillators", lambda setup, name, points, stop, settle:
+                        ([truth(band, vctrl) for band, vctrl in points], 0.0))
+    curves, at_middle, _ = blocks.tuning_curves({})
+    assert sorted(curves) == list(range(model.BANDS))
+    for band in range(model.BANDS):
+        assert curves[band].tolist() == pytest.approx([truth(band, v) for v in blocks.VCTRL_POINTS], rel=1e-12)
+        assert at_middle[band] == pytest.approx(truth(band, 0.85), rel=1e-12)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan"])
+def test_tuning_curves_refuse_a_missing_or_bad_point(monkeypatch, garble):
+    def run(setup, name, points, stop, settle):
+        found = [truth(band, vctrl) for band, vctrl in points]
+        if garble == "short":
+            found = found[:-1]
+        else:
+            found[7] = math.nan
+        return found, 0.0
+
+    monkeypatch.setattr(blocks, "oscillators", run)
+    with pytest.raises(BenchError):
+        curves, _, _ = blocks.tuning_curves({})
+        blocks.band_table(curves)
 
 
 # ----------------------------------------------------------------------------
