@@ -1231,6 +1231,21 @@ read STATUS a reference cycle after their verdict. The first version of the
 check passed pfd_en, whose input is a constant, as a reset synchroniser stage,
 and a stage now needs a second flop whose output resets other flops.
 
+8.8 Tap check exact at a count threshold
+---------------------------------------
+
+When the logic testbench's parameters were written from the model testbench
+at tt of commit 5e94aa7, in place of the first cut's set, three of its checks
+failed (startup_960, late_reference, and count_error_search twice): the RTL
+preset tap 0 where the model's band search gave tap 1. Band 6 of mode 1
+counts 256 f / f_target = 263.84 there, against the tap threshold 264. A
+window of 256 REF0 cycles counts 263 or 264 FBCLK rises by where it starts,
+and the model's search takes the floor. Either tap is inside the release
+error that the thresholds were chosen for, which the model takes over every
+count of the band. The testbench now accepts each band and tap that band
+search can end on with every band's count at its floor or ceiling, and the
+calibration check that follows uses the band that the RTL found.
+
 9. Layout
 =========
 

@@ -322,3 +322,17 @@ def test_bench_exits_non_zero_without_synthesis(monkeypatch, tmp_path):
 def test_reset_leaves_no_unknown_output(tmp_path):
     records = simulation.simulate(tmp_path, "tb.cases", load_parameters(), cases=["reset_test"])
     assert records["reset"]["reset_unknowns"] == 0
+
+
+# ----------------------------------------------------------------------------
+# Band search outcomes
+# ----------------------------------------------------------------------------
+
+def test_reachable_takes_both_counts_of_a_window():
+    """Band 6 of mode 1 counts 263.84 in the typical set, either side of the 264 tap threshold."""
+    from tb import cases, logicbench
+
+    settings = logicbench.load_parameters()
+    assert cases.reachable(settings, 1) == {(6, 0), (6, 1)}
+    assert cases.reachable(settings, 0) == {(3, 2)}
+    assert cases.searched(settings, 1) in cases.reachable(settings, 1)
