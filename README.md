@@ -384,7 +384,10 @@ repeats its start run and its run on transistors alone at a 5 ps maximum step
 720 MHz mode at tt (HEBEDGE_MODE=0) into build/lock-720, and the testbench
 prints the mode and output frequency that it ran (mode, output_mhz).
 `make logic-faults` runs the logic testbench on each deliberate test bug of
-the logic (about 4 CPU-minutes, section 7). None of them is part of CI.
+the logic (about 4 CPU-minutes, section 7). `make logic-parameters
+RUN=<folder> SOURCE="<run>"` writes the logic testbench's typical parameters
+from a model testbench run at tt and names the run in the file. None of them
+is part of CI.
 
 ## 4. Blocks
 
@@ -635,7 +638,11 @@ model` and `... loop`) with every leaf block in `cell`. Each first measures
 its corner's blocks in short decks (hebedge/blocks.py): tuning curves of all
 eight bands with the band capacitor plates settled (three passes from the
 supply at a band's first control voltage, then one pass from the levels of the
-point before), pump currents at 0.6, 0.85 and 1.1 V, the loop filter, the
+point before), each read from 10 to 20 ns of its run, then a pair of points
+15 mV either side of each mode's lock voltage in its band, which replaces the
+curve's points within 30 mV so that the model's oscillator gain at the lock
+point is the pair's slope (one more pair is run if the lock point leaves it),
+pump currents at 0.6, 0.85 and 1.1 V, the loop filter, the
 taps, coupling gains, comparator thresholds, trim steps, rise and fall delays
 and mismatch sigma, the net pump charge of an edge pair over seven DIV skews
 from -300 to +300 ps (its balance, its slope at the balance and the PFD reset
@@ -647,7 +654,14 @@ beyond its own at each PFD reset and takes the slope as the detector gain of
 its linear loop, and it writes every measured parameter to parameters.json in
 the run folder. The comparator decks start each trim DAC output at its steady
 periodic value, from a two-cycle run and the output's time constant. The model
-testbench then runs the phase-domain model (hebedge/model.py) for bandwidth
+testbench then finds, on transistors, the trim code at which each +-A/2
+comparator's two REFM rises lie a third of a cycle apart, as calibration
+leaves them (hebedge/balance.py): the reference path, comparators and
+combiner run at 0.64 and 0.96 Vpp at two codes 8 apart about the model's own
+calibrated code, and a straight line through the two gaps gives the code. The
+trim spare at both ends with a 10 mV offset against the trim (row trim_spare)
+and the model's code less the balancing code (row trim_centre_model) come
+from it. The testbench then runs the phase-domain model (hebedge/model.py) for bandwidth
 and peaking at the lock points that band search picks, the spur after
 calibration over 0.64, 0.8 and 0.96 Vpp and all eight sign patterns of 3-sigma
 offsets (with the codes left at both ends of every trim), the lock time from
@@ -657,7 +671,9 @@ limit. Its calibration and lock time refuse a loop whose IDX at REF0 is not 0.
 Random jitter is an estimate: ring noise from `.noise` at 24 frozen points of
 the cycle weighted by the impulse sensitivity function from 24 charge kicks,
 the bias devices through the measured sensitivity of frequency to the bias
-gates, comparator, pump and R1 noise from `.noise`, each shaped by the model's
+gates, the band plates' off gate (voff) through its own sensitivity from two
+copies of the oscillator with 10 nA into and out of it, comparator, pump and
+R1 noise from `.noise`, each shaped by the model's
 transfer functions (hebedge/noise.py). The loop testbench calibrates in the
 model and then uses the specification's two-run scheme, because a whole-chip
 run long enough to settle a 0.2 ns step (1.5 us) costs about 33 CPU-minutes a
@@ -707,7 +723,11 @@ correction (the area of the control voltage after each edge); the settling run
 also from the change between the last ten reference cycles and the ten before
 them.
 
-The logic testbench (`python3 -m tb.logicbench`) synthesises rtl/ in Yosys,
+The logic testbench (`python3 -m tb.logicbench`) closes the logic around the
+model on the typical parameters in tests/cases/logic_parameters.json, which
+tools/logic_parameters.py (`make logic-parameters`) wrote from the
+parameters.json of the model testbench at tt of commit 5e94aa7 (`signoff
+sim`, extracted comparator and combiner). It synthesises rtl/ in Yosys,
 counts latches, runs the Icarus reset test and closes the RTL around the
 model's chip in cocotb: start-up in both modes and with the reference held off
 for 20 us from reset, release at +-4% at the worst restart phase, a pattern
