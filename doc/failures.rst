@@ -950,10 +950,9 @@ calibrated code, both amplitudes at once, with every coupling network and
 trim DAC output started at its periodic state, and a straight line through
 the two gaps between the comparator's REFM rises gives the code at which they
 lie a third of a cycle apart. The trim's ends come from a DC sweep of the
-reference path at codes 0 and 127. In `signoff sim` runs of the model
-testbench on this change, with the extracted comparator and combiner and
-before the oscillator gain was taken at the lock point, the spares with 10 mV
-of offset against the trim were as follows, in millivolts.
+reference path at codes 0 and 127. In the CI job of commit 6f8eb75
+(extracted comparator and combiner), the spares with 10 mV of offset against
+the trim were as follows, in millivolts.
 
 .. list-table::
    :header-rows: 1
@@ -969,18 +968,19 @@ of offset against the trim were as follows, in millivolts.
      - 20.64
      - 16.73
    * - ss_hot
-     - 20.87
+     - 20.91
      - 12.42
      - 3.67
      - 25.37
    * - ff_cold
      - 11.00
-     - 32.09
-     - 41.69
+     - 32.11
+     - 41.70
      - 4.02
 
-The model's calibrated codes lay within -0.9 to +1.6 codes of the balancing
-codes at every corner and amplitude, so the taps that note 5.12 placed from
+The model's calibrated codes lay within -0.90 to +1.62 codes of the balancing
+codes at every corner and amplitude (row trim_centre_model, at most 2 either
+way), so the taps that note 5.12 placed from
 the model's codes stand. Equal spare at both ends would move bias_high by 0.09
 units and bias_low by 0.02, under one code each, and they were left where
 they are. The static spare section was taken out of the comparator testbench.

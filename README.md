@@ -32,13 +32,13 @@ trims each comparator's threshold from the bang-bang signs of its two edges.
 
 ## 1. Results
 
-The figures below come from the CI job of commit 617dc1f (`.ci/run`, which
+The figures below come from the CI job of commit 6f8eb75 (`.ci/run`, which
 runs `make test`, that is the Python set-up, the unit tests, the layouts and
 then `signoff run` on signoff/frontend.toml and signoff/hebedge.toml). It ran
 on a clean clone with an empty HOME on 2026-12-22, on an 8-core machine with
 nothing else running, and ended with exit code 0. The front end's
 configuration ended SIGNOFF PASS. The loop's configuration ended SIGNOFF OPEN
-and is not signed off. Of its 52 rows 49 passed, and the three rows of the
+and is not signed off. Of its 53 rows 50 passed, and the three rows of the
 logic flow (logic_violations, logic_setup and logic_hold) are open because the
 OpenROAD flow of the control logic is not built, so no violation count or
 slack exists yet. All five planted faults were caught (section 7). The
@@ -75,7 +75,9 @@ of 20 mismatch samples at tt.
 | model_agreement (%) | <= 20 | 8.5 | 8.3 | 3.8 | 8.6 | 8.2 | 5.3 |
 | selftest (errors) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The combiner's pulse after drawing comes from the front end's row
+The trim_spare figures of this table are those of the comparator
+testbench's static spare, which has since been replaced by the edge balance
+of the model testbench (hebedge design failures, note 5.13). The combiner's pulse after drawing comes from the front end's row
 combiner_pulse; before, from the loop configuration's schematic row of the
 same testbench. The long delay stage was shortened to 0.73 um when the drawn
 cell first read 0.998 ns at ss_hot (note 9.6), so the "before" pulse is that
@@ -84,7 +86,7 @@ by up to 3.3 dB (at ss_hot, better) and the deterministic jitter by -2.7 to
 +2.8 ps. The least trim spare, at the +A/2 trim's high end at ss_hot, fell
 from 2.34 to 1.39 mV.
 
-The block rows of the run of commit 617dc1f are listed in the next table.
+The block rows of the run of commit 6f8eb75 are listed in the next table.
 
 | row | figure | limit | from | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -95,7 +97,6 @@ The block rows of the run of commit 617dc1f are listed in the next table.
 | comparator_trim_step, front end | comparator.trim_step_mv | 0.85 to 1.15 mV | extracted | 1.078 | 1.018 | 1.126 to 1.127 |
 | trim_dnl | comparator.trim_dnl_lsb | <= 0.5 LSB | extracted | 0.25 to 0.26 | 0.24 to 0.26 | 0.24 to 0.25 |
 | trim_dnl_typical, the trim fault's row | comparator.trim_dnl_lsb | <= 0.5 LSB | extracted | 0.25 to 0.26 | | |
-| trim_spare | comparator.trim_spare_mv | >= 0 mV | extracted | 16.17 | 1.39 | 14.58 |
 | delay_match | delay.match_ps | +-20 ps | extracted | -3.6 to -2.1 | -1.1 to -0.1 | -12.1 to -5.0 |
 | combiner_pulse, front end | combiner.pulse_ns | 0.4 to 1.0 ns | extracted | 0.60 to 0.70 | 0.88 to 0.95 | 0.42 to 0.53 |
 | osc_low | osc.fmin_mhz | <= 720 MHz | schematic | 491.0 | 367.7 | 670.7 |
@@ -141,11 +142,7 @@ The shortest FBCLK pulses were 1.064 VCO periods high (ff_cold) and 5.869 low
 720 MHz mode at every corner, and the smallest of all at ss_hot. The detector
 gain, the slope of the net charge of an edge pair over +-50 ps about its
 balance, was 53.7, 44.4 and 67.3 uA at tt, ss_hot and ff_cold, against the
-static pump current of 50.7, 41.9 and 63.5 uA. The comparator testbench
-prints the spare at both ends of each +-A/2 trim with a 10 mV offset against
-it (22.1 and 16.2, 21.1 and 17.9 mV at tt, 29.2 and 1.4, 9.9 and 21.5 mV at
-ss_hot, 15.1 and 30.1, 30.8 and 14.6 mV at ff_cold, +A/2 then -A/2, low end
-first).
+static pump current of 50.7, 41.9 and 63.5 uA.
 
 The model rows are listed in the next table (model, parameters measured on
 the extracted comparator and combiner and the schematics of the other blocks
@@ -156,23 +153,45 @@ noise and simulated sensitivities, not a noise simulation.
 
 | row | figure | limit | from | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| bandwidth | model.bandwidth_mhz | 3 to 6 MHz | model | 4.09 to 5.04 | 3.05 to 3.78 | 4.98 to 5.90 |
-| bandwidth_typical, the loop-filter fault's row | model.bandwidth_mhz | 3 to 6 MHz | model | 4.09 to 5.04 | | |
-| peaking | model.peaking_db | <= 2 dB | model | 0.95 to 1.10 | 0.94 to 1.10 | 1.06 to 1.20 |
-| spur | model.spur_dbc | <= -35 dBc | model | -43.4 worst | -48.5 worst | -38.3 worst |
-| spur_stretch | model.spur_dbc | <= -45 dBc | model | **-43.4** worst | -48.5 worst | **-38.3** worst |
-| random_jitter (estimate) | model.rj_ps | <= 10 ps | model | 6.70 to 8.24 | 7.51 to 8.87 | 6.04 to 7.21 |
-| random_jitter_stretch | model.rj_ps | <= 7 ps | model | **6.70 to 8.24** | **7.51 to 8.87** | **6.04 to 7.21** |
-| lock_time | model.lock_time_us | <= 5 us | model | 0.77 to 0.78 | 1.17 | 0.55 |
+| bandwidth | model.bandwidth_mhz | 3 to 6 MHz | model | 4.66 to 5.07 | 3.25 to 3.81 | 5.63 to 5.94 |
+| bandwidth_typical, the loop-filter fault's row | model.bandwidth_mhz | 3 to 6 MHz | model | 4.66 to 5.07 | | |
+| peaking | model.peaking_db | <= 2 dB | model | 0.95 to 1.01 | 0.94 to 1.05 | 1.05 to 1.09 |
+| spur | model.spur_dbc | <= -35 dBc | model | -41.7 worst | -46.8 worst | -38.3 worst |
+| spur_stretch | model.spur_dbc | <= -45 dBc | model | **-41.7** worst | -46.8 worst | **-38.3** worst |
+| random_jitter (estimate) | model.rj_ps | <= 10 ps | model | 6.67 to 7.75 | 7.42 to 8.90 | 6.06 to 6.75 |
+| random_jitter_stretch | model.rj_ps | <= 7 ps | model | **6.67 to 7.75** | **7.42 to 8.90** | 6.06 to 6.75 |
+| lock_time | model.lock_time_us | <= 5 us | model | 0.77 to 0.82 | 1.22 | 0.55 to 0.60 |
 | selftest | model.selftest_errors | 0 | model and RTL | 0 | 0 | 0 |
 | trim_ends, codes left at either end | model.trim_spare_codes | >= 1 | model | 18 | 6 | 5 |
+| trim_spare, edge balance with 10 mV offset | model.trim_spare_mv | >= 0 mV | extracted | 16.00 | 3.67 | 4.02 |
+| trim_centre_model, model's code less the balancing code | model.balance_model_error_codes | +-2 codes | model and extracted | -0.80 to 1.12 | -0.46 to 1.08 | -0.90 to 1.62 |
+
+The model's oscillator gain is taken at each lock point from a pair of
+oscillator runs 15 mV either side of it, with the band plates settled, in
+place of the chord between tuning points 0.175 V apart. The next table gives
+it with the chord that it replaced and the bandwidth that the model finds on
+it, with the margin to the nearer end of 3 to 6 MHz.
+
+| corner, mode | band, lock voltage (V) | gain at the lock point (MHz/V) | chord (MHz/V) | bandwidth (MHz) | margin |
+|---|---|---|---|---|---|
+| tt, 960 MHz | 6, 0.6354 | 600.1 | 532.7 | 4.655 | 22.4% |
+| tt, 720 MHz | 3, 0.7435 | 486.8 | 484.1 | 5.070 | 15.5% |
+| ss_hot, 960 MHz | 7, 0.8697 | 433.7 | 409.3 | 3.245 | 8.2% |
+| ss_hot, 720 MHz | 6, 0.5806 | 378.9 | 377.0 | 3.813 | 27.1% |
+| ff_cold, 960 MHz | 3, 0.7444 | 704.0 | 701.3 | 5.936 | 1.1% |
+| ff_cold, 720 MHz | 0, 0.6214 | 503.3 | 448.1 | 5.634 | 6.1% |
 
 The model takes the detector gain from the block measurement's charge against
 skew (54.6, 45.2 and 68.9 uA at tt, ss_hot and ff_cold), and R1 was shortened
 to keep the bandwidth inside 3 to 6 MHz on it (hebedge design failures, note
 7.8). It takes each restart's edge 0 and release from the block measurement's
 12-phase restart sweep. Both ends of the bandwidth come from the 960 MHz
-mode, so their margins are thin (1.8% at ss_hot, 1.6% at ff_cold). The spur's
+mode. On the gain at the lock point the low end at ss_hot has 8.2% of margin
+(1.8% on the chord in the run of commit 617dc1f), and the high end at ff_cold
+1.1% (1.6% before), because the tuning points are now read from 10 to 20 ns
+of each run, where the ring has settled, which moved the curves by 0.1 to
+0.2% and the ff_cold lock point with them. Both stay inside 3 to 6 MHz, so the
+loop was not retuned. The spur's
 worst case is at ff_cold, 960 MHz and 0.64 Vpp. The trim_ends row counts the
 codes left below the lowest and above the highest code of the model's 48
 calibrations at each corner. The least, 5 codes, is at the -A/2 trim's high
@@ -181,15 +200,31 @@ commit 0136d0d the self-test missed at ff_cold, because the model's search
 for its worst case met a calibration that never ended. Calibration now ends
 after eight passes, in the RTL and the model (note 9.9), and in this run the
 self-test gave no wrong verdict at any corner. The stretch rows of the spur
-at tt and ff_cold and of the random jitter are missed (bold), and gate
-nothing. In the model testbench runs of commit 56bbbac, before the plate
-circuit, most of the jitter came from the ring devices (35 to 58%) and the
-VCO's current reference (39 to 62%), while comparators, pump and R1 gave 1 to
-3% each. In this run's estimate at ff_cold they gave 35 to 36%, 60 to 63%
-and under 3% each. The plots of phase noise by source
-(doc/plots/phase_noise_*.png) were drawn by tools/noise_plot.py from the
-model testbench of the run of commit b5e83c0, on schematics, and were not
-redrawn from this run.
+at tt and ff_cold and of the random jitter at tt and ss_hot are missed
+(bold), and gate nothing. In this run's estimate the ring devices gave 35 to
+57% of the jitter and the VCO's current reference 37 to 63%, while
+comparators, pump and R1 gave under 3% each. The band plates' off gate
+(voff) is now a source of its own and gave 1.4% at tt and 2.8% at ss_hot in
+the 960 MHz mode (about 0.9 and 1.2 ps rms), 0.2% at ff_cold, and none at
+ff_cold in the 720 MHz mode, whose band 0 puts no plate on voff. The plots of
+phase noise by source (doc/plots/phase_noise_*.png) were drawn by
+tools/noise_plot.py from the model testbench of this run.
+
+The trim spare is taken at the codes that balance each +-A/2 comparator's
+two REFM rises on transistors (hebedge design failures, note 5.13), with a
+10 mV offset against the trim at each end. The spare at each end is given in
+the next table, in millivolts.
+
+| corner | +A/2 low end | +A/2 high end | -A/2 low end | -A/2 high end |
+|---|---|---|---|---|
+| tt | 16.00 | 21.23 | 20.64 | 16.73 |
+| ss_hot | 20.91 | 12.42 | 3.67 | 25.37 |
+| ff_cold | 11.00 | 32.11 | 41.70 | 4.02 |
+
+The -A/2 trim keeps the least, 3.67 mV at its low end (ss_hot, 0.96 Vpp) and
+4.02 mV at its high end (ff_cold, 0.64 Vpp), and its need spans 101 codes
+over the corners against 86 for the +A/2 trim, so its tap cannot give it more
+at both ends.
 
 The control logic rows are listed in the next table (logic testbench, no
 corner, RTL).
@@ -213,52 +248,52 @@ opens two reference cycles after release.
 
 | row | figure | limit | from | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| lock_typical_frequency | loop.freq_error_ppm | <= 100 ppm | chip | 2.3 | | |
-| lock_typical_phase | loop.phase_error_ps | <= 100 ps | chip | 33.4 | | |
-| lock_frequency | loop.freq_error_ppm | <= 100 ppm | chip | 2.3 | 5.6 | 5.9 |
-| lock_phase | loop.phase_error_ps | <= 100 ps | chip | 33.4 | 45.0 | 23.4 |
-| deterministic_jitter | loop.dj_pp_ps | <= 15 ps | chip | 4.55 | 6.78 | 4.75 |
+| lock_typical_frequency | loop.freq_error_ppm | <= 100 ppm | chip | 4.2 | | |
+| lock_typical_phase | loop.phase_error_ps | <= 100 ps | chip | 30.6 | | |
+| lock_frequency | loop.freq_error_ppm | <= 100 ppm | chip | 4.2 | 3.2 | 1.8 |
+| lock_phase | loop.phase_error_ps | <= 100 ps | chip | 30.6 | 44.4 | 23.4 |
+| deterministic_jitter | loop.dj_pp_ps | <= 15 ps | chip | 4.23 | 7.90 | 4.77 |
 | power | loop.power_mw | <= 20 mW | chip | 6.47 | | |
-| model_agreement | loop.step_error_pct | <= 20 % | chip and model | 7.1 | 8.0 | 3.8 |
+| model_agreement | loop.step_error_pct | <= 20 % | chip and model | 7.8 | 8.7 | 4.5 |
 
 The next table gives what else the loop testbench printed at each corner.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, lock voltage of the model (V) | 6, 0.6265 | 7, 0.8663 | 3, 0.7431 |
-| oscillator alone there, plates settled (MHz) | 955.0 | 959.0 | 959.2 |
-| start run: control voltage (V), frequency (MHz) | 0.6359, 959.127 | 0.8687, 958.124 | 0.7443, 958.955 |
-| start run: ring1 started at (V), restart capture before the VCO rise (cycles) | 0, 0.281 | 1.71, 0.630 (0.152 with ring1 low) | 0, 0.406 |
-| trims zero, +A/2, -A/2 of the model's calibration | 64, 61, 65 | 61, 68, 53 | 64, 54, 81 |
+| band, lock voltage of the model (V) | 6, 0.6354 | 7, 0.8697 | 3, 0.7444 |
+| oscillator alone there, plates settled (MHz) | 960.3 | 960.5 | 960.1 |
+| start run: control voltage (V), frequency (MHz) | 0.6348, 958.477 | 0.8685, 958.067 | 0.7443, 958.956 |
+| start run: ring1 started at (V), restart capture before the VCO rise (cycles) | 0, 0.297 | 1.71, 0.651 (0.173 with ring1 low) | 0, 0.406 |
+| trims zero, +A/2, -A/2 of the model's calibration | 64, 61, 65 | 60, 68, 53 | 64, 54, 81 |
 | trims after calibration on the start run's thresholds | 64, 63, 67 | 61, 70, 55 | 66, 56, 77 |
-| error left by the divider restart, start run (ps) | -593 | -217 | -487 |
-| divider's release after the restart's REF0 rise, predicted by the start run and own in the run on transistors alone (ns) | 1.495, 1.483 | 1.916, 1.834 | 1.587, 1.561 |
-| offset of the divider's own release from the predicted instant, run on transistors alone (ps) | -32.3 | -63.2 | -33.0 |
-| DIV rise of the transistor divider, 10 to 90% (ps) | 67.6 | 82.5 | 58.2 |
-| change between the last two ten-cycle windows, settling run (ps) | 4.7 | 8.2 | 1.8 |
-| settled start of the trim DAC outputs zero, +A/2, -A/2, settling run's end less the start run's estimate (mV) | +0.131, +0.147, +0.108 | +0.147, +0.128, +0.184 | -0.008, +0.038, +0.116 |
-| step seen by the transistors (ps) | 187.8 | 189.6 | 199.7 |
-| largest static difference, model against transistors (ps) | 14.35 | 15.47 | 7.13 |
+| error left by the divider restart, start run (ps) | -572 | -220 | -487 |
+| divider's release after the restart's REF0 rise, predicted by the start run and own in the run on transistors alone (ns) | 1.512, 1.486 | 1.939, 1.838 | 1.587, 1.561 |
+| offset of the divider's own release from the predicted instant, run on transistors alone (ps) | -46.6 | -61.4 | -32.8 |
+| DIV rise of the transistor divider, 10 to 90% (ps) | 67.1 | 82.5 | 57.4 |
+| change between the last two ten-cycle windows, settling run (ps) | 4.1 | 7.4 | 1.9 |
+| settled start of the trim DAC outputs zero, +A/2, -A/2, settling run's end less the start run's estimate (mV) | +0.131, +0.147, +0.108 | +0.150, +0.125, +0.194 | -0.008, +0.038, +0.116 |
+| step seen by the transistors (ps) | 185.8 | 183.8 | 199.0 |
+| largest static difference, model against transistors (ps) | 14.76 | 14.28 | 9.34 |
 | IDX faults, wrong sampler signs, wrong pump signs, both runs | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| start and end control voltage of the transistor run (V) | 0.6376, 0.6374 | 0.8733, 0.8728 | 0.7458, 0.7458 |
-| control voltage change across the window (mV) | -0.025 | -0.142 | +0.002 |
-| trim DAC output change across the window, zero, +A/2, -A/2 (mV) | -0.227, -0.021, +0.122 | -0.169, -0.245, +0.141 | -0.208, +0.019, -0.123 |
-| frequency error, first and last half of the window (ppm) | -4.0, -4.1 | +0.2, -16.5 | +6.8, +4.7 |
-| jitter of the window's last half (ps) | 4.29 | 3.79 | 4.80 |
+| start and end control voltage of the transistor run (V) | 0.6374, 0.6374 | 0.8730, 0.8728 | 0.7457, 0.7458 |
+| control voltage change across the window (mV) | -0.041 | -0.175 | +0.004 |
+| trim DAC output change across the window, zero, +A/2, -A/2 (mV) | -0.227, -0.021, +0.122 | -0.169, -0.246, +0.141 | -0.208, +0.019, -0.123 |
+| frequency error, first and last half of the window (ppm) | +5.8, -0.2 | +17.4, -8.4 | +6.9, +4.9 |
+| jitter of the window's last half (ps) | 4.28 | 3.52 | 4.80 |
 | supply power of the transistor run (mW) | 6.47 | 6.13 | 7.25 |
 
 The loop settles from the 0.2 ns step on the right pattern at every corner,
-and its response follows the model's within 8% of the step. The settling
+and its response follows the model's within 9% of the step. The settling
 run's divider stand-in opens the PFD at the instant that the start run
 predicts from the restart sweep. In the run on transistors alone the divider
-opened it itself, 32 to 63 ps before that prediction, in the short
+opened it itself, 33 to 61 ps before that prediction, in the short
 gap after edge 0 (section 4). The reference shift that takes out the restart
 error is ramped in between edge 0 and edge 1. The run on transistors alone
-starts in lock. Its control voltage moves by 0.142 mV or less across the
-window, its frequency error stays within 17 ppm, and no trim DAC output moves
-by more than 0.245 mV. The settling run's end differs from the start run's
-estimate of each trim DAC output by 0.184 mV or less. At ss_hot the start run
-captured the restart 0.152 of a VCO cycle from an edge with ring1 low, so it
+starts in lock. Its control voltage moves by 0.175 mV or less across the
+window, its frequency error stays within 18 ppm, and no trim DAC output moves
+by more than 0.246 mV. The settling run's end differs from the start run's
+estimate of each trim DAC output by 0.194 mV or less. At ss_hot the start run
+captured the restart 0.173 of a VCO cycle from an edge with ring1 low, so it
 was repeated with ring1 high (note 9.8). The deterministic jitter that
 remains is the pattern's own static error, each edge index's mean error after
 calibration. The lock plots (doc/plots/lock_*.png) and the tuning plot were
@@ -267,8 +302,9 @@ the run of commit b5e83c0, on schematics, and were not redrawn from this run.
 
 The 720 MHz mode was locked on transistors by `make lock-720`, which runs the
 loop testbench in mode 0 at tt. It ran once on the clean clone of commit
-617dc1f after the CI job above, on the same machine, and ended with exit 0
-(the testbench printed mode 0 and 720.0 MHz). Its figures are given in the
+617dc1f, before the oscillator gain was taken at the lock point, on the same
+machine, and ended with exit 0 (the testbench printed mode 0 and 720.0 MHz).
+It was not run again on commit 6f8eb75. Its figures are given in the
 next table (chip, noiseless transients, as at 960 MHz).
 
 | figure | 720 MHz, tt |
@@ -291,7 +327,7 @@ the settling run and 6.5 for the run on transistors alone.
 
 ## 2. Run time
 
-The minutes of each testbench in the run of commit 617dc1f are given in the
+The minutes of each testbench in the run of commit 6f8eb75 are given in the
 next table, as the span of its run folder's files while up to eight
 testbenches ran at once on the machine's 8 cores. Each runs one thread, so
 the span is close to its CPU time, with some waiting for a core in it. The
@@ -300,32 +336,37 @@ front end's report.
 
 | configuration | testbench | tt | ss_hot | ff_cold | samples | all corners |
 |---|---|---|---|---|---|---|
-| frontend | comparator | 0.6 | 0.5 | 0.9 | | 2.0 |
-| frontend | combiner | 0.2 | 0.2 | 0.2 | | 0.5 |
+| frontend | comparator | 0.2 | 0.2 | 0.5 | | 0.9 |
+| frontend | combiner | 0.2 | 0.2 | 0.2 | | 0.6 |
 | frontend | DRC, LVS and extraction of both cells | | | | | 0.1 |
 | frontend | fault layout_dummy_leg_shorted | | | | | under 0.1 |
-| hebedge | comparator | 0.5 | 0.5 | 1.0 | under 0.1 each (20 at tt) | 2.1, and 1.0 for the samples |
-| hebedge | delay | 0.9 | 1.1 | 1.3 | | 3.3 |
-| hebedge | osc | 1.1 | 1.4 | 1.0 | | 3.5 |
-| hebedge | divider | 1.5 | 1.6 | 1.9 | | 5.0 |
-| hebedge | restart | 3.5 | 3.5 | 3.3 | | 10.3 |
-| hebedge | cp | 0.8 | 0.8 | 0.9 | | 2.6 |
-| hebedge | bbflops | 0.9 | 0.9 | 1.1 | | 2.8 |
-| hebedge | startup | 0.2 | 0.2 | 0.2 | | 0.5 |
-| hebedge | model | 5.6 | 5.4 | 8.4 | | 19.4 |
-| hebedge | loop | 24.1 | 25.3 | 27.7 | | 77.1 |
+| hebedge | comparator | 0.2 | 0.2 | 0.5 | under 0.1 each (20 at tt) | 0.9, and 0.9 for the samples |
+| hebedge | delay | 1.1 | 1.1 | 1.5 | | 3.7 |
+| hebedge | osc | 1.0 | 1.2 | 1.0 | | 3.2 |
+| hebedge | divider | 1.5 | 1.3 | 1.7 | | 4.5 |
+| hebedge | restart | 3.3 | 3.0 | 3.3 | | 9.6 |
+| hebedge | cp | 0.8 | 0.7 | 1.0 | | 2.5 |
+| hebedge | bbflops | 0.9 | 0.7 | 1.1 | | 2.7 |
+| hebedge | startup | 0.2 | 0.1 | 0.2 | | 0.5 |
+| hebedge | model | 8.8 | 8.4 | 12.4 | | 29.6 |
+| hebedge | loop | 23.3 | 24.7 | 27.9 | | 75.9 |
 | hebedge | logic (no corner) | 0.7 | | | | 0.7 |
-| hebedge | fault comparator_bits_2_3_crossed, comparator | 0.5 | | | | 0.5 |
-| hebedge | fault logic_low_edges_swapped, logic | 0.9 | | | | 0.9 |
+| hebedge | fault comparator_bits_2_3_crossed, comparator | 0.2 | | | | 0.2 |
+| hebedge | fault logic_low_edges_swapped, logic | 1.1 | | | | 1.1 |
 | hebedge | fault logic_arm_at_capture, logic | 0.6 | | | | 0.6 |
-| hebedge | fault loopfilter_r1_half_length, model | 5.0 | | | | 5.0 |
+| hebedge | fault loopfilter_r1_half_length, model | 9.0 | | | | 9.0 |
 
-The whole CI job (Python set-up, 534 unit tests, the layouts and both
-sign-off configurations) took 36 minutes 15 seconds of wall time and 138.3
-CPU-minutes (136.7 user, 1.6 system). That is 61.7 CPU-minutes under the 200
-that a 2-core machine allows within the CI's 120 minutes. Against the run of
-commit f14dcbe, this run adds the restart testbench and the restart sweep in
-every block measurement. The run of commit f14dcbe took 33.9 minutes of wall
+The whole CI job (Python set-up, 596 unit tests, the layouts and both
+sign-off configurations) took 39 minutes 47 seconds of wall time and 147.3
+CPU-minutes (145.1 user, 2.2 system), on an 8-core machine with nothing else
+running. That is 52.7 CPU-minutes under the 200 that a 2-core machine allows
+within the CI's 120 minutes. Against the run of commit 617dc1f (36 minutes
+15 seconds, 138.3 CPU-minutes, 534 unit tests), the model testbench adds the
+edge balance of the trims (1.9 to 2.7 minutes a corner) and every block
+measurement reads its tuning points from 10 to 20 ns of each run and adds the
+lock pairs, while the comparator testbench lost its static spare. The run of
+commit 617dc1f added the restart testbench and the restart sweep in every
+block measurement to the run of commit f14dcbe. The run of commit f14dcbe took 33.9 minutes of wall
 time and 122.7 CPU-minutes (121.7 user, 1.0 system) with 424 unit tests, and
 the run of commit 0136d0d, with the same testbenches as f14dcbe, took 137.5
 CPU-minutes and 38.2 minutes on the same machine earlier the same day. The
@@ -342,14 +383,16 @@ the band plates warm from the point before (hebedge design failures, note
 1.17).
 
 The Python testbenches printed their own CPU-minutes in this run. In the
-loop testbench the block measurement took 4.53, 4.26 and 5.60 (2.71, 2.57 and
-3.57 in the run of commit f14dcbe, before the restart sweep), the start run
-2.37, 2.09 and 2.70, the settling run 7.46, 7.55 and 8.17 and the run on
-transistors alone 9.42, 8.67 and 10.71 at tt, ss_hot and ff_cold. At ss_hot
+loop testbench the block measurement took 5.07, 4.56 and 5.72 (4.53, 4.26 and
+5.60 in the run of commit 617dc1f), of which the tuning curves took 1.22,
+1.18 and 1.37 and the lock pairs 0.16, 0.12 and 0.11, the start run 1.93,
+2.04 and 2.34, the settling run 7.11, 7.85 and 8.54 and the run on
+transistors alone 8.90, 7.96 and 10.79 at tt, ss_hot and ff_cold. At ss_hot
 the first start run, with ring1 low (note 9.8), prints no minutes of its own.
-What codes_minutes (8.99) leaves after the figures printed before it gives
-that run about 2.3 more. The model testbench took 5.59, 5.35 and 8.32, the
-restart testbench 3.53, 3.45 and 3.30 and the logic testbench 0.66.
+What codes_minutes (8.84) leaves after the figures printed before it gives
+that run about 2 more. The model testbench took 8.71, 8.37 and 12.33, of
+which the edge balance took 2.04, 1.92 and 2.73, the restart testbench 3.25,
+3.01 and 3.27 and the logic testbench 0.67.
 
 ## 3. Set-up and use
 
@@ -766,10 +809,10 @@ the logic of commit ba2bad4, the first with the static pfd_arm.
 Five planted faults, each a patch that the sign-off applies to a copy, check
 that the checks catch a designer's slip. They are listed in the next table.
 
-| fault | slip | configuration | caught by | result in the run of commit 617dc1f |
+| fault | slip | configuration | caught by | result in the run of commit 6f8eb75 |
 |---|---|---|---|---|
 | comparator_bits_2_3_crossed | trim bits 2 and 3 crossed in the comparator's port list | hebedge | trim_dnl_typical | 8.14 LSB at tt |
-| loopfilter_r1_half_length | loop-filter resistor R1 drawn at half its length | hebedge | bandwidth_typical | 2.61 MHz at tt |
+| loopfilter_r1_half_length | loop-filter resistor R1 drawn at half its length | hebedge | bandwidth_typical | 2.87 MHz at tt |
 | logic_low_edges_swapped | the -A/2 comparator's edges swapped in the calibration logic | hebedge | logic_bench | 22 failed checks |
 | logic_arm_at_capture | pfd_arm raised at the REF0 rise that the divider captures, not a REF0 period before it | hebedge | logic_arm_timing | 36 arm timing errors |
 | layout_dummy_leg_shorted | the DAC's last leg bar joined to the dummy bar beside it | frontend | lvs | 40 nets in the layout against 41 in the schematic |
@@ -781,7 +824,7 @@ are aimed at rows held at tt alone, the trim DNL and the bandwidth there, and
 each reruns its testbench once. The rows trim_dnl and bandwidth hold every
 corner in the main run. The layout fault is drawn by a patch to the layout
 script, and `make layout` draws the GDS again in the copy. The sign-off run
-of commit 617dc1f applied all five, four in the loop's configuration and one
+of commit 6f8eb75 applied all five, four in the loop's configuration and one
 in the front end's, and caught each of them.
 
 ## 8. Documents
