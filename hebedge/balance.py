@@ -74,20 +74,6 @@ def trim_spare(needs, step_v, margin_v=OFFSET_V, top=model.TRIM_MAX):
     return min(needs) * step_v - margin_v, (top - max(needs)) * step_v - margin_v
 
 
-def expected_times(path, shift_v, amplitude_vpp, levels_v):
-    """Ideal REFM rise times in the cycle for decision levels (high, low) measured from each input's mean."""
-    omega = 2 * math.pi * blocks.REFERENCE_HZ
-    swings = [amplitude_vpp / 2 * path["inputs"][name]["gain"] for name in blocks.COMPARATORS]
-    high, low = levels_v
-    for level, swing in ((high, swings[1]), (-low, swings[2])):
-        if not 0 < level < swing:
-            raise BenchError(f"a decision level of {level:.4g} V is outside a {swing:.4g} V sine")
-    up = math.asin(high / swings[1])
-    down = math.asin(-low / swings[2])
-    angles = [0.0, up, math.pi - up, math.pi, math.pi + down, 2 * math.pi - down]
-    return [((angle - blocks.START_PHASE) % (2 * math.pi)) / omega for angle in angles]
-
-
 # ----------------------------------------------------------------------------
 # Transistor runs
 # ----------------------------------------------------------------------------
@@ -126,31 +112,14 @@ def trial_edges(setup, path, codes, run):
     taus = {}
     for copy, _ in blocks.SLICER_COPIES:
         trims = {blocks.SHORT[name]: codes[(copy, name)] for name in blocks.COMPARATORS}
-        found, spent = blocks.threshold_tau(dict(setup), trims, show=False)
+        found, spent = blocks.threshold_tau(setup, trims, show=False)
         minutes += spent
         for name in blocks.COMPARATORS:
             taus[(copy, name)] = found[name]
     thresholds, spent = blocks.slicer_thresholds(setup, path, taus, codes=codes, deck=f"balance_thresholds{run}")
     minutes += spent
-
-    omega = 2 * math.pi * blocks.REFERENCE_HZ
-    stop = (blocks.STOP_PHASE - blocks.START_PHASE) / omega
-    saves = [f"v(xpath_{copy}.refm)" for copy, _ in blocks.SLICER_COPIES]
-    name = f"balance_slicer{run}"
-    body = "\n".join([*blocks.slicer_deck(path, stop, thresholds, codes=codes), f".save {' '.join(saves)}",
-                      *blocks.control("set wr_singlescale", "run", f"wrdata {name}.txt {' '.join(saves)}")])
-    minutes += simulate(setup, name, body)
-    table = blocks.read_waves(setup["folder"] / f"{name}.txt", [copy for copy, _ in blocks.SLICER_COPIES])
-    shift = blocks.shift_volts(setup)
-    found = {}
-    for copy, amplitude in blocks.SLICER_COPIES:
-        levels = [shift + (codes[(copy, "high")] - blocks.TRIM_NOMINAL) * path["inputs"]["high"]["step"],
-                  -shift + (codes[(copy, "low")] - blocks.TRIM_NOMINAL) * path["inputs"]["low"]["step"]]
-        expected = expected_times(path, shift, amplitude, levels)
-        times = blocks.assign_edges(blocks.rises(table, copy, setup["vdd"] / 2), expected,
-                                    blocks.EDGE_EARLY, blocks.EDGE_LATE)
-        found[copy] = [(time + blocks.START_PHASE / omega) % blocks.PERIOD for time in times]
-    return found, minutes
+    found, spent = blocks.slicer_edges(setup, path, thresholds, codes=codes, deck=f"balance_slicer{run}")
+    return found, minutes + spent
 
 
 def model_codes(parameters):

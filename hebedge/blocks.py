@@ -170,14 +170,15 @@ def assign_edges(times, expected, early, late):
     return chosen
 
 
-def expected_angles(shift_v, amplitudes_v):
-    """Ideal phase of edges 0 to 5 for the comparator amplitudes (zero, high, low) in volts."""
+def expected_angles(levels_v, amplitudes_v):
+    """Ideal phase of edges 0 to 5 for the +-A/2 decision levels (high, low), each from its input's
+    mean, and the comparator amplitudes (zero, high, low) in volts."""
     _, high, low = amplitudes_v
-    for amplitude in (high, low):
-        if not shift_v < amplitude:
-            raise BenchError(f"a sine of {amplitude:.4g} V never reaches the {shift_v:.4g} V shift")
-    up = math.asin(shift_v / high)
-    down = math.asin(shift_v / low)
+    for level, amplitude in zip((levels_v[0], -levels_v[1]), (high, low)):
+        if not 0 < level < amplitude:
+            raise BenchError(f"a sine of {amplitude:.4g} V never reaches a decision level {level:.4g} V off its mean")
+    up = math.asin(levels_v[0] / high)
+    down = math.asin(-levels_v[1] / low)
     return [0.0, up, math.pi - up, math.pi, math.pi + down, 2 * math.pi - down]
 
 
@@ -786,27 +787,31 @@ def slicer_thresholds(setup, path, taus, codes=None, deck="blocks_thresholds"):
     return found, minutes
 
 
-def slicer_edges(setup, path, thresholds):
+def slicer_edges(setup, path, thresholds, codes=None, deck="blocks_slicer"):
     """Times of REFM rises 0 to 5 at each amplitude, from the upward mean crossing of the zero input.
 
     The sine starts at 120 degrees, just ahead of edge 2, and runs to just past edge 1, the
     shortest window that holds all six edges. The pad and every comparator input start at
     their steady-state values, because the coupling networks take microseconds to forget a
-    wrong start, and each trim DAC output at its steady periodic value at that phase.
+    wrong start, and each trim DAC output at its steady periodic value at that phase. Trim
+    codes are keyed (copy, comparator) as in slicer_deck, and the +-A/2 edges are looked for
+    where each code's trim step moves them.
     """
     inputs = path["inputs"]
+    codes = codes or {}
     omega = 2 * math.pi * REFERENCE_HZ
     stop = (STOP_PHASE - START_PHASE) / omega
     saves = [f"v(xpath_{name}.refm)" for name, _ in SLICER_COPIES]
-    body = "\n".join([*slicer_deck(path, stop, thresholds), f".save {' '.join(saves)}",
-                      *control("set wr_singlescale", "run", f"wrdata blocks_slicer.txt {' '.join(saves)}")])
-    minutes = simulate(setup, "blocks_slicer", body)
-    table = read_waves(setup["folder"] / "blocks_slicer.txt", [name for name, _ in SLICER_COPIES])
+    body = "\n".join([*slicer_deck(path, stop, thresholds, codes=codes), f".save {' '.join(saves)}",
+                      *control("set wr_singlescale", "run", f"wrdata {deck}.txt {' '.join(saves)}")])
+    minutes = simulate(setup, deck, body)
+    table = read_waves(setup["folder"] / f"{deck}.txt", [name for name, _ in SLICER_COPIES])
     shift = shift_volts(setup)
     found = {}
     for name, amplitude in SLICER_COPIES:
         swing = [amplitude / 2 * inputs[key]["gain"] for key in COMPARATORS]
-        angles = expected_angles(shift, swing)
+        moved = [(codes.get((name, key), TRIM_NOMINAL) - TRIM_NOMINAL) * inputs[key]["step"] for key in ("high", "low")]
+        angles = expected_angles((shift + moved[0], -shift + moved[1]), swing)
         expected = [((angle - START_PHASE) % (2 * math.pi)) / omega for angle in angles]
         times = assign_edges(rises(table, name, setup["vdd"] / 2), expected, EDGE_EARLY, EDGE_LATE)
         found[name] = [(time + START_PHASE / omega) % PERIOD for time in times]

@@ -2,6 +2,7 @@
 # model.py    phase-domain model of the hebedge loop
 # ============================================================================
 
+import itertools
 import math
 import random
 from bisect import bisect_right
@@ -1074,11 +1075,16 @@ class Chip:
 # Band search and preset tap
 # ----------------------------------------------------------------------------
 
-def search_count(parameters, mode, band, vctrl=None):
-    """FBCLK rises over 256 REF0 cycles with vctrl held, N = floor(256 f_vco / (f_ref sum(pattern)))."""
+def search_ratio(parameters, mode, band, vctrl=None):
+    """FBCLK rises that 256 REF0 cycles hold with vctrl held, 256 f_vco / (f_ref sum(pattern))."""
     vctrl = parameters.taps_v[1] if vctrl is None else vctrl
     frequency = Tuning(*parameters.bands[(mode, band)]).frequency(vctrl)
-    return int(math.floor(WINDOW_CYCLES * frequency / target_hz(parameters, mode) + 1e-9))
+    return WINDOW_CYCLES * frequency / target_hz(parameters, mode)
+
+
+def search_count(parameters, mode, band, vctrl=None):
+    """FBCLK rises over 256 REF0 cycles with vctrl held, N = floor(256 f_vco / (f_ref sum(pattern)))."""
+    return int(math.floor(search_ratio(parameters, mode, band, vctrl) + 1e-9))
 
 
 def preset_tap(count, thresholds=TAP_THRESHOLDS):
@@ -1092,11 +1098,31 @@ def preset_tap(count, thresholds=TAP_THRESHOLDS):
     return 0
 
 
+def nearest_band(counts):
+    """Band whose count is nearest 256, the lower band on a tie."""
+    return min(range(len(counts)), key=lambda b: (abs(counts[b] - SEARCH_TARGET), b))
+
+
 def band_search(parameters, mode, thresholds=TAP_THRESHOLDS):
     """Band whose count is nearest 256 (the lower band on a tie), the preset tap for its count, and the count."""
     counts = [search_count(parameters, mode, band) for band in range(BANDS)]
-    band = min(range(BANDS), key=lambda b: (abs(counts[b] - SEARCH_TARGET), b))
+    band = nearest_band(counts)
     return band, preset_tap(counts[band], thresholds), counts[band]
+
+
+def search_outcomes(parameters, mode, thresholds=TAP_THRESHOLDS):
+    """Every (band, tap) that band search can end on.
+
+    A window of 256 REF0 cycles counts the floor or the ceiling of the band's search ratio, by where it
+    starts in the FBCLK cycle, while band_search takes the floor.
+    """
+    ratios = [search_ratio(parameters, mode, band) for band in range(BANDS)]
+    options = [sorted({math.floor(x + 1e-9), math.ceil(x - 1e-9)}) for x in ratios]
+    found = set()
+    for counts in itertools.product(*options):
+        band = nearest_band(counts)
+        found.add((band, preset_tap(counts[band], thresholds)))
+    return found
 
 
 def lock_voltage(parameters, mode, band):

@@ -3,8 +3,6 @@
 # ============================================================================
 
 import dataclasses
-import itertools
-import math
 
 import cocotb
 from cocotb.triggers import Timer
@@ -65,24 +63,6 @@ def searched(settings, mode):
     return band, tap
 
 
-def reachable(settings, mode):
-    """(band, tap) pairs that band search can end on.
-
-    A window of 256 REF0 cycles counts the floor or the ceiling of 256 f / f_target FBCLK rises,
-    depending on where it starts in the FBCLK cycle, while the model's search takes the floor. In
-    the typical set of the model testbench at tt, band 6 of mode 1 counts 263.84 against the tap
-    threshold 264, so either count must be accepted.
-    """
-    exact = [model.WINDOW_CYCLES * model.Tuning(*settings.bands[(mode, band)]).frequency(settings.taps_v[1])
-             / model.target_hz(settings, mode) for band in range(model.BANDS)]
-    options = [sorted({math.floor(x + 1e-9), math.ceil(x - 1e-9)}) for x in exact]
-    found = set()
-    for counts in itertools.product(*options):
-        band = min(range(model.BANDS), key=lambda b: (abs(counts[b] - model.SEARCH_TARGET), b))
-        found.add((band, model.preset_tap(counts[band])))
-    return found
-
-
 def quiet(checks, bench):
     gap = bench.calibration_gap
     checks.check(gap is not None and gap >= SETTLE_CYCLES,
@@ -117,7 +97,7 @@ async def startup(dut, name, mode, absent=0):
     """Start-up to a self-test verdict, with the reference held off for `absent` cycles from reset."""
     settings = parameters()
     checks = Checks(name, dut._log)
-    outcomes = reachable(settings, mode)
+    outcomes = model.search_outcomes(settings, mode)
     bench = await start(dut, settings, mode=mode, knobs={"reference_present": not absent})
     if absent:
         await without_reference(checks, bench, absent)
@@ -537,7 +517,7 @@ async def count_error_search(dut):
     """Windows in lock one completion past the count-error limit, each way, send the sequence back to band search."""
     settings = parameters()
     checks = Checks("count_error_search", dut._log)
-    outcomes = reachable(settings, 1)
+    outcomes = model.search_outcomes(settings, 1)
     bench = await start(dut, settings, calibrate=False)
     checks.check(await bench.run(START_CYCLES, until=Bench.locked) is not None, "no lock from start-up")
 
@@ -577,7 +557,7 @@ async def mode_change(dut):
     checks.check(relock is not None, "no lock after the change to 720 MHz")
     checks.check(bench.level("mode") == 0, "mode pin still 1")
     checks.check("search" in bench.states, "the sequence did not run again")
-    bands = sorted({band for band, _ in reachable(settings, 0)})
+    bands = sorted({band for band, _ in model.search_outcomes(settings, 0)})
     checks.check(bench.level("band") in bands, f"band {bench.level('band')} at 720 MHz, model's search gives {bands}")
     await bench.run(8)
     checks.check(bench.last[2].idx_at_ref0 == 0 and abs(bench.last[2].frequency_hz / 720e6 - 1) < 1e-3,

@@ -111,35 +111,3 @@ def test_trim_spare_past_an_end_is_negative():
 def test_trim_spare_refuses_bad_input(needs, step):
     with pytest.raises(BenchError):
         balance.trim_spare(needs, step)
-
-
-# ----------------------------------------------------------------------------
-# Expected edges
-# ----------------------------------------------------------------------------
-
-def unit_path():
-    return {"inputs": {name: {"gain": 1.0} for name in blocks.COMPARATORS}}
-
-
-def test_expected_times_place_the_thirds():
-    """Levels of a quarter swing cross at 30 and 150 degrees (+A/2) and 210 and 330 degrees (-A/2)."""
-    omega = 2 * math.pi * blocks.REFERENCE_HZ
-    times = balance.expected_times(unit_path(), 0.2, 0.8, (0.2, -0.2))
-    start = blocks.START_PHASE / omega
-    found = [(t + start) % PERIOD for t in times]
-    for time, degrees in zip(found, (0, 30, 150, 180, 210, 330)):
-        assert time == pytest.approx(PERIOD * degrees / 360, abs=1e-15)
-
-
-def test_expected_times_follow_a_raised_threshold():
-    """A higher +A/2 level moves its rise later and its fall earlier."""
-    base = balance.expected_times(unit_path(), 0.2, 0.8, (0.2, -0.2))
-    raised = balance.expected_times(unit_path(), 0.2, 0.8, (0.22, -0.2))
-    assert raised[1] > base[1] and raised[2] < base[2]
-    assert raised[4:] == pytest.approx(base[4:], abs=1e-18)
-
-
-@pytest.mark.parametrize("levels", [(0.45, -0.2), (0.2, 0.05), (-0.1, -0.2)])
-def test_expected_times_refuse_a_level_the_sine_misses(levels):
-    with pytest.raises(BenchError):
-        balance.expected_times(unit_path(), 0.2, 0.8, levels)

@@ -229,10 +229,26 @@ def test_comparator_figures_negative_delay():
 
 
 def test_expected_angles():
-    angles = blocks.expected_angles(0.2, (0.4, 0.4, 0.4))
+    angles = blocks.expected_angles((0.2, -0.2), (0.4, 0.4, 0.4))
     assert np.degrees(angles) == pytest.approx([0, 30, 150, 180, 210, 330])
     with pytest.raises(BenchError):
-        blocks.expected_angles(0.2, (0.4, 0.19, 0.4))
+        blocks.expected_angles((0.2, -0.2), (0.4, 0.19, 0.4))
+
+
+def test_expected_angles_follow_a_raised_threshold():
+    """A higher +A/2 level moves its rise later and its fall earlier, and leaves the -A/2 edges."""
+    base = blocks.expected_angles((0.2, -0.2), (0.4, 0.4, 0.4))
+    raised = blocks.expected_angles((0.22, -0.2), (0.4, 0.4, 0.4))
+    assert raised[1] > base[1] and raised[2] < base[2]
+    assert raised[4:] == pytest.approx(base[4:], abs=1e-15)
+    lowered = blocks.expected_angles((0.2, -0.18), (0.4, 0.4, 0.4))
+    assert lowered[4] < base[4] and lowered[5] > base[5]
+
+
+@pytest.mark.parametrize("levels", [(0.45, -0.2), (0.2, 0.05), (-0.1, -0.2)])
+def test_expected_angles_refuse_a_level_the_sine_misses(levels):
+    with pytest.raises(BenchError):
+        blocks.expected_angles(levels, (0.8, 0.4, 0.4))
 
 
 def test_assign_edges():

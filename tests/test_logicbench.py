@@ -8,6 +8,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from hebedge import model
 from tb import harness, logicbench, selftest, simulation
 from tb.domains import unsafe_crossings
 from tb.logicbench import BenchError, cell_counts, load_parameters, tally
@@ -328,11 +329,12 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 # Band search outcomes
 # ----------------------------------------------------------------------------
 
-def test_reachable_takes_both_counts_of_a_window():
+def test_search_outcomes_take_both_counts_of_a_window():
     """Band 6 of mode 1 counts 263.84 in the typical set, either side of the 264 tap threshold."""
-    from tb import cases, logicbench
+    from tb import logicbench
 
     settings = logicbench.load_parameters()
-    assert cases.reachable(settings, 1) == {(6, 0), (6, 1)}
-    assert cases.reachable(settings, 0) == {(3, 2)}
-    assert cases.searched(settings, 1) in cases.reachable(settings, 1)
+    assert model.search_outcomes(settings, 1) == {(6, 0), (6, 1)}
+    assert model.search_outcomes(settings, 0) == {(3, 2)}
+    band, tap, _ = model.band_search(settings, 1)
+    assert (band, tap) in model.search_outcomes(settings, 1)

@@ -1036,3 +1036,30 @@ def test_model_and_rtl_agree_on(name):
 def test_package_constant_missing_fails():
     with pytest.raises(AssertionError, match="not in the RTL's package"):
         package_constant("NO_SUCH_CONSTANT")
+
+
+# ----------------------------------------------------------------------------
+# Band search outcomes over the window's count
+# ----------------------------------------------------------------------------
+
+def ratios_of(monkeypatch, ratios):
+    ratios = list(ratios) + [400.0 + n for n in range(model.BANDS - len(ratios))]
+    monkeypatch.setattr(model, "search_ratio", lambda parameters, mode, band, vctrl=None: ratios[band])
+
+
+def test_search_outcomes_at_a_tap_threshold(monkeypatch):
+    """263.84 counts 263 or 264, on either side of the 264 threshold: taps 1 and 0 of band 1."""
+    ratios_of(monkeypatch, [230.0, 263.84])
+    assert model.search_outcomes(None, 1) == {(1, 1), (1, 0)}
+
+
+def test_search_outcomes_of_an_exact_count(monkeypatch):
+    ratios_of(monkeypatch, [230.0, 250.0])
+    assert model.search_outcomes(None, 1) == {(1, 1)}
+
+
+def test_search_outcomes_between_two_bands(monkeypatch):
+    """251.5 and 260.5: band 1 only where it counts 260 and band 0 counts 251, a tie keeps the lower band,
+    and band 0's two counts fall either side of a 252 threshold."""
+    ratios_of(monkeypatch, [251.5, 260.5])
+    assert model.search_outcomes(None, 1, thresholds=(238, 252, 264)) == {(1, 1), (0, 1), (0, 2)}
