@@ -1156,6 +1156,22 @@ band 3 at ff_cold with 0.73 per volt), and their ratio of 1.96 leaves the
 on the schematic, and the sign-off run of commit 58354ec gave the same
 bandwidths.
 
+7.9 Lock pair read off the tuning curve
+--------------------------------------
+
+The first pair of oscillator runs 15 mV either side of the lock voltage was
+read from 10 to 20 ns of each run, while the tuning points were read from 2.5
+to 9 ns. Over its first 10 ns the ring's frequency still falls by 0.07 to
+0.21% (band 6 at tt), most at low control voltages, so in a `signoff sim` run
+of the model testbench at tt the pair sat about 0.17% below the points beside
+it and the segments on either side leaned (474, 598, 660 and 634 MHz/V in
+mode 1, and a release error of -1.93% against -1.32% before). A pair read
+from 2.5 ns gave a slope 1.2% lower (589 against 596 MHz/V). Every tuning
+point and pair is now read from 10 to 20 ns, where the frequency was within
+0.02% of its value from 20 to 30 ns, and the segments read 492, 600, 619 and
+637 MHz/V. The tuning curves cost 1.1 to 1.4 CPU-minutes a corner instead of
+about 0.7.
+
 8. Control logic
 ================
 
@@ -1243,7 +1259,8 @@ window of 256 REF0 cycles counts 263 or 264 FBCLK rises by where it starts,
 and the model's search takes the floor. Either tap is inside the release
 error that the thresholds were chosen for, which the model takes over every
 count of the band. The testbench now accepts each band and tap that band
-search can end on with every band's count at its floor or ceiling, and the
+search can end on with every band's count at its floor or ceiling (the
+model's search_outcomes), and the
 calibration check that follows uses the band that the RTL found.
 
 9. Layout

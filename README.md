@@ -170,7 +170,9 @@ The model's oscillator gain is taken at each lock point from a pair of
 oscillator runs 15 mV either side of it, with the band plates settled, in
 place of the chord between tuning points 0.175 V apart. The next table gives
 it with the chord that it replaced and the bandwidth that the model finds on
-it, with the margin to the nearer end of 3 to 6 MHz.
+it, with the margin to the nearer end of 3 to 6 MHz. The gains come from the
+oscillator's schematic in the model testbench of this run, and the bandwidths
+from the model.
 
 | corner, mode | band, lock voltage (V) | gain at the lock point (MHz/V) | chord (MHz/V) | bandwidth (MHz) | margin |
 |---|---|---|---|---|---|
@@ -212,8 +214,9 @@ tools/noise_plot.py from the model testbench of this run.
 
 The trim spare is taken at the codes that balance each +-A/2 comparator's
 two REFM rises on transistors (hebedge design failures, note 5.13), with a
-10 mV offset against the trim at each end. The spare at each end is given in
-the next table, in millivolts.
+10 mV offset against the trim at each end. The spare at each end, from the
+model testbench of this run on the extracted comparator and combiner, is
+given in the next table, in millivolts.
 
 | corner | +A/2 low end | +A/2 high end | -A/2 low end | -A/2 high end |
 |---|---|---|---|---|
