@@ -363,7 +363,11 @@ The whole CI job (Python set-up, 596 unit tests, the layouts and both
 sign-off configurations) took 39 minutes 47 seconds of wall time and 147.3
 CPU-minutes (145.1 user, 2.2 system), on an 8-core machine with nothing else
 running. That is 52.7 CPU-minutes under the 200 that a 2-core machine allows
-within the CI's 120 minutes. Against the run of commit 617dc1f (36 minutes
+within the CI's 120 minutes. The CI job of commit a4c763e, after a refactor
+of the edge reader and the band search's outcomes, printed every row's values
+as this run did, with 598 unit tests, in 34 minutes 5 seconds and 131.5
+CPU-minutes (129.5 user, 1.9 system) on the same machine with nothing else
+running. Against the run of commit 617dc1f (36 minutes
 15 seconds, 138.3 CPU-minutes, 534 unit tests), the model testbench adds the
 edge balance of the trims (1.9 to 2.7 minutes a corner) and every block
 measurement reads its tuning points from 10 to 20 ns of each run and adds the
