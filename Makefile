@@ -10,7 +10,7 @@ LOCK    := build/lock
 PLOTS   := build/plots
 LOCKS   ?= $(LOCK)
 
-.PHONY: setup layout layout-plots lock lock-720 plots test unit signoff crossings fine-step logic-faults logic-parameters clean
+.PHONY: setup layout layout-plots lock lock-720 plots flow flow-plot test unit signoff crossings fine-step logic-faults logic-parameters clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -49,6 +49,17 @@ lock-720: setup layout
 plots:
 	signoff sim $(CONFIG) osc --corner tt --out $(PLOTS)/osc
 	$(PYTHON) tools/plots.py --osc $(PLOTS)/osc --lock $(LOCKS) --out doc/plots
+
+# ----------------------------------------------------------------------------
+# Control logic through the stock OpenROAD flow, and a picture of it
+# ----------------------------------------------------------------------------
+
+flow: setup
+	@echo "flow: the control logic through the stock OpenROAD flow into build/flow (about 15 minutes)"
+	$(PYTHON) -m flow.run
+
+flow-plot:
+	$(PYTHON) tools/layout_plot.py hebedge_logic --gds build/flow --out doc/plots --size 700
 
 # ----------------------------------------------------------------------------
 # Tests: measurement code, then the whole sign-off

@@ -160,6 +160,17 @@ foreach mode 1 0
     let delay = (rise[0] - tref)*1e9
     let rerr  = (rise[0] - tref - place*per)*1e12
 
+    * FBCLK around edge 0 (the sixth rise), where the logic's alignment check
+    * samples it with REF0 in lock
+    let t5 = rise[4]
+    let t0 = rise[5]
+    meas tran tfbr when v(fbclk)=$vh rise=1 td=$&t5
+    meas tran tfbf when v(fbclk)=$vh fall=1 td=$&t0
+    let before = (t0 - tfbr)*1e9
+    let after  = (tfbf - t0)*1e9
+    set before$mode = "$&before"
+    set after$mode  = "$&after"
+
     let wrong = 0
     let k = 0
     while k < 12
@@ -194,6 +205,8 @@ foreach mode 1 0
     set errors = "$&total"
     set restart$mode = 1e6
     set delay$mode   = 0
+    set before$mode  = -1
+    set after$mode   = -1
   end
   destroy all
 end
@@ -351,6 +364,11 @@ echo "restart_delay_m1_ns = $delay1"
 echo restart in mode 0 at 720 MHz
 echo "restart_error_ps = $restart0"
 echo "restart_delay_m0_ns = $delay0"
+echo FBCLK around edge 0, mode 1 then mode 0
+echo "fbclk_before_ns = $before1"
+echo "fbclk_before_ns = $before0"
+echo "fbclk_after_ns = $after1"
+echo "fbclk_after_ns = $after0"
 echo "idx_errors = $errors"
 .endc
 

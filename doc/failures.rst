@@ -1400,3 +1400,71 @@ spur, trim ends and calibrations unchanged, and the logic testbench passed
 every case. The logic testbench holds no case whose calibration dithers, so
 the RTL's limit is run only by the self-test cases around the model. The sign-off run of commit f14dcbe then printed no self-test
 error at any corner and every other figure as before.
+
+10. Logic flow
+==============
+
+The figures of this section come from OpenSTA on the synthesised netlist of
+the control logic with the slow and fast Liberty and the SDC (ideal clocks,
+no wires), or from the stock OpenROAD flow, as each note says.
+
+10.1 CSN's release timed against an SCK fall that never comes
+--------------------------------------------------------------
+
+The first SDC gave CSN an input delay against the SCK fall, because the
+master drives it half an SCK period before the first rise. OpenSTA then
+checked CSN's release (the frame reset of the shift register and MISO)
+against that same fall for removal, and every falling-edge flop of the SPI
+output missed it by 0.51 ns at the slow corner (1.25 ns removal time). SCK
+idles low while CSN moves, so no such fall exists, and the first SCK edge of a
+frame is the rise half a period later. The hold side of every path from csn
+is now a false path and its recovery against the next edge stays timed (45 ns
+of slack before the flow).
+
+10.2 A Gray crossing lost its top bit to register merging
+---------------------------------------------------------
+
+The first SDC named the source of each Gray crossing by its registers
+(u_fbclk.completions_gray and the comparator counts' Gray registers). Yosys
+merges registers that hold the same value, and the top bit of a Gray count
+equals the top bit of its binary count, so bit 11 of the pattern count came
+from completions[11] and bits 2 of the comparator counts from their binary
+registers. Those three paths fell outside the crossing's max delay and were
+timed as ordinary paths between FBCLK (15 ns) and REF0 (50 ns), against the
+5 ns edge spacing that the two periods make, which exists nowhere on the
+chip. Each crossing now names its source by its clock, so every path into the
+synchroniser's first stage is covered whatever register synthesis keeps.
+
+10.3 FBCLK timed as its own clock edge into the alignment check
+---------------------------------------------------------------
+
+The alignment check samples the fbclk port with REF0, and the port is also
+FBCLK's clock source. With an input delay on the port, OpenSTA timed two paths
+into the check's first flop, the input delay against REF0 and FBCLK's own clock
+edge against REF0, and the second gave a hold slack of -0.07 ns at the fast
+corner for a relation that only the divider's timing sets. The path from the
+clock fbclk into that synchroniser is now a false path, and the window is held
+by the input delays alone (49.5 ns max from the REF0 rise before, 2.0 ns min).
+
+10.4 FBCLK rises with DIV edge 0 in the 720 MHz mode
+-----------------------------------------------------
+
+The budget of the alignment check asks the divider to raise FBCLK at least
+0.5 ns before DIV edge 0, where REF0 samples it in lock. The divider
+testbench, which now measures FBCLK around DIV edge 0 in a running pattern
+after a restart, gave 1.14, 1.17 and 1.12 ns in the 960 MHz mode at tt, ss_hot
+and ff_cold, but 0.095, 0.132 and 1.47 ns in the 720 MHz mode, and FBCLK
+fell 2.80, 4.21 and 2.78 ns after the edge there (the divider testbench alone
+under `signoff sim`, schematic, outside CI). In mode 0 the index state moves
+on a VCO fall (the half-period extension), and the FBCLK flop samples its
+decode on the next VCO rise, about half a period later (0.69 ns at 720 MHz)
+less the ring flop's and the decode's delays. At ff_cold the decode arrives
+in time and FBCLK rises one VCO period ahead of DIV edge 0. At tt and ss_hot
+it misses that rise and FBCLK moves with DIV edge 0, and at ss_hot the fall
+also comes a clock late. The FBCLK flop's capture in mode 0 is therefore a
+race whose outcome depends on the corner. The alignment check still reads
+FBCLK high, because the logic's clock tree delays its sample. Fix: not yet
+made. The FBCLK flop needs its mode-0 input a whole VCO period ahead of the
+rise that takes it (for example the decode of the state before the
+half-period extension), and the row fbclk_window_before stands in the
+pending list until then.

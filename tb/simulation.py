@@ -23,8 +23,9 @@ def sources():
     return [ROOT / "rtl" / f"{name}.sv" for name in SOURCES]
 
 
-def simulate(folder, test_module, parameters, cases=None):
-    """Build the RTL in Icarus, run the cocotb tests of `test_module` and return each case's record."""
+def simulate(folder, test_module, parameters, cases=None, files=None, defines=None):
+    """Build the RTL (or `files`, a netlist with its cell models) in Icarus, run the cocotb tests of
+    `test_module` and return each case's record."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise SimulationError("iverilog or vvp is not on the path")
     from cocotb_tools.runner import get_runner
@@ -42,8 +43,8 @@ def simulate(folder, test_module, parameters, cases=None):
     build = folder / "sim_build"
     log = folder / "simulation.log"
     try:
-        runner.build(sources=sources(), hdl_toplevel=TOP, build_args=["-g2012"], build_dir=build,
-                     always=True, log_file=folder / "build.log")
+        runner.build(sources=files or sources(), hdl_toplevel=TOP, build_args=["-g2012"], build_dir=build,
+                     defines=defines or {}, timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
         path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH", "")]))
         runner.test(test_module=test_module, hdl_toplevel=TOP, build_dir=build, test_dir=folder,
                     testcase=cases, log_file=log,

@@ -13,7 +13,7 @@ import klayout.lay as lay
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
-def draw(gds, png, size):
+def draw(gds, png, size, layers=None):
     if not gds.exists():
         raise SystemExit(f"no layout: {gds}")
     if not LAYER_PROPERTIES.exists():
@@ -24,6 +24,11 @@ def draw(gds, png, size):
     view.set_config("text-visible", "true")
     view.load_layout(str(gds))
     view.load_layer_props(str(LAYER_PROPERTIES))
+    if layers:
+        shown = set(layers)
+        for layer in view.each_layer():
+            layer.visible = f"{layer.source_layer}/{layer.source_datatype}" in shown
+        view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
@@ -39,9 +44,11 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", default="doc/plots")
     parser.add_argument("--size", type=int, default=900, help="longer side in pixels")
+    parser.add_argument("--layers", help="only these GDS layers, as 68/20,69/20")
     args = parser.parse_args(argv)
+    layers = args.layers.split(",") if args.layers else None
     for cell in args.cells:
-        box = draw(Path(args.gds) / f"{cell}.gds", Path(args.out) / f"layout_{cell}.png", args.size)
+        box = draw(Path(args.gds) / f"{cell}.gds", Path(args.out) / f"layout_{cell}.png", args.size, layers)
         print(f"{cell}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
 
 

@@ -433,6 +433,9 @@ repeats its start run and its run on transistors alone at a 5 ps maximum step
 (about 60 CPU-minutes). `make lock-720` runs the loop testbench once in the
 720 MHz mode at tt (HEBEDGE_MODE=0) into build/lock-720, and the testbench
 prints the mode and output frequency that it ran (mode, output_mhz).
+`make flow` runs the control logic through the stock OpenROAD flow into
+build/flow (flow/run.py, the same script as the testbench flow) and
+`make flow-plot` then draws doc/plots/layout_hebedge_logic.png from its GDS.
 `make logic-faults` runs the logic testbench on each deliberate test bug of
 the logic (about 4 CPU-minutes, section 7). `make logic-parameters
 RUN=<folder> SOURCE="<run>"` writes the logic testbench's typical parameters
@@ -642,20 +645,86 @@ low, and SCK). Each releases rst_n through a two-flop reset synchroniser of
 its own, so a reset is asserted at once and released on a clock edge of the
 domain it resets. The comparator clocks stop with the reference, so their
 counters stay reset until the reference returns. A written setting reaches
-REF0 four REF0 cycles after the sixteenth SCK rise of its frame. The crossings
-and the scheme of each are listed in the next table.
+REF0 four REF0 cycles after the sixteenth SCK rise of its frame. The SDC
+(flow/constraint.sdc) declares the clocks in the next table.
 
-| from | to | signals | scheme |
+| clock | port | period (ns) | reason for the period |
 |---|---|---|---|
-| rst_n | every clock | reset | asserted at once, released by the domain's reset synchroniser |
-| FBCLK | REF0 | ref_lost | asserts the REF0 core reset at once, released by its synchroniser |
-| csn | SCK | frame reset of the shift register and MISO | released by the master half an SCK period before the first rise |
-| REF0 | VCO (divider) | pfd_arm | static level into the divider's release latch, settled a whole REF0 period before the captured REF0 rise |
-| FBCLK | REF0 | pattern completions (12 bits, Gray) | two-flop synchroniser a bit |
-| FBCLK | REF0 | fbclk level | two-flop synchroniser |
-| high, low | FBCLK | comparator counts (3 bits each, Gray) | two-flop synchroniser a bit |
-| REF0, FBCLK | SCK | status bits, working codes, trims and state | two-flop synchroniser a bit, each bit from a flop (status registered in REF0, ref_lost from FBCLK) |
-| SCK | REF0 | settings (mode, icp, enables, rerun, start codes and trims, 32 bits) | word held by the SCK side for at least a frame, taken when two resolved REF0 samples agree |
+| ref0 | ref0 | 50 | the 20 MHz reference |
+| fbclk | fbclk | 15 | one pattern at the VCO's clamp in its fastest band (1.9 GHz at ff_cold, 19 ns in the 720 MHz pattern), with margin |
+| high, low | high, low | 50 | the +-A/2 comparators, one rise a reference cycle |
+| sck | sck | 100 | SPI at up to 10 MHz |
+
+Every clock carries 0.1 ns of uncertainty and a 0.2 ns transition, every
+cell and wire delay is derated by 5% (late paths 1.05, early paths 0.95), and
+the internal resets are timed for recovery and removal in their own domains.
+The crossings, the scheme of each and the constraint that covers it are
+listed in the next table. No crossing is covered by an asynchronous clock
+group.
+
+| from | to | signals | scheme | constraint |
+|---|---|---|---|---|
+| rst_n | every clock, and rstb | reset | asserted at once, released by the domain's reset synchroniser | false path from rst_n |
+| FBCLK | REF0 | ref_lost | asserts the REF0 core reset at once, released by its synchroniser | false path from fbclk into the core reset synchroniser |
+| csn | SCK | frame reset of the shift register and MISO | released by the master half an SCK period before the first rise, with SCK idle low | input delay against the SCK fall (recovery timed), false hold path (no edge to remove against) |
+| REF0 | VCO (divider) | pfd_arm | static level into the divider's release latch, settled a whole REF0 period before the captured REF0 rise | max delay of half a REF0 period to the port |
+| FBCLK | REF0 | pattern completions (12 bits, Gray) | two-flop synchroniser a bit | max delay of one FBCLK period (15 ns) without clock latency, false hold path |
+| FBCLK | REF0 | fbclk level | two-flop synchroniser, sampled inside FBCLK's high pulse in lock | timed as data from REF0 (next table) |
+| high, low | FBCLK | comparator counts (3 bits each, Gray) | two-flop synchroniser a bit | max delay of one FBCLK period without clock latency, false hold path |
+| REF0, FBCLK | SCK | status bits, working codes, trims and state | two-flop synchroniser a bit, each bit from a flop (status registered in REF0, ref_lost from FBCLK) | false path to the first stage |
+| SCK | REF0 | settings (mode, icp, enables, rerun, start codes and trims, 32 bits) | word held by the SCK side for at least a frame, taken when two resolved REF0 samples agree | max delay of 45 ns (under one REF0 period) without clock latency, false hold path |
+
+Synthesis merges the top bit of each Gray count with the top bit of its
+binary count, so the Gray crossings name their source by its clock rather
+than by its registers (hebedge design failures, note 10.2).
+
+The paths between the logic and the transistors have the budgets in the next
+table, each held by the SDC. Times are taken from REF0's rise at the logic's
+ref0 port.
+
+| path | budget | SDC |
+|---|---|---|
+| bb[2:0] from the samplers, taken on REF0's fall | settled 22.5 ns after the rise: edge 2 comes at 21.7 ns at the latest (reset trims, 0.96 Vpp, 3-sigma offset) and the sampler adds up to 0.8 ns | input delay 22.5 ns max, 0 min |
+| bb[5:3], taken on the next rise | settled 47.5 ns after the rise (edge 5 at 46.7 ns at the latest) and not before the fall at 25 ns | input delay 47.5 ns max, 25 ns min |
+| fbclk level into the alignment check | FBCLK high from 0.5 ns before to 2.0 ns after the rise in lock | input delay 49.5 ns max (from the rise before), 2.0 ns min |
+| sync and rstb into the divider's REF0 flop | settled within half a REF0 period, and not before 0.3 ns past the launching rise (that flop's hold and removal, and the REF0 wire between them) | max delay 25 ns, min delay 0.3 ns |
+| pfd_arm | settled within half a REF0 period, a level at the release | max delay 25 ns |
+| preset | off 2.8 ns after the rise, 0.5 ns before the first pump pulse of a restart (REFM edge 1 at 3.3 ns at the earliest) | max delay 2.8 ns |
+| mode, band, tap, trims, icp, lock, ref_lost | static levels, settled within half a REF0 period | max delay 25 ns |
+| mosi, csn | the master drives them within 5 ns of an SCK fall | input delay against the SCK fall, 5 ns max, 0 min |
+| miso | changes on SCK falls, taken by the master on the rise with 10 ns of set-up | output delay 10 ns against the SCK rise |
+
+The divider's side of the fbclk window is held by two rows of the divider
+testbench, fbclk_window_before (FBCLK's rise at least 0.5 ns ahead of DIV
+edge 0 in a running pattern) and fbclk_window_after (its fall at least 2.0 ns
+after it), in each mode at every corner. In lock DIV edge 0 meets REFM edge
+0, which comes with REF0's rise. In the 960 MHz mode FBCLK rises 1.12 to 1.17
+ns ahead and falls 3.13 to 3.18 ns after. In the 720 MHz mode the FBCLK flop
+takes the index state, which moves on a VCO fall, about half a VCO period
+after it changes, and at tt and ss_hot it takes it one clock late, so FBCLK
+rises only 0.095 and 0.132 ns ahead of DIV edge 0 (1.47 ns at ff_cold) and,
+at ss_hot, falls 4.21 ns after it. The row fbclk_window_before therefore
+stands in signoff/pending (hebedge design failures, note 10.4). The
+alignment check still reads FBCLK high in that mode because the logic's clock
+tree delays its sample by 0.45 to 1.23 ns after REF0 reaches the ref0 port,
+but no budget holds that.
+
+The control logic goes through the kit's stock OpenROAD flow (under
+$FLOW_HOME, platform sky130hd) by one script, flow/run.py (`make flow`, and
+the testbench flow of signoff/hebedge.toml). The script runs the flow's make
+with flow/config.mk and then its drc target (KLayout on the final GDS), and
+reads its reports: the detailed router's DRC count and antenna count, the
+KLayout DRC count, and each corner's worst setup and hold slack, which
+flow/corner_slack.tcl writes at the end of the flow's final report on the
+extracted parasitics. It then runs the logic testbench's reset test in Icarus
+on the flow's final netlist with the kit's cell models (FUNCTIONAL, unit
+delay). A missing report, metric or line that does not parse fails the
+testbench. The flow repairs the slow corner (ss, 100 C, 1.60 V) and the fast
+corner (ff, -40 C, 1.95 V) together, with 0.1 ns of setup and hold margin.
+The slow Liberty is the kit's slowest at 1.60 V, below the specification's
+1.71 V, and its 100 C is below 125 C. The flow's own `make lvs` is not used.
+
+FLOW_RESULTS_PLACEHOLDER
 
 ## 7. Verification
 
