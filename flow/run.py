@@ -87,8 +87,11 @@ def make(work, *targets):
     home = os.environ.get("FLOW_HOME")
     if not home or not (Path(home) / "Makefile").exists():
         raise FlowError("FLOW_HOME does not hold the OpenROAD flow")
+    # More threads do not lower the flow's CPU time, and two leave the other cores to the
+    # simulations that run beside it.
+    threads = min(2, os.cpu_count() or 1)
     command = ["make", "-C", home, f"DESIGN_CONFIG={CONFIG}", f"PROJECT={ROOT}", f"WORK_HOME={work}",
-               f"NUM_CORES={os.cpu_count() or 1}", *targets]
+               f"NUM_CORES={threads}", *targets]
     # abc hangs where TMPDIR is long
     environment = dict(os.environ, TMPDIR="/tmp")
     log = work / f"make_{'_'.join(targets) or 'flow'}.log"

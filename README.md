@@ -724,7 +724,27 @@ corner (ff, -40 C, 1.95 V) together, with 0.1 ns of setup and hold margin.
 The slow Liberty is the kit's slowest at 1.60 V, below the specification's
 1.71 V, and its 100 C is below 125 C. The flow's own `make lvs` is not used.
 
-FLOW_RESULTS_PLACEHOLDER
+The figures of the flow in the next table come from the flow testbench run
+alone under `signoff sim` (routed layout, both corners in one run, outside
+CI), on the same flow files and RTL as the CI job named in section 1.
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack (ns) | 0.164 | 0.533 |
+| worst hold slack (ns) | 0.343 | 0.086 |
+
+The detailed router, the antenna check and KLayout's DRC of the final GDS
+found no violation, and the reset test on the routed netlist left no output
+unknown. The routed logic holds 3984 cells (694 flops, 1040 tap cells, 100
+clock buffers and 147 timing repair buffers) in 36651 um2 of cells on a core
+of 77722 um2 (282.7 x 282.7 um die), a utilisation of 47.2%. The worst setup
+path is preset, 0.164 ns inside its 2.8 ns budget at the slow corner, of
+which REF0's clock tree takes 1.23 ns and the flop 1.17 ns. The worst hold
+path is a removal check of the REF0 core reset at the fast corner. The
+picture (doc/plots/layout_hebedge_logic.png, `make flow-plot`) shows li1 and
+metal 1 to 4 of the final GDS.
+
+![routed control logic](doc/plots/layout_hebedge_logic.png)
 
 ## 7. Verification
 
