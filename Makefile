@@ -55,7 +55,7 @@ plots:
 # ----------------------------------------------------------------------------
 
 flow: setup
-	@echo "flow: the control logic through the stock OpenROAD flow into build/flow (about 15 minutes)"
+	@echo "flow: the control logic through the stock OpenROAD flow into build/flow (about 20 minutes on two threads)"
 	$(PYTHON) -m flow.run
 
 flow-plot:

@@ -359,6 +359,22 @@ its cause was not found. The deterministic jitter read 4.55, 6.78 and 4.75
 ps against 4.95, 7.12 and 5.45 ps in the job of commit dc96e9c. The outputs'
 change across the window is printed at every corner, and no row holds it.
 
+1.19 Model testbench cut off by its time-out on a slower machine
+----------------------------------------------------------------
+
+The first CI job of commit 649a585 (the logic flow) on a clean clone failed
+every row of the model testbench at all three corners, because signoff ended
+the testbench at its 20-minute time-out, and the loop-filter fault then
+failed as well. The machine of that job ran the testbenches that the change
+left alone 2 to 3 times slower than the machine of the job of commit 6f8eb75:
+the restart testbench took 8.5 minutes a corner against 3.0 to 3.3, the edge
+balance 4.5 against 1.9 to 2.7, and the model testbench's block measurement
+alone took about 18 minutes against about 5. The whole job took 93.7 minutes
+of wall time and 372 CPU-minutes, with the three model testbenches cut off.
+The time-outs are now 45 minutes for the model testbench, 20 for the restart
+testbench and 10 for the logic testbench, and the flow runs on two threads
+so that it leaves the other cores to the simulations beside it.
+
 2. Oscillator
 =============
 

@@ -32,16 +32,19 @@ trims each comparator's threshold from the bang-bang signs of its two edges.
 
 ## 1. Results
 
-The figures below come from the CI job of commit 6f8eb75 (`.ci/run`, which
+The figures below come from the CI job of commit 90898a7 (`.ci/run`, which
 runs `make test`, that is the Python set-up, the unit tests, the layouts and
 then `signoff run` on signoff/frontend.toml and signoff/hebedge.toml). It ran
-on a clean clone with an empty HOME on 2026-12-22, on an 8-core machine with
+on a clean clone with an empty HOME on 2026-12-23, on an 8-core machine with
 nothing else running, and ended with exit code 0. The front end's
 configuration ended SIGNOFF PASS. The loop's configuration ended SIGNOFF OPEN
-and is not signed off. Of its 53 rows 50 passed, and the three rows of the
-logic flow (logic_violations, logic_setup and logic_hold) are open because the
-OpenROAD flow of the control logic is not built, so no violation count or
-slack exists yet. All five planted faults were caught (section 7). The
+and is not signed off. Of its 56 rows 55 passed, and the one row open is
+fbclk_window_before, the divider's side of the logic's alignment window in
+the 720 MHz mode (section 6), which stands in signoff/pending. The logic
+flow's rows (logic_violations, logic_setup and logic_hold) and the routed
+netlist's reset test are met. All five planted faults were caught (section
+7). Every row that this job shares with the CI job of commit 6f8eb75 printed
+the same values, so the tables below hold for both. The
 comparator and the edge combiner are simulated in every testbench of both
 configurations as Magic extracts them from their drawn layouts (capacitance
 only), and every other block from its schematic with junction areas and
@@ -86,7 +89,7 @@ by up to 3.3 dB (at ss_hot, better) and the deterministic jitter by -2.7 to
 +2.8 ps. The least trim spare, at the +A/2 trim's high end at ss_hot, fell
 from 2.34 to 1.39 mV.
 
-The block rows of the run of commit 6f8eb75 are listed in the next table.
+The block rows of the CI job of commit 90898a7 are listed in the next table.
 
 | row | figure | limit | from | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -106,6 +109,8 @@ The block rows of the run of commit 6f8eb75 are listed in the next table.
 | divider_headroom (lower bound) | divider.headroom_pct | >= 10 % | schematic | 12 | 12.7 | 12 |
 | divider_index, both modes | divider.idx_errors | 0 | schematic | 0 | 0 | 0 |
 | divider_restart, both modes | divider.restart_error_ps | +-200 ps | schematic | -25.3 to -22.7 | 46.8 to 53.4 | -80.7 to -70.5 |
+| fbclk_window_before, both modes | divider.fbclk_before_ns | >= 0.5 ns | schematic | 0.095 (720 MHz), 1.136 (960 MHz) | 0.132, 1.167 | 1.469, 1.120 |
+| fbclk_window_after, both modes | divider.fbclk_after_ns | >= 2.0 ns | schematic | 2.803, 3.152 | 4.213, 3.177 | 2.780, 3.130 |
 | restart_failures, both modes | restart.failures | 0 | schematic | 0 | 0 | 0 |
 | restart_fbclk_high | restart.fbclk_high_cycles | >= 1 VCO period | schematic | 1.093 | 1.130 | 1.064 |
 | restart_fbclk_low | restart.fbclk_low_cycles | >= 1 VCO period | schematic | 5.907 | 5.869 | 5.934 |
@@ -229,15 +234,20 @@ The -A/2 trim keeps the least, 3.67 mV at its low end (ss_hot, 0.96 Vpp) and
 over the corners against 86 for the +A/2 trim, so its tap cannot give it more
 at both ends.
 
-The control logic rows are listed in the next table (logic testbench, no
-corner, RTL).
+The control logic rows are listed in the next table (logic testbench on the
+RTL and flow testbench on the routed logic, no process corner of the
+transistors; the flow times the slow and fast corners of the standard cells).
 
-| row | figure | limit | result |
-|---|---|---|---|
-| logic_bench | logic.failures | 0 | 0 |
-| logic_reset | logic.reset_unknowns | 0 | 0 |
-| logic_latches | logic.latches | 0 | 0 |
-| logic_arm_timing | logic.arm_timing_errors | 0 | 0 |
+| row | figure | limit | from | result |
+|---|---|---|---|---|
+| logic_bench | logic.failures | 0 | RTL | 0 |
+| logic_reset | logic.reset_unknowns | 0 | RTL | 0 |
+| logic_latches | logic.latches | 0 | RTL | 0 |
+| logic_arm_timing | logic.arm_timing_errors | 0 | RTL | 0 |
+| logic_violations | flow.violations | 0 | routed layout | 0 |
+| logic_setup, slow and fast | flow.setup_slack_ns | >= 0 ns | routed layout | 0.164, 0.533 |
+| logic_hold, slow and fast | flow.hold_slack_ns | >= 0 ns | routed layout | 0.343, 0.086 |
+| logic_routed_reset | flow.reset_unknowns | 0 | routed netlist | 0 |
 
 The logic testbench ran its 22 cases without a failed check, and no release
 of the model's chip came with pfd_arm raised late or moved.
@@ -307,7 +317,7 @@ The 720 MHz mode was locked on transistors by `make lock-720`, which runs the
 loop testbench in mode 0 at tt. It ran once on the clean clone of commit
 617dc1f, before the oscillator gain was taken at the lock point, on the same
 machine, and ended with exit 0 (the testbench printed mode 0 and 720.0 MHz).
-It was not run again on commit 6f8eb75. Its figures are given in the
+It was not run again on commit 6f8eb75 or 90898a7. Its figures are given in the
 next table (chip, noiseless transients, as at 960 MHz).
 
 | figure | 720 MHz, tt |
@@ -330,76 +340,68 @@ the settling run and 6.5 for the run on transistors alone.
 
 ## 2. Run time
 
-The minutes of each testbench in the run of commit 6f8eb75 are given in the
+The minutes of each testbench in the CI job of commit 90898a7 are given in the
 next table, as the span of its run folder's files while up to eight
-testbenches ran at once on the machine's 8 cores. Each runs one thread, so
-the span is close to its CPU time, with some waiting for a core in it. The
-DRC, LVS and extraction figure is the sum of the three checks' seconds in the
-front end's report.
+testbenches ran at once on the machine's 8 cores. Each simulation runs one
+thread, so the span is close to its CPU time, with some waiting for a core in
+it. The flow runs on two threads, and its CPU time is given beside its span.
+The DRC, LVS and extraction figure is the sum of the three checks' seconds in
+the front end's report.
 
 | configuration | testbench | tt | ss_hot | ff_cold | samples | all corners |
 |---|---|---|---|---|---|---|
-| frontend | comparator | 0.2 | 0.2 | 0.5 | | 0.9 |
-| frontend | combiner | 0.2 | 0.2 | 0.2 | | 0.6 |
-| frontend | DRC, LVS and extraction of both cells | | | | | 0.1 |
-| frontend | fault layout_dummy_leg_shorted | | | | | under 0.1 |
-| hebedge | comparator | 0.2 | 0.2 | 0.5 | under 0.1 each (20 at tt) | 0.9, and 0.9 for the samples |
-| hebedge | delay | 1.1 | 1.1 | 1.5 | | 3.7 |
-| hebedge | osc | 1.0 | 1.2 | 1.0 | | 3.2 |
-| hebedge | divider | 1.5 | 1.3 | 1.7 | | 4.5 |
-| hebedge | restart | 3.3 | 3.0 | 3.3 | | 9.6 |
-| hebedge | cp | 0.8 | 0.7 | 1.0 | | 2.5 |
-| hebedge | bbflops | 0.9 | 0.7 | 1.1 | | 2.7 |
-| hebedge | startup | 0.2 | 0.1 | 0.2 | | 0.5 |
-| hebedge | model | 8.8 | 8.4 | 12.4 | | 29.6 |
-| hebedge | loop | 23.3 | 24.7 | 27.9 | | 75.9 |
-| hebedge | logic (no corner) | 0.7 | | | | 0.7 |
-| hebedge | fault comparator_bits_2_3_crossed, comparator | 0.2 | | | | 0.2 |
-| hebedge | fault logic_low_edges_swapped, logic | 1.1 | | | | 1.1 |
-| hebedge | fault logic_arm_at_capture, logic | 0.6 | | | | 0.6 |
-| hebedge | fault loopfilter_r1_half_length, model | 9.0 | | | | 9.0 |
+| frontend | comparator | 0.7 | 0.7 | 1.8 | | 3.2 |
+| frontend | combiner | 0.5 | 0.5 | 0.5 | | 1.5 |
+| frontend | DRC, LVS and extraction of both cells | | | | | 0.2 |
+| frontend | fault layout_dummy_leg_shorted | | | | | 0.1 |
+| hebedge | comparator | 0.6 | 0.6 | 1.9 | 0.1 each (20 at tt) | 3.1, and 2.0 for the samples |
+| hebedge | delay | 3.1 | 3.3 | 3.6 | | 10.0 |
+| hebedge | osc | 2.0 | 2.5 | 1.9 | | 6.4 |
+| hebedge | divider | 4.3 | 4.1 | 5.1 | | 13.5 |
+| hebedge | restart | 9.5 | 8.5 | 9.1 | | 27.1 |
+| hebedge | cp | 1.8 | 1.6 | 2.0 | | 5.4 |
+| hebedge | bbflops | 1.7 | 1.6 | 2.1 | | 5.4 |
+| hebedge | startup | 0.3 | 0.3 | 0.3 | | 0.9 |
+| hebedge | model | 20.7 | 20.3 | 30.9 | | 71.9 |
+| hebedge | loop | 61.3 | 63.7 | 66.8 | | 191.8 |
+| hebedge | logic (no corner) | 1.5 | | | | 1.5 |
+| hebedge | flow (no corner; 21.7 minutes on two threads, 33.6 CPU-minutes) | 33.6 | | | | 33.6 |
+| hebedge | fault comparator_bits_2_3_crossed, comparator | 0.5 | | | | 0.5 |
+| hebedge | fault logic_low_edges_swapped, logic | 2.6 | | | | 2.6 |
+| hebedge | fault logic_arm_at_capture, logic | 1.8 | | | | 1.8 |
+| hebedge | fault loopfilter_r1_half_length, model | 18.3 | | | | 18.3 |
 
-The whole CI job (Python set-up, 596 unit tests, the layouts and both
-sign-off configurations) took 39 minutes 47 seconds of wall time and 147.3
-CPU-minutes (145.1 user, 2.2 system), on an 8-core machine with nothing else
-running. That is 52.7 CPU-minutes under the 200 that a 2-core machine allows
-within the CI's 120 minutes. The CI job of commit a4c763e, after a refactor
-of the edge reader and the band search's outcomes, printed every row's values
-as this run did, with 598 unit tests, in 34 minutes 5 seconds and 131.5
-CPU-minutes (129.5 user, 1.9 system) on the same machine with nothing else
-running. Against the run of commit 617dc1f (36 minutes
-15 seconds, 138.3 CPU-minutes, 534 unit tests), the model testbench adds the
-edge balance of the trims (1.9 to 2.7 minutes a corner) and every block
-measurement reads its tuning points from 10 to 20 ns of each run and adds the
-lock pairs, while the comparator testbench lost its static spare. The run of
-commit 617dc1f added the restart testbench and the restart sweep in every
-block measurement to the run of commit f14dcbe. The run of commit f14dcbe took 33.9 minutes of wall
-time and 122.7 CPU-minutes (121.7 user, 1.0 system) with 424 unit tests, and
-the run of commit 0136d0d, with the same testbenches as f14dcbe, took 137.5
-CPU-minutes and 38.2 minutes on the same machine earlier the same day. The
-same testbenches on schematics took 197.2 CPU-minutes in the run of commit
-b5e83c0 and 157.3 in that of commit 38e36fb, on a slower or busier machine.
-The osc testbench alone took 2.8 and 1.6 minutes there against 1.0 in the run
-of commit f14dcbe, so the machine, not the drawn cells, sets most of the
-difference. The run of commit 58354ec had taken 229.1 CPU-minutes. Since then
-the two circuit faults aim at rows held at tt alone, so the model testbench
-runs four times instead of six, the settling run takes a 30 ps largest step,
-the block measurement and the cp testbench take the pump charge on the second
-edge pair instead of the fourth and the seventh, and the tuning curves search
-the band plates warm from the point before (hebedge design failures, note
-1.17).
+The whole CI job (Python set-up, 626 unit tests, the layouts and both
+sign-off configurations) took 92 minutes 17 seconds of wall time and 389.3
+CPU-minutes (385.9 user, 3.4 system), on an 8-core machine with nothing else running. That is over the
+200 CPU-minutes that a 2-core machine allows within the CI's 120 minutes, and
+the budget is not shown by this job. The machine ran every testbench that this
+change leaves alone 2.0 to 3.2 times slower than the machine of the CI job of
+commit 6f8eb75, which took 147.3 CPU-minutes for them: the block measurement
+of the loop testbench took 10.35, 9.63 and 11.44 minutes against 5.07, 4.56
+and 5.72 at tt, ss_hot and ff_cold, its settling run 22.59, 20.96 and 23.56
+against 7.11, 7.85 and 8.54, its run on transistors alone 20.85, 20.37 and
+22.99 against 8.90, 7.96 and 10.79, the model testbench 19.10, 18.56 and
+28.89 against 8.71, 8.37 and 12.33, the restart testbench 9.01, 8.35 and 8.62
+against 3.25, 3.01 and 3.27, and the logic testbench 1.50 against 0.67 (each
+as the testbench printed it). The first CI job of this change, on the same
+machine, lost every model row to the model testbench's 20-minute time-out
+(hebedge design failures, note 1.19). The flow is the only new work, 33.6
+CPU-minutes here, and most of it is the detailed router's pin access, made
+three times (global route, detailed route, and detailed route again after its
+antenna repair). If the flow's time fell by the same 2.0 to 3.2 times on the
+machine of the job of commit 6f8eb75, the whole run would there take about 158
+to 164 CPU-minutes; that is an estimate, and no run on that machine measured
+it.
 
-The Python testbenches printed their own CPU-minutes in this run. In the
-loop testbench the block measurement took 5.07, 4.56 and 5.72 (4.53, 4.26 and
-5.60 in the run of commit 617dc1f), of which the tuning curves took 1.22,
-1.18 and 1.37 and the lock pairs 0.16, 0.12 and 0.11, the start run 1.93,
-2.04 and 2.34, the settling run 7.11, 7.85 and 8.54 and the run on
-transistors alone 8.90, 7.96 and 10.79 at tt, ss_hot and ff_cold. At ss_hot
-the first start run, with ring1 low (note 9.8), prints no minutes of its own.
-What codes_minutes (8.84) leaves after the figures printed before it gives
-that run about 2 more. The model testbench took 8.71, 8.37 and 12.33, of
-which the edge balance took 2.04, 1.92 and 2.73, the restart testbench 3.25,
-3.01 and 3.27 and the logic testbench 0.67.
+Earlier runs, for comparison: the CI job of commit a4c763e took 34 minutes 5
+seconds and 131.5 CPU-minutes, and that of commit 6f8eb75 39 minutes 47
+seconds and 147.3 CPU-minutes, on the machine of those sessions with nothing
+else running. The run of commit f14dcbe took 122.7 CPU-minutes and that of
+commit 0136d0d 137.5. The same testbenches on schematics took 197.2
+CPU-minutes in the run of commit b5e83c0 and 157.3 in that of commit 38e36fb,
+on a slower or busier machine, and the run of commit 58354ec had taken 229.1
+(hebedge design failures, note 1.17).
 
 ## 3. Set-up and use
 
@@ -724,9 +726,10 @@ corner (ff, -40 C, 1.95 V) together, with 0.1 ns of setup and hold margin.
 The slow Liberty is the kit's slowest at 1.60 V, below the specification's
 1.71 V, and its 100 C is below 125 C. The flow's own `make lvs` is not used.
 
-The figures of the flow in the next table come from the flow testbench run
-alone under `signoff sim` (routed layout, both corners in one run, outside
-CI), on the same flow files and RTL as the CI job named in section 1.
+The figures of the flow in the next table come from the CI job of commit
+90898a7 (routed layout, both corners in one run of the flow). The flow
+testbench run alone under `signoff sim` on the same flow files before it
+printed the same figures.
 
 | figure | slow | fast |
 |---|---|---|
@@ -905,7 +908,7 @@ the logic of commit ba2bad4, the first with the static pfd_arm.
 Five planted faults, each a patch that the sign-off applies to a copy, check
 that the checks catch a designer's slip. They are listed in the next table.
 
-| fault | slip | configuration | caught by | result in the run of commit 6f8eb75 |
+| fault | slip | configuration | caught by | result in the CI job of commit 90898a7 |
 |---|---|---|---|---|
 | comparator_bits_2_3_crossed | trim bits 2 and 3 crossed in the comparator's port list | hebedge | trim_dnl_typical | 8.14 LSB at tt |
 | loopfilter_r1_half_length | loop-filter resistor R1 drawn at half its length | hebedge | bandwidth_typical | 2.87 MHz at tt |
@@ -919,9 +922,9 @@ fault reruns its row at every corner of the row, so the two circuit faults
 are aimed at rows held at tt alone, the trim DNL and the bandwidth there, and
 each reruns its testbench once. The rows trim_dnl and bandwidth hold every
 corner in the main run. The layout fault is drawn by a patch to the layout
-script, and `make layout` draws the GDS again in the copy. The sign-off run
-of commit 6f8eb75 applied all five, four in the loop's configuration and one
-in the front end's, and caught each of them.
+script, and `make layout` draws the GDS again in the copy. The CI job of
+commit 90898a7 applied all five, four in the loop's configuration and one in
+the front end's, and caught each of them.
 
 ## 8. Documents
 
