@@ -1471,7 +1471,8 @@ testbench, which now measures FBCLK around DIV edge 0 in a running pattern
 after a restart, gave 1.14, 1.17 and 1.12 ns in the 960 MHz mode at tt, ss_hot
 and ff_cold, but 0.095, 0.132 and 1.47 ns in the 720 MHz mode, and FBCLK
 fell 2.80, 4.21 and 2.78 ns after the edge there (the divider testbench alone
-under `signoff sim`, schematic, outside CI). In mode 0 the index state moves
+under `signoff sim` on the code of commit 649a585, schematic, outside CI; the
+CI job of commit 90898a7 printed the same figures). In mode 0 the index state moves
 on a VCO fall (the half-period extension), and the FBCLK flop samples its
 decode on the next VCO rise, about half a period later (0.69 ns at 720 MHz)
 less the ring flop's and the decode's delays. At ff_cold the decode arrives

@@ -166,9 +166,6 @@ def main():
         found = figures(work)
         netlist = folders(work)["results"] / "6_final.v"
         unknowns = reset_unknowns(work, netlist)
-    except (FlowError, OSError) as error:
-        print(f"flow cannot run: {error}", file=sys.stderr)
-        return 1
     except Exception as error:
         print(f"flow cannot run: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
