@@ -2,13 +2,15 @@
 # Makefile    set-up, lock run, plots and tests of hebedge
 # ============================================================================
 
-PYTHON  ?= python3
-CONFIG  := signoff/hebedge.toml
-CONFIGS := signoff/frontend.toml signoff/hebedge.toml
-DRAWN   := comparator edge_combiner
-LOCK    := build/lock
-PLOTS   := build/plots
-LOCKS   ?= $(LOCK)
+HOST_PYTHON ?= python3
+VENV        := build/venv
+PYTHON      := $(VENV)/bin/python
+CONFIG      := signoff/hebedge.toml
+CONFIGS     := signoff/frontend.toml signoff/hebedge.toml
+DRAWN       := comparator edge_combiner
+LOCK        := build/lock
+PLOTS       := build/plots
+LOCKS       ?= $(LOCK)
 
 .PHONY: setup layout layout-plots lock lock-720 plots flow flow-plot test unit signoff crossings fine-step logic-faults logic-parameters clean
 
@@ -16,8 +18,15 @@ LOCKS   ?= $(LOCK)
 # Set-up
 # ----------------------------------------------------------------------------
 
-setup:
+# The first python3 on the path makes the virtual environment. Its copy of requirements.txt
+# marks a finished install, so a second set-up does nothing. An environment whose creation
+# failed is removed, because it may hold no pip.
+setup: $(VENV)/requirements.txt
+
+$(VENV)/requirements.txt: requirements.txt
+	[ -x $(PYTHON) ] || $(HOST_PYTHON) -m venv --clear $(VENV) || { rm -rf $(VENV); exit 1; }
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	@cp requirements.txt $@
 
 # ----------------------------------------------------------------------------
 # Drawn cells: GDS from the klayout.db scripts, and their pictures

@@ -214,6 +214,20 @@ def lock_rows(parameters, mode, band, vctrl, worst_release):
     return trims
 
 
+def first_lock_rows(parameters, worst_release):
+    """Slips and lock time of a first lock from the reset codes at 0.96 Vpp, each mode and the worse of both."""
+    slips = {}
+    slowest = {}
+    for mode in (1, 0):
+        release = abs(worst_release[mode])
+        slips[mode], slowest[mode] = model.first_lock(parameters, mode, (release, -release))
+        show(f"first_lock_slips_m{mode}", slips[mode])
+        show(f"first_lock_time_m{mode}_us", slowest[mode] * 1e6 if math.isfinite(slowest[mode]) else 1e3)
+    worst = max(slowest.values())
+    show("first_lock_slips", max(slips.values()))
+    show("first_lock_time_us", worst * 1e6 if math.isfinite(worst) else 1e3)
+
+
 def run(setup, parameters):
     """Print the model rows of one corner; exit non-zero at the end if a row could not be made."""
     started = time.process_time()
@@ -237,10 +251,16 @@ def run(setup, parameters):
         show(f"comparator_noise_{comparator}_mv", volts * 1e3)
 
     points = {}
+    releases = {}
     for mode in (1, 0):
         band, vctrl, worst = loop_rows(parameters, mode)
         points[mode] = (band, vctrl)
+        releases[mode] = worst
         lock_rows(parameters, mode, band, vctrl, worst)
+    try:
+        first_lock_rows(parameters, releases)
+    except model.ModelError as error:
+        failures.append(f"first lock: {error}")
     codes = {}
     for mode in (1, 0):
         spur_rows(parameters, mode, codes)

@@ -57,6 +57,12 @@ PRESET_TAU_S        = 0.78e-6
 # RTL must hold the same three numbers for both modes.
 TAP_THRESHOLDS      = (238, 248, 264)
 
+# The first lock after power-up comes before calibration, so it runs with every
+# trim at its reset code, the reference at its largest amplitude and a 3-sigma
+# comparator offset.
+FIRST_LOCK_VPP      = 0.96
+FIRST_LOCK_SIGMAS   = 3
+
 
 class ModelError(ValueError):
     pass
@@ -443,7 +449,11 @@ class Loop:
         self.current = 0.0
         self.up = self.dn = False
         self.up_at = self.dn_at = NEVER
+        self.up_edge = self.dn_edge = None
         self.reset_at = NEVER
+
+        # PFD pairs (up_at, REFM edge, dn_at, DIV edge), logged only where a driver sets a list
+        self.pair_log = None
 
         # Reference timing
         self.cycle_count = 0
@@ -644,6 +654,7 @@ class Loop:
             return
         self.up = True
         self.up_at = t
+        self.up_edge = k
         if self.dn:
             self.reset_at = t + self.parameters.pfd_reset_s
         self._pump()
@@ -657,6 +668,7 @@ class Loop:
             return
         self.dn = True
         self.dn_at = t
+        self.dn_edge = self.index
         if self.up:
             self.reset_at = t + self.parameters.pfd_reset_s
         self._pump()
@@ -668,6 +680,8 @@ class Loop:
             charge = scale * float(np.interp(self.dn_at - self.up_at, *self.excess))
             self.vbar += charge / self.total_f
             self.u += charge / self.parameters.c2_f
+        if self.pair_log is not None:
+            self.pair_log.append((self.up_at, self.up_edge, self.dn_at, self.dn_edge))
         self.up = self.dn = False
         self.up_at = self.dn_at = NEVER
         self.reset_at = NEVER
@@ -1526,13 +1540,16 @@ def spur_dbc(parameters, mode, amplitude_vpp, offsets_v, detail=None):
 # Lock time and step response
 # ----------------------------------------------------------------------------
 
-def released_loop(parameters, mode, release_error, restart_phase, trims=None):
+def released_loop(parameters, mode, release_error, restart_phase, trims=None, amplitude_vpp=0.8,
+                  offsets_v=(0.0, 0.0, 0.0)):
     """A loop just restarted and armed, as the sequencer leaves it at release.
 
     The band comes from band search, the trims from calibration at 0.8 Vpp, and the preset tap sits where
     the band runs release_error off the target. The control voltage starts PRESET_CYCLES of charging short
     of that tap, from tap 1 where band search held it. The pattern restarts at a REF0 rise captured
-    restart_phase of a VCO cycle later, and the PFD is released at the restart's release instant.
+    restart_phase of a VCO cycle later, and the PFD is released at the restart's release instant. The
+    reference runs at amplitude_vpp with comparator offsets offsets_v; calibration, where it runs, stays
+    at 0.8 Vpp without offsets.
     """
     band, _, _ = band_search(parameters, mode)
     if trims is None:
@@ -1541,19 +1558,22 @@ def released_loop(parameters, mode, release_error, restart_phase, trims=None):
     tap_v = tuning.voltage(target_hz(parameters, mode) * (1 + release_error))
     short = math.exp(-PRESET_CYCLES / (parameters.reference_hz * PRESET_TAU_S))
     start_v = tap_v + (parameters.taps_v[1] - tap_v) * short
-    loop = Loop(parameters, mode, band, start_v, trims)
+    loop = Loop(parameters, mode, band, start_v, trims, amplitude_vpp, offsets_v)
     loop.disable()
     loop.restart(restart_phase)
     loop.arm()
     return loop
 
 
-def settle_time(loop, span=10e-6):
+def settle_time(loop, span=10e-6, static=False):
     """Time from release until every PFD error stays within 100 ps (inf if not within span).
 
     A loop whose IDX at a REF0 edge of the last SETTLED_CYCLES is not 0 is refused. Earlier edges are
     not judged, because an acquisition 3% off frequency leaves DIV up to 2 ns off REF0 in the first
     cycles, and IDX then reads its neighbour there.
+
+    With static, each error is taken against its edge's mean error over the last SETTLED_CYCLES, so
+    that the static errors of uncalibrated edges count as locked.
     """
     cycles = int(math.ceil(span / loop.period))
     found = []
@@ -1567,7 +1587,12 @@ def settle_time(loop, span=10e-6):
     release = loop.released_at
     if release == NEVER:
         raise ModelError("the PFD was never released")
-    late = [t for t, _, e in found if t > release and not abs(e) <= LOCK_LIMIT_S]
+    errors = [(t, k, e) for t, k, e in found if t > release]
+    if static:
+        tail = [(k, e) for t, k, e in found if t > loop.t - SETTLED_CYCLES * loop.period]
+        settled = {k: float(np.mean([e for edge, e in tail if edge == k])) for k, _ in tail}
+        errors = [(t, k, e - settled.get(k, math.nan)) for t, k, e in errors]
+    late = [t for t, _, e in errors if not abs(e) <= LOCK_LIMIT_S]
     if not late:
         return 0.0
     if late[-1] > loop.t - SETTLED_CYCLES * loop.period:
@@ -1608,3 +1633,70 @@ def step_response(parameters, mode, band, vctrl, trims, step_s, duration_s, sett
     errors = np.array([e for _, _, e in found])
     keep = (times >= -loop.period) & (times <= duration_s)
     return times[keep], errors[keep]
+
+
+# ----------------------------------------------------------------------------
+# First lock from the reset codes
+# ----------------------------------------------------------------------------
+
+def first_lock_offsets(parameters):
+    """Comparator offsets of a first lock, FIRST_LOCK_SIGMAS on the +A/2 comparator and none on the others."""
+    # The offset is negative. It lowers the level at which the +A/2 comparator decides on the rising
+    # sine, so REFM edge 1 comes earlier and closer to the PFD release.
+    return (0.0, -FIRST_LOCK_SIGMAS * _finite("comparator_sigma_v", parameters.comparator_sigma_v, True), 0.0)
+
+
+def pairing_slipped(pairs, gap_s):
+    """True where a PFD pair (up_at, REFM edge, dn_at, DIV edge) joins two different edges of the
+    pattern, or where its two rises lie gap_s or more apart."""
+    return any(up_edge != dn_edge or not abs(dn_at - up_at) < gap_s for up_at, up_edge, dn_at, dn_edge in pairs)
+
+
+def first_lock(parameters, mode, release_errors, span=10e-6, detail=None):
+    """(slips, lock time) of a first lock after power-up, over each release error and every restart
+    phase of the measured sweep.
+
+    Each run is the released loop with the trims at their reset code, the reference at FIRST_LOCK_VPP
+    and the offsets of first_lock_offsets(). A run slips where a PFD pair after the release joins two
+    different edges, as DIV edge 1 with REFM edge 2 where the release comes after REFM edge 1, or lies
+    the pattern's short gap or more apart. The count is of runs that slip, and a slipped run has no
+    lock time (inf), because the chip spends a restart on it. The reset codes leave every REFM edge
+    off its phase, so the others lock against each edge's settled error (settle_time with static), and
+    the longest of them is returned. Each run adds (release_error, fraction, slipped, time) to detail.
+    """
+    if mode not in PATTERNS:
+        raise ModelError(f"no mode {mode!r}")
+    if parameters.restart_sweep is None:
+        raise ModelError("a first lock needs the measured restart sweep")
+    if isinstance(release_errors, (str, bytes)) or not hasattr(release_errors, "__len__") or not len(release_errors):
+        raise ModelError("a first lock needs one or more release errors")
+    errors = [_finite(f"release_errors[{n}]", error) for n, error in enumerate(release_errors)]
+    offsets = first_lock_offsets(parameters)
+    pattern = PATTERNS[mode]
+    gap = min(pattern) / sum(pattern) / parameters.reference_hz
+
+    slips = 0
+    slowest = 0.0
+    for release_error in errors:
+        for fraction, _, _ in parameters.restart_sweep[mode]:
+            loop = released_loop(parameters, mode, release_error, float(fraction), (TRIM_NOMINAL,) * 3,
+                                 FIRST_LOCK_VPP, offsets)
+            loop.pair_log = []
+
+            # A slipped pattern stays off by whole edges, which settle_time refuses at its end
+            try:
+                taken = settle_time(loop, span, static=True)
+            except ModelError:
+                if not pairing_slipped(loop.pair_log, gap):
+                    raise
+                taken = math.inf
+            if not loop.pair_log:
+                raise ModelError(f"no PFD pair after the release at restart fraction {fraction}")
+            slipped = pairing_slipped(loop.pair_log, gap)
+            if slipped:
+                slips += 1
+                taken = math.inf
+            slowest = max(slowest, taken)
+            if detail is not None:
+                detail.append((release_error, float(fraction), slipped, taken))
+    return slips, slowest

@@ -7,9 +7,11 @@ import sys
 
 import numpy as np
 
-from hebedge.blocks import MAX_STEP, PERIOD, TARGET_HZ, control, falls, read_waves, rises
-from hebedge.decks import BenchError, corner, cpu_seconds, kit_cells, simulate
+from hebedge.blocks import (MAX_STEP, PERIOD, REFERENCE_HZ, TARGET_HZ, control, falls, read_values, read_waves,
+                            rises)
+from hebedge.decks import BenchError, bits, corner, cpu_seconds, kit_cells, simulate
 from hebedge.model import PATTERNS
+from hebedge.refpath import INPUTS, TRIMS, reference_path
 
 # ----------------------------------------------------------------------------
 # Sweep
@@ -32,6 +34,17 @@ MATCH_WINDOW = 1e-9             # source step to the REF0 rise at the divider pi
 REFM_EDGE1   = PERIOD / 12
 ERROR_LIMIT  = 200e-12
 
+# Earliest REFM edge 1 of a first lock: trims at reset, the largest reference and the +A/2
+# comparator's threshold error at the 3-sigma bound that its comparator rows hold, towards vcm.
+RESET_CODE   = 64
+LARGE_VPP    = 0.96
+OFFSET_BOUND = 10e-3
+
+# Capture at its metastable phase
+METASTABLE_CORNERS = ("ss_hot",)
+BISECT_STEP        = 0.01e-12
+BISECT_AFTER       = 2.5e-9      # REF0 source step to the end of a bisection run, past hold's rise
+
 # Loads are plain capacitors, because the bench's netlist holds the divider
 # alone. Each is the top level's wire plus the charge over vdd that the load's
 # pin drew in a 0 to 1.8 V step at tt (outdrv 1.9 fF, PFD div 4.1 fF, sampler
@@ -49,8 +62,8 @@ LOADS = {
     "fbclk":  2e-15,
 }
 
-WAVES = ("clk", "ref0", "div", "i1", "fbclk", "pfd_en", "hold")
-NODES = {"hold": "xdut.hold"}
+WAVES = ("clk", "ref0", "div", "i1", "fbclk", "pfd_en", "hold", "seen1")
+NODES = {"hold": "xdut.hold", "seen1": "xdut.seen1"}
 
 
 # ----------------------------------------------------------------------------
@@ -89,7 +102,7 @@ def schedule(mode, slots=SLOTS):
 
 
 def pwl(points):
-    return "PWL(" + " ".join(f"{time:.6g} {{vdd*{level}}}" for time, level in points) + ")"
+    return "PWL(" + " ".join(f"{time:.12g} {{vdd*{level}}}" for time, level in points) + ")"
 
 
 def pulses(starts, width):
@@ -177,16 +190,20 @@ def restart_rises(ref0, plan):
     return found
 
 
-def slot_figures(table, plan, vdd):
+def slot_figures(table, plan, vdd, edge1_s=None):
     """Figures of each restart in one mode's table, as a list of dicts in slot order.
 
     A slot runs from its restart's REF0 rise to the next restart's, and its release is looked for
     from the REF0 rise before it, which found sync low. Edge 1 is the first DIV rise after hold
-    falls, because the old count can still give a DIV rise between REF0 and the capture. A restart
-    fails when hold does not assert, edge 1 is missing, IDX 1 is low just after it, edge 1 lies
-    more than ERROR_LIMIT from its place, or a DIV rise comes between the release and edge 1.
+    falls, because the old count can still give a DIV rise between REF0 and the capture. The capture is
+    the clock rise before the one at which seen1 rises, so a capture that resolves late counts from the
+    clock that took it. A restart fails when hold does not assert, seen1 does not follow, edge 1 is missing, IDX 1 is low just after it, edge 1 lies
+    more than ERROR_LIMIT from its place, FBCLK stays low from one to three clocks after the
+    capture (no window pulse), or a DIV rise comes between the release and edge 1. The margin is
+    taken to the earlier of DIV edge 1 and REFM edge 1, edge1_s after REF0 (T/12 if not given).
     """
     checked(table)
+    edge1_s = REFM_EDGE1 if edge1_s is None else edge1_s
     half = vdd / 2
     pattern = plan["pattern"]
     clock = rises(table, "clk", half)
@@ -194,6 +211,7 @@ def slot_figures(table, plan, vdd):
     div = rises(table, "div", half)
     hold_up = rises(table, "hold", half)
     hold_down = falls(table, "hold", half)
+    seen_up = rises(table, "seen1", half)
     enable = rises(table, "pfd_en", half)
     period = clock_period(clock, plan["reset"])
 
@@ -225,14 +243,18 @@ def slot_figures(table, plan, vdd):
         if raised is None:
             reasons.append("hold")
         else:
-            result["capture"] = last_before(clock, raised)
-            if result["capture"] is None:
-                raise BenchError(f"no clock rise before hold rose at {raised * 1e9:.3f} ns")
+            # A capture that resolves late is taken by seen1 a clock later, and the restart moves with it
+            seen = first_after(seen_up, raised, stop)
+            taken = None if seen is None else clock[clock < seen]
+            if taken is None or taken.size < 2:
+                reasons.append("seen1")
+            else:
+                result["capture"] = float(taken[-2])
             lowered = first_after(hold_down, raised, stop)
             result["edge1"] = None if lowered is None else first_after(div, lowered, stop)
             if result["edge1"] is None:
                 reasons.append("edge 1")
-        if result["edge1"] is not None:
+        if result["edge1"] is not None and result["capture"] is not None:
             edge1 = result["edge1"]
             place = result["capture"] + (pattern[0] - 1) * period + delay
             result["error_s"] = edge1 - place
@@ -241,6 +263,10 @@ def slot_figures(table, plan, vdd):
                 reasons.append("idx")
             if abs(result["error_s"]) > ERROR_LIMIT:
                 reasons.append("error")
+        if result["capture"] is not None:
+            window = (table["time"] > result["capture"] + period) & (table["time"] < result["capture"] + 3 * period)
+            if not np.any(window) or np.max(table["fbclk"][window]) <= half:
+                reasons.append("fbclk")
 
         # Release
         release = first_after(enable, start, stop)
@@ -249,7 +275,7 @@ def slot_figures(table, plan, vdd):
             result["after_edge0_s"] = release - ref
             result["release_s"] = release - first
             if result["edge1"] is not None:
-                result["margin_s"] = min(result["edge1"], ref + REFM_EDGE1) - release
+                result["margin_s"] = min(result["edge1"], ref + edge1_s) - release
                 if first_after(div, release, result["edge1"]) is not None:
                     reasons.append("stray")
         result["failed"] = bool(reasons)
@@ -257,8 +283,8 @@ def slot_figures(table, plan, vdd):
     return results
 
 
-def fbclk_pulses(table, plan, vdd):
-    """Shortest whole high and low pulse of FBCLK after the reset, in clock periods."""
+def fbclk_widths(table, plan, vdd):
+    """Whole high and whole low pulses of FBCLK after the reset, in clock periods."""
     checked(table)
     half = vdd / 2
     period = clock_period(rises(table, "clk", half), plan["reset"])
@@ -267,11 +293,16 @@ def fbclk_pulses(table, plan, vdd):
     widths = []
     for starts, ends in ((up, down), (down, up)):
         starts = starts[starts > plan["reset"]]
-        spans = [float(ends[ends > when][0] - when) for when in starts if np.any(ends > when)]
-        if not spans:
-            raise BenchError("no whole FBCLK pulse after the reset")
-        widths.append(min(spans) / period)
+        widths.append([float(ends[ends > when][0] - when) / period for when in starts if np.any(ends > when)])
     return tuple(widths)
+
+
+def fbclk_pulses(table, plan, vdd):
+    """Shortest whole high and low pulse of FBCLK after the reset, in clock periods."""
+    highs, lows = fbclk_widths(table, plan, vdd)
+    if not highs or not lows:
+        raise BenchError("no whole FBCLK pulse after the reset")
+    return min(highs), min(lows)
 
 
 def worst(results, key):
@@ -312,6 +343,146 @@ def run_sweep(setup, mode, slots=SLOTS):
 
 
 # ----------------------------------------------------------------------------
+# Earliest REFM edge 1
+# ----------------------------------------------------------------------------
+
+EDGE_INPUTS = ("zero", "high")
+
+
+def path_deck(vdd):
+    """Reference path at the reset codes: operating point of each comparator input and threshold, and the
+    coupling from the pad's source at the reference frequency."""
+    lines = [f"Vdd vdd 0 {vdd:.6g}", "Vtap1 tap1 0 0", f"Vtap0 tap0 0 {vdd:.6g}", "Vstep step 0 0",
+             "Vsine emf 0 dc 0 ac 1", "Rsource emf refin 50", "Cpad refin 0 1p $ pad and ESD, estimate"]
+    for short in TRIMS.values():
+        for bit, value in zip(range(6, -1, -1), bits(RESET_CODE)):
+            lines.append(f"Vt{short}{bit} t{short}{bit} 0 {vdd * value:.6g}")
+    lines += reference_path()
+    script = ["dc vstep 0 1 1"]
+    for name in EDGE_INPUTS:
+        script += [f"let value = v({INPUTS[name]})[0]", f"echo mean_{name}_v = $&value",
+                   f"let value = v(xcmp_{name}.thr)[0]", f"echo thr_{name}_v = $&value"]
+    script += [f"ac lin 1 {REFERENCE_HZ:.6g} {REFERENCE_HZ:.6g}"]
+    for name in EDGE_INPUTS:
+        script += [f"let value = mag(v({INPUTS[name]}))", f"echo gain_{name} = $&value",
+                   f"let value = ph(v({INPUTS[name]}))", f"echo lead_{name} = $&value"]
+    return [*lines, *control(*script)]
+
+
+def path_names():
+    return [f"{kind}_{name}" + ("_v" if kind in ("mean", "thr") else "")
+            for name in EDGE_INPUTS for kind in ("mean", "thr", "gain", "lead")]
+
+
+def edge1_after_ref0(values, amplitude_vpp=LARGE_VPP, offset_v=OFFSET_BOUND, reference_hz=REFERENCE_HZ):
+    """REFM edge 1 less REF0, t = (asin(x_h / (A/2)) - phi_h - asin(x_z / (A/2)) + phi_z) / (2 pi f).
+
+    x_c = (thr_c - mean_c - o_c) / g_c is the source level at which comparator c's input reaches its
+    threshold, with o the +A/2 comparator's offset towards vcm, and phi_c is its input's phase lead.
+    The two comparators' delays are taken as equal.
+    """
+    missing = [name for name in path_names() if name not in values]
+    if missing:
+        raise BenchError(f"the reference path gave no {', '.join(missing)}")
+    half = amplitude_vpp / 2
+    angles = {}
+    for name, offset in zip(EDGE_INPUTS, (0.0, offset_v)):
+        gain = values[f"gain_{name}"]
+        if not 0.5 < gain <= 1.01:
+            raise BenchError(f"the {name} comparator input has a coupling gain of {gain:.4g}")
+        level = (values[f"thr_{name}_v"] - values[f"mean_{name}_v"] - offset) / gain
+        if not (abs(level) < half and math.isfinite(values[f"lead_{name}"])):
+            raise BenchError(f"the {name} comparator's level {level * 1e3:.1f} mV is outside the {amplitude_vpp} Vpp sine")
+        angles[name] = math.asin(level / half) - values[f"lead_{name}"]
+    delay = (angles["high"] - angles["zero"]) / (2 * math.pi * reference_hz)
+    if not 0 < delay < 1 / (4 * reference_hz):
+        raise BenchError(f"REFM edge 1 comes {delay * 1e9:.3f} ns after REF0, outside the first quarter cycle")
+    return delay
+
+
+def earliest_edge1(setup):
+    """edge1_after_ref0 of the corner's reference path, and CPU-minutes of its deck."""
+    minutes = simulate(setup, "restart_path", "\n".join(path_deck(setup["vdd"])))
+    values = read_values((setup["folder"] / "restart_path.log").read_text(), path_names())
+    return edge1_after_ref0(values), minutes
+
+
+# ----------------------------------------------------------------------------
+# Capture at its metastable phase
+# ----------------------------------------------------------------------------
+
+def single_plan(mode, ref0, after=IDLE_AFTER + SETTLE):
+    """A plan of one restart whose REF0 source steps at ref0, and of the run to `after` past it."""
+    if mode not in PATTERNS:
+        raise BenchError(f"no restart in mode {mode}")
+    return {"mode": mode, "pattern": PATTERNS[mode], "period": 1 / TARGET_HZ[mode], "reset": RESET,
+            "restarts": [ref0], "idle": [ref0 + IDLE_AFTER], "stop": ref0 + after}
+
+
+def captured_rise(table, plan, vdd):
+    """Count of clock rises from the reset's release to the one that captured the restart."""
+    checked(table)
+    half = vdd / 2
+    clock = rises(table, "clk", half)
+    ref = restart_rises(rises(table, "ref0", half), plan)[0]
+    raised = first_after(rises(table, "hold", half), ref)
+    if raised is None:
+        raise BenchError(f"hold never rose after the REF0 rise at {ref * 1e9:.3f} ns")
+    return int(np.count_nonzero((clock > plan["reset"]) & (clock < raised)))
+
+
+def bisect(outcome, early, late, step=BISECT_STEP):
+    """The last early and first late time of a single change of outcome(time) between early and late."""
+    first = outcome(early)
+    if outcome(late) == first:
+        raise BenchError(f"the capture does not change between {early * 1e9:.6f} and {late * 1e9:.6f} ns")
+    while late - early > step:
+        middle = (early + late) / 2
+        if outcome(middle) == first:
+            early = middle
+        else:
+            late = middle
+    return early, late
+
+
+def metastable_case(setup, mode):
+    """Slot figures of the restarts at either side of the capture's metastable phase, their FBCLK pulses,
+    the phase (REF0 source step after a clock's mid-period) and the latest hold rise after its capturing
+    clock. The bisection runs stop once hold has risen, and the two whole runs repeat them to the end."""
+    period = 1 / TARGET_HZ[mode]
+    start = CLOCK_START + (math.ceil((RESET + FIRST_RUN) / period) + 0.5) * period
+
+    def run(time, after, name):
+        plan = single_plan(mode, time, after)
+        lines, saved = sweep_deck(plan)
+        simulate(setup, name, "\n".join(
+            [*lines, *control("set wr_singlescale", "run", f"wrdata {name}.txt {saved}")]))
+        return read_waves(setup["folder"] / f"{name}.txt", list(WAVES)), plan
+
+    def outcome(time):
+        return captured_rise(*run(time, BISECT_AFTER, f"restart_bisect_m{mode}"), setup["vdd"])
+
+    early, late = bisect(outcome, start, start + period)
+
+    results, pulses, holds = [], [], []
+    for side, time in (("early", early), ("late", late)):
+        table, plan = run(time, IDLE_AFTER + SETTLE, f"restart_metastable_m{mode}_{side}")
+        found = slot_figures(table, plan, setup["vdd"], setup.get("edge1_s"))
+        results += found
+
+        # A run of one restart holds its window pulse whole, but no whole low pulse
+        highs, _ = fbclk_widths(table, plan, setup["vdd"])
+        pulses.append((min(highs) if highs else math.inf, math.inf))
+        hold = first_after(rises(table, "hold", setup["vdd"] / 2), found[0]["ref0"])
+        clock = last_before(rises(table, "clk", setup["vdd"] / 2), hold) if hold is not None else None
+        if clock is not None:
+            holds.append(hold - clock)
+    if not holds:
+        raise BenchError(f"no hold rise at the metastable phase in mode {mode}")
+    return results, pulses, early - start, max(holds)
+
+
+# ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 
@@ -337,13 +508,24 @@ def main():
     (setup["folder"] / ".spiceinit").write_text("set ngbehavior=hsa\n")
     setup["kit_cells"] = kit_cells(setup)
     started = cpu_seconds()
+    setup["edge1_s"], _ = earliest_edge1(setup)
+    print(f"edge1_earliest_ns = {setup['edge1_s'] * 1e9:.3f}")
 
     results = []
     pulses = []
     for mode in MODES:
         table, plan, _ = sweep(setup, mode)
-        results += slot_figures(table, plan, setup["vdd"])
+        results += slot_figures(table, plan, setup["vdd"], setup["edge1_s"])
         pulses.append(fbclk_pulses(table, plan, setup["vdd"]))
+
+    if setup["name"] in METASTABLE_CORNERS:
+        for mode in MODES:
+            found, shortest, phase, hold = metastable_case(setup, mode)
+            print(f"metastable_m{mode}_phase_ps = {phase * 1e12:.2f}")
+            print(f"metastable_m{mode}_hold_ps = {hold * 1e12:.1f}")
+            print(f"metastable_m{mode}_failures = {sum(result['failed'] for result in found)}")
+            results += found
+            pulses += shortest
 
     show(results)
     for name, value in figures(results, pulses).items():

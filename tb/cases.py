@@ -11,8 +11,8 @@ from cocotb.utils import get_sim_time
 from hebedge import model
 from tb.harness import (Bench, Checks, Metastability, parameters, control_word, CONTROL, START_CODES,
                         START_ZERO, START_HIGH, START_LOW, CODES, TRIM_ZERO, TRIM_HIGH, TRIM_LOW,
-                        SEQUENCE, LOCK, REF_LOST, DONE, PASS, FAIL, LIMIT, FREQUENCY, PERIOD_PS, SPI_HALF_PS,
-                        APERTURE_PS)
+                        SEQUENCE, LOCK, REF_LOST, DONE, PASS, FAIL, LIMIT, FREQUENCY, CALIBRATED, PERIOD_PS,
+                        SPI_HALF_PS, APERTURE_PS)
 
 OUTPUTS        = ("mode", "sync", "rstb", "pfd_arm", "band", "trim_zero", "trim_high", "trim_low", "icp",
                   "preset", "tap", "lock", "ref_lost", "miso")
@@ -28,6 +28,11 @@ PHASES         = (0.0, 0.25, 0.5, 0.75, 0.99)     # restart fractions of a VCO c
 WINDOW_CYCLES  = 256
 LOCK_TOLERANCE = 1         # completions a window in lock may be off
 COUNT_LIMIT    = 5         # completions off in a window before the sequence starts again, 2% of 256
+RESTART_LIMIT  = 3         # slips before a give-up
+SLIP_CYCLES    = 40        # restart to a slip caught, over the 32-cycle blanking and the synchroniser
+MONITOR_CYCLES = 1024
+FIRST_LOCK_VPP = 0.96      # top of the reference amplitude range, where REFM edge 1 comes earliest
+DITHER_CYCLES  = (model.PASS_LIMIT + 1) * 3 * (WINDOW_CYCLES + 4)     # passes of up to three windows
 
 
 # ----------------------------------------------------------------------------
@@ -82,11 +87,16 @@ def replayed(checks, bench):
 
 
 def armed(checks, bench):
-    """The arm level at each of the model's PFD releases, as figures for the case's record."""
+    """The arm level at each of the model's PFD releases and the PFD at each restart, as figures for the
+    case's record."""
     checks.check(bench.releases > 0, "no PFD release in the model to hold pfd_arm against")
     checks.check(bench.arm_errors == 0, f"{bench.arm_errors} of {bench.releases} PFD releases with pfd_arm not "
                  f"high from the REF0 rise before the capture")
-    return dict(arm_timing_errors=bench.arm_errors, releases=bench.releases)
+    errors = bench.restart_errors
+    checks.check(not errors, f"{len(errors)} of {len(bench.restarts)} restarts without the PFD closed at the "
+                 f"capture and opened at the divider's release: {errors[:3]}")
+    return dict(arm_timing_errors=bench.arm_errors, releases=bench.releases, restarts=len(bench.restarts),
+                restart_errors=len(errors), stopped_syncs=bench.stopped_syncs)
 
 
 def verdict(bench):
@@ -245,6 +255,76 @@ async def release_720_slow(dut):
 
 
 # ----------------------------------------------------------------------------
+# First lock from the reset codes at the top amplitude
+# ----------------------------------------------------------------------------
+
+def trims_of(bench):
+    return tuple(bench.level(pin) for pin in ("trim_zero", "trim_high", "trim_low"))
+
+
+def reset_codes(bench):
+    return trims_of(bench) == (model.TRIM_NOMINAL,) * 3
+
+
+def latest_release(settings, mode):
+    """(delay, fraction): the restart fraction whose PFD release falls latest after the REF0 rise."""
+    frequency = model.target_hz(settings, mode)
+    fractions = set(PHASES)
+    if settings.restart_sweep is not None:
+        fractions |= {float(point[0]) for point in settings.restart_sweep[mode]}
+    return max((fraction / frequency + model.restart_timing(settings, mode, fraction, frequency)[1], fraction)
+               for fraction in fractions)
+
+
+async def first_lock(dut, name, mode):
+    """Lock before calibration, trims at their reset code, at the top amplitude with the +A/2 offset 3 sigma
+    low, and the restart at the phase of the latest release: REFM edge 1 comes earliest here, and a release
+    after it slips the pattern and spends a restart.
+
+    Band search is skipped, with its band and tap written as start codes, since it moves neither the trims
+    nor the release.
+    """
+    settings = parameters()
+    checks = Checks(name, dut._log)
+    offsets = (0.0, -3 * settings.comparator_sigma_v, 0.0)
+    _, worst = latest_release(settings, mode)
+    bench = await start(dut, settings, mode=mode, search=False, codes=searched(settings, mode),
+                        amplitude_vpp=FIRST_LOCK_VPP, offsets_v=offsets)
+    restart = bench.chip.loop.restart
+    bench.chip.loop.restart = lambda fraction=None: restart(worst)
+
+    # The release against REFM edge 1 of the same cycle
+    released = await bench.run(START_CYCLES, until=lambda b: b.releases > 0)
+    checks.check(released is not None, "no PFD release from start-up")
+    edges = bench.chip.loop.offsets()
+    edge = edges[1] - edges[0]
+    release = bench.last[2].released_at if released is not None else None
+    at = "no" if release is None else f"{release * 1e9:.3f} ns"
+    checks.check(release is not None and release < edge,
+                 f"PFD release {at} after REF0, not before REFM edge 1 at {edge * 1e9:.3f} ns")
+    checks.check(reset_codes(bench), f"trims {trims_of(bench)} at the release, not the reset codes")
+
+    cycles = await bench.run(LOCK_CYCLES, until=Bench.locked)
+    checks.check(cycles is not None, f"no lock within {LOCK_CYCLES} cycles of the release")
+    checks.check(len(bench.restarts) == 1 and "give_up" not in bench.states,
+                 f"{len(bench.restarts)} restarts to the first lock, not 1")
+    checks.check(bench.last[2].idx_at_ref0 == 0, "pattern not aligned at lock")
+    checks.check(reset_codes(bench), f"trims {trims_of(bench)} at lock, not the reset codes")
+    timing = dict(release_ns=release * 1e9, margin_ns=(edge - release) * 1e9) if release is not None else {}
+    checks.close(lock_cycles=cycles, restart_phase=worst, edge1_ns=edge * 1e9, **timing, **armed(checks, bench))
+
+
+@cocotb.test()
+async def first_lock_960(dut):
+    await first_lock(dut, "first_lock_960", 1)
+
+
+@cocotb.test()
+async def first_lock_720(dut):
+    await first_lock(dut, "first_lock_720", 0)
+
+
+# ----------------------------------------------------------------------------
 # Pattern three edges off
 # ----------------------------------------------------------------------------
 
@@ -307,17 +387,23 @@ async def loop_slow(dut):
     checks.close(**figures, **armed(checks, bench))
 
 
+def high_imbalance(settings, mode, band, vctrl, trims, offset):
+    """Expected +A/2 imbalance of a locked loop, the late share of its rising edge less that of its falling
+    edge, at trims (zero, high, low) and an offset of the +A/2 comparator."""
+    loop = model.locked_loop(settings, mode, band, vctrl, trims, offsets_v=(0.0, offset, 0.0))
+    loop.cycles_for(64)
+    loop.bb_log.clear()
+    loop.cycle()
+    late = {index: loop.late_probability(k, margin) for _, k, index, margin in loop.bb_log}
+    return late[model.RISING_EDGE[1]] - late[model.FALLING_EDGE[1]]
+
+
 def rail_offset(settings, mode, band, vctrl):
     """+A/2 offset that leaves the expected imbalance at trim code 0 negative and RAIL_SHARE times smaller
     than the positive one at code 1, so calibration from code 0 ends there without asking past it."""
     def expected(offset, code):
-        loop = model.locked_loop(settings, mode, band, vctrl, (model.TRIM_NOMINAL, code, model.TRIM_NOMINAL),
-                                 offsets_v=(0.0, offset, 0.0))
-        loop.cycles_for(64)
-        loop.bb_log.clear()
-        loop.cycle()
-        late = {index: loop.late_probability(k, margin) for _, k, index, margin in loop.bb_log}
-        return late[model.RISING_EDGE[1]] - late[model.FALLING_EDGE[1]]
+        trims = (model.TRIM_NOMINAL, code, model.TRIM_NOMINAL)
+        return high_imbalance(settings, mode, band, vctrl, trims, offset)
 
     balanced, _ = model.calibrate(settings, mode, 0.8, (0.0, 0.0, 0.0), band, vctrl)
     low = (balanced[1] - 2) * settings.trim_step_v[1]
@@ -351,6 +437,73 @@ async def calibration_rail(dut):
     quiet(checks, bench)
     figures.update(replayed(checks, bench))
     checks.close(offset_mv=offset * 1e3, calibration_gap=bench.calibration_gap, **figures, **armed(checks, bench))
+
+
+# ----------------------------------------------------------------------------
+# Calibration that dithers to the pass limit
+# ----------------------------------------------------------------------------
+
+def balance_offset(settings, mode, band, vctrl, trims):
+    """+A/2 offset at which the expected +A/2 imbalance at `trims` is nil, found within three trim steps."""
+    step = settings.trim_step_v[1]
+    low, high = -3 * step, 3 * step
+    if not high_imbalance(settings, mode, band, vctrl, trims, low) < 0 < high_imbalance(settings, mode, band,
+                                                                                         vctrl, trims, high):
+        raise model.ModelError(f"no +A/2 balance within three trim steps of trims {trims}")
+    for _ in range(30):
+        middle = (low + high) / 2
+        if high_imbalance(settings, mode, band, vctrl, trims, middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+@cocotb.test()
+async def calibration_dither(dut):
+    """The +A/2 offset puts the balance on one of two neighbouring codes and moves it to the other at every
+    new pass, so each pass ends on the neighbour of the code it began on. Calibration ends at the pass limit
+    on one of the two, with no limit flag."""
+    settings = parameters()
+    checks = Checks("calibration_dither", dut._log)
+    band, tap = searched(settings, 1)
+    vctrl = model.lock_voltage(settings, 1, band)
+    balanced, _ = model.calibrate(settings, 1, 0.8, (0.0, 0.0, 0.0), band, vctrl)
+    codes = (balanced[1], balanced[1] + 1)
+    offsets = [balance_offset(settings, 1, band, vctrl, (balanced[0], code, balanced[2])) for code in codes]
+    trims = (balanced[0], codes[0], balanced[2])
+    bench = await start(dut, settings, search=False, codes=(band, tap), trims=trims,
+                        offsets_v=(0.0, offsets[1], 0.0))
+    checks.check(await bench.run(LOCK_CYCLES, until=Bench.locked) is not None, "no lock ahead of calibration")
+    bench.watch()
+
+    # Pass n runs with the balance on codes[n % 2], from pass 1 on
+    calibration = dut.u_calibration
+    count = int(calibration.passes.value)
+    ends = []
+    ran = None
+    for cycle in range(1, DITHER_CYCLES + 1):
+        await bench.cycle()
+        if int(calibration.passes.value) != count:
+            count = int(calibration.passes.value)
+            ends.append(bench.level("trim_high"))
+            bench.chip.offsets_v = (0.0, offsets[(len(ends) + 1) % 2], 0.0)
+        if int(calibration.calibrated.value):
+            ends.append(bench.level("trim_high"))
+            ran = cycle
+            break
+    checks.check(ran is not None, f"calibration did not end within {DITHER_CYCLES} cycles ({len(ends)} passes)")
+    expected = [codes[n % 2] for n in range(1, model.PASS_LIMIT + 1)]
+    checks.check(ends == expected,
+                 f"+A/2 codes at the pass ends {ends}, a dither to the pass limit gives {expected}")
+    status = await bench.status()
+    checks.check(status & CALIBRATED and not status & LIMIT, f"status {status:#04x} after the pass limit")
+    checks.check(bench.locked() and "acquire" not in bench.states, "lock lost during calibration")
+    quiet(checks, bench)
+    figures = replayed(checks, bench)
+    checks.close(codes=list(codes), pass_ends=ends, calibration_cycles=ran,
+                 offsets_mv=[offset * 1e3 for offset in offsets], calibration_gap=bench.calibration_gap,
+                 **figures, **armed(checks, bench))
 
 
 # ----------------------------------------------------------------------------
@@ -405,6 +558,47 @@ async def stall_after_pass(dut):
     relock, again, status = await verdict_in_lock(checks, bench, "after the stall")
     checks.check(status & PASS and not status & FAIL, f"self-test after the stall did not pass (status {status:#04x})")
     checks.close(verdict_cycles=done, relock_cycles=relock, second_verdict_cycles=again, **armed(checks, bench))
+
+
+@cocotb.test()
+async def give_up_on_frequency(dut):
+    """A divider that slips its pattern after every restart, on a loop at frequency: the give-up restarts the
+    divider, its monitor measures the closed loop at frequency, and the verdict fails for the give-up alone."""
+    settings = parameters()
+    checks = Checks("give_up_on_frequency", dut._log)
+    bench = await start(dut, settings, search=False, calibrate=False, codes=searched(settings, 1))
+
+    # The pattern 4,16,4 repeats every three edges, so only IDX moves and the loop stays at frequency
+    caught = []
+    for slip in range(1, RESTART_LIMIT + 1):
+        restarted = await bench.run(START_CYCLES, until=lambda b: b.state() == "acquire")
+        checks.check(restarted is not None, f"no restart ahead of slip {slip}")
+        loop = bench.chip.loop
+        loop.index = (loop.index + 3) % 6
+        found = await bench.run(SLIP_CYCLES, until=lambda b: b.state() in ("restart", "give_up"))
+        checks.check(found is not None, f"slip {slip} not caught within {SLIP_CYCLES} cycles")
+        caught.append(found)
+    checks.check(bench.state() == "give_up", f"state {bench.state()} after {RESTART_LIMIT} slips, not give_up")
+
+    # Monitor window, up to the cycle before the return to reset
+    last = None
+    for _ in range(MONITOR_CYCLES + 8):
+        observation = await bench.cycle()
+        if bench.state() != "give_up":
+            break
+        last = observation
+    checks.check(bench.state() == "reset", f"state {bench.state()} after the give-up's monitor window")
+    sent = bench.restarts.count("give_up")
+    checks.check(sent == 1, f"{sent} restarts sent from the give-up, not 1")
+    errors = [abs(e) for e in last.pfd_errors_s if e == e] if last else []
+    checks.check(last is not None and last.idx_at_ref0 == 0 and errors and max(errors) < 100e-12,
+                 "loop not closed and aligned at the end of the give-up's monitor window")
+
+    status = await bench.status()
+    checks.check(status & DONE and status & FAIL and not status & PASS,
+                 f"give-up verdict not a fail (status {status:#04x})")
+    checks.check(not status & FREQUENCY, f"frequency flag on a loop at frequency (status {status:#04x})")
+    checks.close(slip_cycles=caught, status=status, **armed(checks, bench))
 
 
 # ----------------------------------------------------------------------------

@@ -84,8 +84,9 @@ class Checks:
 class Replay:
     """The model's calibration rule fed the imbalances that the RTL counted, window by window.
 
-    Each window's codes from the rule are compared with the RTL's trims in the next cycle. A load or a
-    core reset starts the replay again from the RTL's codes.
+    Each window's codes from the rule are compared with the RTL's trims in the next cycle. Calibration
+    ends after a pass that moves no code or after the model's PASS_LIMIT passes. A load or a core reset
+    starts the replay again from the RTL's codes.
     """
 
     def __init__(self, dut):
@@ -123,7 +124,8 @@ class Replay:
             model.calibration_step(current, previous, imbalance, done, flags)
             if all(done):
                 self.passes += 1
-                self.calibrated = model.calibration_pass_end(current, start, previous, done)
+                self.calibrated = (self.passes >= model.PASS_LIMIT
+                                   or model.calibration_pass_end(current, start, previous, done))
         self.expected = tuple(current)
 
 
@@ -196,6 +198,11 @@ class Bench:
         self.arm_changes = []
         self.arm_errors = 0
         self.releases = 0
+        self.sync = False
+        self.sender = None
+        self.restarts = []
+        self.restart_errors = []
+        self.stopped_syncs = 0
         self.miscounted = 0
         self.states = set()
         self.last = None
@@ -257,7 +264,13 @@ class Bench:
         controls = self.controls()
         self.settling(controls)
         self.replay.sample()
+        loop = self.chip.loop
+        origin, closed, running = loop.t, not loop.enabled, loop.divider_running
         observation = self.chip.cycle(controls)
+        if self.sender is not None:
+            self.restart_check(self.sender, origin, closed, running, observation)
+        self.sender = self.state() if controls["sync"] and not self.sync else None
+        self.sync = controls["sync"]
         now = 1
         for time, name, level in observation.events:
             if name == "ref0" and level == 1 and time == 0.0:
@@ -289,6 +302,30 @@ class Bench:
         changes = [(t, high) for t, high in self.arm_changes if t <= release]
         if not changes or not changes[-1][1] or changes[-1][0] > since:
             self.arm_errors += 1
+
+    def restart_check(self, sender, origin, closed, running, observation):
+        """One restart, sent by a sync rise in state `sender` and taken at the REF0 rise at `origin`.
+
+        The PFD must be closed when the divider captures the restart and open at the divider's release of
+        that restart, in the same cycle. A PFD left open from before pumps REFM edge 0 against no DIV edge.
+        A sync that meets a stopped divider, as a stalled one, restarts nothing and is only counted.
+        """
+        loop = self.chip.loop
+        if not running:
+            self.stopped_syncs += 1
+            return
+        self.restarts.append(sender)
+        if loop.restarted_at != origin:
+            error = "no restart taken by the divider"
+        elif not closed:
+            error = "PFD open at the capture"
+        elif observation.released_at is None or observation.restarted_at != 0:
+            error = "PFD not released in the restart's cycle"
+        elif loop.released_at != loop.release_instant:
+            error = "PFD released away from the divider's release"
+        else:
+            return
+        self.restart_errors.append(f"cycle {self.cycles} after a sync from {sender}: {error}")
 
     def settling(self, controls):
         """Cycles since the last preset or tap change, kept at their least over cycles that a window counts."""

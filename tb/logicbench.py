@@ -18,8 +18,9 @@ from tb.simulation import ROOT, SimulationError, simulate, sources, TOP
 
 PARAMETERS = ROOT / "tests" / "cases" / "logic_parameters.json"
 CASES      = ("reset", "startup_960", "startup_720", "late_reference", "release_960_fast",
-              "release_960_slow", "release_720_fast", "release_720_slow", "shifted_pattern", "calibration_limit",
-              "loop_fast", "loop_slow", "calibration_rail", "relock_after_give_up", "stall_after_pass",
+              "release_960_slow", "release_720_fast", "release_720_slow", "first_lock_960", "first_lock_720",
+              "shifted_pattern", "calibration_limit", "loop_fast", "loop_slow", "calibration_rail",
+              "calibration_dither", "relock_after_give_up", "stall_after_pass", "give_up_on_frequency",
               "reference_loss", "divider_stall", "bad_window", "count_error_search", "mode_change", "registers",
               "settings_crossing")
 ARMED      = tuple(case for case in CASES if case != "reset")

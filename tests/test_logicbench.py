@@ -2,6 +2,7 @@
 # test_logicbench.py    tests of the logic testbench's own code
 # ============================================================================
 
+import dataclasses
 import json
 from types import SimpleNamespace
 
@@ -123,6 +124,47 @@ def test_arm_is_held_against_the_captured_rise_not_the_cycle():
 
 def test_cycle_without_release_is_not_counted():
     assert arm_errors([(0, False)], released_at=None, restarted_at=None) == (0, 0)
+
+
+# ----------------------------------------------------------------------------
+# PFD at each restart
+# ----------------------------------------------------------------------------
+
+ORIGIN = 1.0e-6
+RELEASE = ORIGIN + 2.4e-9
+
+
+def restart_errors(closed=True, running=True, restarted_at=ORIGIN, released_at=RELEASE, release_instant=RELEASE,
+                   observed=2.4e-9, observed_restart=0.0):
+    """(restarts, errors, syncs to a stopped divider) of one sync taken at ORIGIN, with the model's loop and
+    observation as given."""
+    loop = SimpleNamespace(restarted_at=restarted_at, released_at=released_at, release_instant=release_instant)
+    bench = harness.Bench(SimpleNamespace(), SimpleNamespace(loop=loop))
+    observation = SimpleNamespace(released_at=observed, restarted_at=observed_restart)
+    bench.restart_check("restart", ORIGIN, closed, running, observation)
+    return bench.restarts, bench.restart_errors, bench.stopped_syncs
+
+
+def test_closed_restart_released_by_the_divider_passes():
+    assert restart_errors() == (["restart"], [], 0)
+
+
+def test_sync_to_a_stopped_divider_is_counted_apart():
+    old = ORIGIN - 50e-9
+    assert restart_errors(running=False, restarted_at=old, observed=None, observed_restart=None) == ([], [], 1)
+
+
+@pytest.mark.parametrize("arguments, error", [
+    (dict(closed=False), "PFD open at the capture"),
+    (dict(restarted_at=ORIGIN - 50e-9), "no restart taken"),
+    (dict(observed=None, observed_restart=None, released_at=ORIGIN - 48e-9), "not released"),
+    (dict(observed_restart=-50e-9), "not released"),
+    (dict(released_at=RELEASE - 1e-9, observed=1.4e-9), "away from the divider's release"),
+    (dict(released_at=RELEASE + 1e-12, observed=2.401e-9), "away from the divider's release"),
+])
+def test_open_unreleased_or_misplaced_restart_is_counted(arguments, error):
+    restarts, errors, stopped = restart_errors(**arguments)
+    assert restarts == ["restart"] and len(errors) == 1 and error in errors[0] and stopped == 0
 
 
 # ----------------------------------------------------------------------------
@@ -259,6 +301,34 @@ def test_replay_starts_a_second_pass():
     assert replay.passes == 2 and replay.calibrated and not replay.mismatches
 
 
+def dither(pins, replay, passes, code=64):
+    """Passes of the zero trim moving between 63 and 64, each ending on the code it stepped to; the last code."""
+    for _ in range(passes):
+        sign = 1 if code == 64 else -1
+        pins.set(codes=(code, 64, 64), window_end=1, imbalance=(30 * sign, 0, 0))
+        replay.sample()
+        code -= sign
+        pins.set(codes=(code, 64, 64), window_end=1, imbalance=(-10 * sign, 0, 0))
+        replay.sample()
+    return code
+
+
+def test_replay_ends_a_dither_at_the_pass_limit():
+    pins = Pins()
+    replay = harness.Replay(pins)
+    code = dither(pins, replay, model.PASS_LIMIT - 1)
+    assert replay.passes == model.PASS_LIMIT - 1 and not replay.calibrated and not replay.mismatches
+    code = dither(pins, replay, 1, code)
+    assert replay.passes == model.PASS_LIMIT and replay.calibrated and not replay.mismatches
+
+    # No code moves after the limit, so an RTL that steps on is caught
+    pins.set(codes=(code, 64, 64), window_end=1, imbalance=(-30, 0, 0))
+    replay.sample()
+    pins.set(codes=(code + 1, 64, 64))
+    replay.sample()
+    assert replay.mismatches == [(2 * model.PASS_LIMIT + 1, (code + 1, 64, 64), (code, 64, 64))]
+
+
 def test_replay_restarts_at_a_load():
     pins = Pins()
     replay = harness.Replay(pins)
@@ -267,6 +337,66 @@ def test_replay_restarts_at_a_load():
     pins.set(codes=(20, 64, 64), load=1)
     replay.sample()
     assert not replay.mismatches and replay.state is None
+
+
+# ----------------------------------------------------------------------------
+# Latest release and +A/2 balance of the cases
+# ----------------------------------------------------------------------------
+
+def test_latest_release_takes_the_later_point_either_way():
+    from tb import cases
+
+    settings = load_parameters()
+    frequency = model.target_hz(settings, 1)
+    other = ((0.2, 0.0, 1.0e-9), (0.7, 0.0, 1.0e-9))
+    early_late = dataclasses.replace(settings, restart_sweep=(other, ((0.1, 0.0, 2.0e-9), (0.6, 0.0, 1.0e-9))))
+    late_early = dataclasses.replace(settings, restart_sweep=(other, ((0.1, 0.0, 1.0e-9), (0.6, 0.0, 2.0e-9))))
+
+    # 0.99 takes the point at 0.1 across the wrap, 0.75 the point at 0.6
+    delay, fraction = cases.latest_release(early_late, 1)
+    assert fraction == 0.99 and delay == pytest.approx(0.99 / frequency + 2.0e-9, abs=1e-15)
+    delay, fraction = cases.latest_release(late_early, 1)
+    assert fraction == 0.75 and delay == pytest.approx(0.75 / frequency + 2.0e-9, abs=1e-15)
+
+
+def test_latest_release_without_a_sweep_is_a_vco_cycle_after_the_latest_capture():
+    from tb import cases
+
+    settings = dataclasses.replace(load_parameters(), restart_sweep=None)
+    frequency = model.target_hz(settings, 0)
+    delay, fraction = cases.latest_release(settings, 0)
+    assert fraction == 0.99
+    assert delay == pytest.approx(1.99 / frequency + settings.divider_delay_s, abs=1e-15)
+
+
+def test_balance_offsets_of_neighbouring_codes_are_a_trim_step_apart():
+    from tb import cases
+
+    settings = load_parameters()
+    band, _, _ = model.band_search(settings, 1)
+    vctrl = model.lock_voltage(settings, 1, band)
+    balanced, _ = model.calibrate(settings, 1, 0.8, (0.0, 0.0, 0.0), band, vctrl)
+    step = settings.trim_step_v[1]
+    offsets = []
+    for code in (balanced[1], balanced[1] + 1):
+        trims = (balanced[0], code, balanced[2])
+        offset = cases.balance_offset(settings, 1, band, vctrl, trims)
+        assert abs(cases.high_imbalance(settings, 1, band, vctrl, trims, offset)) < 0.02
+        assert (cases.high_imbalance(settings, 1, band, vctrl, trims, offset - step / 2) < -0.2
+                < 0.2 < cases.high_imbalance(settings, 1, band, vctrl, trims, offset + step / 2))
+        offsets.append(offset)
+    assert offsets[0] - offsets[1] == pytest.approx(step, rel=0.1)
+
+
+def test_balance_beyond_three_steps_fails():
+    from tb import cases
+
+    settings = load_parameters()
+    band, _, _ = model.band_search(settings, 1)
+    vctrl = model.lock_voltage(settings, 1, band)
+    balanced, _ = model.calibrate(settings, 1, 0.8, (0.0, 0.0, 0.0), band, vctrl)
+    with pytest.raises(model.ModelError, match="no \\+A/2 balance"):
+        cases.balance_offset(settings, 1, band, vctrl, (balanced[0], balanced[1] + 10, balanced[2]))
 
 
 # ----------------------------------------------------------------------------

@@ -46,7 +46,7 @@ def wave(time, rises, falls, high=False):
 
 
 def sweep_table(errors=(30e-12, -50e-12), releases=(23.1e-9, 43.5e-9), hold=(True, True),
-                index=(True, True), stray=None):
+                index=(True, True), stray=None, windows=(22e-9, 42e-9), seen=(22.2e-9, 42.2e-9)):
     time = np.arange(0.0, STOP, STEP)
     clock = np.arange(0.0, STOP - 1e-9, PERIOD)
     edge1 = [place + error for place, error in zip(PLACE, errors)]
@@ -67,9 +67,13 @@ def sweep_table(errors=(30e-12, -50e-12), releases=(23.1e-9, 43.5e-9), hold=(Tru
         "ref0":   wave(time, [*REF0, *IDLE], [when + 1e-9 for when in (*REF0, *IDLE)]),
         "div":    wave(time, div, [when + 0.5e-9 for when in div]),
         "i1":     wave(time, index_rises, [when + 3.9e-9 for when in index_rises]),
-        "fbclk":  wave(time, [1.0e-9, 5e-9, 21e-9, 30e-9, 41e-9], [1.2e-9, 8e-9, 22e-9, 32e-9, 43e-9]),
+        "fbclk":  wave(time, [1.0e-9, 5e-9, 31e-9, *[when for when in windows if when is not None]],
+                       [1.2e-9, 8e-9, 33e-9, *[when + (1e-9 if when < 30e-9 else 2e-9)
+                                               for when in windows if when is not None]]),
         "pfd_en": wave(time, enable, [when + 3e-9 for when in enable]),
         "hold":   wave(time, hold_rises, hold_falls),
+        "seen1":  wave(time, [when for when in seen if when is not None],
+                       [when + 6.3e-9 for when in seen if when is not None]),
     }
     plan = {"mode": 1, "pattern": PATTERNS[1], "period": PERIOD, "reset": 3e-9,
             "restarts": [when - 0.1e-9 for when in REF0], "idle": [when - 0.1e-9 for when in IDLE]}
@@ -154,6 +158,35 @@ def test_stray_div_after_release_fails():
     assert not second["failed"]
 
 
+def test_late_capture_counts_from_seen1():
+    first, second = measured(seen=(22.2e-9, 43.2e-9), errors=(30e-12, 1e-9 - 50e-12), windows=(22e-9, 43e-9))
+    assert second["capture"] == pytest.approx(CAPTURE[1] + PERIOD, abs=0.5e-12)
+    assert second["error_s"] == pytest.approx(-50e-12, abs=0.5e-12)
+    assert not second["failed"] and not first["failed"]
+
+
+def test_missing_seen1_fails():
+    first, second = measured(seen=(22.2e-9, None))
+    assert not first["failed"]
+    assert second["failed"] and "seen1" in second["reasons"] and second["capture"] is None
+
+
+def test_missing_fbclk_window_fails():
+    first, second = measured(windows=(22e-9, None))
+    assert not first["failed"]
+    assert second["failed"] and "fbclk" in second["reasons"]
+
+
+def test_fbclk_window_a_clock_late_passes():
+    first, second = measured(windows=(23e-9, 42e-9))
+    assert not first["failed"] and not second["failed"]
+
+
+def test_fbclk_window_three_clocks_late_fails():
+    first, _ = measured(windows=(24.2e-9, 42e-9))
+    assert first["failed"] and "fbclk" in first["reasons"]
+
+
 # ----------------------------------------------------------------------------
 # Release
 # ----------------------------------------------------------------------------
@@ -168,6 +201,13 @@ def test_margin_to_earlier_refm_edge(monkeypatch):
     monkeypatch.setattr(restart, "REFM_EDGE1", 3.5e-9)
     _, second = measured()
     assert second["margin_s"] == pytest.approx(REF0[1] + 3.5e-9 - 43.5e-9, abs=0.5e-12)
+
+
+def test_margin_to_given_earliest_edge():
+    table, plan = sweep_table()
+    first, second = restart.slot_figures(table, plan, VDD, edge1_s=3.2e-9)
+    assert second["margin_s"] == pytest.approx(REF0[1] + 3.2e-9 - 43.5e-9, abs=0.5e-12)
+    assert first["margin_s"] == pytest.approx(REF0[0] + 3.2e-9 - 23.1e-9, abs=0.5e-12)
 
 
 def test_missing_release_counted():
@@ -232,6 +272,16 @@ def test_fbclk_worst_either_order(pulses, high, low):
     assert values["fbclk_low_cycles"] == low
 
 
+def test_fbclk_widths_of_one_pulse():
+    table, plan = sweep_table()
+    time = table["time"]
+    table["fbclk"] = np.where((time > 22e-9) & (time < 23.5e-9), VDD, 0.0)
+    highs, lows = restart.fbclk_widths(table, plan, VDD)
+    assert highs == pytest.approx([1.5], abs=0.01) and lows == []
+    with pytest.raises(BenchError):
+        restart.fbclk_pulses(table, plan, VDD)
+
+
 def test_fbclk_without_pulse_raises():
     table, plan = sweep_table()
     table["fbclk"] = np.zeros_like(table["time"])
@@ -240,10 +290,110 @@ def test_fbclk_without_pulse_raises():
 
 
 # ----------------------------------------------------------------------------
+# Earliest REFM edge 1
+# ----------------------------------------------------------------------------
+
+def path_values(**changes):
+    values = {"mean_zero_v": 0.9, "thr_zero_v": 0.9, "gain_zero": 1.0, "lead_zero": 0.0,
+              "mean_high_v": 0.9 - 0.1945, "thr_high_v": 0.9, "gain_high": 1.0, "lead_high": 0.0}
+    values.update(changes)
+    return values
+
+
+def crossing(level, amplitude=0.96):
+    return math.asin(level / (amplitude / 2)) / (2 * math.pi * 20e6)
+
+
+def test_edge1_known():
+    assert restart.edge1_after_ref0(path_values()) == pytest.approx(crossing(0.1845), abs=0.1e-12)
+    assert restart.edge1_after_ref0(path_values(), offset_v=0.0) == pytest.approx(crossing(0.1945), abs=0.1e-12)
+    assert crossing(0.1845) == pytest.approx(3.14e-9, abs=0.01e-9)
+
+
+def test_edge1_follows_amplitude_and_gain():
+    assert restart.edge1_after_ref0(path_values(), amplitude_vpp=0.64) == pytest.approx(
+        crossing(0.1845, 0.64), abs=0.1e-12)
+    assert restart.edge1_after_ref0(path_values(gain_high=0.9)) == pytest.approx(
+        crossing(0.1845 / 0.9), abs=0.1e-12)
+
+
+def test_edge1_less_zero_crossing_and_leads():
+    later_zero = restart.edge1_after_ref0(path_values(mean_zero_v=0.89))
+    assert later_zero == pytest.approx(crossing(0.1845) - crossing(0.01), abs=0.1e-12)
+    lead = restart.edge1_after_ref0(path_values(lead_high=0.01))
+    assert lead == pytest.approx(crossing(0.1845) - 0.01 / (2 * math.pi * 20e6), abs=0.1e-12)
+
+
+@pytest.mark.parametrize("changes", [{"gain_high": 0.2}, {"gain_zero": 1.5}, {"mean_high_v": 0.3},
+                                     {"mean_high_v": 1.0}, {"thr_zero_v": math.nan}])
+def test_edge1_refuses_bad_path(changes):
+    with pytest.raises(BenchError):
+        restart.edge1_after_ref0(path_values(**changes))
+
+
+def test_edge1_refuses_missing_value():
+    values = path_values()
+    del values["lead_high"]
+    with pytest.raises(BenchError):
+        restart.edge1_after_ref0(values)
+
+
+def test_path_deck_holds_reset_codes():
+    text = "\n".join(restart.path_deck(1.8))
+    assert "Vtz6 tz6 0 1.8" in text and "Vth5 th5 0 0" in text and "Vtl0 tl0 0 0" in text
+    assert "xcmp_high in_high" in text and "echo thr_high_v" in text and "echo lead_zero" in text
+    assert len(restart.path_names()) == 8
+
+
+# ----------------------------------------------------------------------------
+# Metastable capture
+# ----------------------------------------------------------------------------
+
+def test_bisect_finds_change():
+    early, late = restart.bisect(lambda time: int(time > 0.3e-9), 0.0, 1e-9)
+    assert early <= 0.3e-9 < late
+    assert late - early <= restart.BISECT_STEP
+
+
+def test_bisect_either_direction():
+    early, late = restart.bisect(lambda time: int(time <= 0.7e-9), 0.0, 1e-9)
+    assert early <= 0.7e-9 < late
+
+
+def test_bisect_without_change_raises():
+    with pytest.raises(BenchError):
+        restart.bisect(lambda time: 5, 0.0, 1e-9)
+
+
+def test_captured_rise_counts_clocks():
+    table, plan = sweep_table()
+    single = dict(plan, restarts=plan["restarts"][:1], reset=3.5e-9)
+    assert restart.captured_rise(table, single, VDD) == 18
+    later = dict(plan, restarts=plan["restarts"][1:], reset=3.5e-9)
+    assert restart.captured_rise(table, later, VDD) == 38
+
+
+def test_captured_rise_without_hold_raises():
+    table, plan = sweep_table(hold=(False, True))
+    single = dict(plan, restarts=plan["restarts"][:1], idle=plan["idle"][:1])
+    table["hold"] = np.zeros_like(table["time"])
+    with pytest.raises(BenchError):
+        restart.captured_rise(table, single, VDD)
+
+
+def test_single_plan():
+    plan = restart.single_plan(0, 14e-9)
+    assert plan["restarts"] == [14e-9] and plan["stop"] == pytest.approx(14e-9 + 8.5e-9)
+    assert plan["period"] == pytest.approx(1 / 720e6)
+    with pytest.raises(BenchError):
+        restart.single_plan(3, 14e-9)
+
+
+# ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["clk", "ref0", "div", "i1", "fbclk", "pfd_en", "hold", "time"])
+@pytest.mark.parametrize("name", ["clk", "ref0", "div", "i1", "fbclk", "pfd_en", "hold", "seen1", "time"])
 def test_missing_column_raises(name):
     table, plan = sweep_table()
     del table[name]

@@ -17,6 +17,9 @@ PATCHES = [
     "tests/faults/logic_arm_at_capture.patch",
     "tests/faults/logic_count_tolerance_wide.patch",
     "tests/faults/logic_calibration_go_back_inverted.patch",
+    "tests/faults/logic_give_up_without_sync.patch",
+    "tests/faults/logic_slip_keeps_arm.patch",
+    "tests/faults/logic_calibration_without_pass_limit.patch",
 ]
 
 FAILURES = re.compile(r"^failures = (\d+)\s*$", re.MULTILINE)
