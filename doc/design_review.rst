@@ -19,7 +19,10 @@ logic, the model and the three-corner lock were then read side by side, with
 short decks on the sign-off run's netlists, probes of the logic bench and two
 deliberate changes to copies of the RTL (DR-23 to DR-32). A review of the
 repairs that followed, with short decks on the landed netlists, and a check of
-the model against closed forms gave DR-33 to DR-40. The table gives each
+the model against closed forms gave DR-33 to DR-40. A review of the divider's
+restart and release, with a 26-phase restart sweep of the landed divider, a
+bisection of one capture phase and four deliberate changes to copies of the
+RTL, gave DR-41 to DR-44. The table gives each
 finding with its failing case, its
 severity, the fix and the run that covers it. The figures in the failing cases
 come from the reviews' hand calculations and short decks, not from the
@@ -538,6 +541,58 @@ sign-off.
        of commit 617dc1f (chip, extracted comparators) the outputs still
        moved by up to 0.245 mV, from a
        step in their first cycle whose cause was not found (note 1.18).
+
+   * - DR-41
+     - The release margin was taken against REFM edge 1 at T/12 (4.17 ns
+       after REF0). A first lock runs before calibration, with every trim at
+       its reset code, and at 0.96 Vpp the +A/2 comparator crosses at about
+       24 degrees, so edge 1 comes about 3.3 ns after REF0 with a 3-sigma
+       offset. The 720 MHz mode released up to 3.31 ns after REF0 at
+       ss_hot, after that edge, which pairs DIV edge 1 with REFM edge 2.
+     - high
+     - The PFD opens as the restart window rises, a flop delay and four
+       gates after the capture, about one VCO clock earlier than the latch
+       alone (hebedge design failures, note 3.9).
+     - Restart bench, every corner: restart_release_margin against the
+       earliest edge 1 that the corner's reference path gives at the reset
+       codes, 0.96 Vpp and the +A/2 threshold error at its 10 mV bound, and
+       restart_after_edge0. Model bench: first_lock_slips and
+       first_lock_time over every restart phase of the sweep. Logic bench:
+       first_lock_960 and first_lock_720.
+   * - DR-42
+     - A capture that resolved 0.68 to 0.73 ns after the clock (ss_hot,
+       960 MHz) was taken by seen1 at the next clock, two gates ahead of the
+       release and FBCLK flops, which missed the window. Hold and edge 1
+       were normal, but the PFD never opened and FBCLK had no window pulse
+       until the slip check restarted the loop.
+     - low
+     - seen1, the release latch and the FBCLK flop take the window through
+       AOI21 gates of one size, and hold ends on seen1 in mode 0 (note
+       3.10).
+     - Restart bench at ss_hot: the request at the capture's metastable
+       phase, found by bisection to 0.01 ps in both modes, gives one whole
+       restart with its release (restart_failures,
+       restart_releases_missing). Each restart also fails without an FBCLK
+       window pulse.
+   * - DR-43
+     - GIVE_UP without its sync, a slip that keeps pfd_arm high, and
+       calibration without its pass limit left the logic bench at 0
+       failures.
+     - medium
+     - Logic bench cases give_up_on_frequency and calibration_dither, and a
+       check at every restart that the PFD is closed at the capture and
+       opens at the divider's release (note 8.9).
+     - make logic-faults: each of the three breaks, a patch applied to a
+       copy of the RTL, fails the logic bench.
+   * - DR-44
+     - make setup ran pip into the first python3 on the path, which a
+       Debian machine's own python3 refuses (externally managed
+       environment).
+     - medium
+     - The set-up makes a virtual environment in build/venv, and every
+       target and command testbench runs its interpreter (note 11.1).
+     - .ci/run with the distribution's python3 first on the path, on a
+       clean clone with an empty HOME.
 
 2. Checked and found sound
 ==========================

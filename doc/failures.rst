@@ -613,6 +613,71 @@ periods at tt and 1.064 at ff_cold, with the restart and release figures
 unchanged (runs of the restart testbench alone under `signoff sim`,
 schematic, outside CI).
 
+3.9 Release after the earliest REFM edge 1 of a first lock
+----------------------------------------------------------
+
+The restart rows took the release margin against REFM edge 1 at T/12, 4.17 ns
+after REF0. A first lock runs before calibration, with every trim at its
+reset code. At 0.96 Vpp, with the +A/2 comparator's threshold error at its
+10 mV bound towards vcm, the reference path at the reset codes puts REFM edge
+1 3.211, 3.043 and 3.377 ns after REF0 at tt, ss_hot and ff_cold (the restart
+testbench's operating point and coupling of the reference path, with the two
+comparators' delays taken as equal). On the divider of commit 9c0df9e, which
+opened the PFD from the release latch one VCO clock after the capture, the
+24-phase sweeps released 1.781 to 3.113, 1.950 to 3.282 and 1.704 to 3.033 ns
+after REF0 in the 720 MHz mode, and 1.446 to 2.447, 1.620 to 2.619 and 1.336
+to 2.332 ns in the 960 MHz mode. Against that edge 1 the margin was -0.239 ns
+(720 MHz) and 0.424 ns (960 MHz) at ss_hot, and 0.344 ns (720 MHz) at
+ff_cold, where the row asks for 0.5 ns (runs of the restart testbench alone
+under `signoff sim`, schematic, outside CI, with the margin worked from their
+waves). The release spans one VCO period over the capture phase, so in the
+720 MHz mode it fits between REF0 + 0.5 ns and the earliest edge 1 - 0.5 ns
+only if it comes at most 0.83 ns after the capturing clock at ss_hot and at
+least 0.33 ns after it at ff_cold.
+
+In the first attempt the PFD opened as the restart window rose, through a
+copy of the latch's input gate and an inverter. The sweeps released 0.707 to
+0.736 ns after the capturing clock at ss_hot and 0.371 to 0.378 ns at
+ff_cold, so the release came 1.077 to 2.385 ns after REF0 at ss_hot and 0.552
+to 1.898 ns at ff_cold. The earliest release kept only 0.052 ns over the
+0.5 ns after edge 0. Two minimum inverters were then added to the enable, and
+the release moved 40 ps later at ff_cold. The sweeps of the final divider
+(commit b5a0f54) released 0.801 to 2.121, 1.151 to 2.458 and 0.607 to 1.937 ns
+after REF0 in the 720 MHz mode at tt, ss_hot and ff_cold, and 0.801 to 1.796,
+1.149 to 2.140 and 0.592 to 1.586 ns in the 960 MHz mode. The least margin to
+edge 1 was 1.090, 0.585 and 1.44 ns, and the earliest release came 0.801,
+1.149 and 0.592 ns after REF0 (the ff_cold run used the testbench of the
+first attempt, which counted the capture from hold's rise).
+
+3.10 Late capture restarted the divider without a release
+----------------------------------------------------------
+
+At ss_hot in the 960 MHz mode, with the restart request 46.59 ps before a VCO
+rise, the capture flop resolved 680 to 727 ps after the clock (design
+review, DR-42). seen1 took cap directly at the next rise, but the release
+latch and the FBCLK flop take the window two gates later and missed it. The
+window then closed, so hold and edge 1 were normal while the PFD never opened
+and FBCLK had no window pulse. seen1 now takes the window through an AOI21
+gate of the same size as the latch's, and the FBCLK flop's input became the
+same gate (with alive as its foot). In mode 0 hold ends on seen1 instead of a
+separate late flop, and late now serves mode 1 alone. A capture that resolves
+too late for the next clock is then taken by all three flops a clock later,
+and the window, the release latch, FBCLK and the end of hold move together.
+The restart testbench finds the capture's metastable phase by bisection to
+0.01 ps at ss_hot in each mode and runs the whole restart at either side of
+it. On the first attempt the run gave hold 1.027 ns after its capturing
+clock in the 960 MHz mode, FBCLK's window pulse and the end of hold one clock
+later, and the release 1.43 ns after REF0. The testbench itself then failed,
+because a run of one restart holds no whole low FBCLK pulse and the
+testbench asked for one. It now takes only the high pulse from those runs,
+and it counts the capture from the clock before seen1's rise. The final
+divider gave hold 1026.7 ps (960 MHz) and 1096.3 ps (720 MHz) after the
+clock that clocked the capture, and both whole restarts either side of each
+phase passed with their release. The release of the 720 MHz restart that
+resolved late came 2.502 ns after REF0, which left 0.541 ns to the earliest
+edge 1, the least of the ss_hot run (commit b5a0f54, restart testbench alone
+under `signoff sim`, schematic, outside CI).
+
 4. Phase detector and charge pump
 =================================
 
@@ -1279,6 +1344,32 @@ search can end on with every band's count at its floor or ceiling (the
 model's search_outcomes), and the
 calibration check that follows uses the band that the RTL found.
 
+8.9 Three breaks of the arm, sync and pass limit went unseen
+-------------------------------------------------------------
+
+Three deliberate changes to copies of the RTL left the logic testbench at 0
+failures (design review, DR-43): GIVE_UP without its sync, a slip that keeps
+pfd_arm high, and calibration without its pass limit. Every give-up case was
+off frequency either way, no check asked that the PFD be closed at each
+restart's capture, and no case made a code dither. The testbench now checks
+at every restart that the divider takes it, that the PFD is closed from the
+captured REF0 rise and that it opens at the divider's release. A sync that
+meets a stalled divider restarts nothing, so it is counted and not checked,
+after the first run of the check flagged one such sync in each of the two
+stall cases. give_up_on_frequency moves IDX three edges after each restart,
+so the pattern slips while the loop stays on frequency, and it checks the
+monitor's verdict and the loop's alignment at the end of the monitor window.
+calibration_dither places the +A/2 balance on one of two neighbouring codes
+and moves it to the other at each pass, so calibration must end at its pass
+limit of eight. The three breaks are patches under tests/faults. The logic
+testbench failed 2, 6 and 5 checks on them (give_up_on_frequency; six cases
+with the PFD open at a capture; calibration_dither), and it failed on all six
+patches of `make logic-faults` (run outside CI on the logic of commit
+b5a0f54, with the testbench parameters written from its model testbench at
+tt). The GIVE_UP break leaves the verdict as it was, because
+the held control voltage is still at lock, so the restart and alignment
+checks are what catch it.
+
 9. Layout
 =========
 
@@ -1485,3 +1576,22 @@ made. The FBCLK flop needs its mode-0 input a whole VCO period ahead of the
 rise that takes it (for example the decode of the state before the
 half-period extension), and the row fbclk_window_before stands in the
 pending list until then.
+
+11. Set-up
+==========
+
+11.1 The distribution's python3 refused the set-up
+--------------------------------------------------
+
+`make setup` ran `python3 -m pip install` into the first python3 on the path.
+On a Debian machine whose first python3 is the distribution's 3.13, pip
+refuses with externally-managed-environment, so `make test` and `make lock`
+stopped at their first step (design review, DR-44). The set-up now makes a
+virtual environment in build/venv with the first python3 on the path, and
+every target and command testbench runs build/venv/bin/python. .ci/run
+installs the interpreter's venv package where `python3 -m venv` lacks
+ensurepip, and its shared libpython where cocotb finds none. With the
+distribution's 3.13 first on the path and an empty HOME, `make setup`, `make
+unit` (626 tests), `make layout` and the logic testbench under `signoff sim`
+passed on a clean clone, and cocotb loaded
+/usr/lib/x86_64-linux-gnu/libpython3.13.so.1.0 into Icarus.

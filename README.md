@@ -412,8 +412,20 @@ stand-ins of `--behavioural`, which CI does not run).
 
 | command | what it does |
 |---|---|
-| `make lock` | installs the Python packages, draws the layouts, runs the loop testbench at the typical corner and draws the plots in doc/plots |
-| `make test` | installs the Python packages, runs the unit tests, draws the layouts and then runs `signoff run` on signoff/frontend.toml and signoff/hebedge.toml |
+| `make lock` | sets up the virtual environment, draws the layouts, runs the loop testbench at the typical corner and draws the plots in doc/plots |
+| `make test` | sets up the virtual environment, runs the unit tests, draws the layouts and then runs `signoff run` on signoff/frontend.toml and signoff/hebedge.toml |
+
+The set-up (`make setup`, which both commands run first) makes a virtual
+environment in build/venv with the first python3 on the path and installs
+requirements.txt into it. After that every target and every command
+testbench runs the environment's interpreter, build/venv/bin/python. The
+set-up therefore works with either interpreter first on the path,
+the distribution's own (Debian's 3.13, whose pip refuses to install outside an
+environment) or pyenv's 3.11. Debian's interpreter needs its venv package
+(python3.13-venv) to make the environment and its shared library
+(libpython3.13), which cocotb loads into Icarus. A second `make setup` leaves
+a finished environment as it is, and `make clean` removes it with the rest of
+build/.
 
 `make lock` takes about 35 CPU-minutes. It prints one line a row, such as
 `row deterministic_jitter, met on the schematic: 4.32 ps (at most 15) at tt`,
@@ -439,7 +451,7 @@ prints the mode and output frequency that it ran (mode, output_mhz).
 build/flow (flow/run.py, the same script as the testbench flow) and
 `make flow-plot` then draws doc/plots/layout_hebedge_logic.png from its GDS.
 `make logic-faults` runs the logic testbench on each deliberate test bug of
-the logic (about 4 CPU-minutes, section 7). `make logic-parameters
+the logic (about 8 CPU-minutes, section 7). `make logic-parameters
 RUN=<folder> SOURCE="<run>"` writes the logic testbench's typical parameters
 from a model testbench run at tt and names the run in the file. None of them
 is part of CI.
@@ -496,25 +508,36 @@ opens the PFD. The nodes that do this are listed in the next table.
 |---|---|---|
 | arm | kit flop on REF0, D = sync | restart request |
 | cap | kit flop sky130_fd_sc_hd__dfrbp_1 on the VCO clock, D = arm | the one capture of the request |
-| seen1 | TSPC flop, D = cap | cap one clock later |
-| late | TSPC flop | rises one clock after the capture in mode 0 and two in mode 1 |
-| hold | gate, !alive \| cap & !late | forces the prescaler and ring to the state of the first edge |
-| window | gate, cap & !seen1 | restart window, one clock from the capture |
-| fbclk | TSPC flop on the VCO clock, D = index 0 \| window | pattern clock for the logic |
+| window | gate, cap & !seen1 | restart window, from the capture to the clock that seen1 takes it |
+| seen1 | TSPC flop on the VCO clock, D = (seen1 \| window) & cap | the capture as the window gives it, one clock later |
+| late | TSPC flop, D = mode & seen1 | one clock after seen1, mode 1 only |
+| hold | gate, !alive \| cap & !late & !(!mode & seen1) | forces the prescaler and ring to the state of the first edge |
+| fbclk | TSPC flop on the VCO clock, D = (index 0 \| window) & alive | pattern clock for the logic |
 | released | TSPC flop on the VCO clock, D = (released \| window) & pfd_arm | release latch |
-| pfd_en | gate, pfd_arm & released | enable of the PFD |
+| pfd_en | gate and three inverters, (released \| window) & pfd_arm | enable of the PFD |
 
-Only cap samples the request, and its output alone feeds hold, the window
-and the late chain, so every REF0 phase gives one whole restart. A REF0 rise
-too close to a VCO rise is captured one clock later, and the whole restart
-moves with it. The static kit flop is used here because it resolves within a
-VCO cycle where a TSPC stage may not. FBCLK changes only on VCO rises, so no
-FBCLK pulse is shorter than a VCO period. released is set at the clock that
-ends the window while pfd_arm is high, so the PFD opens one VCO clock after
-the capture, in the short gap after REFM edge 0 and before both edge-1s. It
-closes at once when pfd_arm falls, and released clears a clock later. The
-logic raises pfd_arm a whole REF0 period before the captured REF0 rise, so no
-timing path runs from the logic into the release instant.
+Only cap samples the request, and its output alone feeds hold and the
+window, so every REF0 phase gives one whole restart. The static kit flop is
+used because it resolves within a VCO cycle where a TSPC stage may not. A
+REF0 rise too close to a VCO rise is captured one clock later. seen1, the
+FBCLK flop and the release latch take the window through AOI21 gates of one
+size, and hold ends on seen1 (mode 0) or on late (mode 1). A capture that
+resolves too late for the next clock therefore moves the window, FBCLK, the
+latch and the end of hold together by one clock. FBCLK changes only on VCO
+rises, so no FBCLK pulse is shorter than a VCO period.
+
+The PFD opens as the window rises, a flop delay and four gates after the
+capturing clock, while pfd_arm is high. released takes the window at the
+next clock and keeps the PFD open. The PFD closes at once when pfd_arm falls,
+and released clears a clock later. The release must fall after REFM edge 0,
+which comes with REF0, and before REFM edge 1 of a first lock. That edge
+comes earliest at the reset trim codes, 0.96 Vpp and the +A/2 comparator's
+threshold error at its 10 mV bound towards vcm: 3.04 ns after REF0 at ss_hot
+(1.71 V) against T/12 = 4.17 ns. Over a VCO period of capture phase the
+release spans one VCO period, so the 720 MHz mode leaves 0.86 ns of slack
+for the delays' spread over the corners. The logic raises pfd_arm a whole
+REF0 period before the captured REF0 rise, so no timing path runs from the
+logic into the release instant.
 
 ## 5. Layout
 
@@ -760,22 +783,31 @@ front end's configuration runs the comparator and combiner testbenches (the
 same decks) for its rows on the drawn cells, and includes the schematics of
 the blocks around them, which the loop's configuration lists as cells.
 
-The restart testbench (`python3 -m hebedge.restart`) runs the divider alone at
-every corner, with capacitors as its loads. In each mode it restarts the
-pattern at 24 REF0 phases across one VCO period, and the REF0 rise meets the
-old count at a different place from one restart to the next. It prints a line
-a restart and the figures in the next table, each the total or the worst over
-both modes.
+The restart testbench (`build/venv/bin/python -m hebedge.restart`) runs the
+divider alone at every corner, with capacitors as its loads. In each mode it
+restarts the pattern at 24 REF0 phases across one VCO period, and the REF0
+rise meets the old count at a different place from one restart to the next.
+A short deck of the reference path at the corner (operating point at the
+reset trim codes, and coupling at 20 MHz) gives the earliest REFM edge 1 of a
+first lock, from each comparator input's rest level, threshold and phase at
+0.96 Vpp, with the +A/2 threshold moved 10 mV towards vcm (the bound that the
+comparator rows hold at 3 sigma) and the two comparators' delays taken as
+equal. At ss_hot the testbench also finds the capture's metastable phase in
+each mode, by bisection of the REF0 step to 0.01 ps, and runs the whole
+restart at either side of it. The capture of a restart is the clock before
+the one at which seen1 rises, so a capture that resolves a clock late counts
+from the clock that took it. The testbench prints a line a restart and the
+figures in the next table, each the total or the worst over both modes.
 
 | row | figure | limit | what it counts |
 |---|---|---|---|
-| restart_failures | restart.failures | 0 | restarts in which hold is not asserted, DIV edge 1 is missing or more than 200 ps from its place, IDX 1 is low after it, or a DIV rise comes between the release and edge 1 |
+| restart_failures | restart.failures | 0 | restarts in which hold is not asserted, seen1 does not follow, DIV edge 1 is missing or more than 200 ps from its place, IDX 1 is low after it, FBCLK has no window pulse one to three clocks after the capture, or a DIV rise comes between the release and edge 1 |
 | restart_fbclk_high, restart_fbclk_low | restart.fbclk_high_cycles, restart.fbclk_low_cycles | >= 1 VCO period | FBCLK's shortest high and low pulse |
 | restart_releases_missing | restart.releases_missing | 0 | restarts with no pfd_en rise |
-| restart_release_margin | restart.release_margin_ns | >= 0.5 ns | release to the earlier of DIV edge 1 and REFM edge 1 (4.17 ns after REF0) |
+| restart_release_margin | restart.release_margin_ns | >= 0.5 ns | release to the earlier of DIV edge 1 and the earliest REFM edge 1 of a first lock (restart.edge1_earliest_ns after REF0) |
 | restart_after_edge0 | restart.release_after_edge0_ns | >= 0.5 ns | REF0 rise (edge 0) to the release |
 
-The model and loop testbenches are one script (`python3 -m hebedge.loopbench
+The model and loop testbenches are one script (`build/venv/bin/python -m hebedge.loopbench
 model` and `... loop`) with every leaf block in `cell`. Each first measures
 its corner's blocks in short decks (hebedge/blocks.py): tuning curves of all
 eight bands with the band capacitor plates settled (three passes from the
@@ -865,17 +897,21 @@ correction (the area of the control voltage after each edge); the settling run
 also from the change between the last ten reference cycles and the ten before
 them.
 
-The logic testbench (`python3 -m tb.logicbench`) closes the logic around the
+The logic testbench (`build/venv/bin/python -m tb.logicbench`) closes the logic around the
 model on the typical parameters in tests/cases/logic_parameters.json, which
 tools/logic_parameters.py (`make logic-parameters`) wrote from the
-parameters.json of the model testbench at tt of commit 5e94aa7 (`signoff
+parameters.json of the model testbench at tt of commit b5a0f54 (`signoff
 sim`, extracted comparator and combiner). It synthesises rtl/ in Yosys,
 counts latches, runs the Icarus reset test and closes the RTL around the
 model's chip in cocotb: start-up in both modes and with the reference held off
 for 20 us from reset, release at +-4% at the worst restart phase, a pattern
-shifted by three edges, calibration that cannot succeed or that ends on code
-0, a loop 1% fast and slow, the verdict of a loop that gives up and then
-relocks and of a passed loop whose divider stalls, loss and return of the
+shifted by three edges, calibration that cannot succeed, that ends on code
+0 or whose code dithers between two neighbours until the pass limit, a first
+lock in each mode at 0.96 Vpp from the reset trim codes with the +A/2
+threshold 3 sigma towards vcm and the latest release of the sweep, a loop 1%
+fast and slow, the verdict of a loop that gives up and then relocks, of a
+loop on frequency whose pattern slips until it gives up, and of a passed loop
+whose divider stalls, loss and return of the
 reference, a stalled divider, windows in lock counted off with the pattern
 aligned, a mode change, register access, and settings written so that each
 write ends within 1 ns of a REF0 rise, while every synchroniser takes a bit
@@ -885,7 +921,9 @@ lists every register whose asynchronous reset is released neither by a flop of
 its own clock nor by a documented clear (csn on the SPI frame), and every
 crossing with logic between its flops, and each line counts as a failure
 (unsafe crossings). The model's chip opens its PFD at each restart's release
-instant while pfd_arm is high. At every release it makes, pfd_arm must have
+instant while pfd_arm is high. At every restart that a sync asks for, the
+divider must take it, the PFD must be closed from the captured REF0 rise and
+it must open in that cycle at the divider's release. At every release it makes, pfd_arm must have
 been high since the REF0 rise before the captured one and must not have moved
 since. A release that breaks this fails the case and is counted in
 logic.arm_timing_errors (row logic_arm_timing, limit 0). The count-error
@@ -897,13 +935,21 @@ six.
 each deliberate test bug of the logic in tests/faults applied. Of these,
 logic_arm_at_capture is also a sign-off fault (below). The next table gives
 the failed checks of each, from a run of `make logic-faults` outside CI on
-the logic of commit ba2bad4, the first with the static pfd_arm.
+the logic of commit b5a0f54, with the testbench parameters written from that
+commit's model testbench at tt.
 
 | deliberate bug | failed checks | cases that failed |
 |---|---|---|
-| pfd_arm raised one REF0 cycle later, at the captured REF0 rise (logic_arm_at_capture) | 21 | 21 of 22 cases, every case but reset, each on the arm check (logic.arm_timing_errors 36) |
+| pfd_arm raised one REF0 cycle later, at the captured REF0 rise (logic_arm_at_capture) | 25 | 25 of 26 cases, every case but reset, each on the arm check |
 | count-error tolerance widened from 5 to 50 (logic_count_tolerance_wide) | 6 | count_error_search |
-| calibration finishing on the code of larger imbalance (logic_calibration_go_back_inverted) | 13 | startup_960, startup_720, late_reference, calibration_limit, calibration_rail |
+| calibration finishing on the code of larger imbalance (logic_calibration_go_back_inverted) | 16 | startup_960, startup_720, late_reference, calibration_limit, calibration_rail, calibration_dither |
+| GIVE_UP without its sync (logic_give_up_without_sync) | 2 | give_up_on_frequency (no restart from the give-up, loop not aligned at the monitor's end) |
+| a slip that keeps pfd_arm high (logic_slip_keeps_arm) | 6 | shifted_pattern, loop_fast, loop_slow, relock_after_give_up, give_up_on_frequency, settings_crossing, each with the PFD open at a capture |
+| calibration without its pass limit (logic_calibration_without_pass_limit) | 5 | calibration_dither (no end within 7020 cycles) |
+
+The verdict of the GIVE_UP break is the same as the product's, because the
+held control voltage is still at lock, so its restart and alignment checks
+are what fail.
 
 Five planted faults, each a patch that the sign-off applies to a copy, check
 that the checks catch a designer's slip. They are listed in the next table.
