@@ -32,19 +32,20 @@ trims each comparator's threshold from the bang-bang signs of its two edges.
 
 ## 1. Results
 
-The figures below come from the CI job of commit 90898a7 (`.ci/run`, which
+The figures below come from the CI job of commit 12962ca (`.ci/run`, which
 runs `make test`, that is the Python set-up, the unit tests, the layouts and
 then `signoff run` on signoff/frontend.toml and signoff/hebedge.toml). It ran
-on a clean clone with an empty HOME on 2026-12-23, on an 8-core machine with
-nothing else running, and ended with exit code 0. The front end's
+on a clean clone with an empty HOME and the distribution's python3 (Debian's
+3.13) first on the path on 2026-12-23, on an 8-core machine with nothing else
+running, and ended with exit code 0. The front end's
 configuration ended SIGNOFF PASS. The loop's configuration ended SIGNOFF OPEN
-and is not signed off. Of its 56 rows 55 passed, and the one row open is
+and is not signed off. Of its 58 rows 57 passed, and the one row open is
 fbclk_window_before, the divider's side of the logic's alignment window in
 the 720 MHz mode (section 6), which stands in signoff/pending. The logic
 flow's rows (logic_violations, logic_setup and logic_hold) and the routed
 netlist's reset test are met. All five planted faults were caught (section
-7). Every row that this job shares with the CI job of commit 6f8eb75 printed
-the same values, so the tables below hold for both. The
+7). The block, model and logic rows that the divider's release repair leaves
+alone printed the same values as in the CI job of commit 90898a7. The
 comparator and the edge combiner are simulated in every testbench of both
 configurations as Magic extracts them from their drawn layouts (capacitance
 only), and every other block from its schematic with junction areas and
@@ -89,7 +90,7 @@ by up to 3.3 dB (at ss_hot, better) and the deterministic jitter by -2.7 to
 +2.8 ps. The least trim spare, at the +A/2 trim's high end at ss_hot, fell
 from 2.34 to 1.39 mV.
 
-The block rows of the CI job of commit 90898a7 are listed in the next table.
+The block rows of the CI job of commit 12962ca are listed in the next table.
 
 | row | figure | limit | from | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -108,15 +109,15 @@ The block rows of the CI job of commit 90898a7 are listed in the next table.
 | divider_speed (lower bound) | divider.fmax_mhz | >= 1250 MHz | schematic | 1706 | 1250 | 2313 |
 | divider_headroom (lower bound) | divider.headroom_pct | >= 10 % | schematic | 12 | 12.7 | 12 |
 | divider_index, both modes | divider.idx_errors | 0 | schematic | 0 | 0 | 0 |
-| divider_restart, both modes | divider.restart_error_ps | +-200 ps | schematic | -25.3 to -22.7 | 46.8 to 53.4 | -80.7 to -70.5 |
-| fbclk_window_before, both modes | divider.fbclk_before_ns | >= 0.5 ns | schematic | 0.095 (720 MHz), 1.136 (960 MHz) | 0.132, 1.167 | 1.469, 1.120 |
-| fbclk_window_after, both modes | divider.fbclk_after_ns | >= 2.0 ns | schematic | 2.803, 3.152 | 4.213, 3.177 | 2.780, 3.130 |
+| divider_restart, both modes | divider.restart_error_ps | +-200 ps | schematic | -25.1 to -24.9 | 45.2 to 53.5 | -80.7 to -71.5 |
+| fbclk_window_before, both modes | divider.fbclk_before_ns | >= 0.5 ns | schematic | **0.095** (720 MHz), 1.136 (960 MHz) | **0.131**, 1.168 | 1.470, 1.120 |
+| fbclk_window_after, both modes | divider.fbclk_after_ns | >= 2.0 ns | schematic | 2.804, 3.152 | 4.215, 3.177 | 2.783, 3.130 |
 | restart_failures, both modes | restart.failures | 0 | schematic | 0 | 0 | 0 |
 | restart_fbclk_high | restart.fbclk_high_cycles | >= 1 VCO period | schematic | 1.093 | 1.130 | 1.064 |
 | restart_fbclk_low | restart.fbclk_low_cycles | >= 1 VCO period | schematic | 5.907 | 5.869 | 5.934 |
 | restart_releases_missing | restart.releases_missing | 0 | schematic | 0 | 0 | 0 |
-| restart_release_margin | restart.release_margin_ns | >= 0.5 ns | schematic | 1.054 | 0.885 | 1.133 |
-| restart_after_edge0 | restart.release_after_edge0_ns | >= 0.5 ns | schematic | 1.446 | 1.620 | 1.336 |
+| restart_release_margin, to the earliest edge 1 of a first lock | restart.release_margin_ns | >= 0.5 ns | schematic | 1.090 | 0.541 | 1.440 |
+| restart_after_edge0 | restart.release_after_edge0_ns | >= 0.5 ns | schematic | 0.801 | 1.149 | 0.592 |
 | cp_window_low | cp.window_low_v | <= 0.5 V | schematic | 0.30 | 0.30 | 0.30 |
 | cp_window_high | cp.window_high_v | >= 1.2 V | schematic | 1.50 | 1.40 | 1.50 |
 | updown_match, 0.6 to 1.1 V | cp.updown_match_pct | +-2 % | schematic | -1.20 to 0.07 | -1.50 to 0.04 | -1.04 to 0.14 |
@@ -136,15 +137,19 @@ search starts 12% above the VCO's clamp frequency (or at 1250 MHz) and stops
 at the first pass, so its two figures are lower bounds. The pump window
 figures at 0.30 V are the end of the testbench's sweep.
 
-The divider testbench runs both modes at every corner. Its first DIV rise
-after the restarting REF0 rise came 4.141, 4.220 and 4.086 ns after it in the
-960 MHz mode and 4.144, 4.213 and 4.096 ns in the 720 MHz mode at tt, ss_hot
-and ff_cold. The restart testbench restarted the divider at 24 REF0 phases in
-each mode at every corner, and no restart failed or went without a release.
+The divider testbench runs both modes at every corner. The restart
+testbench restarted the divider at 24 REF0 phases in each mode at every
+corner, and at ss_hot at either side of the capture's metastable phase in
+each mode, and no restart failed or went without a release. At the
+metastable phase hold rose 1026.7 ps (960 MHz) and 1096.3 ps (720 MHz) after
+the clock that clocked the capture, and the whole restart moved by one clock.
 The shortest FBCLK pulses were 1.064 VCO periods high (ff_cold) and 5.869 low
-(ss_hot). The release came at least 1.336 ns after edge 0 and at least
-0.885 ns before the earlier edge 1. The least margin to edge 1 fell in the
-720 MHz mode at every corner, and the smallest of all at ss_hot. The detector
+(ss_hot). The earliest REFM edge 1 of a first lock came 3.211, 3.043 and
+3.377 ns after REF0 at tt, ss_hot and ff_cold. The release came at least
+0.592 ns after edge 0 (ff_cold) and at least 0.541 ns before that edge 1
+(ss_hot, the 720 MHz restart at the metastable phase; 0.585 ns over the
+sweep). The fbclk_window_before row in the 720 MHz mode is missed at tt and
+ss_hot (bold, hebedge design failures, note 10.4). The detector
 gain, the slope of the net charge of an edge pair over +-50 ps about its
 balance, was 53.7, 44.4 and 67.3 uA at tt, ss_hot and ff_cold, against the
 static pump current of 50.7, 41.9 and 63.5 uA.
@@ -166,6 +171,8 @@ noise and simulated sensitivities, not a noise simulation.
 | random_jitter (estimate) | model.rj_ps | <= 10 ps | model | 6.67 to 7.75 | 7.42 to 8.90 | 6.06 to 6.75 |
 | random_jitter_stretch | model.rj_ps | <= 7 ps | model | **6.67 to 7.75** | **7.42 to 8.90** | 6.06 to 6.75 |
 | lock_time | model.lock_time_us | <= 5 us | model | 0.77 to 0.82 | 1.22 | 0.55 to 0.60 |
+| first_lock_slips, reset codes at 0.96 Vpp | model.first_lock_slips | 0 | model | 0 | 0 | 0 |
+| first_lock_time, reset codes at 0.96 Vpp | model.first_lock_time_us | <= 5 us | model | 0.77 | 1.10 | 0.57 |
 | selftest | model.selftest_errors | 0 | model and RTL | 0 | 0 | 0 |
 | trim_ends, codes left at either end | model.trim_spare_codes | >= 1 | model | 18 | 6 | 5 |
 | trim_spare, edge balance with 10 mV offset | model.trim_spare_mv | >= 0 mV | extracted | 16.00 | 3.67 | 4.02 |
@@ -249,8 +256,9 @@ transistors; the flow times the slow and fast corners of the standard cells).
 | logic_hold, slow and fast | flow.hold_slack_ns | >= 0 ns | routed layout | 0.343, 0.086 |
 | logic_routed_reset | flow.reset_unknowns | 0 | routed netlist | 0 |
 
-The logic testbench ran its 22 cases without a failed check, and no release
-of the model's chip came with pfd_arm raised late or moved.
+The logic testbench ran its 26 cases without a failed check, no release of
+the model's chip came with pfd_arm raised late or moved, and every restart
+found the PFD closed at its capture and opened it at the divider's release.
 
 The loop rows are listed in the next table (chip, noiseless transients). The
 frequency, phase and model-agreement rows come from the settling run (1.5 us
@@ -261,13 +269,13 @@ opens two reference cycles after release.
 
 | row | figure | limit | from | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| lock_typical_frequency | loop.freq_error_ppm | <= 100 ppm | chip | 4.2 | | |
-| lock_typical_phase | loop.phase_error_ps | <= 100 ps | chip | 30.6 | | |
-| lock_frequency | loop.freq_error_ppm | <= 100 ppm | chip | 4.2 | 3.2 | 1.8 |
-| lock_phase | loop.phase_error_ps | <= 100 ps | chip | 30.6 | 44.4 | 23.4 |
-| deterministic_jitter | loop.dj_pp_ps | <= 15 ps | chip | 4.23 | 7.90 | 4.77 |
+| lock_typical_frequency | loop.freq_error_ppm | <= 100 ppm | chip | 1.2 | | |
+| lock_typical_phase | loop.phase_error_ps | <= 100 ps | chip | 33.4 | | |
+| lock_frequency | loop.freq_error_ppm | <= 100 ppm | chip | 1.2 | 3.1 | 6.7 |
+| lock_phase | loop.phase_error_ps | <= 100 ps | chip | 33.4 | 44.8 | 21.1 |
+| deterministic_jitter | loop.dj_pp_ps | <= 15 ps | chip | 4.24 | 7.85 | 4.73 |
 | power | loop.power_mw | <= 20 mW | chip | 6.47 | | |
-| model_agreement | loop.step_error_pct | <= 20 % | chip and model | 7.8 | 8.7 | 4.5 |
+| model_agreement | loop.step_error_pct | <= 20 % | chip and model | 8.0 | 8.7 | 4.9 |
 
 The next table gives what else the loop testbench printed at each corner.
 
@@ -275,34 +283,34 @@ The next table gives what else the loop testbench printed at each corner.
 |---|---|---|---|
 | band, lock voltage of the model (V) | 6, 0.6354 | 7, 0.8697 | 3, 0.7444 |
 | oscillator alone there, plates settled (MHz) | 960.3 | 960.5 | 960.1 |
-| start run: control voltage (V), frequency (MHz) | 0.6348, 958.477 | 0.8685, 958.067 | 0.7443, 958.956 |
+| start run: control voltage (V), frequency (MHz) | 0.6348, 958.476 | 0.8685, 958.067 | 0.7443, 958.956 |
 | start run: ring1 started at (V), restart capture before the VCO rise (cycles) | 0, 0.297 | 1.71, 0.651 (0.173 with ring1 low) | 0, 0.406 |
 | trims zero, +A/2, -A/2 of the model's calibration | 64, 61, 65 | 60, 68, 53 | 64, 54, 81 |
 | trims after calibration on the start run's thresholds | 64, 63, 67 | 61, 70, 55 | 66, 56, 77 |
 | error left by the divider restart, start run (ps) | -572 | -220 | -487 |
-| divider's release after the restart's REF0 rise, predicted by the start run and own in the run on transistors alone (ns) | 1.512, 1.486 | 1.939, 1.838 | 1.587, 1.561 |
-| offset of the divider's own release from the predicted instant, run on transistors alone (ps) | -46.6 | -61.4 | -32.8 |
-| DIV rise of the transistor divider, 10 to 90% (ps) | 67.1 | 82.5 | 57.4 |
-| change between the last two ten-cycle windows, settling run (ps) | 4.1 | 7.4 | 1.9 |
+| divider's release after the restart's REF0 rise, predicted by the start run and own in the run on transistors alone (ns) | 0.862, 0.839 | 1.461, 1.357 | 0.837, 0.813 |
+| offset of the divider's own release from the predicted instant, run on transistors alone (ps) | -43.6 | -64.4 | -30.8 |
+| DIV rise of the transistor divider, 10 to 90% (ps) | 67.2 | 82.5 | 58.3 |
+| change between the last two ten-cycle windows, settling run (ps) | 3.9 | 7.2 | 3.8 |
 | settled start of the trim DAC outputs zero, +A/2, -A/2, settling run's end less the start run's estimate (mV) | +0.131, +0.147, +0.108 | +0.150, +0.125, +0.194 | -0.008, +0.038, +0.116 |
-| step seen by the transistors (ps) | 185.8 | 183.8 | 199.0 |
-| largest static difference, model against transistors (ps) | 14.76 | 14.28 | 9.34 |
+| step seen by the transistors (ps) | 184.8 | 183.8 | 197.2 |
+| largest static difference, model against transistors (ps) | 15.09 | 14.45 | 9.01 |
 | IDX faults, wrong sampler signs, wrong pump signs, both runs | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 | start and end control voltage of the transistor run (V) | 0.6374, 0.6374 | 0.8730, 0.8728 | 0.7457, 0.7458 |
-| control voltage change across the window (mV) | -0.041 | -0.175 | +0.004 |
-| trim DAC output change across the window, zero, +A/2, -A/2 (mV) | -0.227, -0.021, +0.122 | -0.169, -0.246, +0.141 | -0.208, +0.019, -0.123 |
-| frequency error, first and last half of the window (ppm) | +5.8, -0.2 | +17.4, -8.4 | +6.9, +4.9 |
-| jitter of the window's last half (ps) | 4.28 | 3.52 | 4.80 |
+| control voltage change across the window (mV) | -0.042 | -0.176 | +0.017 |
+| trim DAC output change across the window, zero, +A/2, -A/2 (mV) | -0.227, -0.021, +0.123 | -0.169, -0.246, +0.141 | -0.209, +0.019, -0.124 |
+| frequency error, first and last half of the window (ppm) | +5.8, -0.2 | +17.4, -8.2 | +4.6, +5.0 |
+| jitter of the window's last half (ps) | 4.26 | 3.60 | 4.80 |
 | supply power of the transistor run (mW) | 6.47 | 6.13 | 7.25 |
 
 The loop settles from the 0.2 ns step on the right pattern at every corner,
 and its response follows the model's within 9% of the step. The settling
 run's divider stand-in opens the PFD at the instant that the start run
 predicts from the restart sweep. In the run on transistors alone the divider
-opened it itself, 33 to 61 ps before that prediction, in the short
+opened it itself, 31 to 64 ps before that prediction, in the short
 gap after edge 0 (section 4). The reference shift that takes out the restart
 error is ramped in between edge 0 and edge 1. The run on transistors alone
-starts in lock. Its control voltage moves by 0.175 mV or less across the
+starts in lock. Its control voltage moves by 0.176 mV or less across the
 window, its frequency error stays within 18 ppm, and no trim DAC output moves
 by more than 0.246 mV. The settling run's end differs from the start run's
 estimate of each trim DAC output by 0.194 mV or less. At ss_hot the start run
@@ -317,7 +325,7 @@ The 720 MHz mode was locked on transistors by `make lock-720`, which runs the
 loop testbench in mode 0 at tt. It ran once on the clean clone of commit
 617dc1f, before the oscillator gain was taken at the lock point, on the same
 machine, and ended with exit 0 (the testbench printed mode 0 and 720.0 MHz).
-It was not run again on commit 6f8eb75 or 90898a7. Its figures are given in the
+It was not run again on commit 6f8eb75, 90898a7 or 12962ca. Its figures are given in the
 next table (chip, noiseless transients, as at 960 MHz).
 
 | figure | 720 MHz, tt |
@@ -340,7 +348,7 @@ the settling run and 6.5 for the run on transistors alone.
 
 ## 2. Run time
 
-The minutes of each testbench in the CI job of commit 90898a7 are given in the
+The minutes of each testbench in the CI job of commit 12962ca are given in the
 next table, as the span of its run folder's files while up to eight
 testbenches ran at once on the machine's 8 cores. Each simulation runs one
 thread, so the span is close to its CPU time, with some waiting for a core in
@@ -350,49 +358,44 @@ the front end's report.
 
 | configuration | testbench | tt | ss_hot | ff_cold | samples | all corners |
 |---|---|---|---|---|---|---|
-| frontend | comparator | 0.7 | 0.7 | 1.8 | | 3.2 |
-| frontend | combiner | 0.5 | 0.5 | 0.5 | | 1.5 |
+| frontend | comparator | 0.5 | 0.4 | 1.0 | | 1.9 |
+| frontend | combiner | 0.3 | 0.3 | 0.3 | | 0.9 |
 | frontend | DRC, LVS and extraction of both cells | | | | | 0.2 |
 | frontend | fault layout_dummy_leg_shorted | | | | | 0.1 |
-| hebedge | comparator | 0.6 | 0.6 | 1.9 | 0.1 each (20 at tt) | 3.1, and 2.0 for the samples |
-| hebedge | delay | 3.1 | 3.3 | 3.6 | | 10.0 |
-| hebedge | osc | 2.0 | 2.5 | 1.9 | | 6.4 |
-| hebedge | divider | 4.3 | 4.1 | 5.1 | | 13.5 |
-| hebedge | restart | 9.5 | 8.5 | 9.1 | | 27.1 |
-| hebedge | cp | 1.8 | 1.6 | 2.0 | | 5.4 |
-| hebedge | bbflops | 1.7 | 1.6 | 2.1 | | 5.4 |
-| hebedge | startup | 0.3 | 0.3 | 0.3 | | 0.9 |
-| hebedge | model | 20.7 | 20.3 | 30.9 | | 71.9 |
-| hebedge | loop | 61.3 | 63.7 | 66.8 | | 191.8 |
-| hebedge | logic (no corner) | 1.5 | | | | 1.5 |
-| hebedge | flow (no corner; 21.7 minutes on two threads, 33.6 CPU-minutes) | 33.6 | | | | 33.6 |
-| hebedge | fault comparator_bits_2_3_crossed, comparator | 0.5 | | | | 0.5 |
-| hebedge | fault logic_low_edges_swapped, logic | 2.6 | | | | 2.6 |
-| hebedge | fault logic_arm_at_capture, logic | 1.8 | | | | 1.8 |
-| hebedge | fault loopfilter_r1_half_length, model | 18.3 | | | | 18.3 |
+| hebedge | comparator | 0.4 | 0.5 | 1.2 | 0.1 each (20 at tt) | 2.1, and 2.0 for the samples |
+| hebedge | delay | 2.8 | 3.1 | 3.9 | | 9.8 |
+| hebedge | osc | 1.5 | 1.9 | 1.6 | | 5.0 |
+| hebedge | divider | 3.4 | 3.2 | 3.9 | | 10.5 |
+| hebedge | restart (ss_hot with the metastable case) | 8.6 | 15.2 | 10.2 | | 34.0 |
+| hebedge | cp | 1.5 | 1.5 | 1.6 | | 4.6 |
+| hebedge | bbflops | 1.4 | 1.4 | 1.8 | | 4.6 |
+| hebedge | startup | 0.4 | 0.4 | 0.4 | | 1.2 |
+| hebedge | model | 20.6 | 19.9 | 30.3 | | 70.8 |
+| hebedge | loop | 54.4 | 54.7 | 57.2 | | 166.3 |
+| hebedge | logic (no corner) | 1.6 | | | | 1.6 |
+| hebedge | flow (no corner; 21.8 minutes on two threads, 33.7 CPU-minutes) | 33.7 | | | | 33.7 |
+| hebedge | fault comparator_bits_2_3_crossed, comparator | 0.3 | | | | 0.3 |
+| hebedge | fault logic_low_edges_swapped, logic | 2.0 | | | | 2.0 |
+| hebedge | fault logic_arm_at_capture, logic | 1.0 | | | | 1.0 |
+| hebedge | fault loopfilter_r1_half_length, model | 13.3 | | | | 13.3 |
 
-The whole CI job (Python set-up, 626 unit tests, the layouts and both
-sign-off configurations) took 92 minutes 17 seconds of wall time and 389.3
-CPU-minutes (385.9 user, 3.4 system), on an 8-core machine with nothing else running. That is over the
-200 CPU-minutes that a 2-core machine allows within the CI's 120 minutes, and
-the budget is not shown by this job. The machine ran every testbench that this
-change leaves alone 2.0 to 3.2 times slower than the machine of the CI job of
-commit 6f8eb75, which took 147.3 CPU-minutes for them: the block measurement
-of the loop testbench took 10.35, 9.63 and 11.44 minutes against 5.07, 4.56
-and 5.72 at tt, ss_hot and ff_cold, its settling run 22.59, 20.96 and 23.56
-against 7.11, 7.85 and 8.54, its run on transistors alone 20.85, 20.37 and
-22.99 against 8.90, 7.96 and 10.79, the model testbench 19.10, 18.56 and
-28.89 against 8.71, 8.37 and 12.33, the restart testbench 9.01, 8.35 and 8.62
-against 3.25, 3.01 and 3.27, and the logic testbench 1.50 against 0.67 (each
-as the testbench printed it). The first CI job of this change, on the same
-machine, lost every model row to the model testbench's 20-minute time-out
-(hebedge design failures, note 1.19). The flow is the only new work, 33.6
-CPU-minutes here, and most of it is the detailed router's pin access, made
-three times (global route, detailed route, and detailed route again after its
-antenna repair). If the flow's time fell by the same 2.0 to 3.2 times on the
-machine of the job of commit 6f8eb75, the whole run would there take about 158
-to 164 CPU-minutes; that is an estimate, and no run on that machine measured
-it.
+The whole CI job (the virtual environment's set-up, 694 unit tests, the
+layouts and both sign-off configurations) took 76 minutes 17 seconds of wall
+time and 353.6 CPU-minutes (349.9 user, 3.7 system), on an 8-core machine with
+nothing else running. It ran on a clean clone with an empty HOME and with the
+distribution's python3 (Debian's 3.13) first on the path. That is over the 200
+CPU-minutes that a 2-core machine allows within the CI's 120 minutes, and the
+budget is not shown by this job. The restart testbench grew by 6.9 minutes
+over the CI job of commit 90898a7 on the same machine, for the reference
+path's deck at every corner and the bisection of the metastable capture at
+ss_hot. Every other testbench ran as fast as in that job or faster (the loop
+testbench 166.3 against 191.8 minutes), and that job had itself run the
+testbenches 2.0 to 3.2 times slower than the machine of the CI job of commit
+6f8eb75, which took 147.3 CPU-minutes: there the restart testbench took 3.25,
+3.01 and 3.27 minutes against 7.71, 15.13 and 10.11 here (as the testbench
+printed them), and the model testbench 8.71, 8.37 and 12.33 against 18.83,
+17.97 and 28.24. No run on that machine measured this change, so whether the
+whole run keeps within 200 CPU-minutes there is not known.
 
 Earlier runs, for comparison: the CI job of commit a4c763e took 34 minutes 5
 seconds and 131.5 CPU-minutes, and that of commit 6f8eb75 39 minutes 47
@@ -750,9 +753,9 @@ The slow Liberty is the kit's slowest at 1.60 V, below the specification's
 1.71 V, and its 100 C is below 125 C. The flow's own `make lvs` is not used.
 
 The figures of the flow in the next table come from the CI job of commit
-90898a7 (routed layout, both corners in one run of the flow). The flow
-testbench run alone under `signoff sim` on the same flow files before it
-printed the same figures.
+12962ca (routed layout, both corners in one run of the flow), which printed
+the same figures as the CI job of commit 90898a7 and the flow testbench run
+alone under `signoff sim` before it.
 
 | figure | slow | fast |
 |---|---|---|
@@ -954,12 +957,12 @@ are what fail.
 Five planted faults, each a patch that the sign-off applies to a copy, check
 that the checks catch a designer's slip. They are listed in the next table.
 
-| fault | slip | configuration | caught by | result in the CI job of commit 90898a7 |
+| fault | slip | configuration | caught by | result in the CI job of commit 12962ca |
 |---|---|---|---|---|
 | comparator_bits_2_3_crossed | trim bits 2 and 3 crossed in the comparator's port list | hebedge | trim_dnl_typical | 8.14 LSB at tt |
 | loopfilter_r1_half_length | loop-filter resistor R1 drawn at half its length | hebedge | bandwidth_typical | 2.87 MHz at tt |
-| logic_low_edges_swapped | the -A/2 comparator's edges swapped in the calibration logic | hebedge | logic_bench | 22 failed checks |
-| logic_arm_at_capture | pfd_arm raised at the REF0 rise that the divider captures, not a REF0 period before it | hebedge | logic_arm_timing | 36 arm timing errors |
+| logic_low_edges_swapped | the -A/2 comparator's edges swapped in the calibration logic | hebedge | logic_bench | 25 failed checks |
+| logic_arm_at_capture | pfd_arm raised at the REF0 rise that the divider captures, not a REF0 period before it | hebedge | logic_arm_timing | 42 arm timing errors |
 | layout_dummy_leg_shorted | the DAC's last leg bar joined to the dummy bar beside it | frontend | lvs | 40 nets in the layout against 41 in the schematic |
 
 The crossed trim bits keep the layout's labels, so LVS passes and the
@@ -969,7 +972,7 @@ are aimed at rows held at tt alone, the trim DNL and the bandwidth there, and
 each reruns its testbench once. The rows trim_dnl and bandwidth hold every
 corner in the main run. The layout fault is drawn by a patch to the layout
 script, and `make layout` draws the GDS again in the copy. The CI job of
-commit 90898a7 applied all five, four in the loop's configuration and one in
+commit 12962ca applied all five, four in the loop's configuration and one in
 the front end's, and caught each of them.
 
 ## 8. Documents
