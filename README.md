@@ -166,7 +166,7 @@ noise and simulated sensitivities, not a noise simulation.
 | bandwidth | model.bandwidth_mhz | 3 to 6 MHz | model | 4.66 to 5.07 | 3.25 to 3.81 | 5.63 to 5.94 |
 | bandwidth_typical, the loop-filter fault's row | model.bandwidth_mhz | 3 to 6 MHz | model | 4.66 to 5.07 | | |
 | peaking | model.peaking_db | <= 2 dB | model | 0.95 to 1.01 | 0.94 to 1.05 | 1.05 to 1.09 |
-| spur | model.spur_dbc | <= -35 dBc | model | -41.7 worst | -46.8 worst | -38.3 worst |
+| spur, after calibration at the same corner and amplitude | model.spur_dbc | <= -35 dBc | model | -41.7 worst | -46.8 worst | -38.3 worst |
 | spur_stretch | model.spur_dbc | <= -45 dBc | model | **-41.7** worst | -46.8 worst | **-38.3** worst |
 | random_jitter (estimate) | model.rj_ps | <= 10 ps | model | 6.67 to 7.75 | 7.42 to 8.90 | 6.06 to 6.75 |
 | random_jitter_stretch | model.rj_ps | <= 7 ps | model | **6.67 to 7.75** | **7.42 to 8.90** | 6.06 to 6.75 |
@@ -603,10 +603,14 @@ model and the loop testbench release at the divider's instant. Alignment is
 checked at every REF0 rise from 32 cycles after each release or restart,
 because FBCLK must read high there (IDX 0). Lock is
 declared when the count matches and the pattern is aligned. Calibration then
-runs in the background, in passes that repeat until one moves no code or
+runs in lock and ends, in passes that repeat until one moves no code or
 eight have run (so that a code moving between two neighbours on every pass
 ends on one of them, hebedge design failures, note 9.9), and the
-self-test monitors the frequency over 1024 reference cycles. The monitor runs
+self-test monitors the frequency over 1024 reference cycles. The codes are
+then held, so a later change of supply, temperature or reference amplitude is
+not followed. A 5% supply change, or a move from 27 C to -40 or 125 C, after
+calibration takes the spur above the specification's -35 dBc until the
+sequence is rerun (CONTROL bit 5). The monitor runs
 again in each lock, and the verdict is cleared whenever lock is taken or lost,
 so PASS is never read without LOCK. A loop that gives up after three failed
 restarts is restarted once more with pfd_arm raised, because the divider opens
@@ -655,7 +659,7 @@ in the next table.
 | 0x00 | CONTROL | 0 | rw | 1 | mode, 1 for 960 MHz; a change runs the sequence again |
 | | | 2:1 | rw | 01 | pump current code |
 | | | 3 | rw | 1 | band search at start-up; 0 takes band and tap from START_CODES |
-| | | 4 | rw | 1 | background calibration in lock |
+| | | 4 | rw | 1 | calibration in lock |
 | | | 5 | w | 0 | 1 runs the sequence again (reads 0) |
 | 0x01 | START_CODES | 2:0, 5:4 | rw | 4, 1 | start band and preset tap |
 | 0x02 to 0x04 | START_ZERO, START_HIGH, START_LOW | 6:0 | rw | 64 | start trims |
